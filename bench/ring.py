@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Ring bench: fit one loaded ring stage and predict the ring (tusring).
+
+One ngspice run at the corner ($SIGNOFF_HEADER, cells ring_stage and cap_bank from
+$SIGNOFF_NETLIST, parent spice/ring_vco.sp):
+  op   the closed ring (ring_vco, 10 fF tap on every node) settles at its balanced DC point;
+  ac   a broken-out chain of four ring_stage, each output pair with its cap_bank and tap,
+       the first stage's input held at the ring's common mode (a B source on the ring's
+       node pair 3) plus a differential AC test signal. The first stage is loaded exactly
+       as in the ring: the next stage's input, its bank and varactor, the tap.
+  tran the closed ring, started by an initial condition on pair 1.
+Band 8 (the middle of 0..15, b3 on) at vctrl 0.9 V.
+
+From the AC run: A0 = |H| at 1 MHz, f3dB where |H| = A0/sqrt(2), and the three-stage
+analysis ("Oscillators", section 14.2): f_pred = sqrt(3) f3dB, start-up loop gain over its
+minimum (A0/2)^3. From the transient: frequency over the last 10 cycles of node pair 1 and
+the phase between adjacent node pairs (differential zero crossings, rising and falling
+averaged; the lag of pair k+1 after pair k is 240 deg, printed folded to the 120 deg between
+neighbours).
+
+Prints stage_gain, startup_margin, phase_deg (one per adjacent pair), predict_err_pct,
+f_pred_ghz, f_tran_ghz, bw_ghz, and amp_v (differential amplitude of pair 1) and
+f_phase60_ghz (where the stage's phase has turned 60 deg past inversion). Exits non-zero
+with the reason when a simulation fails or a figure is missing.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+BAND = 8        # middle band
+VCTRL = 0.9     # loop filter preset
+TAP_F = 10e-15  # tap input per node (iso_buf, cml_div2, out_buf or their dummies)
+TSTEP = 5e-12   # at most 5 ps: >= 60 points a cycle at band 8 up to 3.3 GHz (fast_cold)
+TSTOP = 14e-9   # start-up (a few ns) plus >= 20 cycles
+NCYC = 10       # cycles measured at the end
+
+
+def fail(msg):
+    print("ring bench: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        fail("environment variable %s is not set (run it through signoff)" % name)
+    return v
+
+
+def deck(vdd):
+    ring_vco = os.path.abspath("spice/ring_vco.sp")
+    bits = [vdd * ((BAND >> k) & 1) for k in range(4)]
+    taps = []
+    for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n"):
+        taps.append("Ct_%s %s 0 %g" % (n, n, TAP_F))
+    chain = []
+    nodes = ["ai", "a", "b", "c", "d"]
+    for k in range(1, 5):
+        i, o = nodes[k - 1], nodes[k]
+        chain.append("Ib%d vdd ibc%d dc 100u" % (k, k))
+        chain.append("XC%d vdd 0 %sp %sn %sp %sn vctrl ibc%d ring_stage" % (k, i, i, o, o, k))
+        chain.append("XK%d vdd 0 %sp %sn b0 b1 b2 b3 cap_bank" % (k, o, o))
+        chain.append("Ct_%sp %sp 0 %g" % (o, o, TAP_F))
+        chain.append("Ct_%sn %sn 0 %g" % (o, o, TAP_F))
+    return "\n".join([
+        "* ring bench: broken-out loaded stage (ac) and the ring (tran), band %d, vctrl %.2f V"
+        % (BAND, VCTRL),
+        '.include "%s"' % env("SIGNOFF_HEADER"),
+        '.include "%s"' % env("SIGNOFF_NETLIST"),
+        '.include "%s"' % ring_vco,
+        "Vdd vdd 0 dc {vdd}",
+        "Vc vctrl 0 dc %g" % VCTRL,
+    ] + ["Vb%d b%d 0 dc %g" % (k, k, bits[k]) for k in range(4)] + [
+        "* the ring: 300 uA into ring_vco's ib (three stage pins of 100 uA)",
+        "Ibr vdd ib dc 300u",
+        "XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco",
+    ] + taps + [
+        "* broken-out chain: stage 1 driven at the ring's common mode, loaded as in the ring",
+        "Bcm cm 0 v=(v(o3p)+v(o3n))/2",
+        "Vtp aip cm dc 0 ac 0.5",
+        "Etn ain cm aip cm -1",
+    ] + chain + [
+        ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
+        ".control",
+        "set wr_singlescale",
+        "op",
+        "let cm_ring = (v(o3p)+v(o3n))/2",
+        "let dcoff = v(ap)-v(an)",
+        "echo \"cm_ring $&cm_ring dc_offset $&dcoff\"",
+        "ac dec 40 1e6 100e9",
+        "let hm = mag(v(ap)-v(an))",
+        "let hp = 180/pi*cph(v(ap)-v(an))",
+        "wrdata ring_ac.txt hm hp",
+        "tran %g %g 0 %g" % (TSTEP, TSTOP, TSTEP),
+        "wrdata ring_tran.txt v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def rising(t, v):
+    s = np.signbit(v)
+    i = np.where(s[:-1] & ~s[1:])[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def main():
+    out = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    os.makedirs(out, exist_ok=True)
+    for f in ("ring_ac.txt", "ring_tran.txt"):
+        p = os.path.join(out, f)
+        if os.path.exists(p):
+            os.remove(p)
+    path = os.path.join(out, "ring.sp")
+    with open(path, "w") as fh:
+        fh.write(deck(vdd))
+    r = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=out, capture_output=True, text=True)
+    with open(os.path.join(out, "ring.log"), "w") as fh:
+        fh.write(r.stdout + r.stderr)
+    bad = [ln for ln in (r.stdout + r.stderr).splitlines()
+           if ln.lower().startswith("error") or "singular matrix" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if r.returncode != 0 or bad:
+        fail("ngspice failed (rc %d): %s" % (r.returncode, "; ".join(bad[:3])))
+    for f in ("ring_ac.txt", "ring_tran.txt"):
+        if not os.path.exists(os.path.join(out, f)):
+            fail("ngspice wrote no %s" % f)
+
+    # ---- AC fit of the loaded stage ----
+    ac = np.loadtxt(os.path.join(out, "ring_ac.txt"), skiprows=1)
+    f, hm, hp = ac[:, 0], ac[:, 1], ac[:, 2]
+    a0 = hm[0]
+    if not a0 > 0:
+        fail("no AC gain")
+    below = np.where(hm < a0 / np.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        fail("no 3 dB point in the AC sweep")
+    j = below[0]
+    x0, x1 = np.log(f[j - 1]), np.log(f[j])
+    y0, y1 = 20 * np.log10(hm[j - 1]), 20 * np.log10(hm[j])
+    yt = 20 * np.log10(a0 / np.sqrt(2))
+    bw = float(np.exp(x0 + (yt - y0) * (x1 - x0) / (y1 - y0)))
+    # phase past inversion: hp starts near +-180; lag relative to the DC phase
+    lag = hp[0] - hp
+    k = np.where(lag >= 60)[0]
+    f60 = None
+    if len(k) and k[0] > 0:
+        i = k[0]
+        f60 = float(np.exp(np.log(f[i - 1]) + (60 - lag[i - 1]) * (np.log(f[i]) - np.log(f[i - 1]))
+                           / (lag[i] - lag[i - 1])))
+    f_pred = np.sqrt(3) * bw
+
+    # ---- transient of the ring ----
+    d = np.loadtxt(os.path.join(out, "ring_tran.txt"), skiprows=1)
+    t = d[:, 0]
+    v = [d[:, 1], d[:, 2], d[:, 3]]
+    c = [rising(t, x) for x in v]
+    if len(c[0]) < NCYC + 5:
+        fail("the ring did not oscillate (%d rising crossings on pair 1)" % len(c[0]))
+    last = c[0][-(NCYC + 1):]
+    period = (last[-1] - last[0]) / NCYC
+    f_tran = 1.0 / period
+    # settled? the period over the previous NCYC cycles must agree within 0.5%
+    prev = c[0][-(2 * NCYC + 1):-NCYC]
+    if len(prev) == NCYC + 1:
+        p2 = (prev[-1] - prev[0]) / NCYC
+        if abs(p2 - period) / period > 0.005:
+            fail("the ring had not settled: period %.4g s then %.4g s" % (p2, period))
+    # lag of pair b after pair a from rising and from falling crossings, averaged: a small
+    # differential offset (thermal memory of the start-up kick) moves the two oppositely
+    falls = [rising(t, -x) for x in v]
+    phases = []
+    for a, b in ((0, 1), (1, 2), (2, 0)):
+        lags = []
+        for cr in (c, falls):
+            for x in cr[a][-(NCYC + 1):-1]:
+                nxt = cr[b][cr[b] > x]
+                if len(nxt):
+                    lags.append((nxt[0] - x) / period * 360.0)
+        if not lags:
+            fail("no phase between pairs %d and %d" % (a + 1, b + 1))
+        lagm = float(np.mean(lags)) % 360.0
+        phases.append(min(lagm, 360.0 - lagm))
+    sel = t >= last[0]
+    amp = (v[0][sel].max() - v[0][sel].min()) / 2
+
+    print("stage_gain = %.4f" % a0)
+    print("startup_margin = %.4f" % ((a0 / 2) ** 3))
+    for p in phases:
+        print("phase_deg = %.2f" % p)
+    print("predict_err_pct = %.3f" % (abs(f_pred - f_tran) / f_tran * 100))
+    print("f_pred_ghz = %.4f" % (f_pred / 1e9))
+    print("f_tran_ghz = %.4f" % (f_tran / 1e9))
+    print("bw_ghz = %.4f" % (bw / 1e9))
+    if f60 is not None:
+        print("f_phase60_ghz = %.4f" % (f60 / 1e9))
+    print("amp_v = %.4f" % amp)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,53 @@
+# tusring
+
+tusring is a 2.4 to 3.2 GHz sub-sampling ring PLL for the forwarded clock of a die-to-die link
+on IHP SG13G2: it multiplies a 100 MHz reference by N = 24, 28 or 32. A three-stage npn13G2 ring
+with a 4-bit capacitor bank and a MOS varactor is steered in lock by a sub-sampling phase
+detector alone (no divider in that path); a divider, a dead-zone PFD and a charge pump pull it
+to N·fref and then stay silent. Analog 1.8 V, logic 1.2 V, −40 to 125 °C; every block is a
+hand-written transistor subcircuit under `spice/`.
+
+```
+ ref ─► ref_buf ─┬─ clk_s ─► ss_sampler ◄─ iso_buf ◄─┐ (node pair 1)   ┌──► out_buf ─► ckoutp/n (200 fF each)
+                 │             │ held ±              │                 │ (node pair 2)
+                 │             ├──► ss_cmp ─► cmp                      │
+                 │             ▼                     │                 │
+                 │          ss_pulser ─ i_ss ─┐      │                 │
+                 │                            ▼      │                 │
+                 │   fll_cp ─ i_fll ─►  loop_filter ─┴─ vctrl ─► ring_vco (3 × ring_stage, 3 × cap_bank)
+                 │     ▲ up/dn (dead zone)                               │ band<3:0> (lvl_up)
+                 └─ clk_d ─► pfd ◄─ div ─ tspc_div678 ◄─ lvl_shift ◄─ cml_div2 ◄─ cml_div2 ◄─┘ (node pair 1)
+ bias_cgm: every tail and mirror current.
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+```
+make loop    # the main job: the transistor loop at typical (N = 32), lock transient in doc/plots/lock.png
+make test    # the tests: signoff run signoff/tusring.toml
+```
+
+Both set themselves up on a fresh machine (`make setup`: the Python packages in
+`requirements.txt`). They need three tools that the machine provides: ngspice 45, the IHP
+SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command. Its last line
+is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending` with its reason, which CI (`.ci/run`) prints.
+
+While designing, one bench at one corner: `make ring|tuning|divider|pfd|sspd|bias CORNER=typ`
+(`signoff sim signoff/tusring.toml BENCH --corner typ`). `make ideal` runs the loop with ideal
+blocks (`model/loop_ideal.sp`).
+
+## Where things are
+
+| Folder | Holds |
+|---|---|
+| `spice/` | one block a file: the cells, and the parents `ring_vco` and `tusring` |
+| `bench/` | command benches (Python, writing plain ngspice decks) and plot scripts |
+| `model/` | the loop with ideal blocks; the behavioural model comes later |
+| `signoff/` | `tusring.toml`, the locked limits, `pending` |
+| `doc/` | review table, design notes (`doc/notes/`), plots |
+| `tb/faults/` | deliberate test bugs that the sign-off plants in a copy |
