@@ -1,0 +1,236 @@
+"""Bench `loop`: the whole transistor loop at one corner, N = 32, from a preset band and preset vctrl.
+
+Run by signoff as a command bench (cells: every leaf block). It
+  1. picks the preset band: the band whose ring frequency at the preset vctrl lies nearest
+     N * fref at this corner, by a bisection of short runs of the whole deck with preset held
+     (this stands in for the band search of the logic, which is not built yet);
+  2. runs the whole deck: preset held for PRESET_NS, then released with the sampler and the
+     helper enabled; ref is an ideal 100 MHz 1.2 V clock;
+  3. measures from the output's rising differential crossings:
+       lock_us       the last moment the output phase error exceeds 10 ps, the error being each
+                     edge's time less its place on an ideal N * fref grid, less its mean over the
+                     last SETTLE_US of the run;
+       helper_pulses up and dn pulses leaving the pfd after lock;
+       power_mw      vdd and dvdd power, averaged over the last SETTLE_US (locked);
+       dz_margin_ps  least of (DZ - |eps|) and (T/2 at 3.2 GHz - DZ - |eps|), with eps the mean
+                     time from clk_d to divclk at the pfd in lock, and DZ the pfd's dead zone at
+                     this corner from a run of the pfd alone (bench/pfd.py's measurement);
+     and prints run_min, the wall time of the main run.
+Writes lock.csv (edge time, phase error) and vctrl.csv into $SIGNOFF_DIR for bench/plot_lock.py.
+Exits non-zero, with the reason, when a simulation fails or a figure can't be measured.
+"""
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pfd as pfd_bench  # noqa: E402  (the dead-zone measurement of the pfd alone)
+
+ROOT = os.getcwd()
+DIR = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
+
+FREF = 100e6
+N = 32
+NSEL = {24: (0, 0), 28: (0, 1), 32: (1, 0)}[N]   # nsel1, nsel0: /6, /7, /8 after the two /2
+GM_CODE = 3                                       # pulser trim: 3/4 of nominal gm, for the ring's measured K_vco (tuning bench, ~700 MHz/V at typ)
+PRESET_NS = 20.0                                  # preset held, then released
+T_END_US = float(os.environ.get("LOOP_T_END_US", "1.1"))
+SETTLE_US = 0.25                                  # the locked window at the end of the run
+STEPS_PER_CYCLE = 50
+PICK_NS = 9.0                                     # band pick: one static run a band
+PICK_SETTLE_NS = 3.0                              # band pick: start-up left out
+LOCK_PS = 10.0
+HALF_PERIOD_PS = 0.5e12 / 3.2e9                   # 156.25 ps, the plan's rule at 3.2 GHz
+
+
+def fail(reason):
+    print(f"loop bench failed: {reason}", file=sys.stderr)
+    sys.exit(1)
+
+
+def deck(name, band, t_end_ns, preset_ns, saves):
+    """A whole-loop deck: the IP with ideal supplies, reference and static controls."""
+    b = [(band >> k) & 1 for k in range(4)]
+    g = [(GM_CODE >> k) & 1 for k in range(3)]
+    tstep = 1.0 / (N * FREF) / STEPS_PER_CYCLE
+    lines = [
+        f"* loop bench: {name}, corner {CORNER}, N = {N}, band {band}",
+        f'.include "{HEADER}"',
+        f'.include "{NETLIST}"',
+        f'.include "{ROOT}/spice/ring_vco.sp"',
+        f'.include "{ROOT}/spice/tusring.sp"',
+        "Vvdd vdd 0 {vdd}",
+        "Vdvdd dvdd 0 {dvdd}",
+        # ideal 100 MHz reference, 1.2 V, 100 ps edges; first rising edge at 2 ns
+        f"Vref ref 0 PULSE(0 {{dvdd}} 2n 100p 100p {0.5 / FREF - 100e-12:.4e} {1 / FREF:.4e})",
+        *(f"Vb{k} bd{k} 0 {{dvdd*{b[k]}}}" for k in range(4)),
+        *(f"Vg{k} gmc{k} 0 {{dvdd*{g[k]}}}" for k in range(3)),
+        f"Vn1 ns1 0 {{dvdd*{NSEL[0]}}}",
+        f"Vn0 ns0 0 {{dvdd*{NSEL[1]}}}",
+        "Ver enr 0 {dvdd}",
+        # preset high, then low at preset_ns; sampler and helper enabled at the release
+        f"Vpr pre 0 PWL(0 {{dvdd}} {preset_ns}n {{dvdd}} {preset_ns + 0.1}n 0)",
+        f"Ves ens 0 PWL(0 0 {preset_ns}n 0 {preset_ns + 0.1}n {{dvdd}})",
+        f"Vef enf 0 PWL(0 0 {preset_ns}n 0 {preset_ns + 0.1}n {{dvdd}})",
+        "Vac aclr 0 0",
+        "xdut vdd dvdd 0 ref ckoutp ckoutn bd3 bd2 bd1 bd0 ns1 ns0 gmc2 gmc1 gmc0",
+        "+ enr ens enf pre aclr divclk clkl cmp act tusring",
+        "Clp ckoutp 0 200f",   # the link's clock driver, 200 fF a side
+        "Cln ckoutn 0 200f",
+        # the ring starts from its operating point and a 40 fC kick into one node
+        "Ikick 0 xdut.o1p PULSE(0 200u 0.1n 10p 10p 0.2n 1)",
+        f".tran {tstep:.4e} {t_end_ns}n 0 {tstep:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        f"wrdata {name}.dat " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    path = os.path.join(DIR, f"{name}.sp")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(path):
+    log = path[:-3] + ".log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=out, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode != 0 or bad:
+        fail(f"ngspice failed on {os.path.basename(path)}: {bad[:2] or done.returncode}; see {log}")
+    return text
+
+
+def read(name):
+    path = os.path.join(DIR, f"{name}.dat")
+    if not os.path.exists(path):
+        fail(f"{name}.dat was not written")
+    with open(path) as src:
+        heads = src.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or len(data) < 10:
+        fail(f"{name}.dat holds no waveform")
+    return {h.lower(): data[:, i] for i, h in enumerate(heads)}
+
+
+def crossings(t, v, level=0.0):
+    """Rising crossings of v through level, interpolated."""
+    above = v > level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def ring_frequency(band):
+    """The ring's frequency at the preset vctrl with this band: the whole deck, preset held."""
+    name = f"band{band}"
+    simulate(deck(name, band, PICK_NS, PICK_NS + 10, ["v(xdut.o1p)", "v(xdut.o1n)"]))
+    w = read(name)
+    edges = crossings(w["time"], w["v(xdut.o1p)"] - w["v(xdut.o1n)"])
+    edges = edges[edges > PICK_SETTLE_NS * 1e-9]
+    if len(edges) < 6:
+        fail(f"the ring did not oscillate with band {band} at the preset vctrl")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def pick_band():
+    """Bisection over the band code (code = added capacitance, so frequency falls with it),
+    then the nearer to N * fref of the two bands that bracket it."""
+    target, lo, hi, seen = N * FREF, 0, 15, {}
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        seen[mid] = ring_frequency(mid)
+        lo, hi = (mid, hi) if seen[mid] > target else (lo, mid)
+    for band in (lo, hi):
+        if band not in seen:
+            seen[band] = ring_frequency(band)
+    return min((lo, hi), key=lambda b: abs(seen[b] - target)), seen
+
+
+def main():
+    band, seen = pick_band()
+    print("band frequencies at the preset vctrl (GHz): " + " ".join(f"{b}:{seen[b] / 1e9:.3f}" for b in sorted(seen)))
+    print(f"preset_band = {band}")
+
+    saves = ["v(ckoutp)", "v(ckoutn)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)", "v(xdut.clk_d)",
+             "v(divclk)", "i(vvdd)", "i(vdvdd)"]
+    start = time.time()
+    simulate(deck("loop", band, T_END_US * 1e3, PRESET_NS, saves))
+    run_min = (time.time() - start) / 60
+    w = read("loop")
+    t = w["time"]
+
+    # output phase error against an ideal N * fref grid, less its locked mean
+    edges = crossings(t, w["v(ckoutp)"] - w["v(ckoutn)"])
+    edges = edges[edges > PRESET_NS * 1e-9]
+    if len(edges) < 100:
+        fail("the output did not toggle")
+    period = 1.0 / (N * FREF)
+    k = np.round((edges - edges[0]) / period)
+    # an edge index that skips means a cycle slipped: keep the count from the real edges
+    k = np.arange(len(edges)) if np.any(np.diff(k) != 1) else k
+    err = edges - edges[0] - k * period
+    tail = edges > (T_END_US - SETTLE_US) * 1e-6
+    if tail.sum() < 100:
+        fail("too few edges in the locked window")
+    err_ps = (err - err[tail].mean()) * 1e12
+    spread = np.ptp(err_ps[tail])
+    out = np.nonzero(np.abs(err_ps) > LOCK_PS)[0]
+    lock_s = edges[out[-1]] if len(out) else edges[0]
+    if lock_s > (T_END_US - SETTLE_US) * 1e-6:
+        print(f"note: the output phase error still exceeds {LOCK_PS} ps inside the last {SETTLE_US} us")
+    np.savetxt(os.path.join(DIR, "lock.csv"), np.column_stack([edges * 1e6, err_ps]),
+               delimiter=",", header="t_us,phase_error_ps", comments="")
+    stride = max(1, len(t) // 4000)
+    np.savetxt(os.path.join(DIR, "vctrl.csv"), np.column_stack([t[::stride] * 1e6, w["v(xdut.vctrl)"][::stride]]),
+               delimiter=",", header="t_us,vctrl_v", comments="")
+
+    # helper pulses after lock
+    def pulses(v, after):
+        r = crossings(t, v, 0.6)
+        return int(np.sum(r > after))
+    helper = pulses(w["v(xdut.up)"], lock_s) + pulses(w["v(xdut.dn)"], lock_s)
+
+    # power in lock
+    win = t > (T_END_US - SETTLE_US) * 1e-6
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    dvdd = float(os.environ["SIGNOFF_DVDD"])
+    p_vdd = -np.trapezoid(w["i(vvdd)"][win], t[win]) / np.ptp(t[win]) * vdd
+    p_dvdd = -np.trapezoid(w["i(vdvdd)"][win], t[win]) / np.ptp(t[win]) * dvdd
+
+    # residual: clk_d to divclk at the pfd, in lock
+    cd = crossings(t, w["v(xdut.clk_d)"], dvdd / 2)
+    dv = crossings(t, w["v(divclk)"], dvdd / 2)
+    cd = cd[cd > (T_END_US - SETTLE_US) * 1e-6]
+    if len(cd) < 5 or len(dv) < 5:
+        fail("clk_d or divclk did not toggle in lock")
+    near = np.array([dv[np.argmin(np.abs(dv - c))] - c for c in cd])
+    eps_ps = float(np.mean(near) * 1e12)
+    dz_ps = pfd_bench.dead_zone(os.path.join(DIR, "pfd"))
+    margin = min(dz_ps - abs(eps_ps), HALF_PERIOD_PS - dz_ps - abs(eps_ps))
+
+    print(f"lock_us = {lock_s * 1e6:.4f}")
+    print(f"helper_pulses = {helper}")
+    print(f"power_mw = {(p_vdd + p_dvdd) * 1e3:.3f}")
+    print(f"power_vdd_mw = {p_vdd * 1e3:.3f}")
+    print(f"power_dvdd_mw = {p_dvdd * 1e3:.3f}")
+    print(f"residual_ps = {eps_ps:.2f}")
+    print(f"loop_dz_ps = {dz_ps:.2f}")
+    print(f"dz_margin_ps = {margin:.2f}")
+    print(f"locked_spread_ps = {spread:.2f}")
+    print(f"vctrl_lock_v = {w['v(xdut.vctrl)'][win].mean():.4f}")
+    print(f"run_min = {run_min:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+Cases from the second review of the plan
+========================================
+
+The second review read the plan and the specification; nothing was simulated there. Each case
+below is one that held for the plan, in our words, with what this project has run for it and
+where it stands. A figure names the run that made it.
+
+1. Helper too weak to pull the loop off a wrong ring edge
+---------------------------------------------------------
+If the helper's charge at a phase error near one ring period is smaller than the sampler's peak
+charge, the two balance: the helper pumps for ever and lock is never declared. Rule (now part of
+the helper's sizing): the helper's charge at an error of 0.7 T must exceed the sampler's peak
+charge A_s·gm·Tp with margin, at every N and corner. CASE1_STATUS
+
+2. A real frequency error drops lock before the monitor can flag it
+-------------------------------------------------------------------
+A 0.5 % error leaves the dead zone within three reference cycles; act then declares loss of lock,
+the sequencer leaves lock, and a monitor that only flags windows begun in lock never flags.
+Rule for the logic: the monitor's windows go on across a loss of lock raised by act and may flag
+then; a re-search waits for that verdict; its bench derives act and divclk from one frequency
+offset. Not built yet: the logic comes with a later issue (listed in ``signoff/pending``).
+
+3. The loop-gain budget leaves out K_vco's change over process
+---------------------------------------------------------------
+At one output frequency K_vco follows f·ΔC/C, and the bank moves C to make up for the ring's
+process spread, so K_vco for one N varies about 1.5:1 across corners, a term the plan's table
+lacks. Rule for the model and logic: the gm trim is loaded from a table indexed by N and the band
+in use. CASE3_STATUS
+
+4. Bands too narrow to hold lock over drift at N = 24
+------------------------------------------------------
+With the varactor's ΔC about 2 bank LSBs, a fast_cold part at 2.4 GHz has little of its band's
+half-span left for 3 % of drift after half a step and the count error. Rule: the varactor's ΔC
+is about 3.5 LSBs; a model case locks half a step off the band's centre and drifts 3 % each way.
+CASE4_STATUS
+
+5. Loss of the reference can't be reported
+------------------------------------------
+The lock status and the registers run on clk_l, which comes from the reference: with the
+reference gone the watchdog's flag never arrives and the lock status stays 1. Rule for the
+logic: the watchdog clears the lock status asynchronously, the status comes out on a pin, and
+only its release is synchronised to clk_l. Not built yet (logic; listed in ``signoff/pending``).

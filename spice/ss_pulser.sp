@@ -1,0 +1,205 @@
+* ss_pulser: pulsed transconductor of the sub-sampling phase detector.
+* Transconductor: two PMOS flipped voltage followers (inputs hp, hn; own n-wells on their
+* sources) hold the two ends of an rppd R_deg at hp + Vsg and hn + Vsg, so the current through
+* it is (hp - hn)/R_deg whatever the MOS gm; copies of the followers' currents meet in one NMOS
+* diode node d1 with a fixed current I_f, so d1 carries I_f - 2*(hp - hn)/R_deg.
+* Output: NMOS segments copy d1 and sink from iout; PMOS segments copy I_f alone (from a stiff,
+* bypassed gate line) and source into iout: iout gets 2*(hp - hn)/R_deg x code/4.
+* Only during Tp: the segments' sources are switched to their rails in the pulse and clamped to
+* cut-off levels outside it (no tail current after the pulse); dummy NMOS segments switched the
+* other way keep d1 still at the edges.
+* Tp: a ramp (cap_cmim charged by 2*Vgs/R_r, rppd) from 0 to one Vgs, detected by a copy of the
+* Vgs reference: Tp ~ C_r*R_r/2 plus the trip and gate delays, independent of ib. The ramp is
+* released ~1.3 ns into the hold (an RC delay of clkb), once the followers have settled on the
+* held value, and the pulse ends ~3.3 ns after clk_s falls (typical).
+* hp > hn gives current INTO iout. gm<2:0> = gm2 gm1 gm0 (gm2 the MSB): gm = code/4 x nominal
+* (output segments 1, 2, 4 units against a 4-unit diode); code 4 is nominal, about 210 uA/V.
+* en (1.8 V) high enables the pulses; with en low no current reaches iout.
+* Controls (clk_s, en, gm2..gm0) are 1.8 V CMOS. ib: 100 uA in from bias_cgm (NMOS diode).
+.subckt ss_pulser vdd vss hp hn clk_s en gm2 gm1 gm0 iout ib
+* ---------------- bias ----------------
+XMNB ib ib vss vss sg13_hv_nmos w=20u l=1u ng=2 ; 100 uA diode, Vov ~0.2 V; pin ~0.9 V
+XMNR pg ib vss vss sg13_hv_nmos w=2u l=1u ; 10 uA into the PMOS reference diode
+XMPR pg pg vdd vdd sg13_hv_pmos w=4u l=1u ; PMOS reference, 10 uA, Vov ~0.2 V (loads of the Vgs reference and the trip device)
+* ---------------- transconductor: two flipped voltage followers and rppd ----------------
+* XM1 carries a fixed I_b, so its source s1 sits one constant Vsg above hp (and s2 above hn);
+* XM3 supplies whatever XRDG draws: the current through XRDG is (hp - hn)/R_deg exactly,
+* with no 1/gm of the inputs in it. XM3 carries I_b + I_R, XM4 I_b - I_R; copies bring them
+* to d1 so that d1 sinks I_f - 2*I_R: gm = 2/R_deg (x code/4 at the output).
+XM1 y1 hp s1 s1 sg13_hv_pmos w=4u l=0.45u ; input at a fixed 20 uA; small, so little charge moves on the hold node while the loop settles; own n-well on s1 (no body effect)
+XM2 y2 hn s2 s2 sg13_hv_pmos w=4u l=0.45u ; as XM1
+XM3 s1 y1 vdd vdd sg13_hv_pmos w=4u l=0.45u ; feedback device: supplies I_b + I_R into s1; small gate keeps the loop fast
+XM4 s2 y2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XM3
+XMB1 y1 ib vss vss sg13_hv_nmos w=4u l=1u ; I_b = 20 uA (above I_R ~14 uA at full input)
+XMB2 y2 ib vss vss sg13_hv_nmos w=4u l=1u ; as XMB1
+XRDG s1 s2 vss rppd w=0.5u l=18.3u b=0 ; R_deg 9.5 kohm: gm = 2/R_deg ~210 uA/V, rppd like R1 of the filter (gm*R1 fixed)
+XM3C d3 y1 vdd vdd sg13_hv_pmos w=4u l=0.45u ; copy of XM3: I_b + I_R
+XM4C d1 y2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; copy of XM4: I_b - I_R into d1
+XND3 d3 d3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ; diode for I_b + I_R
+XNM3 d1 d3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ; takes I_b + I_R out of d1
+* ---------------- signal to one NMOS node; a fixed PMOS current opposite ----------------
+* d1 sums I_f + (I_b - I_R) - (I_b + I_R) = I_f - 2*I_R (I_f fixed, 30 uA); the NMOS output
+* copies it and sinks, the PMOS output copies I_f alone from a stiff gate line and sources:
+* iout gets 2*I_R x code/4. Only NMOS mirrors carry the signal to the output (fast); the PMOS
+* output gate line carries none, so it is bypassed and the switched segments do not disturb it.
+XMF d1 pgo mfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; I_f = 30 uA into d1 (4 P units, as the outputs at code 4); above 2*I_R ~27 uA at full input
+XSP2 mfs vss vdd vdd sg13_hv_pmos w=4u l=0.45u ; always-on copy of the PMOS pulse switches (4 units)
+XND1 d1 d1 nd1s vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 4-unit diode, N unit 2u/0.5u (Vov ~0.15 V: iout down to 0.3 V)
+XSD1 nd1s vdd vss vss sg13_hv_nmos w=2u l=0.45u ; always-on copy of the pulse switches (4 units)
+* stiff PMOS gate line for I_f and the PMOS outputs
+XMNF pgo ib vss vss sg13_hv_nmos w=6u l=1u ; 30 uA into the PMOS diode
+XPF pgo pgo pfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; P unit 4u/0.5u (Vov ~0.2 V: iout up to 1.5 V)
+XSP4 pfs vss vdd vdd sg13_hv_pmos w=4u l=0.45u ; always-on copy of the PMOS pulse switches
+XCPG pgo vdd cap_cmim w=28u l=28u ; 1.2 pF to vdd: the channel charge of the switched segments moves pgo by only ~10 mV
+* output segments (bit k = 1, 2, 4 units), source-switched: in the pulse (and with gm_k set)
+* each source reaches its rail through a pulse switch; otherwise the pulse switch is open and
+* a clamp ties the source to vcn (0.6 V) or vcp (1.2 V), so an idle segment is cut off
+* (Vgs ~ -0.2 V) instead of trickling a tail of current into iout. The diode legs carry
+* always-on copies of the pulse switches, so the mirrors stay matched.
+XNO0 iout d1 ns0 vss sg13_hv_nmos w=2u l=0.5u ; 1 unit, gm0
+XNO1 iout d1 ns1 vss sg13_hv_nmos w=4u l=0.5u ; 2 units, gm1
+XNO2 iout d1 ns2 vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 4 units, gm2
+XNS0 ns0 pn0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; pulse switch, 0.5u a unit (drop ~30 mV, copied by XSD1)
+XNS1 ns1 pn1 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNS0
+XNS2 ns2 pn2 vss vss sg13_hv_nmos w=2u l=0.45u ; as XNS0
+XNC0 ns0 pnb0 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; clamp to vcn when idle (weaker than the pulse switch)
+XNC1 ns1 pnb1 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNC0
+XNC2 ns2 pnb2 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNC0
+* dummy NMOS segments, switched the other way: when the output segments form their channels
+* the dummies give theirs back, so d1 (which carries the signal) barely moves at the edges.
+* Their current (outside the pulse) goes to vdd.
+XNX0 vdd d1 nx0 vss sg13_hv_nmos w=2u l=0.5u ; dummy of XNO0
+XNX1 vdd d1 nx1 vss sg13_hv_nmos w=4u l=0.5u ; dummy of XNO1
+XNX2 vdd d1 nx2 vss sg13_hv_nmos w=8u l=0.5u ng=2 ; dummy of XNO2
+XNY0 nx0 pnb0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; dummy pulse switch (on outside the pulse)
+XNY1 nx1 pnb1 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNY0
+XNY2 nx2 pnb2 vss vss sg13_hv_nmos w=2u l=0.45u ; as XNY0
+XNZ0 nx0 pn0 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; dummy clamp (on in the pulse)
+XNZ1 nx1 pn1 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNZ0
+XNZ2 nx2 pn2 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNZ0
+XPO0 iout pgo ps0 vdd sg13_hv_pmos w=4u l=0.5u ; 1 unit, gm0
+XPO1 iout pgo ps1 vdd sg13_hv_pmos w=8u l=0.5u ; 2 units, gm1
+XPO2 iout pgo ps2 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; 4 units, gm2
+XPS0 ps0 pnb0 vdd vdd sg13_hv_pmos w=1u l=0.45u ; pulse switch, 1u a unit (drop ~50 mV, copied by XSP2, XSP4)
+XPS1 ps1 pnb1 vdd vdd sg13_hv_pmos w=2u l=0.45u ; as XPS0
+XPS2 ps2 pnb2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XPS0
+XPC0 ps0 pn0 vcp vdd sg13_hv_pmos w=1u l=0.45u ; clamp to vcp when idle (weaker than the pulse switch)
+XPC1 ps1 pn1 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
+XPC2 ps2 pn2 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
+* clamp levels: a divider of vdd, ~10 uA
+XRC1 vdd vcp vss rppd w=0.5u l=115u b=0 ; ~60 kohm
+XRC2 vcp vcn vss rppd w=0.5u l=115u b=0 ; ~60 kohm
+XRC3 vcn vss vss rppd w=0.5u l=115u b=0 ; ~60 kohm
+XCCP vcp vss cap_cmim w=8u l=8u ; 96 fF: holds vcp while the clamps swap charge
+XCCN vcn vss cap_cmim w=8u l=8u ; 96 fF: holds vcn
+* per bit k: pn_k = /(rstn | cmpe | /gm_k) and pnb_k = /pn_k drive both sides: pn_k closes the
+* NMOS pulse switch and opens the PMOS clamp, pnb_k closes the PMOS pulse switch and opens the
+* NMOS clamp. The NMOS side starts and stops as pn_k moves, the PMOS side one inverter later as
+* pnb_k moves: the two one-sided slivers (NMOS alone at the start, PMOS alone at the end) cancel.
+XN0A n0m gmb0 vdd vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 0, series PMOS (static input on top)
+XN0B n0n cmpe n0m vdd sg13_hv_pmos w=6u l=0.45u ; NOR3 bit 0, series PMOS
+XN0C pn0 rstn n0n vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 0, series PMOS next to the output: the start edge finds the stack above precharged
+XN0D pn0 rstn vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 0
+XN0E pn0 gmb0 vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 0
+XN0F pn0 cmpe vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 0: ends the pulse
+XN0G pnb0 pn0 vdd vdd sg13_hv_pmos w=6u l=0.45u ; inverter: pnb0, strong: it sets the sliver length
+XN0H pnb0 pn0 vss vss sg13_hv_nmos w=3u l=0.45u ; inverter: pnb0
+XG0P gmb0 gm0 vdd vdd sg13_hv_pmos w=1u l=0.45u ; static inverse of gm0
+XG0N gmb0 gm0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; static inverse of gm0
+XN1A n1m gmb1 vdd vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 1, series PMOS (static input on top)
+XN1B n1n cmpe n1m vdd sg13_hv_pmos w=6u l=0.45u ; NOR3 bit 1, series PMOS
+XN1C pn1 rstn n1n vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 1, series PMOS next to the output: the start edge finds the stack above precharged
+XN1D pn1 rstn vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 1
+XN1E pn1 gmb1 vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 1
+XN1F pn1 cmpe vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 1: ends the pulse
+XN1G pnb1 pn1 vdd vdd sg13_hv_pmos w=6u l=0.45u ; inverter: pnb1, strong: it sets the sliver length
+XN1H pnb1 pn1 vss vss sg13_hv_nmos w=3u l=0.45u ; inverter: pnb1
+XG1P gmb1 gm1 vdd vdd sg13_hv_pmos w=1u l=0.45u ; static inverse of gm1
+XG1N gmb1 gm1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; static inverse of gm1
+XN2A n2m gmb2 vdd vdd sg13_hv_pmos w=20u l=0.45u ; NOR3 bit 2, series PMOS (static input on top)
+XN2B n2n cmpe n2m vdd sg13_hv_pmos w=12u l=0.45u ; NOR3 bit 2, series PMOS
+XN2C pn2 rstn n2n vdd sg13_hv_pmos w=20u l=0.45u ; NOR3 bit 2, series PMOS next to the output: the start edge finds the stack above precharged
+XN2D pn2 rstn vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 2
+XN2E pn2 gmb2 vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 2
+XN2F pn2 cmpe vss vss sg13_hv_nmos w=4u l=0.45u ; NOR3 bit 2: ends the pulse
+XN2G pnb2 pn2 vdd vdd sg13_hv_pmos w=12u l=0.45u ; inverter: pnb2, strong: it sets the sliver length
+XN2H pnb2 pn2 vss vss sg13_hv_nmos w=6u l=0.45u ; inverter: pnb2
+XG2P gmb2 gm2 vdd vdd sg13_hv_pmos w=1u l=0.45u ; static inverse of gm2
+XG2N gmb2 gm2 vss vss sg13_hv_nmos w=0.5u l=0.45u ; static inverse of gm2
+* ---------------- pulse width: a ramp up to one Vgs, charged by Vgs/R ----------------
+* XMV1 at ~10 uA sets vg1 = Vgs; the follower XQV2 holds vg1 across XRV, so the ramp current
+* is 2*vg1/R_r (mirror 1:2); XMRD, a copy of XMV1 with the same ~10 uA load, trips when the
+* ramp reaches vg1: Tp = C_r*R_r/2 plus the trip and gate delays, whatever the threshold voltage.
+XMVL vd1 pg vdd vdd sg13_hv_pmos w=2u l=0.5u ; ~10 uA into XMV1
+XMV1 vd1 vg1 vss vss sg13_hv_nmos w=4u l=0.45u ; Vgs reference
+XQV2 vrd vd1 vg1 vss npn13G2 Nx=1 ; follower: drives vg1 and carries Vgs/R_r; keeps vd1 ~1.45 V so XMVL stays saturated
+XRV vg1 vss vss rppd w=0.5u l=66u b=0 ; 35 kohm: ~20 uA at Vgs ~0.7 V
+XCV vd1 vss cap_cmim w=3u l=3u ; 14 fF: compensates the XMV1-XQV2 loop
+XMVP vrd vrd vdd vdd sg13_hv_pmos w=8u l=1u ; PMOS diode for Vgs/R_r (20 uA)
+XMRI ramp vrd vdd vdd sg13_hv_pmos w=16u l=1u ng=2 ; I_r = 2 Vgs/R_r (~40 uA) into the ramp cap: Tp ~ C_r R_r/2
+XMRS ramp rstn vss vss sg13_hv_nmos w=2u l=0.45u ; ramp held at 0 until the delayed start (rstn high)
+XCR ramp vss cap_cmim w=3.6u l=3.6u ; 19 fF: with ~11 fF of devices and wire, ramp time ~ 30 fF x 17.5 kohm = 0.5 ns
+XMRL2 cml pg vdd vdd sg13_hv_pmos w=2u l=0.5u ; ~10 uA load of the trip device, as XMVL
+XMRK cmpo cmpb cml vdd sg13_hv_pmos w=1u l=0.45u ; opens as cmpb rises: the load lets go and cmpo falls fast (regenerative trip)
+XMRU cmpo rel vdd vdd sg13_hv_pmos w=1u l=0.45u ; pulls cmpo back to vdd while the ramp is held (rel low)
+XMRC cmpo vdd cmc vss sg13_hv_nmos w=4u l=0.45u ; cascode (gate at vdd): the fall of cmpo does not feed back onto the ramp
+XMRD cmc ramp vss vss sg13_hv_nmos w=4u l=0.45u ; trip device, a copy of XMV1: its current passes the load's once ramp > vg1
+XIC1P cmpb cmpo vdd vdd sg13_hv_pmos w=2u l=0.45u ; high threshold (~1.1 V): cmpo need not fall far
+XIC1N cmpb cmpo vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XIC1P
+XIC2P cmpok cmpb vdd vdd sg13_hv_pmos w=2u l=0.45u ; buffer
+XIC2N cmpok cmpb vss vss sg13_hv_nmos w=2u l=0.45u ; as XIC2P
+XIC3P cmpe cmpok vdd vdd sg13_hv_pmos w=8u l=0.45u ; cmpe rises at the trip and ends the pulse through the NOR3 NMOS
+XIC3N cmpe cmpok vss vss sg13_hv_nmos w=3u l=0.45u ; as XIC3P
+* ---------------- start: ~1.3 ns into the hold, once the transconductor has settled ----------------
+* clkb through an RC (rppd, cap_cmim) and two inverters gives dly, high from ~1 ns after
+* clk_s falls; the ramp is released when clkb, dly and en are all high (rel). The start delay
+* needs no accuracy: Tp is timed from the same release.
+XICKP clkb clk_s vdd vdd sg13_hv_pmos w=4u l=0.45u ; clk_s inverse (~10 fF on clk_s)
+XICKN clkb clk_s vss vss sg13_hv_nmos w=2u l=0.45u ; as XICKP
+XRDL clkb dlr vss rppd w=0.5u l=9.6u b=0 ; 5 kohm
+XCDL dlr vss cap_cmim w=3.6u l=3.6u ; 19 fF: with ~5 fF of the resistor itself and the gate, dly ~1 ns after clkb
+XID1P dlb dlr vdd vdd sg13_hv_pmos w=1u l=0.5u ; slow input edge: small devices keep the crowbar current low
+XID1N dlb dlr vss vss sg13_hv_nmos w=0.5u l=0.5u ; as XID1P
+XID2P dly dlb vdd vdd sg13_hv_pmos w=2u l=0.45u ; dly high ~1 ns after clkb rises
+XID2N dly dlb vss vss sg13_hv_nmos w=1u l=0.45u ; as XID2P
+XRSA rstn clkb vdd vdd sg13_hv_pmos w=4u l=0.45u ; NAND3: rstn low (ramp released) in the hold after the delay, with en high
+XRSB rstn dly vdd vdd sg13_hv_pmos w=4u l=0.45u ; NAND3
+XRSE rstn en vdd vdd sg13_hv_pmos w=4u l=0.45u ; NAND3: en low holds the ramp reset and the pulse off
+XRSC rstn clkb rsm vss sg13_hv_nmos w=6u l=0.45u ; NAND3 stack
+XRSD rsm dly rsn vss sg13_hv_nmos w=6u l=0.45u ; NAND3 stack
+XRSF rsn en vss vss sg13_hv_nmos w=6u l=0.45u ; NAND3 stack
+XREP rel rstn vdd vdd sg13_hv_pmos w=1u l=0.45u ; rel = /rstn (resets the trip node)
+XREN rel rstn vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XREP
+* ---------------- estimated wire capacitance ----------------
+Cws1 s1 vss 1f ; ~10 um
+Cws2 s2 vss 1f ; ~10 um
+Cwy1 y1 vss 1f ; ~10 um
+Cwy2 y2 vss 1f ; ~10 um
+Cwd1 d1 vss 2f ; ~20 um
+Cwd3 d3 vss 2f ; ~20 um
+Cwgp pgo vss 3f ; ~30 um to four gates
+Cwvn vcn vss 1f ; ~10 um
+Cwvp vcp vss 1f ; ~10 um
+Cwio iout vss 5f ; ~50 um of Metal2 to the filter
+Cwrp ramp vss 2f ; ~20 um
+Cwvg vg1 vss 1f ; ~10 um
+Cwvd vrd vss 2f ; ~20 um
+Cwcm cmpo vss 1f ; ~10 um
+Cwcc cmc vss 0.5f ; ~5 um
+Cwcl cml vss 0.5f ; ~5 um
+Cwce cmpe vss 2f ; ~20 um to three gates
+Cwck cmpok vss 1f ; ~10 um
+Cwcp cmpb vss 1f ; ~10 um
+Cwcb clkb vss 1f ; ~10 um
+Cwdl dlb vss 1f ; ~10 um
+Cwdy dly vss 1f ; ~10 um
+Cwrs rstn vss 2f ; ~20 um to four gates
+Cwrl rel vss 1f ; ~10 um
+Cwpg pg vss 3f ; ~30 um of bias line
+Cwn0 pn0 vss 1f ; ~10 um
+Cwm0 pnb0 vss 1f ; ~10 um
+Cwn1 pn1 vss 1f ; ~10 um
+Cwm1 pnb1 vss 1f ; ~10 um
+Cwn2 pn2 vss 1f ; ~10 um
+Cwm2 pnb2 vss 1f ; ~10 um
+.ends ss_pulser
