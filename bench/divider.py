@@ -16,11 +16,12 @@ mid-count to N. One deck runs three copies (N = 24, 28, 32) at the ring's bottom
 After a settling allowance (N + 16 input cycles; for the switched copies two new output
 periods plus 8 cycles after the switch), every output period in a window of 3N input cycles is
 counted in input cycles (period x f_in, rounded); each differs from N by |counted - N|
-edges. A window holding fewer periods than it must counts N for each missing one.
+edges. A window holding fewer periods than it must counts N for each missing one, and an
+output excursion that crosses 20% or 80% of dvdd but not 50% (a glitch) counts one.
 miscounts is the sum over all runs; runs the number of copies counted.
-(The couplers of the second divider and of lvl_shift get .ic levels matching their settled
-charge for the set state; with their 20 ns time constants they would otherwise begin from
-the charge of a static state, which no running divider has.)
+(The couplers of the second divider get .ic levels matching their settled charge for the
+set state; with their 24 ns time constant they would otherwise begin from the charge of a
+static state, which no running divider has.)
 
 Path delay (`path_delay_ps`): one chain at 3.2 GHz in, N = 32, 200 points a cycle: from the
 rising crossing of ckp over ckn to tspc out rising through dvdd/2, taken stage by stage
@@ -135,31 +136,26 @@ def nsel_src(name, code):
 
 
 # ---------------------------------------------------------------- operating point
-# one cml_div2 (clock at rest) and one lvl_shift (inputs at rest), and ref_buf: the bias and
-# threshold levels for the couplers' .ic (a whole chain at rest is metastable: balanced
-# clocks, lvl_shift at its threshold)
-op_deck = HEAD + ring(F_IN) + "iba0 vdd iba0 100u\nX1_0 vdd 0 ckp ckn q1p0 q1n0 iba0 cml_div2\n" \
-    "vlin lin 0 {vdd-0.16}\nXL_0 vdd dvdd 0 lin lin ck0 lvl_shift\n"
+# one cml_div2 with its clock at rest, and ref_buf: the bias levels for the couplers' .ic
+op_deck = HEAD + ring(F_IN) + "iba0 vdd iba0 100u\nX1_0 vdd 0 ckp ckn q1p0 q1n0 iba0 cml_div2\n"
 if HAS_REF_BUF:
     op_deck += "vref ref 0 0\nXR vdd dvdd 0 ref clk_s clk_d clk_l ref_buf\n"
-op_deck += (".control\nop\nlet o1 = v(vdd)\nlet o2 = v(dvdd)\nlet o3 = v(iba0)\nlet o4 = v(xl_0.vt)\n"
-            "echo \"OPV $&o1 $&o2 $&o3 $&o4\"\n")
+op_deck += (".control\nop\nlet o1 = v(vdd)\nlet o2 = v(dvdd)\nlet o3 = v(iba0)\n"
+            "echo \"OPV $&o1 $&o2 $&o3\"\n")
 if HAS_REF_BUF:
-    op_deck += "let o5 = v(xr.ibr)\nlet o6 = v(xr.lvt)\necho \"OPR $&o5 $&o6\"\n"
+    op_deck += "let o5 = v(xr.ibr)\necho \"OPR $&o5\"\n"
 op_deck += ".endc\n.end\n"
-out = run("op", "* divider bench: operating point of the bias and threshold levels\n" + op_deck)
+out = run("op", "* divider bench: operating point of the bias levels\n" + op_deck)
 try:
-    VDD, DVDD, VIB, VT = [float(x) for x in
-                          [l for l in out.splitlines() if l.startswith("OPV")][0].split()[1:5]]
+    VDD, DVDD, VIB = [float(x) for x in
+                      [l for l in out.splitlines() if l.startswith("OPV")][0].split()[1:4]]
     if HAS_REF_BUF:
-        VIBR, VLT = [float(x) for x in
-                     [l for l in out.splitlines() if l.startswith("OPR")][0].split()[1:3]]
+        VIBR = float([l for l in out.splitlines() if l.startswith("OPR")][0].split()[1])
 except (IndexError, ValueError):
     fail("operating point values missing (see op.log)")
 
 HI, LO = VDD, VDD - 0.32          # CML levels for set states
 CPL_DIV = 0.16                     # settled coupler offset of the second divider's clock
-CPL_LS = 0.24                      # settled coupler offset of lvl_shift's first inverter
 
 
 def state_ic(k, state):
@@ -173,8 +169,6 @@ def state_ic(k, state):
     ic += ["v(q2p%d)=%.4f" % (k, lv(s2)), "v(q2n%d)=%.4f" % (k, lv(1 - s2))]
     sgn = 1 if s1 else -1
     ic += ["v(x2_%d.cbp)=%.4f" % (k, VIB + sgn * CPL_DIV), "v(x2_%d.cbn)=%.4f" % (k, VIB - sgn * CPL_DIV)]
-    sgn = -1 if s2 else 1          # lvl_shift's preamp inverts: q2p high -> a low
-    ic += ["v(xl_%d.a)=%.4f" % (k, VT + sgn * CPL_LS), "v(xl_%d.b)=%.4f" % (k, VT - sgn * CPL_LS)]
     for name, b in zip(("u1", "u2", "u3", "u4"), (u1, u2, u3, u4)):
         ic.append("v(xt_%d.%s)=%.4f" % (k, name, DVDD if b else 0.0))
     return ".ic " + " ".join(ic) + "\n"
@@ -192,12 +186,19 @@ def states(n):
 
 
 def count(t, v, t0, t1, f, n):
-    """Miscounted input edges of one copy over [t0, t1]."""
+    """Miscounted input edges of one copy over [t0, t1], plus output glitches.
+
+    A glitch is an output excursion that crosses 20% or 80% of dvdd without crossing
+    50% (rising or falling): each counts one, since the pfd would take it as an edge."""
     e = crossings(t, v, DVDD / 2)
     e = e[(e >= t0) & (e <= t1)]
     need = int(np.floor((t1 - t0) * f / n)) - 1
     per = np.rint(np.diff(e) * f).astype(int) if len(e) > 1 else np.array([], int)
     miss = int(np.sum(np.abs(per - n))) + n * max(0, need - len(per))
+    m = (t >= t0) & (t <= t1)
+    for rising in (True, False):
+        k = [len(crossings(t[m], v[m], DVDD * f_, rising)) for f_ in (0.2, 0.5, 0.8)]
+        miss += abs(k[0] - k[1]) + abs(k[2] - k[1])
     return miss, per
 
 
@@ -337,9 +338,8 @@ if HAS_REF_BUF:
              "vref ref 0 pulse(0 {dvdd} 2n 100p 100p 4.9n 10n)\n"
              "XR vdd dvdd 0 ref clk_s clk_d clk_l ref_buf\n"
              "Cs clk_s 0 90f\nCd clk_d 0 8f\nCl clk_l 0 20f\n")
-    deck += (".ic v(xr.c1p)=%.4f v(xr.c1n)=%.4f v(xr.c2p)=%.4f v(xr.c2n)=%.4f "
-             "v(xr.la)=%.4f v(xr.lb)=%.4f\n"
-             % (VIBR - 0.16, VIBR + 0.14, VIBR - 0.16, VIBR + 0.16, VLT - 0.23, VLT + 0.23))
+    deck += (".ic v(xr.c1p)=%.4f v(xr.c1n)=%.4f v(xr.c2p)=%.4f v(xr.c2n)=%.4f\n"
+             % (VIBR - 0.16, VIBR + 0.16, VIBR - 0.16, VIBR + 0.16))
     deck += (".control\ntran 2p %.6g\nmeas tran irv avg i(vdd) from=60n to=120n\n"
              "meas tran ird avg i(vdvdd) from=60n to=120n\necho \"PWR $&irv $&ird\"\n"
              "wrdata refbuf.txt v(ref) v(clk_s) v(clk_d) v(clk_l)\n.endc\n.end\n" % tstop)

@@ -187,8 +187,6 @@ def main():
     spread = np.ptp(err_ps[tail])
     out = np.nonzero(np.abs(err_ps) > LOCK_PS)[0]
     lock_s = edges[out[-1]] if len(out) else edges[0]
-    if lock_s > (T_END_US - SETTLE_US) * 1e-6:
-        print(f"note: the output phase error still exceeds {LOCK_PS} ps inside the last {SETTLE_US} us")
     np.savetxt(os.path.join(DIR, "lock.csv"), np.column_stack([edges * 1e6, err_ps]),
                delimiter=",", header="t_us,phase_error_ps", comments="")
     stride = max(1, len(t) // 4000)
@@ -219,14 +217,25 @@ def main():
     dz_ps = pfd_bench.dead_zone(os.path.join(DIR, "pfd"))
     margin = min(dz_ps - abs(eps_ps), HALF_PERIOD_PS - dz_ps - abs(eps_ps))
 
-    print(f"lock_us = {lock_s * 1e6:.4f}")
-    print(f"helper_pulses = {helper}")
-    print(f"power_mw = {(p_vdd + p_dvdd) * 1e3:.3f}")
+    locked = lock_s <= (T_END_US - SETTLE_US) * 1e-6
+    print(f"locked = {int(locked)}")
+    if locked:
+        print(f"lock_us = {lock_s * 1e6:.4f}")
+        print(f"helper_pulses = {helper}")
+        print(f"power_mw = {(p_vdd + p_dvdd) * 1e3:.3f}")
+        print(f"dz_margin_ps = {margin:.2f}")
+    else:
+        # No lock inside the run: the figures that hold 'in lock' are not printed, so their
+        # rows read 'not measured' and fail; the same quantities follow under other names.
+        print(f"loop bench: no lock within {T_END_US} us: the output phase error still spans "
+              f"{spread:.0f} ps in the last {SETTLE_US} us (limit {LOCK_PS} ps either side)")
+        print(f"unlocked_helper_pulses = {helper}")
+        print(f"unlocked_power_mw = {(p_vdd + p_dvdd) * 1e3:.3f}")
+        print(f"unlocked_dz_margin_ps = {margin:.2f}")
     print(f"power_vdd_mw = {p_vdd * 1e3:.3f}")
     print(f"power_dvdd_mw = {p_dvdd * 1e3:.3f}")
     print(f"residual_ps = {eps_ps:.2f}")
     print(f"loop_dz_ps = {dz_ps:.2f}")
-    print(f"dz_margin_ps = {margin:.2f}")
     print(f"locked_spread_ps = {spread:.2f}")
     print(f"vctrl_lock_v = {w['v(xdut.vctrl)'][win].mean():.4f}")
     print(f"run_min = {run_min:.1f}")

@@ -42,7 +42,7 @@ Cwcl clk_l vss 3f                                        ; about 30 um of Metal2
 * with about 90 fF of sampler, pulser and comparator gates on clk_s, the fall from 90% to 10%
 * of vdd takes about 76 ps typ, 129 ps slow_hot, 48 ps fast_cold)
 XMS1 clk_s rp vss vss sg13_hv_nmos w=120u l=0.45u ng=30  ; 3.4 mA at slow_hot; 30 fingers halve its drain capacitance
-XMP1 clk_s sb vdd vdd sg13_hv_pmos w=12u l=0.45u        ; 15x weaker than XMS1; restores clk_s in about 1 ns (track phase)
+XMP1 clk_s sb vdd vdd sg13_hv_pmos w=8.0u l=0.45u        ; 15x weaker than XMS1; restores clk_s in about 1 ns (track phase)
 XMS2 sb rb vss vss sg13_hv_nmos w=3.0u l=0.45u           ; complementary side, small
 XMP2 sb clk_s vdd vdd sg13_hv_pmos w=1.0u l=0.45u        ; weaker than XMS2 at every corner
 Cwsb sb vss 1f                                           ; about 10 um of Metal1
@@ -141,54 +141,59 @@ Cwm2 m2 vss 1f
 Cwd2 d2 vss 1f
 
 * ==== lvl_shift copy: its input falls as r2p rises (as lvl_shift's inp falls in the divider) ====
-XQLA lxo r2n lex vss npn13G2 Nx=1 selft=0                ; as lvl_shift, same sizes
+XQLA lxo r2n lex vss npn13G2 Nx=1 selft=0               ; as lvl_shift, same sizes
 XQLB lxi r2p lex vss npn13G2 Nx=1 selft=0
-XRLT lex vss vss rppd w=0.5u l=6.35u
-XRLLA vdd lxo vss rppd w=0.5u l=3.62u
-XRLLB vdd lxi vss rppd w=0.5u l=3.62u
-XMLRN lvt lvt vss vss sg13_lv_nmos w=0.75u l=0.13u
-XMLRP lvt lvt dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u
-XCLT lvt vss cap_cmim w=6u l=6u
-XCLA lxo la cap_cmim w=8.2u l=8.2u
-XCLB lxi lb cap_cmim w=8.2u l=8.2u
-XRLA lvt la vss rhigh w=0.5u l=67u
-XRLB lvt lb vss rhigh w=0.5u l=67u
-XML1N la1 la vss vss sg13_lv_nmos w=1.5u l=0.13u
-XML1P la1 la dvdd dvdd sg13_lv_pmos w=3.0u l=0.13u
-XMLDN vss lb vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMLDP dvdd lb dvdd dvdd sg13_lv_pmos w=3.0u l=0.13u
-XML2N lck la1 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XML2P lck la1 dvdd dvdd sg13_lv_pmos w=3.0u l=0.13u
+XRLT lex vss vss rppd w=0.5u l=10.7u
+XRLLA vdd lxo vss rppd w=0.5u l=6.23u
+XRLLB vdd lxi vss rppd w=0.5u l=6.23u
+XQLEA vdd lxo lea vss npn13G2 Nx=1 selft=0
+XQLEB vdd lxi leb vss npn13G2 Nx=1 selft=0
+XRLEA lea vss vss rppd w=0.5u l=38.7u
+XRLEB leb vss vss rppd w=0.5u l=38.7u
+XRLBN dvdd lnb vss rppd w=0.5u l=34.5u
+XMLB lnb lnb vss vss sg13_lv_nmos w=1.0u l=0.5u
+XMLT ltl lnb vss vss sg13_lv_nmos w=4.0u l=0.5u
+XMLN1 lm1 lea ltl vss sg13_lv_nmos w=1.0u l=0.13u
+XMLN2 lo1 leb ltl vss sg13_lv_nmos w=1.0u l=0.13u
+XMLP1 lm1 lm1 dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u
+XMLP2 lo1 lm1 dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u
+XML2N lo2 lo1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XML2P lo2 lo1 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u
+XML3N lck lo2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XML3P lck lo2 dvdd dvdd sg13_lv_pmos w=3.0u l=0.13u
 Cwlex lex vss 1f
-Cwlxo lxo vss 2f
-Cwlxi lxi vss 2f
-Cwlvt lvt vss 2f
-Cwla la vss 1f
-Cwlb lb vss 1f
-Cwla1 la1 vss 1f
+Cwlxo lxo vss 1f
+Cwlxi lxi vss 1f
+Cwlea lea vss 2f
+Cwleb leb vss 2f
+Cwlnb lnb vss 1f
+Cwltl ltl vss 1f
+Cwlm1 lm1 vss 1f
+Cwlo1 lo1 vss 1f
+Cwlo2 lo2 vss 1f
 Cwlck lck vss 3f
 
 * ==== TSPC output flop copy (F4 of tspc_div678) and its output inverter ====
-XF4P1 k4 dvdd dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u      ; stage 1 with D high: x4 stays low, y4 stays high
+XF4P1 k4 dvdd dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u     ; stage 1 with D high: x4 stays low, y4 stays high
 XF4P0 x4 lck k4 dvdd sg13_lv_pmos w=0.6u l=0.13u
 XF4N1 x4 dvdd vss vss sg13_lv_nmos w=0.3u l=0.13u
 XF4P4 y4 lck dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u
-XF4N4 y4 x4 r4 vss sg13_lv_nmos w=0.6u l=0.13u
-XF4N5 r4 lck vss vss sg13_lv_nmos w=0.6u l=0.13u
+XF4N4 y4 x4 r4 vss sg13_lv_nmos w=1.5u l=0.13u
+XF4N5 r4 lck vss vss sg13_lv_nmos w=1.5u l=0.13u
 XF4P5 u4 y4 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u
-XF4N6 u4 lck t4 vss sg13_lv_nmos w=1.2u l=0.13u          ; u4 falls through this pair on the ck rise, as in F4
-XF4N7 t4 y4 vss vss sg13_lv_nmos w=1.2u l=0.13u
-XF4PR u4 lck dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u       ; smallest pmos: precharges u4 while ck is low
-XOP clk_d u4 dvdd dvdd sg13_lv_pmos w=2.0u l=0.13u       ; as tspc_div678's output inverter: drives pfd.ref
+XF4N7 u4 y4 t4 vss sg13_lv_nmos w=0.6u l=0.13u          ; u4 falls through this pair on the ck rise, as in F4
+XF4N6 t4 lck vss vss sg13_lv_nmos w=0.6u l=0.13u
+XF4PR u4 lo1 dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u       ; precharges u4 while ck is low; its gate leads ck by two inverters, so it is off before ck rises
+XOP clk_d u4 dvdd dvdd sg13_lv_pmos w=2.0u l=0.13u      ; as tspc_div678's output inverter: drives pfd.ref
 XON clk_d u4 vss vss sg13_lv_nmos w=1.0u l=0.13u
 * dummy ck gates: the ck loads of tspc_div678's flops F1 and F2
-XDP1 dvdd lck dvdd dvdd sg13_lv_pmos w=2.6u l=0.13u      ; pmos gates on ck: F1 1.0 + 0.5, F2 0.6 + 0.5
-XDN1 vss lck vss vss sg13_lv_nmos w=2.4u l=0.13u         ; nmos gates on ck: 4 x 0.6 um
+XDP1 dvdd lck dvdd dvdd sg13_lv_pmos w=2.6u l=0.13u     ; pmos gates on ck: F1 1.0 + 0.5, F2 0.6 + 0.5
+XDN1 vss lck vss vss sg13_lv_nmos w=3.4u l=0.13u        ; nmos gates on ck: F1 1.2 + 0.5, F2 1.2 + 0.5
 Cwx4 x4 vss 1f
 Cwy4 y4 vss 1f
 Cwu4 u4 vss 1f
 Cwk4 k4 vss 0.5f
 Cwr4 r4 vss 0.5f
 Cwt4 t4 vss 0.5f
-Cwcd clk_d vss 3f                                        ; about 30 um of Metal2 to the pfd
+Cwcd clk_d vss 3f                                       ; about 30 um of Metal2 to the pfd
 .ends ref_buf

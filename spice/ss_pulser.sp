@@ -10,10 +10,11 @@
 * other way keep d1 still at the edges.
 * Tp: a ramp (cap_cmim charged by 2*Vgs/R_r, rppd) from 0 to one Vgs, detected by a copy of the
 * Vgs reference: Tp ~ C_r*R_r/2 plus the trip and gate delays, independent of ib. The ramp is
-* released ~1.3 ns into the hold (an RC delay of clkb), once the followers have settled on the
-* held value, and the pulse ends ~3.3 ns after clk_s falls (typical).
+* released ~1 ns into the hold (an RC delay of clkb), once the followers have settled on the
+* held value; the pulse current runs from ~1.8 to ~3.1 ns after clk_s falls (typical; to
+* ~4.4 ns at slow_hot).
 * hp > hn gives current INTO iout. gm<2:0> = gm2 gm1 gm0 (gm2 the MSB): gm = code/4 x nominal
-* (output segments 1, 2, 4 units against a 4-unit diode); code 4 is nominal, about 210 uA/V.
+* (output segments 1, 2, 4 units against a 4-unit diode); code 4 is nominal, about 240 uA/V.
 * en (1.8 V) high enables the pulses; with en low no current reaches iout.
 * Controls (clk_s, en, gm2..gm0) are 1.8 V CMOS. ib: 100 uA in from bias_cgm (NMOS diode).
 .subckt ss_pulser vdd vss hp hn clk_s en gm2 gm1 gm0 iout ib
@@ -30,9 +31,9 @@ XM1 y1 hp s1 s1 sg13_hv_pmos w=4u l=0.45u ; input at a fixed 20 uA; small, so li
 XM2 y2 hn s2 s2 sg13_hv_pmos w=4u l=0.45u ; as XM1
 XM3 s1 y1 vdd vdd sg13_hv_pmos w=4u l=0.45u ; feedback device: supplies I_b + I_R into s1; small gate keeps the loop fast
 XM4 s2 y2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XM3
-XMB1 y1 ib vss vss sg13_hv_nmos w=4u l=1u ; I_b = 20 uA (above I_R ~14 uA at full input)
+XMB1 y1 ib vss vss sg13_hv_nmos w=4u l=1u ; I_b = 20 uA (above I_R ~15 uA at full input)
 XMB2 y2 ib vss vss sg13_hv_nmos w=4u l=1u ; as XMB1
-XRDG s1 s2 vss rppd w=0.5u l=18.3u b=0 ; R_deg 9.5 kohm: gm = 2/R_deg ~210 uA/V, rppd like R1 of the filter (gm*R1 fixed)
+XRDG s1 s2 vss rppd w=0.5u l=16.2u b=0 ; R_deg 8.4 kohm: gm = 2/R_deg ~240 uA/V, rppd like R1 of the filter (gm*R1 fixed)
 XM3C d3 y1 vdd vdd sg13_hv_pmos w=4u l=0.45u ; copy of XM3: I_b + I_R
 XM4C d1 y2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; copy of XM4: I_b - I_R into d1
 XND3 d3 d3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ; diode for I_b + I_R
@@ -42,7 +43,7 @@ XNM3 d1 d3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ; takes I_b + I_R out of d1
 * copies it and sinks, the PMOS output copies I_f alone from a stiff gate line and sources:
 * iout gets 2*I_R x code/4. Only NMOS mirrors carry the signal to the output (fast); the PMOS
 * output gate line carries none, so it is bypassed and the switched segments do not disturb it.
-XMF d1 pgo mfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; I_f = 30 uA into d1 (4 P units, as the outputs at code 4); above 2*I_R ~27 uA at full input
+XMF d1 pgo mfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; I_f = 30 uA into d1 (4 P units, as the outputs at code 4); above 2*I_R ~28 uA at full input (30 at fast_cold: the peak clips there)
 XSP2 mfs vss vdd vdd sg13_hv_pmos w=4u l=0.45u ; always-on copy of the PMOS pulse switches (4 units)
 XND1 d1 d1 nd1s vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 4-unit diode, N unit 2u/0.5u (Vov ~0.15 V: iout down to 0.3 V)
 XSD1 nd1s vdd vss vss sg13_hv_nmos w=2u l=0.45u ; always-on copy of the pulse switches (4 units)
@@ -92,14 +93,14 @@ XRC2 vcp vcn vss rppd w=0.5u l=115u b=0 ; ~60 kohm
 XRC3 vcn vss vss rppd w=0.5u l=115u b=0 ; ~60 kohm
 XCCP vcp vss cap_cmim w=8u l=8u ; 96 fF: holds vcp while the clamps swap charge
 XCCN vcn vss cap_cmim w=8u l=8u ; 96 fF: holds vcn
-* per bit k: pn_k = /(rstn | cmpe | /gm_k) and pnb_k = /pn_k drive both sides: pn_k closes the
+* per bit k: pn_k = /(rsd | cmpe | /gm_k) and pnb_k = /pn_k drive both sides: pn_k closes the
 * NMOS pulse switch and opens the PMOS clamp, pnb_k closes the PMOS pulse switch and opens the
 * NMOS clamp. The NMOS side starts and stops as pn_k moves, the PMOS side one inverter later as
 * pnb_k moves: the two one-sided slivers (NMOS alone at the start, PMOS alone at the end) cancel.
 XN0A n0m gmb0 vdd vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 0, series PMOS (static input on top)
-XN0B n0n cmpe n0m vdd sg13_hv_pmos w=6u l=0.45u ; NOR3 bit 0, series PMOS
-XN0C pn0 rstn n0n vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 0, series PMOS next to the output: the start edge finds the stack above precharged
-XN0D pn0 rstn vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 0
+XN0B n0n cmpe n0m vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 0, series PMOS
+XN0C pn0 rsd n0n vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 0, series PMOS next to the output: the start edge finds the stack above precharged
+XN0D pn0 rsd vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 0
 XN0E pn0 gmb0 vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 0
 XN0F pn0 cmpe vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 0: ends the pulse
 XN0G pnb0 pn0 vdd vdd sg13_hv_pmos w=6u l=0.45u ; inverter: pnb0, strong: it sets the sliver length
@@ -107,9 +108,9 @@ XN0H pnb0 pn0 vss vss sg13_hv_nmos w=3u l=0.45u ; inverter: pnb0
 XG0P gmb0 gm0 vdd vdd sg13_hv_pmos w=1u l=0.45u ; static inverse of gm0
 XG0N gmb0 gm0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; static inverse of gm0
 XN1A n1m gmb1 vdd vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 1, series PMOS (static input on top)
-XN1B n1n cmpe n1m vdd sg13_hv_pmos w=6u l=0.45u ; NOR3 bit 1, series PMOS
-XN1C pn1 rstn n1n vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 1, series PMOS next to the output: the start edge finds the stack above precharged
-XN1D pn1 rstn vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 1
+XN1B n1n cmpe n1m vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 1, series PMOS
+XN1C pn1 rsd n1n vdd sg13_hv_pmos w=10u l=0.45u ; NOR3 bit 1, series PMOS next to the output: the start edge finds the stack above precharged
+XN1D pn1 rsd vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 1
 XN1E pn1 gmb1 vss vss sg13_hv_nmos w=1u l=0.45u ; NOR3 bit 1
 XN1F pn1 cmpe vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 1: ends the pulse
 XN1G pnb1 pn1 vdd vdd sg13_hv_pmos w=6u l=0.45u ; inverter: pnb1, strong: it sets the sliver length
@@ -117,9 +118,9 @@ XN1H pnb1 pn1 vss vss sg13_hv_nmos w=3u l=0.45u ; inverter: pnb1
 XG1P gmb1 gm1 vdd vdd sg13_hv_pmos w=1u l=0.45u ; static inverse of gm1
 XG1N gmb1 gm1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; static inverse of gm1
 XN2A n2m gmb2 vdd vdd sg13_hv_pmos w=20u l=0.45u ; NOR3 bit 2, series PMOS (static input on top)
-XN2B n2n cmpe n2m vdd sg13_hv_pmos w=12u l=0.45u ; NOR3 bit 2, series PMOS
-XN2C pn2 rstn n2n vdd sg13_hv_pmos w=20u l=0.45u ; NOR3 bit 2, series PMOS next to the output: the start edge finds the stack above precharged
-XN2D pn2 rstn vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 2
+XN2B n2n cmpe n2m vdd sg13_hv_pmos w=20u l=0.45u ; NOR3 bit 2, series PMOS
+XN2C pn2 rsd n2n vdd sg13_hv_pmos w=20u l=0.45u ; NOR3 bit 2, series PMOS next to the output: the start edge finds the stack above precharged
+XN2D pn2 rsd vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 2
 XN2E pn2 gmb2 vss vss sg13_hv_nmos w=2u l=0.45u ; NOR3 bit 2
 XN2F pn2 cmpe vss vss sg13_hv_nmos w=4u l=0.45u ; NOR3 bit 2: ends the pulse
 XN2G pnb2 pn2 vdd vdd sg13_hv_pmos w=12u l=0.45u ; inverter: pnb2, strong: it sets the sliver length
@@ -146,11 +147,11 @@ XMRC cmpo vdd cmc vss sg13_hv_nmos w=4u l=0.45u ; cascode (gate at vdd): the fal
 XMRD cmc ramp vss vss sg13_hv_nmos w=4u l=0.45u ; trip device, a copy of XMV1: its current passes the load's once ramp > vg1
 XIC1P cmpb cmpo vdd vdd sg13_hv_pmos w=2u l=0.45u ; high threshold (~1.1 V): cmpo need not fall far
 XIC1N cmpb cmpo vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XIC1P
-XIC2P cmpok cmpb vdd vdd sg13_hv_pmos w=2u l=0.45u ; buffer
-XIC2N cmpok cmpb vss vss sg13_hv_nmos w=2u l=0.45u ; as XIC2P
-XIC3P cmpe cmpok vdd vdd sg13_hv_pmos w=8u l=0.45u ; cmpe rises at the trip and ends the pulse through the NOR3 NMOS
-XIC3N cmpe cmpok vss vss sg13_hv_nmos w=3u l=0.45u ; as XIC3P
-* ---------------- start: ~1.3 ns into the hold, once the transconductor has settled ----------------
+XIC2P cmpok cmpb vdd vdd sg13_hv_pmos w=3u l=0.45u ; buffer
+XIC2N cmpok cmpb vss vss sg13_hv_nmos w=3u l=0.45u ; as XIC2P
+XIC3P cmpe cmpok vdd vdd sg13_hv_pmos w=12u l=0.45u ; cmpe rises at the trip and ends the pulse through the NOR3 NMOS
+XIC3N cmpe cmpok vss vss sg13_hv_nmos w=4u l=0.45u ; as XIC3P
+* ---------------- start: ~1 ns into the hold, once the transconductor has settled ----------------
 * clkb through an RC (rppd, cap_cmim) and two inverters gives dly, high from ~1 ns after
 * clk_s falls; the ramp is released when clkb, dly and en are all high (rel). The start delay
 * needs no accuracy: Tp is timed from the same release.
@@ -162,13 +163,17 @@ XID1P dlb dlr vdd vdd sg13_hv_pmos w=1u l=0.5u ; slow input edge: small devices 
 XID1N dlb dlr vss vss sg13_hv_nmos w=0.5u l=0.5u ; as XID1P
 XID2P dly dlb vdd vdd sg13_hv_pmos w=2u l=0.45u ; dly high ~1 ns after clkb rises
 XID2N dly dlb vss vss sg13_hv_nmos w=1u l=0.45u ; as XID2P
-XRSA rstn clkb vdd vdd sg13_hv_pmos w=4u l=0.45u ; NAND3: rstn low (ramp released) in the hold after the delay, with en high
-XRSB rstn dly vdd vdd sg13_hv_pmos w=4u l=0.45u ; NAND3
-XRSE rstn en vdd vdd sg13_hv_pmos w=4u l=0.45u ; NAND3: en low holds the ramp reset and the pulse off
+XRSA rstn clkb vdd vdd sg13_hv_pmos w=2u l=0.45u ; NAND3: rstn low (ramp released) in the hold after the delay, with en high
+XRSB rstn dly vdd vdd sg13_hv_pmos w=2u l=0.45u ; NAND3
+XRSE rstn en vdd vdd sg13_hv_pmos w=2u l=0.45u ; NAND3: en low holds the ramp reset and the pulse off
 XRSC rstn clkb rsm vss sg13_hv_nmos w=6u l=0.45u ; NAND3 stack
 XRSD rsm dly rsn vss sg13_hv_nmos w=6u l=0.45u ; NAND3 stack
 XRSF rsn en vss vss sg13_hv_nmos w=6u l=0.45u ; NAND3 stack
 XREP rel rstn vdd vdd sg13_hv_pmos w=1u l=0.45u ; rel = /rstn (resets the trip node)
+XRBP rsb rstn vdd vdd sg13_hv_pmos w=4u l=0.45u ; rstn buffered for the NOR3s, so rstn itself (ramp release) stays lightly loaded
+XRBN rsb rstn vss vss sg13_hv_nmos w=2u l=0.45u ; as XRBP
+XRDP rsd rsb vdd vdd sg13_hv_pmos w=8u l=0.45u ; rsd: NOR3 inputs (~44u of gate)
+XRDN rsd rsb vss vss sg13_hv_nmos w=8u l=0.45u ; as XRDP (its falling edge starts the pulse)
 XREN rel rstn vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XREP
 * ---------------- estimated wire capacitance ----------------
 Cws1 s1 vss 1f ; ~10 um
@@ -193,7 +198,9 @@ Cwcp cmpb vss 1f ; ~10 um
 Cwcb clkb vss 1f ; ~10 um
 Cwdl dlb vss 1f ; ~10 um
 Cwdy dly vss 1f ; ~10 um
-Cwrs rstn vss 2f ; ~20 um to four gates
+Cwrs rstn vss 1f ; ~10 um
+Cwrb rsb vss 1f ; ~10 um
+Cwrd rsd vss 3f ; ~30 um to six gates
 Cwrl rel vss 1f ; ~10 um
 Cwpg pg vss 3f ; ~30 um of bias line
 Cwn0 pn0 vss 1f ; ~10 um
