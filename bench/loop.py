@@ -15,7 +15,9 @@ Run by signoff as a command bench (cells: every leaf block). It
        dz_margin_ps  least of (DZ - |eps|) and (T/2 at 3.2 GHz - DZ - |eps|), with eps the mean
                      time from clk_d to divclk at the pfd in lock, and DZ the pfd's dead zone at
                      this corner from a run of the pfd alone (bench/pfd.py's measurement);
-     and prints run_min, the wall time of the main run.
+     and prints run_min, the wall time of the main run. lock_us, helper_pulses, power_mw and
+     dz_margin_ps are printed only when the loop locks inside the run (else their rows read
+     'not measured'); the same quantities then follow as unlocked_*.
 Writes lock.csv (edge time, phase error) and vctrl.csv into $SIGNOFF_DIR for bench/plot_lock.py.
 Exits non-zero, with the reason, when a simulation fails or a figure can't be measured.
 """
@@ -65,6 +67,10 @@ def deck(name, band, t_end_ns, preset_ns, saves):
         f'.include "{NETLIST}"',
         f'.include "{ROOT}/spice/ring_vco.sp"',
         f'.include "{ROOT}/spice/tusring.sp"',
+        # 1 Gohm from every node to ground: the operating point of the whole deck failed in some
+        # bands without it (an npn13G2 at 0 V takes a NaN in its thermal node while ngspice
+        # steps the sources; doc/notes/loop-op-rshunt.md); 1 nA at 1 V changes nothing measured
+        ".option rshunt=1e9",
         "Vvdd vdd 0 {vdd}",
         "Vdvdd dvdd 0 {dvdd}",
         # ideal 100 MHz reference, 1.2 V, 100 ps edges; first rising edge at 2 ns

@@ -1,5 +1,6 @@
 * fll_cp: charge pump of the frequency helper, on vdd (1.8 V), with its own 1.2 -> 1.8 V shifter.
-* up (1.2 V) sources about 300 uA into iout (vctrl, 0.3 to 1.5 V); dn sinks about 300 uA.
+* up (1.2 V) sources about 75 uA into iout (vctrl, 0.3 to 1.5 V); dn sinks about 75 uA
+* (was 300 uA: doc/notes/loop-helper-limit-cycle.md).
 * Switches sit at the sources' far ends (vdd side of the PMOS source, vss side of the NMOS
 * sink): when off, no current flows, the sources' gates stay biased (decoupled by cap_cmim)
 * and their drains stay at iout, so no switch charge is shared into iout. The far nodes sp and
@@ -52,8 +53,8 @@ XCNB ib vss cap_cmim w=26u l=26u                   ; about 1 pF: holds the sink'
 XCPB vdd pb cap_cmim w=26u l=26u                   ; about 1 pF: holds the source's gate
 * ---- pump ----
 XPS sp gup vdd vdd sg13_hv_pmos w=5u l=0.45u m=3   ; source switch (x3), on while up; about 0.6 kohm
-XPC iout pb sp vdd sg13_hv_pmos w=12.5u l=0.45u m=3 ; source, about 300 uA: x3.75 the diode, as it runs at lower Vsd; short: little charge at sp
-XNC iout ib sn vss sg13_hv_nmos w=10u l=0.45u m=3  ; sink, 300 uA (x3 the diode); short: little charge at sn
+XPC iout pb sp vdd sg13_hv_pmos w=9.4u l=0.45u ; source, about 75 uA: x0.94 the diode (x0.75 and 1.25 for its lower Vsd); one kick must move the phase by less than the dead zone (doc/notes/loop-helper-limit-cycle.md)
+XNC iout ib sn vss sg13_hv_nmos w=7.5u l=0.45u ; sink, 75 uA (x0.75 the diode), as XPC
 XNS sn gdn vss vss sg13_hv_nmos w=12u l=0.45u m=3  ; sink switch (x3), on while dn (1.2 V gate); about 0.15 kohm
 * ---- estimated wire capacitance (about 5 to 40 um of Metal1/2 a node at 0.1 fF/um) ----
 Cw1 usb vss 0.5f

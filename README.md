@@ -22,7 +22,29 @@ hand-written transistor subcircuit under `spice/`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the first cut: transistor schematics with estimated wire loads, typ / slow_hot /
+fast_cold. Each comes from `signoff sim signoff/tusring.toml BENCH --corner C` on 2026-12-21
+(ring, tuning, pfd, divider, loop) and was repeated by `signoff run signoff/tusring.toml` on a
+clean clone that day, except the loop rows after the pump change (see the loop's note). What is
+not met or not built stands in `signoff/pending`.
+
+| Row | Limit | typ | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|
+| stage_gain (V/V) | ≥ 2 | 2.88 | 2.72 | 2.99 | met |
+| startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.99 | 2.50 | 3.35 | met |
+| node_phase (deg) | 115 to 125 | 119.98 | 119.98 | 119.98 | met |
+| ring_prediction (%) | ≤ 10 | 3.74 | 3.85 | 3.41 | met |
+| range_low: fmin (GHz) | ≤ 2.4 | 1.829 | 1.524 | 2.211 | met |
+| range_high: fmax (GHz) | ≥ 3.2 | 4.099 | 3.400 | 4.892 | met |
+| band_overlap (%) | ≥ 10 | 60.0 | 52.4 | 66.5 | met |
+| divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
+| dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
+| tr_lock_typ, tr_lock (us) | ≤ 3 | no lock in 1.1 us | 0.748 | see pending | **pending** |
+| helper_silent (pulses) | 0 | not locked | 0 | see pending | **pending** |
+| dead_zone_margin (ps) | ≥ 10 | not locked | 18.8 | see pending | **pending** |
+| power (mW), typ | ≤ 28 | 20.0 unlocked | (16.7) | | **pending** |
+| model, logic, spur, duty cycle, agreement rows | | not built yet | | | **pending** |
+
 
 ## Two commands
 

@@ -11,4 +11,5 @@ in both halves no longer cancels while it recovers.
 **Fix.** Only NMOS mirrors carry the signal: both halves' currents meet in one NMOS diode node d1
 with a fixed current I_f; the PMOS segments copy I_f alone from a gate line bypassed by 1.2 pF,
 which their switching barely moves. Dummy NMOS segments switched the other way return the channel
-charge the output segments take from d1. Zero-input charge after the fix (sspd bench, typ): 0.57 fC.
+charge the output segments take from d1. Zero-input charge per cycle, final design (sspd bench,
+2026-12-21): -0.13 fC typ, +2.56 fC slow_hot, -1.70 fC fast_cold.

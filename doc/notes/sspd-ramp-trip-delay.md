@@ -11,6 +11,7 @@ inverter's threshold, and each hv gate after it adds 0.1 to 0.25 ns.
 (cut by cmpb), and a PMOS-pair comparator against vg1 (slower: its 8u gates loaded the ramp and
 its hv PMOS pair needs ~0.35 V to switch fully). The cascode and regenerative load stay.
 
-**Status.** Open. What the loop needs is gm*Tp, which moves less over corners than Tp (see the
-bench's kpd_ua_per_rad). A faster trip (a preamplifier biased from ib) would bring Tp closer to
-C_r*R_r.
+**Status.** Open. Tp (sspd bench, 2026-12-21): 0.91 ns fast_cold, 1.11 ns typ, 1.63 ns slow_hot,
+where C_r*R_r alone moves 0.81 to 1.21. gm*Tp, what the loop needs, moves less: Kpd 3.42,
+2.90, 2.57 uA/rad. A faster trip (a preamplifier biased from ib) would bring Tp closer to
+C_r*R_r/2.
