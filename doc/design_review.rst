@@ -10,7 +10,11 @@ where it stands. A figure names the run that made it.
 If the helper's charge at a phase error near one ring period is smaller than the sampler's peak
 charge, the two balance: the helper pumps for ever and lock is never declared. Rule (now part of
 the helper's sizing): the helper's charge at an error of 0.7 T must exceed the sampler's peak
-charge A_s·gm·Tp with margin, at every N and corner. CASE1_STATUS
+charge A_s·gm·Tp with margin, at every N and corner. Status: still open (listed). The case held: in an exploration run of the whole deck at typ the
+pulser gave 10 to 21 fC a cycle and the 300 uA pump over 100 fC even at the dead zone's edge,
+which in turn threw the loop across the dead zone (doc/notes/loop-helper-limit-cycle.md); at
+75 uA the pump gives about 31 fC at 0.7 T by its sizing, not yet measured. The initial-phase
+sweep of the lock benches is not built.
 
 2. A real frequency error drops lock before the monitor can flag it
 -------------------------------------------------------------------
@@ -25,14 +29,17 @@ offset. Not built yet: the logic comes with a later issue (listed in ``signoff/p
 At one output frequency K_vco follows f·ΔC/C, and the bank moves C to make up for the ring's
 process spread, so K_vco for one N varies about 1.5:1 across corners, a term the plan's table
 lacks. Rule for the model and logic: the gm trim is loaded from a table indexed by N and the band
-in use. CASE3_STATUS
+in use. Status: not built yet (model and logic; listed). The tuning bench measures K_vco near 3.2 GHz at
+777 MHz/V typ, 450 slow_hot and 1654 fast_cold (2026-12-21), a wider spread than the case
+assumed, so the case holds and more so.
 
 4. Bands too narrow to hold lock over drift at N = 24
 ------------------------------------------------------
 With the varactor's ΔC about 2 bank LSBs, a fast_cold part at 2.4 GHz has little of its band's
 half-span left for 3 % of drift after half a step and the count error. Rule: the varactor's ΔC
 is about 3.5 LSBs; a model case locks half a step off the band's centre and drifts 3 % each way.
-CASE4_STATUS
+Status: still open (listed). The varactor's change is 3.0 bank LSBs (ring bench design), short of
+the 3.5 the case asks; the drift case needs the model.
 
 5. Loss of the reference can't be reported
 ------------------------------------------
