@@ -24,8 +24,9 @@ hand-written transistor subcircuit under `spice/`.
 
 Figures of the first cut: transistor schematics with estimated wire loads, typ / slow_hot /
 fast_cold. Each comes from `signoff sim signoff/tusring.toml BENCH --corner C` on 2026-12-21
-(ring, tuning, pfd, divider, loop) and was repeated by `signoff run signoff/tusring.toml` on a
-clean clone that day, except the loop rows after the pump change (see the loop's note). What is
+(ring, tuning, pfd, divider, loop). A `signoff run signoff/tusring.toml` on a clean clone that
+day repeated the block rows, except the divider at fast_cold, whose bench passed its time limit
+on a loaded machine; the loop rows changed after it (the pump change, see the loop's note). What is
 not met or not built stands in `signoff/pending`.
 
 | Row | Limit | typ | slow_hot | fast_cold | Status |
