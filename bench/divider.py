@@ -8,20 +8,19 @@ Counting (row divider_range, figure `miscounts`): an ideal differential sine at 
 levels (common mode vdd-0.2 V, 0.15 V amplitude per side) drives the chain at
 f_in = 1.1 x the ring's top frequency at the corner. The top frequencies are the plan's
 (architecture, R2/R3): 4.1 GHz typ, 5.1 GHz fast_cold, 3.3 GHz slow_hot, taken by
-SIGNOFF_CORNER. For each N = 24, 28, 32 one deck holds eight copies of the chain, each started from a set
-state (.ic on both latches of each cml_div2 and on the TSPC's four flop outputs): each of the
-four states of each divide-by-2 twice, each of the eight prescaler/toggle states of the TSPC
-once. One deck holds three copies (one per N) started at another ratio, with nsel switched
-mid-count to N. One deck runs three copies (N = 24, 28, 32) at the ring's bottom, 1.5 GHz.
-After a settling allowance (N + 16 input cycles; for the switched copies two new output
-periods plus 8 cycles after the switch), every output period in a window of 3N input cycles is
-counted in input cycles (period x f_in, rounded); each differs from N by |counted - N|
-edges. A window holding fewer periods than it must counts N for each missing one, and an
-output excursion that crosses 20% or 80% of dvdd but not 50% (a glitch) counts one.
-miscounts is the sum over all runs; runs the number of copies counted.
+SIGNOFF_CORNER. For each N = 24, 28, 32 one deck holds eight copies of the chain, each
+started from a set state (.ic on both latches of each cml_div2 and on the TSPC's four flop
+outputs): each of the four states of each divide-by-2 twice, each of the eight
+prescaler/toggle states of the TSPC once. One deck holds three copies (one per N) started at
+another ratio, with nsel switched mid-count to N. One deck runs three copies (N = 24, 28, 32)
+at the ring's bottom, 1.5 GHz. After a settling allowance (N + 16 input cycles; for the
+switched copies two new output periods plus 8 cycles after the switch), every output period
+in a window of 3N input cycles is counted in input cycles (period x f_in, rounded); each
+differs from N by |counted - N| edges. A window holding fewer periods than it must counts N
+for each missing one, and an output excursion that crosses 20% or 80% of dvdd but not 50%
+(a glitch) counts one. miscounts is the sum over all runs; runs the number of copies counted.
 (The couplers of the second divider get .ic levels matching their settled charge for the
-set state; with their 24 ns time constant they would otherwise begin from the charge of a
-static state, which no running divider has.)
+set state, as a running divider has them, rather than the charge of a static state.)
 
 Path delay (`path_delay_ps`): one chain at 3.2 GHz in, N = 32, 200 points a cycle: from the
 rising crossing of ckp over ckn to tspc out rising through dvdd/2, taken stage by stage
@@ -33,9 +32,14 @@ loads 90 fF on clk_s (estimate: ss_sampler's two 12 um switches and inverter, ss
 ss_cmp's inverters), 8 fF on clk_d and on tspc out (a pfd input each), 20 fF on clk_l.
 clks_delay_ps: ref rising through dvdd/2 to clk_s falling through 2/3 vdd, where ss_sampler's
 switches open (1.2 V at typ, by its own note); clkd_delay_ps: ref rising to clk_d rising
-through dvdd/2. residual_ps = clkd_delay - (clks_delay + path_delay - 25 ps): the sampler
-holds the ring when its switches open, the ring edge reaches iso_buf's output 25 ps
-(estimate) later, and the divided clock reaches the pfd path_delay after the ring edge.
+through dvdd/2. In lock the ring's zero crossing at iso_buf's input lies TD before the
+switches open: TD = the sampler's lock delay to clk_s's 50 % point (bench sspd,
+lock_delay_ps with an ideal 50 ps clk_s ramp: 91.6 ps typ, 113.4 slow_hot, 73.5 fast_cold)
+less the 8.3 ps from 2/3 vdd to 50 % on that ramp. The divided clock reaches the pfd
+path_delay after that ring edge, so residual_ps = clkd_delay - (clks_delay + path_delay - TD).
+residual_iso25_ps uses the plan's 25 ps iso_buf estimate for TD instead. (Both assume the
+divider counts the ring crossing the sampler locks to: ckp/ckn wired so that ckp rises over
+ckn at that crossing.)
 """
 import os
 import subprocess
@@ -46,7 +50,13 @@ import numpy as np
 F_TOP_GHZ = {"typ": 4.1, "fast_cold": 5.1, "slow_hot": 3.3}   # the plan's ring top by corner
 F_BOTTOM_GHZ = 1.5                                             # the ring's bottom (slow_hot)
 F_DELAY_GHZ = 3.2                                              # path delay measured here
-ISO_BUF_PS = 25.0                                              # iso_buf delay estimate
+ISO_BUF_PS = 25.0                                              # the plan's iso_buf delay estimate
+# ring zero crossing (falling, at iso_buf's input) to clk_s's falling 50 % point in lock: the
+# sampler's lock delay, bench sspd (lock_delay_ps, ideal 50 ps clk_s edges, runs of 2026-12-21)
+LOCK_DELAY_PS = {"typ": 91.6, "slow_hot": 113.4, "fast_cold": 73.5}
+# ss_sampler's switches open at 2/3 vdd (1.2 V typ, its own note): 8.3 ps before the 50 % point
+# of sspd's 50 ps ramp
+OPEN_BEFORE_50_PS = 8.3
 NSEL = {24: "00", 28: "01", 32: "10"}                          # nsel1 nsel0
 NSEL_FROM = {24: 32, 28: 24, 32: 28}                           # switched copy: start ratio
 SETTLE_EXTRA = 16                                              # input cycles beyond N
@@ -90,14 +100,17 @@ def run(name, deck):
     return text
 
 
-def load(name, ncols):
-    """Read wrdata output NAME.txt: time column, then one value column per vector."""
+def load(name, ncols, tend):
+    """Read wrdata output NAME.txt (time, then one value column per vector) and delete it."""
     path = os.path.join(SDIR, name + ".txt")
     if not os.path.exists(path):
         fail("no data from %s" % name)
     d = np.loadtxt(path)
+    os.remove(path)                       # waveforms are not kept
     if d.ndim != 2 or d.shape[1] != 2 * ncols or d.shape[0] < 100:
         fail("data from %s has the wrong shape %s" % (name, d.shape))
+    if d[-1, 0] < 0.999 * tend:
+        fail("%s stopped early at %.4g s" % (name, d[-1, 0]))
     return d[:, 0], d[:, 1::2]
 
 
@@ -113,7 +126,7 @@ def crossings(t, x, th, rising=True):
 HEAD = '.include "%s"\n.include "%s"\n.option method=trap\n' % (HEADER, NETLIST)
 
 
-def chain(k, nsel_nets, ib=True):
+def chain(k, nsel_nets):
     """One divider chain, copy k, ring input ckp/ckn, nsel nets (s0, s1), load on out."""
     s0, s1 = nsel_nets
     return ("iba{k} vdd iba{k} 100u\nibb{k} vdd ibb{k} 100u\n"
@@ -136,21 +149,15 @@ def nsel_src(name, code):
 
 
 # ---------------------------------------------------------------- operating point
-# one cml_div2 with its clock at rest, and ref_buf: the bias levels for the couplers' .ic
+# one cml_div2 with its clock at rest: the bias level for the couplers' .ic
 op_deck = HEAD + ring(F_IN) + "iba0 vdd iba0 100u\nX1_0 vdd 0 ckp ckn q1p0 q1n0 iba0 cml_div2\n"
-if HAS_REF_BUF:
-    op_deck += "vref ref 0 0\nXR vdd dvdd 0 ref clk_s clk_d clk_l ref_buf\n"
 op_deck += (".control\nop\nlet o1 = v(vdd)\nlet o2 = v(dvdd)\nlet o3 = v(iba0)\n"
             "echo \"OPV $&o1 $&o2 $&o3\"\n")
-if HAS_REF_BUF:
-    op_deck += "let o5 = v(xr.ibr)\necho \"OPR $&o5\"\n"
 op_deck += ".endc\n.end\n"
 out = run("op", "* divider bench: operating point of the bias levels\n" + op_deck)
 try:
     VDD, DVDD, VIB = [float(x) for x in
                       [l for l in out.splitlines() if l.startswith("OPV")][0].split()[1:4]]
-    if HAS_REF_BUF:
-        VIBR = float([l for l in out.splitlines() if l.startswith("OPR")][0].split()[1])
 except (IndexError, ValueError):
     fail("operating point values missing (see op.log)")
 
@@ -216,7 +223,7 @@ for n in (24, 28, 32):
     deck += ".control\ntran %.4g %.6g\nwrdata N%d.txt %s\n.endc\n.end\n" % (
         1 / F_IN / 50, t_end + 0.3e-9, n, " ".join("v(out%d)" % k for k in range(8)))
     run("N%d" % n, deck)
-    t, v = load("N%d" % n, 8)
+    t, v = load("N%d" % n, 8, t_end + 0.3e-9)
     for k in range(8):
         miss, per = count(t, v[:, k], t_settle, t_end, F_IN, n)
         total_miss += miss
@@ -243,7 +250,7 @@ for j, n in enumerate((24, 28, 32)):
 deck += ".control\ntran %.4g %.6g\nwrdata nsel.txt v(out0) v(out1) v(out2)\n.endc\n.end\n" % (
     1 / F_IN / 50, tstop + 0.3e-9)
 run("nsel", deck)
-t, v = load("nsel", 3)
+t, v = load("nsel", 3, tstop + 0.3e-9)
 for j, n in enumerate((24, 28, 32)):
     miss, per = count(t, v[:, j], win[n][0], win[n][1], F_IN, n)
     total_miss += miss
@@ -262,7 +269,7 @@ for j, n in enumerate((24, 28, 32)):
 deck += ".control\ntran %.4g %.6g\nwrdata bottom.txt v(out0) v(out1) v(out2)\n.endc\n.end\n" % (
     1 / fb / 50, t_end + 0.3e-9)
 run("bottom", deck)
-t, v = load("bottom", 3)
+t, v = load("bottom", 3, t_end + 0.3e-9)
 for j, n in enumerate((24, 28, 32)):
     miss, per = count(t, v[:, j], t_settle, t_end, fb, n)
     total_miss += miss
@@ -295,7 +302,7 @@ deck += (".control\ntran %.4g %.6g\n"
          "wrdata delay.txt v(ckp)-v(ckn) v(q1p0)-v(q1n0) v(q2p0)-v(q2n0) v(ck0) v(out0)\n"
          ".endc\n.end\n") % ((1 / fd / 200, tstop) + (t_settle, tstop) * 4)
 out = run("delay", deck)
-t, v = load("delay", 5)
+t, v = load("delay", 5, tstop)
 ring_x = crossings(t, v[:, 0], 0.0)
 q1_x = np.sort(np.r_[crossings(t, v[:, 1], 0.0), crossings(t, v[:, 1], 0.0, False)])
 q2_x = np.sort(np.r_[crossings(t, v[:, 2], 0.0), crossings(t, v[:, 2], 0.0, False)])
@@ -332,24 +339,22 @@ except (IndexError, ValueError):
 
 # ---------------------------------------------------------------- ref_buf
 if HAS_REF_BUF:
-    tstop = 122e-9
+    tstop = 42e-9
     deck = "* divider bench: ref_buf at 100 MHz\n" + HEAD
     deck += ("vdd vdd 0 {vdd}\nvdvdd dvdd 0 {dvdd}\n"
              "vref ref 0 pulse(0 {dvdd} 2n 100p 100p 4.9n 10n)\n"
              "XR vdd dvdd 0 ref clk_s clk_d clk_l ref_buf\n"
              "Cs clk_s 0 90f\nCd clk_d 0 8f\nCl clk_l 0 20f\n")
-    deck += (".ic v(xr.c1p)=%.4f v(xr.c1n)=%.4f v(xr.c2p)=%.4f v(xr.c2n)=%.4f\n"
-             % (VIBR - 0.16, VIBR + 0.16, VIBR - 0.16, VIBR + 0.16))
-    deck += (".control\ntran 2p %.6g\nmeas tran irv avg i(vdd) from=60n to=120n\n"
-             "meas tran ird avg i(vdvdd) from=60n to=120n\necho \"PWR $&irv $&ird\"\n"
+    deck += (".control\ntran 2p %.6g\nmeas tran irv avg i(vdd) from=20n to=40n\n"
+             "meas tran ird avg i(vdvdd) from=20n to=40n\necho \"PWR $&irv $&ird\"\n"
              "wrdata refbuf.txt v(ref) v(clk_s) v(clk_d) v(clk_l)\n.endc\n.end\n" % tstop)
     out = run("refbuf", deck)
-    t, v = load("refbuf", 4)
+    t, v = load("refbuf", 4, tstop)
     ref_x = crossings(t, v[:, 0], DVDD / 2)
     cs_x = crossings(t, v[:, 1], VDD * 2 / 3, False)
     cd_x = crossings(t, v[:, 2], DVDD / 2)
     cl_x = crossings(t, v[:, 3], DVDD / 2)
-    ref_x = ref_x[(ref_x > 100e-9) & (ref_x < 118e-9)]
+    ref_x = ref_x[(ref_x > 20e-9) & (ref_x < 38e-9)]
     if len(ref_x) < 2:
         fail("ref_buf: reference edges missing")
 
@@ -388,7 +393,8 @@ if HAS_REF_BUF:
     print("clks_delay_ps = %.1f" % clks)
     print("clkd_delay_ps = %.1f" % clkd)
     print("clkl_delay_ps = %.1f" % clkl)
-    print("residual_ps = %.1f" % (clkd - (clks + sd[4] - ISO_BUF_PS)))
+    print("residual_ps = %.1f" % (clkd - (clks + sd[4] - (LOCK_DELAY_PS[CORNER] - OPEN_BEFORE_50_PS))))
+    print("residual_iso25_ps = %.1f" % (clkd - (clks + sd[4] - ISO_BUF_PS)))
     print("ref_buf_power_mw = %.3f" % ((irv * VDD + ird * DVDD) * 1e3))
 else:
     sys.stderr.write("divider bench: ref_buf is not among this bench's cells: "

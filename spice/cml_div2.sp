@@ -10,10 +10,10 @@
 * cap_cmim couplers and the clock bases sit at the bias diode's level (VBE + 0.2 V). The
 * clock pairs then sit 0.1 to 0.3 V forward on their base-collector junction, far from
 * conduction, and the tails keep 0.2 V across a resistor.
-* The couplers' time constant (24 ns) is long so that ref_buf's replica of this cell, clocked
-* at 100 MHz, still sees full clock levels at each edge (doc/notes/divider-replica-coupler-droop.md).
+* The couplers' time constant is 2.5 ns: from a static start the clock levels centre within
+* about 8 ns (doc/notes/divider-replica-coupler-droop.md).
 * Current at typical: followers 2 x 0.1 mA, latch tails about 2 x 0.2 mA (the clock's peak
-* lifts the tail node), bias 0.1 mA: 0.70 mA, 1.27 mW a stage (bench divider, typ).
+* lifts the tail node), bias 0.1 mA: 0.69 mA, 1.24 mW a stage (bench divider, typ).
 * npn13G2 with selft=0: under 0.5 mW a device, self-heating is a few kelvin; with the kit's
 * selft=1 the operating point meets a NaN in the thermal node (doc/notes/divider-hbt-selfheating-op.md).
 .subckt cml_div2 vdd vss ckp ckn qp qn ib
@@ -29,13 +29,13 @@ XQFP vdd ckp ep vss npn13G2 Nx=1 selft=0             ; follower, smallest device
 XQFN vdd ckn en vss npn13G2 Nx=1 selft=0
 XRFP ep vss vss rppd w=0.5u l=15.3u                  ; 8 kohm pull-down: about 0.1 mA, slews 15 fF by 0.3 V at 5.6 GHz
 XRFN en vss vss rppd w=0.5u l=15.3u
-Cwep ep vss 6f                                       ; about 20 um of Metal2 (2 fF) and the coupler's bottom plate (4 fF)
-Cwen en vss 6f
+Cwep ep vss 3f                                       ; about 20 um of Metal2 (2 fF) and the coupler's bottom plate (1 fF)
+Cwen en vss 3f
 * ---- couplers: lift the clock to the clock pairs' bias ----
-XCCP ep cbp cap_cmim w=20u l=20u                     ; 0.6 pF: 98% of the swing passes; with 40 k a 24 ns time constant
-XCCN en cbn cap_cmim w=20u l=20u
-XRCP ib cbp vss rhigh w=0.5u l=13.4u                 ; 40 kohm bias feed: 24 ns, so ref_buf's copy holds its level
-XRCN ib cbn vss rhigh w=0.5u l=13.4u                 ; over a 5 ns half period at 100 MHz (droop 19%)
+XCCP ep cbp cap_cmim w=8.2u l=8.2u                   ; 100 fF: 93% of the swing passes to the clock bases (about 8 fF)
+XCCN en cbn cap_cmim w=8.2u l=8.2u
+XRCP ib cbp vss rhigh w=0.5u l=7u                    ; 23 kohm bias feed: 2.5 ns, a corner at 65 MHz, 20x below the ring's bottom
+XRCN ib cbn vss rhigh w=0.5u l=7u
 Cwcp cbp vss 3f                                      ; about 30 um of Metal2 to four clock bases
 Cwcn cbn vss 3f
 

@@ -12,21 +12,21 @@
 .subckt lvl_shift vdd dvdd vss inp inn out
 
 * ---- preamp: npn pair, resistor tail (the emitters sit at 0.85 V: the current holds +-10%) ----
-XQA xo inp ex vss npn13G2 Nx=1 selft=0              ; smallest device: a few fF on the divider's output
+XQA xo inp ex vss npn13G2 Nx=1 selft=0               ; smallest device: a few fF on the divider's output
 XQB xi inn ex vss npn13G2 Nx=1 selft=0
 XRT ex vss vss rppd w=0.5u l=10.7u                   ; 5.6 kohm: (1.65 - 0.8) V / 5.6 k = 0.15 mA
 XRLA vdd xo vss rppd w=0.5u l=6.23u                  ; 3.3 kohm: 0.5 V per side; base-collector at most +0.5 V
-XRLB vdd xi vss rppd w=0.5u l=6.23u                 
-Cwex ex vss 1f                                      ; about 10 um of Metal1
+XRLB vdd xi vss rppd w=0.5u l=6.23u
+Cwex ex vss 1f                                       ; about 10 um of Metal1
 Cwxo xo vss 1f
 Cwxi xi vss 1f
 
 * ---- followers: 1.3..1.8 V down to 0.5..1.0 V, under dvdd at every corner ----
-XQEA vdd xo ea vss npn13G2 Nx=1 selft=0             ; follower
+XQEA vdd xo ea vss npn13G2 Nx=1 selft=0              ; follower
 XQEB vdd xi eb vss npn13G2 Nx=1 selft=0
 XREA ea vss vss rppd w=0.5u l=38.7u                  ; 20 kohm: about 40 uA
-XREB eb vss vss rppd w=0.5u l=38.7u                 
-Cwea ea vss 2f                                      ; about 20 um of Metal1 to the nmos pair
+XREB eb vss vss rppd w=0.5u l=38.7u
+Cwea ea vss 2f                                       ; about 20 um of Metal1 to the nmos pair
 Cweb eb vss 2f
 
 * ---- lv comparator: nmos pair, pmos mirror, nmos tail biased from a resistor ----
@@ -34,19 +34,19 @@ XRBN dvdd nb vss rppd w=0.5u l=34.5u                 ; 18 kohm: about 35 uA into
 XMB nb nb vss vss sg13_lv_nmos w=1.0u l=0.5u         ; tail mirror diode, long for a steady mirror
 XMT tl nb vss vss sg13_lv_nmos w=4.0u l=0.5u         ; tail: 4x the diode, about 140 uA
 XMN1 m1 ea tl vss sg13_lv_nmos w=1.0u l=0.13u        ; pair: small, the followers drive it
-XMN2 o1 eb tl vss sg13_lv_nmos w=1.0u l=0.13u       
+XMN2 o1 eb tl vss sg13_lv_nmos w=1.0u l=0.13u
 XMP1 m1 m1 dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u     ; mirror
-XMP2 o1 m1 dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u    
-Cwnb nb vss 1f                                      ; about 10 um of Metal1
+XMP2 o1 m1 dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u
+Cwnb nb vss 1f                                       ; about 10 um of Metal1
 Cwtl tl vss 1f
 Cwm1 m1 vss 1f
 Cwo1 o1 vss 1f
 
 * ---- squaring and output drive ----
-XM2N o2 o1 vss vss sg13_lv_nmos w=0.6u l=0.13u      ; small: the comparator's output is weak
+XM2N o2 o1 vss vss sg13_lv_nmos w=0.6u l=0.13u       ; small: the comparator's output is weak
 XM2P o2 o1 dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u
-Cwo2 o2 vss 1f                                      ; about 10 um of Metal1
-XM3N out o2 vss vss sg13_lv_nmos w=1.5u l=0.13u     ; drives the TSPC's three ck inputs (about 15 fF)
+Cwo2 o2 vss 1f                                       ; about 10 um of Metal1
+XM3N out o2 vss vss sg13_lv_nmos w=1.5u l=0.13u      ; drives the TSPC's three ck inputs (about 15 fF)
 XM3P out o2 dvdd dvdd sg13_lv_pmos w=3.0u l=0.13u
-Cwo out vss 3f                                      ; about 30 um of Metal2 to the TSPC
+Cwo out vss 3f                                       ; about 30 um of Metal2 to the TSPC
 .ends lvl_shift

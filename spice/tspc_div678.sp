@@ -12,8 +12,11 @@
 * cannot lock it up. F3 toggles on entering state 01; m is read three ck edges later.
 * Each flop is the 9-transistor TSPC positive-edge flop: stage 1 a complementary gate G with
 * its pull-up through a ck pmos next to the stage-1 node (else that node takes charge from
-* the pull-up network while ck is high: doc/notes/divider-tspc-charge-sharing.md), stage 2 precharged, stage 3 clocked. Its output = G(inputs)
-* sampled at the rising ck edge. u1 = Q1b, u2 = Q2b, u3 = Q3 (either sense), u4 = NOT u3.
+* the pull-up network while ck is high: doc/notes/divider-tspc-charge-sharing.md), stage 2
+* precharged, stage 3 clocked. Its output = G(inputs) sampled at the rising ck edge. Stage 2's
+* evaluate pair is wider than stage 3's clocked pair, so a held-high output barely dips at the
+* ck edge (doc/notes/divider-tspc-output-glitch.md).
+* u1 = Q1b, u2 = Q2b, u3 = Q3 (either sense), u4 = NOT u3. 52 MOS, 0.03 mW (bench divider, typ).
 .subckt tspc_div678 dvdd vss ck nsel0 nsel1 out
 
 * ---- F1 (ck): u1+ = OAI21(u1, mb; u2) = NOT((u1 + mb).u2) = Q1.m + Q2 = NOT Q1+ ----
@@ -26,15 +29,15 @@ XF1N2 p1 u1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XF1N3 p1 mb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XF1P4 y1 ck dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u    ; stage 2 precharge
 XF1N4 y1 x1 r1 vss sg13_lv_nmos w=1.2u l=0.13u       ; stage 2 evaluate, wider than stage 3: y1 falls before stage 3 can dip u1
-XF1N5 r1 ck vss vss sg13_lv_nmos w=1.2u l=0.13u     
+XF1N5 r1 ck vss vss sg13_lv_nmos w=1.2u l=0.13u
 XF1P5 u1 y1 dvdd dvdd sg13_lv_pmos w=1.0u l=0.13u    ; stage 3: drives G1, the Q1 inverter, F3's clock
-XF1N7 u1 y1 t1 vss sg13_lv_nmos w=0.5u l=0.13u       ; y-gated device next to u: no charge sharing from t onto u at the ck edge
-XF1N6 t1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u            ; stage 3 clocked pair narrow (doc/notes/divider-tspc-output-glitch.md)
+XF1N6 u1 ck t1 vss sg13_lv_nmos w=0.5u l=0.13u       ; stage 3 clocked pair narrow (doc/notes/divider-tspc-output-glitch.md)
+XF1N7 t1 y1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Cwx1 x1 vss 1f                                       ; about 10 um of Metal1 on each inner node
 Cwy1 y1 vss 1f
 Cwu1 u1 vss 2f                                       ; about 20 um of Metal1: three fan-outs
 Cwk1 k1 vss 0.5f
-Cwr1 r1 vss 0.5f                                  ; about 5 um of Metal1 between series devices
+Cwr1 r1 vss 0.5f                                     ; about 5 um of Metal1 between series devices
 Cwt1 t1 vss 0.5f
 Cws1 s1 vss 0.5f
 Cwp1 p1 vss 0.5f
@@ -50,15 +53,15 @@ XF2P0 x2 ck k2 dvdd sg13_lv_pmos w=0.6u l=0.13u      ; ck pmos next to x2
 XF2N1 x2 q1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XF2P4 y2 ck dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u
 XF2N4 y2 x2 r2 vss sg13_lv_nmos w=1.2u l=0.13u       ; stage 2 wider than stage 3, as F1
-XF2N5 r2 ck vss vss sg13_lv_nmos w=1.2u l=0.13u     
+XF2N5 r2 ck vss vss sg13_lv_nmos w=1.2u l=0.13u
 XF2P5 u2 y2 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u
-XF2N7 u2 y2 t2 vss sg13_lv_nmos w=0.5u l=0.13u           
-XF2N6 t2 ck vss vss sg13_lv_nmos w=0.5u l=0.13u           
+XF2N6 u2 ck t2 vss sg13_lv_nmos w=0.5u l=0.13u
+XF2N7 t2 y2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Cwx2 x2 vss 1f
 Cwy2 y2 vss 1f
 Cwu2 u2 vss 1f
 Cwk2 k2 vss 0.5f
-Cwr2 r2 vss 0.5f                                  ; about 5 um of Metal1 between series devices
+Cwr2 r2 vss 0.5f                                     ; about 5 um of Metal1 between series devices
 Cwt2 t2 vss 0.5f
 
 * ---- F3 (clocked by u1, which rises on entering state 01): toggle, u3+ = NOT u3 ----
@@ -67,15 +70,15 @@ XF3P0 x3 u1 k3 dvdd sg13_lv_pmos w=0.6u l=0.13u      ; clock pmos next to x3
 XF3N1 x3 u3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XF3P4 y3 u1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u
 XF3N4 y3 x3 r3 vss sg13_lv_nmos w=1.0u l=0.13u       ; stage 2 wider than stage 3, as F1
-XF3N5 r3 u1 vss vss sg13_lv_nmos w=1.0u l=0.13u     
+XF3N5 r3 u1 vss vss sg13_lv_nmos w=1.0u l=0.13u
 XF3P5 u3 y3 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u
-XF3N7 u3 y3 t3 vss sg13_lv_nmos w=0.4u l=0.13u           
-XF3N6 t3 u1 vss vss sg13_lv_nmos w=0.4u l=0.13u           
+XF3N6 u3 u1 t3 vss sg13_lv_nmos w=0.4u l=0.13u
+XF3N7 t3 y3 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Cwx3 x3 vss 1f
 Cwy3 y3 vss 1f
 Cwu3 u3 vss 2f                                       ; about 20 um of Metal1: to F4 and the mode gate
 Cwk3 k3 vss 0.5f
-Cwr3 r3 vss 0.5f                                  ; about 5 um of Metal1 between series devices
+Cwr3 r3 vss 0.5f                                     ; about 5 um of Metal1 between series devices
 Cwt3 t3 vss 0.5f
 
 * ---- mode: m = AOI21(nsel0, u3; nsel1) = NOT(nsel0.u3 + nsel1), mb = NOT m ----
@@ -98,15 +101,15 @@ XF4P0 x4 ck k4 dvdd sg13_lv_pmos w=0.6u l=0.13u      ; ck pmos next to x4
 XF4N1 x4 u3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XF4P4 y4 ck dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u
 XF4N4 y4 x4 r4 vss sg13_lv_nmos w=1.5u l=0.13u       ; stage 2 wide: y4 must fall before the narrow stage 3 pulls u4 down (else out glitches high)
-XF4N5 r4 ck vss vss sg13_lv_nmos w=1.5u l=0.13u       ; as XF4N4
+XF4N5 r4 ck vss vss sg13_lv_nmos w=1.5u l=0.13u      ; as XF4N4
 XF4P5 u4 y4 dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u
-XF4N7 u4 y4 t4 vss sg13_lv_nmos w=0.6u l=0.13u             ; as XF4N6
-XF4N6 t4 ck vss vss sg13_lv_nmos w=0.6u l=0.13u            ; out rises through this pair; narrow so that u4 barely dips while y4 falls (doc/notes/divider-tspc-output-glitch.md)
+XF4N6 u4 ck t4 vss sg13_lv_nmos w=0.6u l=0.13u       ; out rises through this pair; narrow so that u4 barely dips while y4 falls (doc/notes/divider-tspc-output-glitch.md)
+XF4N7 t4 y4 vss vss sg13_lv_nmos w=0.6u l=0.13u      ; as XF4N6
 Cwx4 x4 vss 1f
 Cwy4 y4 vss 1f
 Cwu4 u4 vss 1f
 Cwk4 k4 vss 0.5f
-Cwr4 r4 vss 0.5f                                  ; about 5 um of Metal1 between series devices
+Cwr4 r4 vss 0.5f                                     ; about 5 um of Metal1 between series devices
 Cwt4 t4 vss 0.5f
 
 * ---- output inverter: out rises on the ck edge after u3 fell ----

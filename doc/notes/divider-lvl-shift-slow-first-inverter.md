@@ -12,8 +12,7 @@ static start state (time constant 20 ns) while the threshold crossing moved alon
 edge.
 
 **Fix.** An npn pair with 2 kohm loads (0.25 mA) takes the CML (two small bases on the
-divider's output) and gives 0.5 V per side; one side is coupled onto the self-biased
-inverter (about +-0.24 V at its gate), the other into dummy gates. Two inverters instead of
-three. The shifter now takes 139 ps at typ (105 fast_cold, 184 slow_hot), 0.57 mW at typ.
-Benches that start the chain from a set state give the coupler's inner node an .ic at its
-settled level (threshold +-0.24 V), so the delay is steady from the first edges.
+divider's output) and gives 0.5 V per side; one side was coupled onto the self-biased
+inverter (about +-0.24 V at its gate). That took 139 ps at typ. The coupler itself went
+later, for ref_buf's sake (doc/notes/divider-lvl-shift-duty.md): the npn pair stays, now
+DC-coupled through followers into an lv comparator.
