@@ -8,7 +8,7 @@ that made its figure.
 |---|---|---|
 | R1 dead zone plus residual | row `dead_zone_margin` (loop bench, every corner, `loop.dz_margin_ps`); row `dead_zone` (pfd bench); loop runs with the helper starting at ±DZ at N = 32 | open. The pfd bench gives a dead zone of 77 ps typ, 103 slow_hot, 61 fast_cold (`signoff sim … pfd`, 2026-12-21, after the pfd was made smaller); the first unlocked typical loop runs measured a mean residual of +2 and −4 ps, but `dead_zone_margin` is judged in lock and the loop does not lock yet (`signoff/pending`); the ±DZ start runs are not run yet |
 | R2 range at the corners | rows `range_low`, `range_high`, `band_overlap` (tuning bench, every corner) | met at every corner: fmin 1.829 / 1.524 / 2.211 GHz and fmax 4.099 / 3.400 / 4.892 GHz (typ / slow_hot / fast_cold), overlap 60 / 52 / 66 % (`signoff sim … tuning --corner C`, 2026-12-21) |
-| R3 divider slower than the ring's top | row `divider_range` (divider bench, every corner: 1.1 × the ring's top, every initial state, nsel switched mid-count) | met at every corner: 0 miscounts over 30 runs a corner at 4.51 / 3.63 / 5.61 GHz in and 1.5 GHz, every initial state, nsel switched mid-count (`signoff sim … divider --corner C`, 2026-12-21, after the TSPC output fix) |
+| R3 divider slower than the ring's top | row `divider_range` (divider bench, every corner: 1.1 × the ring's top, every initial state, nsel switched mid-count) | met at every corner: 0 miscounts over 30 runs a corner at 4.51 / 3.63 / 5.61 GHz in and 1.5 GHz, every initial state, nsel switched mid-count (`signoff sim … divider --corner C`, 2026-12-21, after the TSPC output fix; repeated on the divider's final cut, commit 4c85b1c, by the divider helper's run that day, which also counts partial glitches as misses) |
 | R4 loop-gain spread | rows `bandwidth`, `peaking` (model bench) | not built yet: the model comes with the next issue; listed in `signoff/pending` |
 | R5 divclk and act crossing into clk_l | logic bench with divclk edges near clk_l edges; monitor rows on the model with d_cosim | not built yet: the logic comes with the next issue; the pfd's act is sticky until act_clr (pfd bench prints `act_ok`) |
 | R6 band search ending on a band that can't reach | row `band_search` (model with logic); a model run locked at −40 °C and ramped to 125 °C | not built yet (model and logic); the tuning bench prints the bands' spans and overlap |
