@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/tusring.toml
 CORNER  ?= typ
 
-.PHONY: setup loop test tuning ring divider pfd sspd bias ideal plots clean
+.PHONY: setup loop starts test tuning ring divider pfd sspd bias ideal plots clean
 
 setup:
 	$(PY) -m pip install -q -r requirements.txt
@@ -15,6 +15,14 @@ setup:
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop
 	$(PY) bench/plot_lock.py build/loop/spec/loop/$(CORNER) doc/plots/lock.png
+
+# The loop started at +-dead zone, +-0.7 and +-1 ring period of phase error, with the ring at
+# N * fref (the review's R1 runs and the second review's first case): six runs side by side.
+STARTS := loop_dzp loop_dzn loop_t7p loop_t7n loop_tp loop_tn
+starts: setup
+	@mkdir -p build
+	$(foreach b,$(STARTS),$(SIGNOFF) sim $(CONFIG) $(b) --corner $(CORNER) --out build/$(b) -j 1 > build/$(b).log 2>&1 &) wait
+	@for b in $(STARTS); do echo "== $$b"; grep -E "start_err_ps|locked|lock_us|helper_pulses|residual_ps" build/$$b.log || true; done
 
 # The tests: the project's sign-off. Only a last line SIGNOFF PASS is signed off.
 test: setup

@@ -27,10 +27,10 @@ Time step: 200 points a 3.2 GHz cycle (1.5625 ps).
 """
 import os
 import re
-import subprocess
-import sys
 
 import numpy as np
+
+import spicerun
 
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
 
@@ -55,22 +55,12 @@ T_EN_HOLD = 1e-6
 
 
 def die(msg):
-    print("bias bench: " + msg, file=sys.stderr)
-    sys.exit(1)
+    spicerun.fail("bias", msg)
 
 
-def ngspice(deck, log):
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT,
-                           cwd=WORK)
-    text = open(log).read()
-    if r.returncode != 0:
-        die("ngspice failed on %s (exit %d), see %s" % (deck, r.returncode, log))
-    for bad in ("simulation(s) aborted", "Transient solution failed", "DC solution failed",
-                "run simulation(s) aborted", "doAnalyses: "):
-        if bad in text:
-            die("%s: '%s' in %s" % (os.path.basename(deck), bad, log))
-    return text
+def ngspice(name, lines):
+    """Run the deck of these lines as WORK/name.sp (log WORK/name.log); return the log."""
+    return spicerun.ngspice("bias", WORK, name, "\n".join(lines) + "\n")
 
 
 def grab(text, name):
@@ -110,7 +100,6 @@ def run_bias(temp):
     t1, t2 = T_SU
     tend = t1 + T_HOLD
     head = [".include \"%s\"" % HEADER, ".include \"%s\"" % NETLIST]
-    deck = os.path.join(WORK, "bias_dc.sp")
     L = ["* bias bench run 1a: bias_cgm operating point"] + head + ["Vd sd 0 {vdd}", "Vo so 0 {vdd}"]
     L += bias_instance("d", "sd", "sd")
     L += bias_instance("o", "so", "eno")
@@ -137,9 +126,7 @@ def run_bias(temp):
     L.append("wrdata %s i(vm_o_ib1) i(vm_o_ib0)" % os.path.join(WORK, "bias_en.dat"))
     L.append(".endc")
     L.append(".end")
-    open(deck, "w").write("\n".join(L) + "\n")
-    text = ngspice(deck, os.path.join(WORK, "bias_dc.log"))
-    deck = os.path.join(WORK, "bias_su.sp")
+    text = ngspice("bias_dc", L)
     L = ["* bias bench run 1b: bias_cgm start-up from vdd ramps (en follows vdd)"] + head + [
         "Vr1 sr1 0 pwl(0 0 %g {vdd})" % t1,
         "Vr2 sr2 0 pwl(0 0 %g {vdd})" % t2]
@@ -151,8 +138,7 @@ def run_bias(temp):
                                " ".join("i(vm_r1_%s) i(vm_r2_%s)" % (o, o) for o, _, _ in LOADS)))
     L.append(".endc")
     L.append(".end")
-    open(deck, "w").write("\n".join(L) + "\n")
-    ngspice(deck, os.path.join(WORK, "bias_su.log"))
+    ngspice("bias_su", L)
     return text, tend
 
 
@@ -209,7 +195,6 @@ def bias_figures(temp):
 
 # ------------------------------------------------------------------ run 2: out_buf
 def run_outbuf():
-    deck = os.path.join(WORK, "out_buf.sp")
     dat = os.path.join(WORK, "out_buf.dat")
     tend = T_SETTLE_OB + N_CYC / F_OUT
     L = ["* bias bench run 2: out_buf", '.include "%s"' % HEADER, '.include "%s"' % NETLIST,
@@ -236,8 +221,7 @@ def run_outbuf():
           "meas tran vib_a avg v(ib_a) from=%g to=%g" % (T_SETTLE_OB, tend),
           "wrdata %s vo_a vi_a vo_b ia" % dat,
           ".endc", ".end"]
-    open(deck, "w").write("\n".join(L) + "\n")
-    text = ngspice(deck, os.path.join(WORK, "out_buf.log"))
+    text = ngspice("out_buf", L)
     return text, dat, tend
 
 

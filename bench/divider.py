@@ -42,10 +42,11 @@ divider counts the ring crossing the sampler locks to: ckp/ckn wired so that ckp
 ckn at that crossing.)
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
+
+import spicerun
 
 F_TOP_GHZ = {"typ": 4.1, "fast_cold": 5.1, "slow_hot": 3.3}   # the plan's ring top by corner
 F_BOTTOM_GHZ = 1.5                                             # the ring's bottom (slow_hot)
@@ -63,15 +64,11 @@ SETTLE_EXTRA = 16                                              # input cycles be
 
 
 def fail(msg):
-    sys.stderr.write("divider bench: " + msg + "\n")
-    sys.exit(1)
+    spicerun.fail("divider", msg)
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail("environment variable %s is not set" % name)
-    return v
+    return spicerun.env("divider", name)
 
 
 SDIR = env("SIGNOFF_DIR")
@@ -86,18 +83,8 @@ with open(NETLIST) as fh:
 
 
 def run(name, deck):
-    """Write deck NAME.sp in SIGNOFF_DIR, run ngspice, return its stdout; exit on failure."""
-    path = os.path.join(SDIR, name + ".sp")
-    with open(path, "w") as fh:
-        fh.write(deck)
-    p = subprocess.run(["ngspice", "-b", path], cwd=SDIR, capture_output=True, text=True)
-    with open(os.path.join(SDIR, name + ".log"), "w") as fh:
-        fh.write(p.stdout + p.stderr)
-    text = p.stdout + p.stderr
-    if p.returncode != 0 or "simulation(s) aborted" in text or "Transient op failed" in text \
-            or "timestep too small" in text:
-        fail("ngspice failed on %s (see %s.log)" % (name, name))
-    return text
+    """Write deck NAME.sp in SIGNOFF_DIR, run ngspice, return its output; exit on failure."""
+    return spicerun.ngspice("divider", SDIR, name, deck)
 
 
 def load(name, ncols, tend):

@@ -15,12 +15,12 @@ Prints dz_up_ps, dz_dn_ps, dz_ps (the larger), act_ok; also wrong_pulses (pulses
 wrong output), en_hold_ok, power_uw (dvdd power over run 1, ref and div at 100 MHz).
 bench/loop.py imports this file and calls dead_zone(workdir): the same runs, dz_ps returned.
 """
-import re
 import os
-import subprocess
 import sys
 
 import numpy as np
+
+import spicerun
 
 TCYC = 10e-9        # 100 MHz reference
 TEDGE = 100e-12     # 100 ps edges
@@ -35,8 +35,7 @@ WORK = os.environ.get("SIGNOFF_DIR", ".")
 
 
 def die(msg):
-    print("pfd bench: " + msg, file=sys.stderr)
-    sys.exit(1)
+    spicerun.fail("pfd", msg)
 
 
 def pwl_clock(edges, vhi):
@@ -65,32 +64,28 @@ def run(work, tag, offsets, en_low_from=None):
     clr = [(0.0, 1.5e-9)] + [(T0 + k * TCYC + CLR_ON, T0 + k * TCYC + CLR_OFF) for k in range(n)]
     en_win = [(1.5e-9, tend)] if en_low_from is None else \
         [(1.5e-9, T0 + en_low_from * TCYC - 2e-9)]      # en low at power-up resets the flops
-    deck = os.path.join(work, "pfd_%s.sp" % tag)
     data = os.path.join(work, "pfd_%s.dat" % tag)
-    with open(deck, "w") as f:
-        f.write("* pfd bench, %s run\n" % tag)
-        f.write('.include "%s"\n' % HEADER)
-        f.write('.include "%s"\n' % NETLIST)
-        f.write("Vdd dvdd 0 {dvdd}\n")
-        f.write("Vref ref 0 PWL(%s)\n" % pwl_clock(ref_edges, "{dvdd}"))
-        f.write("Vdiv div 0 PWL(%s)\n" % pwl_clock(div_edges, "{dvdd}"))
-        f.write("Ven en 0 PWL(%s)\n" % pwl_pulses(en_win, "{dvdd}", tend))
-        f.write("Vclr act_clr 0 PWL(%s)\n" % pwl_pulses(clr, "{dvdd}", tend))
-        f.write("Xdut dvdd 0 ref div en act_clr up dn act pfd\n")
-        f.write("Cup up 0 %s\nCdn dn 0 %s\nCact act 0 5f\n" % (CLOAD, CLOAD))
-        f.write(".tran 1p %.6e 0 20p\n" % tend)
-        f.write(".control\nrun\n")
-        f.write("let pdd = -v(dvdd)*i(Vdd)\n")
-        f.write("meas tran pavg avg pdd from=%.6e to=%.6e\n" % (T0, tend))
-        f.write("wrdata %s v(up) v(dn) v(act)\n" % data)
-        f.write("quit\n.endc\n.end\n")
-    p = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(deck.replace(".sp", ".log"), "w") as f:
-        f.write(log)
-    if p.returncode != 0 or not os.path.exists(data) or \
-            any(re.match(r"\s*error", ln, re.I) for ln in log.splitlines()):
-        die("ngspice failed in the %s run (see %s)" % (tag, deck.replace(".sp", ".log")))
+    deck = "".join([
+        "* pfd bench, %s run\n" % tag,
+        '.include "%s"\n' % HEADER,
+        '.include "%s"\n' % NETLIST,
+        "Vdd dvdd 0 {dvdd}\n",
+        "Vref ref 0 PWL(%s)\n" % pwl_clock(ref_edges, "{dvdd}"),
+        "Vdiv div 0 PWL(%s)\n" % pwl_clock(div_edges, "{dvdd}"),
+        "Ven en 0 PWL(%s)\n" % pwl_pulses(en_win, "{dvdd}", tend),
+        "Vclr act_clr 0 PWL(%s)\n" % pwl_pulses(clr, "{dvdd}", tend),
+        "Xdut dvdd 0 ref div en act_clr up dn act pfd\n",
+        "Cup up 0 %s\nCdn dn 0 %s\nCact act 0 5f\n" % (CLOAD, CLOAD),
+        ".tran 1p %.6e 0 20p\n" % tend,
+        ".control\nrun\n",
+        "let pdd = -v(dvdd)*i(Vdd)\n",
+        "meas tran pavg avg pdd from=%.6e to=%.6e\n" % (T0, tend),
+        "wrdata %s v(up) v(dn) v(act)\n" % data,
+        "quit\n.endc\n.end\n"])
+    log = spicerun.ngspice("pfd", work, "pfd_" + tag, deck)
+    if not os.path.exists(data):
+        die("ngspice wrote no data in the %s run (see %s)"
+            % (tag, os.path.join(work, "pfd_%s.log" % tag)))
     pavg = None
     for line in log.splitlines():
         if line.strip().startswith("pavg"):

@@ -24,10 +24,10 @@ f_phase60_ghz (where the stage's phase has turned 60 deg past inversion). Exits 
 with the reason when a simulation fails or a figure is missing.
 """
 import os
-import subprocess
-import sys
 
 import numpy as np
+
+import spicerun
 
 BAND = 8        # middle band
 VCTRL = 0.9     # loop filter preset
@@ -38,15 +38,11 @@ NCYC = 10       # cycles measured at the end
 
 
 def fail(msg):
-    print("ring bench: " + msg, file=sys.stderr)
-    sys.exit(1)
+    spicerun.fail("ring", msg)
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail("environment variable %s is not set (run it through signoff)" % name)
-    return v
+    return spicerun.env("ring", name)
 
 
 def deck(vdd):
@@ -114,17 +110,7 @@ def main():
         p = os.path.join(out, f)
         if os.path.exists(p):
             os.remove(p)
-    path = os.path.join(out, "ring.sp")
-    with open(path, "w") as fh:
-        fh.write(deck(vdd))
-    r = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=out, capture_output=True, text=True)
-    with open(os.path.join(out, "ring.log"), "w") as fh:
-        fh.write(r.stdout + r.stderr)
-    bad = [ln for ln in (r.stdout + r.stderr).splitlines()
-           if ln.lower().startswith("error") or "singular matrix" in ln.lower()
-           or "timestep too small" in ln.lower()]
-    if r.returncode != 0 or bad:
-        fail("ngspice failed (rc %d): %s" % (r.returncode, "; ".join(bad[:3])))
+    spicerun.ngspice("ring", out, "ring", deck(vdd))
     for f in ("ring_ac.txt", "ring_tran.txt"):
         if not os.path.exists(os.path.join(out, f)):
             fail("ngspice wrote no %s" % f)

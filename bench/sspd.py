@@ -30,10 +30,10 @@ edge), a_s_slope_mv_per_rad, gm_uav (Kpd*Tref/(A_s*Tp)), cin_ff, track_delay_ps,
 the loop filter's preset figures.
 """
 import os
-import subprocess
-import sys
 
 import numpy as np
+
+import spicerun
 
 F_IN = 3.2e9          # ring frequency (N = 32)
 TCYC = 10e-9          # reference period
@@ -57,8 +57,7 @@ WORK = os.environ.get("SIGNOFF_DIR", ".")
 
 
 def die(msg):
-    print("sspd bench: " + msg, file=sys.stderr)
-    sys.exit(1)
+    spicerun.fail("sspd", msg)
 
 
 def supplies():
@@ -68,17 +67,7 @@ def supplies():
 
 
 def ngspice(tag, text):
-    deck = os.path.join(WORK, "sspd_%s.sp" % tag)
-    with open(deck, "w") as f:
-        f.write(text)
-    p = subprocess.run(["ngspice", "-b", deck], cwd=WORK, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    logf = deck.replace(".sp", ".log")
-    with open(logf, "w") as f:
-        f.write(log)
-    if p.returncode != 0:
-        die("ngspice failed in the %s run (see %s)" % (tag, logf))
-    return log
+    return spicerun.ngspice("sspd", WORK, "sspd_" + tag, text)
 
 
 def meas(log, name, tag):

@@ -27,14 +27,17 @@ Prints:
 and also band_n24/band_n28/band_n32 (band nearest 2.4/2.8/3.2 GHz at 0.9 V that holds it
 between its ends), kvco_n24_mhz_per_v, kvco_n28_mhz_per_v, f_n32_ghz (that band at 0.9 V),
 overlap_min_pair (k of the least pair), amp_min_v (least differential amplitude).
+A target frequency that no band holds (a gap in the bank) leaves out that N's band and K_vco,
+with the reason on stderr; the rows' figures above are still printed.
 Writes tuning.csv (band, vctrl_v, f_ghz, amp_v) into $SIGNOFF_DIR. Exits non-zero with the
 reason when a simulation fails, a run does not oscillate or settle, or a figure is missing.
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
+
+import spicerun
 
 VCTRL = (0.3, 0.7, 0.9, 1.1, 1.5)
 DV = 0.05           # half step for K_vco around 0.9 V
@@ -45,15 +48,11 @@ TARGETS = ((24, 2.4e9), (28, 2.8e9), (32, 3.2e9))
 
 
 def fail(msg):
-    print("tuning bench: " + msg, file=sys.stderr)
-    sys.exit(1)
+    spicerun.fail("tuning", msg)
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail("environment variable %s is not set (run it through signoff)" % name)
-    return v
+    return spicerun.env("tuning", name)
 
 
 def deck(runs, vdd, tag):
@@ -102,16 +101,7 @@ def simulate(runs, vdd, out, tag):
         p = os.path.join(out, "%s_%02d.txt" % (tag, i))
         if os.path.exists(p):
             os.remove(p)
-    with open(os.path.join(out, tag + ".sp"), "w") as fh:
-        fh.write(deck(runs, vdd, tag))
-    r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=out, capture_output=True, text=True)
-    with open(os.path.join(out, tag + ".log"), "w") as fh:
-        fh.write(r.stdout + r.stderr)
-    bad = [ln for ln in (r.stdout + r.stderr).splitlines()
-           if ln.lower().startswith("error") or "singular matrix" in ln.lower()
-           or "timestep too small" in ln.lower()]
-    if r.returncode != 0 or bad:
-        fail("ngspice failed in %s (rc %d): %s" % (tag, r.returncode, "; ".join(bad[:3])))
+    spicerun.ngspice("tuning", out, tag, deck(runs, vdd, tag))
     res = {}
     for i, (band, vc) in enumerate(runs):
         p = os.path.join(out, "%s_%02d.txt" % (tag, i))
@@ -157,38 +147,48 @@ def main():
         else:
             ovl.append(step / big * 100)
 
-    # bands for N = 24, 28, 32: nearest at 0.9 V among those holding the target
-    chosen = {}
+    # the rows' figures first: they stand whatever the per-N bands below show
+    print("fmin_ghz = %.4f" % (fmin / 1e9))
+    print("fmax_ghz = %.4f" % (fmax / 1e9))
+    print("overlap_pct = %.2f" % min(ovl))
+    print("overlap_min_pair = %d" % int(np.argmin(ovl)))
+
+    # bands for N = 24, 28, 32: nearest at 0.9 V among those holding the target. A target that
+    # no band holds is a gap in the bank, which overlap_pct above already reads as negative;
+    # its band and K_vco are then not printed (no row reads them), and the bench says why on
+    # stderr; a figure that is not printed reads 'not measured', never a zero.
+    chosen, missing = {}, []
     for n, ft in TARGETS:
         hold = [b for b in range(16) if f[(b, 0.3)] <= ft <= f[(b, 1.5)]]
-        if not hold:
-            fail("no band holds %.2f GHz" % (ft / 1e9))
-        chosen[n] = min(hold, key=lambda b: abs(f[(b, 0.9)] - ft))
+        if hold:
+            chosen[n] = min(hold, key=lambda b: abs(f[(b, 0.9)] - ft))
+        else:
+            missing.append(n)
+            print("tuning bench: no band holds %.2f GHz (N = %d): its band and K_vco are not measured"
+                  % (ft / 1e9, n), file=sys.stderr)
     runs2 = []
-    for n in (24, 28, 32):
+    for n in sorted(chosen):
         for vc in (0.9 - DV, 0.9 + DV):
             if (chosen[n], vc) not in runs2:
                 runs2.append((chosen[n], vc))
-    res2 = simulate(runs2, vdd, out, "kvco")
-    res.update(res2)
+    if runs2:
+        res.update(simulate(runs2, vdd, out, "kvco"))
     kv = {n: (res[(chosen[n], 0.9 + DV)][0] - res[(chosen[n], 0.9 - DV)][0]) / (2 * DV) / 1e6
-          for n in (24, 28, 32)}
+          for n in chosen}
 
     with open(os.path.join(out, "tuning.csv"), "w") as fh:
         fh.write("band,vctrl_v,f_ghz,amp_v\n")
         for (b, vc) in sorted(res):
             fh.write("%d,%.3f,%.5f,%.4f\n" % (b, vc, res[(b, vc)][0] / 1e9, res[(b, vc)][1]))
 
-    print("fmin_ghz = %.4f" % (fmin / 1e9))
-    print("fmax_ghz = %.4f" % (fmax / 1e9))
-    print("overlap_pct = %.2f" % min(ovl))
-    print("overlap_min_pair = %d" % int(np.argmin(ovl)))
-    print("kvco_mhz_per_v = %.1f" % kv[32])
-    print("f_n32_ghz = %.4f" % (f[(chosen[32], 0.9)] / 1e9))
-    for n in (24, 28, 32):
+    if 32 in chosen:
+        print("kvco_mhz_per_v = %.1f" % kv[32])
+        print("f_n32_ghz = %.4f" % (f[(chosen[32], 0.9)] / 1e9))
+    for n in sorted(chosen):
         print("band_n%d = %d" % (n, chosen[n]))
-    print("kvco_n24_mhz_per_v = %.1f" % kv[24])
-    print("kvco_n28_mhz_per_v = %.1f" % kv[28])
+    for n in (24, 28):
+        if n in chosen:
+            print("kvco_n%d_mhz_per_v = %.1f" % (n, kv[n]))
     print("amp_min_v = %.4f" % min(v[1] for v in res.values()))
 
 

@@ -39,7 +39,11 @@ xcmp vdd dvdd vss hp hn clk_s cmp ss_cmp
 xlf vdd vctrl vss presh loop_filter
 
 * frequency helper
-xdva vdd vss o1p o1n d1p d1n ib_dva cml_div2
+* The divider counts the ring crossing that the sampler locks to: the sampler locks on the
+* falling crossing of o1p - o1n at its sampling instant, and cml_div2 counts rising crossings
+* of ckp over ckn, so ckp = o1n. With ckp = o1p the helper's dead zone sat half a ring period
+* off the sampler's lock point and the typical loop did not lock (doc/notes/loop-divider-edge.md).
+xdva vdd vss o1n o1p d1p d1n ib_dva cml_div2
 xdvb vdd vss d1p d1n d2p d2n ib_dvb cml_div2
 xls vdd dvdd vss d2p d2n dck lvl_shift
 xtspc dvdd vss dck nsel0 nsel1 divclk tspc_div678
