@@ -22,5 +22,7 @@ pulse at the dead zone's edge must move the output phase by less than the dead z
 **Result** (loop bench, 2026-12-21, `signoff sim signoff/tusring.toml loop --corner C`, 1.1 us,
 pump at 75 uA): slow_hot locked at 0.748 us with the helper silent, residual +34 ps, dead-zone
 margin 18.8 ps, 16.7 mW; typ did not lock within the run (helper silent, but the output phase
-error still spans 109 ps in the last 0.25 us: the sampler alone pulls in slowly). Still open:
-the sampler's gain against the ring's K_vco at typ and a longer run, in `signoff/pending`.
+error still spans 109 ps in the last 0.25 us). The cause at typ was not the sampler's gain but
+the divider's input edge (doc/notes/loop-divider-edge.md): with that fixed the loop locks at every
+corner with the 75 uA pump, the helper silent in lock (typ 0.595 us, slow_hot 0.717, fast_cold
+0.354; `signoff sim signoff/tusring.toml loop --corner C`, 2026-12-22).
