@@ -10,17 +10,25 @@ where it stands. A figure names the run that made it.
 If the helper's charge at a phase error near one ring period is smaller than the sampler's peak
 charge, the two balance: the helper pumps for ever and lock is never declared. Rule (now part of
 the helper's sizing): the helper's charge at an error of 0.7 T must exceed the sampler's peak
-charge A_s·gm·Tp with margin, at every N and corner. Status: still open (listed) for the
-corners and N not yet run. The case held for the first cut: in an exploration run of the whole
-deck at typ the pulser gave 10 to 21 fC a cycle and the 300 uA pump over 100 fC even at the dead
-zone's edge, which threw the loop across the dead zone (doc/notes/loop-helper-limit-cycle.md);
-the pump is now 75 uA. The loop bench now starts the loop at a chosen phase error with the ring
-at N·fref (benches loop_dzp, loop_dzn, loop_t7p, loop_t7n, loop_tp, loop_tn; ``make starts``).
-At typ and N = 32 it locked from every start: from +79, -75.6, +221.2, -217.9, +314.6 and
--310.7 ps at 0.090, 0.087, 0.159, 0.146, 0.185 and 0.167 us, with 1, 1, 3, 3, 5 and 2 helper
-pulses, and none after lock (``signoff sim signoff/tusring.toml BENCH --corner typ``,
-2026-12-22). At one ring period the helper pulled the loop off the sampler's wrong stable point
-in five pulses. Not run: the other corners, and N = 24 and 28.
+charge A_s·gm·Tp with margin, at every N and corner. Status: still open (listed) for N = 24
+and 28, which are not run yet. The case held for the first cut: in an exploration run of the
+whole deck at typ the pulser gave 10 to 21 fC a cycle and the 300 uA pump over 100 fC even at
+the dead zone's edge, which threw the loop across the dead zone
+(doc/notes/loop-helper-limit-cycle.md); the pump is now 75 uA. The loop bench now starts the
+loop at a chosen phase error with the ring at N·fref (benches loop_dzp, loop_dzn, loop_t7p,
+loop_t7n, loop_tp, loop_tn; ``make starts``). At N = 32 it locked from every start at every
+corner (``signoff sim signoff/tusring.toml BENCH --corner C``, 2026-12-22), with no helper
+pulse after lock:
+
+- typ, from +79, -75.6, +221.2, -217.9, +314.6 and -310.7 ps: lock at 0.090, 0.087, 0.159,
+  0.146, 0.185 and 0.167 us after 1, 1, 3, 3, 5 and 2 helper pulses;
+- slow_hot, from +103.6, -102.6, +219.1, -218.0, +313.3 and -311.8 ps: 0.158, 0.137, 0.275,
+  0.149, 0.345 and 0.173 us after 1, 1, 3, 2, 6 and 3 pulses;
+- fast_cold, from +62.3, -58.7, +220.5, -216.9, +313.7 and -311.3 ps: 0.113, 0.067, 0.126,
+  0.122, 0.127 and 0.119 us after 3, 0, 3, 3, 3 and 3 pulses.
+
+At one ring period the helper pulled the loop off the sampler's wrong stable point within six
+pulses at every corner. Not run: N = 24 and 28 (the loop bench is at N = 32).
 
 2. A real frequency error drops lock before the monitor can flag it
 -------------------------------------------------------------------

@@ -23,15 +23,15 @@ hand-written transistor subcircuit under `spice/`.
 ## Results
 
 Figures of the first cut: transistor schematics with estimated wire loads, typ / slow_hot /
-fast_cold. Each comes from `signoff sim signoff/tusring.toml BENCH --corner C` on 2026-12-21
-(ring, tuning, pfd, divider, loop). A `signoff run signoff/tusring.toml` on a clean clone that
-day repeated the block rows, except the divider at fast_cold, whose bench passed its time limit
-on a loaded machine; the loop rows changed after it (the pump change, see the loop's note). What is
-not met or not built stands in `signoff/pending`.
+fast_cold, from the table (`spec/table.md`, `spec/values.csv`) of `signoff run
+signoff/tusring.toml` on a clean clone of commit 30207cf, run by `.ci/run` on 2026-12-22
+(verdict SIGNOFF OPEN: every item that failed stands in `signoff/pending`; 2767 s on this
+machine). The loop figures are the transistor loop at N = 32 from a preset band and vctrl
+(bench `loop`). What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | typ | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| stage_gain (V/V) | ≥ 2 | 2.88 | 2.72 | 2.99 | met |
+| stage_gain (V/V) | ≥ 2 | 2.88 | 2.71 | 2.99 | met |
 | startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.99 | 2.50 | 3.35 | met |
 | node_phase (deg) | 115 to 125 | 119.98 | 119.98 | 119.98 | met |
 | ring_prediction (%) | ≤ 10 | 3.74 | 3.85 | 3.41 | met |
@@ -40,12 +40,17 @@ not met or not built stands in `signoff/pending`.
 | band_overlap (%) | ≥ 10 | 60.0 | 52.4 | 66.5 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (us) | ≤ 3 | no lock in 1.1 us | 0.748 | see pending | **pending** |
-| helper_silent (pulses) | 0 | not locked | 0 | see pending | **pending** |
-| dead_zone_margin (ps) | ≥ 10 | not locked | 18.8 | see pending | **pending** |
-| power (mW), typ | ≤ 28 | 20.0 unlocked | (16.7) | | **pending** |
+| tr_lock_typ, tr_lock (µs) | ≤ 3 | 0.595 | 0.717 | 0.354 | met |
+| helper_silent (pulses in lock) | 0 | 0 | 0 | 0 | met |
+| dead_zone_margin (ps) | ≥ 10 | 75.7 | 45.8 | 58.9 | met |
+| power (mW), typ | ≤ 28 | 17.5 | (14.7) | (20.6) | met |
 | model, logic, spur, duty cycle, agreement rows | | not built yet | | | **pending** |
 
+![Lock transient at typ](doc/plots/lock.png)
+
+The lock transient (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the loop bench's
+run `signoff sim signoff/tusring.toml loop --corner typ`, 2026-12-22): vctrl, and the output's
+phase error against an ideal 3.2 GHz grid.
 
 ## Two commands
 
@@ -61,7 +66,9 @@ is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 failed stands in `signoff/pending` with its reason, which CI (`.ci/run`) prints.
 
 While designing, one bench at one corner: `make ring|tuning|divider|pfd|sspd|bias CORNER=typ`
-(`signoff sim signoff/tusring.toml BENCH --corner typ`). `make ideal` runs the loop with ideal
+(`signoff sim signoff/tusring.toml BENCH --corner typ`). `make starts` runs the loop started at
+±dead zone, ±0.7 and ±1 ring period of phase error with the ring at N·fref (six runs side by
+side, about 20 minutes). `make ideal` runs the loop with ideal
 blocks (`model/loop_ideal.sp`).
 
 ## Where things are
