@@ -52,7 +52,7 @@ N = 32
 NSEL = {24: (0, 0), 28: (0, 1), 32: (1, 0)}[N]   # nsel1, nsel0: /6, /7, /8 after the two /2
 GM_CODE = 3                                       # pulser trim: 3/4 of nominal gm, for the ring's measured K_vco (tuning bench, ~700 MHz/V at typ)
 PRESET_NS = 20.0                                  # preset held, then released
-T_END_US = float(os.environ.get("LOOP_T_END_US", "1.2"))
+T_END_US = 1.2                                    # main run: lock at 0.60 / 0.72 / 0.35 us typ / slow_hot / fast_cold (loop bench, 2026-12-22)
 SETTLE_US = 0.25                                  # the locked window at the end of the run
 STEPS_PER_CYCLE = 25                              # 12.5 ps max step at 3.2 GHz: 1.85x faster than 50 points;
                                                   # the free ring then reads 0.4 % slow (3.136 against 3.149 GHz,

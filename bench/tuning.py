@@ -157,13 +157,12 @@ def main():
     # no band holds is a gap in the bank, which overlap_pct above already reads as negative;
     # its band and K_vco are then not printed (no row reads them), and the bench says why on
     # stderr; a figure that is not printed reads 'not measured', never a zero.
-    chosen, missing = {}, []
+    chosen = {}
     for n, ft in TARGETS:
         hold = [b for b in range(16) if f[(b, 0.3)] <= ft <= f[(b, 1.5)]]
         if hold:
             chosen[n] = min(hold, key=lambda b: abs(f[(b, 0.9)] - ft))
         else:
-            missing.append(n)
             print("tuning bench: no band holds %.2f GHz (N = %d): its band and K_vco are not measured"
                   % (ft / 1e9, n), file=sys.stderr)
     runs2 = []
