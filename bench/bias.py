@@ -31,6 +31,7 @@ import re
 import numpy as np
 
 import spicerun
+import waves
 
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
 
@@ -225,16 +226,6 @@ def run_outbuf():
     return text, dat, tend
 
 
-def crossings(t, v):
-    """Rising and falling zero crossings by linear interpolation."""
-    s = np.sign(v)
-    k = np.nonzero(s[:-1] * s[1:] < 0)[0]
-    tc = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    rise = tc[v[k + 1] > v[k]]
-    fall = tc[v[k + 1] < v[k]]
-    return rise, fall
-
-
 def outbuf_figures():
     text, dat, tend = run_outbuf()
     d = np.loadtxt(dat)
@@ -245,8 +236,8 @@ def outbuf_figures():
         die("out_buf transient too short")
     ts, vos, vis, vobs, ias = t[sel], vo[sel], vi[sel], vob[sel], ia[sel]
     swing = vos.max() - vos.min()
-    ro, fo = crossings(ts, vos)
-    ri, fi = crossings(ts, vis)
+    ro, fo = waves.crossings(ts, vos), waves.crossings(ts, vos, rising=False)
+    ri, fi = waves.crossings(ts, vis), waves.crossings(ts, vis, rising=False)
     if len(ro) < N_CYC - 2 or len(fo) < N_CYC - 2 or len(ri) < N_CYC - 2:
         die("out_buf output does not toggle at 3.2 GHz (%d crossings)" % len(ro))
     per = np.mean(np.diff(ro))
@@ -270,7 +261,7 @@ def outbuf_figures():
     cin = iq / (VA * w)
     selb = t >= T_SETTLE_OB
     swing_b = vob[selb].max() - vob[selb].min()
-    rb, _ = crossings(t[selb], vob[selb])
+    rb = waves.crossings(t[selb], vob[selb])
     print("swing_mvpp = %.1f" % (swing * 1e3))
     print("duty_pct = %.3f" % duty)
     print("delay_ps = %.2f" % (delay * 1e12))

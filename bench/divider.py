@@ -32,14 +32,11 @@ loads 90 fF on clk_s (estimate: ss_sampler's two 12 um switches and inverter, ss
 ss_cmp's inverters), 8 fF on clk_d and on tspc out (a pfd input each), 20 fF on clk_l.
 clks_delay_ps: ref rising through dvdd/2 to clk_s falling through 2/3 vdd, where ss_sampler's
 switches open (1.2 V at typ, by its own note); clkd_delay_ps: ref rising to clk_d rising
-through dvdd/2. In lock the ring's zero crossing at iso_buf's input lies TD before the
-switches open: TD = the sampler's lock delay to clk_s's 50 % point (bench sspd,
-lock_delay_ps with an ideal 50 ps clk_s ramp: 91.6 ps typ, 113.4 slow_hot, 73.5 fast_cold)
-less the 8.3 ps from 2/3 vdd to 50 % on that ramp. The divided clock reaches the pfd
-path_delay after that ring edge, so residual_ps = clkd_delay - (clks_delay + path_delay - TD).
-residual_iso25_ps uses the plan's 25 ps iso_buf estimate for TD instead. (Both assume the
-divider counts the ring crossing the sampler locks to: ckp/ckn wired so that ckp rises over
-ckn at that crossing.)
+through dvdd/2; clkl_delay_ps: ref rising to clk_l rising through dvdd/2.
+This bench prints no residual (clk_d against the divided clock at the pfd): one built here
+would add the sampler's lock delay and iso_buf's delay from other runs, which do not move when
+those blocks change (the review of the first cut, F3). The loop bench measures the residual in
+place (residual_ps, and the row dead_zone_margin).
 """
 import os
 import sys
@@ -47,17 +44,11 @@ import sys
 import numpy as np
 
 import spicerun
+import waves
 
 F_TOP_GHZ = {"typ": 4.1, "fast_cold": 5.1, "slow_hot": 3.3}   # the plan's ring top by corner
 F_BOTTOM_GHZ = 1.5                                             # the ring's bottom (slow_hot)
 F_DELAY_GHZ = 3.2                                              # path delay measured here
-ISO_BUF_PS = 25.0                                              # the plan's iso_buf delay estimate
-# ring zero crossing (falling, at iso_buf's input) to clk_s's falling 50 % point in lock: the
-# sampler's lock delay, bench sspd (lock_delay_ps, ideal 50 ps clk_s edges, runs of 2026-12-21)
-LOCK_DELAY_PS = {"typ": 91.6, "slow_hot": 113.4, "fast_cold": 73.5}
-# ss_sampler's switches open at 2/3 vdd (1.2 V typ, its own note): 8.3 ps before the 50 % point
-# of sspd's 50 ps ramp
-OPEN_BEFORE_50_PS = 8.3
 NSEL = {24: "00", 28: "01", 32: "10"}                          # nsel1 nsel0
 NSEL_FROM = {24: 32, 28: 24, 32: 28}                           # switched copy: start ratio
 SETTLE_EXTRA = 16                                              # input cycles beyond N
@@ -88,26 +79,20 @@ def run(name, deck):
 
 
 def load(name, ncols, tend):
-    """Read wrdata output NAME.txt (time, then one value column per vector) and delete it."""
+    """Read wrdata output NAME.txt (a time column before each of ncols vectors) and delete it;
+    returns time and the vectors (rows x ncols)."""
     path = os.path.join(SDIR, name + ".txt")
-    if not os.path.exists(path):
-        fail("no data from %s" % name)
-    d = np.loadtxt(path)
+    try:
+        t, v, _ = waves.read_wrdata(path, nvec=ncols, min_rows=100)
+    except ValueError as e:
+        fail("data from %s: %s" % (name, e))
     os.remove(path)                       # waveforms are not kept
-    if d.ndim != 2 or d.shape[1] != 2 * ncols or d.shape[0] < 100:
-        fail("data from %s has the wrong shape %s" % (name, d.shape))
-    if d[-1, 0] < 0.999 * tend:
-        fail("%s stopped early at %.4g s" % (name, d[-1, 0]))
-    return d[:, 0], d[:, 1::2]
+    if t[-1] < 0.999 * tend:
+        fail("%s stopped early at %.4g s" % (name, t[-1]))
+    return t, v
 
 
-def crossings(t, x, th, rising=True):
-    s = x - th
-    if rising:
-        i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        i = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+crossings = waves.crossings
 
 
 HEAD = '.include "%s"\n.include "%s"\n.option method=trap\n' % (HEADER, NETLIST)
@@ -380,9 +365,7 @@ if HAS_REF_BUF:
     print("clks_delay_ps = %.1f" % clks)
     print("clkd_delay_ps = %.1f" % clkd)
     print("clkl_delay_ps = %.1f" % clkl)
-    print("residual_ps = %.1f" % (clkd - (clks + sd[4] - (LOCK_DELAY_PS[CORNER] - OPEN_BEFORE_50_PS))))
-    print("residual_iso25_ps = %.1f" % (clkd - (clks + sd[4] - ISO_BUF_PS)))
     print("ref_buf_power_mw = %.3f" % ((irv * VDD + ird * DVDD) * 1e3))
 else:
     sys.stderr.write("divider bench: ref_buf is not among this bench's cells: "
-                     "clkd_delay_ps and residual_ps not measured\n")
+                     "clks_delay_ps, clkd_delay_ps and clkl_delay_ps not measured\n")

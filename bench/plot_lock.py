@@ -1,9 +1,14 @@
 """Draws the transistor loop's lock transient (doc/plots/lock.png) from the loop bench's folder.
 
 Usage: python3 bench/plot_lock.py RUN_FOLDER PNG
-RUN_FOLDER holds lock.csv and vctrl.csv, written by bench/loop.py. The PNG is generated: rerun
-`make loop` to remake it.
+RUN_FOLDER (build/loop/spec/loop/CORNER) holds lock.csv and vctrl.csv, written by
+bench/loop.py; the phase error is drawn against the final window's mean, the window (the last
+SETTLE_US of the run, where lock is judged: bench/lockmeas.py) shaded. The PNG is generated:
+rerun `make loop` to remake it; its title names the run (command, corner, the date of
+lock.csv).
 """
+import datetime
+import os
 import sys
 
 import matplotlib
@@ -11,19 +16,27 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402  (the run's constants: N, T_END_US, SETTLE_US, LOCK_PS)
+
 folder, png = sys.argv[1], sys.argv[2]
+corner = folder.rstrip("/").split("/")[-1]
 edges = np.loadtxt(f"{folder}/lock.csv", delimiter=",", skiprows=1)
 vctrl = np.loadtxt(f"{folder}/vctrl.csv", delimiter=",", skiprows=1)
+day = datetime.date.fromtimestamp(os.path.getmtime(f"{folder}/lock.csv")).isoformat()
 fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=100)
 top.plot(vctrl[:, 0], vctrl[:, 1], lw=0.8)
 top.set_ylabel("vctrl (V)")
 top.grid(alpha=0.3)
 bottom.plot(edges[:, 0], np.clip(edges[:, 1], -400, 400), lw=0.6)
-bottom.axhline(10, color="k", lw=0.5, ls="--")
-bottom.axhline(-10, color="k", lw=0.5, ls="--")
+bottom.axhline(loop.LOCK_PS, color="k", lw=0.5, ls="--")
+bottom.axhline(-loop.LOCK_PS, color="k", lw=0.5, ls="--")
+for ax in (top, bottom):
+    ax.axvspan(loop.T_END_US - loop.SETTLE_US, loop.T_END_US, color="0.9", zorder=0)
 bottom.set_ylabel("output phase error (ps)")
-bottom.set_xlabel("time (us)")
+bottom.set_xlabel("time (us); shaded: the final window where lock is judged")
 bottom.grid(alpha=0.3)
-fig.suptitle(f"tusring transistor loop, N = 32 ({folder.rstrip('/').split('/')[-1]})", fontsize=10)
+fig.suptitle(f"tusring transistor loop, N = {loop.N}, {corner}\n"
+             f"signoff sim signoff/tusring.toml loop --corner {corner}, {day}", fontsize=9)
 fig.tight_layout()
 fig.savefig(png)

@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
 """Ring bench: fit one loaded ring stage and predict the ring (tusring).
 
-One ngspice run at the corner ($SIGNOFF_HEADER, cells ring_stage and cap_bank from
-$SIGNOFF_NETLIST, parent spice/ring_vco.sp):
+Fits at the points where the loop runs (the review of the first cut, F5): for N = 24, 28
+and 32, the band the tuning bench chooses for N * fref (bench/tuning.py: among the bands that
+hold it between 0.3 and 1.5 V, the one nearest it at the preset vctrl; from transients of the
+ring at 0.3 V, the preset and 1.5 V in every band, made here), once at the corner's preset
+vctrl (loop_filter's preset level, measured in this bench's own run: its operating point
+with preset high) and once at that band's lock point (the vctrl at which it holds N * fref,
+found as the tuning bench finds it). Six fits, each one ngspice run at the corner
+($SIGNOFF_HEADER, cells ring_stage and cap_bank from $SIGNOFF_NETLIST, parent
+spice/ring_vco.sp):
   op   the closed ring (ring_vco, 10 fF tap on every node) settles at its balanced DC point;
   ac   a broken-out chain of four ring_stage, each output pair with its cap_bank and tap,
        the first stage's input held at the ring's common mode (a B source on the ring's
        node pair 3) plus a differential AC test signal. The first stage is loaded exactly
        as in the ring: the next stage's input, its bank and varactor, the tap.
   tran the closed ring, started by an initial condition on pair 1.
-Band 8 (the middle of 0..15, b3 on) at vctrl 0.9 V.
 
 From the AC run: A0 = |H| at 1 MHz, f3dB where |H| = A0/sqrt(2), and the three-stage
 analysis ("Oscillators", section 14.2): f_pred = sqrt(3) f3dB, start-up loop gain over its
@@ -18,19 +24,22 @@ the phase between adjacent node pairs (differential zero crossings, rising and f
 averaged; the lag of pair k+1 after pair k is 240 deg, printed folded to the 120 deg between
 neighbours).
 
-Prints stage_gain, startup_margin, phase_deg (one per adjacent pair), predict_err_pct,
-f_pred_ghz, f_tran_ghz, bw_ghz, and amp_v (differential amplitude of pair 1) and
-f_phase60_ghz (where the stage's phase has turned 60 deg past inversion). Exits non-zero
-with the reason when a simulation fails or a figure is missing.
+Prints vctrl_preset_v, then for each fit fit_n, fit_band, fit_vctrl_v (its point) and
+stage_gain, startup_margin, phase_deg (one per adjacent pair), predict_err_pct, f_pred_ghz,
+f_tran_ghz, bw_ghz, amp_v (differential amplitude of pair 1) and f_phase60_ghz (where the
+stage's phase has turned 60 deg past inversion): every row's figure once a fit. Exits non-zero
+with the reason when a simulation fails, a target no band holds, or a figure is missing.
 """
 import os
 
 import numpy as np
 
 import spicerun
+import tuning
+import waves
 
-BAND = 8        # middle band
-VCTRL = 0.9     # loop filter preset
+tuning.BENCH = "ring"
+
 TAP_F = 10e-15  # tap input per node (iso_buf, cml_div2, out_buf or their dummies)
 TSTEP = 5e-12   # at most 5 ps: >= 60 points a cycle at band 8 up to 3.3 GHz (fast_cold)
 TSTOP = 14e-9   # start-up (a few ns) plus >= 20 cycles
@@ -45,9 +54,9 @@ def env(name):
     return spicerun.env("ring", name)
 
 
-def deck(vdd):
+def deck(vdd, band, vctrl, tag):
     ring_vco = os.path.abspath("spice/ring_vco.sp")
-    bits = [vdd * ((BAND >> k) & 1) for k in range(4)]
+    bits = [vdd * ((band >> k) & 1) for k in range(4)]
     taps = []
     for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n"):
         taps.append("Ct_%s %s 0 %g" % (n, n, TAP_F))
@@ -61,13 +70,13 @@ def deck(vdd):
         chain.append("Ct_%sp %sp 0 %g" % (o, o, TAP_F))
         chain.append("Ct_%sn %sn 0 %g" % (o, o, TAP_F))
     return "\n".join([
-        "* ring bench: broken-out loaded stage (ac) and the ring (tran), band %d, vctrl %.2f V"
-        % (BAND, VCTRL),
+        "* ring bench: broken-out loaded stage (ac) and the ring (tran), band %d, vctrl %.4f V"
+        % (band, vctrl),
         '.include "%s"' % env("SIGNOFF_HEADER"),
         '.include "%s"' % env("SIGNOFF_NETLIST"),
         '.include "%s"' % ring_vco,
         "Vdd vdd 0 dc {vdd}",
-        "Vc vctrl 0 dc %g" % VCTRL,
+        "Vc vctrl 0 dc %.6f" % vctrl,
     ] + ["Vb%d b%d 0 dc %g" % (k, k, bits[k]) for k in range(4)] + [
         "* the ring: 300 uA into ring_vco's ib (three stage pins of 100 uA)",
         "Ibr vdd ib dc 300u",
@@ -88,36 +97,59 @@ def deck(vdd):
         "ac dec 40 1e6 100e9",
         "let hm = mag(v(ap)-v(an))",
         "let hp = 180/pi*cph(v(ap)-v(an))",
-        "wrdata ring_ac.txt hm hp",
+        "wrdata %s_ac.txt hm hp" % tag,
         "tran %g %g 0 %g" % (TSTEP, TSTOP, TSTEP),
-        "wrdata ring_tran.txt v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n)",
+        "wrdata %s_tran.txt v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n)" % tag,
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def rising(t, v):
-    s = np.signbit(v)
-    i = np.where(s[:-1] & ~s[1:])[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+def fit_points(out, vdd):
+    """The preset vctrl and the fits' points [(N, band, vctrl)]: each N's band at the preset
+    and at its lock point (bench/tuning.py's rule)."""
+    vpre = round(tuning.preset_vctrl("ring", out), 6)
+    runs = [(b, vc) for b in range(16) for vc in (0.3, vpre, 1.5)]
+    f = {k: v[0] for k, v in tuning.simulate(runs, vdd, out, "ends").items()}
+    chosen = tuning.choose_bands(f, vpre)
+    for n in tuning.RATIOS:
+        if n not in chosen:
+            fail("no band holds %.2f GHz (N = %d): no fit at its lock point" % (n * tuning.FREF / 1e9, n))
+    vlock = tuning.lock_points(chosen, f, vdd, out, "lock")
+    pts = []
+    for n in tuning.RATIOS:
+        pts += [(n, chosen[n], vpre), (n, chosen[n], vlock[n])]
+    return vpre, pts
 
 
 def main():
     out = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
-    for f in ("ring_ac.txt", "ring_tran.txt"):
+    vpre, pts = fit_points(out, vdd)
+    print("vctrl_preset_v = %.4f" % vpre)
+    for k, (n, band, vc) in enumerate(pts):
+        print("fit_n = %d" % n)
+        print("fit_band = %d" % band)
+        print("fit_vctrl_v = %.4f" % vc)
+        fit(out, vdd, band, vc, "ring%d" % k)
+
+
+def fit(out, vdd, band, vctrl, tag):
+    """One fit (op, ac, tran) of band at vctrl; prints its figures."""
+    for f in ("%s_ac.txt" % tag, "%s_tran.txt" % tag):
         p = os.path.join(out, f)
         if os.path.exists(p):
             os.remove(p)
-    spicerun.ngspice("ring", out, "ring", deck(vdd))
-    for f in ("ring_ac.txt", "ring_tran.txt"):
-        if not os.path.exists(os.path.join(out, f)):
-            fail("ngspice wrote no %s" % f)
+    spicerun.ngspice("ring", out, tag, deck(vdd, band, vctrl, tag))
+    try:
+        fa, ac, _ = waves.read_wrdata(os.path.join(out, "%s_ac.txt" % tag), nvec=2, min_rows=10)
+        t, d, _ = waves.read_wrdata(os.path.join(out, "%s_tran.txt" % tag), nvec=3, min_rows=10)
+    except ValueError as e:
+        fail(str(e))
 
     # ---- AC fit of the loaded stage ----
-    ac = np.loadtxt(os.path.join(out, "ring_ac.txt"), skiprows=1)
-    f, hm, hp = ac[:, 0], ac[:, 1], ac[:, 2]
+    f, hm, hp = fa, ac[:, 0], ac[:, 1]
     a0 = hm[0]
     if not a0 > 0:
         fail("no AC gain")
@@ -140,10 +172,8 @@ def main():
     f_pred = np.sqrt(3) * bw
 
     # ---- transient of the ring ----
-    d = np.loadtxt(os.path.join(out, "ring_tran.txt"), skiprows=1)
-    t = d[:, 0]
-    v = [d[:, 1], d[:, 2], d[:, 3]]
-    c = [rising(t, x) for x in v]
+    v = [d[:, 0], d[:, 1], d[:, 2]]
+    c = [waves.crossings(t, x) for x in v]
     if len(c[0]) < NCYC + 5:
         fail("the ring did not oscillate (%d rising crossings on pair 1)" % len(c[0]))
     last = c[0][-(NCYC + 1):]
@@ -157,7 +187,7 @@ def main():
             fail("the ring had not settled: period %.4g s then %.4g s" % (p2, period))
     # lag of pair b after pair a from rising and from falling crossings, averaged: a small
     # differential offset (thermal memory of the start-up kick) moves the two oppositely
-    falls = [rising(t, -x) for x in v]
+    falls = [waves.crossings(t, x, rising=False) for x in v]
     phases = []
     for a, b in ((0, 1), (1, 2), (2, 0)):
         lags = []

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Tuning bench: every band of the ring oscillator at both ends and the middle of vctrl (tusring).
+"""Tuning bench: every band of the ring oscillator at both ends and the middle of vctrl, and the
+oscillator gain where the loop runs (tusring).
 
 Transients of spice/ring_vco.sp (cells ring_stage and cap_bank from $SIGNOFF_NETLIST, models,
 temperature and vdd of the corner from $SIGNOFF_HEADER), a 10 fF tap on every ring node,
@@ -10,9 +11,17 @@ differential voltage (rising zero crossings). The time step of band b is bounded
 corner (fast_cold), so every cycle has at least 50 points. The period over the 8 cycles
 before must agree within 0.5%.
 
-Run 1: bands 0..15 at vctrl 0.3, 0.7, 0.9, 1.1 and 1.5 V (80 transients, one ngspice call).
-Run 2: vctrl 0.85 and 0.95 V for the bands nearest 2.4, 2.8 and 3.2 GHz at 0.9 V, for the
-oscillator gain K_vco = df/dvctrl at 0.9 V.
+Run 0: the corner's preset vctrl, measured: the operating point of loop_filter with preset
+       high (its divider of vdd), from the same netlist (the loop filter of the whole loop).
+Run 1: bands 0..15 at vctrl 0.3, 0.7, 0.9, 1.1 and 1.5 V and at the preset (96 transients, one
+       ngspice call).
+For N = 24, 28, 32 (2.4, 2.8, 3.2 GHz): the band chosen is, among the bands that hold N * fref
+between their ends (0.3 and 1.5 V), the one nearest it at the preset vctrl (as the loop bench
+picks its preset band). Its lock point is the vctrl at which it holds N * fref: regula falsi
+(Illinois) on transients of that band, started from the run-1 points that bracket it, until
+the frequency lies within 0.5 MHz of N * fref (at most 8 steps, all N in one ngspice call a
+step). K_vco = df/dvctrl from runs at +-20 mV about the preset and about the lock point (the
+review of the first cut, F5: not at 0.9 V).
 
 Prints:
   fmin_ghz          band 15 at vctrl 0.3 V (slowest)
@@ -23,42 +32,86 @@ Prints:
                     k+1 not slower than band k) counts as minus its reversal, as a share
                     of the larger span, so a bank bit of the wrong weight shows as a gap or
                     a reversal
-  kvco_mhz_per_v    K_vco at 0.9 V in the band nearest 3.2 GHz (at 0.9 V)
-and also band_n24/band_n28/band_n32 (band nearest 2.4/2.8/3.2 GHz at 0.9 V that holds it
-between its ends), kvco_n24_mhz_per_v, kvco_n28_mhz_per_v, f_n32_ghz (that band at 0.9 V),
-overlap_min_pair (k of the least pair), amp_min_v (least differential amplitude).
-A target frequency that no band holds (a gap in the bank) leaves out that N's band and K_vco,
-with the reason on stderr; the rows' figures above are still printed.
+and also overlap_min_pair (k of the least pair), vctrl_preset_v, and for each N that a band
+holds: band_nN, f_nN_preset_ghz (that band at the preset), vctrl_lock_nN_v (its lock point),
+kvco_nN_preset_mhz_per_v and kvco_nN_lock_mhz_per_v; amp_min_v (least differential amplitude).
+A target frequency that no band holds (a gap in the bank) leaves out that N's figures, with
+the reason on stderr; the rows' figures above are still printed. ring.py imports this file for
+the preset, the band choice and the lock point.
 Writes tuning.csv (band, vctrl_v, f_ghz, amp_v) into $SIGNOFF_DIR. Exits non-zero with the
-reason when a simulation fails, a run does not oscillate or settle, or a figure is missing.
+reason when a simulation fails, a run does not oscillate or settle, a lock point search does
+not converge, or a figure is missing.
 """
 import os
+import re
 import sys
 
 import numpy as np
 
 import spicerun
+import waves
 
 VCTRL = (0.3, 0.7, 0.9, 1.1, 1.5)
-DV = 0.05           # half step for K_vco around 0.9 V
+DV = 0.02           # half step for K_vco about the preset and the lock point
 TAP_F = 10e-15      # tap input per node
 TSTOP = 14e-9       # kick settles in a few ns; >= 19 cycles even at 1.4 GHz
 NCYC = 8
-TARGETS = ((24, 2.4e9), (28, 2.8e9), (32, 3.2e9))
+FREF = 100e6
+RATIOS = (24, 28, 32)
+LOCK_TOL = 0.5e6    # lock point: within 0.5 MHz of N * fref
+LOCK_STEPS = 8      # at most this many regula falsi steps
+BENCH = "tuning"    # the name in messages; bench/ring.py sets its own when it uses these functions
 
 
 def fail(msg):
-    spicerun.fail("tuning", msg)
+    spicerun.fail(BENCH, msg)
 
 
 def env(name):
-    return spicerun.env("tuning", name)
+    return spicerun.env(BENCH, name)
+
+
+def loop_filter_include(bench):
+    """Nothing to include when the corner's netlist holds loop_filter (the bench lists it among
+    its cells, so signoff simulates the same view as in the loop); fail otherwise."""
+    with open(spicerun.env(bench, "SIGNOFF_NETLIST")) as fh:
+        if re.search(r"^\s*\.subckt\s+loop_filter\b", fh.read(), re.I | re.M):
+            return []
+    spicerun.fail(bench, "loop_filter is not in the corner's netlist: list it among this "
+                  "bench's cells in signoff/tusring.toml (the preset level is measured on it)")
+
+
+def preset_vctrl(bench, out):
+    """The corner's preset vctrl: loop_filter's vctrl at its operating point with preset high
+    (1.8 V logic, as lvl_up drives it) and nothing else on vctrl."""
+    deck = "\n".join([
+        "* %s bench: the preset level of vctrl (loop_filter, preset high)" % bench,
+        '.include "%s"' % spicerun.env(bench, "SIGNOFF_HEADER"),
+        '.include "%s"' % spicerun.env(bench, "SIGNOFF_NETLIST"),
+    ] + loop_filter_include(bench) + [
+        "Vdd vdd 0 dc {vdd}",
+        "Vpr pre 0 dc {vdd}",
+        "Xlf vdd vpre 0 pre loop_filter",
+        ".control",
+        "op",
+        'echo "PRESET_V $&v(vpre)"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = spicerun.ngspice(bench, out, "preset", deck)
+    for line in log.splitlines():
+        if line.startswith("PRESET_V"):
+            try:
+                return float(line.split()[1])
+            except (IndexError, ValueError):
+                break
+    spicerun.fail(bench, "the preset level is missing from preset.log")
 
 
 def deck(runs, vdd, tag):
     ring_vco = os.path.abspath("spice/ring_vco.sp")
     lines = [
-        "* tuning bench (%s): ring_vco transients per band and vctrl" % tag,
+        "* %s bench (%s): ring_vco transients per band and vctrl" % (BENCH, tag),
         '.include "%s"' % env("SIGNOFF_HEADER"),
         '.include "%s"' % env("SIGNOFF_NETLIST"),
         '.include "%s"' % ring_vco,
@@ -73,7 +126,7 @@ def deck(runs, vdd, tag):
         "set wr_singlescale",
     ]
     for i, (band, vc) in enumerate(runs):
-        lines.append("alter vc dc=%g" % vc)
+        lines.append("alter vc dc=%.6f" % vc)
         for k in range(4):
             lines.append("alter vb%d dc=%g" % (k, vdd * ((band >> k) & 1)))
         tstep = 1.0 / (50 * f_top(band))
@@ -90,37 +143,93 @@ def f_top(band):
     return 5.3e9 / (1 + 0.067 * band)
 
 
-def rising(t, v):
-    s = np.signbit(v)
-    i = np.where(s[:-1] & ~s[1:])[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
 def simulate(runs, vdd, out, tag):
+    """Frequency and amplitude of each (band, vctrl) in runs: {(band, vctrl): (f, amp)}."""
     for i in range(len(runs)):
         p = os.path.join(out, "%s_%02d.txt" % (tag, i))
         if os.path.exists(p):
             os.remove(p)
-    spicerun.ngspice("tuning", out, tag, deck(runs, vdd, tag))
+    spicerun.ngspice(BENCH, out, tag, deck(runs, vdd, tag))
     res = {}
     for i, (band, vc) in enumerate(runs):
         p = os.path.join(out, "%s_%02d.txt" % (tag, i))
-        if not os.path.exists(p):
-            fail("ngspice wrote no %s" % p)
-        d = np.loadtxt(p, skiprows=1)
-        t, v = d[:, 0], d[:, 1]
-        c = rising(t, v)
+        try:
+            t, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
+        except ValueError as e:
+            fail(str(e))
+        v = v[:, 0]
+        c = waves.crossings(t, v)
         if len(c) < 2 * NCYC + 1:
-            fail("band %d at vctrl %.2f V: %d rising crossings, no steady oscillation"
+            fail("band %d at vctrl %.3f V: %d rising crossings, no steady oscillation"
                  % (band, vc, len(c)))
         period = (c[-1] - c[-NCYC - 1]) / NCYC
         prev = (c[-NCYC - 1] - c[-2 * NCYC - 1]) / NCYC
         if abs(prev - period) / period > 0.005:
-            fail("band %d at vctrl %.2f V not settled: period %.4g s then %.4g s"
+            fail("band %d at vctrl %.3f V not settled: period %.4g s then %.4g s"
                  % (band, vc, prev, period))
         sel = t >= c[-NCYC - 1]
         res[(band, vc)] = (1.0 / period, (v[sel].max() - v[sel].min()) / 2)
     return res
+
+
+def choose_bands(f, vpre):
+    """{N: band} from f = {(band, vctrl): Hz} holding every band at 0.3, 1.5 V and vpre: among
+    the bands that hold N * fref between their ends, the one nearest it at the preset. A
+    target no band holds is left out, with the reason on stderr."""
+    chosen = {}
+    for n in RATIOS:
+        ft = n * FREF
+        hold = [b for b in range(16) if f[(b, 0.3)] <= ft <= f[(b, 1.5)]]
+        if hold:
+            chosen[n] = min(hold, key=lambda b: abs(f[(b, vpre)] - ft))
+        else:
+            print("%s bench: no band holds %.2f GHz (N = %d): its band, lock point and K_vco "
+                  "are not measured" % (BENCH, ft / 1e9, n), file=sys.stderr)
+    return chosen
+
+
+def lock_points(chosen, f, vdd, out, tag):
+    """{N: vctrl} at which band chosen[N] holds N * fref, by regula falsi (Illinois) from the
+    points of f that bracket it; f gains every run made. Fails when a search does not
+    converge in LOCK_STEPS steps."""
+    brk, done = {}, {}
+    for n, b in chosen.items():
+        ft = n * FREF
+        pts = sorted((vc, fr - ft) for (bb, vc), fr in f.items() if bb == b)
+        near = [p for p in pts if abs(p[1]) <= LOCK_TOL]
+        if near:
+            done[n] = near[0][0]
+            continue
+        a = max((p for p in pts if p[1] < 0), key=lambda p: p[0])
+        c = min((p for p in pts if p[1] > 0 and p[0] > a[0]), key=lambda p: p[0])
+        brk[n] = {"a": a[0], "fa": a[1], "b": c[0], "fb": c[1], "last": None}
+    for step in range(LOCK_STEPS):
+        if not brk:
+            break
+        trial = {n: s["a"] - s["fa"] * (s["b"] - s["a"]) / (s["fb"] - s["fa"]) for n, s in brk.items()}
+        res = simulate([(chosen[n], v) for n, v in trial.items()], vdd, out, "%s%d" % (tag, step))
+        for n, v in trial.items():
+            fr = res[(chosen[n], v)][0]
+            f[(chosen[n], v)] = fr
+            s, fc = brk[n], fr - n * FREF
+            if abs(fc) <= LOCK_TOL:
+                done[n] = v
+                del brk[n]
+            elif fc < 0:
+                s["a"], s["fa"] = v, fc
+                if s["last"] == "a":
+                    s["fb"] /= 2
+                s["last"] = "a"
+            else:
+                s["b"], s["fb"] = v, fc
+                if s["last"] == "b":
+                    s["fa"] /= 2
+                s["last"] = "b"
+    if brk:
+        fail("lock point search did not converge in %d steps: %s" % (LOCK_STEPS, "; ".join(
+            "N = %d band %d between %.4f V and %.4f V" % (n, chosen[n], s["a"], s["b"])
+            for n, s in brk.items())))
+    return done
 
 
 def main():
@@ -128,7 +237,8 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
 
-    runs = [(b, vc) for b in range(16) for vc in VCTRL]
+    vpre = round(preset_vctrl(BENCH, out), 6)
+    runs = [(b, vc) for b in range(16) for vc in VCTRL + (vpre,)]
     res = simulate(runs, vdd, out, "tune")
     f = {k: v[0] for k, v in res.items()}
 
@@ -147,47 +257,41 @@ def main():
         else:
             ovl.append(step / big * 100)
 
-    # the rows' figures first: they stand whatever the per-N bands below show
+    # the rows' figures first: they stand whatever the per-N figures below show
     print("fmin_ghz = %.4f" % (fmin / 1e9))
     print("fmax_ghz = %.4f" % (fmax / 1e9))
     print("overlap_pct = %.2f" % min(ovl))
     print("overlap_min_pair = %d" % int(np.argmin(ovl)))
+    print("vctrl_preset_v = %.4f" % vpre)
 
-    # bands for N = 24, 28, 32: nearest at 0.9 V among those holding the target. A target that
-    # no band holds is a gap in the bank, which overlap_pct above already reads as negative;
-    # its band and K_vco are then not printed (no row reads them), and the bench says why on
-    # stderr; a figure that is not printed reads 'not measured', never a zero.
-    chosen = {}
-    for n, ft in TARGETS:
-        hold = [b for b in range(16) if f[(b, 0.3)] <= ft <= f[(b, 1.5)]]
-        if hold:
-            chosen[n] = min(hold, key=lambda b: abs(f[(b, 0.9)] - ft))
-        else:
-            print("tuning bench: no band holds %.2f GHz (N = %d): its band and K_vco are not measured"
-                  % (ft / 1e9, n), file=sys.stderr)
+    chosen = choose_bands(f, vpre)
+    vlock = lock_points(chosen, f, vdd, out, "lock")
     runs2 = []
     for n in sorted(chosen):
-        for vc in (0.9 - DV, 0.9 + DV):
-            if (chosen[n], vc) not in runs2:
-                runs2.append((chosen[n], vc))
+        for v0 in (vpre, vlock[n]):
+            for vc in (round(v0 - DV, 6), round(v0 + DV, 6)):
+                if (chosen[n], vc) not in runs2 and (chosen[n], vc) not in f:
+                    runs2.append((chosen[n], vc))
     if runs2:
-        res.update(simulate(runs2, vdd, out, "kvco"))
-    kv = {n: (res[(chosen[n], 0.9 + DV)][0] - res[(chosen[n], 0.9 - DV)][0]) / (2 * DV) / 1e6
-          for n in chosen}
+        res2 = simulate(runs2, vdd, out, "kvco")
+        res.update(res2)
+        f.update({k: v[0] for k, v in res2.items()})
+
+    def kvco(n, v0):
+        b = chosen[n]
+        return (f[(b, round(v0 + DV, 6))] - f[(b, round(v0 - DV, 6))]) / (2 * DV) / 1e6
 
     with open(os.path.join(out, "tuning.csv"), "w") as fh:
         fh.write("band,vctrl_v,f_ghz,amp_v\n")
         for (b, vc) in sorted(res):
-            fh.write("%d,%.3f,%.5f,%.4f\n" % (b, vc, res[(b, vc)][0] / 1e9, res[(b, vc)][1]))
+            fh.write("%d,%.4f,%.5f,%.4f\n" % (b, vc, res[(b, vc)][0] / 1e9, res[(b, vc)][1]))
 
-    if 32 in chosen:
-        print("kvco_mhz_per_v = %.1f" % kv[32])
-        print("f_n32_ghz = %.4f" % (f[(chosen[32], 0.9)] / 1e9))
     for n in sorted(chosen):
         print("band_n%d = %d" % (n, chosen[n]))
-    for n in (24, 28):
-        if n in chosen:
-            print("kvco_n%d_mhz_per_v = %.1f" % (n, kv[n]))
+        print("f_n%d_preset_ghz = %.4f" % (n, f[(chosen[n], vpre)] / 1e9))
+        print("vctrl_lock_n%d_v = %.4f" % (n, vlock[n]))
+        print("kvco_n%d_preset_mhz_per_v = %.1f" % (n, kvco(n, vpre)))
+        print("kvco_n%d_lock_mhz_per_v = %.1f" % (n, kvco(n, vlock[n])))
     print("amp_min_v = %.4f" % min(v[1] for v in res.values()))
 
 
