@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/tusring.toml
 CORNER  ?= typ
 
-.PHONY: setup loop starts test tuning ring divider pfd sspd bias ideal plots clean
+.PHONY: setup loop model logic starts test owntests tuning ring divider pfd sspd bias ideal plots clean
 
 setup:
 	$(PY) -m pip install -q -r requirements.txt
@@ -16,6 +16,16 @@ loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop
 	$(PY) bench/plot_lock.py build/loop/spec/loop/$(CORNER) doc/plots/lock.png
 
+# The behavioural loop at typical (bench `model`: every block measured at the corner, the model
+# fitted and run with the logic through d_cosim), and its lock transient as a PNG.
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model
+	$(PY) bench/plot_model.py build/model/spec/model/$(CORNER) doc/plots/model_lock.png
+
+# The control logic's bench (RTL simulation and synthesis to sg13g2_stdcell); no corner.
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic --corner typ --out build/logic
+
 # The loop started at +-dead zone, +-0.7 and +-1 ring period of phase error, with the ring at
 # N * fref (the review's R1 runs and the second review's first case): six runs side by side.
 STARTS := loop_dzp loop_dzn loop_t7p loop_t7n loop_tp loop_tn
@@ -24,9 +34,13 @@ starts: setup
 	$(foreach b,$(STARTS),$(SIGNOFF) sim $(CONFIG) $(b) --corner $(CORNER) --out build/$(b) -j 1 > build/$(b).log 2>&1 &) wait
 	@for b in $(STARTS); do echo "== $$b"; grep -E "start_err_ps|locked|lock_us|helper_pulses|residual_ps" build/$$b.log || true; done
 
-# The tests: the project's sign-off. Only a last line SIGNOFF PASS is signed off.
-test: setup
+# The tests: the project's own tests of its measurements (tests/run.py), then the project's
+# sign-off. Only a last line SIGNOFF PASS is signed off.
+test: setup owntests
 	$(SIGNOFF) run $(CONFIG)
+
+owntests:
+	$(PY) tests/run.py
 
 # One design bench at one corner while working (CORNER=slow_hot etc.).
 ring tuning divider pfd sspd bias: setup

@@ -25,7 +25,9 @@ Prints dz_monotonic, dz_up_ps, dz_dn_ps, dz_ps (the larger), act_ok; also wrong_
 100 MHz).
 bench/loop.py imports this file and calls measure(workdir): the same runs, both sides' dead
 zones returned (the loop's margin takes the smaller for DZ - |eps| and the larger for
-T/2 - DZ - |eps|). judge() is the monotonic rule alone (tests/run.py tests it).
+T/2 - DZ - |eps|). bench/model.py calls measure(workdir, coarse) with its own run-1 offsets
+(30 to 160 ps in 5 ps steps), the dead zone's edge alone. judge() is the monotonic rule alone
+(tests/run.py tests it).
 """
 import os
 import sys
@@ -151,16 +153,17 @@ def judge(results):
     return first, ""
 
 
-def measure(work):
+def measure(work, coarse=None):
     """Both runs in folder work; returns the bench's figures as a dict: dz_up_ps, dz_dn_ps
     (None on a side that is not monotonic), dz_monotonic (1 when both sides are), dz_reason,
-    act_ok, wrong_pulses, en_hold_ok, power_uw."""
+    act_ok, wrong_pulses, en_hold_ok, power_uw. coarse: run 1's offsets (s, each side), COARSE
+    unless given; the fine run and the monotonic rule then cover those offsets alone."""
     if not HEADER or not NETLIST:
         die("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
     os.makedirs(work, exist_ok=True)
     vth = 0.6
     # cycles as (side, |offset|): side "up" = ref leads by |offset|, "dn" = div leads
-    coarse = COARSE
+    coarse = COARSE if coarse is None else list(coarse)
     cyc1 = [("up", d) for d in coarse] + [("dn", d) for d in coarse]
     tail = [("up", 200e-12), ("dn", 200e-12)]          # en held low here
     r1, p1 = run(work, "coarse", [signed(c) for c in cyc1 + tail], en_low_from=len(cyc1))

@@ -31,8 +31,12 @@ top.grid(alpha=0.3)
 bottom.plot(edges[:, 0], np.clip(edges[:, 1], -400, 400), lw=0.6)
 bottom.axhline(loop.LOCK_PS, color="k", lw=0.5, ls="--")
 bottom.axhline(-loop.LOCK_PS, color="k", lw=0.5, ls="--")
+if corner not in loop.T_END_US:
+    sys.exit(f"plot_lock: {folder} is not a loop bench run of a known corner (T_END_US names "
+             f"{', '.join(loop.T_END_US)})")
+t_end = loop.T_END_US[corner]
 for ax in (top, bottom):
-    ax.axvspan(loop.T_END_US - loop.SETTLE_US, loop.T_END_US, color="0.9", zorder=0)
+    ax.axvspan(t_end - loop.SETTLE_US, t_end, color="0.9", zorder=0)
 bottom.set_ylabel("output phase error (ps)")
 bottom.set_xlabel("time (us); shaded: the final window where lock is judged")
 bottom.grid(alpha=0.3)

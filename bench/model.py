@@ -1,0 +1,508 @@
+"""Bench `model`: the behavioural loop (model/) fitted to the corner's blocks and run with the
+control logic (rtl/, through d_cosim and Icarus).
+
+Run by signoff as a command bench (cells: every leaf block) in $SIGNOFF_DIR, at one corner.
+  1. Blocks (bench/model_blocks.py, plain decks bench/model_*.sp with the corner's header and
+     netlist): the ring's period for every band and the varactor's curve (K_vco), iso_buf and
+     ss_sampler's held difference against the ring's phase for each N's frequency, ss_pulser's
+     charge per held volt (segments 1, 2, 4), fll_cp's currents and stretch, loop_filter's R1,
+     C1, C2 and preset, the divider path's delay and clk_d's delay, and the pfd's dead zones
+     (bench/pfd.py's measurement, imported, over PFD_COARSE: 5 ps steps from 30 to 160 ps
+     each side, then 1 ps steps over the 4 ps below each side's first passing offset; it
+     resolves a dead zone's edge to 1 ps between 31 and 160 ps, and a gap in the response at
+     least 5 ps wide there; the pfd bench keeps its full sweep to 500 ps and judges the
+     response's monotony; a dead zone at or below 30 ps, or none up to 160 ps, fails the bench).
+     Written to block_figures.csv; printed.
+  2. The model (model/tusring_model.sp, model/ring_phase.va, model/loop_filter.va, the logic
+     through model/logic.sp and model/tusring_cosim.sv) with every parameter from step 1;
+     register writes go through the logic's register port (a d_source file a run). Runs:
+       lock, each N    the preset band (the band whose frequency at the preset vctrl lies
+                       nearest N fref among those holding it) written to the logic's preset
+                       register, NSEL written, CTRL = run | research | use_preset (search
+                       skipped): lock_us_nN = the last moment the output phase error against
+                       an ideal N fref grid lies more than 10 ps from its final mean, less the
+                       release of preset (the logic's preset pin falling), by bench/lockmeas.py
+                       over a final window of LOCK_WIN_US; a run that does not end locked (10
+                       ppm, no slip, 10 ps) prints no lock_us_nN and the bench no lock_us
+                       (the row then reads not measured), with the reason; lock_us = the worst
+       search, each N  from reset (NSEL written for N = 24, 28; CTRL left at its reset value:
+                       run, research, search), with the ring's frequencies scaled by SEARCH_PTS
+                       process factors spread evenly over one band step around 1 (the step
+                       between the two bands nearest N fref at the preset vctrl), so the target
+                       crosses one band step. A search misses when the run does not end locked
+                       or when its lock point lies outside the kept band's central half, i.e.
+                       when N fref is not within the middle half of the band's frequency span
+                       [f(band, 0.3 V), f(band, 1.5 V)] (scaled); search_misses counts them
+       monitor, N = 32 lock from the preset band, then in lock for QUIET_WINDOWS windows of
+                       6.4 us (the guard: flag_us and false_flags are printed only when the
+                       lock pin was high and the flag pin low over those windows; otherwise
+                       neither, with the reason); then the ring's vctrl is frozen and its frequency scaled by
+                       1.005 (a dead sampler path; the loop can't correct it) until FORCE_US
+                       later: flag_us = the flag pin's first rise after the error, less its
+                       start; then the error is removed and the loop re-locks (re-search on).
+                       false_flags = flag rises before the error, plus those in the first
+                       monitor window after the re-lock (the lock pin's next rise), R7; not
+                       printed (row not measured) when the run does not re-lock in time
+     Each run writes its model waveforms (NAME.dat); the lock runs' phase error is written as
+     model_lock_nN.csv (t_us, phase error ps) for bench/plot_model.py.
+Prints every block figure, lock_us (and lock_us_n24/28/32), search_misses (and the misses for
+each N), flag_us, false_flags, each run's wall time (run_s_NAME) and run_min (the bench's wall
+time). Exits non-zero with the reason when a simulation fails, a tool is missing, the logic's
+outputs do not move, or a target is held by no band at this corner.
+"""
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lockmeas  # noqa: E402
+import model_blocks as mb  # noqa: E402
+import pfd as pfd_bench  # noqa: E402
+import spicerun  # noqa: E402
+import waves  # noqa: E402
+
+ROOT = os.getcwd()
+FREF = 100e6
+NS = (24, 28, 32)
+NSEL = {24: 0, 28: 1, 32: 2}
+TREF = 1 / FREF
+T_MAX_STEP = 0.5e-9          # the model's largest time step: the loop's dynamics, not the carrier
+                             # (1 ns at typ, 2026-12-22: as many steps, about 110 a reference
+                             # cycle, set by the edges and events, and two searches' outcomes moved)
+LOCK_RUN_US = 5.0            # lock runs: release at 0.45 us (32 preset cycles after the writes)
+LOCK_WIN_US = 1.0            # the final window of the lock test
+LOCK_PS = 10.0
+MAX_PPM = 10.0
+SEARCH_PTS = 5               # process factors a N over one band step
+SEARCH_RUN_US = 16.5         # search from reset: release at about 13.9 us (1360 cycles from the restart)
+QUIET_WINDOWS = 6            # monitor windows in lock before the error
+WINDOW_US = 6.4
+FORCE_US = 20.0              # the forced error lasts this long (the row's limit: flag within 20 us)
+RELOCK_US = 24.0             # after the error: re-search (13.6 us), lock, one window
+GM_TARGET_HZ = 5e6           # the plan's design point (bandwidth 5 MHz)
+PFD_COARSE = [i * 5e-12 for i in range(6, 33)]   # the dead zone's sweep, 30 to 160 ps (corners: 59 to 103 ps)
+
+
+def fail(msg):
+    spicerun.fail("model", msg)
+
+
+def out(name, value, fmt="%.4f"):
+    print(("%s = " + fmt) % (name, value))
+
+
+# ---------------------------------------------------------------- the model's parameters
+
+def fit_params(ring, smp, pul, cp, dz, dv, n):
+    """.param values of model/tusring_model.sp for N = n from the block figures."""
+    p = {"ratio": n, "vdd": spicerun.env("model", "SIGNOFF_VDD")}
+    for b in range(16):
+        p["pb%d" % b] = "%.6gp" % ring["pb"][b]
+    for k in range(3):
+        a, v, w = ring["steps"][3 * k:3 * k + 3]
+        p["va%d" % (k + 1)] = "%.6gp" % a
+        p["vv%d" % (k + 1)] = "%.6g" % v
+        p["vw%d" % (k + 1)] = "%.6g" % w
+    c = smp[n]["coef"]
+    for i, name in enumerate(("h0", "hc1", "hs1", "hc2", "hs2", "hc3", "hs3")):
+        p[name] = "%.6g" % c[i]
+    for code in range(1, 8):
+        segs = [s for s in (1, 2, 4) if code & s]
+        p["qo%d" % code] = "%.6g" % sum(pul["qo"][s] for s in segs)
+        p["qv%d" % code] = "%.6g" % sum(pul["qv"][s] for s in segs)
+    p.update(ton="%.6g" % pul["ton"], tpw="%.6g" % pul["tpw"], icup="%.6g" % cp["icup"],
+             icdn="%.6g" % cp["icdn"], eup="%.6g" % cp["eup"], edn="%.6g" % cp["edn"],
+             dzup="%.6g" % (dz["up"] * 1e-12), dzdn="%.6g" % (dz["dn"] * 1e-12),
+             dpath="%.6g" % dv["dpath"], dcd="%.6g" % dv["dcd"], r1="%.6g" % cp["r1"],
+             c1="%.6g" % cp["c1"], c2="%.6g" % cp["c2"], vpre="%.6g" % cp["vpre"],
+             rpre="%.6g" % cp["rpre"])
+    return p
+
+
+# ---------------------------------------------------------------- the logic and its stimulus
+
+def build(folder):
+    """Compile the two Verilog-A modules (OpenVAF) and the logic (Icarus) into folder."""
+    for tool in ("openvaf", "iverilog"):
+        if not shutil.which(tool):
+            fail("%s is not installed" % tool)
+    for va in ("ring_phase", "loop_filter"):
+        r = subprocess.run(["openvaf", os.path.join(ROOT, "model", va + ".va"), "-o",
+                            os.path.join(folder, va + ".osdi")], capture_output=True, text=True)
+        if r.returncode != 0:
+            fail("openvaf failed on model/%s.va: %s" % (va, (r.stdout + r.stderr)[-500:]))
+    rtl = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+                 if f.endswith(".sv"))
+    r = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "tusring_ctrl.vvp"),
+                        os.path.join(ROOT, "model", "tusring_cosim.sv")] + rtl,
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        fail("iverilog failed on the logic: %s" % (r.stdout + r.stderr)[-800:])
+
+
+def stimulus(path, writes, rst_ns=35.0):
+    """A d_source file for [rst_n addr2 addr1 addr0 wd7..wd0 we]: reset released at rst_ns;
+    each write (cycle k, addr, data) held from 5 ns before clk_l's k-th rising edge (k tref)
+    to 4 ns after it. Times are written in ns with the unit letter (d_source read the exponent
+    form 3.5e-08 as out of order)."""
+    def row(t, rst, a, d, we):
+        bits = [rst] + [(a >> i) & 1 for i in (2, 1, 0)] + [(d >> i) & 1 for i in range(7, -1, -1)] + [we]
+        return "%.4fn %s\n" % (t * 1e9, " ".join("%ds" % b for b in bits))
+    lines = [row(0.0, 0, 0, 0, 0), row(rst_ns * 1e-9, 1, 0, 0, 0)]
+    for k, a, d in writes:
+        t = k * TREF
+        lines += [row(t - 5e-9, 1, a, d, 1), row(t + 4e-9, 1, 0, 0, 0)]
+    with open(path, "w") as fh:
+        fh.write("* tusring model: register port stimulus (rst_n addr[2:0] wdata[7:0] we)\n")
+        fh.writelines(lines)
+
+
+SAVES = ["v(th)", "v(vctrl)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(b0a)",
+         "v(b1a)", "v(b2a)", "v(b3a)", "v(g0a)", "v(g1a)", "v(g2a)", "v(locka)", "v(flaga)",
+         "v(acta)"]
+
+
+def model_run(folder, name, params, writes, tstop, extra=()):
+    """One run of the model with the logic; returns (dict of waveforms, wall time in s)."""
+    stim = name + ".stim"
+    stimulus(os.path.join(folder, stim), writes)
+    lines = ["* model bench: model run %s" % name,
+             '.include "%s"' % os.path.join(ROOT, "model", "tusring_model.sp"),
+             '.include "%s"' % os.path.join(ROOT, "model", "logic.sp"),
+             "aregs [rst_n addr2 addr1 addr0 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 we] regsrc",
+             '.model regsrc d_source input_file="%s"' % stim]
+    lines += [".param %s = %s" % (k, v) for k, v in params.items()]
+    lines += list(extra)
+    lines += [".option xtrtol=7",
+              ".tran %g %g 0 %g uic" % (T_MAX_STEP, tstop, T_MAX_STEP),
+              ".control",
+              "pre_osdi ring_phase.osdi",
+              "pre_osdi loop_filter.osdi",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "run",
+              "wrdata %s.dat %s" % (name, " ".join(SAVES)),
+              ".endc", ".end"]
+    start = time.time()
+    log = spicerun.ngspice("model", folder, name, "\n".join(lines) + "\n")
+    wall = time.time() - start
+    if "unable to open" in log.lower():
+        fail("%s: the logic did not load (%s)" % (name, "see %s.log" % name))
+    try:
+        w = waves.read_named(os.path.join(folder, name + ".dat"), min_rows=100)
+    except ValueError as e:
+        fail("%s: %s" % (name, e))
+    if w["time"][-1] < 0.999 * tstop:
+        fail("%s stopped at %.4g s of %.4g s" % (name, w["time"][-1], tstop))
+    n = int(params["ratio"])
+    code = int(w["v(ns1a)"][-1] > 0.5) * 2 + int(w["v(ns0a)"][-1] > 0.5)
+    if code != NSEL[n]:
+        fail("%s: the logic's nsel ends at %d, not %d (N = %d): the model's divider divides by "
+             "the run's N" % (name, code, NSEL[n], n))
+    return w, wall
+
+
+def falls(t, v, after=0.0):
+    x = waves.crossings(t, v, 0.5, rising=False)
+    return x[x > after]
+
+
+def rises(t, v, after=0.0):
+    x = waves.crossings(t, v, 0.5, rising=True)
+    return x[x > after]
+
+
+def edges(w, n):
+    """The output's rising edges: where the ring's whole phase N fref t + th crosses an integer."""
+    t, th = w["time"], w["v(th)"]
+    phase = n * FREF * t + th
+    if np.any(np.diff(phase) <= 0):
+        fail("the ring's phase does not rise in every step (a frequency at or below zero)")
+    k = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(k, phase, t)
+
+
+def lock_of(w, n, t_from, t_end):
+    e = edges(w, n)
+    return lockmeas.lock(e, 1 / (n * FREF), t_from, t_end, LOCK_WIN_US * 1e-6, LOCK_PS, MAX_PPM), e
+
+
+def band_of(w, t):
+    bits = [np.interp(t, w["time"], w["v(b%da)" % k]) > 0.5 for k in range(4)]
+    return int(sum(b << k for k, b in enumerate(bits)))
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    t_start = time.time()
+    folder = spicerun.env("model", "SIGNOFF_DIR")
+    corner = spicerun.env("model", "SIGNOFF_CORNER")
+
+    # ---- 1. blocks ----
+    times = {}
+    t0 = time.time()
+    ring = mb.ring()
+    times["ring"] = time.time() - t0
+    t0 = time.time()
+    smp = mb.sampler()
+    times["sampler"] = time.time() - t0
+    t0 = time.time()
+    pul = mb.pulser(smp["vcm"])
+    times["pulser"] = time.time() - t0
+    t0 = time.time()
+    cp = mb.pump()
+    times["pump"] = time.time() - t0
+    t0 = time.time()
+    dv = mb.divider()
+    times["divider"] = time.time() - t0
+    t0 = time.time()
+    pf = pfd_bench.measure(os.path.join(folder, "pfd"), PFD_COARSE)
+    times["pfd"] = time.time() - t0
+    if pf["dz_up_ps"] is None or pf["dz_dn_ps"] is None:
+        fail("the pfd has no dead zone at this corner: %s" % pf.get("dz_reason", ""))
+    for side in ("up", "dn"):
+        # a first pass at the sweep's lowest offset leaves the edge below the sweep unresolved
+        if pf["dz_%s_ps" % side] <= PFD_COARSE[0] * 1e12 + 1e-6:
+            fail("the pfd's %s dead zone lies at or below the sweep's lowest offset, %.0f ps: "
+                 "widen PFD_COARSE" % (side, PFD_COARSE[0] * 1e12))
+    dz = {"up": pf["dz_up_ps"], "dn": pf["dz_dn_ps"]}
+
+    pb, steps = ring["pb"], ring["steps"]
+    vpre = cp["vpre"]
+    rows = []          # block_figures.csv: quantity, n, band, code, value, unit
+
+    def fig(q, value, unit, n="", band="", code=""):
+        rows.append((q, n, band, code, value, unit))
+
+    for b in range(16):
+        fig("period_slow_end", pb[b] * 1e-12, "s", band=b)
+        fig("f_0v3", mb.freq(pb, steps, b, 0.3), "Hz", band=b)
+        fig("f_1v5", mb.freq(pb, steps, b, 1.5), "Hz", band=b)
+        fig("f_preset", mb.freq(pb, steps, b, vpre), "Hz", band=b)
+    for k in range(3):
+        for i, q in enumerate(("depth", "centre", "width")):
+            fig("varactor_step%d_%s" % (k + 1, q), steps[3 * k + i] * (1e-12 if i == 0 else 1),
+                "s" if i == 0 else "V")
+    out("ring_fit_ps", ring["fit_ps"], "%.3f")
+    out("ring_band_ps", ring["band_ps"], "%.3f")
+    out("ring_tap_ps", ring["tap_ps"], "%.3f")
+    out("f_min_ghz", mb.freq(pb, steps, 15, 0.3) / 1e9)
+    out("f_max_ghz", mb.freq(pb, steps, 0, 1.5) / 1e9)
+
+    preset_band = {}
+    for n in NS:
+        ft = n * FREF
+        hold = [b for b in range(16) if mb.vctrl_at(pb, steps, b, ft) is not None]
+        if not hold:
+            fail("no band holds %.2f GHz (N = %d) at %s: the ring's range is %.3f to %.3f GHz"
+                 % (ft / 1e9, n, corner, mb.freq(pb, steps, 15, 0.3) / 1e9,
+                    mb.freq(pb, steps, 0, 1.5) / 1e9))
+        for b in hold:
+            vl = mb.vctrl_at(pb, steps, b, ft)
+            fig("vctrl_lock", vl, "V", n=n, band=b)
+            fig("kvco_lock", float(mb.kvco(pb, steps, b, vl)), "Hz/V", n=n, band=b)
+        preset_band[n] = min(hold, key=lambda b: abs(mb.freq(pb, steps, b, vpre) - ft))
+        b = preset_band[n]
+        out("band_n%d" % n, b, "%d")
+        out("kvco_preset_mhz_per_v_n%d" % n, float(mb.kvco(pb, steps, b, vpre)) / 1e6, "%.1f")
+        s = smp[n]
+        fig("held_slope", s["slope_v"], "V/cycle", n=n)
+        fig("held_theta0", s["theta0"], "cycle", n=n)
+        fig("held_peak", s["peak_mv"] * 1e-3, "V", n=n)
+        for i, q in enumerate(("h0", "hc1", "hs1", "hc2", "hs2", "hc3", "hs3")):
+            fig("held_" + q, s["coef"][i], "V", n=n)
+        out("held_slope_mv_per_ps_n%d" % n, s["slope_mv_ps"], "%.4f")
+        out("held_peak_mv_n%d" % n, s["peak_mv"], "%.2f")
+        out("held_fit_mv_n%d" % n, s["fit_mv"], "%.3f")
+        out("lock_delay_ps_n%d" % n, s["td_ps"], "%.1f")
+    for code in (1, 2, 4):
+        fig("pulser_charge_per_volt", pul["qv"][code], "C/V", code=code)
+        fig("pulser_charge_at_zero", pul["qo"][code], "C", code=code)
+        out("pulser_fc_per_mv_code%d" % code, pul["qv"][code] * 1e12, "%.4f")
+        out("pulser_offset_fc_code%d" % code, pul["qo"][code] * 1e15, "%.3f")
+    out("pulser_lin_pct", pul["lin_pct"], "%.2f")
+    out("pulse_start_ns", pul["ton"] * 1e9)
+    out("pulse_width_ns", pul["tpw"] * 1e9)
+    out("held_cm_v", smp["vcm"])
+    for k, unit, scale, fmt in (("icup", "ua", 1e6, "%.2f"), ("icdn", "ua", 1e6, "%.2f"),
+                                ("eup", "ns", 1e9, "%.4f"), ("edn", "ns", 1e9, "%.4f")):
+        out("cp_%s_%s" % (k, unit), cp[k] * scale, fmt)
+    out("dz_up_ps", dz["up"], "%.1f")
+    out("dz_dn_ps", dz["dn"], "%.1f")
+    out("r1_kohm", cp["r1"] / 1e3)
+    out("c1_pf", cp["c1"] * 1e12, "%.3f")
+    out("c2_pf", cp["c2"] * 1e12, "%.4f")
+    out("lf_fit_pct", cp["lf_fit_pct"], "%.2f")
+    out("preset_v", vpre)
+    out("preset_kohm", cp["rpre"] / 1e3)
+    out("div_delay_ps", dv["dpath"] * 1e12, "%.1f")
+    out("clkd_after_clks_ps", dv["dcd"] * 1e12, "%.1f")
+    for q, v, u in (("icup", cp["icup"], "A"), ("icdn", cp["icdn"], "A"), ("eup", cp["eup"], "s"),
+                    ("edn", cp["edn"], "s"), ("r1", cp["r1"], "ohm"), ("c1", cp["c1"], "F"),
+                    ("c2", cp["c2"], "F"), ("vpre", vpre, "V"), ("rpre", cp["rpre"], "ohm"),
+                    ("dz_up", dz["up"] * 1e-12, "s"), ("dz_dn", dz["dn"] * 1e-12, "s"),
+                    ("div_delay", dv["dpath"], "s"), ("clkd_after_clks", dv["dcd"], "s"),
+                    ("pulse_start", pul["ton"], "s"), ("pulse_width", pul["tpw"], "s"),
+                    ("tref", TREF, "s")):
+        fig(q, v, u)
+    with open(os.path.join(folder, "block_figures.csv"), "w") as fh:
+        fh.write("# tusring model bench: block figures at corner %s (generated by bench/model.py, "
+                 "signoff sim ... model --corner %s, %s)\n" % (corner, corner, time.strftime("%Y-%m-%d")))
+        fh.write("quantity,n,band,code,value,unit\n")
+        for r in rows:
+            fh.write("%s,%s,%s,%s,%.9g,%s\n" % r)
+    for k, v in times.items():
+        out("run_s_%s" % k, v, "%.1f")
+
+    # ---- 2. the model with the logic ----
+    build(folder)
+    t0 = time.time()
+    lock_us = {}
+    for n in NS:
+        b = preset_band[n]
+        prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+        prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)    # a start 0.3 cycle from the lock point
+        writes = [(10, 2 + NS.index(n), b), (11, 1, NSEL[n]), (12, 0, 0b111)]
+        name = "model_lock_n%d" % n
+        w, wall = model_run(folder, name, prm, writes, LOCK_RUN_US * 1e-6)
+        out("run_s_lock_n%d" % n, wall, "%.1f")
+        t = w["time"]
+        rel = falls(t, w["v(prea)"])
+        if not len(rel):
+            fail("%s: the logic never released preset" % name)
+        t_rel = rel[-1]
+        res, e = lock_of(w, n, t_rel, t[-1])
+        err = lockmeas.phase_error(e[e >= t_rel], 1 / (n * FREF))
+        np.savetxt(os.path.join(folder, name + ".csv"),
+                   np.column_stack([e[e >= t_rel][::8] * 1e6, (err[::8] - (err[-1] if len(err) else 0)) * 1e12]),
+                   delimiter=",", header="t_us,phase_error_ps (%s, corner %s)" % (name, corner),
+                   comments="")
+        if res["locked"]:
+            lock_us[n] = (res["lock_s"] - t_rel) * 1e6
+            out("lock_us_n%d" % n, lock_us[n])
+        else:
+            print("model bench: N = %d did not lock from the preset band: %s" % (n, res["reason"]))
+        out("release_us_n%d" % n, t_rel * 1e6)
+        out("vctrl_lock_v_n%d" % n, float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6])))
+        vl = mb.vctrl_at(pb, steps, b, n * FREF)
+        out("kvco_lock_mhz_per_v_n%d" % n, float(mb.kvco(pb, steps, b, vl)) / 1e6, "%.1f")
+        out("gm_code_n%d" % n, int(round(np.interp(t[-1], t, w["v(g0a)"]) + 2 * np.interp(t[-1], t, w["v(g1a)"])
+                                        + 4 * np.interp(t[-1], t, w["v(g2a)"]))), "%d")
+    if len(lock_us) == len(NS):
+        out("lock_us", max(lock_us.values()))
+    else:
+        print("model bench: lock_us not printed: %d of 3 N locked" % len(lock_us))
+    out("run_min_lock", (time.time() - t0) / 60, "%.2f")
+
+    # searches from reset over process factors across one band step
+    t0 = time.time()
+    misses_all = 0
+    for n in NS:
+        ft = n * FREF
+        near = sorted(range(16), key=lambda b: abs(mb.freq(pb, steps, b, vpre) - ft))[:2]
+        step = mb.freq(pb, steps, min(near), vpre) / mb.freq(pb, steps, max(near), vpre)
+        misses = 0
+        for i in range(SEARCH_PTS):
+            scale = step ** ((i + 0.5) / SEARCH_PTS - 0.5)
+            prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+            prm["fscale"] = "%.6f" % scale
+            prm["th0"] = "%.6g" % (0.37 * (i + 1))                  # arbitrary starting phases
+            prm["cnt0"] = (7 * i + 3) % n                          # and divider states
+            writes = [] if n == 32 else [(10, 1, NSEL[n])]
+            name = "model_search_n%d_%d" % (n, i)
+            w, wall = model_run(folder, name, prm, writes, SEARCH_RUN_US * 1e-6)
+            t = w["time"]
+            rel = falls(t, w["v(prea)"])
+            why = ""
+            if not len(rel):
+                why = "preset never released (the search did not end)"
+            else:
+                res, _ = lock_of(w, n, rel[-1], t[-1])
+                band = band_of(w, t[-1])
+                vl = float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6]))
+                f_lo = mb.freq(pb, steps, band, 0.3, scale)
+                f_hi = mb.freq(pb, steps, band, 1.5, scale)
+                pos = (ft - f_lo) / (f_hi - f_lo)
+                if not res["locked"]:
+                    why = "not locked: %s" % res["reason"]
+                elif not 0.25 <= pos <= 0.75:
+                    why = "lock point at %.2f of band %d's span (vctrl %.3f V)" % (pos, band, vl)
+                print("search N = %d, factor %.4f: band %d, vctrl %.3f V, at %.2f of the band's span%s"
+                      % (n, scale, band, vl, pos, ", locked" if res["locked"] else ""))
+            if why:
+                misses += 1
+                print("model bench: search miss, N = %d, factor %.4f: %s" % (n, scale, why))
+            out("run_s_search_n%d_%d" % (n, i), wall, "%.1f")
+        out("search_misses_n%d" % n, misses, "%d")
+        misses_all += misses
+    out("search_misses", misses_all, "%d")
+    out("run_min_search", (time.time() - t0) / 60, "%.2f")
+
+    # monitor: lock, quiet windows, a forced 0.5 % error, release, re-lock
+    t0 = time.time()
+    n = 32
+    prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+    prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+    t_err = LOCK_RUN_US * 1e-6 + QUIET_WINDOWS * WINDOW_US * 1e-6
+    prm["tfrz"] = "%.6g" % t_err
+    prm["trel"] = "%.6g" % (t_err + FORCE_US * 1e-6)
+    prm["ferr"] = 1.005
+    tstop = t_err + (FORCE_US + RELOCK_US) * 1e-6
+    writes = [(10, 4, preset_band[n]), (11, 1, NSEL[n]), (12, 0, 0b111)]
+    w, wall = model_run(folder, "model_monitor", prm, writes, tstop)
+    out("run_s_monitor", wall, "%.1f")
+    t = w["time"]
+    fl = rises(t, w["v(flaga)"])
+    lk = rises(t, w["v(locka)"])
+    # the guard: the error must meet a loop in lock for QUIET_WINDOWS quiet windows, i.e. the
+    # lock pin high and no flag over [t_err - QUIET_WINDOWS WINDOW_US, t_err]; otherwise
+    # neither flag_us nor false_flags is printed (their rows read not measured and fail)
+    t_quiet = t_err - QUIET_WINDOWS * WINDOW_US * 1e-6
+    quiet = (t >= t_quiet) & (t <= t_err)
+    why = ""
+    if not len(lk) or lk[0] > t_err:
+        why = "the logic's lock pin did not rise before the error"
+    elif np.any(w["v(locka)"][quiet] < 0.5):
+        why = ("the lock pin was not high over the %d windows before the error (it rose at "
+               "%.2f us, the windows start at %.2f us)" % (QUIET_WINDOWS, lk[0] * 1e6, t_quiet * 1e6))
+    elif np.any(w["v(flaga)"][quiet] > 0.5):
+        why = ("the flag pin was high in the %d windows before the error (%d rise(s) at %s us)"
+               % (QUIET_WINDOWS, int(np.sum(fl <= t_err)),
+                  ", ".join("%.2f" % x for x in fl[fl <= t_err] * 1e6) or "none, high from the start"))
+    if why:
+        print("model bench: monitor run: %s; flag_us and false_flags not measured" % why)
+        if np.any(lk <= t_err):
+            out("quiet_us", (t_err - lk[lk <= t_err][-1]) * 1e6, "%.2f")
+        out("run_min_monitor", (time.time() - t0) / 60, "%.2f")
+        out("run_min", (time.time() - t_start) / 60, "%.2f")
+        return
+    after = fl[fl > t_err]
+    if len(after):
+        out("flag_us", (after[0] - t_err) * 1e6)
+    else:
+        print("model bench: the monitor did not flag the 0.5 %% error within %.1f us" % FORCE_US)
+    relock = lk[lk > t_err + FORCE_US * 1e-6]
+    false = int(np.sum(fl < t_err))
+    if not len(relock):
+        print("model bench: no re-lock within %.1f us of the error's release" % RELOCK_US)
+    else:
+        t_rl = relock[0]
+        false += int(np.sum((fl >= t_rl) & (fl < t_rl + WINDOW_US * 1e-6)))
+        out("relock_us", (t_rl - t_err - FORCE_US * 1e-6) * 1e6)
+        if t_rl + WINDOW_US * 1e-6 > t[-1]:
+            print("model bench: the run ends %.2f us after the re-lock, before the first window ends"
+                  % ((t[-1] - t_rl) * 1e6))
+            false = None
+    out("quiet_us", (t_err - lk[lk <= t_err][-1]) * 1e6, "%.2f")   # in lock this long before the error
+    if len(relock) and false is not None:
+        out("false_flags", false, "%d")
+    out("run_min_monitor", (time.time() - t0) / 60, "%.2f")
+    out("run_min", (time.time() - t_start) / 60, "%.2f")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,383 @@
+"""The model bench's block measurements (bench/model.py imports this file; importing runs nothing).
+
+Each function runs one plain deck of this folder (bench/model_*.sp) at the corner, given the
+corner's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and its own .param lines, and
+returns the figures that the behavioural model (model/) takes:
+  ring()     K_vco of every band: the ring's period T(band, vctrl) = pb[band] + pv(vctrl),
+             pv(vctrl) = - sum over k = 1..3 of ak/2 (1 + tanh((vctrl - vk)/wk)), fitted to
+             two bands (0 and 15) with the IP's own taps under a slow vctrl ramp from 0.3 to
+             1.5 V over RING_TRAMP, 60 ns (20 mV/ns: 4 to 9 cycles a 50 mV, the varactor's
+             step shape; at typ the fit's largest residual was 0.13 ps, 0.10 ps with a 100 ns
+             ramp, and the periods moved by 0.06 ps), and pb from all 16
+             bands at 1.5 V with the taps' estimate (16 fF a node), shifted by the taps' own
+             period shift (the mean of the two ramped bands'; band_ps is their difference)
+  sampler()  iso_buf and ss_sampler: the held difference against the ring's phase at the
+             sampling instant, for each N's frequency (Fourier series to the third harmonic),
+             its falling zero (the lock point), slope there and peak (its saturation)
+  pulser()   ss_pulser: charge into vctrl a cycle against the held difference, for its three
+             output segments (codes 1, 2, 4): slope and offset, and the pulse's timing
+  pump()     fll_cp: up and dn currents and the stretch E (Q = I (w + E)); loop_filter: R1,
+             C1, C2 from its impedance, the preset's level and source resistance
+  divider()  cml_div2, cml_div2, lvl_shift, tspc_div678: the delay from the counted ring
+             crossing to divclk; ref_buf: clk_d's delay after the sampling instant
+Every function fails the bench (spicerun.fail, with the reason) when a run fails or a figure
+can't be read from it.
+"""
+import os
+
+import numpy as np
+
+import spicerun
+import waves
+
+BENCH_DIR = os.path.dirname(os.path.abspath(__file__))
+FREF = 100e6
+NS = (24, 28, 32)
+RING_TSET = 4e-9         # the ramp run's start-up at 0.3 V before the ramp
+RING_TRAMP = 60e-9       # the ramp from 0.3 to 1.5 V (100 ns gave the same fit to 0.03 ps, in 30 s more)
+
+
+def fail(msg):
+    spicerun.fail("model", msg)
+
+
+def corner():
+    """(folder, header, netlist, vdd, dvdd) of the corner, from signoff's environment."""
+    return (spicerun.env("model", "SIGNOFF_DIR"), spicerun.env("model", "SIGNOFF_HEADER"),
+            spicerun.env("model", "SIGNOFF_NETLIST"), float(spicerun.env("model", "SIGNOFF_VDD")),
+            float(spicerun.env("model", "SIGNOFF_DVDD")))
+
+
+def run(name, deck, params=None):
+    """Run bench/<deck>.sp at the corner under the name `name` with .param overrides; returns
+    the ngspice log."""
+    folder, header, netlist, _, _ = corner()
+    lines = ["* model bench: %s (bench/%s.sp) at the corner" % (name, deck),
+             '.include "%s"' % header, '.include "%s"' % netlist,
+             '.include "%s"' % os.path.join(BENCH_DIR, deck + ".sp")]
+    for k, v in (params or {}).items():
+        lines.append(".param %s = %s" % (k, v))
+    return spicerun.ngspice("model", folder, name, "\n".join(lines) + "\n")
+
+
+def read(name, nvec):
+    folder = corner()[0]
+    try:
+        t, v, _ = waves.read_wrdata(os.path.join(folder, name), nvec=nvec, min_rows=10)
+    except ValueError as e:
+        fail(str(e))
+    return t, v
+
+
+def lm(fun, p, x, y, iters=300):
+    """Least squares of y against fun(x, p) by Levenberg-Marquardt (numerical Jacobian)."""
+    p = np.array(p, dtype=float)
+    lam = 1e-3
+    r = y - fun(x, p)
+    s = float(r @ r)
+    for _ in range(iters):
+        jac = np.empty((len(y), len(p)))
+        for j in range(len(p)):
+            dp = np.zeros(len(p))
+            dp[j] = 1e-6 * max(abs(p[j]), 1e-3)
+            jac[:, j] = (fun(x, p + dp) - fun(x, p - dp)) / (2 * dp[j])
+        a, g = jac.T @ jac, jac.T @ r
+        while True:
+            step = np.linalg.solve(a + lam * np.diag(np.diag(a)) + 1e-30 * np.eye(len(p)), g)
+            pn = p + step
+            rn = y - fun(x, pn)
+            sn = float(rn @ rn)
+            if np.isfinite(sn) and sn < s:
+                p, r, s_old, s = pn, rn, s, sn
+                lam /= 3
+                break
+            lam *= 4
+            if lam > 1e12:
+                return p
+        if s_old - s < 1e-12 * s_old:
+            return p
+    return p
+
+
+def pv(v, steps):
+    """The varactor's part of the period (ps), steps = [a1, v1, w1, a2, v2, w2, a3, v3, w3]."""
+    return -sum(steps[3 * k] / 2 * (1 + np.tanh((v - steps[3 * k + 1]) / steps[3 * k + 2]))
+                for k in range(3))
+
+
+def periods(t, v, vc, t0):
+    """Periods (ps) of v's rising crossings after t0, and vctrl at each period's middle."""
+    e = waves.crossings(t, v)
+    e = e[e > t0]
+    if len(e) < 20:
+        fail("the ring did not oscillate in the ramp run (%d crossings)" % len(e))
+    p = np.diff(e)
+    return p * 1e12, np.interp(e[1:] - p / 2, t, vc)
+
+
+def ring():
+    """The ring's fit: dict with pb (16 periods, ps, at the slow end of vctrl), steps (9),
+    fit_ps (largest residual of the two ramps), tap_ps (the taps' period shift), band_ps (its
+    difference between bands 0 and 15)."""
+    tset, tramp = RING_TSET, RING_TRAMP
+    run("model_ring", "model_ring", {"banda": 0, "bandb": 15, "tset": "%gn" % (tset * 1e9),
+                                     "tramp": "%gn" % (tramp * 1e9)})
+    t, v = read("model_ring.dat", 3)
+    xs, ys, bs = [], [], []
+    for k, band in ((0, 0), (1, 15)):
+        p, vc = periods(t, v[:, k], v[:, 2], tset)
+        keep = (vc >= 0.3) & (vc <= 1.5)
+        xs.append(vc[keep])
+        ys.append(p[keep])
+        bs.append(np.full(keep.sum(), k))
+    x = np.concatenate(xs)
+    y = np.concatenate(ys)
+    b = np.concatenate(bs)
+
+    def model(xx, q):
+        return np.where(b == 0, q[0], q[1]) + pv(xx, q[2:])
+
+    # start: the largest slope's vctrl for the main step, a small step either side of it
+    drop = ys[0][0] - ys[0][-1]
+    vmid = xs[0][np.argmax(np.abs(np.gradient(ys[0], xs[0])))]
+    q0 = [ys[0][0], ys[1][0], 0.1 * drop, vmid - 0.3, 0.18, 0.85 * drop, vmid, 0.12,
+          0.05 * drop, vmid + 0.22, 0.09]
+    q = lm(model, q0, x, y)
+    res = y - model(x, q)
+    steps = q[2:]
+    for k in range(3):
+        if not (steps[3 * k] > 0 and steps[3 * k + 2] > 0):
+            fail("ring fit: varactor step %d has depth %.3g ps and width %.3g V (not both positive)"
+                 % (k + 1, steps[3 * k], steps[3 * k + 2]))
+    # the 16 bands at the flat end of vctrl
+    vstat = 1.5
+    run("model_bands", "model_bands", {"vstat": vstat})
+    t, v = read("model_bands.dat", 16)
+    pb = []
+    for band in range(16):
+        e = waves.crossings(t, v[:, band])
+        e = e[e > 4e-9]
+        if len(e) < 12:
+            fail("band %d did not oscillate in the static run (%d crossings)" % (band, len(e)))
+        per = np.diff(e[-9:]).mean() * 1e12
+        prev = np.diff(e[-5 - 8:-4]).mean() * 1e12
+        if abs(per - prev) > 0.005 * per:
+            fail("band %d not settled in the static run: %.2f ps then %.2f ps" % (band, prev, per))
+        pb.append(per - float(pv(np.array([vstat]), steps)[0]))
+    pb = np.array(pb)
+    # the ramps ran with the IP's own taps, the static runs with the tap estimate (16 fF a
+    # node): the taps add capacitance, so a period shift common to every band
+    off0, off15 = q[0] - pb[0], q[1] - pb[15]
+    return {"pb": pb + (off0 + off15) / 2, "steps": steps, "fit_ps": float(np.abs(res).max()),
+            "band_ps": float(abs(off0 - off15)), "tap_ps": float((off0 + off15) / 2)}
+
+
+def freq(pb, steps, band, v, scale=1.0):
+    """The fitted ring's frequency (Hz) in band at vctrl v (array), times the process factor."""
+    return scale / ((pb[band] + pv(np.asarray(v, dtype=float), steps)) * 1e-12)
+
+
+def kvco(pb, steps, band, v, scale=1.0):
+    """df/dvctrl (Hz/V) of the fitted ring."""
+    h = 1e-4
+    return (freq(pb, steps, band, v + h, scale) - freq(pb, steps, band, v - h, scale)) / (2 * h)
+
+
+def vctrl_at(pb, steps, band, f, scale=1.0):
+    """The vctrl (V) at which band runs at f, by bisection between 0.3 and 1.5 V; None when
+    the band does not hold f there."""
+    lo, hi = 0.3, 1.5
+    flo, fhi = freq(pb, steps, band, lo, scale), freq(pb, steps, band, hi, scale)
+    if not flo <= f <= fhi:
+        return None
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if freq(pb, steps, band, mid, scale) < f:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def fourier(x, y, nh=3):
+    """Coefficients [h0, c1, s1, c2, s2, c3, s3] of y(x), x in cycles."""
+    cols = [np.ones_like(x)]
+    for h in range(1, nh + 1):
+        cols += [np.cos(2 * np.pi * h * x), np.sin(2 * np.pi * h * x)]
+    return np.linalg.lstsq(np.array(cols).T, y, rcond=None)[0]
+
+
+def fseries(c, x):
+    x = np.asarray(x, dtype=float)
+    r = c[0] * np.ones_like(x)
+    for h in range(1, (len(c) - 1) // 2 + 1):
+        r = r + c[2 * h - 1] * np.cos(2 * np.pi * h * x) + c[2 * h] * np.sin(2 * np.pi * h * x)
+    return r
+
+
+def sampler():
+    """Per N: dict with coef (held difference H(theta), V, theta the ring's phase in cycles at
+    the sampling instant, 0 at a rising crossing of o1p - o1n), theta0 (falling zero: the lock
+    point), slope_v (-dH/dtheta there, V a cycle), slope_mv_ps, peak_mv, td_ps (the held ring
+    crossing's lead on the sampling instant), fit_mv (largest residual); and vcm (V)."""
+    _, _, _, vdd, _ = corner()
+    nph, tcyc = 16, 4e-9
+    run("model_sspd", "model_sspd", {"nph": nph, "tcyc": "%gn" % (tcyc * 1e9)})
+    t, v = read("model_sspd.dat", 7)
+    ts = waves.crossings(t, v[:, 6], 2.0 / 3.0 * vdd, rising=False)
+    if len(ts) < nph + 1:
+        fail("sampler run: clk_s fell %d times, not %d" % (len(ts), nph + 1))
+    ts = ts[:nph + 1]
+    out, vcm = {}, []
+    for i, n in enumerate(NS):
+        f = n * FREF
+        hd = v[:, 2 * i] - v[:, 2 * i + 1]
+        cm = (v[:, 2 * i] + v[:, 2 * i + 1]) / 2
+        j = np.arange(1, nph + 1)
+        held = np.interp(ts[j] + 0.45e-9, t, hd)
+        vcm.append(np.interp(ts[j] + 0.45e-9, t, cm).mean())
+        theta = np.mod(f * ts[j] + j / nph, 1.0)
+        c = fourier(theta, held)
+        fit = float(np.abs(held - fseries(c, theta)).max())
+        grid = np.linspace(0, 1, 20001)
+        hg = fseries(c, grid)
+        falls = [k for k in range(len(grid) - 1) if hg[k] > 0 >= hg[k + 1]]
+        if not falls:
+            fail("sampler, N = %d: the held difference has no falling zero" % n)
+        best = None
+        for k in falls:
+            x0 = grid[k] + (grid[k + 1] - grid[k]) * hg[k] / (hg[k] - hg[k + 1])
+            sl = -(fseries(c, x0 + 1e-5) - fseries(c, x0 - 1e-5)) / 2e-5
+            if best is None or sl > best[1]:
+                best = (x0, float(sl))
+        th0, sl = best
+        out[n] = {"coef": c, "theta0": th0, "slope_v": sl, "slope_mv_ps": sl * f * 1e-9,
+                  "peak_mv": float(np.abs(hg).max() * 1e3), "fit_mv": fit * 1e3,
+                  "td_ps": float(np.mod(th0 - 0.5, 1.0) / f * 1e12)}
+    out["vcm"] = float(np.mean(vcm))
+    return out
+
+
+def pulser(vcm):
+    """dict: qo, qv per segment code 1, 2, 4 (C; C/V), lin_pct (largest departure from the
+    line, as a share of the largest charge), ton, tpw (s: the code-4 pulse's start after the
+    sampling instant and its width, at half its peak)."""
+    _, _, _, vdd, _ = corner()
+    nst, vmax, tcyc = 7, 0.12, 10e-9
+    run("model_pulser", "model_pulser", {"vcm": "%.4f" % vcm, "nst": nst, "vmax": vmax})
+    t, v = read("model_pulser.dat", 4)
+    out = {"qo": {}, "qv": {}}
+    worst = 0.0
+    for i, code in enumerate((1, 2, 4)):
+        qs, dvs = [], []
+        for k in range(nst):
+            m = (t >= k * tcyc) & (t < (k + 1) * tcyc)
+            qs.append(np.trapezoid(v[m, i], t[m]))
+            dvs.append(np.interp(k * tcyc + 6e-9, t, v[:, 3]))
+        qs, dvs = np.array(qs), np.array(dvs)
+        a, b = np.polyfit(dvs, qs, 1)
+        worst = max(worst, float(np.abs(qs - (a * dvs + b)).max() / np.abs(qs).max() * 100))
+        out["qv"][code], out["qo"][code] = float(a), float(b)
+    out["lin_pct"] = worst
+    # the code-4 pulse at the largest level: half-peak window after the sampling instant
+    k = nst - 1
+    t_s = k * tcyc + 5e-9 + 50e-12 / 3          # clk_s through 2/3 vdd
+    m = (t >= t_s) & (t < (k + 1) * tcyc)
+    i4 = v[m, 2]
+    big = np.nonzero(np.abs(i4) > 0.5 * np.abs(i4).max())[0]
+    if len(big) < 2:
+        fail("pulser run: no pulse found at code 4")
+    out["ton"] = float(t[m][big[0]] - t_s)
+    out["tpw"] = float(t[m][big[-1]] - t[m][big[0]])
+    return out
+
+
+def pump():
+    """dict: icup, icdn (A), eup, edn (s); r1, c1, c2 (ohm, F) with fit_pct; vpre (V), rpre (ohm)."""
+    folder = corner()[0]
+    w1, w2, tcyc = 0.3e-9, 1.0e-9, 10e-9
+    log = run("model_cp", "model_cp", {"w1": "%gn" % (w1 * 1e9), "w2": "%gn" % (w2 * 1e9)})
+    t, v = read("model_cp.dat", 1)
+    q = [np.trapezoid(v[(t >= k * tcyc) & (t < (k + 1) * tcyc), 0],
+                      t[(t >= k * tcyc) & (t < (k + 1) * tcyc)]) for k in range(4)]
+    icup = (q[1] - q[0]) / (w2 - w1)
+    icdn = (q[2] - q[3]) / (w2 - w1)
+    if not (icup > 0 and icdn > 0):
+        fail("charge pump: up %.3g C, %.3g C and dn %.3g C, %.3g C do not grow with the width"
+             % tuple(q))
+    out = {"icup": icup, "icdn": icdn, "eup": q[0] / icup - w1, "edn": -q[2] / icdn - w1}
+    # filter impedance
+    try:
+        f, z, _ = waves.read_wrdata(os.path.join(folder, "model_lf_ac.dat"), nvec=2, min_rows=10)
+    except ValueError as e:
+        fail(str(e))
+    keep = f <= 1e9
+    s = 2j * np.pi * f[keep]
+    y = 1.0 / (z[keep, 0] + 1j * z[keep, 1])
+
+    def yfit(ss, p):
+        r1, c1, c2 = p[0] * 1e3, p[1] * 1e-12, p[2] * 1e-12
+        return ss * c2 + ss * c1 / (1 + ss * r1 * c1)
+
+    def resid(ss, p):
+        e = (yfit(ss, p) - y) / np.abs(y)
+        return np.concatenate([e.real, e.imag])
+    p = lm(resid, [5.4, 40.0, 2.0], s, np.zeros(2 * len(s)))
+    err = float(np.abs((yfit(s, p) - y) / y).max() * 100)
+    out.update(r1=p[0] * 1e3, c1=p[1] * 1e-12, c2=p[2] * 1e-12, lf_fit_pct=err)
+    # preset: current out of the filter into the forcing source, vctrl from 0.3 to 1.5 V
+    cur = []
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0].isdigit():
+            try:
+                cur.append((float(parts[1]), float(parts[2])))
+            except ValueError:
+                pass
+    if len(cur) != 25:
+        fail("loop filter preset: %d of 25 currents read from model_cp.log" % len(cur))
+    vs, cs = np.array(cur).T
+    k = np.nonzero((cs[:-1] > 0) & (cs[1:] <= 0))[0]
+    if len(k) != 1:
+        fail("loop filter preset: its current crosses zero %d times from 0.3 to 1.5 V" % len(k))
+    k = k[0]
+    vpre = vs[k] + cs[k] * (vs[k + 1] - vs[k]) / (cs[k] - cs[k + 1])
+    lo, hi = max(k - 1, 0), min(k + 2, len(vs) - 1)
+    out.update(vpre=float(vpre), rpre=float((vs[hi] - vs[lo]) / (cs[lo] - cs[hi])))
+    return out
+
+
+def divider():
+    """dict: dpath (s, the counted ring crossing to divclk rising, N = 32 at 3.2 GHz), clks, clkd
+    (s, ref to clk_s at 2/3 vdd and to clk_d at dvdd/2), dcd = clkd - clks."""
+    _, _, _, vdd, dvdd = corner()
+    run("model_div", "model_div", {"fin": 3.2e9, "ratio": 32})
+    t, v = read("model_div.dat", 8)
+    ring, d1, d2, dck, dv, ref, cks, ckd = v.T
+    t4s = waves.crossings(t, dv, dvdd / 2)
+    t4s = t4s[t4s > 8e-9]
+    if not len(t4s):
+        fail("divider run: divclk did not rise after 8 ns")
+    t4 = t4s[-1]
+
+    def last(x, before, level=0.0, rising=None):
+        c = np.concatenate([waves.crossings(t, x, level, True), waves.crossings(t, x, level, False)]) \
+            if rising is None else waves.crossings(t, x, level, rising)
+        c = c[c < before]
+        if not len(c):
+            fail("divider run: no crossing before %.4g s in the stage-by-stage trace" % before)
+        return c.max()
+    t3 = last(dck, t4, dvdd / 2, True)
+    t2 = last(d2, t3)
+    t1 = last(d1, t2)
+    t0 = last(ring, t1, 0.0, False)
+    r = waves.crossings(t, ref, dvdd / 2)
+    r = r[(r > 1e-9) & (r < 20e-9)]
+    if not len(r):
+        fail("divider run: ref did not rise")
+    cs = waves.crossings(t, cks, 2.0 / 3.0 * vdd, rising=False)
+    cd = waves.crossings(t, ckd, dvdd / 2)
+    cs, cd = cs[cs > r[0]], cd[cd > r[0]]
+    if not len(cs) or not len(cd):
+        fail("divider run: clk_s or clk_d did not move after ref rose")
+    return {"dpath": t4 - t0, "clks": cs[0] - r[0], "clkd": cd[0] - r[0], "dcd": cd[0] - cs[0]}

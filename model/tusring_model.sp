@@ -1,0 +1,151 @@
+* tusring: the behavioural loop (the plan, "Model and benches"), in the phase domain.
+* A plain ngspice deck fragment: a run deck .includes it, then model/logic.sp (the control
+* logic through d_cosim) or its own fixed controls, then .param lines that override the
+* defaults below (ngspice takes a parameter's last definition), then .tran and its outputs.
+* bench/model.py measures the blocks at the corner and sets every parameter from them; the
+* defaults here are round figures of the typical corner, for reading.
+*
+* The loop's equations:
+*   ring       T(band, vctrl) = pb[band] + pv(vctrl), f = fs/T      (model/ring_phase.va)
+*              th' = f - N fref (cycles), thd' = f/N - fref (cycles)
+*   sampler    at each sampling instant t_k = k Tref (the reference edge, a breakpoint), the
+*              ring's phase is N k + th(t_k), so the held difference is H(th(t_k)),
+*              H(x) = h0 + sum over n = 1..3 of hcn cos(2 pi n x) + hsn sin(2 pi n x)
+*              (iso_buf and ss_sampler's held value against the ring's phase, fitted)
+*   comparator cmp = (held > 0), decided tcmp after t_k, once a reference cycle
+*   pulser     charge into vctrl q(code) = qo[code] + qv[code] held, delivered over tpw from
+*              t_k + ton, en_ss high; code = gm (ss_pulser: hp > hn charges vctrl up)
+*   helper     divclk rises dpath after the ring crossing it counts (thd + fref t - f dpath/N
+*              through an integer; N the run's ratio); clk_d rises dcd after t_k; a tri-state PFD of two flops
+*              (D high, reset when both are set) whose up (dn) passes only when clk_d leads
+*              divclk (divclk leads clk_d) by more than dzup (dzdn); the pump then delivers
+*              icup (te + eup) (icdn (te + edn)): the pfd's pulse is as wide as the error te,
+*              and fll_cp stretches it by e; act is set by a passed pulse until act_clr
+*              (both sources fade out within 50 mV of their output range's ends, vclo and vchi)
+*   filter     R1 + 1/(s C1) in parallel with 1/(s C2); preset pulls vctrl to vpre via rpre
+*                                                                    (model/loop_filter.va)
+* Forcing (the monitor's test): at tfrz the ring's vctrl is held where it is and fs steps
+* from fscale to fscale ferr (the sampler path dead, the loop unable to correct it); at trel
+* both are released. tfrz beyond the run: no forcing.
+
+* ---- parameters ----
+.param fref = 100e6 tref = {1/fref}
+.param ratio = 32                 ; the run's N: th counts against N fref
+.param fscale = 1                 ; process factor on every band's frequency
+.param ferr = 1.005 tfrz = 1 trel = 2   ; forced error (factor), its start and release (s)
+.param pb0 = 248p pb1 = 261p pb2 = 274p pb3 = 287p pb4 = 300p pb5 = 313p pb6 = 326p pb7 = 339p
+.param pb8 = 352p pb9 = 365p pb10 = 378p pb11 = 391p pb12 = 404p pb13 = 417p pb14 = 430p pb15 = 443p
+.param va1 = 4.3p vv1 = 0.48 vw1 = 0.18 va2 = 44p vv2 = 0.77 vw2 = 0.13 va3 = 2.5p vv3 = 0.99 vw3 = 0.09
+.param h0 = 0 hc1 = 0 hs1 = 0.118 hc2 = 0 hs2 = 0 hc3 = 0 hs3 = 0   ; held difference (V)
+.param tcmp = 1n
+.param ton = 1.8n tpw = 1.3n      ; pulser window after t_k
+.param qo1 = 0 qo2 = 0 qo3 = 0 qo4 = 0 qo5 = 0 qo6 = 0 qo7 = 0       ; pulser charge at zero held (C)
+.param qv1 = 53f qv2 = 106f qv3 = 159f qv4 = 212f qv5 = 265f qv6 = 318f qv7 = 371f   ; C per V
+.param icup = 100u icdn = 100u eup = 0.3n edn = 0.3n dzup = 75p dzdn = 75p
+.param dpath = 400p dcd = 400p    ; divider path delay; clk_d after t_k
+.param r1 = 5.4k c1 = 40p c2 = 2p vpre = 0.78 rpre = 7k
+.param vclo = 0.2 vchi = {vdd-0.2}  ; the pulser's and the pump's output range (their sources' compliance)
+.param vdd = 1.8
+.param th0 = 0 cnt0 = 0           ; the ring's phase at t = 0 (cycles) and the divider's count state (0 to N - 1)
+.param tdig = 1p                  ; every digital gate and bridge: 1 ps
+
+* ---- ring ----
+Vfs fs 0 PWL(0 {fscale} {tfrz} {fscale} {tfrz+1n} {fscale*ferr} {trel} {fscale*ferr} {trel+1n} {fscale})
+Vfz frz 0 PWL(0 1 {tfrz} 1 {tfrz+0.1n} 0 {trel} 0 {trel+0.1n} 1)
+Bfz vctrl vring I = v(frz)*(v(vctrl) - v(vring))/100
+Cfz vring 0 1p
+* The divider divides by the run's N (ratio): its edges stay on ring crossings, as the real
+* divider's do whatever the count did before; a phase integrated at a changing N would not.
+* bench/model.py checks that the logic's nsel (ns1a, ns0a) ends at the run's N.
+Vnd ndiv 0 {ratio}
+Nring vring b0a b1a b2a b3a ndiv fs th thd fo ringm
+.model ringm ring_phase fnom={ratio*fref} fref={fref}
++ pb0={pb0} pb1={pb1} pb2={pb2} pb3={pb3} pb4={pb4} pb5={pb5} pb6={pb6} pb7={pb7}
++ pb8={pb8} pb9={pb9} pb10={pb10} pb11={pb11} pb12={pb12} pb13={pb13} pb14={pb14} pb15={pb15}
++ a1={va1} v1={vv1} w1={vw1} a2={va2} v2={vv2} w2={vw2} a3={va3} v3={vv3} w3={vw3}
+* the divider counts ring crossings (the falling one, at a phase of 0.5): its phase starts one
+* of N whole counts (cnt0) from the crossing before th0, thd = (th - 0.5 - cnt0)/N
+.ic v(th)={th0} v(thd)={(th0-0.5-cnt0)/ratio} v(ndiv)={ratio} v(fs)={fscale}
+
+* ---- reference: sampling instants t_k = k tref (clk_s falls), the pulser's window, clk_d
+* (dcd after t_k); clk_l rises at t_k and the comparator's strobe tcmp later (digital, for the
+* logic and the comparator alone: the fewer analog edges, the fewer time steps). clk_d as a
+* digital delay of clk_l (d_buffer, 320 ps) left the loop unlocked at typ, so it stays a source.
+Vcks cks 0 PULSE(1 0 {tref} 1p 1p {tref/2-1p} {tref})
+Vpw pw 0 PULSE(0 1 {tref+ton} 1p 1p {tpw-1p} {tref})
+Vckd ckd 0 PULSE(0 1 {tref+dcd} 1p 1p {tref/2-1p} {tref})
+aadk [cks ckd] [cks_d ckd_d] adcz
+.model adcz adc_bridge in_low=0.5 in_high=0.5 rise_delay={tdig} fall_delay={tdig}
+ackl cks_d clk_l invm
+astb clk_l stb_d stbm
+.model stbm d_buffer rise_delay={tcmp} fall_delay={tcmp}
+
+* ---- sampler and comparator ----
+Bh hsrc 0 V = v(ensa)*(h0 + hc1*cos(2*pi*v(th)) + hs1*sin(2*pi*v(th))
++ + hc2*cos(4*pi*v(th)) + hs2*sin(4*pi*v(th)) + hc3*cos(6*pi*v(th)) + hs3*sin(6*pi*v(th)))
+Bsmp hsrc held I = v(cks)*(v(hsrc) - v(held))/50
+Chold held 0 74f
+aadhh [held] [heldp] adch
+.model adch adc_bridge in_low=1u in_high=1u rise_delay={tdig} fall_delay={tdig}
+acmp heldp stb_d null null cmp null dffm
+
+* ---- pulser ----
+Bcode code 0 V = floor(v(g0a) + 2*v(g1a) + 4*v(g2a) + 0.5)
+Bqo qo 0 V = v(code) < 0.5 ? 0 : v(code) < 1.5 ? qo1 : v(code) < 2.5 ? qo2 : v(code) < 3.5 ? qo3
++ : v(code) < 4.5 ? qo4 : v(code) < 5.5 ? qo5 : v(code) < 6.5 ? qo6 : qo7
+Bqv qv 0 V = v(code) < 0.5 ? 0 : v(code) < 1.5 ? qv1 : v(code) < 2.5 ? qv2 : v(code) < 3.5 ? qv3
++ : v(code) < 4.5 ? qv4 : v(code) < 5.5 ? qv5 : v(code) < 6.5 ? qv6 : qv7
+Bpul 0 vctrl I = v(ensa)*v(pw)*(v(qo) + v(qv)*v(held))/tpw*v(room)
+
+* ---- helper: divided clock, pfd with its dead zone, charge pump, act ----
+Bdiv divs 0 V = 0.5 + 0.5*tanh(40*sin(2*pi*(fref*time + v(thd) - v(fo)*1e9*dpath/v(ndiv))))
+Rdiv divs divf 100
+Cdiv divf 0 10f
+aadd [divf] [divclk] adcz
+Vone onea 0 1
+aone [onea] [one] adcz
+afu one ckd_d null prst qu null dffm
+afd one divclk null prst qd null dffm
+.model dffm d_dff clk_delay={tdig} set_delay={tdig} reset_delay={tdig}
+aboth [qu qd] both andm
+.model andm d_and rise_delay={tdig} fall_delay={tdig}
+aenb en_fll enfb invm
+.model invm d_inverter rise_delay={tdig} fall_delay={tdig}
+arst [both enfb] prst orm
+.model orm d_or rise_delay={tdig} fall_delay={tdig}
+adzu qu qudz dzum
+.model dzum d_buffer rise_delay={dzup} fall_delay={tdig}
+adzd qd qddz dzdm
+.model dzdm d_buffer rise_delay={dzdn} fall_delay={tdig}
+aqdb qd qdb invm
+aqub qu qub invm
+aupg [qudz qu qdb] upg and3m
+adng [qddz qd qub] dng and3m
+.model and3m d_and rise_delay={tdig} fall_delay={tdig}
+* the rest of each pulse: a one-shot of dz + e (flop set by the pulse, reset dz + e later)
+aosu one upg null uosr uos null dffm
+aosud uos uosr osum
+.model osum d_buffer rise_delay={dzup+eup} fall_delay={tdig}
+aosd one dng null dosr dos null dffm
+aosdd dos dosr osdm
+.model osdm d_buffer rise_delay={dzdn+edn} fall_delay={tdig}
+apmp [upg uos dng dos] [upga uosa dnga dosa] dacm
+.model dacm dac_bridge out_low=0 out_high=1 out_undef=0 t_rise={tdig} t_fall={tdig}
+Bcp 0 vctrl I = icup*(v(upga) + v(uosa))*v(roomu) - icdn*(v(dnga) + v(dosa))*v(roomd)
+aany [upg dng] anyp orm
+aact one anyp null act_clr act null dffm
+
+* ---- the sources' compliance: their current fades over the last 50 mV before vclo, vchi ----
+Broomu roomu 0 V = 0.5*(1 - tanh((v(vctrl) - vchi)/0.025))
+Broomd roomd 0 V = 0.5*(1 + tanh((v(vctrl) - vclo)/0.025))
+Broom room 0 V = v(roomu)*v(roomd)
+
+* ---- loop filter ----
+Nlf vctrl n1 prea lfm
+.model lfm loop_filter r1={r1} c1={c1} c2={c2} vpre={vpre} rpre={rpre}
+.ic v(vctrl)={vpre} v(n1)={vpre} v(vring)={vpre}
+
+* ---- controls into the analog model (0/1 V) ----
+adac [band0 band1 band2 band3 gm0 gm1 gm2 nsel0 nsel1 en_ss en_fll preset]
++ [b0a b1a b2a b3a g0a g1a g2a ns0a ns1a ensa enfa prea] dacc
+.model dacc dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p

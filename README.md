@@ -10,15 +10,26 @@ hand-written transistor subcircuit under `spice/`.
 ```
  ref ─► ref_buf ─┬─ clk_s ─► ss_sampler ◄─ iso_buf ◄─┐ (node pair 1)   ┌──► out_buf ─► ckoutp/n (200 fF each)
                  │             │ held ±              │                 │ (node pair 2)
-                 │             ├──► ss_cmp ─► cmp                      │
-                 │             ▼                     │                 │
-                 │          ss_pulser ─ i_ss ─┐      │                 │
-                 │                            ▼      │                 │
+                 │             ├──► ss_cmp ─► cmp ───┼─────────────────┼──────────┐
+                 │             ▼                     │                 │          │
+                 │          ss_pulser ─ i_ss ─┐      │                 │          │
+                 │                            ▼      │                 │          │
                  │   fll_cp ─ i_fll ─►  loop_filter ─┴─ vctrl ─► ring_vco (3 × ring_stage, 3 × cap_bank)
                  │     ▲ up/dn (dead zone)                               │ band<3:0> (lvl_up)
-                 └─ clk_d ─► pfd ◄─ div ─ tspc_div678 ◄─ lvl_shift ◄─ cml_div2 ◄─ cml_div2 ◄─┘ (node pair 1)
+                 ├─ clk_d ─► pfd ◄─ div ─ tspc_div678 ◄─ lvl_shift ◄─ cml_div2 ◄─ cml_div2 ◄─┘ (node pair 1)
+                 │            │ act              │ divclk                                     │
+                 └─ clk_l ─►  tusring_ctrl (rtl/, SystemVerilog, sg13g2_stdcell) ◄────────────┘ cmp
+                              sequencer, band search, lock / loss of lock, registers, monitor,
+                              reference watchdog ─► band, nsel, gm (table by N and band),
+                              en_ring, en_ss, en_fll, preset, act_clr; pins lock, flag
  bias_cgm: every tail and mirror current.
 ```
+
+The behavioural model (`model/`) is the same loop in the phase domain: the ring as an OpenVAF
+phase integrator with the fitted K_vco(vctrl) of every band, the loop filter in Verilog-A, the
+sampler, pulser, pfd and pump as ngspice and XSPICE sources, and `tusring_ctrl` itself through
+d_cosim (Icarus). Its bench (`model`) measures every block at the corner, fits the model to
+them and runs it with the logic.
 
 ## Results
 
