@@ -68,7 +68,11 @@ names each finding's run.
 Run times on one core: the transistor loop 26.0 / 29.6 / 32.9 minutes (1.2 / 1.6 / 1.2 µs of
 loop; bench `loop`), the model bench 10.2 / 11.1 / 11.8 minutes (every block measured, 3 lock
 runs, 15 searches and an 87 µs monitor run; bench `model`, over the 10 minutes asked: pending
-`model_bench_time`), the logic bench 20 s.
+`model_bench_time`), the logic bench 20 s. In `.ci/run` on a clean clone of commit ab279de
+(2026-12-22, 8 cores, every bench side by side) the same figures came out, with the loop bench
+at 26.3 / 33.2 / 34.4 minutes and the model bench at 10.5 / 11.9 / 12.8; `make test` took
+4065 s. That run's verdict was SIGNOFF FAIL on one item, the model's planted fault, aimed at a
+row that fails without it at fast_cold; it is now listed in `signoff/pending` as signoff asks.
 
 ![Lock transient at typ](doc/plots/lock.png)
 

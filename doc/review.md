@@ -19,7 +19,7 @@ read typ / slow_hot / fast_cold.
 | R5 divclk and act crossing into clk_l | logic bench, group `edges` (divclk edges at 0, ±10 and ±100 ps from clk_l's edges and a 100 ppm sweep over 24 windows); the monitor rows on the model, the logic through d_cosim | met for the RTL: every count within one, and act sticky in the pfd until act_clr, sampled on clk_l's falling edge through two flops (`signoff sim … logic --corner typ`, 2026-12-22: failures = 0 of 200 checks). The RTL runs with no delays: the checks show the Gray-code counting and its one-count bound, not metastability. On the model: the logic through d_cosim (Icarus) counts the model's divclk and samples its act: lock, the monitor's flag and the re-lock come out as in the logic bench at typ and slow_hot (rows below; `signoff sim … model --corner C`, 2026-12-22) |
 | R6 band search ending on a band that can't reach | row `band_search` (model with logic: searches from reset over targets swept across one band step, five a N, each N, every corner); logic bench, group `search` (behavioural ring, process factors 0.83 / 1 / 1.2, nine targets a N) | logic bench: 0 misses in 81 searches (2026-12-22). Model: 0 / 7 / 9 of 15 searches miss (pending): the search counts at the preset vctrl, which sits off the bands' frequency middle (slow_hot lock points at 0.77 to 0.95 of the band's span, fast_cold 0.16 to 0.24), and at fast_cold five searches end in a helper and sampler limit cycle (design notes "Model: at slow_hot the band search leaves the lock point high in the band", "Model: helper and sampler in a limit cycle after some searches"; `signoff sim … model --corner C`, 2026-12-22). Open: the preset and varactor repairs of the next issue (F14). The model run locked at −40 °C and ramped to 125 °C is not run yet |
 | R7 monitor flagging the acquisition window | row `monitor_quiet` (logic on the model: a long run in lock, then a 0.5 % error, a re-lock, and the first window after it); logic bench, group `monitor` | logic bench: ten windows in lock quiet, the first window after a re-lock quiet, windows outside lock never flag (2026-12-22). Model: 0 false flags at typ and slow_hot over six windows in lock and the first window after a re-lock; a 0.5 % error flagged in 3.8 µs; not measured at fast_cold, where the monitor run's loop never locks (pending; `signoff sim … model --corner C`, 2026-12-22) |
-| R8 transistor loop fits CI | the loop bench's `run_min` at every corner; the model bench's `run_min`; the CI log's time for the whole run | loop bench 26.0 / 29.6 / 32.9 minutes (1.2 / 1.6 / 1.2 µs runs; `signoff sim … loop --corner C`, 2026-12-22), each within 35; model bench 10.2 / 11.1 / 11.8 minutes (three corners side by side; `signoff sim … model --corner C`, 2026-12-22), over the 10 asked (pending `model_bench_time`, design note "Model bench: more than 10 minutes a corner"). The CI time of the final commit is in the issue's closing note |
+| R8 transistor loop fits CI | the loop bench's `run_min` at every corner; the model bench's `run_min`; the CI log's time for the whole run | loop bench 26.0 / 29.6 / 32.9 minutes (1.2 / 1.6 / 1.2 µs runs; `signoff sim … loop --corner C`, 2026-12-22), each within 35; model bench 10.2 / 11.1 / 11.8 minutes (three corners side by side; `signoff sim … model --corner C`, 2026-12-22), over the 10 asked (pending `model_bench_time`, design note "Model bench: more than 10 minutes a corner"). In `.ci/run` on a clean clone of commit ab279de (2026-12-22, 8 cores) the loop bench took 26.3 / 33.2 / 34.4 minutes (fast_cold within 35 by 0.6), the model bench 10.5 / 11.9 / 12.8, and `make test` 4065 s in all; the CI time of the final commit is in the issue's closing note |
 
 ## Second review of the plan: its cases
 
