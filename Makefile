@@ -17,10 +17,12 @@ loop: setup
 	$(PY) bench/plot_lock.py build/loop/spec/loop/$(CORNER) doc/plots/lock.png
 
 # The behavioural loop at typical (bench `model`: every block measured at the corner, the model
-# fitted and run with the logic through d_cosim), and its lock transient as a PNG.
+# fitted and run with the logic through d_cosim, bandwidth, peaking and the noise budget), its
+# lock transient and its phase noise by source as PNGs.
 model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model
 	$(PY) bench/plot_model.py build/model/spec/model/$(CORNER) doc/plots/model_lock.png
+	$(PY) bench/plot_noise.py build/model/spec/model/$(CORNER)/phase_noise.csv doc/plots/phase_noise.png
 
 # The control logic's bench (RTL simulation and synthesis to sg13g2_stdcell); no corner.
 logic: setup

@@ -13,6 +13,16 @@ Run by signoff as a command bench (cells: every leaf block) in $SIGNOFF_DIR, at 
      least 5 ps wide there; the pfd bench keeps its full sweep to 500 ps and judges the
      response's monotony; a dead zone at or below 30 ps, or none up to 160 ps, fails the bench).
      Written to block_figures.csv; printed.
+     Bandwidth and peaking (model/loop_lin.py, the fitted model's sampled linear transfer from
+     the reference's phase to the output's): for each N, the band whose frequency span's middle
+     lies nearest N fref, at both ends of its lock window (the lock point half a band step
+     either side of that middle: K_vco there, scaled by the process factor that puts the end
+     on N fref), with the gm code that rtl/gm_table.sv gives the N and band: bw_mhz (-3 dB)
+     and peaking_db, printed at each end (every value judged) and as bw_mhz_nN_lo/hi,
+     peaking_db_nN_lo/hi.
+     Noise (bench/noise_ring.py, model/noise.py; see noise_budget()): jitter_ps at 3.2 GHz,
+     10 kHz to 100 MHz, the ring's ISF and .noise sources and the in-band sources through
+     the loop at the lock point and at both ends of the lock window; phase_noise.csv.
   2. The model (model/tusring_model.sp, model/ring_phase.va, model/loop_filter.va, the logic
      through model/logic.sp and model/tusring_cosim.sv) with every parameter from step 1;
      register writes go through the logic's register port (a d_source file a run). Runs:
@@ -33,6 +43,12 @@ Run by signoff as a command bench (cells: every leaf block) in $SIGNOFF_DIR, at 
                        or when its lock point lies outside the kept band's central half, i.e.
                        when N fref is not within the middle half of the band's frequency span
                        [f(band, 0.3 V), f(band, 1.5 V)] (scaled); search_misses counts them
+       drift, N = 32   (the second review, case 4) the band nearest N fref, its process placed
+                       so that it locks at one end of its lock window (lo, hi); from
+                       DRIFT_START_US the ring's frequency ramps DRIFT_PCT up or down over
+                       DRIFT_RAMP_US: drift_END_WAY_pct = the ramp's extent when the logic's
+                       lock pin first falls (DRIFT_PCT if it stays high); drift_held_pct = the
+                       least of the four
        monitor, N = 32 lock from the preset band, then in lock for QUIET_WINDOWS windows of
                        6.4 us (the guard: flag_us and false_flags are printed only when the
                        lock pin was high and the flag pin low over those windows; otherwise
@@ -45,8 +61,8 @@ Run by signoff as a command bench (cells: every leaf block) in $SIGNOFF_DIR, at 
                        printed (row not measured) when the run does not re-lock in time
      Each run writes its model waveforms (NAME.dat); the lock runs' phase error is written as
      model_lock_nN.csv (t_us, phase error ps) for bench/plot_model.py.
-Prints every block figure, lock_us (and lock_us_n24/28/32), search_misses (and the misses for
-each N), flag_us, false_flags, each run's wall time (run_s_NAME) and run_min (the bench's wall
+Prints every block figure, bw_mhz and peaking_db, lock_us (and lock_us_n24/28/32),
+search_misses (and the misses for each N), drift_held_pct, flag_us, false_flags, each run's wall time (run_s_NAME) and run_min (the bench's wall
 time). Exits non-zero with the reason when a simulation fails, a tool is missing, the logic's
 outputs do not move, or a target is held by no band at this corner.
 """
@@ -60,6 +76,11 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lockmeas  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import gm_table  # noqa: E402  (the logic's gm table, read back from rtl/gm_table.sv)
+import loop_lin  # noqa: E402  (the loop's sampled linear transfer)
+import noise  # noqa: E402  (the noise budget)
+import noise_ring  # noqa: E402  (the ring's ISF and noise sources, measured at the corner)
 import model_blocks as mb  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
 import spicerun  # noqa: E402
@@ -78,11 +99,15 @@ LOCK_WIN_US = 1.0            # the final window of the lock test
 LOCK_PS = 10.0
 MAX_PPM = 10.0
 SEARCH_PTS = 5               # process factors a N over one band step
+DRIFT_PCT = 5.0              # drift runs: the ring's frequency ramps this far (each way)
+DRIFT_START_US = 4.0         # from here (the lock pin rises about 2.5 us into a lock run from the preset band)
+DRIFT_RAMP_US = 10.0         # over this long (0.5 %/us: slow against the loop, fast against the bench's time)
 SEARCH_RUN_US = 16.5         # search from reset: release at about 13.9 us (1360 cycles from the restart)
 QUIET_WINDOWS = 6            # monitor windows in lock before the error
 WINDOW_US = 6.4
 FORCE_US = 20.0              # the forced error lasts this long (the row's limit: flag within 20 us)
 RELOCK_US = 24.0             # after the error: re-search (13.6 us), lock, one window
+GM_TABLE = gm_table.read_table()
 GM_TARGET_HZ = 5e6           # the plan's design point (bandwidth 5 MHz)
 PFD_COARSE = [i * 5e-12 for i in range(6, 33)]   # the dead zone's sweep, 30 to 160 ps (corners: 59 to 103 ps)
 
@@ -102,11 +127,8 @@ def fit_params(ring, smp, pul, cp, dz, dv, n):
     p = {"ratio": n, "vdd": spicerun.env("model", "SIGNOFF_VDD")}
     for b in range(16):
         p["pb%d" % b] = "%.6gp" % ring["pb"][b]
-    for k in range(3):
-        a, v, w = ring["steps"][3 * k:3 * k + 3]
-        p["va%d" % (k + 1)] = "%.6gp" % a
-        p["vv%d" % (k + 1)] = "%.6g" % v
-        p["vw%d" % (k + 1)] = "%.6g" % w
+    for k, a in enumerate(ring["steps"]):
+        p["sl%d" % k] = "%.6gp" % a
     c = smp[n]["coef"]
     for i, name in enumerate(("h0", "hc1", "hs1", "hc2", "hs2", "hc3", "hs3")):
         p[name] = "%.6g" % c[i]
@@ -121,6 +143,93 @@ def fit_params(ring, smp, pul, cp, dz, dv, n):
              c1="%.6g" % cp["c1"], c2="%.6g" % cp["c2"], vpre="%.6g" % cp["vpre"],
              rpre="%.6g" % cp["rpre"])
     return p
+
+
+# ---------------------------------------------------------------- bandwidth and peaking
+
+def loop_params(smp, pul, cp, n, code, kv):
+    """model/loop_lin.py's parameters for N = n, gm code `code`, K_vco kv (Hz/V): the held
+    slope at the sampler's lock point, the pulser's charge per held volt (its segments' sum),
+    the filter, and the pulse's centre as the charge's delay after the sampling instant."""
+    qv = sum(pul["qv"][s] for s in (1, 2, 4) if code & s)
+    return loop_lin.params(smp[n]["slope_v"], qv, kv, cp["r1"], cp["c1"], cp["c2"],
+                           pul["ton"] + pul["tpw"] / 2, FREF)
+
+
+def loop_band(n, ring, smp, pul, cp):
+    """Bandwidth and peaking of the fitted model for N = n at both ends of the lock window of
+    the band whose centre lies nearest N fref (the band a search lands in), with the gm code
+    the logic's table (rtl/gm_table.sv) gives that N and band. Prints bw_mhz and peaking_db at
+    each end (both judged), and their named copies; fails when the band's window does not
+    reach an end, or when an entry or a figure is missing."""
+    pb, steps = ring["pb"], ring["steps"]
+    ft = n * FREF
+    b = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
+    code = GM_TABLE.get((n, b))
+    if code is None:
+        fail("rtl/gm_table.sv has no entry for N = %d, band %d" % (n, b))
+    out("bw_band_n%d" % n, b, "%d")
+    out("bw_gm_code_n%d" % n, code, "%d")
+    for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
+        if v_end is None:
+            fail("N = %d, band %d: the band does not reach its lock window's %s end (%.4f GHz) "
+                 "between 0.3 and 1.5 V" % (n, b, end, f_end / 1e9))
+        kv = mb.kvco_at_end(pb, steps, b, f_end, v_end, ft)
+        p = loop_params(smp, pul, cp, n, code, kv)
+        bw = loop_lin.bandwidth(p)
+        if bw is None:
+            fail("N = %d, band %d, %s end: |H| stays above -3 dB up to fref/2" % (n, b, end))
+        pk = loop_lin.peaking(p)
+        if not loop_lin.stable(p):
+            print("model bench: N = %d, band %d, %s end: the sampled loop is unstable" % (n, b, end))
+        out("kvco_win_%s_mhz_per_v_n%d" % (end, n), kv / 1e6, "%.1f")
+        out("vctrl_win_%s_v_n%d" % (end, n), v_end, "%.3f")
+        out("bw_mhz_n%d_%s" % (n, end), bw / 1e6, "%.3f")
+        out("peaking_db_n%d_%s" % (n, end), pk, "%.3f")
+        out("bw_mhz", bw / 1e6, "%.3f")
+        out("peaking_db", pk, "%.3f")
+
+
+CMP_KICK_V = 0.0    # the comparator's decision-dependent kick on the hold nodes inside the pulse:
+                    # the comparator decides after the pulse (F8); the sspd bench prints cmp_kick_mv
+
+
+def noise_budget(folder, corner, ring, smp, pul, cp):
+    """The noise budget (bench/noise_ring.py's measurement, model/noise.py's budget) for N = 32:
+    the ring measured in the band whose span's middle lies nearest 3.2 GHz, at the vctrl where
+    it holds 3.2 GHz; the loop with that band's gm code and K_vco at the lock point (the plan's
+    jitter row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
+    jitter_ps for the three loops (each judged), each source's share at the lock point
+    (noise_ps_SOURCE), the free ring's L(1 MHz), Gamma_rms and Gamma_dc; writes
+    phase_noise.csv (the lock point's) for bench/plot_noise.py."""
+    pb, steps = ring["pb"], ring["steps"]
+    n = 32
+    ft = n * FREF
+    b = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
+    vl = mb.vctrl_at(pb, steps, b, ft)
+    if vl is None:
+        fail("noise budget: band %d does not hold %.2f GHz" % (b, ft / 1e9))
+    code = GM_TABLE[(n, b)]
+    meas = noise_ring.measure(folder, b, vl, ft)
+    extra = {"n": n, "cmp_kick_v": CMP_KICK_V, "tp": pul["tpw"], "folder": folder,
+             "run": "signoff sim signoff/tusring.toml model --corner %s, %s" % (corner, time.strftime("%Y-%m-%d"))}
+    for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
+        if v_end is None:
+            fail("noise budget: band %d does not reach its lock window's %s end" % (b, end))
+        r = noise.budget(meas, loop_params(smp, pul, cp, n, code, mb.kvco_at_end(pb, steps, b, f_end, v_end, ft)), extra)
+        out("jitter_ps_%s" % end, r["jitter_ps"], "%.3f")
+        out("jitter_ps", r["jitter_ps"], "%.3f")
+    r = noise.budget(meas, loop_params(smp, pul, cp, n, code, float(mb.kvco(pb, steps, b, vl))), extra)
+    out("jitter_ps_lock", r["jitter_ps"], "%.3f")
+    out("jitter_ps", r["jitter_ps"], "%.3f")
+    for k, v in r["share_ps"].items():
+        out("noise_ps_%s" % k, v, "%.3f")
+    out("l1m_free_dbc", r["l1m_free_dbc"], "%.2f")
+    out("jitter_bound_ps", r["jitter_bound_ps"], "%.3f")
+    out("gamma_rms", r["gamma_rms"], "%.4f")
+    out("gamma_dc", r["gamma_dc"], "%.4f")
+    out("noise_band", b, "%d")
+    out("noise_vctrl_v", vl, "%.4f")
 
 
 # ---------------------------------------------------------------- the logic and its stimulus
@@ -235,14 +344,11 @@ def band_of(w, t):
     return int(sum(b << k for k, b in enumerate(bits)))
 
 
-# ---------------------------------------------------------------- main
-
-def main():
-    t_start = time.time()
-    folder = spicerun.env("model", "SIGNOFF_DIR")
-    corner = spicerun.env("model", "SIGNOFF_CORNER")
-
-    # ---- 1. blocks ----
+def measure(folder):
+    """Step 1: every block at the corner (bench/model_blocks.py, the pfd by bench/pfd.py's
+    measurement in folder/pfd). Returns a dict: ring, smp, pul, cp, dv, dz (the pfd's dead
+    zones, ps, up and dn) and times (wall time of each measurement, s). The loop bench imports
+    this to fit the model at its corner."""
     times = {}
     t0 = time.time()
     ring = mb.ring()
@@ -270,6 +376,19 @@ def main():
             fail("the pfd's %s dead zone lies at or below the sweep's lowest offset, %.0f ps: "
                  "widen PFD_COARSE" % (side, PFD_COARSE[0] * 1e12))
     dz = {"up": pf["dz_up_ps"], "dn": pf["dz_dn_ps"]}
+    return {"ring": ring, "smp": smp, "pul": pul, "cp": cp, "dv": dv, "dz": dz, "times": times}
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    t_start = time.time()
+    folder = spicerun.env("model", "SIGNOFF_DIR")
+    corner = spicerun.env("model", "SIGNOFF_CORNER")
+
+    # ---- 1. blocks ----
+    blk = measure(folder)
+    ring, smp, pul, cp, dv, dz, times = (blk[k] for k in ("ring", "smp", "pul", "cp", "dv", "dz", "times"))
 
     pb, steps = ring["pb"], ring["steps"]
     vpre = cp["vpre"]
@@ -283,10 +402,8 @@ def main():
         fig("f_0v3", mb.freq(pb, steps, b, 0.3), "Hz", band=b)
         fig("f_1v5", mb.freq(pb, steps, b, 1.5), "Hz", band=b)
         fig("f_preset", mb.freq(pb, steps, b, vpre), "Hz", band=b)
-    for k in range(3):
-        for i, q in enumerate(("depth", "centre", "width")):
-            fig("varactor_step%d_%s" % (k + 1, q), steps[3 * k + i] * (1e-12 if i == 0 else 1),
-                "s" if i == 0 else "V")
+    for k, a in enumerate(steps):
+        fig("varactor_slice%d_depth" % k, a * 1e-12, "s")
     out("ring_fit_ps", ring["fit_ps"], "%.3f")
     out("ring_band_ps", ring["band_ps"], "%.3f")
     out("ring_tap_ps", ring["tap_ps"], "%.3f")
@@ -305,6 +422,10 @@ def main():
             vl = mb.vctrl_at(pb, steps, b, ft)
             fig("vctrl_lock", vl, "V", n=n, band=b)
             fig("kvco_lock", float(mb.kvco(pb, steps, b, vl)), "Hz/V", n=n, band=b)
+        for b in hold:
+            for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
+                if v_end is not None:
+                    fig("kvco_win_" + end, mb.kvco_at_end(pb, steps, b, f_end, v_end, ft), "Hz/V", n=n, band=b)
         preset_band[n] = min(hold, key=lambda b: abs(mb.freq(pb, steps, b, vpre) - ft))
         b = preset_band[n]
         out("band_n%d" % n, b, "%d")
@@ -349,6 +470,17 @@ def main():
                     ("pulse_start", pul["ton"], "s"), ("pulse_width", pul["tpw"], "s"),
                     ("tref", TREF, "s")):
         fig(q, v, u)
+    for n in NS:
+        loop_band(n, ring, smp, pul, cp)
+    t0 = time.time()
+    try:
+        noise_budget(folder, corner, ring, smp, pul, cp)
+    except SystemExit:
+        # a noise run that failed (its reason printed above) leaves jitter_ps unprinted: the
+        # jitter row reads not measured, and the bench's other figures still stand
+        print("model bench: the noise budget was not measured at %s (its run failed, above); "
+              "jitter_ps not printed" % corner)
+    times["noise"] = time.time() - t0
     with open(os.path.join(folder, "block_figures.csv"), "w") as fh:
         fh.write("# tusring model bench: block figures at corner %s (generated by bench/model.py, "
                  "signoff sim ... model --corner %s, %s)\n" % (corner, corner, time.strftime("%Y-%m-%d")))
@@ -441,6 +573,49 @@ def main():
         misses_all += misses
     out("search_misses", misses_all, "%d")
     out("run_min_search", (time.time() - t0) / 60, "%.2f")
+
+    # drift (the second review, case 4): N = 32, the ring's process placed so that the band
+    # nearest N fref locks at one end of its lock window (half a band step off its centre),
+    # then its frequency ramps DRIFT_PCT up or down; the drift held is the ramp's extent at the
+    # logic's first loss of lock (its lock pin falling) or DRIFT_PCT when it stays locked
+    t0 = time.time()
+    n = 32
+    ft = n * FREF
+    b = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
+    held = []
+    for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
+        for sign, way in ((1, "up"), (-1, "dn")):
+            prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+            prm["fscale"] = "%.6f" % (ft / f_end)
+            prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+            prm["tdr0"] = "%.6g" % (DRIFT_START_US * 1e-6)
+            prm["tdr1"] = "%.6g" % ((DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
+            prm["fdr"] = "%.6f" % (1 + sign * DRIFT_PCT / 100)
+            writes = [(10, 4, b), (11, 1, NSEL[n]), (12, 0, 0b111)]
+            name = "model_drift_%s_%s" % (end, way)
+            w, wall = model_run(folder, name, prm, writes, (DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
+            out("run_s_drift_%s_%s" % (end, way), wall, "%.1f")
+            t = w["time"]
+            lk = rises(t, w["v(locka)"])
+            if not len(lk) or lk[0] > DRIFT_START_US * 1e-6:
+                print("model bench: drift run %s: not locked before the drift starts (band %d, "
+                      "process factor %.4f)" % (name, b, ft / f_end))
+                held.append(0.0)
+                out("drift_%s_%s_pct" % (end, way), 0.0, "%.2f")
+                continue
+            lost = falls(t, w["v(locka)"], lk[0])
+            if len(lost):
+                frac = min(max((lost[0] - DRIFT_START_US * 1e-6) / (DRIFT_RAMP_US * 1e-6), 0.0), 1.0)
+                d = frac * DRIFT_PCT
+                print("model bench: drift run %s: lock lost at %.2f us, %.2f %% of drift, vctrl %.3f V"
+                      % (name, lost[0] * 1e6, d, float(np.interp(lost[0], t, w["v(vctrl)"]))))
+            else:
+                d = DRIFT_PCT
+            held.append(d)
+            out("drift_%s_%s_pct" % (end, way), d, "%.2f")
+    out("drift_band", b, "%d")
+    out("drift_held_pct", min(held), "%.2f")
+    out("run_min_drift", (time.time() - t0) / 60, "%.2f")
 
     # monitor: lock, quiet windows, a forced 0.5 % error, release, re-lock
     t0 = time.time()

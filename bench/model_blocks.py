@@ -4,7 +4,8 @@ Each function runs one plain deck of this folder (bench/model_*.sp) at the corne
 corner's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and its own .param lines, and
 returns the figures that the behavioural model (model/) takes:
   ring()     K_vco of every band: the ring's period T(band, vctrl) = pb[band] + pv(vctrl),
-             pv(vctrl) = - sum over k = 1..3 of ak/2 (1 + tanh((vctrl - vk)/wk)), fitted to
+             pv(vctrl) = - sum over k = 0..24 of ak/2 (1 + tanh((vctrl - vk)/w)), slices
+             centred every 50 mV from 0.3 to 1.5 V (model/ring_phase.va), fitted to
              two bands (0 and 15) with the IP's own taps under a slow vctrl ramp from 0.3 to
              1.5 V over RING_TRAMP, 60 ns (20 mV/ns: 4 to 9 cycles a 50 mV, the varactor's
              step shape; at typ the fit's largest residual was 0.13 ps, 0.10 ps with a 100 ns
@@ -99,10 +100,20 @@ def lm(fun, p, x, y, iters=300):
     return p
 
 
+SLICE_V = 0.3 + 0.05 * np.arange(25)     # the varactor's slices: centres (V), as model/ring_phase.va
+SLICE_W = 0.05                             # and their width (V)
+SLICE_SMOOTH = 0.1                         # weight on the slices' second differences in the fit
+
+
+def slices(v):
+    """The slices' unit steps at v (array): -1/2 (1 + tanh((v - vk)/w)), one column a slice."""
+    v = np.asarray(v, dtype=float)
+    return -0.5 * (1 + np.tanh((v[..., None] - SLICE_V) / SLICE_W))
+
+
 def pv(v, steps):
-    """The varactor's part of the period (ps), steps = [a1, v1, w1, a2, v2, w2, a3, v3, w3]."""
-    return -sum(steps[3 * k] / 2 * (1 + np.tanh((v - steps[3 * k + 1]) / steps[3 * k + 2]))
-                for k in range(3))
+    """The varactor's part of the period (ps): steps = the 25 slice depths (ps)."""
+    return slices(v) @ np.asarray(steps, dtype=float)
 
 
 def periods(t, v, vc, t0):
@@ -116,7 +127,8 @@ def periods(t, v, vc, t0):
 
 
 def ring():
-    """The ring's fit: dict with pb (16 periods, ps, at the slow end of vctrl), steps (9),
+    """The ring's fit: dict with pb (16 periods, ps, at the slow end of vctrl), steps (the 25
+    slice depths, ps),
     fit_ps (largest residual of the two ramps), tap_ps (the taps' period shift), band_ps (its
     difference between bands 0 and 15)."""
     tset, tramp = RING_TSET, RING_TRAMP
@@ -134,21 +146,20 @@ def ring():
     y = np.concatenate(ys)
     b = np.concatenate(bs)
 
-    def model(xx, q):
-        return np.where(b == 0, q[0], q[1]) + pv(xx, q[2:])
-
-    # start: the largest slope's vctrl for the main step, a small step either side of it
-    drop = ys[0][0] - ys[0][-1]
-    vmid = xs[0][np.argmax(np.abs(np.gradient(ys[0], xs[0])))]
-    q0 = [ys[0][0], ys[1][0], 0.1 * drop, vmid - 0.3, 0.18, 0.85 * drop, vmid, 0.12,
-          0.05 * drop, vmid + 0.22, 0.09]
-    q = lm(model, q0, x, y)
-    res = y - model(x, q)
+    # linear least squares: y = pb(band) + the slices' depths times their unit steps, with a
+    # light penalty on the depths' second differences (neighbouring slices alike: no ringing
+    # where the ramp's points are sparse)
+    a = np.column_stack([(b == 0).astype(float), (b == 1).astype(float), slices(x)])
+    d2 = np.zeros((len(SLICE_V) - 2, 2 + len(SLICE_V)))
+    for i in range(len(SLICE_V) - 2):
+        d2[i, 2 + i:2 + i + 3] = [SLICE_SMOOTH, -2 * SLICE_SMOOTH, SLICE_SMOOTH]
+    q = np.linalg.lstsq(np.vstack([a, d2]), np.concatenate([y, np.zeros(len(d2))]), rcond=None)[0]
+    res = y - a @ q
     steps = q[2:]
-    for k in range(3):
-        if not (steps[3 * k] > 0 and steps[3 * k + 2] > 0):
-            fail("ring fit: varactor step %d has depth %.3g ps and width %.3g V (not both positive)"
-                 % (k + 1, steps[3 * k], steps[3 * k + 2]))
+    grid = np.linspace(0.3, 1.5, 121)
+    if np.any(np.diff(pv(grid, steps)) > 0):
+        fail("ring fit: the fitted period rises with vctrl somewhere between 0.3 and 1.5 V "
+             "(the varactor's slices do not all take capacitance off as vctrl rises)")
     # the 16 bands at the flat end of vctrl
     vstat = 1.5
     run("model_bands", "model_bands", {"vstat": vstat})
@@ -381,3 +392,31 @@ def divider():
     if not len(cs) or not len(cd):
         fail("divider run: clk_s or clk_d did not move after ref rose")
     return {"dpath": t4 - t0, "clks": cs[0] - r[0], "clkd": cd[0] - r[0], "dcd": cd[0] - cs[0]}
+
+
+def centre(pb, steps, band):
+    """The middle of band's frequency span (Hz): (f(0.3 V) + f(1.5 V)) / 2."""
+    return float(freq(pb, steps, band, 0.3) + freq(pb, steps, band, 1.5)) / 2
+
+
+def window(pb, steps, band):
+    """The band's lock window (the second review, case 4): the lock point half a band step
+    either side of the band's centre, the step being the ratio between neighbouring bands'
+    centres (the mean of the two sides; one side at band 0 and 15). Returns a list of two
+    (f_end, vctrl_end) in Hz and V for the low and the high end, vctrl_end None when the band
+    does not reach that end between 0.3 and 1.5 V."""
+    fc = centre(pb, steps, band)
+    sides = []
+    if band > 0:
+        sides.append(centre(pb, steps, band - 1) / fc)
+    if band < 15:
+        sides.append(fc / centre(pb, steps, band + 1))
+    half = float(np.sqrt(np.mean(sides)))
+    return [(fc / half, vctrl_at(pb, steps, band, fc / half)),
+            (fc * half, vctrl_at(pb, steps, band, fc * half))]
+
+
+def kvco_at_end(pb, steps, band, f_end, v_end, f_target):
+    """K_vco (Hz/V) where a ring whose process moved band's f_end onto f_target locks: the
+    process factor f_target / f_end times the band's slope at v_end."""
+    return float(f_target / f_end * kvco(pb, steps, band, v_end))

@@ -23,6 +23,7 @@ where one code can't hold every corner within 3 to 8 MHz.
 """
 import math
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -65,6 +66,21 @@ def crossover(one, per, n, band, code):
     q = sum(per[("pulser_charge_per_volt", "", "", str(s))] for s in (1, 2, 4) if code & s)
     s = per[("held_slope", str(n), "", "")]
     return kv * one["r1"] * q * s / (2 * math.pi * one["tref"])
+
+
+def read_table(path=os.path.join(ROOT, "rtl", "gm_table.sv")):
+    """The generated table as a dict {(n, band): code} (read back from rtl/gm_table.sv)."""
+    table = {}
+    with open(path) as fh:
+        for line in fh:
+            m = re.match(r"\s*6'b([01]{6}): gm = 3'd(\d);", line)
+            if m:
+                ns_code, band = int(m.group(1)[:2], 2), int(m.group(1)[2:], 2)
+                if ns_code < 3:
+                    table[(NS[ns_code], band)] = int(m.group(2))
+    if len(table) != 48:
+        raise ValueError("%s holds %d of the 48 entries (N = 24, 28, 32 by 16 bands)" % (path, len(table)))
+    return table
 
 
 def main():

@@ -4,11 +4,14 @@
 // analysis: f = sqrt(3)/(2 pi R C)), and the bank and the varactor add capacitance, so the
 // period is a band term plus a varactor term that does not depend on the band:
 //     T(band, vctrl) = pb[band] + pv(vctrl)
-//     pv(vctrl) = - sum over k = 1..3 of ak/2 (1 + tanh((vctrl - vk)/wk))
-// (three steps: the varactor's NMOS and PMOS halves and its tail; pv(vctrl) -> 0 below the
-// steps, so pb is the period at the slow end of vctrl). bench/model.py fits pb and the steps
-// to the ring_vco transients of the corner (bench/model_ring.sp, bench/model_bands.sp).
-//     f = fs / T                  fs: the process factor and any forced error (1 nominal)
+//     pv(vctrl) = - sum over k = 0..24 of ak/2 (1 + tanh((vctrl - vk)/vw)),  vk = 0.3 + 0.05 k
+// The varactor as 25 slices, each a C-V step of depth ak (s of period) centred every 50 mV
+// from 0.3 to 1.5 V, vw = 50 mV wide: a distributed-bias varactor is such a sum, and any
+// smooth monotonic curve over the tuning range is one too. pv(vctrl) -> 0 below the slices,
+// so pb is the period at the slow end of vctrl. bench/model_blocks.py fits pb and the depths
+// (linear least squares) to the ring_vco transients of the corner (bench/model_ring.sp,
+// bench/model_bands.sp).
+//     f = fs / T                  fs: the process factor, any forced error and drift (1 nominal)
 // The carrier stays out of the time step: the outputs are phases, not waveforms.
 //     th:  d th/dt  = f - fnom         the ring's phase in cycles against the ideal N fref grid
 //     thd: d thd/dt = f/ndiv - fref    the divided clock's phase in cycles against the reference
@@ -40,15 +43,32 @@ module ring_phase(vctrl, b0, b1, b2, b3, ndiv, fs, th, thd, fo);
   parameter real pb13 = 300e-12;
   parameter real pb14 = 300e-12;
   parameter real pb15 = 300e-12;
-  parameter real a1 = 4e-12;       // varactor steps: depth (s), centre (V), width (V)
-  parameter real v1 = 0.48;
-  parameter real w1 = 0.18;
-  parameter real a2 = 44e-12;
-  parameter real v2 = 0.77;
-  parameter real w2 = 0.13;
-  parameter real a3 = 2.5e-12;
-  parameter real v3 = 0.99;
-  parameter real w3 = 0.09;
+  parameter real a0 = 0;        // slice depths (s of period), centres 0.3 + 0.05 k V
+  parameter real a1 = 0;
+  parameter real a2 = 0;
+  parameter real a3 = 0;
+  parameter real a4 = 0;
+  parameter real a5 = 0;
+  parameter real a6 = 0;
+  parameter real a7 = 0;
+  parameter real a8 = 0;
+  parameter real a9 = 0;
+  parameter real a10 = 0;
+  parameter real a11 = 0;
+  parameter real a12 = 0;
+  parameter real a13 = 0;
+  parameter real a14 = 0;
+  parameter real a15 = 0;
+  parameter real a16 = 0;
+  parameter real a17 = 0;
+  parameter real a18 = 0;
+  parameter real a19 = 0;
+  parameter real a20 = 0;
+  parameter real a21 = 0;
+  parameter real a22 = 0;
+  parameter real a23 = 0;
+  parameter real a24 = 0;
+  parameter real vw = 0.05;       // slice width (V)
 
   real pb, pv, f;
   integer band;
@@ -61,9 +81,17 @@ module ring_phase(vctrl, b0, b1, b2, b3, ndiv, fs, th, thd, fo);
       8: pb = pb8;    9: pb = pb9;    10: pb = pb10;  11: pb = pb11;
       12: pb = pb12;  13: pb = pb13;  14: pb = pb14;  default: pb = pb15;
     endcase
-    pv = - a1/2*(1 + tanh((V(vctrl) - v1)/w1))
-         - a2/2*(1 + tanh((V(vctrl) - v2)/w2))
-         - a3/2*(1 + tanh((V(vctrl) - v3)/w3));
+    pv = - 0.5*(a0 + a1 + a2 + a3 + a4 + a5 + a6 + a7 + a8 + a9 + a10 + a11 + a12 + a13 + a14
+               + a15 + a16 + a17 + a18 + a19 + a20 + a21 + a22 + a23 + a24)
+         - 0.5*(a0*tanh((V(vctrl) - 0.30)/vw) + a1*tanh((V(vctrl) - 0.35)/vw) + a2*tanh((V(vctrl) - 0.40)/vw)
+              + a3*tanh((V(vctrl) - 0.45)/vw) + a4*tanh((V(vctrl) - 0.50)/vw) + a5*tanh((V(vctrl) - 0.55)/vw)
+              + a6*tanh((V(vctrl) - 0.60)/vw) + a7*tanh((V(vctrl) - 0.65)/vw) + a8*tanh((V(vctrl) - 0.70)/vw)
+              + a9*tanh((V(vctrl) - 0.75)/vw) + a10*tanh((V(vctrl) - 0.80)/vw) + a11*tanh((V(vctrl) - 0.85)/vw)
+              + a12*tanh((V(vctrl) - 0.90)/vw) + a13*tanh((V(vctrl) - 0.95)/vw) + a14*tanh((V(vctrl) - 1.00)/vw)
+              + a15*tanh((V(vctrl) - 1.05)/vw) + a16*tanh((V(vctrl) - 1.10)/vw) + a17*tanh((V(vctrl) - 1.15)/vw)
+              + a18*tanh((V(vctrl) - 1.20)/vw) + a19*tanh((V(vctrl) - 1.25)/vw) + a20*tanh((V(vctrl) - 1.30)/vw)
+              + a21*tanh((V(vctrl) - 1.35)/vw) + a22*tanh((V(vctrl) - 1.40)/vw) + a23*tanh((V(vctrl) - 1.45)/vw)
+              + a24*tanh((V(vctrl) - 1.50)/vw));
     f = V(fs)/(pb + pv);
     I(th) <+ -(f - fnom);
     I(th) <+ ddt(V(th));

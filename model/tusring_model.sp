@@ -6,7 +6,8 @@
 * defaults here are round figures of the typical corner, for reading.
 *
 * The loop's equations:
-*   ring       T(band, vctrl) = pb[band] + pv(vctrl), f = fs/T      (model/ring_phase.va)
+*   ring       T(band, vctrl) = pb[band] + pv(vctrl), f = fs/T      (model/ring_phase.va;
+*              pv: the varactor as 25 slices, C-V steps every 50 mV)
 *              th' = f - N fref (cycles), thd' = f/N - fref (cycles)
 *   sampler    at each sampling instant t_k = k Tref (the reference edge, a breakpoint), the
 *              ring's phase is N k + th(t_k), so the held difference is H(th(t_k)),
@@ -27,15 +28,25 @@
 * Forcing (the monitor's test): at tfrz the ring's vctrl is held where it is and fs steps
 * from fscale to fscale ferr (the sampler path dead, the loop unable to correct it); at trel
 * both are released. tfrz beyond the run: no forcing.
+* Drift (the second review's case 4): fs is also multiplied by dr, which ramps from 1 at tdr0
+* to fdr at tdr1 (a slow drift of the ring's process and temperature); fdr = 1: none.
+* Reference phase step (the agreement run): from tstp on, every reference edge (the sampling
+* instant, the pulse window, clk_d, clk_l) comes dtref later, so the sampler sees the ring's
+* phase N fref dtref further on (dph, in ring cycles) and the output settles dtref later.
 
 * ---- parameters ----
 .param fref = 100e6 tref = {1/fref}
 .param ratio = 32                 ; the run's N: th counts against N fref
 .param fscale = 1                 ; process factor on every band's frequency
 .param ferr = 1.005 tfrz = 1 trel = 2   ; forced error (factor), its start and release (s)
+.param fdr = 1 tdr0 = 1 tdr1 = 2      ; drift: fs times a ramp from 1 (tdr0) to fdr (tdr1)
+.param tstp = 1 dtref = 0           ; reference phase step: edges dtref later from tstp (s)
 .param pb0 = 248p pb1 = 261p pb2 = 274p pb3 = 287p pb4 = 300p pb5 = 313p pb6 = 326p pb7 = 339p
 .param pb8 = 352p pb9 = 365p pb10 = 378p pb11 = 391p pb12 = 404p pb13 = 417p pb14 = 430p pb15 = 443p
-.param va1 = 4.3p vv1 = 0.48 vw1 = 0.18 va2 = 44p vv2 = 0.77 vw2 = 0.13 va3 = 2.5p vv3 = 0.99 vw3 = 0.09
+* the varactor's 25 slices (s of period each), centred every 50 mV from 0.3 to 1.5 V (ring_phase.va)
+.param sl0 = 0 sl1 = 0 sl2 = 0 sl3 = 0 sl4 = 0 sl5 = 0 sl6 = 0 sl7 = 0 sl8 = 0 sl9 = 0 sl10 = 2p
+.param sl11 = 4p sl12 = 6p sl13 = 8p sl14 = 6p sl15 = 4p sl16 = 2p sl17 = 0 sl18 = 0 sl19 = 0
+.param sl20 = 0 sl21 = 0 sl22 = 0 sl23 = 0 sl24 = 0
 .param h0 = 0 hc1 = 0 hs1 = 0.118 hc2 = 0 hs2 = 0 hc3 = 0 hs3 = 0   ; held difference (V)
 .param tcmp = 1n
 .param ton = 1.8n tpw = 1.3n      ; pulser window after t_k
@@ -50,7 +61,9 @@
 .param tdig = 1p                  ; every digital gate and bridge: 1 ps
 
 * ---- ring ----
-Vfs fs 0 PWL(0 {fscale} {tfrz} {fscale} {tfrz+1n} {fscale*ferr} {trel} {fscale*ferr} {trel+1n} {fscale})
+Vfs0 fs0 0 PWL(0 {fscale} {tfrz} {fscale} {tfrz+1n} {fscale*ferr} {trel} {fscale*ferr} {trel+1n} {fscale})
+Vdr dr 0 PWL(0 1 {tdr0} 1 {tdr1} {fdr})
+Bfs fs 0 V = v(fs0)*v(dr)
 Vfz frz 0 PWL(0 1 {tfrz} 1 {tfrz+0.1n} 0 {trel} 0 {trel+0.1n} 1)
 Bfz vctrl vring I = v(frz)*(v(vctrl) - v(vring))/100
 Cfz vring 0 1p
@@ -62,7 +75,9 @@ Nring vring b0a b1a b2a b3a ndiv fs th thd fo ringm
 .model ringm ring_phase fnom={ratio*fref} fref={fref}
 + pb0={pb0} pb1={pb1} pb2={pb2} pb3={pb3} pb4={pb4} pb5={pb5} pb6={pb6} pb7={pb7}
 + pb8={pb8} pb9={pb9} pb10={pb10} pb11={pb11} pb12={pb12} pb13={pb13} pb14={pb14} pb15={pb15}
-+ a1={va1} v1={vv1} w1={vw1} a2={va2} v2={vv2} w2={vw2} a3={va3} v3={vv3} w3={vw3}
++ a0={sl0} a1={sl1} a2={sl2} a3={sl3} a4={sl4} a5={sl5} a6={sl6} a7={sl7} a8={sl8} a9={sl9}
++ a10={sl10} a11={sl11} a12={sl12} a13={sl13} a14={sl14} a15={sl15} a16={sl16} a17={sl17}
++ a18={sl18} a19={sl19} a20={sl20} a21={sl21} a22={sl22} a23={sl23} a24={sl24}
 * the divider counts ring crossings (the falling one, at a phase of 0.5): its phase starts one
 * of N whole counts (cnt0) from the crossing before th0, thd = (th - 0.5 - cnt0)/N
 .ic v(th)={th0} v(thd)={(th0-0.5-cnt0)/ratio} v(ndiv)={ratio} v(fs)={fscale}
@@ -71,9 +86,17 @@ Nring vring b0a b1a b2a b3a ndiv fs th thd fo ringm
 * (dcd after t_k); clk_l rises at t_k and the comparator's strobe tcmp later (digital, for the
 * logic and the comparator alone: the fewer analog edges, the fewer time steps). clk_d as a
 * digital delay of clk_l (d_buffer, 320 ps) left the loop unlocked at typ, so it stays a source.
-Vcks cks 0 PULSE(1 0 {tref} 1p 1p {tref/2-1p} {tref})
-Vpw pw 0 PULSE(0 1 {tref+ton} 1p 1p {tpw-1p} {tref})
-Vckd ckd 0 PULSE(0 1 {tref+dcd} 1p 1p {tref/2-1p} {tref})
+Vcks0 cks0 0 PULSE(1 0 {tref} 1p 1p {tref/2-1p} {tref})
+Vpw0 pw0 0 PULSE(0 1 {tref+ton} 1p 1p {tpw-1p} {tref})
+Vckd0 ckd0 0 PULSE(0 1 {tref+dcd} 1p 1p {tref/2-1p} {tref})
+Vcks1 cks1 0 PULSE(1 0 {tref+dtref} 1p 1p {tref/2-1p} {tref})
+Vpw1 pw1 0 PULSE(0 1 {tref+ton+dtref} 1p 1p {tpw-1p} {tref})
+Vckd1 ckd1 0 PULSE(0 1 {tref+dcd+dtref} 1p 1p {tref/2-1p} {tref})
+Vstp stp 0 PWL(0 0 {tstp} 0 {tstp+1p} 1)
+Bcks cks 0 V = v(stp) > 0.5 ? v(cks1) : v(cks0)
+Bpw pw 0 V = v(stp) > 0.5 ? v(pw1) : v(pw0)
+Bckd ckd 0 V = v(stp) > 0.5 ? v(ckd1) : v(ckd0)
+Bdph dph 0 V = v(stp)*ratio*fref*dtref
 aadk [cks ckd] [cks_d ckd_d] adcz
 .model adcz adc_bridge in_low=0.5 in_high=0.5 rise_delay={tdig} fall_delay={tdig}
 ackl cks_d clk_l invm
@@ -81,8 +104,10 @@ astb clk_l stb_d stbm
 .model stbm d_buffer rise_delay={tcmp} fall_delay={tcmp}
 
 * ---- sampler and comparator ----
-Bh hsrc 0 V = v(ensa)*(h0 + hc1*cos(2*pi*v(th)) + hs1*sin(2*pi*v(th))
-+ + hc2*cos(4*pi*v(th)) + hs2*sin(4*pi*v(th)) + hc3*cos(6*pi*v(th)) + hs3*sin(6*pi*v(th)))
+* the ring's phase at the (possibly stepped) sampling instant, in cycles
+Bths ths 0 V = v(th) + v(dph)
+Bh hsrc 0 V = v(ensa)*(h0 + hc1*cos(2*pi*v(ths)) + hs1*sin(2*pi*v(ths))
++ + hc2*cos(4*pi*v(ths)) + hs2*sin(4*pi*v(ths)) + hc3*cos(6*pi*v(ths)) + hs3*sin(6*pi*v(ths)))
 Bsmp hsrc held I = v(cks)*(v(hsrc) - v(held))/50
 Chold held 0 74f
 aadhh [held] [heldp] adch

@@ -35,9 +35,12 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, each from the
-bench runs `signoff sim signoff/tusring.toml BENCH --corner C` on this machine, 2026-12-22 (the
-loop bench after the lock-test repair of the review of the first cut, F1; the model bench with
-the generated gm table). The transistor loop is at N = 32 from a preset band and vctrl (bench
+bench runs `signoff sim signoff/tusring.toml BENCH --corner C` on this machine: the transistor
+rows 2026-12-22 (the loop bench after the lock-test repair of the review of the first cut, F1),
+the model rows 2026-12-23 (the model bench with the generated gm table, bandwidth and peaking
+from the fitted model's sampled linear transfer at both ends of each N's lock window, and the
+noise budget). The circuit repairs of the review of the first cut (F6 to F14) are a first
+attempt on the branch `issue7-circuits-attempt1`, not in these figures. The transistor loop is at N = 32 from a preset band and vctrl (bench
 `loop`); the model rows take the worst of N = 24, 28 and 32 (bench `model`). What is not met
 or not built stands in `signoff/pending` with its reason; the review table (`doc/review.md`)
 names each finding's run.
@@ -58,11 +61,14 @@ names each finding's run.
 | dead_zone_margin (ps) | ≥ 10 | 74.4 | 44.1 | 56.7 | met |
 | power (mW), typ | ≤ 28 | 17.5 | (14.7) | (20.6) | met |
 | logic_bench (failures) | 0 | 0 of 200 checks (one corner: RTL and synthesis, 1285 cells) | | | met |
-| lock_time, model (µs) | ≤ 3 | 1.366 | 1.664 | N = 32 does not lock | **pending** |
-| band_search, model (misses of 15) | 0 | 0 | 7 | 9 | **pending** |
-| monitor_detect, model (µs) | ≤ 20 | 3.8 | 3.8 | not measured (no lock) | **pending** |
+| lock_time, model (µs) | ≤ 3 | 1.443 | 1.695 | N = 32 does not lock | **pending** |
+| band_search, model (misses of 15) | 0 | 0 | 7 | 8 | **pending** |
+| monitor_detect, model (µs) | ≤ 20 | 3.8 | 4.44 | not measured (no lock) | **pending** |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | not measured (no lock) | **pending** |
-| bandwidth, peaking, jitter, agreement | | not built yet (next issue) | | | **pending** |
+| bandwidth, model (MHz) | 3 to 8 | 6.74–10.25 | 5.73–7.84 | 7.67–13.53 | **pending** |
+| peaking, model (dB) | ≤ 2 | 1.04–1.24 | 1.07–1.22 | 1.05–1.31 | met |
+| jitter, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 2.64 | not measured | not measured | **pending** |
+| agreement (%) | ≤ 20 | not measured in the sign-off (run time) | | | **pending** |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
 Run times on one core: the transistor loop 26.0 / 29.6 / 32.9 minutes (1.2 / 1.6 / 1.2 µs of
@@ -87,6 +93,14 @@ The model's lock transients from the preset band for N = 24, 28 and 32 at typ
 (`doc/plots/model_lock.png`, drawn by `bench/plot_model.py` from the model bench's run
 `signoff sim signoff/tusring.toml model --corner typ`, 2026-12-22).
 
+![Phase noise by source at typ](doc/plots/phase_noise.png)
+
+Phase noise by source at 3.2 GHz (`doc/plots/phase_noise.png`, drawn by `bench/plot_noise.py`
+from the phase_noise.csv of the model bench's run `signoff sim signoff/tusring.toml model
+--corner typ`, 2026-12-23; jitter 2.57 ps at the lock point): the ring's
+measured impulse sensitivity and `.noise` sources through 1 − H, the sampler's kT/C, iso_buf,
+the pulser, R1 and the reference through the loop.
+
 ## Two commands
 
 ```
@@ -105,7 +119,8 @@ failed stands in `signoff/pending` with its reason, which CI (`.ci/run`) prints.
 
 While designing, one bench at one corner: `make ring|tuning|divider|pfd|sspd|bias CORNER=typ`
 (`signoff sim signoff/tusring.toml BENCH --corner typ`). `make model` runs the model bench at
-typical and draws its lock transient (`doc/plots/model_lock.png`); `make logic` runs the
+typical and draws its lock transient and phase noise (`doc/plots/model_lock.png`,
+`doc/plots/phase_noise.png`); `make logic` runs the
 logic's bench. `make starts` runs the loop started at
 ±dead zone, ±0.7 and ±1 ring period of phase error with the ring at N·fref (six runs side by
 side, about 20 minutes). `make ideal` runs the loop with ideal
