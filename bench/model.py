@@ -47,8 +47,9 @@ Run by signoff as a command bench (cells: every leaf block) in $SIGNOFF_DIR, at 
                        so that it locks at one end of its lock window (lo, hi); from
                        DRIFT_START_US the ring's frequency ramps DRIFT_PCT up or down over
                        DRIFT_RAMP_US: drift_END_WAY_pct = the ramp's extent when the logic's
-                       lock pin first falls (DRIFT_PCT if it stays high); drift_held_pct = the
-                       least of the four
+                       lock pin first falls (DRIFT_PCT if it stays high; not printed when the
+                       run was not locked before its drift); drift_held_pct = the least of the
+                       four, printed only when all four were measured
        monitor, N = 32 lock from the preset band, then in lock for QUIET_WINDOWS windows of
                        6.4 us (the guard: flag_us and false_flags are printed only when the
                        lock pin was high and the flag pin low over those windows; otherwise
@@ -599,9 +600,8 @@ def main():
             lk = rises(t, w["v(locka)"])
             if not len(lk) or lk[0] > DRIFT_START_US * 1e-6:
                 print("model bench: drift run %s: not locked before the drift starts (band %d, "
-                      "process factor %.4f)" % (name, b, ft / f_end))
-                held.append(0.0)
-                out("drift_%s_%s_pct" % (end, way), 0.0, "%.2f")
+                      "process factor %.4f); its drift not measured" % (name, b, ft / f_end))
+                held.append(None)
                 continue
             lost = falls(t, w["v(locka)"], lk[0])
             if len(lost):
@@ -614,7 +614,11 @@ def main():
             held.append(d)
             out("drift_%s_%s_pct" % (end, way), d, "%.2f")
     out("drift_band", b, "%d")
-    out("drift_held_pct", min(held), "%.2f")
+    if None in held:
+        print("model bench: drift_held_pct not printed: %d of the 4 drift runs were not locked "
+              "before their drift" % held.count(None))
+    else:
+        out("drift_held_pct", min(held), "%.2f")
     out("run_min_drift", (time.time() - t0) / 60, "%.2f")
 
     # monitor: lock, quiet windows, a forced 0.5 % error, release, re-lock
