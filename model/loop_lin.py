@@ -99,7 +99,6 @@ def stable(p):
     r = np.exp(-t / tau2)
     k = p["slope_v"] * p["qv"] * p["kv"] / ct
     # G(z) as a ratio of polynomials in w = z^-1, over (1 - w)^2 (1 - r w)
-    one = np.array([1.0])
     den = np.polymul(np.polymul([-1.0, 1.0], [-1.0, 1.0]), [-r, 1.0])   # highest power first
     a = np.polymul([t, 0.0], [-r, 1.0])                                  # T w (1 - r w)
     b = np.polymul(np.polymul([-p["td"], 0.0], [-1.0, 1.0]), [-r, 1.0])  # -td w (1 - w)(1 - r w)
@@ -109,4 +108,4 @@ def stable(p):
     char = np.polyadd(den, num)                       # 1 + G = 0 in w
     roots_w = np.roots(char) if len(np.trim_zeros(char, "f")) > 1 else np.array([])
     # z = 1 / w: inside the unit circle means |w| > 1
-    return bool(np.all(np.abs(roots_w) > 1.0)) and bool(np.all(one))
+    return bool(np.all(np.abs(roots_w) > 1.0))
