@@ -23,8 +23,19 @@ Run 2, out_buf: ib from an ideal 100 uA source, inputs an ideal differential sin
   differential output over the period, at its zero crossing), delay_ps (input differential
   crossing to output differential crossing, mean of both edges), outbuf_mw (vdd current plus
   ib, times vdd), and extra figures.
+Run 3, worst VCE of every npn13G2 (the review of the first cut, F9: the kit's model holds
+  VCE <= 1.6 V), from operating points at the corner, each block in its own deck:
+  bias_cgm  instance Xd of run 1 (its op, read from the same run);
+  iso_buf   ib from an ideal 100 uA, inputs at the ring's common mode (vdd - 0.25 V);
+  ring      ring_vco (ring_stage, cap_bank) with an ideal 300 uA into ib, band 8, vctrl 0.5 V,
+            at its balanced DC point (no kick).
+  Prints vce_max_v_bias_cgm, vce_max_v_iso_buf, vce_max_v_ring (and vce_max_dev_BLOCK, the
+  device, on stderr) and iso_buf_mw, ring_mw (vdd power of the block, ib included). The
+  bench's netlist must hold iso_buf, ring_stage and cap_bank (its cells in
+  signoff/tusring.toml); it fails with the reason when one is missing.
 Time step: 200 points a 3.2 GHz cycle (1.5625 ps).
 """
+import sys
 import os
 import re
 
@@ -273,6 +284,115 @@ def outbuf_figures():
     print("outbuf_ib_v = %.4f" % grab(text, "vib_a"))
 
 
+# ------------------------------------------------------------------ run 3: worst VCE
+def subckt_text(name):
+    """The text of .subckt name .. .ends from the corner's netlist; fail when it is not there."""
+    with open(NETLIST) as fh:
+        text = fh.read()
+    m = re.search(r"^\s*\.subckt\s+%s\b.*?^\s*\.ends" % re.escape(name), text, re.I | re.M | re.S)
+    if not m:
+        die("%s is not in the corner's netlist: list it among the bias bench's cells in "
+            "signoff/tusring.toml (its worst VCE is measured here)" % name)
+    return m.group(0)
+
+
+def npn_terminals(name):
+    """[(device, c, e)] of every npn13G2 in subckt name (ports as in the subckt)."""
+    text = subckt_text(name)
+    lines, devs = [], []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    ports = lines[0].split()[2:]
+    for line in lines[1:]:
+        tok = line.split()
+        if len(tok) >= 6 and tok[0][0] in "xX" and tok[5].lower() == "npn13g2":
+            devs.append((tok[0], tok[1], tok[3]))
+    if not devs:
+        die("no npn13G2 found in %s" % name)
+    return ports, devs
+
+
+def node_expr(path, ports, conn, node):
+    """ngspice vector of subckt node `node` of instance path (e.g. xi or xr.xs1), whose ports
+    connect to conn (the instance's nets at the level above, already expressions)."""
+    if node in ports:
+        return conn[ports.index(node)]
+    if node in ("0", "gnd"):
+        return "0"
+    return "v(%s.%s)" % (path, node)
+
+
+def vce_prints(block, path, conn):
+    """(let lines, names): one vector vce_<k> a device of block at instance path."""
+    ports, devs = npn_terminals(block)
+    lets, names = [], []
+    for k, (dev, c, e) in enumerate(devs):
+        vc = node_expr(path, ports, conn, c)
+        ve = node_expr(path, ports, conn, e)
+        nm = "vce_%s_%d" % (path.replace(".", "_"), k)
+        lets.append("let %s = %s - %s" % (nm, vc, ve))
+        names.append((nm, "%s.%s" % (path, dev)))
+    return lets, names
+
+
+def worst(text, names, block):
+    vals = [(grab(text, nm), dev) for nm, dev in names]
+    v, dev = max(vals)
+    print("vce_max_v_%s = %.4f" % (block, v))
+    print("bias bench: worst VCE of %s: %.4f V at %s" % (block, v, dev), file=sys.stderr)
+
+
+def vce_figures(text_bias):
+    # bias_cgm: instance Xd of run 1 (supply sd, outputs ib*_d); its op is re-run here
+    head = [".include \"%s\"" % HEADER, ".include \"%s\"" % NETLIST]
+    L = ["* bias bench run 3a: bias_cgm operating point, worst VCE"] + head + ["Vd sd 0 {vdd}"]
+    L += bias_instance("d", "sd", "sd")
+    outs = ["v(%s_d)" % o for o, _, _ in LOADS]
+    lets, names = vce_prints("bias_cgm", "xd", ["v(sd)", "0", "v(sd)"] + outs)
+    L += [".control", "op"] + lets + ["print " + " ".join(n for n, _ in names), ".endc", ".end"]
+    worst(ngspice("vce_bias", L), names, "bias_cgm")
+
+    # iso_buf alone: ideal 100 uA, inputs at the ring's common mode
+    L = ["* bias bench run 3b: iso_buf operating point, worst VCE"] + head + [
+        "Vdd vdd 0 {vdd}", "Vcm inp 0 {vdd-0.25}", "Vcn inn 0 {vdd-0.25}",
+        "Iib vdd ib 100u", "Vs vdd vsi 0",
+        "Xi vsi 0 inp inn outp outn ib iso_buf", "Cop outp 0 90f", "Con outn 0 90f"]
+    lets, names = vce_prints("iso_buf", "xi", ["v(vsi)", "0", "v(inp)", "v(inn)", "v(outp)",
+                                               "v(outn)", "v(ib)"])
+    L += [".control", "op"] + lets + ["let iso_mw = (i(Vs) + 100e-6) * v(vdd) * 1e3",
+                                       "print " + " ".join(n for n, _ in names) + " iso_mw",
+                                       ".endc", ".end"]
+    t = ngspice("vce_iso", L)
+    worst(t, names, "iso_buf")
+    print("iso_buf_mw = %.4f" % grab(t, "iso_mw"))
+
+    # the ring (ring_vco: ring_stage and cap_bank) at its balanced DC point
+    subckt_text("cap_bank")
+    L = ["* bias bench run 3c: ring_vco operating point, worst VCE"] + head + [
+        '.include "%s"' % os.path.abspath("spice/ring_vco.sp"),
+        "Vdd vdd 0 {vdd}", "Vs vdd vsr 0", "Ibr vdd ib 300u", "Vc vctrl 0 0.5",
+        "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 {vdd}",
+        "XR vsr 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco"]
+    lets, names = [], []
+    nodes = {1: ("o3p", "o3n", "o1p", "o1n"), 2: ("o1p", "o1n", "o2p", "o2n"),
+             3: ("o2p", "o2n", "o3p", "o3n")}
+    for k in (1, 2, 3):
+        conn = ["v(vsr)", "0"] + ["v(%s)" % n for n in nodes[k]] + ["v(vctrl)", "v(ib)"]
+        a, b = vce_prints("ring_stage", "xr.xs%d" % k, conn)
+        lets += a
+        names += b
+    L += [".control", "op"] + lets + ["let ring_mw = (i(Vs) + 300e-6) * v(vdd) * 1e3",
+                                       "print " + " ".join(n for n, _ in names) + " ring_mw",
+                                       ".endc", ".end"]
+    t = ngspice("vce_ring", L)
+    worst(t, names, "ring")
+    print("ring_mw = %.4f" % grab(t, "ring_mw"))
+
+
 def main():
     if not (HEADER and NETLIST and WORK):
         die("run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR unset)")
@@ -284,6 +404,7 @@ def main():
         temp = m.group(1)
     bias_figures(float(temp))
     outbuf_figures()
+    vce_figures(None)
 
 
 if __name__ == "__main__":

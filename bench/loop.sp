@@ -8,10 +8,9 @@
 
 * ---- parameters (defaults: the main run at N = 32) ----
 .param band = 4            ; ring band code 0..15 (loop.py picks it at the corner)
-.param gm = 3              ; pulser gm trim: 3/4 of nominal gm, chosen for about 700 MHz/V (K_vco at
-*                            0.9 V, typ); at the lock point it is about 1690 MHz/V (the design note
-*                            "Loop: K_vco where the loop runs is more than twice the slope its gm
-*                            code was chosen from")
+.param gm = 1              ; pulser gm trim 0..7: loop.py sets the entry of rtl/gm_table.sv (the
+*                            logic's table, the second review's case 3) for the run's N and band;
+*                            1 is its entry at N = 32 in every band but band 1
 .param ratio = 32          ; N: 24, 28 or 32 (nsel1 nsel0 = 00, 01, 10: /6, /7, /8 after two /2)
 .param fref = 100e6        ; the reference
 .param tref = 2n           ; the reference's first rising edge (the start of its ramp)
@@ -19,6 +18,9 @@
 .param tstop = 1.2u        ; the run
 .param tstep = {1/(ratio*fref)/25} ; 25 points a ring cycle: 12.5 ps at 3.2 GHz (the free ring then
 *                            reads 0.4 % slow against 50 points, an offset the loop takes up in vctrl)
+.param tstp = 1           ; reference phase step: ref switches to its delayed copy at tstp (s; a
+*                            moment when both copies are low; beyond the run: no step)
+.param dtref = 0           ; the step: every ref edge after tstp comes dtref later (s)
 .param hold = 0            ; 1: the bench's switch holds vctrl and C1's node at vhold while preset is high
 .param vhold = 0.8         ; the held level (V), used only with hold = 1
 
@@ -31,8 +33,11 @@
 * ---- supplies, reference and static controls (ideal) ----
 Vvdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
-* ideal 100 MHz reference, 1.2 V (dvdd), 100 ps edges
-Vref ref 0 PULSE(0 {dvdd} {tref} 100p 100p {0.5/fref-100p} {1/fref})
+* ideal 100 MHz reference, 1.2 V (dvdd), 100 ps edges; from tstp on, its copy dtref later
+Vref0 ref0 0 PULSE(0 {dvdd} {tref} 100p 100p {0.5/fref-100p} {1/fref})
+Vref1 ref1 0 PULSE(0 {dvdd} {tref+dtref} 100p 100p {0.5/fref-100p} {1/fref})
+Vstp stp 0 PWL(0 0 {tstp} 0 {tstp+1p} 1)
+Bref ref 0 V = v(stp) > 0.5 ? v(ref1) : v(ref0)
 * band bits b3..b0, gm trim bits, nsel: bit k of a code is floor(code/2^k) - 2 floor(code/2^(k+1))
 Vb0 bd0 0 {dvdd*(band-2*floor(band/2))}
 Vb1 bd1 0 {dvdd*(floor(band/2)-2*floor(band/4))}

@@ -10,12 +10,15 @@ with preset high) and once at that band's lock point (the vctrl at which it hold
 found as the tuning bench finds it). Six fits, each one ngspice run at the corner
 ($SIGNOFF_HEADER, cells ring_stage and cap_bank from $SIGNOFF_NETLIST, parent
 spice/ring_vco.sp):
-  op   the closed ring (ring_vco, 10 fF tap on every node) settles at its balanced DC point;
-  ac   a broken-out chain of four ring_stage, each output pair with its cap_bank and tap,
-       the first stage's input held at the ring's common mode (a B source on the ring's
-       node pair 3) plus a differential AC test signal. The first stage is loaded exactly
-       as in the ring: the next stage's input, its bank and varactor, the tap.
+  op   the closed ring (ring_vco with the IP's taps, as spice/tusring.sp: iso_buf and
+       cml_div2 on pair 1, out_buf and a ring_tap dummy on pair 2, ring_tap dummies of both
+       taps on pair 3; the review of the first cut, F10) settles at its balanced DC point;
+  ac   a broken-out chain of four ring_stage, each output pair with its cap_bank and the
+       dummies of pair 3 (ring_tap), the first stage's input held at the ring's common mode
+       (a B source on the ring's node pair 3) plus a differential AC test signal. The first
+       stage is loaded as in the ring: the next stage's input, its bank and varactor, the taps.
   tran the closed ring, started by an initial condition on pair 1.
+The bench's netlist must hold iso_buf, cml_div2, out_buf and ring_tap (its cells).
 
 From the AC run: A0 = |H| at 1 MHz, f3dB where |H| = A0/sqrt(2), and the three-stage
 analysis ("Oscillators", section 14.2): f_pred = sqrt(3) f3dB, start-up loop gain over its
@@ -40,7 +43,6 @@ import waves
 
 tuning.BENCH = "ring"
 
-TAP_F = 10e-15  # tap input per node (iso_buf, cml_div2, out_buf or their dummies)
 TSTEP = 5e-12   # at most 5 ps: >= 60 points a cycle at band 8 up to 3.3 GHz (fast_cold)
 TSTOP = 14e-9   # start-up (a few ns) plus >= 20 cycles
 NCYC = 10       # cycles measured at the end
@@ -57,9 +59,6 @@ def env(name):
 def deck(vdd, band, vctrl, tag):
     ring_vco = os.path.abspath("spice/ring_vco.sp")
     bits = [vdd * ((band >> k) & 1) for k in range(4)]
-    taps = []
-    for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n"):
-        taps.append("Ct_%s %s 0 %g" % (n, n, TAP_F))
     chain = []
     nodes = ["ai", "a", "b", "c", "d"]
     for k in range(1, 5):
@@ -67,22 +66,42 @@ def deck(vdd, band, vctrl, tag):
         chain.append("Ib%d vdd ibc%d dc 100u" % (k, k))
         chain.append("XC%d vdd 0 %sp %sn %sp %sn vctrl ibc%d ring_stage" % (k, i, i, o, o, k))
         chain.append("XK%d vdd 0 %sp %sn b0 b1 b2 b3 cap_bank" % (k, o, o))
-        chain.append("Ct_%sp %sp 0 %g" % (o, o, TAP_F))
-        chain.append("Ct_%sn %sn 0 %g" % (o, o, TAP_F))
+        chain.append("XT%d vdd 0 %sp %sn ring_tap iso=1 div=1" % (k, o, o))
     return "\n".join([
         "* ring bench: broken-out loaded stage (ac) and the ring (tran), band %d, vctrl %.4f V"
         % (band, vctrl),
         '.include "%s"' % env("SIGNOFF_HEADER"),
         '.include "%s"' % env("SIGNOFF_NETLIST"),
         '.include "%s"' % ring_vco,
+        "* 1 Gohm from every node to ground: the operating point with the IP's taps failed at",
+        "* fast_cold without it (the model bench's ring deck); 1 nA at 1 V moves no figure",
+        ".option rshunt=1e9",
         "Vdd vdd 0 dc {vdd}",
         "Vc vctrl 0 dc %.6f" % vctrl,
     ] + ["Vb%d b%d 0 dc %g" % (k, k, bits[k]) for k in range(4)] + [
-        "* the ring: 300 uA into ring_vco's ib (three stage pins of 100 uA)",
+        "* the ring: 300 uA into ring_vco's ib (three stage pins of 100 uA), loaded as in",
+        "* spice/tusring.sp: iso_buf and cml_div2 on pair 1, out_buf and a follower dummy on",
+        "* pair 2, both dummies on pair 3 (ring_tap); each tap's ib an ideal 100 uA, iso_buf's",
+        "* outputs into 90 fF (the sampler's switches), cml_div2's into 10 fF (the next",
+        "* divider's followers), out_buf's into 200 fF a side (the link's clock driver)",
         "Ibr vdd ib dc 300u",
         "XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco",
-    ] + taps + [
-        "* broken-out chain: stage 1 driven at the ring's common mode, loaded as in the ring",
+        "Iiso vdd ibi 100u",
+        "Xiso vdd 0 o1p o1n isop ison ibi iso_buf",
+        "Cisp isop 0 90f",
+        "Cisn ison 0 90f",
+        "Idv vdd ibd 100u",
+        "Xdv vdd 0 o1n o1p d1p d1n ibd cml_div2",
+        "Cdvp d1p 0 10f",
+        "Cdvn d1n 0 10f",
+        "Iob vdd ibo 100u",
+        "Xob vdd 0 o2p o2n ckp ckn ibo out_buf",
+        "Cop ckp 0 200f",
+        "Con ckn 0 200f",
+        "Xt2 vdd 0 o2p o2n ring_tap iso=0 div=1",
+        "Xt3 vdd 0 o3p o3n ring_tap iso=1 div=1",
+        "* broken-out chain: stage 1 driven at the ring's common mode, each output pair loaded",
+        "* as ring pair 3 (its bank and both dummy taps: the ring's pairs carry equal loads)",
         "Bcm cm 0 v=(v(o3p)+v(o3n))/2",
         "Vtp aip cm dc 0 ac 0.5",
         "Etn ain cm aip cm -1",

@@ -16,24 +16,39 @@ edge (after the comparator's decision, before the pulse), and cmp near the end o
 Q(phi) and the held value are fitted with a Fourier series to the third harmonic; the stable
 zero crossing is the one where Q falls as phi rises (a ring ahead of the reference then draws
 current out of vctrl, and higher vctrl is faster).
-Second run: AC (iso_buf's reverse isolation at 3.2 GHz: an AC voltage forced onto its
+vctrl sweep (review of the first cut, F6 and F7): ss_pulser alone, one run for each vctrl from
+0.3 to 1.5 V in 0.1 V steps, from ideal held levels at the main run's hold common mode: a
+settling cycle, a zero-input cycle, +-40 mV, then +-120 mV (full scale). At each vctrl the
+pulse window is taken from the two full-scale cycles (current above 5 % of the plateau,
++-0.1 ns); the charge outside it in any cycle after the first is the leak. At vctrl 0.9 V the
+two +-40 mV cycles give the charge per held millivolt (code 4).
+Kick run (F8): ss_sampler, ss_pulser and ss_cmp (vctrl 0.9 V) with ideal sampler inputs held
+at +-1 and +-3 mV, one a cycle: the held difference's change from 0.2 ns after the sampling
+edge (before the decision) to the pulse's end (the main run's window), fitted as
+c + k*dv + s*sign(dv); s is the part that follows the decision's sign. cmp must follow the
+sign in every cycle (it joins cmp_ok).
+Last run: AC (iso_buf's reverse isolation at 3.2 GHz: an AC voltage forced onto its
 outputs, the sampler in track as the load, each input to AC ground through 500 ohm like a
 ring node; and the input capacitance and track-mode delay with ideal inputs), and a
 transient of loop_filter's preset from vctrl = 0.3 V.
 
-Prints kpd_ua_per_rad, tp_ns, q_leak_fc, a_s_mv, iso_db, cmp_ok, pulser_ua, and extra
-figures: q_zero_fc (all charge in a zero-input cycle; q_leak_fc is the part outside the pulse
-window, which spans the full-input cycle's current above 5 % of its plateau, +-0.1 ns),
+Prints kpd_ua_per_rad, tp_ns, q_leak_fc (the vctrl sweep's worst charge outside the window in
+one cycle) and q_leak_vctrl_v (where), q_fc_per_mv, cmp_kick_mv, a_s_mv, iso_db, cmp_ok,
+pulser_ua, and extra figures: q_leak_zero_fc and q_zero_fc (the main run's zero-input cycle:
+the charge outside the window, and in all), q_leak_full_fc, vcm_hold_v, the sweep's figures
+at each vctrl (on stderr),
 pulse_end_ns (last current after the sampling edge), lock_falling (1: the held value is
 zero where inp - inn falls through zero), lock_delay_ps (that zero crossing to clk_s's falling
 edge), a_s_slope_mv_per_rad, gm_uav (Kpd*Tref/(A_s*Tp)), cin_ff, track_delay_ps, powers, and
 the loop filter's preset figures.
 """
 import os
+import sys
 
 import numpy as np
 
 import spicerun
+import waves
 
 F_IN = 3.2e9          # ring frequency (N = 32)
 TCYC = 10e-9          # reference period
@@ -83,9 +98,11 @@ def meas(log, name, tag):
 
 def header_lines(vdd):
     # tight tolerances: at the defaults the integration error of the idle output devices reads as
-    # ~0.1 uA of leakage; itl1 = 300: with them the first Newton pass needs more than 100 steps
+    # ~0.1 uA of leakage; itl1 = 300: with them the first Newton pass needs more than 100 steps;
+    # rshunt 1 Gohm: the pulser's idle drain nodes (between an open drain switch and a cut-off
+    # segment) float at the operating point (1 nA a volt: 0.01 fC a cycle, as in the loop bench)
     return ('.include "%s"\n' % HEADER) + ('.include "%s"\n' % NETLIST) + \
-        ".option reltol=1e-4 abstol=1e-14 itl1=300\n"
+        ".option reltol=1e-4 abstol=1e-14 itl1=300 rshunt=1e9\n"
 
 
 def gm_bits(vdd):
@@ -123,7 +140,8 @@ def main_deck(vdd, dvdd, data):
     s += ".control\n"
     s += "tran 1p %.6e 0 1.5p\n" % tend
     s += "let hd = v(hp) - v(hn)\n"
-    s += "wrdata %s i(Vctrl) hd v(cmp) i(Vddi) i(Vdds) i(Vdvd)\n" % data
+    s += "let hs = (v(hp) + v(hn))/2\n"
+    s += "wrdata %s i(Vctrl) hd v(cmp) i(Vddi) i(Vdds) i(Vdvd) hs\n" % data
     s += "quit\n.endc\n.end\n"
     return s
 
@@ -208,6 +226,141 @@ def integ(t, y, a, b):
     return np.trapezoid(yy, tt)
 
 
+
+VC_SWEEP = [0.3 + 0.1 * i for i in range(13)]   # vctrl sweep, 0.3 to 1.5 V
+DV_SWEEP = [0.0, 0.0, 0.04, -0.04, 0.12, -0.12]  # held difference a cycle (cycle 0 settles)
+DV_KICK = [0.0, 1e-3, -1e-3, 3e-3, -3e-3]        # small held differences (cycle 0 settles)
+T_PRE = 0.2e-9        # held difference read this long after the sampling edge, before the decision
+
+
+def sweep_deck(vdd, vcm, vcs, data):
+    """ss_pulser alone at the vctrl levels vcs, each into its own source, from ideal held
+    levels hp, hn = vcm +- dv/2 that step 0.5 ns into each cycle (DV_SWEEP)."""
+    n = len(DV_SWEEP)
+    pts = []
+    for k, dv in enumerate(DV_SWEEP):
+        t0 = k * TCYC + 0.5e-9
+        pts.append("%.6e %.6f %.6e %.6f" % (t0, DV_SWEEP[k - 1] if k else dv, t0 + 0.1e-9, dv))
+    g2, g1, g0 = gm_bits(vdd)
+    s = "* sspd bench, vctrl sweep: ss_pulser alone, idle and at full-scale input\n" + header_lines(vdd)
+    s += "Vdds vdds 0 {vdd}\nVbias vbias 0 {vdd}\n"
+    s += "Vdv dv 0 PWL(0 0 %s)\n" % " ".join(pts)
+    s += "Bp hp 0 V = %g + v(dv)/2\nBn hn 0 V = %g - v(dv)/2\n" % (vcm, vcm)
+    s += "Vck clk_s 0 PULSE({vdd} 0 %g %g %g %g %g)\n" % (5e-9, TEDGE, TEDGE, 5e-9 - TEDGE, TCYC)
+    s += "Ven en 0 {vdd}\nVg2 gm2 0 %s\nVg1 gm1 0 %s\nVg0 gm0 0 %s\n" % (g2, g1, g0)
+    for j, vc in enumerate(vcs):
+        s += "Iib%d vbias ib%d 100u\nVc%d vc%d 0 %.3f\n" % (j, j, j, j, vc)
+        s += "Xp%d vdds 0 hp hn clk_s en gm2 gm1 gm0 vc%d ib%d ss_pulser\n" % (j, j, j)
+    s += ".control\n"
+    s += "tran 5p %.6e 0 5p\n" % (n * TCYC)   # the step control resolves the edges
+    s += "wrdata %s %s\n" % (data, " ".join("i(Vc%d)" % j for j in range(len(vcs))))
+    s += "quit\n.endc\n.end\n"
+    return s
+
+
+def kick_deck(vdd, dvdd, vcm, vctrl, data):
+    """ss_sampler, ss_pulser and ss_cmp with ideal sampler inputs at vcm +- dv/2 (DV_KICK, one
+    value a cycle, changed 0.5 ns into the track phase): the held difference from before the
+    comparator's decision to the pulse's end."""
+    pts = []
+    for k, dv in enumerate(DV_KICK):
+        t0 = k * TCYC + 0.5e-9
+        pts.append("%.6e %.6e %.6e %.6e" % (t0, DV_KICK[k - 1] if k else dv, t0 + 0.1e-9, dv))
+    g2, g1, g0 = gm_bits(vdd)
+    s = "* sspd bench, comparator kick: small held inputs of both signs\n" + header_lines(vdd)
+    s += "Vdds vdds 0 {vdd}\nVdvd dvdd 0 {dvdd}\nVbias vbias 0 {vdd}\nIibp vbias ibp 100u\n"
+    s += "Vdv dv 0 PWL(0 0 %s)\n" % " ".join(pts)
+    s += "Bp inp 0 V = %g + v(dv)/2\nBn inn 0 V = %g - v(dv)/2\n" % (vcm, vcm)
+    s += "Vck clk_s 0 PULSE({vdd} 0 %g %g %g %g %g)\n" % (5e-9, TEDGE, TEDGE, 5e-9 - TEDGE, TCYC)
+    s += "Ven en 0 {vdd}\nVg2 gm2 0 %s\nVg1 gm1 0 %s\nVg0 gm0 0 %s\n" % (g2, g1, g0)
+    s += "Vctrl vctrl 0 %g\n" % vctrl
+    s += "Xsmp vdds 0 inp inn clk_s hp hn ss_sampler\n"
+    s += "Xpul vdds 0 hp hn clk_s en gm2 gm1 gm0 vctrl ibp ss_pulser\n"
+    s += "Xcmp vdds dvdd 0 hp hn clk_s cmp ss_cmp\nCcmp cmp 0 5f\n"
+    s += ".control\n"
+    s += "tran 2p %.6e 0 2p\n" % (len(DV_KICK) * TCYC)
+    s += "let hd = v(hp) - v(hn)\n"
+    s += "wrdata %s hd v(cmp) i(Vctrl)\n" % data
+    s += "quit\n.endc\n.end\n"
+    return s
+
+
+def run_data(tag, deck_text, data, nvec):
+    if os.path.exists(data):
+        os.remove(data)
+    ngspice(tag, deck_text)
+    try:
+        t, v, _ = waves.read_wrdata(data, nvec=nvec, min_rows=100)
+    except ValueError as e:
+        die("%s run: %s" % (tag, e))
+    os.remove(data)                      # waveforms are not kept
+    return t, v
+
+
+def window(t, io, k, sgn):
+    """Pulse window of cycle k (s after the sampling edge): where |i| exceeds 5 % of the
+    plateau of the pulse of sign sgn, +-0.1 ns; None when no pulse is found."""
+    t0 = k * TCYC + T_FALL
+    m = (t >= t0) & (t <= t0 + 4.9e-9)
+    tw, iw = t[m], io[m]
+    big = (sgn * iw) > 0.3 * np.abs(iw).max()
+    if not np.any(big):
+        return None
+    plateau = np.median(iw[big])
+    act = np.where(np.abs(iw) > 0.05 * abs(plateau))[0]
+    return tw[act[0]] - t0 - 0.1e-9, tw[act[-1]] - t0 + 0.1e-9
+
+
+def sweep_figures(vdd, vcm):
+    """q_leak (C) and its vctrl, q per held volt at vctrl 0.9 V (C/V), and per-vctrl detail."""
+    worst, worst_vc, qpv, rows = 0.0, None, None, []
+    for vc in VC_SWEEP:
+        # one run a level: 13 pulsers in one deck ran more than 13 times as long as one
+        tag = "sweep_%02d" % round(vc * 10)
+        data = os.path.join(WORK, "sspd_%s.dat" % tag)
+        t, v = run_data(tag, sweep_deck(vdd, vcm, [vc], data), data, 1)
+        if t[-1] < len(DV_SWEEP) * TCYC * 0.999:
+            die("%s run stopped early at %.3g s" % (tag, t[-1]))
+        io = v[:, 0]
+        wins = [window(t, io, 4, 1), window(t, io, 5, -1)]
+        if None in wins:
+            die("sweep run: no pulse at full-scale input at vctrl %.1f V" % vc)
+        wa, wb = min(w[0] for w in wins), max(w[1] for w in wins)
+        lk = 0.0
+        for k in range(1, len(DV_SWEEP)):
+            qc = integ(t, io, k * TCYC, (k + 1) * TCYC)
+            qw = integ(t, io, k * TCYC + T_FALL + wa, k * TCYC + T_FALL + wb)
+            lk = max(lk, abs(qc - qw))
+        q4 = integ(t, io, 2 * TCYC, 3 * TCYC)
+        q5 = integ(t, io, 3 * TCYC, 4 * TCYC)
+        rows.append((vc, lk, (q4 - q5) / (DV_SWEEP[2] - DV_SWEEP[3]), wa, wb))
+        if lk >= worst:
+            worst, worst_vc = lk, vc
+        if abs(vc - VCTRL) < 1e-6:
+            qpv = (q4 - q5) / (DV_SWEEP[2] - DV_SWEEP[3])
+    return worst, worst_vc, qpv, rows
+
+
+def kick_figures(vdd, dvdd, vcm, win_b):
+    """The held difference's change from T_PRE to the pulse's end (win_b) in each small-input
+    cycle, fitted as c + k*dv + s*sign(dv): s (V) is the part that follows the decision's
+    sign; also whether cmp followed the sign in every cycle."""
+    data = os.path.join(WORK, "sspd_kick.dat")
+    t, v = run_data("kick", kick_deck(vdd, dvdd, vcm, VCTRL, data), data, 3)
+    if t[-1] < len(DV_KICK) * TCYC * 0.999:
+        die("kick run stopped early at %.3g s" % t[-1])
+    hd, cm = v[:, 0], v[:, 1]
+    dvs, dks, ok = [], [], True
+    for k in range(1, len(DV_KICK)):
+        ts = k * TCYC + T_FALL
+        dks.append(np.interp(ts + win_b, t, hd) - np.interp(ts + T_PRE, t, hd))
+        dvs.append(DV_KICK[k])
+        bit = np.interp((k + 1) * TCYC - 0.1e-9, t, cm) > dvdd / 2
+        ok = ok and (bit == (np.interp(ts + T_PRE, t, hd) > 0))
+    dvs, dks = np.array(dvs), np.array(dks)
+    a = np.linalg.lstsq(np.array([np.ones_like(dvs), dvs, np.sign(dvs)]).T, dks, rcond=None)[0]
+    return abs(a[2]), ok, dks
+
 def main():
     if not HEADER or not NETLIST:
         die("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
@@ -223,7 +376,7 @@ def main():
     d = np.loadtxt(data)
     os.remove(data)                      # waveforms are not kept
     t, io, hd, cmp = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
-    ivi, ivs, ivd = d[:, 7], d[:, 9], d[:, 11]
+    ivi, ivs, ivd, hsum = d[:, 7], d[:, 9], d[:, 11], d[:, 13]
     if t[-1] < NCYC * TCYC * 0.999:
         die("main run stopped early at %.3g s" % t[-1])
 
@@ -301,6 +454,14 @@ def main():
     p_iso = -integ(t, ivi, ta, tb) / (tb - ta) * vdd
     p_ss = (-integ(t, ivs, ta, tb) * vdd - integ(t, ivd, ta, tb) * dvdd) / (tb - ta)
 
+    # hold nodes' common mode at the held instant, over the sweep
+    vcm_h = float(np.mean([np.interp(k * TCYC + T_FALL + T_HELD, t, hsum) for k in range(K0, NCYC)]))
+
+    # ---------------- vctrl sweep (F7) and charge per held volt (F6) ----------------
+    q_lk, q_lk_vc, qpv, rows = sweep_figures(vdd, vcm_h)
+    # ---------------- comparator kick (F8) ----------------
+    kick, kick_cmp_ok, _ = kick_figures(vdd, dvdd, vcm_h, win_b)
+
     # ---------------- AC and loop filter ----------------
     log2 = ngspice("aclf", ac_lf_deck(vdd, dvdd))
     iso = printed(log2, "iso", "aclf")
@@ -316,13 +477,21 @@ def main():
     gm = kpd * TCYC / (abs(a_s_slope) * tp) if a_s_slope != 0 and tp > 0 else float("nan")
     print("kpd_ua_per_rad = %.4f" % (kpd * 1e6))
     print("tp_ns = %.4f" % (tp * 1e9))
-    print("q_leak_fc = %.4f" % (q_leak * 1e15))
+    print("q_leak_fc = %.4f" % (q_lk * 1e15))
     print("a_s_mv = %.2f" % (h1 * 1e3))
     print("iso_db = %.2f" % iso)
-    print("cmp_ok = %d" % cmp_ok)
+    print("cmp_ok = %d" % (1 if cmp_ok and kick_cmp_ok else 0))
+    print("q_fc_per_mv = %.4f" % (qpv * 1e15 / 1e3))
+    print("q_leak_zero_fc = %.4f" % (q_leak * 1e15))
+    print("q_leak_vctrl_v = %.2f" % q_lk_vc)
+    print("cmp_kick_mv = %.3f" % (kick * 1e3))
     print("pulser_ua = %.3f" % pulser_ua)
     # extra figures (not judged by any locked row)
     print("q_zero_fc = %.4f" % (q_zero * 1e15))
+    for vc, lk, qv, wa, wb in rows:
+        print("sspd bench: vctrl %.1f V: charge outside the window %.4f fC, %.4f fC/mV, window "
+              "%.3f to %.3f ns" % (vc, lk * 1e15, qv * 1e12, wa * 1e9, wb * 1e9), file=sys.stderr)
+    print("vcm_hold_v = %.4f" % vcm_h)
     print("q_leak_full_fc = %.4f" % (q_out_full * 1e15))
     print("a_s_slope_mv_per_rad = %.2f" % (abs(a_s_slope) * 1e3))
     print("held_at_lock_mv = %.3f" % (held_at_lock * 1e3))

@@ -11,47 +11,68 @@ differential voltage (rising zero crossings). The time step of band b is bounded
 corner (fast_cold), so every cycle has at least 50 points. The period over the 8 cycles
 before must agree within 0.5%.
 
-Run 0: the corner's preset vctrl, measured: the operating point of loop_filter with preset
-       high (its divider of vdd), from the same netlist (the loop filter of the whole loop).
-Run 1: bands 0..15 at vctrl 0.3, 0.7, 0.9, 1.1 and 1.5 V and at the preset (96 transients, one
-       ngspice call).
+Run 0: the corner's preset vctrl, measured: the operating point of loop_filter with preset high
+       (its divider of vdd), from the same netlist (the loop filter of the whole loop).
+Run 1: bands 0..15 at vctrl 0.3 to 1.5 V in 0.05 V steps (25 points) and at the preset: one
+       transient a band, vctrl a staircase of the 26 levels, each held 5 ns (the first 4 ns
+       longer, for the start-up) and measured over its last 4 ns: at least 4 cycles, whose two
+       halves agree within 0.5%; the bands split over two ngspice processes.
 For N = 24, 28, 32 (2.4, 2.8, 3.2 GHz): the band chosen is, among the bands that hold N * fref
 between their ends (0.3 and 1.5 V), the one nearest it at the preset vctrl (as the loop bench
 picks its preset band). Its lock point is the vctrl at which it holds N * fref: regula falsi
 (Illinois) on transients of that band, started from the run-1 points that bracket it, until
 the frequency lies within 0.5 MHz of N * fref (at most 8 steps, all N in one ngspice call a
 step). K_vco = df/dvctrl from runs at +-20 mV about the preset and about the lock point (the
-review of the first cut, F5: not at 0.9 V).
+review of the first cut, F5: not at 0.9 V). Supply pushing = df/dvdd from runs at the lock
+point with vdd +-20 mV (ib stays an ideal 300 uA; the review of the first cut, F11).
+Lock window of a band (the review of the first cut, F14): its centre fc, the middle of its span
+f(0.3 V) .. f(1.5 V), plus and minus half a band step, the step being the mean distance from fc
+to the neighbouring bands' centres (the one neighbour at bands 0 and 15). K_vco over the window:
+the slopes between adjacent points of the 0.05 V grid whose mean frequency lies inside it.
 
 Prints:
   fmin_ghz          band 15 at vctrl 0.3 V (slowest)
   fmax_ghz          band 0 at vctrl 1.5 V (fastest)
   overlap_pct       least over the 15 adjacent pairs (k, k+1) of the overlap
                     f(k+1, 1.5 V) - f(k, 0.3 V) as a share of the larger of the two spans
-                    f(1.5 V) - f(0.3 V); a pair whose centres (0.9 V) are out of order (band
+                    f(1.5 V) - f(0.3 V); a pair whose centres (fc) are out of order (band
                     k+1 not slower than band k) counts as minus its reversal, as a share
                     of the larger span, so a bank bit of the wrong weight shows as a gap or
                     a reversal
-and also overlap_min_pair (k of the least pair), vctrl_preset_v, and for each N that a band
+and also overlap_min_pair (k of the least pair), vctrl_preset_v, span_steps_min (the least
+band span over its band step: the varactor's change in bank steps), and for each N that a band
 holds: band_nN, f_nN_preset_ghz (that band at the preset), vctrl_lock_nN_v (its lock point),
-kvco_nN_preset_mhz_per_v and kvco_nN_lock_mhz_per_v; amp_min_v (least differential amplitude).
+kvco_nN_preset_mhz_per_v, kvco_nN_lock_mhz_per_v, push_mhz_per_v_nN (df/dvdd at the lock point),
+kvco_spread_pct_nN (the largest deviation of the window's slopes from their mean, in % of
+the mean), kvco_nN_win_mean_mhz_per_v, kvco_win_slopes_nN (how many), vctrl_win_nN_lo_v and vctrl_win_nN_hi_v (the window's
+ends on the grid, interpolated); amp_min_v (least differential amplitude).
 A target frequency that no band holds (a gap in the bank) leaves out that N's figures, with
 the reason on stderr; the rows' figures above are still printed. ring.py imports this file for
 the preset, the band choice and the lock point.
-Writes tuning.csv (band, vctrl_v, f_ghz, amp_v) into $SIGNOFF_DIR. Exits non-zero with the
-reason when a simulation fails, a run does not oscillate or settle, a lock point search does
-not converge, or a figure is missing.
+Writes tuning.csv (band, vctrl_v, f_ghz, amp_v: every point measured at the corner's vdd) and
+tuning_window.csv (n, band, f_lo_ghz, f_hi_ghz, vctrl_lock_v) into $SIGNOFF_DIR; bench/plot_tuning.py
+draws doc/plots/tuning.png from them. Exits non-zero with the reason when a simulation fails, a
+run does not oscillate or settle, a lock point search does not converge, a window holds fewer
+than two slopes, or a figure is missing.
 """
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import spicerun
 import waves
 
-VCTRL = (0.3, 0.7, 0.9, 1.1, 1.5)
+VCTRL = tuple(round(0.3 + 0.05 * i, 2) for i in range(25))   # 0.3 .. 1.5 V, 25 points a band
+DV_GRID = 0.05
+DVDD = 0.02         # half step on vdd for the supply pushing
+PROCS = 2           # ngspice processes side by side (the bench's share of the cores)
+START = 4e-9        # the grid's staircase: the kick settles in a few ns before the first level
+HOLD = 5e-9         # each level held 5 ns (>= 5 cycles in 4 ns at 1.4 GHz, band 15 at slow_hot) ...
+SKIP = 1e-9         # ... and measured after its first 1 ns
+EDGE = 50e-12       # vctrl moves from level to level in 50 ps
 DV = 0.02           # half step for K_vco about the preset and the lock point
 TAP_F = 10e-15      # tap input per node
 TSTOP = 14e-9       # kick settles in a few ns; >= 19 cycles even at 1.4 GHz
@@ -125,8 +146,11 @@ def deck(runs, vdd, tag):
         ".control",
         "set wr_singlescale",
     ]
-    for i, (band, vc) in enumerate(runs):
+    for i, run in enumerate(runs):
+        band, vc = run[0], run[1]
+        dv = run[2] if len(run) > 2 else 0.0
         lines.append("alter vc dc=%.6f" % vc)
+        lines.append("alter vdd dc=%.6f" % (vdd + dv))
         for k in range(4):
             lines.append("alter vb%d dc=%g" % (k, vdd * ((band >> k) & 1)))
         tstep = 1.0 / (50 * f_top(band))
@@ -144,32 +168,159 @@ def f_top(band):
 
 
 def simulate(runs, vdd, out, tag):
-    """Frequency and amplitude of each (band, vctrl) in runs: {(band, vctrl): (f, amp)}."""
-    for i in range(len(runs)):
-        p = os.path.join(out, "%s_%02d.txt" % (tag, i))
-        if os.path.exists(p):
-            os.remove(p)
-    spicerun.ngspice(BENCH, out, tag, deck(runs, vdd, tag))
+    """Frequency and amplitude of each run in runs: {run: (f, amp)}. A run is (band, vctrl) at
+    the corner's vdd, or (band, vctrl, dvdd) with vdd + dvdd on the ring. Runs are split over
+    PROCS ngspice processes (tags TAG, TAGb, ...); a failed one fails the bench."""
+    chunks = [runs[k::PROCS] for k in range(PROCS)]
+    tags = [tag if k == 0 else "%s%s" % (tag, chr(ord("a") + k)) for k in range(PROCS)]
+    jobs = [(c, t) for c, t in zip(chunks, tags) if c]
+    for c, t in jobs:
+        for i in range(len(c)):
+            p = os.path.join(out, "%s_%02d.txt" % (t, i))
+            if os.path.exists(p):
+                os.remove(p)
+    with ThreadPoolExecutor(max_workers=PROCS) as ex:
+        futs = [ex.submit(spicerun.ngspice, BENCH, out, t, deck(c, vdd, t)) for c, t in jobs]
+        for fu in futs:
+            fu.result()   # re-raises a failure (spicerun.fail's SystemExit) here
     res = {}
-    for i, (band, vc) in enumerate(runs):
-        p = os.path.join(out, "%s_%02d.txt" % (tag, i))
-        try:
-            t, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
-        except ValueError as e:
-            fail(str(e))
-        v = v[:, 0]
-        c = waves.crossings(t, v)
-        if len(c) < 2 * NCYC + 1:
-            fail("band %d at vctrl %.3f V: %d rising crossings, no steady oscillation"
-                 % (band, vc, len(c)))
-        period = (c[-1] - c[-NCYC - 1]) / NCYC
-        prev = (c[-NCYC - 1] - c[-2 * NCYC - 1]) / NCYC
-        if abs(prev - period) / period > 0.005:
-            fail("band %d at vctrl %.3f V not settled: period %.4g s then %.4g s"
-                 % (band, vc, prev, period))
-        sel = t >= c[-NCYC - 1]
-        res[(band, vc)] = (1.0 / period, (v[sel].max() - v[sel].min()) / 2)
+    for c, t in jobs:
+        for i, run in enumerate(c):
+            band, vc = run[0], run[1]
+            p = os.path.join(out, "%s_%02d.txt" % (t, i))
+            try:
+                tt, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
+            except ValueError as e:
+                fail(str(e))
+            v = v[:, 0]
+            cr = waves.crossings(tt, v)
+            if len(cr) < 2 * NCYC + 1:
+                fail("band %d at vctrl %.3f V: %d rising crossings, no steady oscillation"
+                     % (band, vc, len(cr)))
+            period = (cr[-1] - cr[-NCYC - 1]) / NCYC
+            prev = (cr[-NCYC - 1] - cr[-2 * NCYC - 1]) / NCYC
+            if abs(prev - period) / period > 0.005:
+                fail("band %d at vctrl %.3f V not settled: period %.4g s then %.4g s"
+                     % (band, vc, prev, period))
+            sel = tt >= cr[-NCYC - 1]
+            res[run] = (1.0 / period, (v[sel].max() - v[sel].min()) / 2)
     return res
+
+
+def sweep_deck(bands, levels, vdd, tag):
+    """One transient a band: vctrl a staircase through levels, each held HOLD (the first one
+    START longer, for the start-up kick)."""
+    ring_vco = os.path.abspath("spice/ring_vco.sp")
+    pwl, t = [], 0.0
+    for i, vc in enumerate(levels):
+        t0 = t + (EDGE if i else 0.0)
+        t = t0 + HOLD + (START if i == 0 else 0.0)
+        pwl += ["%.4g %.6f" % (t0, vc), "%.4g %.6f" % (t, vc)]
+    lines = [
+        "* %s bench (%s): ring_vco per band, vctrl a staircase of %d levels" % (BENCH, tag, len(levels)),
+        '.include "%s"' % env("SIGNOFF_HEADER"),
+        '.include "%s"' % env("SIGNOFF_NETLIST"),
+        '.include "%s"' % ring_vco,
+        "Vdd vdd 0 dc {vdd}",
+        "Ibr vdd ib dc 300u",
+        "Vc vctrl 0 pwl(%s)" % " ".join(pwl),
+    ] + ["Vb%d b%d 0 dc 0" % (k, k) for k in range(4)] + [
+        "XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco",
+    ] + ["Ct_%s %s 0 %g" % (n, n, TAP_F) for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")] + [
+        ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
+        ".control",
+        "set wr_singlescale",
+    ]
+    for i, band in enumerate(bands):
+        for k in range(4):
+            lines.append("alter vb%d dc=%g" % (k, vdd * ((band >> k) & 1)))
+        tstep = 1.0 / (50 * f_top(band))
+        lines.append("tran %.4g %.4g 0 %.4g" % (tstep, t, tstep))
+        lines.append("wrdata %s_%02d.txt v(o1p)-v(o1n)" % (tag, i))
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(bands, levels, vdd, out, tag):
+    """{(band, vctrl): (f, amp)} for every band and level, from staircase transients (bands
+    split over PROCS ngspice processes). Each level is measured over its last HOLD - SKIP:
+    at least 4 rising crossings, and the period over the first and the second half of them
+    must agree within 0.5%."""
+    chunks = [bands[k::PROCS] for k in range(PROCS)]
+    tags = [tag if k == 0 else "%s%s" % (tag, chr(ord("a") + k)) for k in range(PROCS)]
+    jobs = [(c, t) for c, t in zip(chunks, tags) if c]
+    for c, t in jobs:
+        for i in range(len(c)):
+            p = os.path.join(out, "%s_%02d.txt" % (t, i))
+            if os.path.exists(p):
+                os.remove(p)
+    with ThreadPoolExecutor(max_workers=PROCS) as ex:
+        futs = [ex.submit(spicerun.ngspice, BENCH, out, t, sweep_deck(c, levels, vdd, t))
+                for c, t in jobs]
+        for fu in futs:
+            fu.result()   # re-raises a failure (spicerun.fail's SystemExit) here
+    res = {}
+    for c, t in jobs:
+        for i, band in enumerate(c):
+            p = os.path.join(out, "%s_%02d.txt" % (t, i))
+            try:
+                tt, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
+            except ValueError as e:
+                fail(str(e))
+            v = v[:, 0]
+            cr_all = waves.crossings(tt, v)
+            tend = 0.0
+            for k, vc in enumerate(levels):
+                t0 = tend + (EDGE if k else 0.0)
+                tend = t0 + HOLD + (START if k == 0 else 0.0)
+                cr = cr_all[(cr_all >= tend - HOLD + SKIP) & (cr_all <= tend)]
+                if len(cr) < 5:
+                    fail("band %d at vctrl %.3f V: %d rising crossings in its level, no steady "
+                         "oscillation" % (band, vc, len(cr)))
+                h = len(cr) // 2
+                period = (cr[-1] - cr[0]) / (len(cr) - 1)
+                p1 = (cr[h] - cr[0]) / h
+                p2 = (cr[-1] - cr[-1 - h]) / h
+                if abs(p2 - p1) / period > 0.005:
+                    fail("band %d at vctrl %.3f V not settled: period %.4g s then %.4g s"
+                         % (band, vc, p1, p2))
+                sel = (tt >= cr[0]) & (tt <= cr[-1])
+                res[(band, vc)] = (1.0 / period, (v[sel].max() - v[sel].min()) / 2)
+    return res
+
+
+def windows(f):
+    """{band: (f_lo, f_hi)}: each band's lock window, its centre fc (the middle of f(0.3 V) ..
+    f(1.5 V)) plus and minus half a band step (the mean distance from fc to the neighbouring
+    bands' centres)."""
+    fc = {b: (f[(b, 0.3)] + f[(b, 1.5)]) / 2 for b in range(16)}
+    win = {}
+    for b in range(16):
+        d = [abs(fc[b] - fc[k]) for k in (b - 1, b + 1) if 0 <= k < 16]
+        step = sum(d) / len(d)
+        win[b] = (fc[b] - step / 2, fc[b] + step / 2)
+    return win, fc
+
+
+def window_slopes(f, b, lo, hi):
+    """[(vctrl_mid, K in Hz/V)] of band b: the slopes between adjacent 0.05 V grid points whose
+    mean frequency lies in [lo, hi]."""
+    out = []
+    for v0, v1 in zip(VCTRL[:-1], VCTRL[1:]):
+        f0, f1 = f[(b, v0)], f[(b, v1)]
+        if lo <= (f0 + f1) / 2 <= hi:
+            out.append(((v0 + v1) / 2, (f1 - f0) / (v1 - v0)))
+    return out
+
+
+def vctrl_at(f, b, ft):
+    """The grid's vctrl at which band b reaches ft (linear between grid points), or None."""
+    for v0, v1 in zip(VCTRL[:-1], VCTRL[1:]):
+        f0, f1 = f[(b, v0)], f[(b, v1)]
+        if f0 <= ft <= f1 and f1 > f0:
+            return v0 + (ft - f0) / (f1 - f0) * (v1 - v0)
+    return None
 
 
 def choose_bands(f, vpre):
@@ -203,6 +354,29 @@ def lock_points(chosen, f, vdd, out, tag):
         a = max((p for p in pts if p[1] < 0), key=lambda p: p[0])
         c = min((p for p in pts if p[1] > 0 and p[0] > a[0]), key=lambda p: p[0])
         brk[n] = {"a": a[0], "fa": a[1], "b": c[0], "fb": c[1], "last": None}
+    # the grid's points come from the staircase; the search's trials are single transients,
+    # which may read a few MHz apart: re-measure the bracket's ends as the trials are measured
+    # (widening by a grid step where an end changes side), so that both ends come from one method
+    for widen in range(4):
+        ends = sorted({(chosen[n], s[e]) for n, s in brk.items() for e in ("a", "b")})
+        if not ends:
+            break
+        res = simulate(ends, vdd, out, "%sx%d" % (tag, widen))
+        moved = False
+        for n, s in brk.items():
+            fa = res[(chosen[n], s["a"])][0] - n * FREF
+            fb = res[(chosen[n], s["b"])][0] - n * FREF
+            if fa >= 0:
+                s["a"] = round(max(VCTRL[0], s["a"] - DV_GRID), 6)
+                moved = True
+            if fb <= 0:
+                s["b"] = round(min(VCTRL[-1], s["b"] + DV_GRID), 6)
+                moved = True
+            s["fa"], s["fb"] = fa, fb
+        if not moved:
+            break
+    else:
+        fail("lock point search: no bracket of single transients about N * fref")
     for step in range(LOCK_STEPS):
         if not brk:
             break
@@ -238,8 +412,7 @@ def main():
     os.makedirs(out, exist_ok=True)
 
     vpre = round(preset_vctrl(BENCH, out), 6)
-    runs = [(b, vc) for b in range(16) for vc in VCTRL + (vpre,)]
-    res = simulate(runs, vdd, out, "tune")
+    res = sweep(list(range(16)), VCTRL + (vpre,), vdd, out, "tune")
     f = {k: v[0] for k, v in res.items()}
 
     fmin = f[(15, 0.3)]
@@ -248,10 +421,11 @@ def main():
     for b in range(16):
         if span[b] <= 0:
             fail("band %d does not rise with vctrl (%.4g to %.4g Hz)" % (b, f[(b, 0.3)], f[(b, 1.5)]))
+    win, fc = windows(f)
     ovl = []
     for b in range(15):
         big = max(span[b], span[b + 1])
-        step = f[(b, 0.9)] - f[(b + 1, 0.9)]
+        step = fc[b] - fc[b + 1]
         if step > 0:
             ovl.append((f[(b + 1, 1.5)] - f[(b, 0.3)]) / big * 100)
         else:
@@ -263,6 +437,7 @@ def main():
     print("overlap_pct = %.2f" % min(ovl))
     print("overlap_min_pair = %d" % int(np.argmin(ovl)))
     print("vctrl_preset_v = %.4f" % vpre)
+    print("span_steps_min = %.3f" % min(span[b] / (win[b][1] - win[b][0]) for b in range(16)))
 
     chosen = choose_bands(f, vpre)
     vlock = lock_points(chosen, f, vdd, out, "lock")
@@ -272,10 +447,14 @@ def main():
             for vc in (round(v0 - DV, 6), round(v0 + DV, 6)):
                 if (chosen[n], vc) not in runs2 and (chosen[n], vc) not in f:
                     runs2.append((chosen[n], vc))
-    if runs2:
-        res2 = simulate(runs2, vdd, out, "kvco")
-        res.update(res2)
-        f.update({k: v[0] for k, v in res2.items()})
+    for n in sorted(chosen):
+        for dv in (-DVDD, DVDD):
+            runs2.append((chosen[n], round(vlock[n], 6), dv))
+    res2 = simulate(runs2, vdd, out, "kvco")
+    fp = {k: v[0] for k, v in res2.items() if len(k) == 3}
+    res2 = {k: v for k, v in res2.items() if len(k) == 2}
+    res.update(res2)
+    f.update({k: v[0] for k, v in res2.items()})
 
     def kvco(n, v0):
         b = chosen[n]
@@ -286,12 +465,36 @@ def main():
         for (b, vc) in sorted(res):
             fh.write("%d,%.4f,%.5f,%.4f\n" % (b, vc, res[(b, vc)][0] / 1e9, res[(b, vc)][1]))
 
+    with open(os.path.join(out, "tuning_window.csv"), "w") as fh:
+        fh.write("n,band,f_lo_ghz,f_hi_ghz,vctrl_lock_v\n")
+        for n in sorted(chosen):
+            lo, hi = win[chosen[n]]
+            fh.write("%d,%d,%.5f,%.5f,%.4f\n" % (n, chosen[n], lo / 1e9, hi / 1e9, vlock[n]))
+
     for n in sorted(chosen):
-        print("band_n%d = %d" % (n, chosen[n]))
+        b = chosen[n]
+        lo, hi = win[b]
+        ks = [k for _, k in window_slopes(f, b, lo, hi)]
+        if len(ks) < 2:
+            fail("N = %d band %d: %d grid slopes in its lock window %.4f .. %.4f GHz (two "
+                 "or more needed)" % (n, b, len(ks), lo / 1e9, hi / 1e9))
+        kmean = sum(ks) / len(ks)
+        vlo, vhi = vctrl_at(f, b, lo), vctrl_at(f, b, hi)
+        if vlo is None or vhi is None:
+            fail("N = %d band %d: its lock window is not inside the grid" % (n, b))
+        vl = round(vlock[n], 6)
+        push = (fp[(b, vl, DVDD)] - fp[(b, vl, -DVDD)]) / (2 * DVDD) / 1e6
+        print("band_n%d = %d" % (n, b))
         print("f_n%d_preset_ghz = %.4f" % (n, f[(chosen[n], vpre)] / 1e9))
         print("vctrl_lock_n%d_v = %.4f" % (n, vlock[n]))
         print("kvco_n%d_preset_mhz_per_v = %.1f" % (n, kvco(n, vpre)))
         print("kvco_n%d_lock_mhz_per_v = %.1f" % (n, kvco(n, vlock[n])))
+        print("push_mhz_per_v_n%d = %.1f" % (n, push))
+        print("kvco_spread_pct_n%d = %.2f" % (n, max(abs(k - kmean) for k in ks) / kmean * 100))
+        print("kvco_n%d_win_mean_mhz_per_v = %.1f" % (n, kmean / 1e6))
+        print("kvco_win_slopes_n%d = %d" % (n, len(ks)))
+        print("vctrl_win_n%d_lo_v = %.4f" % (n, vlo))
+        print("vctrl_win_n%d_hi_v = %.4f" % (n, vhi))
     print("amp_min_v = %.4f" % min(v[1] for v in res.values()))
 
 

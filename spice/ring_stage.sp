@@ -1,9 +1,12 @@
 * ring_stage: one stage of the three-stage differential ring (tusring).
 * npn13G2 emitter-coupled pair, rppd loads, rppd emitter degeneration, npn tail mirrored
-* from ib (100 uA in), MOS varactor on each output to vctrl (higher vctrl, less C, faster).
+* from ib (100 uA in), a distributed-bias MOS varactor on each output (six AC-coupled slices
+* biased from a ladder referred to vss; higher vctrl, less C, faster).
 * Ports: vdd vss inp inn outp outn vctrl ib. Inverting: inp high pulls outp low.
-* Measured (ring bench, band 8, 0.9 V, 2026-12-21): A0 2.71 slow_hot, 2.88 typ, 2.99 fast_cold;
-* 0.27 V peak-to-peak per side at typ; node CM 1.55 V typ (1.43 slow_hot, 1.67 fast_cold).
+* Measured before the varactor change (ring bench, band 8, 0.9 V, 2026-12-21): A0 2.71
+* slow_hot, 2.88 typ, 2.99 fast_cold; node CM 1.55 V typ (1.43 slow_hot, 1.67 fast_cold).
+* Tuning bench (typ, 2026-12-23): 0.25 V differential amplitude at least, K_vco within 1.2% of
+* its mean across each N's lock window (doc/notes/ring-varactor-distributed.md).
 .subckt ring_stage vdd vss inp inn outp outn vctrl ib
 * loads: full-switch swing = tail x RL
 XRLp vdd outp vss rppd w=2u l=3.73u ; RL ~520 ohm typ: I RL = 0.5 V gives 0.27 V pp per side at A0 ~2.9 (the ring does not switch its pairs fully)
@@ -14,21 +17,78 @@ XQ2 outn inn e2 vss npn13G2 Nx=1 ; as XQ1
 XRE1 e1 t vss rppd w=3u l=0.66u ; RE ~81 ohm: A0 ~2.7 at slow_hot (gm falls with T, RL rises)
 XRE2 e2 t vss rppd w=3u l=0.66u ; RE as XRE1
 * tail mirrored from ib: emitter area 10:1 and emitter rppd 1:10
-XQT t ib et vss npn13G2 Nx=10 ; tail 0.965 mA typ = ~10 x ib; VCE >= 0.51 V at every corner
+XQT t tb et vss npn13G2 Nx=10 ; tail 0.965 mA typ = ~10 x ib; VCE >= 0.51 V at every corner
 XRT et vss vss rppd w=2u l=0.5u ; ~100 ohm: 0.1 V degeneration, 1/10 of XRB
 XQB ib ib eb vss npn13G2 Nx=1 ; diode of the mirror, 100 uA in; ib pin 0.89 V typ (0.80 slow_hot, 0.94 fast_cold)
 XRB eb vss vss rppd w=1u l=3.5u ; ~980 ohm: 0.1 V degeneration sets the 10:1 ratio
-* varactors: NMOS gate on the node, S/D at vctrl (inversion at low vctrl); PMOS gate at
-* vctrl, S/D on the node in vdd's n-well (inversion at low vctrl). Their C-V steps sit
-* ~0.1 V apart in vctrl. Together 0.3 -> 1.5 V takes ~28 fF off the node: 3.0 bank LSBs
-* (band overlap ~60% at typ). Tuning centre ~0.8 V at typ (doc/notes/ring-varactor-centre.md).
-XVNp vctrl outp vctrl vss sg13_hv_nmos w=5u l=1u ng=4 ; NMOS half: ~16 fF swing; L=1u keeps Cmin/dC low
-XVNn vctrl outn vctrl vss sg13_hv_nmos w=5u l=1u ng=4 ; as XVNp
-XVPp outp vctrl outp vdd sg13_hv_pmos w=5u l=0.45u ng=4 ; PMOS half: ~12 fF swing, step ~0.1 V above the NMOS's
-XVPn outn vctrl outn vdd sg13_hv_pmos w=5u l=0.45u ng=4 ; as XVPp
-* fixed cap: sets the top of the range (band 0 at vctrl 1.5 V: 4.10 GHz typ, ~140 fF a node)
-XCFp outp vss cap_cmim w=3.92u l=3.92u ; 23 fF: trims the top to 4.1 GHz typ
-XCFn outn vss cap_cmim w=3.92u l=3.92u ; 23 fF
+* the tail's base line, decoupled (review of the first cut, F12): ib is shared by the three
+* stages; each stage takes its tail base through an rppd into a cap_cmim, so the shared node no
+* longer carries the tails' 2f kick-back and the diodes' noise above ~80 MHz is shunted
+XRF ib tb vss rppd w=2u l=7.3u ; ~1 kohm: a few uA of base current drop ~2 mV (about 1.5% of the tail)
+XCT tb vss cap_cmim w=36.5u l=36.5u ; 2 pF: 80 MHz with XRF; 6 pF on the shared reference with the other two stages
+* varactor (the plan's distributed-bias varactor; review of the first cut, F11 and F14): six
+* slices a side. Each slice is an sg13_hv_nmos with S/D at vctrl, its gate AC-coupled to the node
+* through cap_cmim and biased through rhigh from a tap of a ladder referred to vss, so its C-V
+* step (inversion to depletion, C falls as vctrl rises) sits at vctrl = Vref_k - Vth(vctrl) and
+* neither vdd nor the node's common mode reaches it. Taps 0.1 V apart put the six steps about
+* 0.07 V apart in vctrl (body effect): their sum is near linear in vctrl from about 0.3 to 0.7 V
+* at typ. The gates carry no DC current, so the taps set them exactly.
+* ladder current: a 1:~12 copy of the stage's mirror (npn, emitter rppd), turned by a PMOS mirror
+* into the ladder; with ib from bias_cgm (I x rppd constant) the taps hold over process.
+XQL lc tb el vss npn13G2 Nx=1 ; ~8 uA copy of XQB's 100 uA: VBE lower by ~65 mV, the rest across XREL
+XREL el vss vss rppd w=0.5u l=40u ; ~21 kohm (10.5 kohm: 14 uA, a higher overdrive in the PMOS source)
+XMLD lc lc vdd vdd sg13_hv_pmos w=10u l=2u m=16 ; PMOS diode of the ladder mirror; L=2u for ro (vdd pushing through the mirror), W/L 80 for ~0.1 V of overdrive
+XMLM r6 lc vdd vdd sg13_hv_pmos w=10u l=2u m=16 ; ladder source: at slow_hot the top tap leaves it 0.2 V, so W/L 80 at 8 uA (W/L 10 at 14 uA sat in triode there: -577 MHz/V of pushing)
+XRL0 r1 vss vss rppd w=0.5u l=204u ; bottom tap r1 ~0.83 V (~105 kohm at ~8 uA): its step below vctrl 0.3 V at typ
+XRL1 r2 r1 vss rppd w=0.5u l=24.6u ; 0.1 V a step (steps ~0.07 V apart in vctrl, narrower than one step's width): r2 ~0.93 V
+XRL2 r3 r2 vss rppd w=0.5u l=24.6u ; r3 ~1.03 V
+XRL3 r4 r3 vss rppd w=0.5u l=24.6u ; r4 ~1.13 V
+XRL4 r5 r4 vss rppd w=0.5u l=24.6u ; r5 ~1.23 V
+XRL5 r6 r5 vss rppd w=0.5u l=24.6u ; r6 ~1.33 V
+XCL r6 vss cap_cmim w=26u l=26u ; 1 pF: with the ~170 kohm ladder a 1 MHz pole on the mirror's noise
+* slices: k = 1 (lowest tap, step at the lowest vctrl) .. 6, widths graded 1.19:1 from k = 1
+* to 6 (K_vco ~ dC/dV / C^2: the lower slices step where the node's C is larger; 1.42:1
+* tilted K_vco down by 6 to 9% across the lock window at typ); gate bias rhigh ~68 kohm each
+* (six a side load the node with ~11 kohm through the coupling: ~4% of 1/RL)
+XCC1p outp g1p cap_cmim w=5.5u l=5.5u ; 45 fF coupling: ~6x the slice's largest C, keeps ~85% of its change
+XCC1n outn g1n cap_cmim w=5.5u l=5.5u ; as XCC1p
+XRG1p g1p r1 vss rhigh w=0.5u l=25u ; gate bias from tap r1: ~68 kohm (1.2 fF of its own to the substrate; 60u gave 2.8 fF); x 50 fF: 3 ns, far below the ring
+XRG1n g1n r1 vss rhigh w=0.5u l=25u ; as XRG1p
+XV1p vctrl g1p vctrl vss sg13_hv_nmos w=0.785u l=3u ng=1 ; slice: ~3.5 fF change at the node, six: ~3.8 bank LSBs; L=3u: overlap small against Cox, Cmin/dC ~0.7 (L=1u: ~1.0)
+XV1n vctrl g1n vctrl vss sg13_hv_nmos w=0.785u l=3u ng=1 ; as XV1p
+XCC2p outp g2p cap_cmim w=5.5u l=5.5u ; as XCC1p
+XCC2n outn g2n cap_cmim w=5.5u l=5.5u ; as XCC1p
+XRG2p g2p r2 vss rhigh w=0.5u l=25u ; as XRG1p, tap r2
+XRG2n g2n r2 vss rhigh w=0.5u l=25u ; as XRG1p, tap r2
+XV2p vctrl g2p vctrl vss sg13_hv_nmos w=0.76u l=3u ng=1 ; as XV1p
+XV2n vctrl g2n vctrl vss sg13_hv_nmos w=0.76u l=3u ng=1 ; as XV1p
+XCC3p outp g3p cap_cmim w=5.5u l=5.5u ; as XCC1p
+XCC3n outn g3n cap_cmim w=5.5u l=5.5u ; as XCC1p
+XRG3p g3p r3 vss rhigh w=0.5u l=25u ; as XRG1p, tap r3
+XRG3n g3n r3 vss rhigh w=0.5u l=25u ; as XRG1p, tap r3
+XV3p vctrl g3p vctrl vss sg13_hv_nmos w=0.735u l=3u ng=1 ; as XV1p
+XV3n vctrl g3n vctrl vss sg13_hv_nmos w=0.735u l=3u ng=1 ; as XV1p
+XCC4p outp g4p cap_cmim w=5.5u l=5.5u ; as XCC1p
+XCC4n outn g4n cap_cmim w=5.5u l=5.5u ; as XCC1p
+XRG4p g4p r4 vss rhigh w=0.5u l=25u ; as XRG1p, tap r4
+XRG4n g4n r4 vss rhigh w=0.5u l=25u ; as XRG1p, tap r4
+XV4p vctrl g4p vctrl vss sg13_hv_nmos w=0.705u l=3u ng=1 ; as XV1p
+XV4n vctrl g4n vctrl vss sg13_hv_nmos w=0.705u l=3u ng=1 ; as XV1p
+XCC5p outp g5p cap_cmim w=5.5u l=5.5u ; as XCC1p
+XCC5n outn g5n cap_cmim w=5.5u l=5.5u ; as XCC1p
+XRG5p g5p r5 vss rhigh w=0.5u l=25u ; as XRG1p, tap r5
+XRG5n g5n r5 vss rhigh w=0.5u l=25u ; as XRG1p, tap r5
+XV5p vctrl g5p vctrl vss sg13_hv_nmos w=0.685u l=3u ng=1 ; as XV1p
+XV5n vctrl g5n vctrl vss sg13_hv_nmos w=0.685u l=3u ng=1 ; as XV1p
+XCC6p outp g6p cap_cmim w=5.5u l=5.5u ; as XCC1p
+XCC6n outn g6n cap_cmim w=5.5u l=5.5u ; as XCC1p
+XRG6p g6p r6 vss rhigh w=0.5u l=25u ; as XRG1p, tap r6
+XRG6n g6n r6 vss rhigh w=0.5u l=25u ; as XRG1p, tap r6
+XV6p vctrl g6p vctrl vss sg13_hv_nmos w=0.66u l=3u ng=1 ; as XV1p
+XV6n vctrl g6n vctrl vss sg13_hv_nmos w=0.66u l=3u ng=1 ; as XV1p
+* fixed cap: sets the top of the range (band 0 at vctrl 1.5 V ~4.05 GHz typ)
+XCFp outp vss cap_cmim w=3.27u l=3.27u ; 16 fF: trims the top to ~4.05 GHz typ (24 fF gave 3.86), so slow_hot (x0.82) keeps 3.2 GHz
+XCFn outn vss cap_cmim w=3.27u l=3.27u ; as XCFp
 * estimated wire capacitance (not drawn yet)
 Cwop outp vss 3f ; about 30 um of Metal2: loads, collectors, varactor, fixed cap
 Cwon outn vss 3f ; as Cwop
@@ -38,4 +98,19 @@ Cwt t vss 1f ; about 10 um of Metal1 to the tail
 Cwet et vss 0.5f ; about 5 um of Metal1
 Cweb eb vss 0.5f ; about 5 um of Metal1
 Cwib ib vss 1f ; about 10 um of Metal1 to the pin
+Cwtb tb vss 1f ; about 10 um of Metal1 to the tail and ladder bases
+Cwlc lc vss 1f ; about 10 um, ladder mirror gates
+Cwr r6 vss 2f ; about 20 um of Metal1 along the ladder (top)
+Cwg1p g1p vss 0.3f ; about 3 um from coupling cap to slice gate (each slice)
+Cwg1n g1n vss 0.3f
+Cwg2p g2p vss 0.3f
+Cwg2n g2n vss 0.3f
+Cwg3p g3p vss 0.3f
+Cwg3n g3n vss 0.3f
+Cwg4p g4p vss 0.3f
+Cwg4n g4n vss 0.3f
+Cwg5p g5p vss 0.3f
+Cwg5n g5n vss 0.3f
+Cwg6p g6p vss 0.3f
+Cwg6n g6n vss 0.3f
 .ends ring_stage

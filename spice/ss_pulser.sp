@@ -6,7 +6,9 @@
 * Output: NMOS segments copy d1 and sink from iout; PMOS segments copy I_f alone (from a stiff,
 * bypassed gate line) and source into iout: iout gets 2*(hp - hn)/R_deg x code/4.
 * Only during Tp: the segments' sources are switched to their rails in the pulse and clamped to
-* cut-off levels outside it (no tail current after the pulse); dummy NMOS segments switched the
+* cut-off levels outside it (no tail current after the pulse), and a drain switch in series with
+* each segment opens outside it, so no vctrl from 0.3 to 1.5 V can reverse an idle segment into
+* its clamp (F7; the clamps alone leaked outside 0.6 to 1.2 V); dummy NMOS segments switched the
 * other way keep d1 still at the edges.
 * Tp: a ramp (cap_cmim charged by 2*Vgs/R_r, rppd) from 0 to one Vgs, detected by a copy of the
 * Vgs reference: Tp ~ C_r*R_r/2 plus the trip and gate delays, independent of ib. The ramp is
@@ -57,9 +59,12 @@ XCPG pgo vdd cap_cmim w=28u l=28u ; 1.2 pF to vdd: the channel charge of the swi
 * a clamp ties the source to vcn (0.6 V) or vcp (1.2 V), so an idle segment is cut off
 * (Vgs ~ -0.2 V) instead of trickling a tail of current into iout. The diode legs carry
 * always-on copies of the pulse switches, so the mirrors stay matched.
-XNO0 iout d1 ns0 vss sg13_hv_nmos w=2u l=0.5u ; 1 unit, gm0
-XNO1 iout d1 ns1 vss sg13_hv_nmos w=4u l=0.5u ; 2 units, gm1
-XNO2 iout d1 ns2 vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 4 units, gm2
+XNO0 ndr0 d1 ns0 vss sg13_hv_nmos w=2u l=0.5u ; 1 unit, gm0
+XNW0 iout pn0 ndr0 vss sg13_hv_nmos w=1u l=0.45u ; drain switch, 1u a unit (~40 mV at full input): open outside the pulse, so no vctrl from 0.3 to 1.5 V turns the idle segment on backwards through its clamp (F7)
+XNO1 ndr1 d1 ns1 vss sg13_hv_nmos w=4u l=0.5u ; 2 units, gm1
+XNW1 iout pn1 ndr1 vss sg13_hv_nmos w=2u l=0.45u ; drain switch, as XNW0
+XNO2 ndr2 d1 ns2 vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 4 units, gm2
+XNW2 iout pn2 ndr2 vss sg13_hv_nmos w=4u l=0.45u ; drain switch, as XNW0
 XNS0 ns0 pn0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; pulse switch, 0.5u a unit (drop ~30 mV, copied by XSD1)
 XNS1 ns1 pn1 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNS0
 XNS2 ns2 pn2 vss vss sg13_hv_nmos w=2u l=0.45u ; as XNS0
@@ -78,9 +83,12 @@ XNY2 nx2 pnb2 vss vss sg13_hv_nmos w=2u l=0.45u ; as XNY0
 XNZ0 nx0 pn0 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; dummy clamp (on in the pulse)
 XNZ1 nx1 pn1 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNZ0
 XNZ2 nx2 pn2 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNZ0
-XPO0 iout pgo ps0 vdd sg13_hv_pmos w=4u l=0.5u ; 1 unit, gm0
-XPO1 iout pgo ps1 vdd sg13_hv_pmos w=8u l=0.5u ; 2 units, gm1
-XPO2 iout pgo ps2 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; 4 units, gm2
+XPO0 pdr0 pgo ps0 vdd sg13_hv_pmos w=4u l=0.5u ; 1 unit, gm0
+XPW0 iout pnb0 pdr0 vdd sg13_hv_pmos w=2u l=0.45u ; drain switch, 2u a unit: open outside the pulse (F7); at vctrl 0.3 V pdr0 rises to ~0.9 V to pass the current and XPO0 stays saturated
+XPO1 pdr1 pgo ps1 vdd sg13_hv_pmos w=8u l=0.5u ; 2 units, gm1
+XPW1 iout pnb1 pdr1 vdd sg13_hv_pmos w=4u l=0.45u ; drain switch, as XPW0
+XPO2 pdr2 pgo ps2 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; 4 units, gm2
+XPW2 iout pnb2 pdr2 vdd sg13_hv_pmos w=8u l=0.45u ; drain switch, as XPW0
 XPS0 ps0 pnb0 vdd vdd sg13_hv_pmos w=1u l=0.45u ; pulse switch, 1u a unit (drop ~50 mV, copied by XSP2, XSP4)
 XPS1 ps1 pnb1 vdd vdd sg13_hv_pmos w=2u l=0.45u ; as XPS0
 XPS2 ps2 pnb2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XPS0

@@ -21,12 +21,11 @@ xbias vdd vss enrh ib_ring ib_iso ib_pul ib_dva ib_dvb ib_out ib_cp bias_cgm
 
 * oscillator; node pair 1 feeds iso_buf and the divider, pair 2 the output buffer
 xvco vdd vss vctrl b0h b1h b2h b3h ib_ring o1p o1n o2p o2n o3p o3n ring_vco
-* dummies: pairs 2 and 3 carry the load that pair 1's taps put on it (estimate: iso_buf and
-* cml_div2 inputs, 2 x 8 fF a side; out_buf's own input counts for one of them on pair 2)
-Cd2p o2p vss 8f  ; dummy for the second tap on pair 2
-Cd2n o2n vss 8f  ; dummy for the second tap on pair 2
-Cd3p o3p vss 16f ; dummy for both taps on pair 3
-Cd3n o3n vss 16f ; dummy for both taps on pair 3
+* dummies (ring_tap, real devices: review of the first cut, F10): pairs 2 and 3 carry the load
+* that pair 1's taps put on it (iso_buf's coupled pair base and cml_div2's follower base);
+* out_buf's own input counts for the first of them on pair 2
+xtap2 vdd vss o2p o2n ring_tap iso=0 div=1 ; dummy of cml_div2's input on pair 2
+xtap3 vdd vss o3p o3n ring_tap iso=1 div=1 ; dummies of both taps on pair 3
 
 * reference
 xref vdd dvdd vss ref clk_s clk_d clk_l ref_buf

@@ -30,3 +30,7 @@ code (the table's code at N = 32 is lower, and the model then meets the helper a
 cycle at fast_cold: design note "Model: helper and sampler in a limit cycle after some
 searches"), and the distributed-bias varactor that holds K_vco within +-15% across the lock
 window (the review of the first cut, F14): both with the next issue's loop-gain repairs.
+
+**Update** (2026-12-23): the loop bench now takes its gm code from rtl/gm_table.sv for its N
+and band (printed as gm_code; code 1 at N = 32, band 3, typ); at typ the loop then settles
+past 1.2 us (the design note "Loop: the gm table's code leaves typ settling past 1.2 us").

@@ -1,4 +1,4 @@
-# ring: varactor step sits below the 0.9 V preset (open)
+# ring: varactor step sits below the 0.9 V preset (closed)
 
 **Seen** (tuning bench, typ, 2026-12-21): each band's frequency moves little from 0.3 to 0.7 V
 and from 1.1 to 1.5 V; most of the tuning lies between 0.7 and 1.0 V, centre about 0.8 V
@@ -15,3 +15,6 @@ few segments, AC-coupled through cap_cmim with their gates biased from a small l
 fraction of a volt apart, so the steps tile 0.3 to 1.5 V around 0.9 V. Until then the band
 search must put the target in a band's central half (the steep part), where the slope stays
 within about 25% of its peak.
+
+**Closed** (2026-12-23): the distributed-bias varactor was built (ring-varactor-distributed.md);
+its steps now lie lower, about 0.3 to 0.7 V at typ, and the preset must follow them.
