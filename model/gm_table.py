@@ -9,23 +9,27 @@ signoff/tusring.toml model --corner CORNER --out build/model_CORNER puts it in
 build/model_CORNER/spec/model/CORNER/). The script copies each into model/figures/CORNER.csv
 (committed, marked generated) and writes rtl/gm_table.sv, which names the figures it used.
 
-The rule (the plan, "Loop gain"): with the loop's gain above the filter's zero
-    f_c = K_vco * R1 * q(code) * S / (2 pi Tref)
-with K_vco (Hz/V) the ring's gain at the lock point of the band (where it runs at N fref),
-R1 the filter's resistor, q(code) the pulser's charge per held volt (the sum of its segments'
-for the code's bits) and S the held difference's slope at the sampler's lock point (V per
-ring cycle), each code's crossover f_c is known; the entry for (N, band) is the code 1..7
-whose f_c lies nearest the design point, 5 MHz, on a log scale, taken over every corner at
-which the band holds N fref (the worst of them). A band that holds N fref at no corner takes
-the entry of the nearest band that does. nsel = 2'b11 (refused by the logic) reads N = 32.
-Prints, for each N and band, the crossover each corner gives with the chosen code, and says
-where one code can't hold every corner within 3 to 8 MHz.
+The rule (the plan, "Loop gain"; the issue's bandwidth and peaking rows): for each N and
+band, at every corner whose figures have the band holding N fref, the loop's sampled linear
+transfer (model/loop_lin.py) is evaluated at both ends of the band's lock window (K_vco there,
+kvco_win_lo and kvco_win_hi, with the held difference's slope S at the sampler's lock point,
+the pulser's charge per held volt q(code) = the sum of its segments' for the code's bits,
+R1, C1, C2 and the pulse's centre as its delay). The entry is the code 1..7 that keeps every
+such bandwidth within 3 to 8 MHz with at most 2 dB of peaking, and among those the one whose
+worst bandwidth lies nearest the design point, 5 MHz, on a log scale; where no code holds
+them all, the code whose worst bandwidth lies nearest 5 MHz (and the report says so). A band
+that holds N fref at no corner takes the entry of the nearest band that does. nsel = 2'b11
+(refused by the logic) reads N = 32. Prints, for each N and band, the bandwidths and peaking
+each corner gives with the chosen code.
 """
 import math
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_lin  # noqa: E402
 NS = (24, 28, 32)
 TARGET = 5e6
 
@@ -58,13 +62,32 @@ def figures(rows):
     return one, per
 
 
-def crossover(one, per, n, band, code):
-    kv = per.get(("kvco_lock", str(n), str(band), ""))
-    if kv is None:
+def loops(one, per, n, band, code):
+    """The loop's parameters at both ends of band's lock window for N = n at one corner, or
+    None when the band does not hold N fref there."""
+    ends = [per.get(("kvco_win_%s" % e, str(n), str(band), "")) for e in ("lo", "hi")]
+    if ends[0] is None or ends[1] is None:
         return None
     q = sum(per[("pulser_charge_per_volt", "", "", str(s))] for s in (1, 2, 4) if code & s)
     s = per[("held_slope", str(n), "", "")]
-    return kv * one["r1"] * q * s / (2 * math.pi * one["tref"])
+    td = one["pulse_start"] + one["pulse_width"] / 2
+    return [loop_lin.params(s, q, kv, one["r1"], one["c1"], one["c2"], td, 1 / one["tref"])
+            for kv in ends]
+
+
+def read_table(path=os.path.join(ROOT, "rtl", "gm_table.sv")):
+    """The generated table as a dict {(n, band): code} (read back from rtl/gm_table.sv)."""
+    table = {}
+    with open(path) as fh:
+        for line in fh:
+            m = re.match(r"\s*6'b([01]{6}): gm = 3'd(\d);", line)
+            if m:
+                ns_code, band = int(m.group(1)[:2], 2), int(m.group(1)[2:], 2)
+                if ns_code < 3:
+                    table[(NS[ns_code], band)] = int(m.group(2))
+    if len(table) != 48:
+        raise ValueError("%s holds %d of the 48 entries (N = 24, 28, 32 by 16 bands)" % (path, len(table)))
+    return table
 
 
 def main():
@@ -93,40 +116,46 @@ def main():
     for n in NS:
         chosen = {}
         for band in range(16):
-            best = None
+            cands = []
             for code in range(1, 8):
-                fcs = {c: crossover(one, per, n, band, code) for c, (one, per) in figs.items()}
-                fcs = {c: f for c, f in fcs.items() if f is not None}
-                if not fcs:
+                res = {}
+                for c, (one, per) in figs.items():
+                    ps = loops(one, per, n, band, code)
+                    if ps is not None:
+                        res[c] = [(loop_lin.bandwidth(p), loop_lin.peaking(p)) for p in ps]
+                if not res:
                     break
-                worst = max(abs(math.log(f / TARGET)) for f in fcs.values())
-                if best is None or worst < best[0]:
-                    best = (worst, code, fcs)
-            if best is not None:
-                chosen[band] = best
+                bws = [bw for r in res.values() for bw, _ in r]
+                ok = all(bw is not None and 3e6 <= bw <= 8e6 for bw in bws) and \
+                    all(pk <= 2.0 for r in res.values() for _, pk in r)
+                worst = max(abs(math.log(bw / TARGET)) if bw else 99.0 for bw in bws)
+                cands.append((not ok, worst, code, res))
+            if cands:
+                chosen[band] = min(cands)
         if not chosen:
             sys.exit("gm_table: no band holds N = %d at any corner given" % n)
         for band in range(16):
             if band in chosen:
-                table[(n, band)] = chosen[band][1]
-                fcs = chosen[band][2]
-                spread = all(3e6 <= f <= 8e6 for f in fcs.values())
+                bad, _, code, res = chosen[band]
+                table[(n, band)] = code
                 report.append("N = %d band %2d: code %d: %s%s" % (
-                    n, band, chosen[band][1],
-                    ", ".join("%s %.2f MHz" % (c, f / 1e6) for c, f in sorted(fcs.items())),
-                    "" if spread else "  (one code can't hold 3 to 8 MHz here)"))
+                    n, band, code,
+                    "; ".join("%s %s" % (c, ", ".join("%.2f MHz %.2f dB" % (bw / 1e6 if bw else float("nan"), pk)
+                                                      for bw, pk in r)) for c, r in sorted(res.items())),
+                    "  (no code holds 3 to 8 MHz and 2 dB at both ends of the window here)" if bad else ""))
             else:
                 near = min(chosen, key=lambda b: (abs(b - band), b))
-                table[(n, band)] = chosen[near][1]
+                table[(n, band)] = chosen[near][2]
     lines = ["`timescale 1ns/1ps",
              "// gm_table: the pulser's gm code from N (nsel) and the band in use (the second review,",
              "// case 3). GENERATED by model/gm_table.py from the model bench's block figures at " +
              ", ".join(sorted(corners)) + "",
              "// (model/figures/" + ", model/figures/".join("%s.csv" % c for c in sorted(corners)) +
              "): do not edit; run the",
-             "// script again. Each entry puts the loop's crossover K_vco R1 q(code) S / (2 pi Tref)",
-             "// nearest 5 MHz (the plan's design point) at the worst corner where the band holds",
-             "// N fref; a band that holds it at no corner takes its nearest such band's entry.",
+             "// script again. Each entry keeps the loop's bandwidth (model/loop_lin.py) within 3 to",
+             "// 8 MHz with at most 2 dB of peaking at both ends of the band's lock window at every",
+             "// corner where the band holds N fref, nearest 5 MHz (the plan's design point); a band",
+             "// that holds it at no corner takes its nearest such band's entry.",
              "// nsel = 2'b11 (refused by the logic) reads as N = 32.",
              "module gm_table (input logic [1:0] nsel, input logic [3:0] band, output logic [2:0] gm);",
              "  always_comb begin",
