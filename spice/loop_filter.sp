@@ -1,4 +1,4 @@
-* loop_filter: passive loop filter on vctrl, and the preset of vctrl to ~0.43 vdd.
+* loop_filter: passive loop filter on vctrl, and the preset of vctrl to ~0.29 vdd.
 * R1 (rppd) in series with C1 (cap_cmim) to vss sets the zero; C2 (cap_cmim) from vctrl to vss
 * the higher pole (C2 = C1/20). Preset (1.8 V high) closes an sg13_hv switch from vctrl to a
 * divider of vdd; the divider's own foot switch opens when preset is low, so it draws nothing
@@ -12,12 +12,12 @@ XC1B n1 vss cap_cmim w=81.6u l=81.6u ; C1, second quarter
 XC1C n1 vss cap_cmim w=81.6u l=81.6u ; C1, third quarter
 XC1D n1 vss cap_cmim w=81.6u l=81.6u ; C1, fourth quarter
 XC2 vctrl vss cap_cmim w=36.5u l=36.5u ; C2 = 2 pF = C1/20
-* ---- preset: vctrl -> ~0.78 V through a divider that draws only while preset is high ----
-XRPA vdd pm vss rppd w=1u l=44.3u b=0 ; 11.6 kohm top: pm ~ 0.433 vdd = 0.78 V, the middle of the varactor's steep part at typ (tuning bench)
-XRPB pm pf vss rppd w=1u l=33u b=0 ; 8.6 kohm bottom (+ ~0.3 kohm of XSPF): ~88 uA in preset
+* ---- preset: vctrl -> ~0.52 V through a divider that draws only while preset is high ----
+XRPA vdd pm vss rppd w=1u l=55.7u b=0 ; 14.6 kohm top: pm ~ 0.29 vdd = 0.52 V, the middle of the sliced varactor's linear part at typ (design note "ring: distributed-bias varactor")
+XRPB pm pf vss rppd w=1u l=21.5u b=0 ; 5.6 kohm bottom (+ ~0.3 kohm of XSPF): ~88 uA in preset, as before
 XSPF pf preset vss vss sg13_hv_nmos w=4u l=0.45u ; foot switch: divider off when preset is low
 XSPV vctrl preset pm vss sg13_hv_nmos w=8u l=0.45u ; preset transmission gate, NMOS half
-XSPP vctrl presb pm vdd sg13_hv_pmos w=16u l=0.45u ; PMOS half: at 0.8 to 0.9 V neither half alone conducts well
+XSPP vctrl presb pm vdd sg13_hv_pmos w=16u l=0.45u ; PMOS half: keeps the gate low-ohmic over the whole vctrl range it may be pulled to
 XIPP presb preset vdd vdd sg13_hv_pmos w=1u l=0.45u ; preset inverse
 XIPN presb preset vss vss sg13_hv_nmos w=0.5u l=0.45u ; preset inverse
 * ---- estimated wire capacitance ----
