@@ -6,13 +6,14 @@ returns the figures that the behavioural model (model/) takes:
   ring()     K_vco of every band: the ring's period T(band, vctrl) = pb[band] + pv(vctrl),
              pv(vctrl) = - sum over k = 0..24 of ak/2 (1 + tanh((vctrl - vk)/w)), slices
              centred every 50 mV from 0.3 to 1.5 V (model/ring_phase.va), fitted to
-             two bands (0 and 15) with the IP's own taps under a slow vctrl ramp from 0.3 to
+             two bands (0 and 15) with the IP's own taps and bias (bias_cgm) under a slow vctrl ramp from 0.3 to
              1.5 V over RING_TRAMP, 60 ns (20 mV/ns: 4 to 9 cycles a 50 mV, a slice's
              width; at typ the slices' fit left 0.114 ps of largest residual, model bench
              run of 2026-12-23; the earlier three-step fit's ramp of 100 ns moved the periods
              by 0.06 ps against 60 ns), and pb from all 16
-             bands at 1.5 V with the taps' estimate (16 fF a node), shifted by the taps' own
-             period shift (the mean of the two ramped bands'; band_ps is their difference)
+             bands at 1.5 V with the taps' estimate (16 fF a node) and an ideal 300 uA, shifted
+             by the taps' and the bias's own period shift (the mean of the two ramped bands';
+             band_ps is their difference)
   sampler()  iso_buf and ss_sampler: the held difference against the ring's phase at the
              sampling instant, for each N's frequency (Fourier series to the third harmonic),
              its falling zero (the lock point), slope there and peak (its saturation)

@@ -7,7 +7,9 @@
 * cycle, 20 ps edges.
 * loop_filter: X1 with preset low, driven by a 1 A AC current at vctrl (1 Gohm to vc holds its
 * DC level), so v(v1) is its impedance; X2 with preset high and vctrl forced by a source swept
-* from 0.3 to 1.5 V: the preset's level (no current) and its resistance there.
+* from 0.3 to 1.5 V: the preset's level (no current) and its resistance there. The preset's
+* replica takes the ring's bias node: bias_cgm's ring output into three diodes as the ring's
+* stages have (an npn13G2 and 980 ohm of rppd each, spice/ring_stage.sp), as in the IP.
 
 .param vc = 0.8
 .param w1 = 0.3n
@@ -28,20 +30,32 @@ Vph preh 0 {vdd}
 Iac 0 v1 DC 0 AC 1
 Rdc v1 vdc 1G
 Vdc vdc 0 {vc}
-X1 vdd v1 0 prel loop_filter
+Ven en 0 {vdd}
+Xbias vdd 0 en ibr ib1 ib2 ib3 ib4 ib5 ib6 bias_cgm
+Vib1 ib1 0 0.9
+Vib2 ib2 0 0.9
+Vib3 ib3 0 0.9
+Vib4 ib4 0 0.9
+Vib5 ib5 0 0.9
+Vib6 ib6 0 0.9
+XQB ibr ibr eb 0 npn13G2 Nx=3 ; the three stages' mirror diodes (XQB, Nx=1 each)
+XRB eb 0 0 rppd w=3u l=3.5u ; their emitter rppd (980 ohm each) in parallel
+X1 vdd v1 0 prel ibr loop_filter
 Vf v2 0 {vc}
-X2 vdd v2 0 preh loop_filter
+X2 vdd v2 0 preh ibr loop_filter
 
 .tran {tstep} {4*tcyc} 0 {tstep}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* the preset's sweep first: run after the transient, its first point took the transient's end as
+* its starting guess and bias_cgm settled at 2 mA an output (model bench, typ, 2026-12-23)
+dc vf 0.3 1.5 0.05
+print i(vf)
 run
 wrdata model_cp.dat i(vo)
 ac dec 20 1e4 1e10
 wrdata model_lf_ac.dat vr(v1) vi(v1)
-dc vf 0.3 1.5 0.05
-print i(vf)
 .endc
 .end

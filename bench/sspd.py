@@ -171,7 +171,9 @@ def ac_lf_deck(vdd, dvdd):
     s += ".model swini sw vt=0.5 vh=0.01 ron=10 roff=1e12\n"
     s += "Sini vini vlf swc 0 swini\n"
     s += "Vddl vddl 0 {vdd}\n"
-    s += "Xlf vddl vlf 0 preset loop_filter\n"
+    # the preset's replica reads the ring's bias node: 300 uA into three diodes as the stages have
+    s += "Iibr vdd ibr 300u\nXQB ibr ibr eb 0 npn13G2 Nx=3\nXRB eb 0 0 rppd w=3u l=3.5u\n"
+    s += "Xlf vddl vlf 0 preset ibr loop_filter\n"
     s += ".control\n"
     s += "ac lin 1 %g %g\n" % (F_IN, F_IN)
     s += "let iso = vdb(o9p,o9n) - vdb(in9p,in9n)\n"

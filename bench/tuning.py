@@ -104,7 +104,8 @@ def loop_filter_include(bench):
 
 def preset_vctrl(bench, out):
     """The corner's preset vctrl: loop_filter's vctrl at its operating point with preset high
-    (1.8 V logic, as lvl_up drives it) and nothing else on vctrl."""
+    (1.8 V logic, as lvl_up drives it), its replica on the ring's bias node as this bench biases
+    the ring, and nothing else on vctrl."""
     deck = "\n".join([
         "* %s bench: the preset level of vctrl (loop_filter, preset high)" % bench,
         '.include "%s"' % spicerun.env(bench, "SIGNOFF_HEADER"),
@@ -112,7 +113,12 @@ def preset_vctrl(bench, out):
     ] + loop_filter_include(bench) + [
         "Vdd vdd 0 dc {vdd}",
         "Vpr pre 0 dc {vdd}",
-        "Xlf vdd vpre 0 pre loop_filter",
+        "* the preset's replica reads the ring's bias node: 300 uA (as this bench's ring takes) into",
+        "* three diodes as the ring's stages have (npn13G2 and 980 ohm of rppd each)",
+        "Iib vdd ibr dc 300u",
+        "XQB ibr ibr eb 0 npn13G2 Nx=3",
+        "XRB eb 0 0 rppd w=3u l=3.5u",
+        "Xlf vdd vpre 0 pre ibr loop_filter",
         ".control",
         "op",
         'echo "PRESET_V $&v(vpre)"',

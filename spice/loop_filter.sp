@@ -1,10 +1,19 @@
-* loop_filter: passive loop filter on vctrl, and the preset of vctrl to ~0.29 vdd.
+* loop_filter: passive loop filter on vctrl, and the preset of vctrl to the middle of the
+* varactor's steps.
 * R1 (rppd) in series with C1 (cap_cmim) to vss sets the zero; C2 (cap_cmim) from vctrl to vss
-* the higher pole (C2 = C1/20). Preset (1.8 V high) closes an sg13_hv switch from vctrl to a
-* divider of vdd; the divider's own foot switch opens when preset is low, so it draws nothing
-* then, and its top node then sits at vdd behind an open switch.
-* Port vdd added ahead of the plan's ports (vctrl vss preset): the divider needs it.
-.subckt loop_filter vdd vctrl vss preset
+* the higher pole (C2 = C1/20). Preset (1.8 V high) closes an sg13_hv switch from vctrl to pm,
+* a replica of the ring's varactor: the varactor's slices step where vctrl is one slice
+* threshold below their ladder taps (spice/ring_stage.sp), and the taps are a copy of the ring's
+* bias current through rppd, so both move with corner (the middle of the steps sits at about
+* 0.48 V at typ, 0.41 to 0.60 V over the corners with an ideal bias: the tuning bench,
+* 2026-12-23). A divider of vdd followed neither (design note "Preset: a divider of vdd missed
+* the varactor's steps over the corners"). Here a copy of the stage's ladder (its mirror from
+* the ring's ib node) and an NMOS follower of the slices' kind (body at vss, as theirs) from its
+* top tap put pm about one slice threshold below the middle tap vt. The follower and its sink
+* draw only while preset is high; the replica ladder draws ~8 uA while the ring is biased.
+* Ports: vdd vctrl vss preset ibr (the ring's bias node, ring_vco's ib: the base line of its
+* stages' mirrors).
+.subckt loop_filter vdd vctrl vss preset ibr
 * ---- filter ----
 XR1 vctrl n1 vss rppd w=2u l=41.5u b=0 ; R1 ~5.4 kohm (260 ohm/sq x 20.75 sq + contacts): loop zero with C1
 XC1A n1 vss cap_cmim w=81.6u l=81.6u ; C1 = 4 x 10 pF = 40 pF
@@ -12,10 +21,28 @@ XC1B n1 vss cap_cmim w=81.6u l=81.6u ; C1, second quarter
 XC1C n1 vss cap_cmim w=81.6u l=81.6u ; C1, third quarter
 XC1D n1 vss cap_cmim w=81.6u l=81.6u ; C1, fourth quarter
 XC2 vctrl vss cap_cmim w=36.5u l=36.5u ; C2 = 2 pF = C1/20
-* ---- preset: vctrl -> ~0.52 V through a divider that draws only while preset is high ----
-XRPA vdd pm vss rppd w=1u l=55.7u b=0 ; 14.6 kohm top: pm ~ 0.29 vdd = 0.52 V, the middle of the sliced varactor's linear part at typ (design note "ring: distributed-bias varactor")
-XRPB pm pf vss rppd w=1u l=21.5u b=0 ; 5.6 kohm bottom (+ ~0.3 kohm of XSPF): ~88 uA in preset, as before
-XSPF pf preset vss vss sg13_hv_nmos w=4u l=0.45u ; foot switch: divider off when preset is low
+* ---- preset: a replica of the varactor's middle tap, and a slice-like follower below it ----
+XQR lr ibr er vss npn13G2 Nx=1 ; copy of the stage's ladder mirror (XQL): ~8 uA from the ring's ib node
+XRER er vss vss rppd w=0.5u l=40u ; as the stage's XREL
+XMRD lr lr vdd vdd sg13_hv_pmos w=10u l=2u m=16 ; as the stage's XMLD
+XMRM rt lr vdd vdd sg13_hv_pmos w=10u l=2u m=16 ; as the stage's XMLM: same drop, same current
+XRR0 rr1 vss vss rppd w=0.5u l=204u ; as the stage's XRL0 (tap r1)
+XRR1 rr2 rr1 vss rppd w=0.5u l=24.6u ; as XRL1 (r2)
+XRR2 rr3 rr2 vss rppd w=0.5u l=24.6u ; as XRL2 (r3)
+XRR3 vt rr3 vss rppd w=0.5u l=12.3u ; half of XRL3: vt halfway from r3 to r4, the middle of the six taps (a probe point)
+XRR4 rr4 vt vss rppd w=0.5u l=12.3u ; the other half (r4)
+XRR5 rr5 rr4 vss rppd w=0.5u l=24.6u ; as XRL4 (r5)
+XRR6 rt rr5 vss rppd w=0.5u l=24.6u ; as XRL5 (r6, the top)
+XCR rt vss cap_cmim w=10u l=10u ; 150 fF: holds the follower's gate against its kick when preset switches
+XMF vdd rt fs vss sg13_hv_nmos w=100u l=3u ng=10 ; follower of the slices' kind (L = 3u as theirs, body at vss: the same body effect), gate on the top tap; W sets its Vgs at the sink's ~40 uA (with fs as the preset alone: 0.478 / 0.584 / 0.411 V at typ / slow_hot / fast_cold, operating point with bias_cgm and ring_vco, 2026-12-23; W = 40u: 0.41 / 0.50 / 0.35)
+XRFS fs pf vss rppd w=1u l=46u b=0 ; ~12 kohm sink: ~40 uA at 0.48 V
+* the follower alone moved about 1.5 times as far over the corners as the steps' middle (model
+* bench's searches, 2026-12-23: middle ~0.48 / 0.555 / 0.44 V), so pm takes two thirds of it and
+* one third of a divider of vdd (vdd moves the other way, 1.71 V at slow_hot, 1.89 at fast_cold)
+XRFM fs pm vss rppd w=1u l=36.5u b=0 ; ~9.5 kohm: with the follower's ~0.9 kohm, weight 0.66 against the divider's 20 kohm
+XRPA vdd pm vss rppd w=1u l=320u b=0 ; ~83 kohm top of the divider: 0.24 vdd open-circuit, 20 kohm Thevenin with XRPB
+XRPB pm pf vss rppd w=1u l=101u b=0 ; ~26 kohm bottom, to the foot switch: the divider draws only in preset. pm: 0.471 / 0.538 / 0.433 V (same operating point)
+XSPF pf preset vss vss sg13_hv_nmos w=4u l=0.45u ; foot switch: follower's sink and the divider off when preset is low (~60 uA through it)
 XSPV vctrl preset pm vss sg13_hv_nmos w=8u l=0.45u ; preset transmission gate, NMOS half
 XSPP vctrl presb pm vdd sg13_hv_pmos w=16u l=0.45u ; PMOS half: keeps the gate low-ohmic over the whole vctrl range it may be pulled to
 XIPP presb preset vdd vdd sg13_hv_pmos w=1u l=0.45u ; preset inverse
@@ -23,6 +50,8 @@ XIPN presb preset vss vss sg13_hv_nmos w=0.5u l=0.45u ; preset inverse
 * ---- estimated wire capacitance ----
 Cwn1 n1 vss 10f ; ~100 um of wide Metal across the C1 array
 Cwpm pm vss 2f ; ~20 um
+Cwfs fs vss 2f ; ~20 um
+Cwrt rt vss 2f ; ~20 um along the replica ladder
 Cwpf pf vss 1f ; ~10 um
 Cwpb presb vss 1f ; ~10 um
 .ends loop_filter

@@ -35,7 +35,7 @@ xiso vdd vss o1p o1n isop ison ib_iso iso_buf
 xsmp vdd vss isop ison clk_s hp hn ss_sampler
 xpul vdd vss hp hn clk_s ensh g2h g1h g0h vctrl ib_pul ss_pulser
 xcmp vdd dvdd vss hp hn clk_s cmp ss_cmp
-xlf vdd vctrl vss presh loop_filter
+xlf vdd vctrl vss presh ib_ring loop_filter
 
 * frequency helper
 * The divider counts the ring crossing that the sampler locks to: the sampler locks on the

@@ -12,3 +12,7 @@ one whose top is below the target.
 **Fix**: the loop filter's preset divider moved from vdd/2 to 0.433 vdd (0.78 V at typ, 0.74 V
 slow_hot, 0.82 V fast_cold), the middle of the steep part. The distributed-bias varactor of the
 plan, still to come, is the fix at the root.
+
+**Since** (2026-12-23): the sliced varactor moved the steep part to about 0.3 to 0.7 V, and the
+preset now comes from a replica of the varactor (design note "Preset: a divider of vdd missed
+the varactor's steps over the corners").

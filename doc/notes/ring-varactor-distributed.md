@@ -60,3 +60,7 @@ hold the steps in place; not done.
 near vctrl 0.45 to 0.62 V at typ, while loop_filter presets vctrl to 0.433 vdd (0.78 V), on
 the flat top of every band. The preset should move to the middle of the curves (about
 0.29 vdd, 0.52 V at typ) and the pulser must hold its gain down to about 0.3 V.
+
+**Followed up** (2026-12-23): the preset moved first to 0.29 vdd, then to a replica of this
+varactor in loop_filter (design note "Preset: a divider of vdd missed the varactor's steps over
+the corners").
