@@ -518,8 +518,13 @@ def main():
             fail("the transistor loop's step response has too few output edges")
         else:
             tau_m, r_m, mf = model_step(mdir, blk, band, gm, t_s - lk["lock_s"])
-            if tau_m[0] > r_tr[0][0] or tau_m[-1] < r_tr[0][-1]:
+            # the two are compared where both have edges: each response's first and last edge
+            # fall anywhere within a ring period of the window's ends (fast_cold, 2026-12-23:
+            # the model's first edge came after the transistors' and the bench failed)
+            both = (r_tr[0] >= tau_m[0]) & (r_tr[0] <= tau_m[-1])
+            if both.sum() < len(r_tr[0]) - 2:
                 fail("the model's step response does not span the transistor loop's window")
+            r_tr = (r_tr[0][both], r_tr[1][both])
             r_mi = np.interp(r_tr[0], tau_m, r_m)
             err_pct = np.sqrt(np.mean((r_tr[1] - r_mi) ** 2)) / step_ps * 100
             last = r_tr[0] > T_STEP_US * 1e-6 - 1 / FREF

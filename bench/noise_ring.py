@@ -131,9 +131,13 @@ def isf(band, vctrl, fvco):
         shift.append(-2 * np.pi * f * (d - prev))              # a later crossing: phase lost
         settle.append(abs(last2[1] - last2[0]))
         prev = d
-        c = rr[rr < centres[k]]
+        # the kick's phase on the kicked ring's own cycle: its last crossing before the kick
+        # (the copy's lags it by the phase the earlier kicks left, up to ~0.005 cycle by the
+        # last kick, which moved the late kicks along the steep part of Gamma: design note
+        # "Noise: the kick phases read on the copy's cycle")
+        c = ra[ra < centres[k]]
         if not len(c):
-            fail("kick %d: no crossing of the copy before it" % k)
+            fail("kick %d: no crossing of the kicked ring before it" % k)
         x.append(np.mod((centres[k] - c[-1]) * f, 1.0))
     shift, x = np.array(shift), np.array(x)
     gam = shift / charge                                        # rad/C

@@ -66,7 +66,7 @@ def deck(vdd, band, vctrl, tag):
         chain.append("Ib%d vdd ibc%d dc 100u" % (k, k))
         chain.append("XC%d vdd 0 %sp %sn %sp %sn vctrl ibc%d ring_stage" % (k, i, i, o, o, k))
         chain.append("XK%d vdd 0 %sp %sn b0 b1 b2 b3 cap_bank" % (k, o, o))
-        chain.append("XT%d vdd 0 %sp %sn ring_tap iso=1 div=1" % (k, o, o))
+        chain.append("XD%d vdd 0 %sp %sn ring_tap iso=1 div=1" % (k, o, o))
     return "\n".join([
         "* ring bench: broken-out loaded stage (ac) and the ring (tran), band %d, vctrl %.4f V"
         % (band, vctrl),

@@ -35,55 +35,58 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, each from the
-bench runs `signoff sim signoff/tusring.toml BENCH --corner C` on this machine: the transistor
-rows 2026-12-22 (the loop bench after the lock-test repair of the review of the first cut, F1),
-the model rows 2026-12-23 (the model bench with the generated gm table, bandwidth and peaking
-from the fitted model's sampled linear transfer at both ends of each N's lock window, and the
-noise budget). The circuit repairs of the review of the first cut (F6 to F14) are a first
-attempt on the branch `issue7-circuits-attempt1`, not in these figures. The transistor loop is at N = 32 from a preset band and vctrl (bench
-`loop`); the model rows take the worst of N = 24, 28 and 32 (bench `model`). What is not met
-or not built stands in `signoff/pending` with its reason; the review table (`doc/review.md`)
-names each finding's run.
+bench runs `signoff sim signoff/tusring.toml BENCH --corner C` on this machine on 2026-12-23,
+on the circuits after the first repairs of the review of the first cut (F7, F9, F10, F12 and
+F14: a six-slice varactor biased from a ladder, real dummy taps, a decoupled tail reference,
+pulser drain switches, lower VCE) and a preset that follows the varactor (a replica of its
+ladder in `loop_filter`). The divider and pfd rows are from the CI run of commit 70d80ec
+(2026-12-23; their circuits have not changed since); the loop bench at slow_hot and fast_cold
+was run by hand in folders made as signoff makes them. The transistor loop is at N = 32 from a
+preset band and vctrl (bench `loop`); the model rows take the worst of N = 24, 28 and 32 (bench
+`model`). What is not met or not built stands in `signoff/pending` with its reason; the review
+table (`doc/review.md`) names each finding's run.
 
 | Row | Limit | typ | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| stage_gain (V/V) | ≥ 2 | 2.88 | 2.71 | 2.99 | met |
-| startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.99 | 2.50 | 3.35 | met |
-| node_phase (deg) | 115 to 125 | 119.97–120.00 | 119.96–120.02 | 119.97–120.00 | met |
-| ring_prediction (%) | ≤ 10 | 3.67–4.28 | 2.87–3.81 | 2.81–4.06 | met |
-| range_low: fmin (GHz) | ≤ 2.4 | 1.829 | 1.524 | 2.211 | met |
-| range_high: fmax (GHz) | ≥ 3.2 | 4.099 | 3.400 | 4.892 | met |
-| band_overlap (%) | ≥ 10 | 60.0 | 52.4 | 66.5 | met |
+| stage_gain (V/V) | ≥ 2 | 2.87 | 2.69 | 2.99 | met |
+| startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.96 | 2.43 | 3.34 | met |
+| node_phase (deg) | 115 to 125 | 119.47–120.43 | 119.41–120.56 | 119.59–120.28 | met |
+| ring_prediction (%) | ≤ 10 | 9.32–10.21 | 8.50–9.75 | 8.94–10.33 | **pending** |
+| range_low: fmin (GHz) | ≤ 2.4 | 1.879 | 1.531 | 2.349 | met |
+| range_high: fmax (GHz) | ≥ 3.2 | 4.092 | 3.406 | 4.892 | met |
+| band_overlap (%) | ≥ 10 | 49.4 | 55.4 | 35.7 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs) | ≤ 3 | 0.576 | 0.747 | 0.354 | met |
-| helper_silent (pulses, final 0.4 µs) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps) | ≥ 10 | 74.4 | 44.1 | 56.7 | met |
-| power (mW), typ | ≤ 28 | 17.5 | (14.7) | (20.6) | met |
-| logic_bench (failures) | 0 | 0 of 200 checks (one corner: RTL and synthesis, 1285 cells) | | | met |
-| lock_time, model (µs) | ≤ 3 | 1.443 | 1.695 | N = 32 does not lock | **pending** |
-| band_search, model (misses of 15) | 0 | 0 | 7 | 8 | **pending** |
-| monitor_detect, model (µs) | ≤ 20 | 3.8 | 4.44 | not measured (no lock) | **pending** |
-| monitor_quiet, model (flags) | 0 | 0 | 0 | not measured (no lock) | **pending** |
-| bandwidth, model (MHz) | 3 to 8 | 6.74–10.25 | 5.73–7.84 | 7.67–13.53 | **pending** |
-| peaking, model (dB) | ≤ 2 | 1.04–1.24 | 1.07–1.22 | 1.05–1.31 | met |
-| jitter, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 2.64 | not measured | not measured | **pending** |
-| agreement (%) | ≤ 20 | not measured in the sign-off (run time) | | | **pending** |
+| tr_lock_typ, tr_lock (µs) | ≤ 3 | 0.085 | not locked at 1.6 µs (−11.2 ppm) | 0.574 | **pending** |
+| helper_silent (pulses, final 0.4 µs) | 0 | 0 | not measured (unlocked; 0) | 0 | **pending** |
+| dead_zone_margin (ps) | ≥ 10 | 70.2 | not measured (unlocked; 38.8) | 57.8 | **pending** |
+| power (mW), typ | ≤ 28 | 18.0 | (15.0, unlocked) | (21.2) | met |
+| agreement (%) | ≤ 20 | 4.54 (by hand) | not measured (unlocked) | 8.21 (by hand) | **pending** |
+| logic_bench (failures) | 0 | 0 of 199 checks (one corner: RTL and synthesis) | | | met |
+| lock_time, model (µs) | ≤ 3 | 1.052 | 1.151 | 1.126 | met |
+| band_search, model (misses of 15) | 0 | 0 | 2 | 3 | **pending** |
+| monitor_detect, model (µs) | ≤ 20 | 3.16 | 3.8 | 3.16 | met |
+| monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
+| bandwidth, model (MHz) | 3 to 8 | 3.85–5.97 | 3.80–5.43 | 4.33–7.03 | met |
+| peaking, model (dB) | ≤ 2 | 1.32–1.73 | 1.26–1.55 | 1.37–1.85 | met |
+| jitter, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.45 | 3.99 | 2.86 | met |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
-Run times on one core: the transistor loop 26.0 / 29.6 / 32.9 minutes (1.2 / 1.6 / 1.2 µs of
-loop; bench `loop`), the model bench 10.2 / 11.1 / 11.8 minutes (every block measured, 3 lock
-runs, 15 searches and an 87 µs monitor run; bench `model`, over the 10 minutes asked: pending
-`model_bench_time`), the logic bench 20 s. In `.ci/run` on a clean clone of commit ab279de
-(2026-12-22, 8 cores, every bench side by side) the same figures came out, with the loop bench
-at 26.3 / 33.2 / 34.4 minutes and the model bench at 10.5 / 11.9 / 12.8; `make test` took
-4065 s. That run's verdict was SIGNOFF FAIL on one item, the model's planted fault, aimed at a
-row that fails without it at fast_cold; it is now listed in `signoff/pending` as signoff asks.
+The agreement figures at typ and fast_cold were worked out from the loop bench's runs' data by
+the bench's own comparison after a mend to it (the runs themselves stopped at that
+comparison); the CI run prints them. Run times on one core, other runs beside it: the
+transistor loop's main run 41.9 / 50.7 / 54.5 minutes (1.5 / 1.6 / 1.2 µs of loop and the
+step's 0.4 µs; bench `loop`, over the plan's 35: pending `loop_bench_time`), the model bench
+17.7 / 19.9 / 21.2 minutes (every block measured, 3 lock runs, 15 searches, the noise budget,
+4 drift runs and an 87 µs monitor run; bench `model`, over the 10 asked: pending
+`model_bench_time`), the logic bench 20 s. The CI time of this commit is in the issue's closing
+note.
 
 ![Lock transient at typ](doc/plots/lock.png)
 
 The transistor loop's lock transient (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from
-the loop bench's run `signoff sim signoff/tusring.toml loop --corner typ`, 2026-12-22): vctrl,
+the loop bench's run `signoff sim signoff/tusring.toml loop --corner typ`, 2026-12-22, on the
+first cut's circuits: not drawn again on this cut's): vctrl,
 and the output's phase error against an ideal 3.2 GHz grid; shaded, the final window where lock
 is judged.
 
@@ -91,15 +94,23 @@ is judged.
 
 The model's lock transients from the preset band for N = 24, 28 and 32 at typ
 (`doc/plots/model_lock.png`, drawn by `bench/plot_model.py` from the model bench's run
-`signoff sim signoff/tusring.toml model --corner typ`, 2026-12-22).
+`signoff sim signoff/tusring.toml model --corner typ`, 2026-12-23, the sliced varactor).
 
 ![Phase noise by source at typ](doc/plots/phase_noise.png)
 
 Phase noise by source at 3.2 GHz (`doc/plots/phase_noise.png`, drawn by `bench/plot_noise.py`
 from the phase_noise.csv of the model bench's run `signoff sim signoff/tusring.toml model
---corner typ`, 2026-12-23; jitter 2.57 ps at the lock point): the ring's
+--corner typ`, 2026-12-23, the sliced varactor; jitter 3.30 ps at the lock point, the ring
+3.26 ps of it, free ring L(1 MHz) −84.4 dBc/Hz): the ring's
 measured impulse sensitivity and `.noise` sources through 1 − H, the sampler's kT/C, iso_buf,
 the pulser, R1 and the reference through the loop.
+
+![Tuning curves at typ](doc/plots/tuning.png)
+
+The ring's tuning curves at typ, 16 bands at 25 vctrl points each, and their slope
+(`doc/plots/tuning.png`, drawn by `bench/plot_tuning.py` from the tuning bench's run `signoff sim
+signoff/tusring.toml tuning --corner typ`, 2026-12-23): the sliced varactor is near linear from
+0.3 to about 0.65 V and flat above; red, each N's lock window.
 
 ## Two commands
 

@@ -56,3 +56,11 @@ the shared machine, 2026-12-23; 18.5 at slow_hot and 27.4 at fast_cold on 2026-1
 the plan's 35 minutes a corner (R8). Not yet run at those lengths. What would bring them
 back: a loop that settles sooner after its last helper pulse (the settling-tail notes), so
 that T_END_US can shrink; the step's own 0.4 us is the least the comparison needs.
+
+**Met on the way** (loop bench, fast_cold, run by hand in a folder made as signoff makes it,
+2026-12-23, the sliced varactor): the transistor loop locked at 0.574 us, but the bench stopped
+with "the model's step response does not span the transistor loop's window": each response
+holds the output edges within the 0.4 us after the step, and the model's first edge fell a
+fraction of a ring period after the transistors' first. The two are now compared over the
+edges where both exist (at most one edge lost at each end of about 1280); the bench still fails
+when more are missing. Not rerun at fast_cold before the CI run.
