@@ -61,7 +61,7 @@ table (`doc/review.md`) names each finding's run.
 | helper_silent (pulses, final 0.4 µs) | 0 | 0 | not measured (unlocked; 0) | 0 | **pending** |
 | dead_zone_margin (ps) | ≥ 10 | 70.2 | not measured (unlocked; 38.8) | 57.8 | **pending** |
 | power (mW), typ | ≤ 28 | 18.0 | (15.0, unlocked) | (21.2) | met |
-| agreement (%) | ≤ 20 | 4.54 (by hand) | not measured (unlocked) | 8.21 (by hand) | **pending** |
+| agreement (%) | ≤ 20 | 4.55 | not measured (unlocked) | 8.21 | **pending** |
 | logic_bench (failures) | 0 | 0 of 199 checks (one corner: RTL and synthesis) | | | met |
 | lock_time, model (µs) | ≤ 3 | 1.052 | 1.151 | 1.126 | met |
 | band_search, model (misses of 15) | 0 | 0 | 2 | 3 | **pending** |
@@ -72,9 +72,8 @@ table (`doc/review.md`) names each finding's run.
 | jitter, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.45 | 3.99 | 2.86 | met |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
-The agreement figures at typ and fast_cold were worked out from the loop bench's runs' data by
-the bench's own comparison after a mend to it (the runs themselves stopped at that
-comparison); the CI run prints them. Run times on one core, other runs beside it: the
+The agreement figures are from the CI run of commit ee81e14 (2026-12-23), in which the loop
+bench took 50.8 / 49.2 / 53.7 minutes. Run times on one core, other runs beside it: the
 transistor loop's main run 41.9 / 50.7 / 54.5 minutes (1.5 / 1.6 / 1.2 µs of loop and the
 step's 0.4 µs; bench `loop`, over the plan's 35: pending `loop_bench_time`), the model bench
 17.7 / 19.9 / 21.2 minutes (every block measured, 3 lock runs, 15 searches, the noise budget,
