@@ -1,0 +1,432 @@
+..
+   ============================================================================
+   design_review.rst   Design review findings, fixes and status
+   ============================================================================
+
+=====================
+tusring design review
+=====================
+
+1  Reviews
+==========
+
+The plan of tusring was reviewed before any design work by reviewers who had no part in it
+and were given only the requirements and the plan. They worked concrete cases through it at
+the worst corner (headroom, range, stability and start-up with real loads, the logic's
+sequences, the run time of the longest bench), recomputed its budgets and reported only faults
+they could show with a failing case. The first and second cuts were reviewed in the same way,
+from their netlists, benches and logs and from short runs of the reviewers' own. No
+requirement was eased in any review.
+
+The reviews held so far are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 54 20
+
+   * - Review
+     - Design under review
+     - Findings
+   * - Review of the plan
+     - The first plan
+     - R1 to R8
+   * - Second review of the plan
+     - The plan after R1 to R8
+     - Cases 1 to 5
+   * - Review of the first cut
+     - The first transistor loop, locked at every corner at N = 32
+     - F1 to F14
+   * - Review of the second cut
+     - The six-slice varactor on a bias ladder, the replica preset, real dummy taps, pulser
+       drain switches and the fitted model with the logic
+     - G1 to G8
+
+The lesser remarks that a review listed below its findings are not rows of this document.
+
+2  Severity and status
+======================
+
+A finding is graded as its review graded it where the review did so. R1 to R8 passed that
+review's bar for serious faults, and G1 to G8 carry their own grade. The other findings are
+graded here by their effect. A finding is serious when a row of the specification can fail or
+be judged wrongly because of it, or when a device leaves the PDK's limits. It is minor when a
+margin, a budget or a test falls short while the rows still hold.
+
+The status words have the meanings given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Status
+     - Meaning
+   * - Met
+     - The fix is in the design and its test passes at every corner it names.
+   * - Built
+     - The fix is in the design, and its effect is not measured on its own.
+   * - Open
+     - The fix is not made, not complete, or not run at every corner. An open finding that
+       a row or a cell of the specification depends on stands in the pending list that CI
+       prints (``signoff/pending``) under the key given in its row.
+
+3  Runs
+=======
+
+Every figure in the status column of section 4 names the run that made it. The figures of a
+failing case are those its review gave. Figures at three corners read typ / slow_hot /
+fast_cold. The runs are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - What was run
+   * - *bench*, 2026-12-22
+     - ``signoff sim signoff/tusring.toml BENCH --corner C`` at each corner on this machine,
+       on the circuits of the first cut.
+   * - *bench*, 2026-12-23
+     - The same command on the circuits of the second cut. The loop bench at slow_hot and
+       fast_cold was run in folders made as ``signoff`` makes them, with other runs beside it.
+   * - CI run of 70d80ec
+     - ``signoff run`` on every configuration at commit 70d80ec. The divider and pfd circuits
+       have not changed since.
+   * - CI run of ee81e14
+     - ``signoff run`` on every configuration at commit ee81e14.
+   * - tests, 2026-12-22
+     - ``python3 tests/run.py``, the project's own cases in ``tests/cases/``.
+
+4  Findings
+===========
+
+The findings of the four reviews are given in the table below, with their status as of
+commit f1989af.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 21 7 22 18 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - At slow_hot, N = 32, a 130 ps dead zone and a +50 ps residual leave the helper letting
+       go 180 ps from the lock point, so the sampler pulls toward the neighbouring edge and
+       the helper pulls back every cycle.
+     - Serious
+     - iso_buf and the divider tap one node pair, clk_d passes a replica of the divider path,
+       and the dead zone is biased to 55 to 100 ps. The margin rule is
+       \|ε\| + 10 ps ≤ DZ and DZ + \|ε\| + 10 ps ≤ T/2.
+     - Row ``dead_zone_margin`` (loop bench), row ``dead_zone`` (pfd bench), start benches
+       ``loop_dzp`` and ``loop_dzn`` (±DZ, N = 32).
+     - Open at slow_hot. Margin 70.2 ps at typ and 57.8 ps at fast_cold, not measured at
+       slow_hot because the loop is not locked (loop bench, 2026-12-23). Dead zone 77 / 103 /
+       61 ps (CI run of 70d80ec). The ±DZ starts locked at every corner on the first cut
+       (start benches, 2026-12-22). Pending ``dead_zone_margin``.
+   * - R2
+     - At fast_cold the PDK moves the ring by about ×1.25, so a 2.0 GHz bottom band lands
+       near 2.5 GHz, and at slow_hot a 4.0 GHz top falls to 3.2 GHz.
+     - Serious
+     - A typical range of 1.85 to 4.1 GHz (capacitance ratio of at least 2.2).
+     - Rows ``range_low``, ``range_high``, ``band_overlap`` (tuning bench).
+     - Met. fmin 1.879 / 1.531 / 2.349 GHz, fmax 4.092 / 3.406 / 4.892 GHz, overlap
+       49.4 / 55.4 / 35.7 % (tuning bench, 2026-12-23). The tuning bench's ring ran up to
+       4.6 % faster than the same band in the loop on the first cut (tuning and loop benches,
+       2026-12-22), which is not yet taken into these rows.
+   * - R3
+     - At typ, N = 32, the search tries bands up to 4 GHz, so the TSPC sees 1.0 GHz
+       (about 1.3 GHz at fast_cold), misses edges and drives the search to the fastest band.
+     - Serious
+     - The divider path counts right up to 1.1 × f_top / 4 at each corner from any initial
+       state.
+     - Row ``divider_range`` (divider bench: top band at the fast end of vctrl, every
+       initial state, nsel switched mid-count).
+     - Met. 0 miscounts at every corner (CI run of 70d80ec).
+   * - R4
+     - At fast_cold, N = 24, locked near a band edge, the loop gain falls to 0.15 to 0.32 of
+       nominal, giving 1 to 1.7 MHz of bandwidth and 2.2 to 3 dB of peaking.
+     - Serious
+     - Constant-swing tails, an rppd-degenerated transconductor, a timed pulse, a
+       distributed-bias varactor, lock in the band's central half, and the loop-gain product
+       held within 2.2:1.
+     - Rows ``bandwidth``, ``peaking`` (model bench, each N at both ends of its lock window).
+     - Met. Bandwidth 3.85–5.97 / 3.80–5.43 / 4.33–7.03 MHz, peaking 1.32–1.73 / 1.26–1.55 /
+       1.37–1.85 dB (model bench, 2026-12-23). The gm table has no code left below its
+       entries (G6).
+   * - R5
+     - In lock divclk sits a fixed 100 to 200 ps after clk_l, so a clk_l sampler of it goes
+       metastable, and the picosecond act pulses are missed.
+     - Serious
+     - Counters clocked by divclk, results crossed by synchronisers in Gray code, act sticky
+       in the pfd until act_clr, and divclk an asynchronous clock in the constraints.
+     - Logic bench, group ``edges`` (divclk edges at 0, ±10 and ±100 ps from clk_l, a
+       100 ppm sweep); the monitor rows on the model through d_cosim.
+     - Met for the RTL. 0 failures in 199 checks (logic bench, 2026-12-23). The RTL runs
+       without delays, so the bench shows the Gray-code count and its one-count bound, not
+       metastability.
+   * - R6
+     - A 4-step search on 64-cycle counts stops up to a step from the target, where a band
+       with 10 % overlap reaches only about ±3 %, and drift over temperature adds 3 %.
+     - Serious
+     - A final step that counts the found band and its nearer neighbour over 512 cycles each,
+       a varactor ΔC of about two bank LSBs, and a preset band register for each N.
+     - Row ``band_search`` (model with the logic, 15 searches a corner over targets across a
+       band step); logic bench, group ``search``; a model run locked at −40 °C and ramped to
+       125 °C.
+     - Open. 0 / 2 / 3 of 15 searches miss, each at an end of the range (model bench,
+       2026-12-23). 0 misses in 81 searches of the logic bench (logic bench, 2026-12-22). The
+       temperature ramp is not built. Pending ``band_search``.
+   * - R7
+     - Lock falls inside the first monitor window, which flags, and the re-search that
+       follows is shorter than a window, so every window flags again.
+     - Serious
+     - The window restarts at lock and at every sequencer state change, only a window begun
+       in lock may flag, and the lock detector keeps its own count.
+     - Row ``monitor_quiet`` (the logic on the model: lock, a 0.5 % error, re-lock, the first
+       window after it); logic bench, group ``monitor``.
+     - Met. No false flag at any corner, and a 0.5 % error flagged in 3.16 / 3.8 / 3.16 µs
+       (model bench, 2026-12-23).
+   * - R8
+     - Three corners of 5 µs at 50 steps a 3.2 GHz cycle, with about 350 PSP and 60 HBT
+       devices, take over two hours.
+     - Serious
+     - Start from a preset band and vctrl, lock within 1.5 µs, compare a reference step, at
+       most 35 minutes a corner on one core, and no planted fault on the loop bench.
+     - The loop and model benches' ``run_min`` at every corner; the CI log's time.
+     - Open. Loop bench 50.8 / 49.2 / 53.7 minutes (CI run of ee81e14). Model bench 21.3 /
+       24.6 / 25.7 minutes, against 10 (model bench, 2026-12-23). Pending
+       ``loop_bench_time``, ``model_bench_time``.
+   * - Case 1
+     - The helper is too weak to pull the loop off a wrong ring edge.
+     - Serious
+     - A helper pulse at 0.7 T carries more charge than the sampler's peak, while one at the
+       dead zone's edge moves the phase by less than the dead zone.
+     - Start benches ``loop_dzp``, ``loop_dzn``, ``loop_t7p``, ``loop_t7n``, ``loop_tp``,
+       ``loop_tn`` (``make starts``: ±DZ, ±0.7 T and ±T at N = 32).
+     - Open. Locked from every start at every corner on the first cut (start benches,
+       2026-12-22). Not run on the second cut, nor at N = 24 and 28. Pending
+       ``review2_case1_phase_sweep``.
+   * - Case 2
+     - A real frequency error drops lock before the monitor can flag it.
+     - Serious
+     - The window running when act raises loss of lock goes on and may flag, and the
+       sequencer waits for its verdict before a re-search.
+     - Logic bench, group ``monitor``; row ``monitor_detect`` (model).
+     - Met. A 0.5 % error flagged in 3.16 / 3.8 / 3.16 µs (model bench, 2026-12-23), and in
+       3.2 to 9.6 µs at three window positions and both signs (logic bench, 2026-12-22).
+   * - Case 3
+     - The loop-gain budget leaves out the change of K_vco over process.
+     - Serious
+     - A 3-bit gm code from a table indexed by N and the band in use, generated by
+       ``model/gm_table.py`` from the model bench's block figures at the three corners.
+     - Logic bench, group ``regs`` (gm equals the table); rows ``bandwidth``, ``peaking``
+       (model bench, same table).
+     - Met. Every entry holds 3.70 to 7.39 MHz at both ends of the lock window at every
+       corner where its band holds N fref (model bench, 2026-12-23). Every entry is code 1
+       (G6).
+   * - Case 4
+     - At N = 24 the bands are too narrow to hold lock over drift.
+     - Serious
+     - A varactor ΔC of 3.5 bank LSBs, or a re-centring step in the logic.
+     - Model bench, drift runs (N = 32, the band at each end of its lock window, 5 % of
+       drift each way; ``drift_held_pct``).
+     - Open. 2.73 / 4.01 / 2.04 % held (model bench, 2026-12-23). Both misses drift down
+       from the window's high end, where the varactor's linear part ends. There is no
+       re-centring step, and N = 24 is not run. Pending ``review2_case4_drift``.
+   * - Case 5
+     - A lost reference stops clk_l while the pfd holds its down output, and nothing reports
+       it.
+     - Minor
+     - A divclk-domain watchdog drops the lock pin.
+     - Logic bench, groups ``refloss`` and ``watchdog``.
+     - Met. The lock pin falls 264 ns (clk_l stopped low) and 319 ns (stopped high) after
+       the reference stops, with no false alarm for divclk from 45 to 210 MHz (logic bench,
+       2026-12-22).
+   * - F1
+     - A steady 50 ppm error reads locked at 0.875 µs, because the error is taken against
+       its own mean and only ±10 ps is asked.
+     - Serious
+     - In the final window a fitted error above 10 ppm, or any slip, reads as not locked.
+     - Cases ``lock_*`` on synthetic edges; the lock rule of the loop and model benches.
+     - Met. The 12 and 50 ppm drifts and both slips read not locked, the clean lock and the
+       5 ppm drift read locked (tests, 2026-12-22).
+   * - F2
+     - A helper pulse moves the moment of lock past itself, so a slow limit cycle reads
+       ``helper_pulses`` = 0.
+     - Serious
+     - Pulses are counted over the fixed final window.
+     - Case ``lock_late_limit_cycle``; the loop bench's count over the final 0.4 µs.
+     - Met. The case reads 1 pulse and not locked (tests, 2026-12-22). 0 pulses in the final
+       window at typ and fast_cold (loop bench, 2026-12-23).
+   * - F3
+     - The divider bench's ``residual_ps`` adds constants from other runs and does not move
+       when the sampler changes.
+     - Minor
+     - The figure is dropped, and the loop bench measures the residual in place.
+     - Divider bench.
+     - Met. Removed in commit 19fd5c2.
+   * - F4
+     - A pfd that passes at 70 ps, fails from 80 to 120 ps and passes again reports a 70 ps
+       dead zone, and the margin takes one side for both terms.
+     - Serious
+     - A non-monotonic pfd fails the row. DZ − \|ε\| takes the smaller side and
+       T/2 − DZ − \|ε\| the larger.
+     - pfd bench (``dz_monotonic``); cases ``pfd_monotonic``, ``pfd_hole_80_120``,
+       ``pfd_hole_5ps``.
+     - Met. Monotonic at every corner, dead zone 77 / 103 / 61 ps (CI run of 70d80ec). A
+       non-monotonic pfd prints no ``dz_ps`` (tests, 2026-12-22).
+   * - F5
+     - K_vco and the ring fit are taken at vctrl 0.9 V, while the filter presets to 0.78 V
+       at typ.
+     - Serious
+     - K_vco and the fit are measured at the corner's preset and at each N's lock point.
+     - Tuning bench and ring bench at the preset and the lock points; model bench, K_vco of
+       every band across vctrl.
+     - Met. At N = 32, K_vco at the preset and the lock point is 1688 / 1692, 1248 / 1481
+       and 1487 / 1806 MHz/V (tuning bench, 2026-12-22).
+   * - F6
+     - The charge per held millivolt is 0.213 / 0.286 / 0.185 fC, −23 % / +50 % against the
+       ±15 % the loop gain allows.
+     - Serious
+     - The pulse's start and end timed through one path, or the delay biased.
+     - sspd bench, charge per held mV.
+     - Open. 0.200 / 0.245 / 0.194 fC at vctrl 0.5 V, +22 % at slow_hot (sspd bench,
+       2026-12-23). Two attempts with a second ramp failed (design note "Pulser: a second
+       ramp to time the pulse's start ended the pulse after the hold"). A third, with the ramp ending
+       at an npn13G2's VBE, gave −4.6 / +2.9 / +1.8 % of the mean outside the main line
+       (sspd bench, 2026-12-23, commit 12d8855) and is not run in the loop or the model.
+       Pending ``review1_F6_pulse_width``.
+   * - F7
+     - At slow_hot the idle pulser leaks 1.84 µA into vctrl at 1.4 V, most of the dead-zone
+       margin in static offset.
+     - Serious
+     - A drain switch on every segment, open outside the pulse.
+     - sspd bench, vctrl swept from 0.3 to 1.5 V.
+     - Met. At most 0.104 / 0.152 / 0.060 fC outside the pulse window (sspd bench,
+       2026-12-23).
+   * - F8
+     - The comparator moves the hold nodes by up to 5.3 mV inside the pulse with the sign of
+       its decision, about 0.5 ps of dither.
+     - Minor
+     - Decide after the pulse, or buffer the comparator off the hold capacitors.
+     - sspd bench, ``cmp_kick_mv``.
+     - Open. 0.475 / 0.464 / 0.906 mV (sspd bench, 2026-12-23). The comparator is
+       unchanged, and the noise budget counts its kick as zero. Pending
+       ``review1_F8_cmp_kick``.
+   * - F9
+     - bias_cgm's Q3 runs at a VCE of 1.624 V at fast_cold, over the npn13G2 model's 1.6 V.
+     - Serious
+     - About 34 kΩ of rppd in Q3's collector, about 0.2 V of rppd drop on the collectors of
+       iso_buf's followers, and each block's worst VCE printed.
+     - Bias bench, worst VCE of each block.
+     - Met. bias_cgm 1.280 / 1.036 / 1.405 V, iso_buf 1.186 / 1.145 / 1.199 V, ring 0.947 /
+       0.908 / 1.041 V (bias bench, 2026-12-23).
+   * - F10
+     - Ideal capacitors stand in for the taps on ring node pairs 2 and 3.
+     - Serious
+     - Real dummy taps (``ring_tap``), and node phase measured again.
+     - Ring bench, ``node_phase``.
+     - Met. 119.47–120.43 / 119.41–120.56 / 119.59–120.28 deg (ring bench, 2026-12-23).
+   * - F11
+     - At band 4, typ, +10 mV of vdd moves the ring by −3.1 MHz, as much as +10 mV of vctrl.
+     - Minor
+     - Bias the varactors from the nodes' common mode or a quiet replica, and hold
+       \|df/dvdd\| within 200 MHz/V.
+     - Tuning bench, ``push_mhz_per_v`` at each N's lock point.
+     - Open. −65 to −100 / −145 to −220 / −56 to −106 MHz/V, over 200 at slow_hot, N = 32
+       (tuning bench, 2026-12-23). Pending ``review1_F11_pushing``.
+   * - F12
+     - One bare 1 fF node carries the tail mirror reference of all three stages.
+     - Minor
+     - 1 kΩ of rppd into 2 pF of cap_cmim on each stage's tail base line.
+     - The ring's measured noise (F13).
+     - Built. Not measured on its own.
+   * - F13
+     - A budget of 1.5 ps for the ring would take about 23 mW of ring, while the 5.8 mW ring
+       gives 3.8 / 3.0 / 2.5 ps at 3 / 5 / 8 MHz of bandwidth (typ).
+     - Minor
+     - The jitter budget takes the ring at about 3 ps, and the noise budget confirms it at
+       every corner.
+     - Noise budget in the model bench (ISF from kicks in one transient, ``.noise`` at the
+       cycle's bias points).
+     - Met. 3.45 / 3.99 / 2.86 ps at 3.2 GHz, an estimate from simulated sensitivities and
+       device noise (model bench, 2026-12-23). The ladder's noise is not in it (G4).
+   * - F14
+     - Band 0 at typ tunes as a step, so K_vco across a band varies about 10:1.
+     - Serious
+     - Six varactor slices biased at stepped offsets from an rppd ladder, and the tuning
+       bench at 25 vctrl points a band.
+     - Tuning bench, K_vco across each N's lock window.
+     - Open at fast_cold. Within 1.9–3.2 / 1.2–2.4 / 19.1–20.2 % against ±15 % (tuning
+       bench, 2026-12-23). Pending ``review1_F14_varactor``.
+   * - G1
+     - At typ, N = 24, a target midway between two band centres lies 0.25 of a span from
+       either, at the edge of the central half.
+     - Serious
+     - A band step of at most 0.4 of the span at every corner, and the search test given
+       each N's target at the crossover of its two nearest bands.
+     - Row ``band_search`` with the crossover targets.
+     - Open, not started. Overlaps of 49.4 / 55.4 / 35.7 % make the step 0.51 / 0.45 / 0.64
+       of a span (tuning bench, 2026-12-23).
+   * - G2
+     - Rows that were met stand in the pending list (``ring_prediction``, and at slow_hot
+       ``tr_lock``, ``dead_zone_margin`` and ``helper_silent``).
+     - Serious
+     - Each is repaired in the change that broke it. The ring's pole is fitted over the band
+       up to the ring's frequency, or the slices' coupling is made stiffer.
+     - Ring bench, ``ring_prediction``; loop bench at slow_hot.
+     - Open. ring_prediction 10.21 / 9.75 / 10.33 % against 10 (ring bench, 2026-12-23).
+       slow_hot not locked at 1.6 µs (loop bench, 2026-12-23).
+   * - G3
+     - At fast_cold, N = 24, the final window still moves 8 ps and reads 11.6 ppm, and the
+       loop bench takes longer than CI allows.
+     - Serious
+     - A loop that settles faster after the helper lets go, the reference step in a bench of
+       its own started in lock, and the specification's two runs at any corner that cannot
+       fit 30 minutes.
+     - Loop bench, ``run_min`` and ``tr_lock``; the CI log's time.
+     - Open. Main run 41.9 / 50.7 / 54.5 minutes, about 58 minutes for the whole bench at
+       fast_cold, and slow_hot not locked within its 1.6 µs (loop bench, 2026-12-23).
+       Pending ``loop_bench_time``, ``tr_lock``.
+   * - G4
+     - Each stage's ladder adds about 2.0 pA/√Hz on its 8 µA, about 1.1 ps in quadrature at
+       typ, left out of the jitter budget.
+     - Minor
+     - Count it (a ``.noise`` of one ladder times the frequency's slope with the taps), and
+       decouple the taps if it must go down.
+     - Noise budget with the ladder as a source.
+     - Open, not started.
+   * - G5
+     - From power-up with the preset band, the 320 ns preset leaves C1 near half its level
+       and vctrl near 0.22 V, and both benches start with C1 settled.
+     - Minor
+     - A longer preset or a stiffer preset path, and a model run from power-up with C1 at
+       0 V, through the preset band and through the search.
+     - Model run from power-up.
+     - Open, not started.
+   * - G6
+     - Every entry of the gm table is code 1, the lowest, and the next code doubles the gain.
+     - Minor
+     - A smaller unit gm, so that the entries sit mid-range with steps of 15 to 25 %.
+     - The gm table; rows ``bandwidth``, ``peaking``.
+     - Open, not started. Every entry is code 1 (model bench, 2026-12-23).
+   * - G7
+     - The fault that moves a model row patches the model's deck, not a circuit, and the
+       bank fault stops the tuning bench at fast_cold before it prints ``band_overlap``.
+     - Serious
+     - A slip in a circuit that the model bench's fit carries into a model row, and a tuning
+       bench that prints its rows before it stops.
+     - The ``[[fault]]`` entries in CI.
+     - Open. The bank fault drives band_overlap to −141 / −108 / −215 %, but no row goes
+       from pass to fail at fast_cold (CI run of ee81e14). Pending
+       ``tusring:faults:bank_msb_weight``.
+   * - G8
+     - The reset check reads neither the band code, gm nor the register read port, so an
+       unknown there passes.
+     - Minor
+     - ``$isunknown`` on every output of tusring_ctrl through reset and after its release.
+     - Logic bench, reset check.
+     - Open.
