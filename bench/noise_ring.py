@@ -46,7 +46,7 @@ import waves
 
 IB = 300e-6        # the ring's bias current into ib (bench/model_ring_sub.sp)
 DIB = 0.03         # ring A's larger ib in the frequency pre-run: df/dib (typ: -0.10 df/f per dI/I)
-NK = 20            # kicks of QA across the cycle (the brief: 20 to 50)
+NK = 20            # kicks of QA across the cycle (20 to 50 resolve the ISF)
 MSP = 4            # whole cycles between kicks: the shift settled to 0.05% of itself in 3 (typ trial)
 QA = 1e-15         # C: about 7.5 mV on o1p's ~134 fF, 5% of its swing
 QB = 0.5e-15       # C: the linearity check

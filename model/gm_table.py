@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Generate rtl/gm_table.sv, the pulser's gm code for each N and band (the second review, case
-3), from the model bench's block figures at the corners.
+# ============================================================================
+# gm_table.py   Pulser gm code table from the corners' figures
+# ============================================================================
+"""Generate rtl/gm_table.sv, the pulser's gm code for each N and band, from the model bench's
+block figures at the corners.
 
     python3 model/gm_table.py CORNER=PATH [CORNER=PATH ...]
 
@@ -9,7 +12,7 @@ signoff/tusring.toml model --corner CORNER --out build/model_CORNER puts it in
 build/model_CORNER/spec/model/CORNER/). The script copies each into model/figures/CORNER.csv
 (committed, marked generated) and writes rtl/gm_table.sv, which names the figures it used.
 
-The rule (the plan, "Loop gain"; the issue's bandwidth and peaking rows): for each N and
+The rule, from the bandwidth and peaking rows: for each N and
 band, at every corner whose figures have the band holding N fref, the loop's sampled linear
 transfer (model/loop_lin.py) is evaluated at both ends of the band's lock window (K_vco there,
 kvco_win_lo and kvco_win_hi, with the held difference's slope S at the sampler's lock point,

@@ -1,3 +1,6 @@
+# ============================================================================
+# noise.py   Ring phase noise and loop jitter budget
+# ============================================================================
 """The noise budget: the ring's measured impulse sensitivity and sources into its free-running
 phase noise, the loop's in-band sources, both through the closed loop, integrated into jitter.
 
@@ -70,8 +73,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_lin  # noqa: E402
 
 KB = 1.380649e-23
-C_HOLD = 74e-15       # F, each of ss_sampler's two hold capacitors (the plan, Blocks and ports)
-L_REF_DBC = -150.0    # dBc/Hz, the reference's phase noise at 100 MHz (the issue's figure)
+C_HOLD = 74e-15       # F, each of ss_sampler's two hold capacitors
+L_REF_DBC = -150.0    # dBc/Hz, the 100 MHz reference's phase noise, taken as flat
 PULSER_NF = 4.0       # the pulser's output noise over 4 kT gm: R_deg (1) and the follower and
                       # mirror copies that carry its current to iout (about 3 more): estimated,
                       # not measured (a .noise of ss_pulser needs its pulse state held at DC)
@@ -186,7 +189,7 @@ def budget(meas, p, extra):
 
 def ring_at_bandwidth(meas, p, bw):
     """The ring's own jitter (ps) through a loop like p with its gain scaled to bandwidth bw
-    (Hz): the figure the review of the first cut gave at 3, 5 and 8 MHz."""
+    (Hz), as the ring's share is quoted at 3, 5 and 8 MHz."""
     q = dict(p)
     lo, hi = p["qv"] / 100, p["qv"] * 100
     for _ in range(60):
@@ -214,7 +217,7 @@ def _typ_figures(path):
     kv = [v for (q, n, b, c), v in rows.items() if q == "kvco_lock" and n == "32"]
     bands = [b for (q, n, b, c) in rows if q == "kvco_lock" and n == "32"]
     i = bands.index("3") if "3" in bands else 0
-    # the gm code whose bandwidth is nearest the plan's 5 MHz (the gm table's aim)
+    # gm code nearest 5 MHz
     best = None
     for code in range(1, 8):
         qv = sum(rows[("pulser_charge_per_volt", "", "", str(sg))] for sg in (1, 2, 4) if code & sg)
