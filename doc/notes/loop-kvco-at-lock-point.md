@@ -29,8 +29,11 @@ model runs with it. Still open: the transistor loop bench runs fixed code 3, not
 code (the table's code at N = 32 is lower, and the model then meets the helper and sampler limit
 cycle at fast_cold: design note "Model: helper and sampler in a limit cycle after some
 searches"), and the distributed-bias varactor that holds K_vco within +-15% across the lock
-window (the review of the first cut, F14): both with the next issue's loop-gain repairs.
+window (the review of the first cut, F14). Both were left to the loop-gain repairs.
 
 **Update** (2026-12-23): the loop bench now takes its gm code from rtl/gm_table.sv for its N
 and band (printed as gm_code; code 1 at N = 32, band 3, typ); at typ the loop then settles
 past 1.2 us (the design note "Loop: the gm table's code leaves typ settling past 1.2 us").
+The six-slice varactor holds K_vco within 1.9 to 3.2 % across each N's lock window at typ and
+1.2 to 2.4 % at slow_hot, but 19.1 to 20.2 % at fast_cold (tuning bench, 2026-12-23), so F14
+stays open there (review1_F14_varactor in signoff/pending).

@@ -2,7 +2,8 @@
 
 **Seen** (`signoff sim signoff/tusring.toml model --corner C --out build/model_C`, typ, slow_hot,
 fast_cold, 2026-12-22, on a machine with load 6 to 8 of 8): run_min 11.4, 11.9 and 13.2 against
-the issue's 10 minutes a corner on one core.
+the 10 minutes a corner on one core that the plan's CI budget allows the model bench
+("tusring: architecture", section "Budgets").
 
 **Cause** (the bench's own run_s_ figures): the ring's two runs (156 s at typ, 263 s at
 fast_cold; the 16-band static run alone 94 s at typ and 158 s at fast_cold), the pfd's dead zone

@@ -19,5 +19,6 @@ design note "Loop: the helper and the sampler in a limit cycle" (one pulse at th
 must move the phase by less than the dead zone). The gm table's codes (1 or 2 at the steep
 K_vco, for 5 MHz) leave the sampler at 6 to 12 fC a cycle, far below one helper pulse.
 
-**Fix**: not made here: the pump's current and stretch are the circuits' (next issue). The
-model shows it with the measured pump.
+**Fix**: none in the model, which shows it with the measured pump. The pump's current and
+stretch were then reworked in fll_cp (design note "fll_cp: one short pulse carried 65 fC, not
+the 20 fC the helper's dead zone allows").

@@ -15,5 +15,5 @@ too strong there.
 
 **Fix**: the distributed-bias varactor (F14); a first attempt (six bias-laddered slices,
 K_vco 203 to 1074 MHz/V and within 0.4 to 3.3 % across the windows at typ and slow_hot, 20 %
-at fast_cold) is on the branch issue7-circuits-attempt1, not yet run in the loop. The model
+at fast_cold) was taken into the main line in commit 86fd29f. The model
 now fits any such curve: its varactor is 25 slices every 50 mV (model/ring_phase.va).

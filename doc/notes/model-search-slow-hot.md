@@ -18,6 +18,9 @@ at slow_hot, so a target half a band step away lands near the span's top. The se
 is right by its own rule; the preset level is not at the span's frequency middle. At N = 32
 slow_hot uses band 0, the fastest, so no faster band is there to take the high targets.
 
-**Fix**: not made here (the model's part is to show it). The circuits' issue: a preset at the
-span's frequency middle at every corner (the loop filter's divider), or a re-centring step after
-lock (the second review, case 4).
+**Fix**: none in the model, which only shows it. The circuits need a preset at the span's
+frequency middle at every corner (the loop filter's divider), or a re-centring step after lock
+(the second review, case 4). The preset now follows the varactor (design note "Preset: a
+divider of vdd missed the varactor's steps over the corners"), and 2 of 15 searches still miss
+at slow_hot (model bench, 2026-12-23). The row stands as band_search in signoff/pending and as
+R6 and G1 in "tusring design review", section 4.

@@ -14,6 +14,7 @@ About 0.29 mW for the two dummies (pair 3: 50 + 60 uA, pair 2: 60 uA at vdd).
 The ring bench now loads its ring as spice/tusring.sp does (iso_buf, cml_div2, out_buf and
 the dummies) and each node of its broken-out chain with pair 3's dummies.
 
-**Not run** (2026-12-23): the ring bench with the taps (it needs iso_buf, cml_div2, out_buf and
-ring_tap among its cells in signoff/tusring.toml, the lead's file), so node_phase with them is
-not measured yet; nor whether signoff's netlist reader takes ring_tap's .if blocks.
+**Measured** (ring bench, `signoff sim signoff/tusring.toml ring --corner C`, 2026-12-23, with
+iso_buf, cml_div2, out_buf and ring_tap among its cells): node_phase 119.47 to 120.43 deg at
+typ, 119.41 to 120.56 at slow_hot and 119.59 to 120.28 at fast_cold (row node_phase, 115 to
+125).
