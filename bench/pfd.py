@@ -10,7 +10,7 @@ phase offset d (ref leads div by d: an up pulse is due; d < 0: div leads, a dn p
 Both runs are bounded (at most 122 cycles in all). What the sweep resolves: on each side, a
 pass, or a gap with no pulse, at least 5 ps wide between 0 and 200 ps, or at least 20 ps wide
 from 200 to 500 ps, shows in it; the dead zone's edge is read to 1 ps.
-Monotonic response (the review of the first cut, F4): on each side, once a pulse passes at an
+Monotonic response: on each side, once a pulse passes at an
 offset, it must pass at every larger offset swept. A side that passes, then passes none, then
 passes again has no dead zone: the bench then prints dz_monotonic = 0 and neither that side's
 dz nor dz_ps (so the row dead_zone reads not measured and fails), with the offsets on stderr.

@@ -21,7 +21,7 @@ XQ4  pgs vb  vss vss npn13G2 Nx=1 m=2           ; copy of Q1 (1:1): adds the PTA
 * ---- VBE3/R2 leg: Q3 common emitter + M5 follower hold x at VBE3; M5 carries VBE3/R2 ----
 XM3  c3  pgp vdd vdd sg13_hv_pmos w=10u l=1u m=2 ; 8.7 uA PTAT load of Q3 (sets VBE3 at 4.4 uA per emitter)
 XQ3  c3q x   vss vss npn13G2 Nx=1 m=2           ; low current density keeps x (0.70 V) and c3 (1.56 V) below vdd - 0.25 V
-XRQ3 c3  c3q vss rppd w=0.5u l=65u              ; ~34 kohm: drops ~0.3 V at 8.7 uA so Q3's VCE stays below the model's 1.6 V (1.62 V at fast_cold without it; review of the first cut, F9); in series with a current source, it leaves the VBE loop as it was
+XRQ3 c3  c3q vss rppd w=0.5u l=65u              ; ~34 kohm: drops ~0.3 V at 8.7 uA so Q3's VCE stays below the model's 1.6 V (1.62 V at fast_cold without it); in series with a current source, it leaves the VBE loop as it was
 XM5  pgs c3  x   vss sg13_hv_nmos w=40u l=0.5u  ; wide follower: small overdrive under its body effect (c3 = x + 0.86 V)
 XR2  x   vss vss rppd w=1u l=84u                ; about 21.7 kohm: 0.70 V / 21.7 kohm = 32.5 uA, sets the zero TC mix
 XCc  c3  vss cap_cmim w=10u l=10u               ; 150 fF dominant pole of the VBE loop: phase margin 97 to 100 deg, UGF 175 to 290 MHz

@@ -5,7 +5,7 @@
 * vss while the bit is on. Gates bk at 1.8 V from lvl_up; band code = added capacitance,
 * b0 the LSB. Off, the switch nodes idle near vss (held by the switches' leakage).
 * The estimate of the ring node's wire sits here too (one bank per node pair). vdd is not
-* used inside; it stays for the plan's port list. Measured (ac, typ, differential, 3 GHz):
+* used inside; it stays as a port. Measured (ac, typ, differential, 3 GHz):
 * 9.46 fF a side per LSB, 82 fF a side with every bit off (wire included).
 .subckt cap_bank vdd vss np nn b0 b1 b2 b3
 XC0p np x0p cap_cmim w=3.11u l=3.11u ; unit cap 14.5 fF: LSB ~9.4 fF after the off switch's junctions

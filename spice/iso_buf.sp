@@ -35,7 +35,7 @@ XRL2 ld d2 vss rppd w=2u l=6.2u b=0 ; as XRL1
 * ---- output followers, 200 uA each ----
 XQF1 cf d2 outp vss npn13G2 Nx=1 ; outp follows inp (the Q2 collector rises when inp rises)
 XQF2 cf d1 outn vss npn13G2 Nx=1 ; outn follows inn
-XRCF vdd cf vss rppd w=2u l=3.6u b=0 ; ~500 ohm x 400 uA: 0.2 V off the followers' VCE (1.585 V at fast_cold from vdd; the model holds 1.6 V; review of the first cut, F9)
+XRCF vdd cf vss rppd w=2u l=3.6u b=0 ; ~500 ohm x 400 uA: 0.2 V off the followers' VCE (1.585 V at fast_cold from vdd; the model holds 1.6 V)
 XCCF cf vss cap_cmim w=26u l=26u ; 1 pF: holds cf through the followers' edge currents (0.5 ns with XRCF, longer than the ring's half cycle)
 XMF1 outp ib vss vss sg13_hv_nmos w=40u l=0.5u ng=4 ; 2 x ib = 200 uA: sinks ~90 fF (hold cap, switch, wire) at 2.2 V/ns
 XMF2 outn ib vss vss sg13_hv_nmos w=40u l=0.5u ng=4 ; as XMF1

@@ -5,7 +5,7 @@
 *   clk_s  NOT ref at 1.8 V: high while the sampler tracks; its falling edge, just after ref
 *          rises, is the sampling instant (a wide hv nmos driven at 1.2 V: a sharp edge).
 *   clk_d  ref delayed, 1.2 V, to pfd.ref: in lock it meets the divided clock at the pfd
-*          (architecture R1, dead zone).
+*          well inside the dead zone.
 * In lock the ring edge the sampler holds lies TD before clk_s opens the sampler's switches
 * (iso_buf and the sampler's tracking: TD = 65 to 105 ps over corners by bench sspd), and the
 * divided clock reaches the pfd one divider path later (cml_div2 x 2, lvl_shift, TSPC: 306 to

@@ -21,12 +21,12 @@ XQT t tb et vss npn13G2 Nx=10 ; tail 0.965 mA typ = ~10 x ib; VCE >= 0.51 V at e
 XRT et vss vss rppd w=2u l=0.5u ; ~100 ohm: 0.1 V degeneration, 1/10 of XRB
 XQB ib ib eb vss npn13G2 Nx=1 ; diode of the mirror, 100 uA in; ib pin 0.89 V typ (0.80 slow_hot, 0.94 fast_cold)
 XRB eb vss vss rppd w=1u l=3.5u ; ~980 ohm: 0.1 V degeneration sets the 10:1 ratio
-* the tail's base line, decoupled (review of the first cut, F12): ib is shared by the three
+* the tail's base line, decoupled: ib is shared by the three
 * stages; each stage takes its tail base through an rppd into a cap_cmim, so the shared node no
 * longer carries the tails' 2f kick-back and the diodes' noise above ~80 MHz is shunted
 XRF ib tb vss rppd w=2u l=7.3u ; ~1 kohm: a few uA of base current drop ~2 mV (about 1.5% of the tail)
 XCT tb vss cap_cmim w=36.5u l=36.5u ; 2 pF: 80 MHz with XRF; 6 pF on the shared reference with the other two stages
-* varactor (the plan's distributed-bias varactor; review of the first cut, F11 and F14): six
+* varactor, distributed-bias so that K_vco stays flat across a lock window: six
 * slices a side. Each slice is an sg13_hv_nmos with S/D at vctrl, its gate AC-coupled to the node
 * through cap_cmim and biased through rhigh from a tap of a ladder referred to vss, so its C-V
 * step (inversion to depletion, C falls as vctrl rises) sits at vctrl = Vref_k - Vth(vctrl) and

@@ -1,5 +1,5 @@
 * ring_tap: dummy taps on a ring node pair (tusring), so that every node pair carries the same
-* load as pair 1 (review of the first cut, F10: ideal capacitors stood in for them).
+* load as pair 1, through real devices rather than ideal capacitors.
 * Pair 1 feeds iso_buf (a cap_cmim into an npn13G2 pair's base) and cml_div2 (an npn13G2
 * follower's base); pair 2 feeds out_buf, which stands in for the first, and takes a dummy of
 * the second (iso=0); pair 3 takes both (iso=1 div=1).

@@ -1,5 +1,5 @@
 * tusring: the analog IP, a 2.4 to 3.2 GHz sub-sampling ring PLL (N = 24, 28, 32 from 100 MHz).
-* Parent: benches .include it; its leaf blocks are the cells in spice/ (see the plan's loop).
+* Parent: benches .include it; its leaf blocks are the cells in spice/.
 * Controls arrive at 1.2 V; those used by 1.8 V blocks pass lvl_up.
 .subckt tusring vdd dvdd vss ref ckoutp ckoutn band3 band2 band1 band0 nsel1 nsel0 gm2 gm1 gm0
 + en_ring en_ss en_fll preset act_clr divclk clk_l cmp act
@@ -21,7 +21,7 @@ xbias vdd vss enrh ib_ring ib_iso ib_pul ib_dva ib_dvb ib_out ib_cp bias_cgm
 
 * oscillator; node pair 1 feeds iso_buf and the divider, pair 2 the output buffer
 xvco vdd vss vctrl b0h b1h b2h b3h ib_ring o1p o1n o2p o2n o3p o3n ring_vco
-* dummies (ring_tap, real devices: review of the first cut, F10): pairs 2 and 3 carry the load
+* dummies (ring_tap, real devices): pairs 2 and 3 carry the load
 * that pair 1's taps put on it (iso_buf's coupled pair base and cml_div2's follower base);
 * out_buf's own input counts for the first of them on pair 2
 xtap2 vdd vss o2p o2n ring_tap iso=0 div=1 ; dummy of cml_div2's input on pair 2
