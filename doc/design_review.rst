@@ -14,9 +14,9 @@ The plan of tusring was reviewed before any design work by reviewers who had no 
 and were given only the requirements and the plan. They worked concrete cases through it at
 the worst corner (headroom, range, stability and start-up with real loads, the logic's
 sequences, the run time of the longest bench), recomputed its budgets and reported only faults
-they could show with a failing case. The first and second cuts were reviewed in the same way,
-from their netlists, benches and logs and from short runs of the reviewers' own. No
-requirement was eased in any review.
+they could show with a failing case. The first and second cuts were reviewed for the same
+kinds of fault, from their netlists, benches and logs and from short runs of the reviewers'
+own. No requirement was eased in any review.
 
 The reviews held so far are listed in the table below.
 
@@ -93,6 +93,9 @@ fast_cold. The runs are listed in the table below.
        have not changed since.
    * - CI run of ee81e14
      - ``signoff run`` on every configuration at commit ee81e14.
+   * - logic bench, *date*
+     - ``signoff sim signoff/tusring.toml logic --corner typ`` (``make logic``). The RTL bench
+       and its synthesis are the same at every corner.
    * - tests, 2026-12-22
      - ``python3 tests/run.py``, the project's own cases in ``tests/cases/``.
 
@@ -125,7 +128,7 @@ commit f1989af.
      - Open at slow_hot. Margin 70.2 ps at typ and 57.8 ps at fast_cold, not measured at
        slow_hot because the loop is not locked (loop bench, 2026-12-23). Dead zone 77 / 103 /
        61 ps (CI run of 70d80ec). The ±DZ starts locked at every corner on the first cut
-       (start benches, 2026-12-22). Pending ``dead_zone_margin``.
+       (start benches, 2026-12-22). Pending ``tusring:spec:dead_zone_margin``.
    * - R2
      - At fast_cold the PDK moves the ring by about ×1.25, so a 2.0 GHz bottom band lands
        near 2.5 GHz, and at slow_hot a 4.0 GHz top falls to 3.2 GHz.
@@ -178,7 +181,7 @@ commit f1989af.
        125 °C.
      - Open. 0 / 2 / 3 of 15 searches miss, each at an end of the range (model bench,
        2026-12-23). 0 misses in 81 searches of the logic bench (logic bench, 2026-12-22). The
-       temperature ramp is not built. Pending ``band_search``.
+       temperature ramp is not built. Pending ``tusring:spec:band_search``.
    * - R7
      - Lock falls inside the first monitor window, which flags, and the re-search that
        follows is shorter than a window, so every window flags again.
@@ -196,7 +199,7 @@ commit f1989af.
      - Start from a preset band and vctrl, lock within 1.5 µs, compare a reference step, at
        most 35 minutes a corner on one core, and no planted fault on the loop bench.
      - The loop and model benches' ``run_min`` at every corner; the CI log's time.
-     - Open. Loop bench 50.8 / 49.2 / 53.7 minutes (CI run of ee81e14). Model bench 21.3 /
+     - Open. Loop bench 50.8 / 49.2 / 53.7 minutes, over 35 (CI run of ee81e14). Model bench 21.3 /
        24.6 / 25.7 minutes, against 10 (model bench, 2026-12-23). Pending
        ``loop_bench_time``, ``model_bench_time``.
    * - Case 1
@@ -295,9 +298,10 @@ commit f1989af.
      - sspd bench, charge per held mV.
      - Open. 0.200 / 0.245 / 0.194 fC at vctrl 0.5 V, +22 % at slow_hot (sspd bench,
        2026-12-23). Two attempts with a second ramp failed (design note "Pulser: a second
-       ramp to time the pulse's start ended the pulse after the hold"). A third, with the ramp ending
-       at an npn13G2's VBE, gave −4.6 / +2.9 / +1.8 % of the mean outside the main line
-       (sspd bench, 2026-12-23, commit 12d8855) and is not run in the loop or the model.
+       ramp to time the pulse's start ended the pulse after the hold"). A third, with the
+       ramp ending at an npn13G2's VBE, gave −4.6 / +2.9 / +1.8 % of the mean outside the
+       main line (sspd bench, 2026-12-23, commit 12d8855) and is not run in the loop or the
+       model.
        Pending ``review1_F6_pulse_width``.
    * - F7
      - At slow_hot the idle pulser leaks 1.84 µA into vctrl at 1.4 V, most of the dead-zone
@@ -379,7 +383,9 @@ commit f1989af.
        up to the ring's frequency, or the slices' coupling is made stiffer.
      - Ring bench, ``ring_prediction``; loop bench at slow_hot.
      - Open. ring_prediction 10.21 / 9.75 / 10.33 % against 10 (ring bench, 2026-12-23).
-       slow_hot not locked at 1.6 µs (loop bench, 2026-12-23).
+       At slow_hot the loop is not locked at 1.6 µs (loop bench, 2026-12-23). Pending
+       ``tusring:spec:ring_prediction`` and the slow_hot figures of ``tusring:spec:tr_lock``,
+       ``tusring:spec:dead_zone_margin`` and ``tusring:spec:helper_silent``.
    * - G3
      - At fast_cold, N = 24, the final window still moves 8 ps and reads 11.6 ppm, and the
        loop bench takes longer than CI allows.
@@ -390,7 +396,7 @@ commit f1989af.
      - Loop bench, ``run_min`` and ``tr_lock``; the CI log's time.
      - Open. Main run 41.9 / 50.7 / 54.5 minutes, about 58 minutes for the whole bench at
        fast_cold, and slow_hot not locked within its 1.6 µs (loop bench, 2026-12-23).
-       Pending ``loop_bench_time``, ``tr_lock``.
+       Pending ``loop_bench_time``, ``tusring:spec:tr_lock``.
    * - G4
      - Each stage's ladder adds about 2.0 pA/√Hz on its 8 µA, about 1.1 ps in quadrature at
        typ, left out of the jitter budget.
@@ -420,11 +426,12 @@ commit f1989af.
      - A slip in a circuit that the model bench's fit carries into a model row, and a tuning
        bench that prints its rows before it stops.
      - The ``[[fault]]`` entries in CI.
-     - Open. The bank fault drives band_overlap to −141 / −108 / −215 %, but no row goes
-       from pass to fail at fast_cold (CI run of ee81e14). Pending
+     - Open. The bank fault drives band_overlap to −141 / −108 / −215 %, but at fast_cold
+       the tuning bench stops with an error before it prints the row, and no row was counted
+       as going from pass to fail (CI run of ee81e14). Pending
        ``tusring:faults:bank_msb_weight``.
    * - G8
-     - The reset check reads neither the band code, gm nor the register read port, so an
+     - The reset check does not read the band code, gm or the register read port, so an
        unknown there passes.
      - Minor
      - ``$isunknown`` on every output of tusring_ctrl through reset and after its release.
