@@ -83,6 +83,7 @@ import loop_lin  # noqa: E402  (the loop's sampled linear transfer)
 import noise  # noqa: E402  (the noise budget)
 import noise_ring  # noqa: E402  (the ring's ISF and noise sources, measured at the corner)
 import model_blocks as mb  # noqa: E402
+import model_meas  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
 import spicerun  # noqa: E402
 import waves  # noqa: E402
@@ -559,10 +560,10 @@ def main():
                 vl = float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6]))
                 f_lo = mb.freq(pb, steps, band, 0.3, scale)
                 f_hi = mb.freq(pb, steps, band, 1.5, scale)
-                pos = (ft - f_lo) / (f_hi - f_lo)
+                pos, central = model_meas.central_half(ft, f_lo, f_hi)
                 if not res["locked"]:
                     why = "not locked: %s" % res["reason"]
-                elif not 0.25 <= pos <= 0.75:
+                elif not central:
                     why = "lock point at %.2f of band %d's span (vctrl %.3f V)" % (pos, band, vl)
                 print("search N = %d, factor %.4f: band %d, vctrl %.3f V, at %.2f of the band's span%s"
                       % (n, scale, band, vl, pos, ", locked" if res["locked"] else ""))
@@ -659,13 +660,12 @@ def main():
         out("run_min_monitor", (time.time() - t0) / 60, "%.2f")
         out("run_min", (time.time() - t_start) / 60, "%.2f")
         return
-    after = fl[fl > t_err]
-    if len(after):
-        out("flag_us", (after[0] - t_err) * 1e6)
+    flag_s, false = model_meas.flag_time(fl, t_err)
+    if flag_s is not None:
+        out("flag_us", flag_s * 1e6)
     else:
         print("model bench: the monitor did not flag the 0.5 %% error within %.1f us" % FORCE_US)
     relock = lk[lk > t_err + FORCE_US * 1e-6]
-    false = int(np.sum(fl < t_err))
     if not len(relock):
         print("model bench: no re-lock within %.1f us of the error's release" % RELOCK_US)
     else:
