@@ -1,29 +1,29 @@
 #!/usr/bin/env python3
-"""The project's own tests: every case in tests/cases/ through the measurement it tests.
-
-A case file holds `key = value` lines (its parameters and its expected verdict, expect_*),
-data lines and `#` comments. Kinds:
-  lock_*  edge_ps and pulse_ps lines (output edges and helper pulses, ps): bench/lockmeas.py's
-          lock() over the final window, and in_window() for the helper pulses;
-  pfd_*   offset_ps lines `offset_ps SIDE OFFSET PASSED` (a pfd sweep's result): bench/pfd.py's
-          judge() on each side.
-Prints one line a case (PASS or FAIL, the figures, and for a FAIL why) and `failures = N`;
-exits non-zero when a case fails or can't run (an unreadable line, a missing figure or key),
-or when there is no case. Run: python3 tests/run.py
-"""
+# ---------------------------------------------------------------------------
+# run.py  Runs the tests of the project's own measurements
+# ---------------------------------------------------------------------------
 import glob
+import importlib.util
+import inspect
 import os
 import sys
+import traceback
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+ROOT = os.path.dirname(HERE)
+for folder in (HERE, os.path.join(ROOT, "bench"), os.path.join(ROOT, "model")):
+    sys.path.insert(0, folder)
 import lockmeas  # noqa: E402
 import pfd  # noqa: E402
+
+MISSES = os.path.join(HERE, "misses.txt")
 
 
 class CaseError(Exception):
     pass
 
+
+# ---------------------------------------------------------------- case files
 
 def read_case(path):
     keys, data = {}, {}
@@ -115,33 +115,142 @@ def pfd_case(keys, data):
     return "monotonic=%d " % mono + " ".join(figs), misses
 
 
-def main():
-    paths = sorted(glob.glob(os.path.join(HERE, "cases", "*.txt")))
-    if not paths:
-        print("tests: no case in tests/cases")
-        print("failures = 1")
-        sys.exit(1)
-    failures = 0
-    for path in paths:
-        name = os.path.basename(path)[:-4]
-        try:
-            keys, data = read_case(path)
-            if name.startswith("lock_"):
-                figs, misses = lock_case(keys, data)
-            elif name.startswith("pfd_"):
-                figs, misses = pfd_case(keys, data)
-            else:
-                raise CaseError("no kind for this name (lock_* or pfd_*)")
-        except (CaseError, ValueError, KeyError) as e:
-            failures += 1
-            print("FAIL %s: can't run: %s" % (name, e))
-            continue
-        if misses:
-            failures += 1
-            print("FAIL %s: %s: %s" % (name, figs, "; ".join(misses)))
+def run_case(path):
+    """(figures, misses, why it can't run)"""
+    name = os.path.basename(path)[:-4]
+    try:
+        keys, data = read_case(path)
+        if name.startswith("lock_"):
+            figs, misses = lock_case(keys, data)
+        elif name.startswith("pfd_"):
+            figs, misses = pfd_case(keys, data)
         else:
-            print("PASS %s: %s" % (name, figs))
+            raise CaseError("no kind for this name (lock_* or pfd_*)")
+    except (CaseError, ValueError, KeyError) as e:
+        return "", [], str(e)
+    return figs, misses, ""
+
+
+# ---------------------------------------------------------------- test files
+
+def load_tests(path):
+    """The module's test_* functions in file order; raises when the file can't be imported."""
+    stem = os.path.basename(path)[:-3]
+    spec = importlib.util.spec_from_file_location(stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    found = [f for name, f in inspect.getmembers(module, inspect.isfunction)
+             if name.startswith("test_") and f.__module__ == stem]
+    found.sort(key=lambda f: f.__code__.co_firstlineno)
+    return stem, found
+
+
+def run_test(function):
+    """(message of a miss, why it can't run)"""
+    if inspect.signature(function).parameters:
+        return "", "takes arguments"
+    try:
+        function()
+    except AssertionError as e:
+        return str(e) or "assertion without a message", ""
+    except Exception:
+        kind, value = sys.exc_info()[:2]
+        where = traceback.extract_tb(sys.exc_info()[2])[-1]
+        return "", "%s: %s (%s line %d)" % (kind.__name__, value, os.path.basename(where.filename),
+                                            where.lineno)
+    except SystemExit as e:
+        return "", "exited with status %s" % e.code
+    return "", ""
+
+
+# ---------------------------------------------------------------- listed misses
+
+def read_misses(path):
+    """{name: reason} from lines `NAME  REASON`; raises CaseError on a line without a reason."""
+    listed = {}
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            s = line.strip()
+            if not s or s.startswith("#"):
+                continue
+            parts = s.split(None, 1)
+            if len(parts) != 2:
+                raise CaseError("%s line %d names no reason: %r" % (os.path.basename(path), n, s))
+            if parts[0] in listed:
+                raise CaseError("%s line %d lists %s twice" % (os.path.basename(path), n, parts[0]))
+            listed[parts[0]] = parts[1]
+    return listed
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    failures = 0
+    listed_misses = 0
+    seen = set()
+
+    try:
+        listed = read_misses(MISSES)
+    except (OSError, CaseError) as e:
+        print("FAIL tests/misses.txt: can't read: %s" % e)
+        listed = {}
+        failures += 1
+
+    def report(name, figures, misses, cant_run):
+        nonlocal failures, listed_misses
+        seen.add(name)
+        head = "%s: %s" % (name, figures) if figures else name
+        if cant_run:
+            failures += 1
+            note = " (listed as a miss, but a test that can't run fails)" if name in listed else ""
+            print("FAIL %s: can't run: %s%s" % (head, cant_run, note))
+        elif misses and name in listed:
+            listed_misses += 1
+            print("MISS %s: %s (listed: %s)" % (head, "; ".join(misses), listed[name]))
+        elif misses:
+            failures += 1
+            print("FAIL %s: %s" % (head, "; ".join(misses)))
+        elif name in listed:
+            print("PASS %s (listed as a miss in tests/misses.txt, now passes)" % head)
+        else:
+            print("PASS %s" % head)
+
+    cases = sorted(glob.glob(os.path.join(HERE, "cases", "*.txt")))
+    if not cases:
+        print("FAIL tests/cases: no case file")
+        failures += 1
+    for path in cases:
+        figures, misses, cant_run = run_case(path)
+        report(os.path.basename(path)[:-4], figures, misses, cant_run)
+
+    files = sorted(glob.glob(os.path.join(HERE, "test_*.py")))
+    if not files:
+        print("FAIL tests: no test_*.py file")
+        failures += 1
+    for path in files:
+        try:
+            stem, functions = load_tests(path)
+        except Exception as e:
+            failures += 1
+            print("FAIL %s: can't import: %s: %s" % (os.path.basename(path), type(e).__name__, e))
+            continue
+        except SystemExit as e:
+            failures += 1
+            print("FAIL %s: can't import: it exits with status %s" % (os.path.basename(path), e.code))
+            continue
+        if not functions:
+            failures += 1
+            print("FAIL %s: holds no test_* function" % os.path.basename(path))
+        for function in functions:
+            misses, cant_run = run_test(function)
+            report("%s.%s" % (stem, function.__name__), "", [misses] if misses else [], cant_run)
+
+    for name in sorted(set(listed) - seen):
+        failures += 1
+        print("FAIL %s: listed in tests/misses.txt, but no such test or case" % name)
+
     print("failures = %d" % failures)
+    print("listed_misses = %d" % listed_misses)
     sys.exit(1 if failures else 0)
 
 
