@@ -101,6 +101,34 @@ def states(n):
     return out
 
 
+def glitches(t, v, dvdd, t0, t1):
+    """Output excursions that cross 20 % of dvdd from below, or 80 % from above, and turn back
+    without crossing 50 %; the times of those whose middle lies in [t0, t1]. The crossings are
+    taken over the whole waveform, so an edge cut by the window's ends is no glitch."""
+    events = []
+    for frac in (0.2, 0.5, 0.8):
+        for rising in (True, False):
+            events += [(x, frac, rising) for x in crossings(t, v, dvdd * frac, rising)]
+    events.sort()
+    found, armed = [], {0.2: None, 0.8: None}
+    for x, frac, rising in events:
+        if frac == 0.5:
+            armed = {0.2: None, 0.8: None}
+        elif frac == 0.2:
+            if rising:
+                armed[0.2] = x
+            elif armed[0.2] is not None:
+                found.append(0.5 * (armed[0.2] + x))
+                armed[0.2] = None
+        else:
+            if not rising:
+                armed[0.8] = x
+            elif armed[0.8] is not None:
+                found.append(0.5 * (armed[0.8] + x))
+                armed[0.8] = None
+    return [x for x in found if t0 <= x <= t1]
+
+
 def miscounts(t, v, t0, t1, f, n, dvdd):
     """Miscounted input edges of one copy over [t0, t1], plus output glitches; returns the
     count and the output periods in input cycles. Raises ValueError on a garbled waveform.
@@ -126,13 +154,10 @@ def miscounts(t, v, t0, t1, f, n, dvdd):
 
     e = crossings(t, v, dvdd / 2)
     e = e[(e >= t0) & (e <= t1)]
-    need = int(np.floor((t1 - t0) * f / n)) - 1
+    need = int(np.floor((t1 - t0) * f / n + 1e-6)) - 1
     per = np.rint(np.diff(e) * f).astype(int) if len(e) > 1 else np.array([], int)
     miss = int(np.sum(np.abs(per - n))) + n * max(0, need - len(per))
-    m = (t >= t0) & (t <= t1)
-    for rising in (True, False):
-        k = [len(crossings(t[m], v[m], dvdd * f_, rising)) for f_ in (0.2, 0.5, 0.8)]
-        miss += abs(k[0] - k[1]) + abs(k[2] - k[1])
+    miss += len(glitches(t, v, dvdd, t0, t1))
     return miss, per
 
 
