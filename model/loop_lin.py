@@ -39,6 +39,16 @@ def params(slope_v, qv, kv, r1, c1, c2, td, fref=FREF):
             "c1": float(c1), "c2": float(c2), "td": float(td), "fref": float(fref)}
 
 
+def check(p):
+    """Raises ValueError unless every parameter is finite, the filter's parts and the loop
+    gain's factors positive and the delay at least 0."""
+    for k in ("slope_v", "qv", "kv", "r1", "c1", "c2", "fref"):
+        if not (np.isfinite(p[k]) and p[k] > 0):
+            raise ValueError("loop parameter %s = %r is not positive" % (k, p[k]))
+    if not (np.isfinite(p["td"]) and p["td"] >= 0):
+        raise ValueError("loop delay td = %r is not 0 or more" % (p["td"],))
+
+
 def open_loop(p, f):
     """G(exp(j 2 pi f T)): the sampled open loop (dimensionless) at the frequencies f (Hz)."""
     t = 1.0 / p["fref"]
@@ -70,6 +80,7 @@ def grid(p, n=4000):
 
 def bandwidth(p):
     """The -3 dB frequency of |H| (Hz), or None when |H| stays above -3 dB up to fref / 2."""
+    check(p)
     f = grid(p)
     h = np.abs(closed_loop(p, f))
     below = np.nonzero(h < 1 / np.sqrt(2))[0]
@@ -86,6 +97,7 @@ def bandwidth(p):
 
 def peaking(p):
     """The largest 20 log10 |H| (dB), at least 0."""
+    check(p)
     f = grid(p)
     return max(0.0, float(20 * np.log10(np.abs(closed_loop(p, f)).max())))
 

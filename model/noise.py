@@ -125,6 +125,17 @@ def transfers(p, f):
 
 def jitter_ps(l, f, f0):
     """rms jitter (ps) of L(f) (linear, one-sided in f) over the grid f at carrier f0."""
+    l, f = np.asarray(l, dtype=float), np.asarray(f, dtype=float)
+    if l.ndim != 1 or l.shape != f.shape or len(f) < 2:
+        raise ValueError("L(f) %s and f %s are not two vectors of one length" % (l.shape, f.shape))
+    if not (np.all(np.isfinite(l)) and np.all(np.isfinite(f))):
+        raise ValueError("L(f) or f holds a value that is not finite")
+    if np.any(np.diff(f) <= 0) or f[0] < 0:
+        raise ValueError("the frequencies do not rise from zero or above")
+    if np.any(l < 0):
+        raise ValueError("L(f) is negative")
+    if not (np.isfinite(f0) and f0 > 0):
+        raise ValueError("carrier %r is not positive" % (f0,))
     return float(np.sqrt(2 * np.trapezoid(l, f)) / (2 * np.pi * f0) * 1e12)
 
 
