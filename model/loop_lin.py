@@ -118,6 +118,10 @@ def stable(p):
                         np.exp(p["td"] / tau2) * r * np.polymul([1.0, 0.0], np.polymul([-1.0, 1.0], [-1.0, 1.0])))
     num = k * np.polyadd(np.polyadd(a, b), cc)
     char = np.polyadd(den, num)                       # 1 + G = 0 in w
+    # a vanishing leading coefficient is a pole at z = 0 (a filter pole far above fref): drop it
+    big = np.max(np.abs(char))
+    while len(char) > 1 and abs(char[0]) < 1e-12 * big:
+        char = char[1:]
     roots_w = np.roots(char) if len(np.trim_zeros(char, "f")) > 1 else np.array([])
     # z = 1 / w: inside the unit circle means |w| > 1
     return bool(np.all(np.abs(roots_w) > 1.0))
