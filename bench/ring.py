@@ -1,37 +1,24 @@
 #!/usr/bin/env python3
-"""Ring bench: fit one loaded ring stage and predict the ring (tusring).
+# ==========================================================================================
+# ring.py  Ring bench: loaded stage fit and ring prediction
+# ==========================================================================================
+"""Ring bench (tusring).
 
-Fits at the points where the loop runs (the review of the first cut, F5): for N = 24, 28
-and 32, the band the tuning bench chooses for N * fref (bench/tuning.py: among the bands that
-hold it between 0.3 and 1.5 V, the one nearest it at the preset vctrl; from transients of the
-ring at 0.3 V, the preset and 1.5 V in every band, made here), once at the corner's preset
-vctrl (loop_filter's preset level, measured in this bench's own run: its operating point
-with preset high) and once at that band's lock point (the vctrl at which it holds N * fref,
-found as the tuning bench finds it). Six fits, each one ngspice run at the corner
-($SIGNOFF_HEADER, cells ring_stage and cap_bank from $SIGNOFF_NETLIST, parent
-spice/ring_vco.sp):
-  op   the closed ring (ring_vco with the IP's taps, as spice/tusring.sp: iso_buf and
-       cml_div2 on pair 1, out_buf and a ring_tap dummy on pair 2, ring_tap dummies of both
-       taps on pair 3; the review of the first cut, F10) settles at its balanced DC point;
-  ac   a broken-out chain of four ring_stage, each output pair with its cap_bank and the
-       dummies of pair 3 (ring_tap), the first stage's input held at the ring's common mode
-       (a B source on the ring's node pair 3) plus a differential AC test signal. The first
-       stage is loaded as in the ring: the next stage's input, its bank and varactor, the taps.
-  tran the closed ring, started by an initial condition on pair 1.
-The bench's netlist must hold iso_buf, cml_div2, out_buf and ring_tap (its cells).
+The ring runs where each of its three stages lags 60 deg past inversion. The bench reads that
+frequency from the AC response of one loaded stage (f_pred_ghz) and compares it with the
+transient ring (f_tran_ghz, predict_err_pct). For a single-pole stage it equals sqrt(3) f3dB,
+which is printed as f_onepole_ghz but is not the prediction. Each varactor slice hangs on its
+node through a coupling capacitor held by a 68 kohm bias resistor, so above about 100 MHz the
+slices add a loss of 3 to 5 % of the load's conductance that A0, read at 1 MHz, does not see.
+The 3 dB point then reads low, the 60 deg point high, and sqrt(3) f3dB falls 9 to 10 % short
+of the ring. The ring still runs a few percent above the phase condition, as it did with no
+varactor, because a small-signal response does not hold the large swing.
 
-From the AC run: A0 = |H| at 1 MHz, f3dB where |H| = A0/sqrt(2), and the three-stage
-analysis ("Oscillators", section 14.2): f_pred = sqrt(3) f3dB, start-up loop gain over its
-minimum (A0/2)^3. From the transient: frequency over the last 10 cycles of node pair 1 and
-the phase between adjacent node pairs (differential zero crossings, rising and falling
-averaged; the lag of pair k+1 after pair k is 240 deg, printed folded to the 120 deg between
-neighbours).
-
-Prints vctrl_preset_v, then for each fit fit_n, fit_band, fit_vctrl_v (its point) and
-stage_gain, startup_margin, phase_deg (one per adjacent pair), predict_err_pct, f_pred_ghz,
-f_tran_ghz, bw_ghz, amp_v (differential amplitude of pair 1) and f_phase60_ghz (where the
-stage's phase has turned 60 deg past inversion): every row's figure once a fit. Exits non-zero
-with the reason when a simulation fails, a target no band holds, or a figure is missing.
+Each fit is one ngspice run of spice/ring_vco.sp with the IP's taps: op, then AC of a
+broken-out chain of four stages loaded as a ring pair, then a transient of the ring. Fits are
+made for N = 24, 28 and 32 in the band bench/tuning.py chooses, at the preset vctrl and at the
+lock point. A failed simulation, a target no band holds and a missing figure all exit non-zero
+with the reason. Importing this file runs nothing.
 """
 import os
 
@@ -41,11 +28,12 @@ import spicerun
 import tuning
 import waves
 
-tuning.BENCH = "ring"
-
-TSTEP = 5e-12   # at most 5 ps: >= 60 points a cycle at band 8 up to 3.3 GHz (fast_cold)
-TSTOP = 14e-9   # start-up (a few ns) plus >= 20 cycles
-NCYC = 10       # cycles measured at the end
+# ---- Run settings ----
+TSTEP  = 5e-12    # >= 60 points a cycle up to 3.3 GHz
+TSTOP  = 14e-9    # start-up plus >= 20 cycles
+NCYC   = 10       # cycles measured at the end
+STAGES = 3
+SETTLE = 0.005    # period change allowed between the last two NCYC windows
 
 
 def fail(msg):
@@ -56,6 +44,149 @@ def env(name):
     return spicerun.env("ring", name)
 
 
+# ==========================================================================================
+# Stage fit and prediction
+# ==========================================================================================
+def _sweep(f, *columns):
+    """f and columns as float arrays of one length; ValueError on a bad sweep."""
+    f = np.asarray(f, dtype=float)
+    cols = [np.asarray(c, dtype=float) for c in columns]
+    if f.ndim != 1 or len(f) < 3:
+        raise ValueError("the AC sweep holds fewer than 3 points")
+    for c in cols:
+        if c.shape != f.shape:
+            raise ValueError("the AC sweep's columns differ in length (%d, %d)" % (len(f), len(c)))
+    if not all(np.all(np.isfinite(x)) for x in [f] + cols):
+        raise ValueError("the AC sweep holds a value that is not finite")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("the AC sweep's frequencies do not rise from above 0")
+    return [f] + cols
+
+
+def _log_interp(f, y, i, target):
+    """The frequency between points i-1 and i where y reaches target, linear in log f."""
+    x0, x1 = np.log(f[i - 1]), np.log(f[i])
+    return float(np.exp(x0 + (target - y[i - 1]) * (x1 - x0) / (y[i] - y[i - 1])))
+
+
+def stage_gain_bandwidth(f, mag):
+    """A0 (|H| at the sweep's first point) and f3dB (the first fall to A0/sqrt(2), linear in
+    log f and dB)."""
+    f, mag = _sweep(f, mag)
+    if np.any(mag <= 0):
+        raise ValueError("the AC magnitude is not positive")
+    a0 = float(mag[0])
+    below = np.nonzero(mag < a0 / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise ValueError("no 3 dB point in the AC sweep")
+    db = 20 * np.log10(mag)
+    return a0, _log_interp(f, db, below[0], 20 * np.log10(a0 / np.sqrt(2)))
+
+
+def phase_lag(phase_deg):
+    """Lag past inversion, deg: the phase's fall from its first point, unwrapped."""
+    p = np.degrees(np.unwrap(np.radians(np.asarray(phase_deg, dtype=float))))
+    return p[0] - p
+
+
+def ring_frequency(f, phase_deg, stages=STAGES):
+    """The frequency at which an inverting stage lags 180/stages deg past inversion, so that
+    the ring of identical stages closes its phase."""
+    f, phase = _sweep(f, phase_deg)
+    if stages < 3 or stages % 2 == 0:
+        raise ValueError("a ring needs an odd number of stages, at least 3 (%r)" % stages)
+    target = 180.0 / stages
+    lag = phase_lag(phase)
+    past = np.nonzero(lag >= target)[0]
+    if len(past) == 0:
+        raise ValueError("the stage never lags %.0f deg past inversion" % target)
+    if past[0] == 0:
+        raise ValueError("the stage lags %.0f deg at the sweep's first point" % target)
+    return _log_interp(f, lag, past[0], target)
+
+
+def stage_gain_at(f, mag, f_at):
+    """|H| at f_at, linear in log f and dB."""
+    f, mag = _sweep(f, mag)
+    if not f[0] <= f_at <= f[-1]:
+        raise ValueError("%.4g Hz lies outside the AC sweep" % f_at)
+    return float(10 ** (np.interp(np.log(f_at), np.log(f), 20 * np.log10(mag)) / 20))
+
+
+def predict(f, mag, phase_deg, stages=STAGES):
+    """Fit of the loaded stage and the ring it predicts, as a dict: a0, f3db, f_onepole
+    (sqrt(3) f3dB), f_pred (ring_frequency), gain_at_pred (|H| there), startup ((A0/2)^3)."""
+    a0, f3db = stage_gain_bandwidth(f, mag)
+    f_pred = ring_frequency(f, phase_deg, stages)
+    return {"a0": a0, "f3db": f3db, "f_onepole": np.sqrt(3) * f3db, "f_pred": f_pred,
+            "gain_at_pred": stage_gain_at(f, mag, f_pred), "startup": (a0 / 2) ** 3}
+
+
+def error_pct(f_pred, f_tran):
+    """|f_pred - f_tran| in % of f_tran."""
+    if not (np.isfinite(f_pred) and np.isfinite(f_tran) and f_pred > 0 and f_tran > 0):
+        raise ValueError("frequencies must be finite and positive (%r, %r)" % (f_pred, f_tran))
+    return abs(f_pred - f_tran) / f_tran * 100.0
+
+
+# ==========================================================================================
+# Transient of the ring
+# ==========================================================================================
+def fold_phase(lag_deg):
+    """A lag between neighbours folded to 0..180 deg (240 after reads 120 before)."""
+    lag = float(lag_deg) % 360.0
+    return min(lag, 360.0 - lag)
+
+
+def ring_transient(t, pairs, ncyc=NCYC, settle=SETTLE):
+    """Frequency, node phases and amplitude of a ring from its node pairs' differential
+    voltages (pairs[k] is pair k+1). The period is taken over the last ncyc rising crossings
+    of pair 1 and must agree within settle with the ncyc cycles before. Each phase is the lag
+    of the next pair's crossing after a pair's, rising and falling averaged, folded to 0..180
+    deg. A differential offset moves the rising and falling crossings oppositely, so the
+    average cancels it. Returns (f_tran, [phase 1-2, 2-3, 3-1], amplitude of pair 1)."""
+    t = np.asarray(t, dtype=float)
+    v = [np.asarray(x, dtype=float) for x in pairs]
+    if len(v) < 2 or any(x.shape != t.shape for x in v):
+        raise ValueError("the transient needs at least two node pairs as long as its time")
+    if not all(np.all(np.isfinite(x)) for x in [t] + v) or np.any(np.diff(t) <= 0):
+        raise ValueError("the transient's time does not rise or holds a value that is not finite")
+    rise = [waves.crossings(t, x) for x in v]
+    fall = [waves.crossings(t, x, rising=False) for x in v]
+    if len(rise[0]) < 2 * ncyc + 1:
+        raise ValueError("the ring did not oscillate (%d rising crossings on pair 1, %d needed)"
+                         % (len(rise[0]), 2 * ncyc + 1))
+
+    # period, settled
+    last = rise[0][-(ncyc + 1):]
+    prev = rise[0][-(2 * ncyc + 1):-ncyc]
+    period = (last[-1] - last[0]) / ncyc
+    before = (prev[-1] - prev[0]) / ncyc
+    if abs(before - period) / period > settle:
+        raise ValueError("the ring had not settled: period %.4g s then %.4g s" % (before, period))
+
+    # lag of each pair after the one before
+    phases = []
+    for a in range(len(v)):
+        b = (a + 1) % len(v)
+        lags = []
+        for cross in (rise, fall):
+            for x in cross[a][-(ncyc + 1):-1]:
+                later = cross[b][cross[b] > x]
+                if len(later):
+                    lags.append((later[0] - x) / period * 360.0)
+        if len(lags) < ncyc:
+            raise ValueError("no phase between pairs %d and %d" % (a + 1, b + 1))
+        phases.append(fold_phase(np.mean(lags)))
+
+    window = t >= last[0]
+    amp = (v[0][window].max() - v[0][window].min()) / 2
+    return 1.0 / period, phases, float(amp)
+
+
+# ==========================================================================================
+# Bench
+# ==========================================================================================
 def deck(vdd, band, vctrl, tag):
     ring_vco = os.path.abspath("spice/ring_vco.sp")
     bits = [vdd * ((band >> k) & 1) for k in range(4)]
@@ -133,7 +264,8 @@ def fit_points(out, vdd):
     chosen = tuning.choose_bands(f, vpre)
     for n in tuning.RATIOS:
         if n not in chosen:
-            fail("no band holds %.2f GHz (N = %d): no fit at its lock point" % (n * tuning.FREF / 1e9, n))
+            fail("no band holds %.2f GHz (N = %d): no fit at its lock point"
+                 % (n * tuning.FREF / 1e9, n))
     vlock = tuning.lock_points(chosen, f, vdd, out, "lock")
     pts = []
     for n in tuning.RATIOS:
@@ -141,7 +273,37 @@ def fit_points(out, vdd):
     return vpre, pts
 
 
+def fit(out, vdd, band, vctrl, tag):
+    """One fit (op, ac, tran) of band at vctrl; prints its figures."""
+    for name in ("%s_ac.txt" % tag, "%s_tran.txt" % tag):
+        path = os.path.join(out, name)
+        if os.path.exists(path):
+            os.remove(path)
+    spicerun.ngspice("ring", out, tag, deck(vdd, band, vctrl, tag))
+    try:
+        f, ac, _ = waves.read_wrdata(os.path.join(out, "%s_ac.txt" % tag), nvec=2, min_rows=10)
+        t, d, _ = waves.read_wrdata(os.path.join(out, "%s_tran.txt" % tag), nvec=3, min_rows=10)
+        stage = predict(f, ac[:, 0], ac[:, 1])
+        f_tran, phases, amp = ring_transient(t, [d[:, 0], d[:, 1], d[:, 2]])
+        err = error_pct(stage["f_pred"], f_tran)
+    except ValueError as e:
+        fail("%s: %s" % (tag, e))
+
+    print("stage_gain = %.4f" % stage["a0"])
+    print("startup_margin = %.4f" % stage["startup"])
+    for p in phases:
+        print("phase_deg = %.2f" % p)
+    print("predict_err_pct = %.3f" % err)
+    print("f_pred_ghz = %.4f" % (stage["f_pred"] / 1e9))
+    print("f_tran_ghz = %.4f" % (f_tran / 1e9))
+    print("f_onepole_ghz = %.4f" % (stage["f_onepole"] / 1e9))
+    print("bw_ghz = %.4f" % (stage["f3db"] / 1e9))
+    print("gain_at_pred = %.4f" % stage["gain_at_pred"])
+    print("amp_v = %.4f" % amp)
+
+
 def main():
+    tuning.BENCH = "ring"
     out = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
@@ -152,87 +314,6 @@ def main():
         print("fit_band = %d" % band)
         print("fit_vctrl_v = %.4f" % vc)
         fit(out, vdd, band, vc, "ring%d" % k)
-
-
-def fit(out, vdd, band, vctrl, tag):
-    """One fit (op, ac, tran) of band at vctrl; prints its figures."""
-    for f in ("%s_ac.txt" % tag, "%s_tran.txt" % tag):
-        p = os.path.join(out, f)
-        if os.path.exists(p):
-            os.remove(p)
-    spicerun.ngspice("ring", out, tag, deck(vdd, band, vctrl, tag))
-    try:
-        fa, ac, _ = waves.read_wrdata(os.path.join(out, "%s_ac.txt" % tag), nvec=2, min_rows=10)
-        t, d, _ = waves.read_wrdata(os.path.join(out, "%s_tran.txt" % tag), nvec=3, min_rows=10)
-    except ValueError as e:
-        fail(str(e))
-
-    # ---- AC fit of the loaded stage ----
-    f, hm, hp = fa, ac[:, 0], ac[:, 1]
-    a0 = hm[0]
-    if not a0 > 0:
-        fail("no AC gain")
-    below = np.where(hm < a0 / np.sqrt(2))[0]
-    if len(below) == 0 or below[0] == 0:
-        fail("no 3 dB point in the AC sweep")
-    j = below[0]
-    x0, x1 = np.log(f[j - 1]), np.log(f[j])
-    y0, y1 = 20 * np.log10(hm[j - 1]), 20 * np.log10(hm[j])
-    yt = 20 * np.log10(a0 / np.sqrt(2))
-    bw = float(np.exp(x0 + (yt - y0) * (x1 - x0) / (y1 - y0)))
-    # phase past inversion: hp starts near +-180; lag relative to the DC phase
-    lag = hp[0] - hp
-    k = np.where(lag >= 60)[0]
-    f60 = None
-    if len(k) and k[0] > 0:
-        i = k[0]
-        f60 = float(np.exp(np.log(f[i - 1]) + (60 - lag[i - 1]) * (np.log(f[i]) - np.log(f[i - 1]))
-                           / (lag[i] - lag[i - 1])))
-    f_pred = np.sqrt(3) * bw
-
-    # ---- transient of the ring ----
-    v = [d[:, 0], d[:, 1], d[:, 2]]
-    c = [waves.crossings(t, x) for x in v]
-    if len(c[0]) < NCYC + 5:
-        fail("the ring did not oscillate (%d rising crossings on pair 1)" % len(c[0]))
-    last = c[0][-(NCYC + 1):]
-    period = (last[-1] - last[0]) / NCYC
-    f_tran = 1.0 / period
-    # settled? the period over the previous NCYC cycles must agree within 0.5%
-    prev = c[0][-(2 * NCYC + 1):-NCYC]
-    if len(prev) == NCYC + 1:
-        p2 = (prev[-1] - prev[0]) / NCYC
-        if abs(p2 - period) / period > 0.005:
-            fail("the ring had not settled: period %.4g s then %.4g s" % (p2, period))
-    # lag of pair b after pair a from rising and from falling crossings, averaged: a small
-    # differential offset (thermal memory of the start-up kick) moves the two oppositely
-    falls = [waves.crossings(t, x, rising=False) for x in v]
-    phases = []
-    for a, b in ((0, 1), (1, 2), (2, 0)):
-        lags = []
-        for cr in (c, falls):
-            for x in cr[a][-(NCYC + 1):-1]:
-                nxt = cr[b][cr[b] > x]
-                if len(nxt):
-                    lags.append((nxt[0] - x) / period * 360.0)
-        if not lags:
-            fail("no phase between pairs %d and %d" % (a + 1, b + 1))
-        lagm = float(np.mean(lags)) % 360.0
-        phases.append(min(lagm, 360.0 - lagm))
-    sel = t >= last[0]
-    amp = (v[0][sel].max() - v[0][sel].min()) / 2
-
-    print("stage_gain = %.4f" % a0)
-    print("startup_margin = %.4f" % ((a0 / 2) ** 3))
-    for p in phases:
-        print("phase_deg = %.2f" % p)
-    print("predict_err_pct = %.3f" % (abs(f_pred - f_tran) / f_tran * 100))
-    print("f_pred_ghz = %.4f" % (f_pred / 1e9))
-    print("f_tran_ghz = %.4f" % (f_tran / 1e9))
-    print("bw_ghz = %.4f" % (bw / 1e9))
-    if f60 is not None:
-        print("f_phase60_ghz = %.4f" % (f60 / 1e9))
-    print("amp_v = %.4f" % amp)
 
 
 if __name__ == "__main__":
