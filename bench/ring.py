@@ -11,8 +11,8 @@ which is printed as f_onepole_ghz but is not the prediction. Each varactor slice
 node through a coupling capacitor held by a 68 kohm bias resistor, so above about 100 MHz the
 slices add a loss of 3 to 5 % of the load's conductance that A0, read at 1 MHz, does not see.
 The 3 dB point then reads low, the 60 deg point high, and sqrt(3) f3dB falls 9 to 10 % short
-of the ring. The ring still runs a few percent above the phase condition, as it did with no
-varactor, because a small-signal response does not hold the large swing.
+of the ring. The ring still runs 2 to 5 % above the phase condition, and about 5 % above it
+with no varactor. That rest is taken to be the large swing, which no run has separated yet.
 
 Each fit is one ngspice run of spice/ring_vco.sp with the IP's taps: op, then AC of a
 broken-out chain of four stages loaded as a ring pair, then a transient of the ring. Fits are

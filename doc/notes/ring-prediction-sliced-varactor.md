@@ -48,8 +48,8 @@ followed their taps and vctrl stopped moving f3dB.
 60 degrees past inversion, read from the same AC run. That is the three-stage ring's phase
 condition and reads the stage as it is at the ring's frequency. sqrt(3) f3dB is still printed
 (f_onepole_ghz). The ring runs 2 to 5 % above the phase condition at every corner, and about
-5 % above it with no varactor at all. That part is the large swing, which a small-signal
-response does not hold. The limit of 10 % was not changed and no constant was fitted.
+5 % above it with no varactor at all. That part is taken to be the large swing, which a
+small-signal response does not hold. No run has separated it yet. The limit of 10 % was not changed and no constant was fitted.
 
 **Measured** (`signoff sim signoff/tusring.toml ring --corner C -j 1` on a copy of the project
 whose tuning bench ran one ngspice at a time, 2026-12-23). The table below holds the six fits'
