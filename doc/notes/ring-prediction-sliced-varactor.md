@@ -48,8 +48,20 @@ followed their taps and vctrl stopped moving f3dB.
 60 degrees past inversion, read from the same AC run. That is the three-stage ring's phase
 condition and reads the stage as it is at the ring's frequency. sqrt(3) f3dB is still printed
 (f_onepole_ghz). The ring runs 2 to 5 % above the phase condition at every corner, and about
-5 % above it with no varactor at all. That part is taken to be the large swing, which a
-small-signal response does not hold. No run has separated it yet. The limit of 10 % was not changed and no constant was fitted.
+5 % above it with no varactor at all. That part is the large swing. The broken-out chain of
+the typ run's fits 0 and 4 (N = 24 and 32 at the preset vctrl) was driven by a sine at the
+ring's frequency, by hand, and the fundamental's lag read at each stage. The table below holds
+what each drive gave.
+
+| drive | fit 0, 2.441 GHz | fit 4, 3.226 GHz |
+|---|---|---|
+| AC run, at f_tran | 60.9 deg | 60.9 deg |
+| sine of 2 mV | 60.9 deg (all three stages) | 60.9 to 61.0 deg |
+| sine of the ring's amplitude (0.257 V) | 59.4 to 60.5 deg | 59.4 to 60.3 deg |
+
+The stages that take the previous stage's output lag 59.4 to 59.6 deg. Near 60 deg the AC lag
+moves only about 0.23 deg per percent of frequency, so the 1 to 1.5 deg that the swing takes
+off puts the ring about 4 % above the small-signal phase condition. The limit of 10 % was not changed and no constant was fitted.
 
 **Measured** (`signoff sim signoff/tusring.toml ring --corner C -j 1` on a copy of the project
 whose tuning bench ran one ngspice at a time, 2026-12-23). The table below holds the six fits'
