@@ -8,13 +8,13 @@ sqrt(3) f3dB, and the ring ran faster than it at every point (typ: 2.41 to 3.23 
 off.
 
 **Cause.** Each slice hangs on the node through its 45 fF coupling capacitor, whose far end is
-held at AC ground by the slice's 68 kohm bias resistor. Above about 100 MHz that resistor
-shows at the node as a loss of about 10 uS a slice, and the slice's own loss adds about 7 uS
-more by 2.5 GHz. Six slices come to 3 to 5 % of the load's conductance between 1 and
-2.5 GHz, which A0 (read at 1 MHz) does not see. With an extra loss d the stage's 3 dB point reads low by about d and its
-60 degree point high by about d, so sqrt(3) f3dB falls about 2d short of the ring's phase
-condition (6 to 7 % at typ). An AC run of one slice at typ (vctrl 0.48 V, gate tap 1.03 V, node at 1.55 V)
-gave these admittances at the node.
+held at AC ground by the slice's 68 kohm bias resistor. Above about 100 MHz that resistor shows
+at the node as a loss of about 10 uS a slice, and the slice's own loss adds about 7 uS more by
+2.5 GHz. Six slices come to 3 to 5 % of the load's conductance between 1 and 2.5 GHz, which A0
+(read at 1 MHz) does not see. With an extra loss d the stage's 3 dB point reads low by about d
+and its 60 degree point high by about d, so sqrt(3) f3dB falls about 2d short of the ring's
+phase condition (6 to 7 % at typ). An AC run of one slice at typ (vctrl 0.48 V, gate tap 1.03 V,
+node at 1.55 V) gave these admittances at the node.
 
 | frequency | C, fF | G, uS | slice alone (gate driven) C, fF | slice alone G, uS |
 |---|---|---|---|---|
