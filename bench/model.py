@@ -1,77 +1,43 @@
-"""Bench `model`: the behavioural loop (model/) fitted to the corner's blocks and run with the
-control logic (rtl/, through d_cosim and Icarus).
+# ============================================================================================
+# model.py: bench `model`, the behavioural loop at the corner
+# ============================================================================================
+"""Run by signoff as a command bench (cells: every leaf block) in $SIGNOFF_DIR, at one corner,
+with at most JOBS ngspice runs at once.
 
-Run by signoff as a command bench (cells: every leaf block) in $SIGNOFF_DIR, at one corner.
-  1. Blocks (bench/model_blocks.py, plain decks bench/model_*.sp with the corner's header and
-     netlist): the ring's period for every band and the varactor's curve (K_vco), iso_buf and
-     ss_sampler's held difference against the ring's phase for each N's frequency, ss_pulser's
-     charge per held volt (segments 1, 2, 4), fll_cp's currents and stretch, loop_filter's R1,
-     C1, C2 and preset, the divider path's delay and clk_d's delay, and the pfd's dead zones
-     (bench/pfd.py's measurement, imported, over PFD_COARSE: 5 ps steps from 30 to 160 ps
-     each side, then 1 ps steps over the 4 ps below each side's first passing offset; it
-     resolves a dead zone's edge to 1 ps between 31 and 160 ps, and a gap in the response at
-     least 5 ps wide there; the pfd bench keeps its full sweep to 500 ps and judges the
-     response's monotony; a dead zone at or below 30 ps, or none up to 160 ps, fails the bench).
-     Written to block_figures.csv; printed.
-     Bandwidth and peaking (model/loop_lin.py, the fitted model's sampled linear transfer from
-     the reference's phase to the output's): for each N, the band whose frequency span's middle
-     lies nearest N fref, at both ends of its lock window (the lock point half a band step
-     either side of that middle: K_vco there, scaled by the process factor that puts the end
-     on N fref), with the gm code that rtl/gm_table.sv gives the N and band: bw_mhz (-3 dB)
-     and peaking_db, printed at each end (every value judged) and as bw_mhz_nN_lo/hi,
-     peaking_db_nN_lo/hi.
-     Noise (bench/noise_ring.py, model/noise.py; see noise_budget()): jitter_ps at 3.2 GHz,
-     10 kHz to 100 MHz, the ring's ISF and .noise sources and the in-band sources through
-     the loop at the lock point and at both ends of the lock window; phase_noise.csv.
-  2. The model (model/tusring_model.sp, model/ring_phase.va, model/loop_filter.va, the logic
-     through model/logic.sp and model/tusring_cosim.sv) with every parameter from step 1;
-     register writes go through the logic's register port (a d_source file a run). Runs:
-       lock, each N    the preset band (the band whose frequency at the preset vctrl lies
-                       nearest N fref among those holding it) written to the logic's preset
-                       register, NSEL written, CTRL = run | research | use_preset (search
-                       skipped): lock_us_nN = the last moment the output phase error against
-                       an ideal N fref grid lies more than 10 ps from its final mean, less the
-                       release of preset (the logic's preset pin falling), by bench/lockmeas.py
-                       over a final window of LOCK_WIN_US; a run that does not end locked (10
-                       ppm, no slip, 10 ps) prints no lock_us_nN and the bench no lock_us
-                       (the row then reads not measured), with the reason; lock_us = the worst
-       search, each N  from reset (NSEL written for N = 24, 28; CTRL left at its reset value:
-                       run, research, search), with the ring's frequencies scaled by SEARCH_PTS
-                       process factors spread evenly over one band step around 1 (the step
-                       between the two bands nearest N fref at the preset vctrl), so the target
-                       crosses one band step. A search misses when the run does not end locked
-                       or when its lock point lies outside the kept band's central half, i.e.
-                       when N fref is not within the middle half of the band's frequency span
-                       [f(band, 0.3 V), f(band, 1.5 V)] (scaled); search_misses counts them
-       drift, N = 32   (the second review, case 4) the band nearest N fref, its process placed
-                       so that it locks at one end of its lock window (lo, hi); from
-                       DRIFT_START_US the ring's frequency ramps DRIFT_PCT up or down over
-                       DRIFT_RAMP_US: drift_END_WAY_pct = the ramp's extent when the logic's
-                       lock pin first falls (DRIFT_PCT if it stays high; not printed when the
-                       run was not locked before its drift); drift_held_pct = the least of the
-                       four, printed only when all four were measured
-       monitor, N = 32 lock from the preset band, then in lock for QUIET_WINDOWS windows of
-                       6.4 us (the guard: flag_us and false_flags are printed only when the
-                       lock pin was high and the flag pin low over those windows; otherwise
-                       neither, with the reason); then the ring's vctrl is frozen and its frequency scaled by
-                       1.005 (a dead sampler path; the loop can't correct it) until FORCE_US
-                       later: flag_us = the flag pin's first rise after the error, less its
-                       start; then the error is removed and the loop re-locks (re-search on).
-                       false_flags = flag rises before the error, plus those in the first
-                       monitor window after the re-lock (the lock pin's next rise), R7; not
-                       printed (row not measured) when the run does not re-lock in time
-     Each run writes its model waveforms (NAME.dat); the lock runs' phase error is written as
-     model_lock_nN.csv (t_us, phase error ps) for bench/plot_model.py.
-Prints every block figure, bw_mhz and peaking_db, lock_us (and lock_us_n24/28/32),
-search_misses (and the misses for each N), drift_held_pct, flag_us, false_flags, each run's wall time (run_s_NAME) and run_min (the bench's wall
-time). Exits non-zero with the reason when a simulation fails, a tool is missing, the logic's
-outputs do not move, or a target is held by no band at this corner.
+1. Blocks. bench/model_blocks.py runs the decks bench/model_*.sp with the corner's header and
+   netlist and fits the ring (a period for each band, the varactor as 25 slices), the held
+   difference against the ring's phase for each N, the pulser's charge per held volt, fll_cp,
+   loop_filter and the divider path; the pfd's dead zones come from bench/pfd.py's measurement
+   over PFD_COARSE. The figures are printed and written to block_figures.csv. Bandwidth and
+   peaking (model/loop_lin.py) follow for each N at both ends of the lock window of the band
+   nearest N fref, with that band's gm code from rtl/gm_table.sv, and the noise budget
+   (bench/noise_ring.py, model/noise.py) gives jitter_ps at 3.2 GHz and phase_noise.csv.
+2. Model runs: model/tusring_model.sp with the logic through d_cosim, every parameter from 1.
+   lock      each N from the preset band and the preset vctrl: lock_us_nN by bench/lockmeas.py
+             over a final window of LOCK_WIN_US (unprinted when not locked), end_ppm_nN over
+             the last END_WIN_US, lock_us the worst; model_lock_nN.csv for bench/plot_model.py
+   start     each N with vctrl and C1 held where the preset band runs at N fref and divclk
+             START_T ring periods behind clk_d at the release: start_lock_us_nN,
+             start_end_ppm_nN, and the lock test over the first START_SHORT_US (start_short_*)
+   search    from reset, SEARCH_PTS process factors a N spread over one band step: a miss is a
+             run that does not end locked or whose N fref lies outside the middle half of the
+             kept band's span from 0.3 to 1.5 V; search_misses
+   drift     N = 32 locked at either end of its band's lock window, then the ring's frequency
+             ramped DRIFT_PCT up or down: the drift held when the lock pin falls
+   monitor   N = 32 in lock for QUIET_WINDOWS windows, then vctrl frozen and the frequency off
+             by 0.5 % for FORCE_US: flag_us, then false_flags before the error and in the first
+             window after the re-lock
+Each run's wall time is printed (run_s_NAME), with run_min and model_cpu_min. A failed
+simulation, a missing tool, logic outputs that do not move or a target that no band holds exit
+non-zero with the reason.
 """
 import os
+import resource
 import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -97,6 +63,12 @@ T_MAX_STEP = 0.5e-9          # the model's largest time step: the loop's dynamic
                              # cycle, set by the edges and events, and two searches' outcomes moved)
 LOCK_RUN_US = 5.0            # lock runs: release at 0.45 us (32 preset cycles after the writes)
 LOCK_WIN_US = 1.0            # the final window of the lock test
+END_WIN_US = 0.3             # end_ppm: the frequency error over a lock run's last 0.3 us
+START_T = 0.7                # runs from the lock point: divclk this many ring periods behind clk_d
+START_PRE_US = 0.5           # their first run, to the release (0.45 us)
+START_SHORT_US = 0.6         # and their lock test over this long after the release
+START_WIN_US = 0.4           # with this final window (the transistor loop bench's)
+JOBS = 2                     # ngspice runs at once
 LOCK_PS = 10.0
 MAX_PPM = 10.0
 SEARCH_PTS = 5               # process factors a N over one band step
@@ -195,14 +167,9 @@ CMP_KICK_V = 0.0    # the comparator's decision-dependent kick on the hold nodes
                     # the comparator decides after the pulse (F8); the sspd bench prints cmp_kick_mv
 
 
-def noise_budget(folder, corner, ring, smp, pul, cp):
-    """The noise budget (bench/noise_ring.py's measurement, model/noise.py's budget) for N = 32:
-    the ring measured in the band whose span's middle lies nearest 3.2 GHz, at the vctrl where
-    it holds 3.2 GHz; the loop with that band's gm code and K_vco at the lock point (the plan's
-    jitter row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
-    jitter_ps for the three loops (each judged), each source's share at the lock point
-    (noise_ps_SOURCE), the free ring's L(1 MHz), Gamma_rms and Gamma_dc; writes
-    phase_noise.csv (the lock point's) for bench/plot_noise.py."""
+def noise_point(ring):
+    """The noise budget's ring for N = 32: the band whose span's middle lies nearest 3.2 GHz and
+    the vctrl where it holds 3.2 GHz; (n, band, vctrl)."""
     pb, steps = ring["pb"], ring["steps"]
     n = 32
     ft = n * FREF
@@ -210,8 +177,20 @@ def noise_budget(folder, corner, ring, smp, pul, cp):
     vl = mb.vctrl_at(pb, steps, b, ft)
     if vl is None:
         fail("noise budget: band %d does not hold %.2f GHz" % (b, ft / 1e9))
+    return n, b, vl
+
+
+def noise_budget(meas, folder, corner, ring, smp, pul, cp):
+    """The noise budget (model/noise.py) from the ring's measurement at noise_point() (bench/
+    noise_ring.py): the loop with that band's gm code and K_vco at the lock point (the plan's
+    jitter row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
+    jitter_ps for the three loops (each judged), each source's share at the lock point
+    (noise_ps_SOURCE), the free ring's L(1 MHz), Gamma_rms and Gamma_dc; writes
+    phase_noise.csv (the lock point's) for bench/plot_noise.py."""
+    pb, steps = ring["pb"], ring["steps"]
+    n, b, vl = noise_point(ring)
+    ft = n * FREF
     code = GM_TABLE[(n, b)]
-    meas = noise_ring.measure(folder, b, vl, ft)
     extra = {"n": n, "cmp_kick_v": CMP_KICK_V, "tp": pul["tpw"], "folder": folder,
              "run": "signoff sim signoff/tusring.toml model --corner %s, %s" % (corner, time.strftime("%Y-%m-%d"))}
     for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
@@ -273,7 +252,7 @@ def stimulus(path, writes, rst_ns=35.0):
 
 SAVES = ["v(th)", "v(vctrl)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(b0a)",
          "v(b1a)", "v(b2a)", "v(b3a)", "v(g0a)", "v(g1a)", "v(g2a)", "v(locka)", "v(flaga)",
-         "v(acta)"]
+         "v(acta)", "v(upga)", "v(dnga)"]
 
 
 def model_run(folder, name, params, writes, tstop, extra=()):
@@ -345,30 +324,44 @@ def band_of(w, t):
     return int(sum(b << k for k, b in enumerate(bits)))
 
 
-def measure(folder):
+def measure(folder, jobs=1, pool=None, on_ring=None):
     """Step 1: every block at the corner (bench/model_blocks.py, the pfd by bench/pfd.py's
-    measurement in folder/pfd). Returns a dict: ring, smp, pul, cp, dv, dz (the pfd's dead
-    zones, ps, up and dn) and times (wall time of each measurement, s). The loop bench imports
-    this to fit the model at its corner."""
+    measurement in folder/pfd), at most `jobs` ngspice runs at once, or in the caller's pool
+    (which it leaves running); on_ring(ring) is called as soon as the ring's fit is made.
+    Returns a dict: ring, smp, pul, cp, dv, dz (the pfd's dead zones, ps, up and dn) and times
+    (each run's wall time, s). The loop bench imports this to fit the model at its corner
+    (jobs = 1: one ngspice at a time)."""
     times = {}
-    t0 = time.time()
-    ring = mb.ring()
-    times["ring"] = time.time() - t0
-    t0 = time.time()
-    smp = mb.sampler()
-    times["sampler"] = time.time() - t0
-    t0 = time.time()
-    pul = mb.pulser(smp["vcm"])
-    times["pulser"] = time.time() - t0
-    t0 = time.time()
-    cp = mb.pump()
-    times["pump"] = time.time() - t0
-    t0 = time.time()
-    dv = mb.divider()
-    times["divider"] = time.time() - t0
-    t0 = time.time()
-    pf = pfd_bench.measure(os.path.join(folder, "pfd"), PFD_COARSE)
-    times["pfd"] = time.time() - t0
+
+    def timed(key, fun, *args):
+        t0 = time.time()
+        r = fun(*args)
+        times[key] = time.time() - t0
+        return r
+
+    def sampler_pulser():
+        smp = timed("sampler", mb.sampler)
+        return smp, timed("pulser", mb.pulser, smp["vcm"])
+
+    # longest first, so that two workers finish together
+    own = pool is None
+    if own:
+        pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        static = [pool.submit(timed, "ring_bands_%d" % k, mb.ring_bands, k) for k in mb.STATIC_HALVES]
+        ramps = [pool.submit(timed, "ring_ramp_b%d" % b, mb.ring_ramp, b) for b in mb.RAMP_BANDS]
+        sp = pool.submit(sampler_pulser)
+        pf = pool.submit(timed, "pfd", pfd_bench.measure, os.path.join(folder, "pfd"), PFD_COARSE)
+        cpf = pool.submit(timed, "pump", mb.pump)
+        dvf = pool.submit(timed, "divider", mb.divider)
+        ring = mb.ring_fit([f.result() for f in ramps], static[0].result() + static[1].result())
+        if on_ring:
+            on_ring(ring)
+        smp, pul = sp.result()
+        cp, dv, pf = cpf.result(), dvf.result(), pf.result()
+    finally:
+        if own:
+            pool.shutdown(wait=True, cancel_futures=True)
     if pf["dz_up_ps"] is None or pf["dz_dn_ps"] is None:
         fail("the pfd has no dead zone at this corner: %s" % pf.get("dz_reason", ""))
     for side in ("up", "dn"):
@@ -387,8 +380,21 @@ def main():
     folder = spicerun.env("model", "SIGNOFF_DIR")
     corner = spicerun.env("model", "SIGNOFF_CORNER")
 
-    # ---- 1. blocks ----
-    blk = measure(folder)
+    # ---- 1. blocks, and the noise measurement once the ring is fitted ----
+    pool = ThreadPoolExecutor(max_workers=JOBS)
+    noise_job = []
+
+    def start_noise(ring):
+        n, b, vl = noise_point(ring)
+        noise_job.append(pool.submit(noise_ring.measure, folder, b, vl, n * FREF))
+    try:
+        main_runs(folder, corner, t_start, pool, start_noise, noise_job)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
+    blk = measure(folder, pool=pool, on_ring=start_noise)
     ring, smp, pul, cp, dv, dz, times = (blk[k] for k in ("ring", "smp", "pul", "cp", "dv", "dz", "times"))
 
     pb, steps = ring["pb"], ring["steps"]
@@ -473,15 +479,6 @@ def main():
         fig(q, v, u)
     for n in NS:
         loop_band(n, ring, smp, pul, cp)
-    t0 = time.time()
-    try:
-        noise_budget(folder, corner, ring, smp, pul, cp)
-    except SystemExit:
-        # a noise run that failed (its reason printed above) leaves jitter_ps unprinted: the
-        # jitter row reads not measured, and the bench's other figures still stand
-        print("model bench: the noise budget was not measured at %s (its run failed, above); "
-              "jitter_ps not printed" % corner)
-    times["noise"] = time.time() - t0
     with open(os.path.join(folder, "block_figures.csv"), "w") as fh:
         fh.write("# tusring model bench: block figures at corner %s (generated by bench/model.py, "
                  "signoff sim ... model --corner %s, %s)\n" % (corner, corner, time.strftime("%Y-%m-%d")))
@@ -490,24 +487,104 @@ def main():
             fh.write("%s,%s,%s,%s,%.9g,%s\n" % r)
     for k, v in times.items():
         out("run_s_%s" % k, v, "%.1f")
+    out("run_min_blocks", (time.time() - t_start) / 60, "%.2f")
 
-    # ---- 2. the model with the logic ----
+    # ---- 2. the model runs, JOBS at once with the noise measurement ----
     build(folder)
-    t0 = time.time()
+    t_runs = time.time()
+    runs = {}
+
+    def add(key, prm, writes, tstop):
+        runs[key] = (prm, writes, tstop)
+
+    # lock from the preset band and the preset vctrl, a start 0.3 cycle from the lock point
+    for n in NS:
+        prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+        prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+        add("model_lock_n%d" % n, prm, [(10, 2 + NS.index(n), preset_band[n]), (11, 1, NSEL[n]),
+                                        (12, 0, 0b111)], LOCK_RUN_US * 1e-6)
+
+    # lock from the lock point: vctrl and C1 held where the preset band runs at N fref, and
+    # divclk START_T ring periods behind clk_d at the release (as the loop bench's --start)
+    for n in NS:
+        prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+        prm["vpre"] = "%.6g" % mb.vctrl_at(pb, steps, preset_band[n], n * FREF)
+        prm["th0"] = "0"
+        add("model_start_n%d" % n, prm, [(10, 2 + NS.index(n), preset_band[n]), (11, 1, NSEL[n]),
+                                         (12, 0, 0b111)], LOCK_RUN_US * 1e-6)
+
+    # searches from reset over process factors across one band step
+    search_step = {}
+    for n in NS:
+        ft = n * FREF
+        near = sorted(range(16), key=lambda b: abs(mb.freq(pb, steps, b, vpre) - ft))[:2]
+        search_step[n] = mb.freq(pb, steps, min(near), vpre) / mb.freq(pb, steps, max(near), vpre)
+        for i in range(SEARCH_PTS):
+            prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+            prm["fscale"] = "%.6f" % search_step[n] ** ((i + 0.5) / SEARCH_PTS - 0.5)
+            prm["th0"] = "%.6g" % (0.37 * (i + 1))                  # arbitrary starting phases
+            prm["cnt0"] = (7 * i + 3) % n                          # and divider states
+            add("model_search_n%d_%d" % (n, i), prm, [] if n == 32 else [(10, 1, NSEL[n])],
+                SEARCH_RUN_US * 1e-6)
+
+    # drift (the second review, case 4): N = 32, the ring's process placed so that the band
+    # nearest N fref locks at one end of its lock window (half a band step off its centre),
+    # then its frequency ramps DRIFT_PCT up or down
+    n = 32
+    ft = n * FREF
+    drift_band = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
+    drift_ends = list(zip(("lo", "hi"), mb.window(pb, steps, drift_band)))
+    for end, (f_end, v_end) in drift_ends:
+        for sign, way in ((1, "up"), (-1, "dn")):
+            prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+            prm["fscale"] = "%.6f" % (ft / f_end)
+            prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+            prm["tdr0"] = "%.6g" % (DRIFT_START_US * 1e-6)
+            prm["tdr1"] = "%.6g" % ((DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
+            prm["fdr"] = "%.6f" % (1 + sign * DRIFT_PCT / 100)
+            add("model_drift_%s_%s" % (end, way), prm, [(10, 4, drift_band), (11, 1, NSEL[n]),
+                                                        (12, 0, 0b111)],
+                (DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
+
+    # monitor: lock, quiet windows, a forced 0.5 % error, release, re-lock
+    prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+    prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+    t_err = LOCK_RUN_US * 1e-6 + QUIET_WINDOWS * WINDOW_US * 1e-6
+    prm["tfrz"] = "%.6g" % t_err
+    prm["trel"] = "%.6g" % (t_err + FORCE_US * 1e-6)
+    prm["ferr"] = 1.005
+    add("model_monitor", prm, [(10, 4, preset_band[n]), (11, 1, NSEL[n]), (12, 0, 0b111)],
+        t_err + (FORCE_US + RELOCK_US) * 1e-6)
+
+    # the longest first: the monitor, the drifts, then the rest
+    order = sorted(runs, key=lambda k: -runs[k][2])
+    jobs = {k: pool.submit(start_run, folder, k, *runs[k], start_phase(int(k[-2:]), dv, START_T))
+            if k.startswith("model_start") else pool.submit(model_run, folder, k, *runs[k]) for k in order}
+    done = {k: jobs[k].result() for k in runs}
+    try:
+        noise_meas = noise_job[0].result()
+    except SystemExit:
+        noise_meas = None
+    out("run_min_runs", (time.time() - t_runs) / 60, "%.2f")
+    for k, (_, wall) in done.items():
+        out("run_s_" + k[len("model_"):], wall, "%.1f")
+
+    # ---- 3. figures ----
+    if noise_meas is None:
+        # a noise run that failed (its reason printed above) leaves jitter_ps unprinted: the
+        # jitter row reads not measured, and the bench's other figures still stand
+        print("model bench: the noise budget was not measured at %s (its run failed, above); "
+              "jitter_ps not printed" % corner)
+    else:
+        out("run_s_noise", noise_meas["run_s_isf"] + noise_meas["run_s_src"], "%.1f")
+        noise_budget(noise_meas, folder, corner, ring, smp, pul, cp)
+
     lock_us = {}
     for n in NS:
-        b = preset_band[n]
-        prm = fit_params(ring, smp, pul, cp, dz, dv, n)
-        prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)    # a start 0.3 cycle from the lock point
-        writes = [(10, 2 + NS.index(n), b), (11, 1, NSEL[n]), (12, 0, 0b111)]
         name = "model_lock_n%d" % n
-        w, wall = model_run(folder, name, prm, writes, LOCK_RUN_US * 1e-6)
-        out("run_s_lock_n%d" % n, wall, "%.1f")
+        w = done[name][0]
         t = w["time"]
-        rel = falls(t, w["v(prea)"])
-        if not len(rel):
-            fail("%s: the logic never released preset" % name)
-        t_rel = rel[-1]
+        t_rel = release(w, name)
         res, e = lock_of(w, n, t_rel, t[-1])
         err = lockmeas.phase_error(e[e >= t_rel], 1 / (n * FREF))
         np.savetxt(os.path.join(folder, name + ".csv"),
@@ -519,35 +596,51 @@ def main():
             out("lock_us_n%d" % n, lock_us[n])
         else:
             print("model bench: N = %d did not lock from the preset band: %s" % (n, res["reason"]))
+        out("end_ppm_n%d" % n, end_ppm(e, n, t_rel, t[-1]), "%.3f")
         out("release_us_n%d" % n, t_rel * 1e6)
         out("vctrl_lock_v_n%d" % n, float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6])))
-        vl = mb.vctrl_at(pb, steps, b, n * FREF)
-        out("kvco_lock_mhz_per_v_n%d" % n, float(mb.kvco(pb, steps, b, vl)) / 1e6, "%.1f")
+        vl = mb.vctrl_at(pb, steps, preset_band[n], n * FREF)
+        out("kvco_lock_mhz_per_v_n%d" % n, float(mb.kvco(pb, steps, preset_band[n], vl)) / 1e6, "%.1f")
         out("gm_code_n%d" % n, int(round(np.interp(t[-1], t, w["v(g0a)"]) + 2 * np.interp(t[-1], t, w["v(g1a)"])
                                         + 4 * np.interp(t[-1], t, w["v(g2a)"]))), "%d")
     if len(lock_us) == len(NS):
         out("lock_us", max(lock_us.values()))
     else:
         print("model bench: lock_us not printed: %d of 3 N locked" % len(lock_us))
-    out("run_min_lock", (time.time() - t0) / 60, "%.2f")
 
-    # searches from reset over process factors across one band step
-    t0 = time.time()
+    # the start from the lock point: lock time and end error over the whole run, and the
+    # lock test over a run of START_SHORT_US after the release (the transistor loop's length)
+    for n in NS:
+        name = "model_start_n%d" % n
+        w = done[name][0]
+        t = w["time"]
+        t_rel = release(w, name)
+        res, e = lock_of(w, n, t_rel, t[-1])
+        out("start_err_t_n%d" % n, start_phase(n, dv, 0) - float(np.interp(t_rel, t, w["v(th)"])), "%.4f")
+        if res["locked"]:
+            out("start_lock_us_n%d" % n, (res["lock_s"] - t_rel) * 1e6)
+        else:
+            print("model bench: N = %d did not lock from the lock point: %s" % (n, res["reason"]))
+        out("start_end_ppm_n%d" % n, end_ppm(e, n, t_rel, t[-1]), "%.3f")
+        short = lockmeas.lock(e, 1 / (n * FREF), t_rel, t_rel + START_SHORT_US * 1e-6,
+                              START_WIN_US * 1e-6, LOCK_PS, MAX_PPM)
+        if short["locked"]:
+            out("start_short_lock_us_n%d" % n, (short["lock_s"] - t_rel) * 1e6)
+        else:
+            print("model bench: N = %d, from the lock point, not locked %.2f us after the "
+                  "release: %s" % (n, START_SHORT_US, short["reason"]))
+        if short["ppm"] is not None:
+            out("start_short_ppm_n%d" % n, short["ppm"], "%.3f")
+        pul_n = helper_pulses(w, t_rel)
+        out("start_helper_pulses_n%d" % n, pul_n, "%d")
+
     misses_all = 0
     for n in NS:
         ft = n * FREF
-        near = sorted(range(16), key=lambda b: abs(mb.freq(pb, steps, b, vpre) - ft))[:2]
-        step = mb.freq(pb, steps, min(near), vpre) / mb.freq(pb, steps, max(near), vpre)
         misses = 0
         for i in range(SEARCH_PTS):
-            scale = step ** ((i + 0.5) / SEARCH_PTS - 0.5)
-            prm = fit_params(ring, smp, pul, cp, dz, dv, n)
-            prm["fscale"] = "%.6f" % scale
-            prm["th0"] = "%.6g" % (0.37 * (i + 1))                  # arbitrary starting phases
-            prm["cnt0"] = (7 * i + 3) % n                          # and divider states
-            writes = [] if n == 32 else [(10, 1, NSEL[n])]
-            name = "model_search_n%d_%d" % (n, i)
-            w, wall = model_run(folder, name, prm, writes, SEARCH_RUN_US * 1e-6)
+            scale = search_step[n] ** ((i + 0.5) / SEARCH_PTS - 0.5)
+            w = done["model_search_n%d_%d" % (n, i)][0]
             t = w["time"]
             rel = falls(t, w["v(prea)"])
             why = ""
@@ -569,38 +662,24 @@ def main():
             if why:
                 misses += 1
                 print("model bench: search miss, N = %d, factor %.4f: %s" % (n, scale, why))
-            out("run_s_search_n%d_%d" % (n, i), wall, "%.1f")
         out("search_misses_n%d" % n, misses, "%d")
         misses_all += misses
     out("search_misses", misses_all, "%d")
-    out("run_min_search", (time.time() - t0) / 60, "%.2f")
 
-    # drift (the second review, case 4): N = 32, the ring's process placed so that the band
-    # nearest N fref locks at one end of its lock window (half a band step off its centre),
-    # then its frequency ramps DRIFT_PCT up or down; the drift held is the ramp's extent at the
-    # logic's first loss of lock (its lock pin falling) or DRIFT_PCT when it stays locked
-    t0 = time.time()
+    # drift: the drift held is the ramp's extent at the logic's first loss of lock (its lock
+    # pin falling) or DRIFT_PCT when it stays locked
     n = 32
     ft = n * FREF
-    b = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
     held = []
-    for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
+    for end, (f_end, v_end) in drift_ends:
         for sign, way in ((1, "up"), (-1, "dn")):
-            prm = fit_params(ring, smp, pul, cp, dz, dv, n)
-            prm["fscale"] = "%.6f" % (ft / f_end)
-            prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
-            prm["tdr0"] = "%.6g" % (DRIFT_START_US * 1e-6)
-            prm["tdr1"] = "%.6g" % ((DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
-            prm["fdr"] = "%.6f" % (1 + sign * DRIFT_PCT / 100)
-            writes = [(10, 4, b), (11, 1, NSEL[n]), (12, 0, 0b111)]
             name = "model_drift_%s_%s" % (end, way)
-            w, wall = model_run(folder, name, prm, writes, (DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
-            out("run_s_drift_%s_%s" % (end, way), wall, "%.1f")
+            w = done[name][0]
             t = w["time"]
             lk = rises(t, w["v(locka)"])
             if not len(lk) or lk[0] > DRIFT_START_US * 1e-6:
                 print("model bench: drift run %s: not locked before the drift starts (band %d, "
-                      "process factor %.4f); its drift not measured" % (name, b, ft / f_end))
+                      "process factor %.4f); its drift not measured" % (name, drift_band, ft / f_end))
                 held.append(None)
                 continue
             lost = falls(t, w["v(locka)"], lk[0])
@@ -613,27 +692,20 @@ def main():
                 d = DRIFT_PCT
             held.append(d)
             out("drift_%s_%s_pct" % (end, way), d, "%.2f")
-    out("drift_band", b, "%d")
+    out("drift_band", drift_band, "%d")
     if None in held:
         print("model bench: drift_held_pct not printed: %d of the 4 drift runs were not locked "
               "before their drift" % held.count(None))
     else:
         out("drift_held_pct", min(held), "%.2f")
-    out("run_min_drift", (time.time() - t0) / 60, "%.2f")
 
-    # monitor: lock, quiet windows, a forced 0.5 % error, release, re-lock
-    t0 = time.time()
-    n = 32
-    prm = fit_params(ring, smp, pul, cp, dz, dv, n)
-    prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
-    t_err = LOCK_RUN_US * 1e-6 + QUIET_WINDOWS * WINDOW_US * 1e-6
-    prm["tfrz"] = "%.6g" % t_err
-    prm["trel"] = "%.6g" % (t_err + FORCE_US * 1e-6)
-    prm["ferr"] = 1.005
-    tstop = t_err + (FORCE_US + RELOCK_US) * 1e-6
-    writes = [(10, 4, preset_band[n]), (11, 1, NSEL[n]), (12, 0, 0b111)]
-    w, wall = model_run(folder, "model_monitor", prm, writes, tstop)
-    out("run_s_monitor", wall, "%.1f")
+    monitor(done["model_monitor"][0], t_err)
+    out("run_min", (time.time() - t_start) / 60, "%.2f")
+    out("model_cpu_min", cpu_min(), "%.2f")
+
+
+def monitor(w, t_err):
+    """The monitor run's figures: flag_us, false_flags (R7), relock_us and quiet_us."""
     t = w["time"]
     fl = rises(t, w["v(flaga)"])
     lk = rises(t, w["v(locka)"])
@@ -656,8 +728,6 @@ def main():
         print("model bench: monitor run: %s; flag_us and false_flags not measured" % why)
         if np.any(lk <= t_err):
             out("quiet_us", (t_err - lk[lk <= t_err][-1]) * 1e6, "%.2f")
-        out("run_min_monitor", (time.time() - t0) / 60, "%.2f")
-        out("run_min", (time.time() - t_start) / 60, "%.2f")
         return
     after = fl[fl > t_err]
     if len(after):
@@ -679,8 +749,54 @@ def main():
     out("quiet_us", (t_err - lk[lk <= t_err][-1]) * 1e6, "%.2f")   # in lock this long before the error
     if len(relock) and false is not None:
         out("false_flags", false, "%d")
-    out("run_min_monitor", (time.time() - t0) / 60, "%.2f")
-    out("run_min", (time.time() - t_start) / 60, "%.2f")
+
+
+def start_run(folder, name, params, writes, tstop, target):
+    """A run from the lock point whose ring phase at the release is target (cycles). The
+    phase moves before the release (the reset band runs until the band is written), by the
+    same amount whatever th0 is, so a short run to the release measures that move first."""
+    w, _ = model_run(folder, name + "_pre", params, writes, START_PRE_US * 1e-6)
+    t_rel = release(w, name + "_pre")
+    moved = float(np.interp(t_rel, w["time"], w["v(th)"])) - float(params["th0"])
+    w, wall = model_run(folder, name, dict(params, th0="%.9g" % (target - moved)), writes, tstop)
+    return w, wall
+
+
+def start_phase(n, dv, late):
+    """The ring's phase th (cycles) at which divclk trails clk_d by `late` ring periods: divclk
+    rises dpath after the counted crossing (th - 0.5 through a whole count), clk_d dcd after
+    t_k."""
+    return 0.5 + n * FREF * (dv["dpath"] - dv["dcd"]) - late
+
+
+def release(w, name):
+    """The release of preset in a run: the logic's preset pin's last fall."""
+    rel = falls(w["time"], w["v(prea)"])
+    if not len(rel):
+        fail("%s: the logic never released preset" % name)
+    return rel[-1]
+
+
+def end_ppm(e, n, t_rel, t_end):
+    """The frequency error (ppm) over the last END_WIN_US of a run, from a line through the
+    output's phase errors there."""
+    r = lockmeas.lock(e, 1 / (n * FREF), t_rel, t_end, END_WIN_US * 1e-6, LOCK_PS, MAX_PPM)
+    if r["ppm"] is None:
+        fail("the end window of a lock run holds too few edges: %s" % r["reason"])
+    return r["ppm"]
+
+
+def helper_pulses(w, t_from):
+    """The helper's pump pulses (up and dn, each past the pfd's dead zone) after t_from."""
+    t = w["time"]
+    return len(rises(t, w["v(upga)"], t_from)) + len(rises(t, w["v(dnga)"], t_from))
+
+
+def cpu_min():
+    """CPU minutes of this process and every child it waited for (ngspice, the compilers)."""
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime) / 60
 
 
 if __name__ == "__main__":

@@ -1,19 +1,21 @@
+# ============================================================================================
+# model_blocks.py: the model bench's block measurements
+# ============================================================================================
 """The model bench's block measurements (bench/model.py imports this file; importing runs nothing).
 
 Each function runs one plain deck of this folder (bench/model_*.sp) at the corner, given the
 corner's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and its own .param lines, and
 returns the figures that the behavioural model (model/) takes:
-  ring()     K_vco of every band: the ring's period T(band, vctrl) = pb[band] + pv(vctrl),
+  ring_fit() K_vco of every band: the ring's period T(band, vctrl) = pb[band] + pv(vctrl),
              pv(vctrl) = - sum over k = 0..24 of ak/2 (1 + tanh((vctrl - vk)/w)), slices
-             centred every 50 mV from 0.3 to 1.5 V (model/ring_phase.va), fitted to
-             two bands (0 and 15) with the IP's own taps and bias (bias_cgm) under a slow vctrl ramp from 0.3 to
-             1.5 V over RING_TRAMP, 60 ns (20 mV/ns: 4 to 9 cycles a 50 mV, a slice's
-             width; at typ the slices' fit left 0.114 ps of largest residual, model bench
-             run of 2026-12-23; the earlier three-step fit's ramp of 100 ns moved the periods
-             by 0.06 ps against 60 ns), and pb from all 16
-             bands at 1.5 V with the taps' estimate (16 fF a node) and an ideal 300 uA, shifted
-             by the taps' and the bias's own period shift (the mean of the two ramped bands';
-             band_ps is their difference)
+             centred every 50 mV from 0.3 to 1.5 V (model/ring_phase.va), fitted to bands 0
+             and 15 with the IP's own taps and bias (bias_cgm) under a slow vctrl ramp from
+             0.3 to 1.5 V over RING_TRAMP, 60 ns (ring_ramp, one run a band; 20 mV/ns gives 4
+             to 9 cycles a 50 mV slice), and pb from all 16 bands at 1.5 V with the taps'
+             estimate (16 fF a node) and an ideal 300 uA (ring_bands, eight bands a run),
+             shifted by the taps' and the bias's own period shift (the mean of the two ramped
+             bands'; band_ps is their difference). The four runs are independent, so the
+             bench can run two at once; ring() runs them one after another.
   sampler()  iso_buf and ss_sampler: the held difference against the ring's phase at the
              sampling instant, for each N's frequency (Fourier series to the third harmonic),
              its falling zero (the lock point), slope there and peak (its saturation)
@@ -51,10 +53,14 @@ def corner():
             float(spicerun.env("model", "SIGNOFF_DVDD")))
 
 
-def run(name, deck, params=None):
-    """Run bench/<deck>.sp at the corner under the name `name` with .param overrides; returns
-    the ngspice log."""
+def run(name, deck, params=None, sub=""):
+    """Run bench/<deck>.sp at the corner under the name `name` with .param overrides, in the
+    run folder or its subfolder sub (a deck whose wrdata file is named in the deck itself runs
+    in a subfolder of its own when two runs of it may go at once); returns the ngspice log."""
     folder, header, netlist, _, _ = corner()
+    if sub:
+        folder = os.path.join(folder, sub)
+        os.makedirs(folder, exist_ok=True)
     lines = ["* model bench: %s (bench/%s.sp) at the corner" % (name, deck),
              '.include "%s"' % header, '.include "%s"' % netlist,
              '.include "%s"' % os.path.join(BENCH_DIR, deck + ".sp")]
@@ -63,8 +69,8 @@ def run(name, deck, params=None):
     return spicerun.ngspice("model", folder, name, "\n".join(lines) + "\n")
 
 
-def read(name, nvec):
-    folder = corner()[0]
+def read(name, nvec, sub=""):
+    folder = os.path.join(corner()[0], sub)
     try:
         t, v, _ = waves.read_wrdata(os.path.join(folder, name), nvec=nvec, min_rows=10)
     except ValueError as e:
@@ -128,25 +134,51 @@ def periods(t, v, vc, t0):
     return p * 1e12, np.interp(e[1:] - p / 2, t, vc)
 
 
-def ring():
-    """The ring's fit: dict with pb (16 periods, ps, at the slow end of vctrl), steps (the 25
-    slice depths, ps),
-    fit_ps (largest residual of the two ramps), tap_ps (the taps' period shift), band_ps (its
-    difference between bands 0 and 15)."""
-    tset, tramp = RING_TSET, RING_TRAMP
-    run("model_ring", "model_ring", {"banda": 0, "bandb": 15, "tset": "%gn" % (tset * 1e9),
-                                     "tramp": "%gn" % (tramp * 1e9)})
-    t, v = read("model_ring.dat", 3)
-    xs, ys, bs = [], [], []
-    for k, band in ((0, 0), (1, 15)):
-        p, vc = periods(t, v[:, k], v[:, 2], tset)
-        keep = (vc >= 0.3) & (vc <= 1.5)
-        xs.append(vc[keep])
-        ys.append(p[keep])
-        bs.append(np.full(keep.sum(), k))
-    x = np.concatenate(xs)
-    y = np.concatenate(ys)
-    b = np.concatenate(bs)
+RAMP_BANDS = (0, 15)      # the bands ramped with the IP's taps and bias
+STATIC_HALVES = (0, 8)    # the static run's first band in each of its two halves
+
+
+def ring_ramp(band):
+    """The ramp run of one band (bench/model_ring.sp, in its own subfolder): (periods in ps,
+    vctrl at each period's middle) from 0.3 to 1.5 V."""
+    sub = "ring_b%d" % band
+    run("model_ring", "model_ring", {"band": band, "tset": "%gn" % (RING_TSET * 1e9),
+                                     "tramp": "%gn" % (RING_TRAMP * 1e9)}, sub)
+    t, v = read("model_ring.dat", 2, sub)
+    p, vc = periods(t, v[:, 0], v[:, 1], RING_TSET)
+    keep = (vc >= 0.3) & (vc <= 1.5)
+    return p[keep], vc[keep]
+
+
+def ring_bands(first, vstat=1.5):
+    """The static run of eight bands from `first` at vctrl vstat (bench/model_bands.sp, in its
+    own subfolder): each band's period (ps)."""
+    sub = "bands_%d" % first
+    run("model_bands", "model_bands", {"first": first, "vstat": vstat}, sub)
+    t, v = read("model_bands.dat", 8, sub)
+    per = []
+    for k in range(8):
+        band = first + k
+        e = waves.crossings(t, v[:, k])
+        e = e[e > 4e-9]
+        if len(e) < 12:
+            fail("band %d did not oscillate in the static run (%d crossings)" % (band, len(e)))
+        last = np.diff(e[-9:]).mean() * 1e12
+        prev = np.diff(e[-5 - 8:-4]).mean() * 1e12
+        if abs(last - prev) > 0.005 * last:
+            fail("band %d not settled in the static run: %.2f ps then %.2f ps" % (band, prev, last))
+        per.append(last)
+    return per
+
+
+def ring_fit(ramps, static, vstat=1.5):
+    """The ring's fit from the two ramps (ring_ramp of RAMP_BANDS) and the 16 static periods
+    (ring_bands): dict with pb (16 periods, ps, at the slow end of vctrl), steps (the 25 slice
+    depths, ps), fit_ps (largest residual of the two ramps), tap_ps (the taps' period shift),
+    band_ps (its difference between the two ramped bands)."""
+    x = np.concatenate([ramps[k][1] for k in range(2)])
+    y = np.concatenate([ramps[k][0] for k in range(2)])
+    b = np.concatenate([np.full(len(ramps[k][0]), k) for k in range(2)])
 
     # linear least squares: y = pb(band) + the slices' depths times their unit steps, with a
     # light penalty on the depths' second differences (neighbouring slices alike: no ringing
@@ -162,27 +194,19 @@ def ring():
     if np.any(np.diff(pv(grid, steps)) > 0):
         fail("ring fit: the fitted period rises with vctrl somewhere between 0.3 and 1.5 V "
              "(the varactor's slices do not all take capacitance off as vctrl rises)")
-    # the 16 bands at the flat end of vctrl
-    vstat = 1.5
-    run("model_bands", "model_bands", {"vstat": vstat})
-    t, v = read("model_bands.dat", 16)
-    pb = []
-    for band in range(16):
-        e = waves.crossings(t, v[:, band])
-        e = e[e > 4e-9]
-        if len(e) < 12:
-            fail("band %d did not oscillate in the static run (%d crossings)" % (band, len(e)))
-        per = np.diff(e[-9:]).mean() * 1e12
-        prev = np.diff(e[-5 - 8:-4]).mean() * 1e12
-        if abs(per - prev) > 0.005 * per:
-            fail("band %d not settled in the static run: %.2f ps then %.2f ps" % (band, prev, per))
-        pb.append(per - float(pv(np.array([vstat]), steps)[0]))
-    pb = np.array(pb)
+    pb = np.array(static) - float(pv(np.array([vstat]), steps)[0])
+
     # the ramps ran with the IP's own taps, the static runs with the tap estimate (16 fF a
     # node): the taps add capacitance, so a period shift common to every band
-    off0, off15 = q[0] - pb[0], q[1] - pb[15]
+    off0, off15 = q[0] - pb[RAMP_BANDS[0]], q[1] - pb[RAMP_BANDS[1]]
     return {"pb": pb + (off0 + off15) / 2, "steps": steps, "fit_ps": float(np.abs(res).max()),
             "band_ps": float(abs(off0 - off15)), "tap_ps": float((off0 + off15) / 2)}
+
+
+def ring():
+    """The ring's fit (ring_fit), its four runs one after another."""
+    return ring_fit([ring_ramp(b) for b in RAMP_BANDS],
+                    ring_bands(STATIC_HALVES[0]) + ring_bands(STATIC_HALVES[1]))
 
 
 def freq(pb, steps, band, v, scale=1.0):

@@ -1,6 +1,7 @@
-* model bench, ring: two bands of ring_vco with the IP's own taps (rtap) under a slow vctrl
+* model bench, ring: one band of ring_vco with the IP's own taps (rtap) under a slow vctrl
 * ramp (the varactor's curve), as K_vco(vctrl) is measured for the behavioural ring
-* (bench/model.py fits it; bench/model_bands.sp gives the other bands' periods).
+* (bench/model_blocks.py fits bands 0 and 15, one run each; bench/model_bands.sp gives the
+* other bands' periods).
 * Run it as ngspice is given a corner: a deck that .includes the corner's header and netlist,
 * then this file, then .param lines that override the defaults below.
 .include model_ring_sub.sp
@@ -10,8 +11,7 @@
 * "Loop: operating point"); 1 nA at 1 V changes no period measured
 .option rshunt=1e9
 
-.param banda = 0          ; first ring's band code
-.param bandb = 15         ; second ring's band code
+.param band = 0           ; the ring's band code
 .param vlo = 0.3          ; vctrl held here for tset, then ramped to vhi over tramp
 .param vhi = 1.5
 .param tset = 4n          ; start-up from the kick (settles in a few ns)
@@ -22,10 +22,9 @@
 
 Vdd vdd 0 {vdd}
 Vc vctrl 0 PWL(0 {vlo} {tset} {vlo} {tset+tramp} {vhi})
-XA vdd vctrl ap an rtap band={banda}
-XB vdd vctrl bp bn rtap band={bandb}
-* the kick: node pair 1 of each ring starts 0.4 V apart
-.ic v(ap)={vdd-0.05} v(an)={vdd-0.45} v(bp)={vdd-0.05} v(bn)={vdd-0.45}
+XA vdd vctrl ap an rtap band={band}
+* the kick: node pair 1 starts 0.4 V apart
+.ic v(ap)={vdd-0.05} v(an)={vdd-0.45}
 
 .tran {tstep} {tstop} 0 {tstep}
 .control
@@ -33,6 +32,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata model_ring.dat v(ap)-v(an) v(bp)-v(bn) v(vctrl)
+wrdata model_ring.dat v(ap)-v(an) v(vctrl)
 .endc
 .end

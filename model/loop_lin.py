@@ -90,8 +90,8 @@ def peaking(p):
     return max(0.0, float(20 * np.log10(np.abs(closed_loop(p, f)).max())))
 
 
-def stable(p):
-    """True when every pole of the sampled closed loop lies inside the unit circle."""
+def poles(p):
+    """The sampled closed loop's poles in z (the roots of 1 + G)."""
     t = 1.0 / p["fref"]
     ct = p["c1"] + p["c2"]
     tau2 = p["r1"] * p["c1"] * p["c2"] / ct
@@ -107,5 +107,14 @@ def stable(p):
     num = k * np.polyadd(np.polyadd(a, b), cc)
     char = np.polyadd(den, num)                       # 1 + G = 0 in w
     roots_w = np.roots(char) if len(np.trim_zeros(char, "f")) > 1 else np.array([])
-    # z = 1 / w: inside the unit circle means |w| > 1
-    return bool(np.all(np.abs(roots_w) > 1.0))
+    return 1 / roots_w
+
+
+def stable(p):
+    """True when every pole of the sampled closed loop lies inside the unit circle."""
+    return bool(np.all(np.abs(poles(p)) < 1.0))
+
+
+def slow_tau(p):
+    """The time constant (s) of the slowest closed-loop pole: the settling tail's."""
+    return float(-1 / (p["fref"] * np.log(np.abs(poles(p)).max())))

@@ -84,14 +84,14 @@ Nring vring b0a b1a b2a b3a ndiv fs th thd fo ringm
 
 * ---- reference: sampling instants t_k = k tref (clk_s falls), the pulser's window, clk_d
 * (dcd after t_k); clk_l rises at t_k and the comparator's strobe tcmp later (digital, for the
-* logic and the comparator alone: the fewer analog edges, the fewer time steps). clk_d as a
-* digital delay of clk_l (d_buffer, 320 ps) left the loop unlocked at typ, so it stays a source.
+* logic and the comparator alone: the fewer analog edges, the fewer time steps). clk_d stays a
+* source (as a digital delay the loop did not lock) and falls as clk_s rises, sharing its steps.
 Vcks0 cks0 0 PULSE(1 0 {tref} 1p 1p {tref/2-1p} {tref})
 Vpw0 pw0 0 PULSE(0 1 {tref+ton} 1p 1p {tpw-1p} {tref})
-Vckd0 ckd0 0 PULSE(0 1 {tref+dcd} 1p 1p {tref/2-1p} {tref})
+Vckd0 ckd0 0 PULSE(0 1 {tref+dcd} 1p 1p {tref/2-dcd-1p} {tref})
 Vcks1 cks1 0 PULSE(1 0 {tref+dtref} 1p 1p {tref/2-1p} {tref})
 Vpw1 pw1 0 PULSE(0 1 {tref+ton+dtref} 1p 1p {tpw-1p} {tref})
-Vckd1 ckd1 0 PULSE(0 1 {tref+dcd+dtref} 1p 1p {tref/2-1p} {tref})
+Vckd1 ckd1 0 PULSE(0 1 {tref+dcd+dtref} 1p 1p {tref/2-dcd-1p} {tref})
 Vstp stp 0 PWL(0 0 {tstp} 0 {tstp+1p} 1)
 Bcks cks 0 V = v(stp) > 0.5 ? v(cks1) : v(cks0)
 Bpw pw 0 V = v(stp) > 0.5 ? v(pw1) : v(pw0)
