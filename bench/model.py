@@ -81,7 +81,7 @@ WINDOW_US = 6.4
 FORCE_US = 20.0              # the forced error lasts this long (the row's limit: flag within 20 us)
 RELOCK_US = 24.0             # after the error: re-search (13.6 us), lock, one window
 GM_TABLE = gm_table.read_table()
-GM_TARGET_HZ = 5e6           # the plan's design point (bandwidth 5 MHz)
+GM_TARGET_HZ = 5e6           # the design bandwidth
 PFD_COARSE = [i * 5e-12 for i in range(6, 33)]   # the dead zone's sweep, 30 to 160 ps (corners: 59 to 103 ps)
 
 
@@ -182,8 +182,8 @@ def noise_point(ring):
 
 def noise_budget(meas, folder, corner, ring, smp, pul, cp):
     """The noise budget (model/noise.py) from the ring's measurement at noise_point() (bench/
-    noise_ring.py): the loop with that band's gm code and K_vco at the lock point (the plan's
-    jitter row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
+    noise_ring.py): the loop with that band's gm code and K_vco at the lock point (the jitter
+    row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
     jitter_ps for the three loops (each judged), each source's share at the lock point
     (noise_ps_SOURCE), the free ring's L(1 MHz), Gamma_rms and Gamma_dc; writes
     phase_noise.csv (the lock point's) for bench/plot_noise.py."""
@@ -527,7 +527,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             add("model_search_n%d_%d" % (n, i), prm, [] if n == 32 else [(10, 1, NSEL[n])],
                 SEARCH_RUN_US * 1e-6)
 
-    # drift (the second review, case 4): N = 32, the ring's process placed so that the band
+    # drift: N = 32, the ring's process placed so that the band
     # nearest N fref locks at one end of its lock window (half a band step off its centre),
     # then its frequency ramps DRIFT_PCT up or down
     n = 32
@@ -705,7 +705,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
 
 
 def monitor(w, t_err):
-    """The monitor run's figures: flag_us, false_flags (R7), relock_us and quiet_us."""
+    """The monitor run's figures: flag_us, false_flags, relock_us and quiet_us."""
     t = w["time"]
     fl = rises(t, w["v(flaga)"])
     lk = rises(t, w["v(locka)"])

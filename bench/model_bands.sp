@@ -1,3 +1,6 @@
+* ============================================================================================
+* model_bands.sp: eight bands of the ring at a static vctrl
+* ============================================================================================
 * model bench, bands: eight bands of ring_vco from band `first` at one static vctrl (each
 * band's period), as the behavioural ring's period table is measured (bench/model_blocks.py
 * runs it for bands 0 to 7 and 8 to 15). Loads and bias as in bench/model_ring_sub.sp.

@@ -426,7 +426,7 @@ def centre(pb, steps, band):
 
 
 def window(pb, steps, band):
-    """The band's lock window (the second review, case 4): the lock point half a band step
+    """The band's lock window: the lock point half a band step
     either side of the band's centre, the step being the ratio between neighbouring bands'
     centres (the mean of the two sides; one side at band 0 and 15). Returns a list of two
     (f_end, vctrl_end) in Hz and V for the low and the high end, vctrl_end None when the band

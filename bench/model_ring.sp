@@ -1,3 +1,6 @@
+* ============================================================================================
+* model_ring.sp: one band of the ring under a vctrl ramp
+* ============================================================================================
 * model bench, ring: one band of ring_vco with the IP's own taps (rtap) under a slow vctrl
 * ramp (the varactor's curve), as K_vco(vctrl) is measured for the behavioural ring
 * (bench/model_blocks.py fits bands 0 and 15, one run each; bench/model_bands.sp gives the

@@ -1,3 +1,6 @@
+# ============================================================================================
+# loop_lin.py: the loop's sampled linear transfer
+# ============================================================================================
 """The loop's linear transfer at a lock point, from the fitted model's parameters.
 
 In lock the model (model/tusring_model.sp) is a sampled loop: at each reference edge t_k the

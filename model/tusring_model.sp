@@ -1,4 +1,4 @@
-* tusring: the behavioural loop (the plan, "Model and benches"), in the phase domain.
+* tusring_model.sp: the behavioural loop in the phase domain
 * A plain ngspice deck fragment: a run deck .includes it, then model/logic.sp (the control
 * logic through d_cosim) or its own fixed controls, then .param lines that override the
 * defaults below (ngspice takes a parameter's last definition), then .tran and its outputs.
@@ -28,7 +28,7 @@
 * Forcing (the monitor's test): at tfrz the ring's vctrl is held where it is and fs steps
 * from fscale to fscale ferr (the sampler path dead, the loop unable to correct it); at trel
 * both are released. tfrz beyond the run: no forcing.
-* Drift (the second review's case 4): fs is also multiplied by dr, which ramps from 1 at tdr0
+* Drift: fs is also multiplied by dr, which ramps from 1 at tdr0
 * to fdr at tdr1 (a slow drift of the ring's process and temperature); fdr = 1: none.
 * Reference phase step (the agreement run): from tstp on, every reference edge (the sampling
 * instant, the pulse window, clk_d, clk_l) comes dtref later, so the sampler sees the ring's
