@@ -1,3 +1,6 @@
+# ============================================================================================
+# loop_lin.py: the loop's sampled linear transfer
+# ============================================================================================
 """The loop's linear transfer at a lock point, from the fitted model's parameters.
 
 In lock the model (model/tusring_model.sp) is a sampled loop: at each reference edge t_k the
@@ -102,8 +105,8 @@ def peaking(p):
     return max(0.0, float(20 * np.log10(np.abs(closed_loop(p, f)).max())))
 
 
-def stable(p):
-    """True when every pole of the sampled closed loop lies inside the unit circle."""
+def poles(p):
+    """The sampled closed loop's poles in z (the roots of 1 + G)."""
     t = 1.0 / p["fref"]
     ct = p["c1"] + p["c2"]
     tau2 = p["r1"] * p["c1"] * p["c2"] / ct
@@ -123,5 +126,14 @@ def stable(p):
     while len(char) > 1 and abs(char[0]) < 1e-12 * big:
         char = char[1:]
     roots_w = np.roots(char) if len(np.trim_zeros(char, "f")) > 1 else np.array([])
-    # z = 1 / w: inside the unit circle means |w| > 1
-    return bool(np.all(np.abs(roots_w) > 1.0))
+    return 1 / roots_w
+
+
+def stable(p):
+    """True when every pole of the sampled closed loop lies inside the unit circle."""
+    return bool(np.all(np.abs(poles(p)) < 1.0))
+
+
+def slow_tau(p):
+    """The time constant (s) of the slowest closed-loop pole: the settling tail's."""
+    return float(-1 / (p["fref"] * np.log(np.abs(poles(p)).max())))
