@@ -11,9 +11,10 @@ CORNER  ?= typ
 setup:
 	$(PY) -m pip install -q -r requirements.txt
 
-# The main job: the transistor loop at typical, N = 32, and its lock transient as a PNG.
+# The main job: the transistor loop at typical, N = 32, its lock and step runs on two cores,
+# and its lock transient as a PNG.
 loop: setup
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop -j 1
 	$(PY) bench/plot_lock.py build/loop/spec/loop/$(CORNER) doc/plots/lock.png
 
 # The behavioural loop at typical (bench `model`: every block measured at the corner, the model
@@ -28,13 +29,13 @@ model: setup
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic --corner typ --out build/logic
 
-# The loop started at +-dead zone, +-0.7 and +-1 ring period of phase error, with the ring at
-# N * fref (the review's R1 runs and the second review's first case): six runs side by side.
+# The lock run alone, started at +-dead zone, +-0.7 and +-1 ring period of phase error with
+# the ring held at N * fref: six runs side by side, one core each.
 STARTS := loop_dzp loop_dzn loop_t7p loop_t7n loop_tp loop_tn
 starts: setup
 	@mkdir -p build
 	$(foreach b,$(STARTS),$(SIGNOFF) sim $(CONFIG) $(b) --corner $(CORNER) --out build/$(b) -j 1 > build/$(b).log 2>&1 &) wait
-	@for b in $(STARTS); do echo "== $$b"; grep -E "start_err_ps|locked|lock_us|helper_pulses|residual_ps" build/$$b.log || true; done
+	@for b in $(STARTS); do echo "== $$b"; grep -E "start_err_ps|locked|lock_us|helper_pulses|freq_err_ppm|residual_ps|run_min" build/$$b.log || true; done
 
 # The tests: the project's own tests of its measurements (tests/run.py), then the project's
 # sign-off. Only a last line SIGNOFF PASS is signed off.

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# gen_cases.py  lock measurement test cases, generated
+# ------------------------------------------------------------------------------------------
 """Writes the lock measurement's test cases (tests/cases/lock_*.txt): synthetic output edge
-streams of the transistor loop at N = 32 (3.2 GHz from 100 MHz), 1.2 us from a release at
-20 ns, judged over the loop bench's final window, each with the verdict it must get. The
-times, the window and the lock limits are bench/loop.py's own constants.
+streams of the transistor loop at N = 32 (3.2 GHz from 100 MHz), T_END_US = 1.2 us from a
+release at 20 ns, judged over the loop bench's final window, each with the verdict it must
+get. The window and the lock limits are bench/loop.py's own constants.
 
 Fixed seeds: every case draws its 0.3 ps rms edge jitter from numpy's default generator seeded
 with the case's number, so a rerun writes the same files. Run: python3 tests/gen_cases.py
@@ -19,7 +22,8 @@ import pfd  # noqa: E402  (the pfd bench's sweep offsets)
 
 PERIOD = 1.0 / (loop.N * loop.FREF)
 T_FROM = loop.PRESET_NS * 1e-9
-T_END = loop.T_END_US * 1e-6
+T_END_US = 1.2
+T_END = T_END_US * 1e-6
 WINDOW = loop.SETTLE_US * 1e-6
 JITTER = 0.3e-12        # rms, each edge
 OFFSET = 37e-12         # the locked phase offset to the ideal grid
