@@ -23,7 +23,8 @@ pfd alone. lock_us, helper_pulses, power_mw and dz_margin_ps are printed only wh
 otherwise as unlocked_* with the reason.
 
 The step run starts in lock (error 0). At the first reference edge at or after T_PRE_STEP_US
-from the release every reference edge comes STEP_PS later. The output phase error, less its
+from the release every reference edge comes STEP_PS later. slow_hot waits 0.35 us, not 0.2,
+because its phase still moved 14.3 ps in the 0.1 us before a step at 0.22 us. The output phase error, less its
 mean over the reference cycle before the step, is compared over T_STEP_US with the model's
 response to the same step (model/ fitted to this corner's blocks by bench/model.py in a child
 process, run at the same N, band and gm code, stepped MODEL_SETTLE_US after its own lock
