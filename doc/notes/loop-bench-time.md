@@ -7,12 +7,12 @@ below in minutes.
 
 | corner    | before the long runs | lock run (0.6 us) | step run         | whole bench |
 |-----------|----------------------|-------------------|------------------|-------------|
-| typ       | 4.3                  | 19.9              | 20.0 (0.63 us)   | 24.2        |
+| typ       | 3.6                  | 16.6              | 17.1 (0.63 us)   | 20.7        |
 | slow_hot  | 7.5                  | 22.6              | 28.9 (0.77 us)   | 36.4        |
 | fast_cold | 9.3                  | 31.2              | 31.3 (0.63 us)   | 40.5        |
 
-The typ row is the run beside slow_hot's earlier bench (both started at 19:12 UTC). Each run
-held one core, and the largest ngspice run peaked at 210 MB.
+The typ row is a later run of the same bench alone (load 3 to 4 of 8). Each run held one core,
+and the largest transistor-loop ngspice run peaked at 211 MB (the model's block runs at 555 MB).
 
 **Cause**: the long runs went at 52 minutes a simulated microsecond at fast_cold and 37 at
 slow_hot, against about 34 and 23 measured earlier on idle cores. Before them, fast_cold's vctrl search took
