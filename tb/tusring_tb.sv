@@ -1,17 +1,7 @@
 `timescale 1ns/1ps
-// tusring_tb: the logic bench's testbench (Icarus, iverilog -g2012). tusring_ctrl against the
-// behavioural ring (ring_beh). One group of checks a run, chosen by +group=NAME:
-//   seq      sequencer order and timing from reset; the preset band path; run = 0
-//   search   band search for N = 24, 28, 32, targets swept across one band step
-//   lock     lock, loss of lock (act on 4 of 16), no lock without 64 clean cycles or the count
-//   monitor  0.5% error flagged within 20 us; no flag in lock; first window after a re-lock
-//   refloss  stopped reference: lock falls asynchronously, returns only on a clk_l edge
-//   watchdog no false reference loss with divclk from 45 to 210 MHz
-//   nsel     nsel written mid-run: restart; 2'b11 refused with the error bit
-//   regs     reset values, write and read back, read-only fields, phase statistic, gm
-//   edges    divclk edges on and near clk_l's edges: counts within one
-// Each check prints "CHECK group.name PASS|FAIL detail"; figures print "INFO name = value";
-// the run ends with "DONE group checks=M failures=N". Every wait is bounded by a cycle count.
+// ---------------------------------------------------------------------------------------------
+// tusring_tb.sv: tusring_ctrl against a behavioural ring
+// ---------------------------------------------------------------------------------------------
 module tusring_tb;
   localparam real TREF = 10.0;
 
@@ -59,6 +49,8 @@ module tusring_tb;
   always @(negedge lock) t_lock_fall = $realtime;
 
   // ---- checks ----
+  // tb/logic.py reads these lines: "CHECK group.name PASS|FAIL detail", "INFO name = value" and
+  // the last, "DONE group checks=M failures=N". Every wait is bounded by a cycle count.
   string grp;
   int    n_checks = 0, n_fail = 0;
   task automatic check(input string name, input bit ok, input string detail);
@@ -677,6 +669,91 @@ module tusring_tb;
     watch_on = 1'b0;
   endtask
 
+  // ---- reset: every output known ----
+  // Each output is sampled at every clk_l edge, the rising edge before the flops update, from
+  // the first edge under the power-on reset until 100 cycles after lock, and again through a
+  // reset asserted between edges in lock. addr steps every cycle, so rdata shows every
+  // register. One check a port, named reset.known_PORT.
+  localparam int NOUT = 11;
+  int    n_unk[NOUT];
+  string first_unk[NOUT];
+  int    n_sample = 0;
+  function automatic string out_name(input int i);
+    case (i)
+      0: return "rdata";   1: return "band";     2: return "nsel";    3: return "gm";
+      4: return "en_ring"; 5: return "en_ss";    6: return "en_fll";  7: return "preset";
+      8: return "act_clr"; 9: return "lock";     default: return "flag";
+    endcase
+  endfunction
+  function automatic string out_value(input int i);
+    case (i)
+      0: return $sformatf("%b", rdata);   1: return $sformatf("%b", band);
+      2: return $sformatf("%b", nsel);    3: return $sformatf("%b", gm);
+      4: return $sformatf("%b", en_ring); 5: return $sformatf("%b", en_ss);
+      6: return $sformatf("%b", en_fll);  7: return $sformatf("%b", preset);
+      8: return $sformatf("%b", act_clr); 9: return $sformatf("%b", lock);
+      default: return $sformatf("%b", flag);
+    endcase
+  endfunction
+  task automatic sample_outputs(input string at);
+    bit u[NOUT];
+    u[0] = $isunknown(rdata);   u[1] = $isunknown(band);    u[2] = $isunknown(nsel);
+    u[3] = $isunknown(gm);      u[4] = $isunknown(en_ring); u[5] = $isunknown(en_ss);
+    u[6] = $isunknown(en_fll);  u[7] = $isunknown(preset);  u[8] = $isunknown(act_clr);
+    u[9] = $isunknown(lock);    u[10] = $isunknown(flag);
+    n_sample++;
+    for (int i = 0; i < NOUT; i++)
+      if (u[i]) begin
+        if (n_unk[i] == 0) first_unk[i] = $sformatf("%s (%s)", at, out_value(i));
+        n_unk[i]++;
+      end
+  endtask
+  task automatic sample_cycles(input string phase, input int n);
+    for (int c = 0; c < n; c++) begin
+      @(posedge clk_l);
+      sample_outputs($sformatf("%s, clk_l rising edge at %.1f ns before its updates, rst_n %b", phase,
+                               $realtime, rst_n));
+      @(negedge clk_l);
+      sample_outputs($sformatf("%s, clk_l falling edge at %.1f ns, rst_n %b, addr %0d", phase, $realtime,
+                               rst_n, addr));
+      addr = addr + 3'd1;
+    end
+  endtask
+
+  task automatic g_reset();
+    int n;
+    string s;
+    for (int i = 0; i < NOUT; i++) begin n_unk[i] = 0; first_unk[i] = ""; end
+
+    // power-on: rst_n low from time 0, released on a falling edge after 8 cycles
+    sample_cycles("power-on reset", 8);
+    rst_n = 1'b1;
+    cyc_rel = cyc;
+    n = -1;
+    for (int c = 0; c < 4000 && n < 0; c++) begin
+      sample_cycles("after the power-on release", 1);
+      if (lock === 1'b1) n = cyc - cyc_rel;
+    end
+    check("lock_after_release", n >= 0, $sformatf("lock %0d cycles after the power-on release", n));
+    sample_cycles("in lock", 100);
+
+    // reset asserted 3 ns after a rising edge, in lock
+    @(posedge clk_l);
+    #3.0;
+    rst_n = 1'b0;
+    #0.001;
+    sample_outputs($sformatf("re-asserted reset, 1 ps after rst_n fell at %.3f ns", $realtime - 0.001));
+    sample_cycles("re-asserted reset", 8);
+    rst_n = 1'b1;
+    sample_cycles("after the second release", 100);
+
+    for (int i = 0; i < NOUT; i++) begin
+      if (n_unk[i] == 0) s = $sformatf("known in all %0d samples", n_sample);
+      else s = $sformatf("unknown in %0d of %0d samples, first at %s", n_unk[i], n_sample, first_unk[i]);
+      check({"known_", out_name(i)}, n_unk[i] == 0, s);
+    end
+  endtask
+
   // counts with divclk edges at ph0 from clk_l's edges: monitor and lock-detector windows.
   // The RTL runs with no delays: an edge on clk_l's edge (0 ps) is taken by the order of events
   // at one instant, +-10 ps and +-100 ps just after or before it; metastability itself is not
@@ -725,6 +802,17 @@ module tusring_tb;
     edge_case("sweep", 0.0, 1e-4, 24);
   endtask
 
+  // groups, one a run (+group=NAME)
+  //   reset    every output known through reset and after its release
+  //   seq      sequencer order and timing from reset; the preset band path; run = 0
+  //   search   band search for N = 24, 28, 32, targets swept across one band step
+  //   lock     lock, loss of lock (act on 4 of 16), no lock without 64 clean cycles or the count
+  //   monitor  0.5% error flagged within 20 us; no flag in lock; first window after a re-lock
+  //   refloss  stopped reference: lock falls asynchronously, returns only on a clk_l edge
+  //   watchdog no false reference loss with divclk from 45 to 210 MHz
+  //   nsel     nsel written mid-run: restart; 2'b11 refused with the error bit
+  //   regs     reset values, write and read back, read-only fields, phase statistic, gm
+  //   edges    divclk edges on and near clk_l's edges: counts within one
   initial begin
     if (!$value$plusargs("group=%s", grp)) begin
       $display("ERROR no +group=NAME");
@@ -739,6 +827,7 @@ module tusring_tb;
     else if (grp == "watchdog") g_watchdog();
     else if (grp == "regs")    g_regs();
     else if (grp == "edges")   g_edges();
+    else if (grp == "reset")   g_reset();
     else begin
       $display("ERROR unknown group %s", grp);
       $finish;
