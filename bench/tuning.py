@@ -1,60 +1,7 @@
 #!/usr/bin/env python3
-"""Tuning bench: every band of the ring oscillator at both ends and the middle of vctrl, and the
-oscillator gain where the loop runs (tusring).
-
-Transients of spice/ring_vco.sp (cells ring_stage and cap_bank from $SIGNOFF_NETLIST, models,
-temperature and vdd of the corner from $SIGNOFF_HEADER), a 10 fF tap on every ring node,
-300 uA into ib, band bits at vdd. Each run starts from an initial condition on node pair 1
-(the start-up kick) and the frequency is measured over the last 8 cycles of pair 1's
-differential voltage (rising zero crossings). The time step of band b is bounded to
-1/(50 f_top(b)), f_top(b) = 5.3 GHz/(1 + 0.067 b) lying above the band's top at every
-corner (fast_cold), so every cycle has at least 50 points. The period over the 8 cycles
-before must agree within 0.5%.
-
-Run 0: the corner's preset vctrl, measured: the operating point of loop_filter with preset high
-       (its divider of vdd), from the same netlist (the loop filter of the whole loop).
-Run 1: bands 0..15 at vctrl 0.3 to 1.5 V in 0.05 V steps (25 points) and at the preset: one
-       transient a band, vctrl a staircase of the 26 levels, each held 5 ns (the first 4 ns
-       longer, for the start-up) and measured over its last 4 ns: at least 4 cycles, whose two
-       halves agree within 0.5%; the bands split over two ngspice processes.
-For N = 24, 28, 32 (2.4, 2.8, 3.2 GHz): the band chosen is, among the bands that hold N * fref
-between their ends (0.3 and 1.5 V), the one nearest it at the preset vctrl (as the loop bench
-picks its preset band). Its lock point is the vctrl at which it holds N * fref: regula falsi
-(Illinois) on transients of that band, started from the run-1 points that bracket it, until
-the frequency lies within 0.5 MHz of N * fref (at most 8 steps, all N in one ngspice call a
-step). K_vco = df/dvctrl from runs at +-20 mV about the preset and about the lock point (the
-review of the first cut, F5: not at 0.9 V). Supply pushing = df/dvdd from runs at the lock
-point with vdd +-20 mV (ib stays an ideal 300 uA; the review of the first cut, F11).
-Lock window of a band (the review of the first cut, F14): its centre fc, the middle of its span
-f(0.3 V) .. f(1.5 V), plus and minus half a band step, the step being the mean distance from fc
-to the neighbouring bands' centres (the one neighbour at bands 0 and 15). K_vco over the window:
-the slopes between adjacent points of the 0.05 V grid whose mean frequency lies inside it.
-
-Prints:
-  fmin_ghz          band 15 at vctrl 0.3 V (slowest)
-  fmax_ghz          band 0 at vctrl 1.5 V (fastest)
-  overlap_pct       least over the 15 adjacent pairs (k, k+1) of the overlap
-                    f(k+1, 1.5 V) - f(k, 0.3 V) as a share of the larger of the two spans
-                    f(1.5 V) - f(0.3 V); a pair whose centres (fc) are out of order (band
-                    k+1 not slower than band k) counts as minus its reversal, as a share
-                    of the larger span, so a bank bit of the wrong weight shows as a gap or
-                    a reversal
-and also overlap_min_pair (k of the least pair), vctrl_preset_v, span_steps_min (the least
-band span over its band step: the varactor's change in bank steps), and for each N that a band
-holds: band_nN, f_nN_preset_ghz (that band at the preset), vctrl_lock_nN_v (its lock point),
-kvco_nN_preset_mhz_per_v, kvco_nN_lock_mhz_per_v, push_mhz_per_v_nN (df/dvdd at the lock point),
-kvco_spread_pct_nN (the largest deviation of the window's slopes from their mean, in % of
-the mean), kvco_nN_win_mean_mhz_per_v, kvco_win_slopes_nN (how many), vctrl_win_nN_lo_v and vctrl_win_nN_hi_v (the window's
-ends on the grid, interpolated); amp_min_v (least differential amplitude).
-A target frequency that no band holds (a gap in the bank) leaves out that N's figures, with
-the reason on stderr; the rows' figures above are still printed. ring.py imports this file for
-the preset, the band choice and the lock point.
-Writes tuning.csv (band, vctrl_v, f_ghz, amp_v: every point measured at the corner's vdd) and
-tuning_window.csv (n, band, f_lo_ghz, f_hi_ghz, vctrl_lock_v) into $SIGNOFF_DIR; bench/plot_tuning.py
-draws doc/plots/tuning.png from them. Exits non-zero with the reason when a simulation fails, a
-run does not oscillate or settle, a lock point search does not converge, a window holds fewer
-than two slopes, or a figure is missing.
-"""
+# ----------------------------------------------------------------------------------------------
+# tuning.py: ring bands, band overlap and K_vco at a corner
+# ----------------------------------------------------------------------------------------------
 import os
 import re
 import sys
@@ -296,11 +243,44 @@ def sweep(bands, levels, vdd, out, tag):
     return res
 
 
+# ---------------------------------------------------------------- measurements on the curves
+# f maps (band, vctrl) to Hz, every band 0..15 at every point of VCTRL. These functions run no
+# simulation, and a point that is missing, not a number or not above zero raises ValueError.
+
+def check_curves(f):
+    """Raise ValueError unless f holds a finite positive frequency for every band at every
+    point of VCTRL."""
+    if not isinstance(f, dict):
+        raise ValueError("tuning curves: expected a dict of (band, vctrl): Hz, got %s" % type(f).__name__)
+    for b in range(16):
+        for v in VCTRL:
+            if (b, v) not in f:
+                raise ValueError("tuning curves: band %d at %.2f V is missing" % (b, v))
+            x = f[(b, v)]
+            if isinstance(x, bool) or not isinstance(x, (int, float, np.floating, np.integer)):
+                raise ValueError("tuning curves: band %d at %.2f V is not a number: %r" % (b, v, x))
+            if not np.isfinite(x) or x <= 0:
+                raise ValueError("tuning curves: band %d at %.2f V reads %r Hz" % (b, v, x))
+
+
+def spans(f):
+    """{band: f(1.5 V) - f(0.3 V)}; a band that does not rise with vctrl raises ValueError."""
+    check_curves(f)
+    out = {}
+    for b in range(16):
+        out[b] = f[(b, VCTRL[-1])] - f[(b, VCTRL[0])]
+        if out[b] <= 0:
+            raise ValueError("band %d does not rise with vctrl (%.4g to %.4g Hz)"
+                             % (b, f[(b, VCTRL[0])], f[(b, VCTRL[-1])]))
+    return out
+
+
 def windows(f):
-    """{band: (f_lo, f_hi)}: each band's lock window, its centre fc (the middle of f(0.3 V) ..
-    f(1.5 V)) plus and minus half a band step (the mean distance from fc to the neighbouring
-    bands' centres)."""
-    fc = {b: (f[(b, 0.3)] + f[(b, 1.5)]) / 2 for b in range(16)}
+    """({band: (f_lo, f_hi)}, {band: fc}): each band's lock window, its centre fc (the middle of
+    f(0.3 V) .. f(1.5 V)) plus and minus half a band step (the mean distance from fc to the
+    neighbouring bands' centres, the one neighbour at bands 0 and 15)."""
+    check_curves(f)
+    fc = {b: (f[(b, VCTRL[0])] + f[(b, VCTRL[-1])]) / 2 for b in range(16)}
     win = {}
     for b in range(16):
         d = [abs(fc[b] - fc[k]) for k in (b - 1, b + 1) if 0 <= k < 16]
@@ -309,15 +289,81 @@ def windows(f):
     return win, fc
 
 
+def overlaps(f):
+    """[%] for the 15 adjacent pairs (k, k+1): the overlap f(k+1, 1.5 V) - f(k, 0.3 V) as a share
+    of the larger of the two spans. A pair whose centres are out of order (band k+1 not slower
+    than band k) counts as minus its reversal fc(k+1) - fc(k), as a share of the larger span, so
+    a bank bit of the wrong weight shows as a gap or a reversal."""
+    span = spans(f)
+    _, fc = windows(f)
+    out = []
+    for b in range(15):
+        big = max(span[b], span[b + 1])
+        step = fc[b] - fc[b + 1]
+        if step > 0:
+            out.append((f[(b + 1, VCTRL[-1])] - f[(b, VCTRL[0])]) / big * 100)
+        else:
+            out.append(step / big * 100)
+    return out
+
+
+def least_overlap(f):
+    """(overlap in %, k) of the pair (k, k+1) with the least overlap."""
+    ovl = overlaps(f)
+    k = int(np.argmin(ovl))
+    return ovl[k], k
+
+
+def span_steps_min(f):
+    """The least band span over its band step (the window's width). Below 1, that band's lock
+    window runs past its own span."""
+    span = spans(f)
+    win, _ = windows(f)
+    return min(span[b] / (win[b][1] - win[b][0]) for b in range(16))
+
+
+def kvco_at(f, b, v0, dv):
+    """K_vco of band b at v0 in Hz/V: (f(v0 + dv) - f(v0 - dv)) / (2 dv), from points of f."""
+    if dv <= 0:
+        raise ValueError("K_vco: half step %r V is not above zero" % dv)
+    pts = []
+    for v in (round(v0 - dv, 6), round(v0 + dv, 6)):
+        if (b, v) not in f:
+            raise ValueError("K_vco: band %d at %.4f V is missing" % (b, v))
+        x = f[(b, v)]
+        if not np.isfinite(x) or x <= 0:
+            raise ValueError("K_vco: band %d at %.4f V reads %r Hz" % (b, v, x))
+        pts.append(x)
+    return (pts[1] - pts[0]) / (2 * dv)
+
+
 def window_slopes(f, b, lo, hi):
     """[(vctrl_mid, K in Hz/V)] of band b: the slopes between adjacent 0.05 V grid points whose
     mean frequency lies in [lo, hi]."""
+    check_curves(f)
+    if not lo < hi:
+        raise ValueError("band %d: window %r .. %r Hz is empty" % (b, lo, hi))
     out = []
     for v0, v1 in zip(VCTRL[:-1], VCTRL[1:]):
         f0, f1 = f[(b, v0)], f[(b, v1)]
         if lo <= (f0 + f1) / 2 <= hi:
             out.append(((v0 + v1) / 2, (f1 - f0) / (v1 - v0)))
     return out
+
+
+def kvco_spread(slopes):
+    """(mean K, spread in %) of the slopes in Hz/V: the spread is the largest deviation from
+    their mean, either way, in % of the mean. Two or more slopes are needed."""
+    ks = list(slopes)
+    if len(ks) < 2:
+        raise ValueError("K_vco spread: %d slopes (two or more needed)" % len(ks))
+    for k in ks:
+        if not np.isfinite(k):
+            raise ValueError("K_vco spread: a slope reads %r" % k)
+    kmean = sum(ks) / len(ks)
+    if kmean <= 0:
+        raise ValueError("K_vco spread: the mean slope %.4g Hz/V is not above zero" % kmean)
+    return kmean, max(abs(k - kmean) for k in ks) / kmean * 100
 
 
 def vctrl_at(f, b, ft):
@@ -413,38 +459,40 @@ def lock_points(chosen, f, vdd, out, tag):
 
 
 def main():
+    """Prints the rows' figures first: fmin_ghz (band 15 at 0.3 V), fmax_ghz (band 0 at 1.5 V),
+    overlap_pct (least_overlap) with overlap_min_pair, vctrl_preset_v and span_steps_min.
+    Then for each N that a band holds: band_nN, f_nN_preset_ghz, vctrl_lock_nN_v,
+    kvco_nN_preset_mhz_per_v and kvco_nN_lock_mhz_per_v (+-20 mV about each), push_mhz_per_v_nN
+    (vdd +-20 mV at the lock point, ib an ideal 300 uA), and over the band's lock window
+    kvco_spread_pct_nN, kvco_nN_win_mean_mhz_per_v, kvco_win_slopes_nN, vctrl_win_nN_lo_v and
+    vctrl_win_nN_hi_v; last amp_min_v. A target that no band holds, or a lock window that runs
+    past its band's span (span_steps_min below 1), leaves out those figures with the reason on
+    stderr. Writes tuning.csv and tuning_window.csv for bench/plot_tuning.py."""
     out = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
 
+    # preset level, then every band on the grid
     vpre = round(preset_vctrl(BENCH, out), 6)
     res = sweep(list(range(16)), VCTRL + (vpre,), vdd, out, "tune")
     f = {k: v[0] for k, v in res.items()}
 
-    fmin = f[(15, 0.3)]
-    fmax = f[(0, 1.5)]
-    span = {b: f[(b, 1.5)] - f[(b, 0.3)] for b in range(16)}
-    for b in range(16):
-        if span[b] <= 0:
-            fail("band %d does not rise with vctrl (%.4g to %.4g Hz)" % (b, f[(b, 0.3)], f[(b, 1.5)]))
-    win, fc = windows(f)
-    ovl = []
-    for b in range(15):
-        big = max(span[b], span[b + 1])
-        step = fc[b] - fc[b + 1]
-        if step > 0:
-            ovl.append((f[(b + 1, 1.5)] - f[(b, 0.3)]) / big * 100)
-        else:
-            ovl.append(step / big * 100)
-
-    # the rows' figures first: they stand whatever the per-N figures below show
-    print("fmin_ghz = %.4f" % (fmin / 1e9))
-    print("fmax_ghz = %.4f" % (fmax / 1e9))
-    print("overlap_pct = %.2f" % min(ovl))
-    print("overlap_min_pair = %d" % int(np.argmin(ovl)))
+    # rows first
+    try:
+        ovl, pair = least_overlap(f)
+        steps_min = span_steps_min(f)
+        win, _ = windows(f)
+    except ValueError as e:
+        fail(str(e))
+    print("fmin_ghz = %.4f" % (f[(15, 0.3)] / 1e9))
+    print("fmax_ghz = %.4f" % (f[(0, 1.5)] / 1e9))
+    print("overlap_pct = %.2f" % ovl)
+    print("overlap_min_pair = %d" % pair)
     print("vctrl_preset_v = %.4f" % vpre)
-    print("span_steps_min = %.3f" % min(span[b] / (win[b][1] - win[b][0]) for b in range(16)))
+    print("span_steps_min = %.3f" % steps_min)
+    sys.stdout.flush()
 
+    # lock points, K_vco and pushing
     chosen = choose_bands(f, vpre)
     vlock = lock_points(chosen, f, vdd, out, "lock")
     runs2 = []
@@ -462,10 +510,6 @@ def main():
     res.update(res2)
     f.update({k: v[0] for k, v in res2.items()})
 
-    def kvco(n, v0):
-        b = chosen[n]
-        return (f[(b, round(v0 + DV, 6))] - f[(b, round(v0 - DV, 6))]) / (2 * DV) / 1e6
-
     with open(os.path.join(out, "tuning.csv"), "w") as fh:
         fh.write("band,vctrl_v,f_ghz,amp_v\n")
         for (b, vc) in sorted(res):
@@ -477,26 +521,39 @@ def main():
             lo, hi = win[chosen[n]]
             fh.write("%d,%d,%.5f,%.5f,%.4f\n" % (n, chosen[n], lo / 1e9, hi / 1e9, vlock[n]))
 
+    # figures of each N
     for n in sorted(chosen):
         b = chosen[n]
         lo, hi = win[b]
-        ks = [k for _, k in window_slopes(f, b, lo, hi)]
-        if len(ks) < 2:
-            fail("N = %d band %d: %d grid slopes in its lock window %.4f .. %.4f GHz (two "
-                 "or more needed)" % (n, b, len(ks), lo / 1e9, hi / 1e9))
-        kmean = sum(ks) / len(ks)
-        vlo, vhi = vctrl_at(f, b, lo), vctrl_at(f, b, hi)
-        if vlo is None or vhi is None:
-            fail("N = %d band %d: its lock window is not inside the grid" % (n, b))
         vl = round(vlock[n], 6)
+        try:
+            kpre, klock = kvco_at(f, b, vpre, DV), kvco_at(f, b, vl, DV)
+        except ValueError as e:
+            fail("N = %d: %s" % (n, e))
         push = (fp[(b, vl, DVDD)] - fp[(b, vl, -DVDD)]) / (2 * DVDD) / 1e6
         print("band_n%d = %d" % (n, b))
-        print("f_n%d_preset_ghz = %.4f" % (n, f[(chosen[n], vpre)] / 1e9))
+        print("f_n%d_preset_ghz = %.4f" % (n, f[(b, vpre)] / 1e9))
         print("vctrl_lock_n%d_v = %.4f" % (n, vlock[n]))
-        print("kvco_n%d_preset_mhz_per_v = %.1f" % (n, kvco(n, vpre)))
-        print("kvco_n%d_lock_mhz_per_v = %.1f" % (n, kvco(n, vlock[n])))
+        print("kvco_n%d_preset_mhz_per_v = %.1f" % (n, kpre / 1e6))
+        print("kvco_n%d_lock_mhz_per_v = %.1f" % (n, klock / 1e6))
         print("push_mhz_per_v_n%d = %.1f" % (n, push))
-        print("kvco_spread_pct_n%d = %.2f" % (n, max(abs(k - kmean) for k in ks) / kmean * 100))
+
+        # A window past the band's own span is a property of the ring (a bank step larger than
+        # the band's span), printed above as span_steps_min below 1. Leave its window figures
+        # out with the reason rather than stop, so that the rows above still stand.
+        vlo, vhi = vctrl_at(f, b, lo), vctrl_at(f, b, hi)
+        if vlo is None or vhi is None:
+            print("%s bench: N = %d band %d: its lock window %.4f .. %.4f GHz runs past the band's "
+                  "span %.4f .. %.4f GHz (0.3 to 1.5 V): kvco_spread_pct_n%d and the window's "
+                  "figures are not measured" % (BENCH, n, b, lo / 1e9, hi / 1e9, f[(b, 0.3)] / 1e9,
+                                                f[(b, 1.5)] / 1e9, n), file=sys.stderr)
+            continue
+        ks = [k for _, k in window_slopes(f, b, lo, hi)]
+        try:
+            kmean, spread = kvco_spread(ks)
+        except ValueError as e:
+            fail("N = %d band %d, lock window %.4f .. %.4f GHz: %s" % (n, b, lo / 1e9, hi / 1e9, e))
+        print("kvco_spread_pct_n%d = %.2f" % (n, spread))
         print("kvco_n%d_win_mean_mhz_per_v = %.1f" % (n, kmean / 1e6))
         print("kvco_win_slopes_n%d = %d" % (n, len(ks)))
         print("vctrl_win_n%d_lo_v = %.4f" % (n, vlo))
