@@ -34,3 +34,17 @@ before 0.22 us, so slow_hot's step run waits 0.35 us before its step (1.70 ps th
 step_err_pct 12.21). A faster tail after the release and after the helper lets go (a smaller R1 C1
 at the same damping, or more sampler gain than gm code 1 gives at slow_hot) is what the loop
 needs to be judged from a helper-sized start within a bench's time.
+
+**Seen again** (CI run of a8ee76f, 2026-12-23, the lock run from -30 ps, divclk ahead of
+clk_d): slow_hot locked at 0.120 us (+4.58 ppm), fast_cold at 0.049 us (+9.36 ppm), and typ
+read +10.14 ppm over its window, not locked, so tr_lock_typ, tr_lock, dead_zone_margin,
+helper_silent and power failed at typ. The tail takes the sign of the start's side: from
++30 ps the three corners read -9.41 / -17.4 / -5.42 ppm, from -30 ps +10.14 / +4.58 / +9.36
+ppm. The lock's own phase (residual_ps) was -3.3 / -12.0 / +1.5 ps in that run.
+
+**Cause**: any start 25 ps or more from the lock's phase leaves a tail of about 10 ppm in a
+window that starts 0.2 us after the release, at one corner or another.
+
+**Fix (bench)**: START_PS = -10 ps, within a few ps of the lock's phase at every corner. The
+settling from a helper-sized error stays with the model and `make starts`, and the circuit's
+tail stays open (pending `review3_G3_settling`).
