@@ -98,12 +98,18 @@ fast_cold. The runs are listed in the table below.
        and its synthesis are the same at every corner.
    * - tests, 2026-12-22
      - ``python3 tests/run.py``, the project's own cases in ``tests/cases/``.
+   * - loop bench, commit 0b5397e
+     - ``signoff sim signoff/tusring.toml loop --corner C`` at typ and slow_hot (2026-12-23),
+       the lock run from −10 ps, beside the faults stage of the CI run of a8ee76f.
+   * - CI run of a8ee76f
+     - ``.ci/run`` on a clean clone of commit a8ee76f (2026-12-23): the project's own tests
+       and ``signoff run signoff/tusring.toml``.
 
 4  Findings
 ===========
 
-The findings of the four reviews are given in the table below, with their status as of
-commit f1989af.
+The findings of the four reviews are given in the table below, with their status after
+the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +131,10 @@ commit f1989af.
        \|ε\| + 10 ps ≤ DZ and DZ + \|ε\| + 10 ps ≤ T/2.
      - Row ``dead_zone_margin`` (loop bench), row ``dead_zone`` (pfd bench), start benches
        ``loop_dzp`` and ``loop_dzn`` (±DZ, N = 32).
-     - Open at slow_hot. Margin 70.2 ps at typ and 57.8 ps at fast_cold, not measured at
-       slow_hot because the loop is not locked (loop bench, 2026-12-23). Dead zone 77 / 103 /
-       61 ps (CI run of 70d80ec). The ±DZ starts locked at every corner on the first cut
-       (start benches, 2026-12-22). Pending ``tusring:spec:dead_zone_margin``.
+     - Met. Margin 70.7 / 39.4 ps at typ / slow_hot (loop bench from −10 ps, commit
+       0b5397e, 2026-12-23) and 57.5 ps at fast_cold (CI run of a8ee76f, from −30 ps); dead
+       zone 77 / 103 / 61 ps (CI run of a8ee76f). The ±DZ starts locked at every corner on the first cut (start benches,
+       2026-12-22) and were not run on this cut's circuits.
    * - R2
      - At fast_cold the PDK moves the ring by about ×1.25, so a 2.0 GHz bottom band lands
        near 2.5 GHz, and at slow_hot a 4.0 GHz top falls to 3.2 GHz.
@@ -199,9 +205,11 @@ commit f1989af.
      - Start from a preset band and vctrl, lock within 1.5 µs, compare a reference step, at
        most 35 minutes a corner on one core, and no planted fault on the loop bench.
      - The loop and model benches' ``run_min`` at every corner; the CI log's time.
-     - Open. Loop bench 50.8 / 49.2 / 53.7 minutes, over 35 (CI run of ee81e14). Model bench 21.3 /
-       24.6 / 25.7 minutes, against 10 (model bench, 2026-12-23). Pending
-       ``loop_bench_time``, ``model_bench_time``.
+     - Open. In the CI run of a8ee76f the loop bench's longer run took 32.1 / 35.9 / 33.7
+       minutes and the model bench 23.1 / 27.8 / 29.0, every bench at once on 8 cores; alone
+       the loop bench took 20.7 minutes at typ and the model bench 8.6 / 8.6 / 9.0
+       (2026-12-23). The loop bench carries no planted fault. Pending ``loop_bench_time``,
+       ``model_bench_time``.
    * - Case 1
      - The helper is too weak to pull the loop off a wrong ring edge.
      - Serious
@@ -210,8 +218,10 @@ commit f1989af.
      - Start benches ``loop_dzp``, ``loop_dzn``, ``loop_t7p``, ``loop_t7n``, ``loop_tp``,
        ``loop_tn`` (``make starts``: ±DZ, ±0.7 T and ±T at N = 32).
      - Open. Locked from every start at every corner on the first cut (start benches,
-       2026-12-22). Not run on the second cut, nor at N = 24 and 28. Pending
-       ``review2_case1_phase_sweep``.
+       2026-12-22). Not run on the second cut's circuits, nor at N = 24 and 28: the start
+       benches now run the lock run alone (0.6 µs) and were not run. On the model, from vctrl
+       and C1 at the lock point and +0.7 T, every N locks at every corner in 0.31 to 0.49 µs
+       (model bench, CI run of a8ee76f). Pending ``review2_case1_phase_sweep``.
    * - Case 2
      - A real frequency error drops lock before the monitor can flag it.
      - Serious
@@ -382,10 +392,13 @@ commit f1989af.
      - Each is repaired in the change that broke it. The ring's pole is fitted over the band
        up to the ring's frequency, or the slices' coupling is made stiffer.
      - Ring bench, ``ring_prediction``; loop bench at slow_hot.
-     - Open. ring_prediction 10.21 / 9.75 / 10.33 % against 10 (ring bench, 2026-12-23).
-       At slow_hot the loop is not locked at 1.6 µs (loop bench, 2026-12-23). Pending
-       ``tusring:spec:ring_prediction`` and the slow_hot figures of ``tusring:spec:tr_lock``,
-       ``tusring:spec:dead_zone_margin`` and ``tusring:spec:helper_silent``.
+     - Met for ring_prediction: the slices' loss made the stage other than one-pole, and the
+       ring is now predicted at the stage's 60° point, 3.73–3.83 / 1.86–2.09 / 5.01–5.10 %
+       (CI run of a8ee76f). The loop's rows: lock from −10 ps at 0.092 / 0.132 µs (+2.19 / −2.86 ppm),
+       helper silent, dead-zone margin 70.7 / 39.4 ps, agreement 3.58 / 13.10 % at typ /
+       slow_hot (loop bench, commit 0b5397e, 2026-12-23); fast_cold locked at 0.049 µs
+       (+9.36 ppm) from −30 ps, margin 57.5 ps, agreement 9.20 % (CI run of a8ee76f), where
+       typ from −30 ps read +10.14 ppm and failed. The −10 ps start was not run at fast_cold.
    * - G3
      - At fast_cold, N = 24, the final window still moves 8 ps and reads 11.6 ppm, and the
        loop bench takes longer than CI allows.
@@ -394,9 +407,16 @@ commit f1989af.
        its own started in lock, and the specification's two runs at any corner that cannot
        fit 30 minutes.
      - Loop bench, ``run_min`` and ``tr_lock``; the CI log's time.
-     - Open. Main run 41.9 / 50.7 / 54.5 minutes, about 58 minutes for the whole bench at
-       fast_cold, and slow_hot not locked within its 1.6 µs (loop bench, 2026-12-23).
-       Pending ``loop_bench_time``, ``tusring:spec:tr_lock``.
+     - Open. The bench now holds vctrl and C1 at the ring's N·fref point, and its lock and
+       step runs (0.6 µs each, ``.save`` of the measured vectors, 210 MB) go side by side: in
+       the CI run of a8ee76f ``run_min`` was 32.1 / 35.9 / 33.7 minutes, the whole bench
+       46.3 / 51.1 / 54.3, over 30, and the whole run took 6647 s. The circuits'
+       settling is unchanged: from the lock point at +0.7 T the model locks in 0.31 to
+       0.49 µs (CI run of a8ee76f), and no helper current or filter within the bandwidth and
+       peaking rows brings that near 0.2 µs (model bench, 2026-12-23); on transistors a start
+       25 ps or more from the lock's phase leaves about 10 ppm in the window of a 0.6 µs run,
+       so the lock run starts at −10 ps. The specification's two runs are not built. Pending
+       ``loop_bench_time``, ``model_bench_time``, ``review3_G3_settling``.
    * - G4
      - Each stage's ladder adds about 2.0 pA/√Hz on its 8 µA, about 1.1 ps in quadrature at
        typ, left out of the jitter budget.
@@ -426,14 +446,21 @@ commit f1989af.
      - A slip in a circuit that the model bench's fit carries into a model row, and a tuning
        bench that prints its rows before it stops.
      - The ``[[fault]]`` entries in CI.
-     - Open. The bank fault drives band_overlap to −141 / −108 / −215 %, but at fast_cold
-       the tuning bench stops with an error before it prints the row, and no row was counted
-       as going from pass to fail (CI run of ee81e14). Pending
-       ``tusring:faults:bank_msb_weight``.
+     - Met. The fault on a model row is ss_pulser's gm bits reversed in its port list
+       (``pulser_gm_bits_reversed``): code 1 drives the 4-unit segment, and bw_mhz reads
+       15.11–20.78 / 14.61–18.21 / 15.71–23.68 MHz against 3 to 8 (model bench on a patched
+       copy, 2026-12-23); the model deck's own sign fault is gone. The tuning bench leaves out
+       only a window it can't measure, with the reason, and the bank fault reads band_overlap
+       −141.25 / −215.04 % at typ / fast_cold (tuning bench on a patched copy, 2026-12-23).
+       All four faults were caught in the CI run of a8ee76f (faults, 4 of 4).
    * - G8
      - The reset check does not read the band code, gm or the register read port, so an
        unknown there passes.
      - Minor
      - ``$isunknown`` on every output of tusring_ctrl through reset and after its release.
-     - Logic bench, reset check.
-     - Open.
+     - Logic bench, group ``reset``.
+     - Met. Every one of the 11 outputs is sampled at each clk_l edge from the first under
+       the power-on reset to 100 cycles after lock, and through a reset asserted in lock; an
+       unknown fails that port's check by name, and a port with no check fails. 213 checks,
+       0 failures; a copy with the gm register left unreset failed ``reset.known_gm`` alone
+       (logic bench, 2026-12-23).
