@@ -580,13 +580,17 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
         out("run_s_noise", noise_meas["run_s_isf"] + noise_meas["run_s_src"], "%.1f")
         noise_budget(noise_meas, folder, corner, ring, smp, pul, cp)
 
-    lock_us = {}
-    for n in NS:
-        name = "model_lock_n%d" % n
+    def judged(name, n):
         w = done[name][0]
         t = w["time"]
         t_rel = release(w, name)
         res, e = lock_of(w, n, t_rel, t[-1])
+        return w, t, t_rel, res, e
+
+    lock_us = {}
+    for n in NS:
+        name = "model_lock_n%d" % n
+        w, t, t_rel, res, e = judged(name, n)
         err = lockmeas.phase_error(e[e >= t_rel], 1 / (n * FREF))
         np.savetxt(os.path.join(folder, name + ".csv"),
                    np.column_stack([e[e >= t_rel][::8] * 1e6, (err[::8] - (err[-1] if len(err) else 0)) * 1e12]),
@@ -613,10 +617,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     # lock test over a run of START_SHORT_US after the release (the transistor loop's length)
     for n in NS:
         name = "model_start_n%d" % n
-        w = done[name][0]
-        t = w["time"]
-        t_rel = release(w, name)
-        res, e = lock_of(w, n, t_rel, t[-1])
+        w, t, t_rel, res, e = judged(name, n)
         out("start_err_t_n%d" % n, start_phase(n, dv, 0) - float(np.interp(t_rel, t, w["v(th)"])), "%.4f")
         if res["locked"]:
             out("start_lock_us_n%d" % n, (res["lock_s"] - t_rel) * 1e6)
