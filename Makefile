@@ -30,12 +30,13 @@ logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic --corner typ --out build/logic
 
 # The lock run alone, started at +-dead zone, +-0.7 and +-1 ring period of phase error with
-# the ring held at N * fref: six runs side by side, one core each.
+# the ring held at N * fref: six runs side by side, one core each (N = 24, 28 or 32).
+N      ?= 32
 STARTS := loop_dzp loop_dzn loop_t7p loop_t7n loop_tp loop_tn
 starts: setup
 	@mkdir -p build
-	$(foreach b,$(STARTS),$(SIGNOFF) sim $(CONFIG) $(b) --corner $(CORNER) --out build/$(b) -j 1 > build/$(b).log 2>&1 &) wait
-	@for b in $(STARTS); do echo "== $$b"; grep -E "start_err_ps|locked|lock_us|helper_pulses|freq_err_ppm|residual_ps|run_min" build/$$b.log || true; done
+	$(foreach b,$(STARTS),$(SIGNOFF) sim $(CONFIG) $(b) -D start_n=$(N) --corner $(CORNER) --out build/$(b)_n$(N) -j 1 > build/$(b)_n$(N).log 2>&1 &) wait
+	@for b in $(STARTS); do echo "== $$b N = $(N)"; grep -E "start_err_ps|locked|lock_us|helper_pulses|freq_err_ppm|residual_ps|run_min" build/$${b}_n$(N).log || true; done
 
 # The tests: the project's own tests of its measurements (tests/run.py), then the project's
 # sign-off. Only a last line SIGNOFF PASS is signed off.

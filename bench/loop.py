@@ -18,8 +18,10 @@ takes either sign: from +30 ps the final window read -9.41 / -17.4 / -5.42 ppm (
 fast_cold) and from -30 ps +10.14 ppm at typ and +4.58 at slow_hot (runs of 2026-12-23), so a
 start 25 ps or more away does not settle to 10 ppm within a run that fits 30 minutes. A start
 of 0.7 of a ring period (219 ps) puts the helper to work, and its overshoot was still moving
-5 ps a 0.1 us at 0.5 us; `make starts` runs those starts. The run lasts T_LOCK_US, and lock is judged over its
-last SETTLE_US by bench/lockmeas.py (at most MAX_PPM, no slip, every edge within LOCK_PS of
+5 ps a 0.1 us at 0.5 us; `make starts` runs those starts. The run lasts T_LOCK_US, and lock
+is judged over its last SETTLE_US, which at slow_hot starts after the undershoot that follows
+its lock near 0.13 us (a window from 0.15 us read 9.87 ppm there, 2026-12-24), by
+bench/lockmeas.py (at most MAX_PPM, no slip, every edge within LOCK_PS of
 the window's mean). Helper pulses, power and the residual (clk_d to divclk at the pfd) are
 taken in the same window. The dead-zone margin is the least of DZ_small - |residual| and
 T/2 at 3.2 GHz - DZ_large - |residual|, the dead zones coming from bench/pfd.py's runs of the
@@ -27,8 +29,9 @@ pfd alone. lock_us, helper_pulses, power_mw and dz_margin_ps are printed only wh
 otherwise as unlocked_* with the reason.
 
 The step run starts in lock (error 0). At the first reference edge at or after T_PRE_STEP_US
-from the release every reference edge comes STEP_PS later. slow_hot waits 0.35 us, not 0.2,
-because its phase still moved 14.3 ps in the 0.1 us before a step at 0.22 us. The output phase error, less its
+from the release every reference edge comes STEP_PS later. slow_hot waits 0.3 us, not 0.2,
+because its phase still moved 6.4 ps in the 0.1 us before 0.2 us (a step at 0.25 us read
+15.9 % against 13.1 % at 0.35 us). The output phase error, less its
 mean over the reference cycle before the step, is compared over T_STEP_US with the model's
 response to the same step (model/ fitted to this corner's blocks by bench/model.py in a child
 process, run at the same N, band and gm code, stepped MODEL_SETTLE_US after its own lock
@@ -36,7 +39,8 @@ moment or later, once its lock test passes). The figure step_err_pct is the RMS 
 % of the step (compare_step). It is not printed when the phase error spans more than LOCK_PS
 over the PRE_STEP_US before the step.
 
-With --start E only the lock run is made, with E = dz, -dz (the larger dead zone), t, -t,
+With --start E only the lock run is made, T_START_US long and judged over its last
+START_SETTLE_US, with E = dz, -dz (the larger dead zone), t, -t,
 0.7t, -0.7t (ring periods) or a number in ps. Each run writes into its own sub-folder of
 $SIGNOFF_DIR. The bench writes lock.csv, vctrl.csv and step.csv for bench/plot_lock.py, and
 exits non-zero with the reason when a simulation fails or a figure can't be measured.
@@ -80,14 +84,16 @@ HOLD_HZ         = 0.1e6
 
 # lock run
 START_PS        = -10.0
-T_LOCK_US       = 0.6
-SETTLE_US       = 0.4
+T_LOCK_US       = 0.5
+SETTLE_US       = 0.3
+T_START_US      = 0.8               # --start runs: from up to one ring period away
+START_SETTLE_US = 0.4
 LOCK_PS         = 10.0
 MAX_PPM         = 10.0
 
 # step run
 STEP_PS         = 20.0
-T_PRE_STEP_US   = {"typ": 0.2, "slow_hot": 0.35, "fast_cold": 0.2}
+T_PRE_STEP_US   = {"typ": 0.2, "slow_hot": 0.3, "fast_cold": 0.2}
 PRE_STEP_US     = 0.1
 T_STEP_US       = 0.4
 MODEL_LOCK_US   = 5.0
@@ -412,12 +418,12 @@ def output_edges(w, release):
     return edges[edges > release]
 
 
-def measure_lock(c, w, release, t_end, dz):
-    """The lock run's figures, printed; writes lock.csv and vctrl.csv."""
+def measure_lock(c, w, release, t_end, dz, window):
+    """The lock run's figures, judged over its last window (s), printed; writes lock.csv and
+    vctrl.csv."""
     t = w["time"]
     if t[-1] < 0.999 * t_end:
         fail(f"the lock run stopped at {t[-1] * 1e6:.4f} us of {t_end * 1e6:.4f} us")
-    window = SETTLE_US * 1e-6
     w0 = t_end - window
     cd_all = waves.crossings(t, w["v(xdut.clk_d)"], c.dvdd / 2)
     dv_all = waves.crossings(t, w["v(divclk)"], c.dvdd / 2)
@@ -606,7 +612,8 @@ def main():
     common = dict(band=band, gm=gm, hold=1, vhold=hold_v)
     ref_ns, release_ns = place("lock", start_ps, d_ref, t_div)
     print(f"start_target_ps = {start_ps:.1f}")
-    jobs = {"lock": dict(common, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9, tstop=T_LOCK_US * 1e-6)}
+    t_lock, settle = (T_LOCK_US, SETTLE_US) if with_step else (T_START_US, START_SETTLE_US)
+    jobs = {"lock": dict(common, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9, tstop=t_lock * 1e-6)}
     releases = {"lock": release_ns * 1e-9}
     if with_step:
         ref_ns, release_ns = place("step", 0.0, d_ref, t_div)
@@ -641,7 +648,7 @@ def main():
         peak_mb = max(peak_mb, runs[name]["peak_mb"])
 
     measure_lock(c, read(os.path.join(c.dir, "lock", "lock.dat")), releases["lock"],
-                 T_LOCK_US * 1e-6, dz)
+                 t_lock * 1e-6, dz, settle * 1e-6)
     if with_step:
         model.join()
         if model.exitcode != 0 or not os.path.exists(pick):
@@ -650,8 +657,7 @@ def main():
             response_model = pickle.load(fh)
         measure_step(c, read(os.path.join(c.dir, "step", "step.dat")), releases["step"], t_s,
                      response_model)
-    print(f"run_min = {max(r['minutes'] for r in runs.values()):.1f}")
-    print(f"run_min_total = {(time.time() - t_bench) / 60:.1f}")
+    print(f"run_min = {(time.time() - t_bench) / 60:.1f}")
     print(f"loop_peak_mb = {peak_mb:.0f}")
 
 

@@ -108,7 +108,7 @@ The tail after the helper lets go is the filter's integral path (slowest closed-
 and peaking rows (C1 × 0.8 with R1 × 1.1: 184 ns at 1.99 dB) brings the +0.7 T start near the
 0.2 µs a 0.6 µs transistor run needs (design note "Model: from the lock point the loop still
 settles in 0.3 to 0.5 us"), so the circuits' settling is unchanged in this cut and the
-transistor lock run starts 30 ps from the helper's alignment, inside every dead zone.
+transistor lock run starts 10 ps from the helper's alignment, inside every dead zone.
 
 ![Lock transient at typ](doc/plots/lock.png)
 

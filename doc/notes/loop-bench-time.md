@@ -13,12 +13,27 @@ below in minutes.
 
 The typ row is a later run of the same bench alone (load 3 to 4 of 8). Each run held one core,
 and the largest transistor-loop ngspice run peaked at 211 MB (the model's block runs at 555 MB).
+In the CI run of a8ee76f, every bench at once, the whole bench took 46.3 / 51.1 / 54.3 minutes.
 
 **Cause**: the long runs went at 52 minutes a simulated microsecond at fast_cold and 37 at
-slow_hot, against about 34 and 23 measured earlier on idle cores. Before them, fast_cold's vctrl search took
-five runs to come within 0.1 MHz and the model's block measurement shared the cores.
+slow_hot, against about 34 and 23 measured earlier on idle cores. Before them, fast_cold's vctrl
+search took five runs to come within 0.1 MHz and the model's block measurement shared the
+cores. In CI the loop benches also started about 20 minutes late, behind the ring, tuning and
+divider benches listed before them.
 
-**Fix**: not made. At the idle-core rates the same long runs would take about 21 (fast_cold)
-and 18 (slow_hot) minutes, so the bench can meet 30 minutes only when each of its runs has a
-core to itself. Not yet run that way. Starting the
-vctrl search from each corner's last lock point would save two or three short runs.
+**Fix**: from the −10 ps start every corner locks within 0.14 us of the release, so the lock run
+was cut to 0.5 us with lock judged over its last 0.3 us, and slow_hot's step now comes 0.3 us
+after the release instead of 0.35. A final window from 0.15 us read 9.87 ppm at slow_hot, where
+the phase still undershoots by about 2 ps after its lock at 0.13 us, so the window starts at
+0.2 us. The loop and model benches now come first in the sign-off configuration. The same
+bench then took the minutes below (2026-12-24, typ and slow_hot side by side and fast_cold
+beside slow_hot's earlier run with a 0.45 us lock run, load 5 to 8 of 8).
+
+| corner    | lock run | step run         | model child | whole bench (`run_min`) |
+|-----------|----------|------------------|-------------|-------------------------|
+| typ       | 14.1     | 17.5 (0.63 us)   | 6.5         | 20.9                    |
+| slow_hot  | 13.8     | 18.7 (0.73 us)   | 7.5         | 22.7                    |
+| fast_cold | 13.1     | 18.8 (0.63 us)   | 7.5         | 23.9                    |
+
+The bench still holds three processes at once for its first minutes and two after, about 45
+CPU minutes a corner, so whether it stays within 30 minutes in CI depends on the load there.
