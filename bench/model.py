@@ -83,7 +83,7 @@ FORCE_US = 20.0              # the forced error lasts this long (the row's limit
 RELOCK_US = 24.0             # after the error: re-search (13.6 us), lock, one window
 GM_TABLE = gm_table.read_table()
 GM_TARGET_HZ = 5e6           # the design bandwidth
-PFD_COARSE = [i * 5e-12 for i in range(6, 33)]   # the dead zone's sweep, 30 to 160 ps (corners: 59 to 103 ps)
+PFD_COARSE = [i * 5e-12 for i in range(8, 29)]   # the dead zone's sweep, 40 to 140 ps (corners: 59 to 103 ps)
 
 
 def fail(msg):
@@ -489,6 +489,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     for k, v in times.items():
         out("run_s_%s" % k, v, "%.1f")
     out("run_min_blocks", (time.time() - t_start) / 60, "%.2f")
+    out("cpu_min_blocks", cpu_min(), "%.2f")   # blocks, with the noise runs done by then
 
     # ---- 2. the model runs, JOBS at once with the noise measurement ----
     build(folder)

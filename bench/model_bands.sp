@@ -9,7 +9,7 @@
 
 .param first = 0          ; the first of the eight bands
 .param vstat = 1.5        ; vctrl: the flat end of the varactor, where the period is least sensitive to it
-.param tstop = 14n        ; start-up in about 4 ns, then at least 19 cycles in every band (band 15 at 2 GHz)
+.param tstop = 9n         ; start-up within 2 ns, then 11 cycles of band 15 at slow_hot (611 ps)
 .param tstep = 5p
 
 Vdd vdd 0 {vdd}

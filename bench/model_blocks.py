@@ -150,9 +150,12 @@ def ring_ramp(band):
     return p[keep], vc[keep]
 
 
+BANDS_START = 2e-9        # the static run's start-up, left out (periods within 0.2 ps of their end value after it)
+
+
 def ring_bands(first, vstat=1.5):
     """The static run of eight bands from `first` at vctrl vstat (bench/model_bands.sp, in its
-    own subfolder): each band's period (ps)."""
+    own subfolder): each band's period (ps), the mean of its last six."""
     sub = "bands_%d" % first
     run("model_bands", "model_bands", {"first": first, "vstat": vstat}, sub)
     t, v = read("model_bands.dat", 8, sub)
@@ -160,11 +163,11 @@ def ring_bands(first, vstat=1.5):
     for k in range(8):
         band = first + k
         e = waves.crossings(t, v[:, k])
-        e = e[e > 4e-9]
-        if len(e) < 12:
+        e = e[e > BANDS_START]
+        if len(e) < 10:
             fail("band %d did not oscillate in the static run (%d crossings)" % (band, len(e)))
-        last = np.diff(e[-9:]).mean() * 1e12
-        prev = np.diff(e[-5 - 8:-4]).mean() * 1e12
+        last = np.diff(e[-7:]).mean() * 1e12
+        prev = np.diff(e[-10:-3]).mean() * 1e12
         if abs(last - prev) > 0.005 * last:
             fail("band %d not settled in the static run: %.2f ps then %.2f ps" % (band, prev, last))
         per.append(last)

@@ -13,7 +13,7 @@
 .param ratio = 32
 .param amp = 0.15
 .param tstep = 3p         ; 100 points a cycle at 3.2 GHz
-.param tstop = 25n        ; two divclk periods after start-up at N = 32
+.param tstop = 17n        ; one divclk period after start-up at N = 32 (it rises near 15.4 ns at slow_hot)
 
 Vdd vdd 0 {vdd}
 Vdvd dvdd 0 {dvdd}
