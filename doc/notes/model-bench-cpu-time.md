@@ -17,13 +17,14 @@ after 2 ns (1808 time points instead of 2808), the divider run lasts 17 ns (5691
 8369), and the pfd sweep spans 40 to 140 ps (443 ns of simulated time instead of 563 ns).
 
 **Results** (`signoff sim signoff/tusring.toml model --corner C --out /tmp/m3_C -j 1`,
-2026-12-24): the rows' figures are those of the runs before within 1.1 % (lock_us +1.1 % at
-slow_hot, -0.7 % at fast_cold; bandwidth, peaking and jitter within 0.05 %; search misses,
-flag_us and false_flags unchanged). The three decks save about 87 s of ngspice time at
-slow_hot and 103 s at fast_cold, taken as each run's time before times its share of time points
-cut, about a tenth of the bench. The measured CPU minutes (18.50 at slow_hot, 17.79 at
-fast_cold) are higher than before because the load average was 8 to 10.5 of 8 cores (the
-unchanged pulser run took 70.7 s against 43.0 s).
+2026-12-24): the rows' figures are those of the runs before within 1.1 % (lock_us -0.8 % at
+typ, +1.1 % at slow_hot, -0.7 % at fast_cold; bandwidth, peaking and jitter within 0.05 %; search misses,
+flag_us and false_flags unchanged). The three decks save about 104 s of ngspice time at
+typ, 87 s at slow_hot and 103 s at fast_cold, taken as each run's time before times its share of time points
+cut, about a tenth of the bench. The measured CPU minutes (13.74 at typ, 18.50 at slow_hot,
+17.79 at fast_cold) follow the machine's load more than the change: at slow_hot and fast_cold
+the load average was 8 to 10.5 of 8 cores, and the unchanged pulser run took 70.7 s against
+43.0 s before.
 
 **Tried, not kept**: the trials below ran at typ unless a corner is named, against the run of 2026-12-23.
 
