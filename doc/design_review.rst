@@ -216,12 +216,16 @@ the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
      - A helper pulse at 0.7 T carries more charge than the sampler's peak, while one at the
        dead zone's edge moves the phase by less than the dead zone.
      - Start benches ``loop_dzp``, ``loop_dzn``, ``loop_t7p``, ``loop_t7n``, ``loop_tp``,
-       ``loop_tn`` (``make starts``: ±DZ, ±0.7 T and ±T at N = 32).
+       ``loop_tn`` (``make starts N=24``: ±DZ, ±0.7 T and ±T, at N = 24, 28 or 32).
      - Open. Locked from every start at every corner on the first cut (start benches,
-       2026-12-22). Not run on the second cut's circuits, nor at N = 24 and 28: the start
-       benches now run the lock run alone (0.6 µs) and were not run. On the model, from vctrl
-       and C1 at the lock point and +0.7 T, every N locks at every corner in 0.31 to 0.49 µs
-       (model bench, CI run of a8ee76f). Pending ``review2_case1_phase_sweep``.
+       2026-12-22). On this cut at typ (``make starts N=24`` and ``N=28``, 2026-12-24, the
+       lock run alone for 0.8 µs) no start slipped a cycle or ended on a wrong ring edge
+       (divclk within 32 ps of clk_d), but only N = 28 from −DZ met the lock rule: the others
+       were still ringing back after the helper let go, 13 to 175 ppm in the final 0.4 µs
+       (design note "Loop: the start-phase runs at N = 24 and 28 do not settle in 0.8 us").
+       N = 32 was not run on this cut. On the model, from vctrl and C1 at the lock point and
+       +0.7 T, every N locks at every corner in 0.31 to 0.49 µs (model bench, CI run of
+       a8ee76f). Pending ``review2_case1_phase_sweep``.
    * - Case 2
      - A real frequency error drops lock before the monitor can flag it.
      - Serious

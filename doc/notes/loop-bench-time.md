@@ -25,7 +25,9 @@ divider benches listed before them.
 was cut to 0.5 us with lock judged over its last 0.3 us, and slow_hot's step now comes 0.3 us
 after the release instead of 0.35. A final window from 0.15 us read 9.87 ppm at slow_hot, where
 the phase still undershoots by about 2 ps after its lock at 0.13 us, so the window starts at
-0.2 us. The loop and model benches now come first in the sign-off configuration. The same
+0.2 us. Listing the loop and model benches first in the sign-off configuration changed
+nothing, because signoff starts the runs in the order of the rows that need them (the ring's,
+the tuning's, the divider's and the pfd's rows come before the loop's). The same
 bench then took the minutes below (2026-12-24, typ and slow_hot side by side and fast_cold
 beside slow_hot's earlier run with a 0.45 us lock run, load 5 to 8 of 8).
 
