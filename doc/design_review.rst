@@ -104,12 +104,16 @@ fast_cold. The runs are listed in the table below.
    * - CI run of a8ee76f
      - ``.ci/run`` on a clean clone of commit a8ee76f (2026-12-23): the project's own tests
        and ``signoff run signoff/tusring.toml``.
+   * - CI run of acfdd39
+     - The same on a clean clone of commit acfdd39 (2026-12-24), the lock run of 0.5 µs.
+   * - ``make starts``, 2026-12-24
+     - ``make starts N=24 CORNER=typ`` and ``N=28``: the six start benches, 0.8 µs each.
 
 4  Findings
 ===========
 
 The findings of the four reviews are given in the table below, with their status after
-the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
+the CI run of commit acfdd39, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -131,10 +135,10 @@ the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
        \|ε\| + 10 ps ≤ DZ and DZ + \|ε\| + 10 ps ≤ T/2.
      - Row ``dead_zone_margin`` (loop bench), row ``dead_zone`` (pfd bench), start benches
        ``loop_dzp`` and ``loop_dzn`` (±DZ, N = 32).
-     - Met. Margin 70.7 / 39.4 ps at typ / slow_hot (loop bench from −10 ps, commit
-       0b5397e, 2026-12-23) and 57.5 ps at fast_cold (CI run of a8ee76f, from −30 ps); dead
-       zone 77 / 103 / 61 ps (CI run of a8ee76f). The ±DZ starts locked at every corner on the first cut (start benches,
-       2026-12-22) and were not run on this cut's circuits.
+     - Met. Margin 70.8 / 39.2 / 58.0 ps from −10 ps and dead zone 77 / 103 / 61 ps (CI run
+       of acfdd39). The ±DZ starts locked at every corner on the first cut (start benches,
+       2026-12-22); on this cut at typ they came back to the right edge at N = 24 and 28, and
+       only N = 28 from −DZ met the lock rule in 0.8 µs (``make starts``, 2026-12-24).
    * - R2
      - At fast_cold the PDK moves the ring by about ×1.25, so a 2.0 GHz bottom band lands
        near 2.5 GHz, and at slow_hot a 4.0 GHz top falls to 3.2 GHz.
@@ -205,11 +209,11 @@ the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
      - Start from a preset band and vctrl, lock within 1.5 µs, compare a reference step, at
        most 35 minutes a corner on one core, and no planted fault on the loop bench.
      - The loop and model benches' ``run_min`` at every corner; the CI log's time.
-     - Open. In the CI run of a8ee76f the loop bench's longer run took 32.1 / 35.9 / 33.7
-       minutes and the model bench 23.1 / 27.8 / 29.0, every bench at once on 8 cores; alone
-       the loop bench took 20.7 minutes at typ and the model bench 8.6 / 8.6 / 9.0
-       (2026-12-23). The loop bench carries no planted fault. Pending ``loop_bench_time``,
-       ``model_bench_time``.
+     - Open. In the CI run of acfdd39 (79 minutes, 2026-12-24) the whole loop bench took
+       37.2 / 39.9 / 45.6 minutes and the model bench 14.3 / 16.8 / 19.5, every bench at once
+       on 8 cores; beside two other runs the loop bench took 20.9 / 22.7 / 23.9 and the model
+       bench alone 6.9 / 9.3 / 9.0 (2026-12-24). The loop bench carries no planted fault.
+       Pending ``loop_bench_time``, ``model_bench_time``, ``ci_time``.
    * - Case 1
      - The helper is too weak to pull the loop off a wrong ring edge.
      - Serious
@@ -398,11 +402,9 @@ the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
      - Ring bench, ``ring_prediction``; loop bench at slow_hot.
      - Met for ring_prediction: the slices' loss made the stage other than one-pole, and the
        ring is now predicted at the stage's 60° point, 3.73–3.83 / 1.86–2.09 / 5.01–5.10 %
-       (CI run of a8ee76f). The loop's rows: lock from −10 ps at 0.092 / 0.132 µs (+2.19 / −2.86 ppm),
-       helper silent, dead-zone margin 70.7 / 39.4 ps, agreement 3.58 / 13.10 % at typ /
-       slow_hot (loop bench, commit 0b5397e, 2026-12-23); fast_cold locked at 0.049 µs
-       (+9.36 ppm) from −30 ps, margin 57.5 ps, agreement 9.20 % (CI run of a8ee76f), where
-       typ from −30 ps read +10.14 ppm and failed. The −10 ps start was not run at fast_cold.
+       (CI run of a8ee76f). The loop's rows from −10 ps: lock at 0.092 / 0.133 / 0.032 µs
+       (2.62 / −1.67 / 4.82 ppm), helper silent, dead-zone margin 70.8 / 39.2 / 58.0 ps,
+       agreement 3.60 / 14.35 / 9.20 % (CI run of acfdd39).
    * - G3
      - At fast_cold, N = 24, the final window still moves 8 ps and reads 11.6 ppm, and the
        loop bench takes longer than CI allows.
@@ -411,16 +413,17 @@ the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
        its own started in lock, and the specification's two runs at any corner that cannot
        fit 30 minutes.
      - Loop bench, ``run_min`` and ``tr_lock``; the CI log's time.
-     - Open. The bench now holds vctrl and C1 at the ring's N·fref point, and its lock and
-       step runs (0.6 µs each, ``.save`` of the measured vectors, 210 MB) go side by side: in
-       the CI run of a8ee76f ``run_min`` was 32.1 / 35.9 / 33.7 minutes, the whole bench
-       46.3 / 51.1 / 54.3, over 30, and the whole run took 6647 s. The circuits'
-       settling is unchanged: from the lock point at +0.7 T the model locks in 0.31 to
-       0.49 µs (CI run of a8ee76f), and no helper current or filter within the bandwidth and
-       peaking rows brings that near 0.2 µs (model bench, 2026-12-23); on transistors a start
-       25 ps or more from the lock's phase leaves about 10 ppm in the window of a 0.6 µs run,
-       so the lock run starts at −10 ps. The specification's two runs are not built. Pending
-       ``loop_bench_time``, ``model_bench_time``, ``review3_G3_settling``.
+     - Open. The bench holds vctrl and C1 at the ring's N·fref point, and its lock run
+       (0.5 µs from −10 ps, judged over its last 0.3 µs) and step run go side by side
+       (``.save`` of the measured vectors, 210 MB). Every corner locked in the CI run of
+       acfdd39 (0.092 / 0.133 / 0.032 µs, 2.62 / −1.67 / 4.82 ppm), but the whole bench took
+       37.2 / 39.9 / 45.6 minutes there and the whole run 4753 s. The circuits' settling is
+       unchanged: from the lock point at +0.7 T the model locks in 0.31 to 0.49 µs (CI run
+       of a8ee76f), no helper current or filter within the bandwidth and peaking rows brings
+       that near 0.2 µs (model bench, 2026-12-23), and on transistors the start-phase runs at
+       N = 24 and 28 still ring after 0.8 µs (``make starts``, typ, 2026-12-24). The
+       specification's two runs are not built. Pending ``loop_bench_time``,
+       ``model_bench_time``, ``ci_time``, ``review3_G3_settling``.
    * - G4
      - Each stage's ladder adds about 2.0 pA/√Hz on its 8 µA, about 1.1 ps in quadrature at
        typ, left out of the jitter budget.
@@ -456,7 +459,7 @@ the CI run of commit a8ee76f and the loop bench's runs of commit 0b5397e.
        copy, 2026-12-23); the model deck's own sign fault is gone. The tuning bench leaves out
        only a window it can't measure, with the reason, and the bank fault reads band_overlap
        −141.25 / −215.04 % at typ / fast_cold (tuning bench on a patched copy, 2026-12-23).
-       All four faults were caught in the CI run of a8ee76f (faults, 4 of 4).
+       All four faults were caught in the CI runs of a8ee76f and acfdd39 (faults, 4 of 4).
    * - G8
      - The reset check does not read the band code, gm or the register read port, so an
        unknown there passes.

@@ -35,18 +35,13 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit a8ee76f (`.ci/run` on a clean clone, 2026-12-23: `signoff run
+of commit acfdd39 (`.ci/run` on a clean clone, 2026-12-24: `signoff run
 signoff/tusring.toml`, every bench at once on 8 cores). The transistor loop is at N = 32
 (bench `loop`): its lock run starts from the preset band with vctrl and C1 held at the ring's
-N·fref point and a phase error of −10 ps at the release, and its step run starts in lock, side
-by side. The loop rows at typ and slow_hot are from the runs `signoff sim signoff/tusring.toml
-loop --corner C` of commit 0b5397e (2026-12-23); ‡ marks fast_cold's, from the CI run of
-a8ee76f, whose lock run started at −30 ps (the −10 ps run was not made at fast_cold). In that CI
-run typ read +10.14 ppm from −30 ps and was not locked, so its verdict was SIGNOFF FAIL on the
-typ loop rows alone (design note "Loop: a start of 0.7 ring period does not settle within the
-bench's time"). The model rows take the worst of N = 24, 28 and 32 (bench `model`). What is not met
-or not built stands in `signoff/pending` with its reason; the review table
-(`doc/design_review.rst`) names each finding's run.
+N·fref point and a phase error of −10 ps at the release and lasts 0.5 µs, lock judged over its
+last 0.3 µs, and its step run starts in lock, side by side. The model rows take the worst of
+N = 24, 28 and 32 (bench `model`). What is not met or not built stands in `signoff/pending`
+with its reason; the review table (`doc/design_review.rst`) names each finding's run.
 
 | Row | Limit | typ | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
@@ -59,13 +54,13 @@ or not built stands in `signoff/pending` with its reason; the review table
 | band_overlap (%) | ≥ 10 | 49.4 | 55.4 | 35.7 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs) | ≤ 3 | 0.092 | 0.132 | 0.049 ‡ | met |
-| helper_silent (pulses, final 0.4 µs) | 0 | 0 | 0 | 0 ‡ | met |
-| dead_zone_margin (ps) | ≥ 10 | 70.7 | 39.4 | 57.5 ‡ | met |
+| tr_lock_typ, tr_lock (µs) | ≤ 3 | 0.092 | 0.133 | 0.032 | met |
+| helper_silent (pulses, final 0.3 µs) | 0 | 0 | 0 | 0 | met |
+| dead_zone_margin (ps) | ≥ 10 | 70.8 | 39.2 | 58.0 | met |
 | power (mW), typ | ≤ 28 | 18.0 |  |  | met |
-| agreement (%) | ≤ 20 | 3.58 | 13.10 | 9.20 ‡ | met |
+| agreement (%) | ≤ 20 | 3.60 | 14.35 | 9.20 | met |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
-| lock_time, model (µs) | ≤ 3 | 1.028 | 1.137 | 1.125 | met |
+| lock_time, model (µs) | ≤ 3 | 1.019 | 1.150 | 1.117 | met |
 | band_search, model (misses of 15) | 0 | 0 | 2 | 3 | **pending** |
 | monitor_detect, model (µs) | ≤ 20 | 3.16 | 3.80 | 3.16 | met |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
@@ -81,13 +76,25 @@ varactor").
 
 ### Run time and memory
 
-The CI run of a8ee76f took 6647 s (111 minutes) on 8 cores, its spec stage 4511 s (75 minutes), against
-the 45 minutes asked (the specification aims at 30). In it, with every bench at once and a load
-of up to 15, the loop bench's longer run took 32.1 / 35.9 / 33.7 minutes (`run_min`) and the
-whole bench 46.3 / 51.1 / 54.3, and the model bench 23.1 / 27.8 / 29.0 minutes; the loop bench's ngspice runs peaked at 210 MB each
-(`loop_peak_mb`, with `.save` of the twelve vectors it measures). Alone or lightly loaded the
-loop bench took 20.7 minutes at typ and the model bench 8.6 / 8.6 / 9.0 (2026-12-23). Both
-stand open in `signoff/pending` (`loop_bench_time`, `model_bench_time`).
+The CI run of acfdd39 took 4753 s (79 minutes) on 8 cores, its spec stage 3642 s and its faults
+stage 1107 s, against the 45 minutes asked (the specification aims at 30). The benches' times
+in that run, every bench at once at a load of up to 15, are given below in minutes.
+
+| Bench | typ | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| loop (whole bench, `run_min`) | 37.2 | 39.9 | 45.6 | 30 |
+| loop, lock run (0.5 µs) | 23.8 | 22.1 | 24.8 | |
+| loop, step run | 27.6 | 27.8 | 30.9 | |
+| model (`run_min`) | 14.3 | 16.8 | 19.5 | 10 |
+| model, faults stage | 7.6 | 8.8 | 9.1 | 10 |
+
+The benches' minutes summed 315 in the spec stage and 55 in the faults stage, against 200.
+The loop bench's ngspice runs peaked at 210 MB each (`loop_peak_mb`, with `.save` of the twelve
+vectors it measures). Beside two other runs on a machine with a load of 5 to 8 the loop bench
+took 20.9 / 22.7 / 23.9 minutes (2026-12-24); it holds about 45 CPU minutes a corner, and
+signoff starts it 13 to 15 minutes into the run, after the ring, tuning, divider and pfd runs
+that the earlier rows need. The bench times and the CI time stand open in `signoff/pending`
+(`loop_bench_time`, `model_bench_time`, `ci_time`).
 
 ### Settling
 
@@ -106,9 +113,14 @@ its last 0.3 µs.
 The tail after the helper lets go is the filter's integral path (slowest closed-loop pole
 211 ns). Neither a weaker or stronger helper nor a faster integral path within the bandwidth
 and peaking rows (C1 × 0.8 with R1 × 1.1: 184 ns at 1.99 dB) brings the +0.7 T start near the
-0.2 µs a 0.6 µs transistor run needs (design note "Model: from the lock point the loop still
+0.2 µs a 0.5 µs transistor run needs (design note "Model: from the lock point the loop still
 settles in 0.3 to 0.5 us"), so the circuits' settling is unchanged in this cut and the
-transistor lock run starts 10 ps from the helper's alignment, inside every dead zone.
+transistor lock run starts 10 ps from the helper's alignment, inside every dead zone. On
+transistors at typ the start-phase runs (`make starts N=24` and `N=28`, 0.8 µs each,
+2026-12-24) all came back to the right ring edge with no slipped cycle, but only one of the
+twelve (N = 28 from −DZ) met the lock rule; the others still rang back after the helper let
+go, 13 to 175 ppm over their last 0.4 µs (design note "Loop: the start-phase runs at N = 24
+and 28 do not settle in 0.8 us").
 
 ![Lock transient at typ](doc/plots/lock.png)
 
