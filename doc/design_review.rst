@@ -137,8 +137,9 @@ the CI run of commit acfdd39, unless a row names another run.
        ``loop_dzp`` and ``loop_dzn`` (±DZ, N = 32).
      - Met. Margin 70.8 / 39.2 / 58.0 ps from −10 ps and dead zone 77 / 103 / 61 ps (CI run
        of acfdd39). The ±DZ starts locked at every corner on the first cut (start benches,
-       2026-12-22); on this cut at typ they came back to the right edge at N = 24 and 28, and
-       only N = 28 from −DZ met the lock rule in 0.8 µs (``make starts``, 2026-12-24).
+       2026-12-22); on this cut at typ they came back to the right edge at N = 24, 28 and 32,
+       and N = 28 from −DZ and N = 32 from both met the lock rule in 0.8 µs (``make starts``,
+       2026-12-24).
    * - R2
      - At fast_cold the PDK moves the ring by about ×1.25, so a 2.0 GHz bottom band lands
        near 2.5 GHz, and at slow_hot a 4.0 GHz top falls to 3.2 GHz.
@@ -222,13 +223,13 @@ the CI run of commit acfdd39, unless a row names another run.
      - Start benches ``loop_dzp``, ``loop_dzn``, ``loop_t7p``, ``loop_t7n``, ``loop_tp``,
        ``loop_tn`` (``make starts N=24``: ±DZ, ±0.7 T and ±T, at N = 24, 28 or 32).
      - Open. Locked from every start at every corner on the first cut (start benches,
-       2026-12-22). On this cut at typ (``make starts N=24`` and ``N=28``, 2026-12-24, the
-       lock run alone for 0.8 µs) no start slipped a cycle or ended on a wrong ring edge
-       (divclk within 32 ps of clk_d), but only N = 28 from −DZ met the lock rule: the others
-       were still ringing back after the helper let go, 13 to 175 ppm in the final 0.4 µs
-       (design note "Loop: the start-phase runs at N = 24 and 28 do not settle in 0.8 us").
-       N = 32 was not run on this cut. On the model, from vctrl and C1 at the lock point and
-       +0.7 T, every N locks at every corner in 0.31 to 0.49 µs (model bench, CI run of
+       2026-12-22). On this cut at typ (``make starts`` at N = 24, 28 and 32, 2026-12-24,
+       the lock run alone for 0.8 µs) no start slipped a cycle or ended on a wrong ring edge
+       (divclk within 32 ps of clk_d), but only N = 28 from −DZ and N = 32 from ±DZ met the
+       lock rule: the others were still ringing back after the helper let go, 13 to 175 ppm
+       in the final 0.4 µs (design note "Loop: the start-phase runs do not settle in
+       0.8 us"). The other corners were not run on this cut. On the model, from vctrl and C1
+       at the lock point and +0.7 T, every N locks at every corner in 0.31 to 0.49 µs (model bench, CI run of
        a8ee76f). Pending ``review2_case1_phase_sweep``.
    * - Case 2
      - A real frequency error drops lock before the monitor can flag it.
@@ -421,7 +422,8 @@ the CI run of commit acfdd39, unless a row names another run.
        unchanged: from the lock point at +0.7 T the model locks in 0.31 to 0.49 µs (CI run
        of a8ee76f), no helper current or filter within the bandwidth and peaking rows brings
        that near 0.2 µs (model bench, 2026-12-23), and on transistors the start-phase runs at
-       N = 24 and 28 still ring after 0.8 µs (``make starts``, typ, 2026-12-24). The
+       N = 24, 28 and 32 from ±0.7 T and ±T still ring after 0.8 µs (``make starts``, typ,
+       2026-12-24). The
        specification's two runs are not built. Pending ``loop_bench_time``,
        ``model_bench_time``, ``ci_time``, ``review3_G3_settling``.
    * - G4

@@ -116,11 +116,11 @@ and peaking rows (C1 × 0.8 with R1 × 1.1: 184 ns at 1.99 dB) brings the +0.7 T
 0.2 µs a 0.5 µs transistor run needs (design note "Model: from the lock point the loop still
 settles in 0.3 to 0.5 us"), so the circuits' settling is unchanged in this cut and the
 transistor lock run starts 10 ps from the helper's alignment, inside every dead zone. On
-transistors at typ the start-phase runs (`make starts N=24` and `N=28`, 0.8 µs each,
-2026-12-24) all came back to the right ring edge with no slipped cycle, but only one of the
-twelve (N = 28 from −DZ) met the lock rule; the others still rang back after the helper let
-go, 13 to 175 ppm over their last 0.4 µs (design note "Loop: the start-phase runs at N = 24
-and 28 do not settle in 0.8 us").
+transistors at typ the start-phase runs (`make starts N=24`, `N=28` and `N=32`, 0.8 µs each,
+2026-12-24) all came back to the right ring edge with no slipped cycle, but only three of the
+eighteen (N = 28 from −DZ, N = 32 from ±DZ) met the lock rule; the others still rang back
+after the helper let go, 13 to 175 ppm over their last 0.4 µs (design note "Loop: the
+start-phase runs do not settle in 0.8 us").
 
 ![Lock transient at typ](doc/plots/lock.png)
 
