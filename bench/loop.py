@@ -31,7 +31,7 @@ otherwise as unlocked_* with the reason.
 The step run starts in lock (error 0). At the first reference edge at or after T_PRE_STEP_US
 from the release every reference edge comes STEP_PS later. slow_hot waits 0.3 us, not 0.2,
 because its phase still moved 6.4 ps in the 0.1 us before 0.2 us (a step at 0.25 us read
-15.9 % against 13.1 % at 0.35 us). The output phase error, less its
+15.9 %, at 0.3 us 14.35 % in the CI run of acfdd39, at 0.35 us 13.1 %). The output phase error, less its
 mean over the reference cycle before the step, is compared over T_STEP_US with the model's
 response to the same step (model/ fitted to this corner's blocks by bench/model.py in a child
 process, run at the same N, band and gm code, stepped MODEL_SETTLE_US after its own lock

@@ -27,7 +27,8 @@ with at most JOBS ngspice runs at once.
    monitor   N = 32 in lock for QUIET_WINDOWS windows, then vctrl frozen and the frequency off
              by 0.5 % for FORCE_US: flag_us, then false_flags before the error and in the first
              window after the re-lock
-Each run's wall time is printed (run_s_NAME), with run_min and model_cpu_min. A failed
+Each run's wall time is printed (run_s_NAME), with run_min, model_cpu_min and
+cpu_min_blocks. A failed
 simulation, a missing tool, logic outputs that do not move or a target that no band holds exit
 non-zero with the reason.
 """

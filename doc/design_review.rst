@@ -212,8 +212,9 @@ the CI run of commit acfdd39, unless a row names another run.
      - The loop and model benches' ``run_min`` at every corner; the CI log's time.
      - Open. In the CI run of acfdd39 (79 minutes, 2026-12-24) the whole loop bench took
        37.2 / 39.9 / 45.6 minutes and the model bench 14.3 / 16.8 / 19.5, every bench at once
-       on 8 cores; beside two other runs the loop bench took 20.9 / 22.7 / 23.9 and the model
-       bench alone 6.9 / 9.3 / 9.0 (2026-12-24). The loop bench carries no planted fault.
+       on 8 cores; beside two other runs the loop bench took 20.9 / 22.7 minutes at typ /
+       slow_hot and 23.9 at fast_cold (there with a 0.45 µs lock run), and the model bench
+       6.9 / 9.3 / 9.0 beside other runs at a load of 6 to 10 (2026-12-24). The loop bench carries no planted fault.
        Pending ``loop_bench_time``, ``model_bench_time``, ``ci_time``.
    * - Case 1
      - The helper is too weak to pull the loop off a wrong ring edge.

@@ -91,7 +91,8 @@ in that run, every bench at once at a load of up to 15, are given below in minut
 The benches' minutes summed 315 in the spec stage and 55 in the faults stage, against 200.
 The loop bench's ngspice runs peaked at 210 MB each (`loop_peak_mb`, with `.save` of the twelve
 vectors it measures). Beside two other runs on a machine with a load of 5 to 8 the loop bench
-took 20.9 / 22.7 / 23.9 minutes (2026-12-24); it holds about 45 CPU minutes a corner, and
+took 20.9 / 22.7 minutes at typ / slow_hot and 23.9 at fast_cold, there with a 0.45 µs lock
+run, the step run being the longer (2026-12-24); it holds about 45 CPU minutes a corner, and
 signoff starts it 13 to 15 minutes into the run, after the ring, tuning, divider and pfd runs
 that the earlier rows need. The bench times and the CI time stand open in `signoff/pending`
 (`loop_bench_time`, `model_bench_time`, `ci_time`).

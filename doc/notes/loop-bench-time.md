@@ -38,4 +38,6 @@ beside slow_hot's earlier run with a 0.45 us lock run, load 5 to 8 of 8).
 | fast_cold | 13.1     | 18.8 (0.63 us)   | 7.5         | 23.9                    |
 
 The bench still holds three processes at once for its first minutes and two after, about 45
-CPU minutes a corner, so whether it stays within 30 minutes in CI depends on the load there.
+CPU minutes a corner. In the CI run of acfdd39 (2026-12-24, load up to 15, the bench started 13
+to 15 minutes into the run) it took 37.2 / 39.9 / 45.6 minutes, still over 30. The
+specification's two runs in place of the whole transistor lock are not built.
