@@ -1,50 +1,56 @@
 # ------------------------------------------------------------------------------------------
-# loop.py  transistor loop bench: lock and reference phase step
+# loop.py  loop bench: settling, lock and reference phase step
 # ------------------------------------------------------------------------------------------
-"""Bench `loop`: the whole transistor IP at one corner, N = 32 (--n 24 or 28), in two runs of
-the plain deck bench/loop.sp that go side by side on one core each.
+"""Bench `loop`: the tusring loop at one corner, N = 32 (--n 24 or 28).
 
-Both runs use the preset band (the band whose ring frequency at the preset vctrl lies nearest
-N * fref, by a bisection of short runs with preset held) and the pulser's gm code for N and that
-band from rtl/gm_table.sv. The bench holds vctrl and C1's node, until the release, at the vctrl
-that puts the ring at N * fref in that band (secant steps of short runs), and places the ideal
-reference so that the first comparison after the release meets a chosen phase error (divclk
-less clk_d). The release is 2 ns before that comparison.
+Every run uses the preset band (the band whose ring frequency at the preset vctrl lies nearest
+N * fref, by a bisection of short runs with preset held) and the pulser's gm code for N and
+that band from rtl/gm_table.sv. vctrl and C1's node are held until the release at the vctrl
+that puts the ring at N * fref in that band (secant steps of short runs), and the ideal
+reference is placed so that the first comparison after the release meets a chosen phase error
+(divclk less clk_d). The release is 2 ns before that comparison.
 
-The lock run starts with an error of START_PS (-10 ps: divclk 10 ps ahead of clk_d, inside
-every corner's dead zone and within a few ps of the lock's own phase, where divclk leads clk_d
-by 3 to 12 ps). The tail after the release grows with the start's distance from that phase and
-takes either sign: from +30 ps the final window read -9.41 / -17.4 / -5.42 ppm (typ / slow_hot /
-fast_cold) and from -30 ps +10.14 ppm at typ and +4.58 at slow_hot (runs of 2026-12-23), so a
-start 25 ps or more away does not settle to 10 ppm within a run that fits 30 minutes. A start
-of 0.7 of a ring period (219 ps) puts the helper to work, and its overshoot was still moving
-5 ps a 0.1 us at 0.5 us; `make starts` runs those starts. The run lasts T_LOCK_US, and lock
-is judged over its last SETTLE_US, which at slow_hot starts after the undershoot that follows
-its lock near 0.13 us (a window from 0.15 us read 9.87 ppm there, 2026-12-24), by
-bench/lockmeas.py (at most MAX_PPM, no slip, every edge within LOCK_PS of
-the window's mean). Helper pulses, power and the residual (clk_d to divclk at the pfd) are
-taken in the same window. The dead-zone margin is the least of DZ_small - |residual| and
-T/2 at 3.2 GHz - DZ_large - |residual|, the dead zones coming from bench/pfd.py's runs of the
-pfd alone. lock_us, helper_pulses, power_mw and dz_margin_ps are printed only when locked, and
-otherwise as unlocked_* with the reason.
+The sign-off bench runs two long runs side by side, in place of the whole transistor lock:
+
+| Run | Ring and divider | Start | Figures |
+|---|---|---|---|
+| settling (loop_settle.sp) | behavioural (loop_beh.sp) | START_PS | lock_us, freq_err_ppm, settle_* |
+| transistor (loop.sp) | transistors | lock (error 0) | step_err_pct, helper_pulses, power_mw, dz_margin_ps, ten_* |
+
+The settling run's ring is the model's fit at this corner (bench/model_blocks.py: the period
+table and varactor slices, in a child process that goes on to the model's step), its node
+waveform the hold run's o1p and o1n as three harmonics of its phase, and its divider the
+fitted path delay, placed so that divclk rises where the transistor divider's does. Every other
+block is the transistor circuit. The transistor run's ten reference cycles after the step must
+show N ring cycles each and an output phase moved the step's way; lock_us is printed only when
+they do and the settling run locks. --whole runs the whole transistor lock in place of the
+settling run (make loop, make corners), and --start E that lock run alone, T_START_US long and
+judged over its last START_SETTLE_US, from E = dz, -dz (the larger dead zone), t, -t, 0.7t,
+-0.7t (ring periods) or a number in ps (make starts).
+
+The lock or settling run starts at START_PS (-10 ps: inside every corner's dead zone and within
+a few ps of the lock's own phase, where divclk leads clk_d by 3 to 12 ps). On transistors a
+start 25 ps or more away left about 10 ppm in the final window of a run that fits 30 minutes
+(runs of 2026-12-23). The run lasts T_LOCK_US and lock is judged over its last SETTLE_US by
+bench/lockmeas.py (at most MAX_PPM, no slip, every edge within LOCK_PS of the window's mean).
+The dead-zone margin is the least of DZ_small - |residual| and T/2 at 3.2 GHz - DZ_large -
+|residual|, the dead zones from bench/pfd.py's runs of the pfd alone and the residual being
+clk_d to divclk at the pfd. Figures that rows judge in lock go under unlocked_ names when the
+run is not in lock.
 
 The step run starts in lock (error 0). At the first reference edge at or after T_PRE_STEP_US
 from the release every reference edge comes STEP_PS later. slow_hot waits 0.3 us, not 0.2,
-because its phase still moved 6.4 ps in the 0.1 us before 0.2 us (a step at 0.25 us read
-15.9 %, at 0.3 us 14.35 % in the CI run of acfdd39, at 0.35 us 13.1 %). The output phase error, less its
-mean over the reference cycle before the step, is compared over T_STEP_US with the model's
-response to the same step (model/ fitted to this corner's blocks by bench/model.py in a child
-process, run at the same N, band and gm code, stepped MODEL_SETTLE_US after its own lock
-moment or later, once its lock test passes). The figure step_err_pct is the RMS difference in
-% of the step (compare_step). It is not printed when the phase error spans more than LOCK_PS
-over the PRE_STEP_US before the step.
+because its phase still moved 6.4 ps in the 0.1 us before 0.2 us. The output phase error, less
+its mean over the reference cycle before the step, is compared over T_STEP_US with the model's
+response to the same step (the model at the same N, band and gm code, stepped MODEL_SETTLE_US
+after its own lock moment or later, once its lock test passes). step_err_pct is the RMS
+difference in % of the step (compare_step); it is not printed when the phase error spans more
+than LOCK_PS over the PRE_STEP_US before the step, and that window gives the transistor run's
+power and residual.
 
-With --start E only the lock run is made, T_START_US long and judged over its last
-START_SETTLE_US, with E = dz, -dz (the larger dead zone), t, -t,
-0.7t, -0.7t (ring periods) or a number in ps. Each run writes into its own sub-folder of
-$SIGNOFF_DIR. The bench writes lock.csv, vctrl.csv and step.csv for bench/plot_lock.py, and
-exits non-zero with the reason when a simulation fails or a figure can't be measured.
-Importing this file runs nothing.
+Each run writes into its own sub-folder of $SIGNOFF_DIR. The bench writes lock.csv, vctrl.csv
+and step.csv for bench/plot_lock.py, and exits non-zero with the reason when a simulation fails
+or a figure can't be measured. Importing this file runs nothing.
 """
 import argparse
 import json
@@ -65,8 +71,10 @@ import spicerun  # noqa: E402
 import waves  # noqa: E402
 
 # ------------------------------------------------------------------------------ constants
-DECK            = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop.sp")
-ROOT            = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH_DIR       = os.path.dirname(os.path.abspath(__file__))
+DECKS           = {"tr": os.path.join(BENCH_DIR, "loop.sp"),
+                   "settle": os.path.join(BENCH_DIR, "loop_settle.sp")}
+ROOT            = os.path.dirname(BENCH_DIR)
 GM_TABLE        = os.path.join(ROOT, "rtl", "gm_table.sv")
 NSEL            = {24: 0, 28: 1, 32: 2}
 FREF            = 100e6
@@ -99,6 +107,10 @@ T_STEP_US       = 0.4
 MODEL_LOCK_US   = 5.0
 MODEL_SETTLE_US = 1.0
 
+# settling run
+WAVE_HARMONICS  = 3
+TEN_CYCLES      = 10
+
 
 def fail(reason):
     spicerun.fail("loop", reason)
@@ -117,13 +129,14 @@ class Corner:
 
 # ------------------------------------------------------------------------------ one run
 
-def spice(c, folder, name, **params):
-    """One run of loop.sp in folder, its .param defaults overridden by params (SI units).
-    Returns the path of its data, folder/name.dat."""
+def spice(c, folder, name, deck="tr", **params):
+    """One run of loop.sp (deck "tr") or loop_settle.sp ("settle") in folder, its .param
+    defaults overridden by params (SI units; loop_beh.sp's periods in ps). Returns the path of
+    its data, folder/name.dat."""
     lines = [f"* loop bench: {name}, corner {c.name}",
              f'.include "{c.header}"',
              f'.include "{c.netlist}"',
-             f'.include "{DECK}"']
+             f'.include "{DECKS[deck]}"']
     lines += [f".param {k} = {v:.9g}" for k, v in dict(ratio=N, **params).items()]
     lines.append(".end")
     dat = os.path.join(folder, "loop.dat")
@@ -240,6 +253,63 @@ def place(name, start_ps, d_ref, t_div):
     return ref_s * 1e9, release_ns
 
 
+# ------------------------------------------------------------------------------ the settling run
+
+def ring_waveform(c, band, hold_v):
+    """o1p and o1n in the hold run at hold_v as a level and WAVE_HARMONICS harmonics of the
+    ring's phase (cycles, 0 at a falling crossing of o1p - o1n): loop_beh.sp's parameters."""
+    w = read(os.path.join(c.dir, f"band{band}_hold{hold_v * 1e3:.1f}mV.dat"))
+    t = w["time"]
+    e = waves.crossings(t, w["v(xdut.o1p)"] - w["v(xdut.o1n)"], rising=False)
+    e = e[e > PICK_SETTLE_NS * 1e-9]
+    if len(e) < 10:
+        fail(f"the hold run at {hold_v:.4f} V holds {len(e)} ring cycles, too few for the waveform")
+    inside = (t >= e[0]) & (t < e[-1])
+    phase = np.interp(t[inside], e, np.arange(len(e)))
+    cols = [np.ones_like(phase)]
+    for h in range(1, WAVE_HARMONICS + 1):
+        cols += [np.cos(2 * np.pi * h * phase), np.sin(2 * np.pi * h * phase)]
+    basis = np.column_stack(cols)
+    params, worst = {}, 0.0
+    for side in ("p", "n"):
+        y = w[f"v(xdut.o1{side})"][inside]
+        coef = np.linalg.lstsq(basis, y, rcond=None)[0]
+        worst = max(worst, float(np.abs(basis @ coef - y).max()))
+        params[f"w{side}0"] = coef[0]
+        for h in range(1, WAVE_HARMONICS + 1):
+            params[f"w{side}c{h}"], params[f"w{side}s{h}"] = coef[2 * h - 1], coef[2 * h]
+    print(f"settle_wave_fit_mv = {worst * 1e3:.2f}")
+    return params
+
+
+def settle_params(ring, dv, band, wave, t_div):
+    """loop_beh.sp's parameters: the model's ring fit in this band, held at the vctrl where
+    it runs at N * fref, and a divider whose count and phase put divclk's edge at t_div, as the
+    transistor divider's in the timing run."""
+    import model_blocks as mb
+    pb, steps = ring["pb"], np.asarray(ring["steps"], dtype=float)
+    v_hold = mb.vctrl_at(pb, steps, band, N * FREF)
+    if v_hold is None:
+        fail(f"the model's ring does not reach {N * FREF / 1e9:.2f} GHz in band {band}")
+    turns = N * FREF * (t_div - dv["dpath"])
+    th0 = (-turns) % 1.0
+    params = dict(pbb=pb[band] - steps.sum() / 2, th0=th0,
+                  cnt0=int(round(turns + th0)) % N, dpath=dv["dpath"], vhold=v_hold)
+    params.update({f"sl{k}": x for k, x in enumerate(steps)})
+    params.update(wave)
+    print(f"settle_hold_vctrl_v = {v_hold:.4f}")
+    print(f"settle_dpath_ps = {dv['dpath'] * 1e12:.1f}")
+    return params
+
+
+def wait_for(path, proc, what):
+    """Wait until path exists, while proc still runs."""
+    while not os.path.exists(path):
+        if not proc.is_alive():
+            fail(f"{what}: its process ended (exit {proc.exitcode}) before writing {path}")
+        time.sleep(2)
+
+
 def gm_code(n, band):
     """The pulser's gm code for N = n and this band from rtl/gm_table.sv (case items
     6'bNNBBBB: gm = 3'dG;). Fails when the file or the entry is missing, or given twice."""
@@ -338,13 +408,19 @@ def pfd_job(folder, pick):
         pickle.dump((figures, resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024), fh)
 
 
-def model_job(folder, pick, band, gm):
+def model_job(folder, pick, band, gm, ring_pick):
     """Child process: bench/model.py's block measurement at this corner in folder, then the
-    model's step (model_step); the response and its figures pickled to pick."""
+    model's step (model_step); the response and its figures pickled to pick. The ring's fit
+    and the divider's delays go to ring_pick as soon as they are made."""
     import model as mdl
     os.environ["SIGNOFF_DIR"] = folder
     t0 = time.time()
-    blk = mdl.measure(folder)
+
+    def on_ring(ring, dv):
+        with open(ring_pick + ".part", "wb") as fh:
+            pickle.dump((ring, dv), fh)
+        os.replace(ring_pick + ".part", ring_pick)
+    blk = mdl.measure(folder, on_ring=on_ring)
     tau, r, figures = model_step(folder, blk, band, gm, MODEL_SETTLE_US * 1e-6)
     figures["minutes"] = (time.time() - t0) / 60
     figures["peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
@@ -418,23 +494,19 @@ def output_edges(w, release):
     return edges[edges > release]
 
 
-def measure_lock(c, w, release, t_end, dz, window):
-    """The lock run's figures, judged over its last window (s), printed; writes lock.csv and
-    vctrl.csv."""
+def lock_figures(c, w, release, t_end, window):
+    """The lock rule over a run's last window (s), by bench/lockmeas.py; prints the error at
+    the first comparison after the release and writes lock.csv and vctrl.csv."""
     t = w["time"]
     if t[-1] < 0.999 * t_end:
         fail(f"the lock run stopped at {t[-1] * 1e6:.4f} us of {t_end * 1e6:.4f} us")
-    w0 = t_end - window
     cd_all = waves.crossings(t, w["v(xdut.clk_d)"], c.dvdd / 2)
     dv_all = waves.crossings(t, w["v(divclk)"], c.dvdd / 2)
-
-    # first comparison after the release
     cd0, dv0 = cd_all[cd_all > release], dv_all[dv_all > release]
     if not len(cd0) or not len(dv0):
         fail("clk_d or divclk did not toggle after the release")
     print(f"start_err_ps = {(dv0[0] - cd0[0]) * 1e12:.1f}")
 
-    # lock
     edges = output_edges(w, release)
     period = 1.0 / (N * FREF)
     try:
@@ -442,7 +514,7 @@ def measure_lock(c, w, release, t_end, dz, window):
     except ValueError as e:
         fail(f"lock measurement: {e}")
     err = lockmeas.phase_error(edges, period)
-    tail = (edges > w0) & (edges <= t_end)
+    tail = (edges > t_end - window) & (edges <= t_end)
     err_ps = (err - (err[tail].mean() if tail.any() else 0.0)) * 1e12
     np.savetxt(os.path.join(c.dir, "lock.csv"), np.column_stack([edges * 1e6, err_ps]),
                delimiter=",", header="t_us,phase_error_ps", comments="")
@@ -450,59 +522,96 @@ def measure_lock(c, w, release, t_end, dz, window):
     np.savetxt(os.path.join(c.dir, "vctrl.csv"),
                np.column_stack([t[::stride] * 1e6, w["v(xdut.vctrl)"][::stride]]),
                delimiter=",", header="t_us,vctrl_v", comments="")
+    return lk
 
-    # helper pulses
+
+def inlock_figures(c, w, release, w0, w1, dz):
+    """Helper pulses in [w0, w1] and from the release to the run's end, power and the residual
+    (clk_d to divclk at the pfd) over [w0, w1], and the dead-zone margin (None without dead
+    zones)."""
+    t = w["time"]
     up = waves.crossings(t, w["v(xdut.up)"], c.dvdd / 2)
     dn = waves.crossings(t, w["v(xdut.dn)"], c.dvdd / 2)
-    helper = lockmeas.in_window(up, t_end, window) + lockmeas.in_window(dn, t_end, window)
-    helper_all = int(np.sum(up > release) + np.sum(dn > release))
-
-    # power
-    win = (t > w0) & (t <= t_end)
+    pulses = lambda x: int(np.sum((x > w0) & (x <= w1)))
+    win = (t > w0) & (t <= w1)
     p_vdd = -np.trapezoid(w["i(vvdd)"][win], t[win]) / np.ptp(t[win]) * c.vdd
     p_dvdd = -np.trapezoid(w["i(vdvdd)"][win], t[win]) / np.ptp(t[win]) * c.dvdd
-
-    # residual at the pfd
-    cd = cd_all[(cd_all > w0) & (cd_all <= t_end)]
+    cd_all = waves.crossings(t, w["v(xdut.clk_d)"], c.dvdd / 2)
+    dv_all = waves.crossings(t, w["v(divclk)"], c.dvdd / 2)
+    cd = cd_all[(cd_all > w0) & (cd_all <= w1)]
     if len(cd) < 5 or len(dv_all) < 5:
-        fail("clk_d or divclk did not toggle in the final window")
-    near = np.array([dv_all[np.argmin(np.abs(dv_all - x))] - x for x in cd])
-    eps_ps = float(np.mean(near) * 1e12)
+        fail("clk_d or divclk did not toggle in the window in lock")
+    eps_ps = float(np.mean([dv_all[np.argmin(np.abs(dv_all - x))] - x for x in cd]) * 1e12)
     margin = None if dz is None else min(dz[0] - abs(eps_ps), HALF_PERIOD_PS - dz[1] - abs(eps_ps))
+    return {"helper": pulses(up) + pulses(dn),
+            "helper_all": int(np.sum(up > release) + np.sum(dn > release)),
+            "p_vdd": p_vdd, "p_dvdd": p_dvdd, "eps_ps": eps_ps, "margin": margin}
 
-    # figures
-    print(f"locked = {int(lk['locked'])}")
-    if lk["locked"]:
-        print(f"lock_us = {lk['lock_s'] * 1e6:.4f}")
-        print(f"helper_pulses = {helper}")
-        print(f"power_mw = {(p_vdd + p_dvdd) * 1e3:.3f}")
-        if margin is not None:
-            print(f"dz_margin_ps = {margin:.2f}")
-    else:
-        # Unlocked figures go under other names, so that the rows judged in lock read not
-        # measured and fail.
-        print(f"loop bench: not locked at {t_end * 1e6:.3f} us: {lk['reason']}")
-        print(f"unlocked_helper_pulses = {helper}")
-        print(f"unlocked_power_mw = {(p_vdd + p_dvdd) * 1e3:.3f}")
-        if margin is not None:
-            print(f"unlocked_dz_margin_ps = {margin:.2f}")
-    if lk["ppm"] is not None:
-        print(f"freq_err_ppm = {lk['ppm']:.2f}")
-        print(f"slips = {lk['slips']}")
-        print(f"locked_spread_ps = {lk['spread_ps']:.2f}")
-    print(f"helper_pulses_from_release = {helper_all}")
-    print(f"power_vdd_mw = {p_vdd * 1e3:.3f}")
-    print(f"power_dvdd_mw = {p_dvdd * 1e3:.3f}")
-    print(f"residual_ps = {eps_ps:.2f}")
-    if dz is not None:
+
+def print_inlock(f, dz, prefix="", locked=True):
+    """The in-lock figures; those that rows judge go under unlocked_ names when not locked, so
+    that the rows read not measured and fail."""
+    judged = prefix + ("" if locked else "unlocked_")
+    print(f"{judged}helper_pulses = {f['helper']}")
+    print(f"{judged}power_mw = {(f['p_vdd'] + f['p_dvdd']) * 1e3:.3f}")
+    if f["margin"] is not None:
+        print(f"{judged}dz_margin_ps = {f['margin']:.2f}")
+    print(f"{prefix}helper_pulses_from_release = {f['helper_all']}")
+    print(f"{prefix}power_vdd_mw = {f['p_vdd'] * 1e3:.3f}")
+    print(f"{prefix}power_dvdd_mw = {f['p_dvdd'] * 1e3:.3f}")
+    print(f"{prefix}residual_ps = {f['eps_ps']:.2f}")
+    if dz is not None and not prefix:
         print(f"loop_dz_small_ps = {dz[0]:.2f}")
         print(f"loop_dz_large_ps = {dz[1]:.2f}")
-    print(f"vctrl_lock_v = {w['v(xdut.vctrl)'][win].mean():.4f}")
+
+
+def print_lock(lk, t_end, prefix="", judged=True):
+    """The lock rule's figures; lock_us only when locked and judged (else the reason)."""
+    print(f"{prefix}locked = {int(lk['locked'])}")
+    if lk["locked"] and judged:
+        print(f"{prefix}lock_us = {lk['lock_s'] * 1e6:.4f}")
+    elif not lk["locked"]:
+        print(f"loop bench: not locked at {t_end * 1e6:.3f} us: {lk['reason']}")
+    if lk["ppm"] is not None:
+        print(f"{prefix}freq_err_ppm = {lk['ppm']:.2f}")
+        print(f"{prefix}slips = {lk['slips']}")
+        print(f"{prefix}locked_spread_ps = {lk['spread_ps']:.2f}")
+
+
+def measure_lock(c, w, release, t_end, dz, window):
+    """The whole transistor lock run's figures, judged over its last window (s), printed."""
+    lk = lock_figures(c, w, release, t_end, window)
+    print_lock(lk, t_end)
+    f = inlock_figures(c, w, release, t_end - window, t_end, dz)
+    print_inlock(f, dz, locked=lk["locked"])
+    print(f"vctrl_lock_v = {w['v(xdut.vctrl)'][w['time'] > t_end - window].mean():.4f}")
+
+
+def ten_cycles(c, w, release, t_s):
+    """From the transistor run started in lock: ring cycles (output edges) in each of the
+    TEN_CYCLES reference cycles after the step (divclk edge to divclk edge), and the output
+    phase error at the last of them less its mean before the step (ps). Returns (counts,
+    correction)."""
+    t = w["time"]
+    edges = output_edges(w, release)
+    dv = waves.crossings(t, w["v(divclk)"], c.dvdd / 2)
+    dv = dv[dv > t_s][:TEN_CYCLES + 1]
+    if len(dv) < TEN_CYCLES + 1:
+        fail(f"divclk rose {len(dv)} times after the step, fewer than {TEN_CYCLES + 1}")
+    counts = [int(np.sum((edges >= a) & (edges < b))) for a, b in zip(dv[:-1], dv[1:])]
+    period = 1.0 / (N * FREF)
+    err = lockmeas.phase_error(edges, period)
+    before = (edges >= t_s - 1 / FREF) & (edges < t_s)
+    last = (edges >= t_s + (TEN_CYCLES - 1) / FREF) & (edges < t_s + TEN_CYCLES / FREF)
+    if before.sum() < 0.5 * N or last.sum() < 0.5 * N:
+        fail("too few output edges around the step for the ten-cycle correction")
+    return counts, float((err[last].mean() - err[before].mean()) * 1e12)
 
 
 def measure_step(c, w, release, t_s, model):
     """The step run's figures against the model's response (tau, r, figures), printed; writes
-    step.csv. A phase error still moving before the step leaves step_err_pct unprinted."""
+    step.csv. A phase error still moving before the step leaves step_err_pct unprinted. Returns
+    whether the run was in lock before the step (its phase error within LOCK_PS)."""
     t = w["time"]
     t_end = t_s + T_STEP_US * 1e-6
     if t[-1] < t_end:
@@ -528,7 +637,7 @@ def measure_step(c, w, release, t_s, model):
     if spread > LOCK_PS:
         print(f"loop bench: step_err_pct not measured: the phase error spans {spread:.1f} ps "
               f"over the {PRE_STEP_US} us before the step (limit {LOCK_PS:g})")
-        return
+        return False
     r_tr = response(edges, t_s, period)
     if r_tr is None:
         fail("the transistor loop's step response has too few output edges")
@@ -545,6 +654,7 @@ def measure_step(c, w, release, t_s, model):
     print(f"step_peak_tr_ps = {cmp['tr'].max():.2f}")
     print(f"step_peak_model_ps = {cmp['model'].max():.2f}")
     print(f"step_err_pct = {cmp['err_pct']:.2f}")
+    return True
 
 
 # ------------------------------------------------------------------------------ main
@@ -552,15 +662,22 @@ def measure_step(c, w, release, t_s, model):
 def main():
     global N
     t_bench = time.time()
-    ap = argparse.ArgumentParser(description="The whole transistor loop at one corner.")
-    ap.add_argument("--start", help="the lock run alone, from this phase error (see the docstring)")
+    ap = argparse.ArgumentParser(description="The tusring loop at one corner.")
+    ap.add_argument("--start", help="the whole transistor lock run alone, from this phase error "
+                    "(see the docstring)")
+    ap.add_argument("--whole", action="store_true",
+                    help="the whole transistor lock run in place of the settling run")
     ap.add_argument("--n", type=int, choices=sorted(NSEL), default=N,
                     help="the ratio N (default 32, the signoff benches' N)")
     args = ap.parse_args()
     N = args.n
-    with_step = args.start is None
+    mode = "start" if args.start is not None else "whole" if args.whole else "two"
+    with_step = mode != "start"
     c = Corner()
     print(f"n = {N}")
+    print({"two": "loop bench: the settling run and the transistor run with the step",
+           "whole": "loop bench: the whole transistor lock run and the step run",
+           "start": "loop bench: the whole transistor lock run alone"}[mode])
 
     # band and gm code
     band, seen = pick_band(c)
@@ -573,14 +690,16 @@ def main():
     # the model, beside the transistor runs
     # A forked child flushes what it inherited from stdout's buffer, so flush before forking.
     sys.stdout.flush()
+    fork = multiprocessing.get_context("fork")
     if with_step:
         mdir = os.path.join(c.dir, "model")
         os.makedirs(mdir, exist_ok=True)
         pick = os.path.join(mdir, "step.pickle")
-        if os.path.exists(pick):
-            os.remove(pick)
-        model = multiprocessing.get_context("fork").Process(target=model_job,
-                                                            args=(mdir, pick, band, gm))
+        ring_pick = os.path.join(mdir, "ring.pickle")
+        for old in (pick, ring_pick):
+            if os.path.exists(old):
+                os.remove(old)
+        model = fork.Process(target=model_job, args=(mdir, pick, band, gm, ring_pick))
         model.start()
 
     # dead zones, beside the vctrl search
@@ -589,7 +708,7 @@ def main():
     os.makedirs(pfd_dir, exist_ok=True)
     if os.path.exists(pfd_pick):
         os.remove(pfd_pick)
-    pfd_proc = multiprocessing.get_context("fork").Process(target=pfd_job, args=(pfd_dir, pfd_pick))
+    pfd_proc = fork.Process(target=pfd_job, args=(pfd_dir, pfd_pick))
     pfd_proc.start()
 
     # hold and timing
@@ -602,19 +721,23 @@ def main():
         fail(f"the pfd's dead-zone runs failed (exit {pfd_proc.exitcode}; the reason above)")
     with open(pfd_pick, "rb") as fh:
         pfd, pfd_peak_mb = pickle.load(fh)
+    peak_mb = max(peak_mb, pfd_peak_mb)
     dz = None
     if pfd["dz_monotonic"]:
         dz = (min(pfd["dz_up_ps"], pfd["dz_dn_ps"]), max(pfd["dz_up_ps"], pfd["dz_dn_ps"]))
     else:
         print("loop bench: the pfd's pulses are not monotonic in the phase error (%s): it has no "
               "dead zone, and dz_margin_ps is not measured" % pfd["dz_reason"], file=sys.stderr)
+
+    # placements: the lock or settling run from start_ps, the step run from lock
     start_ps = START_PS if args.start is None else start_value(args.start, dz[1] if dz else None)
     common = dict(band=band, gm=gm, hold=1, vhold=hold_v)
     ref_ns, release_ns = place("lock", start_ps, d_ref, t_div)
     print(f"start_target_ps = {start_ps:.1f}")
-    t_lock, settle = (T_LOCK_US, SETTLE_US) if with_step else (T_START_US, START_SETTLE_US)
-    jobs = {"lock": dict(common, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9, tstop=t_lock * 1e-6)}
-    releases = {"lock": release_ns * 1e-9}
+    t_lock, settle = (T_START_US, START_SETTLE_US) if mode == "start" else (T_LOCK_US, SETTLE_US)
+    lock_params = dict(common, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9, tstop=t_lock * 1e-6)
+    releases = {"lock": release_ns * 1e-9, "settle": release_ns * 1e-9}
+    jobs = {} if mode == "two" else {"lock": lock_params}
     if with_step:
         ref_ns, release_ns = place("step", 0.0, d_ref, t_div)
         if c.name not in T_PRE_STEP_US:
@@ -623,22 +746,31 @@ def main():
         jobs["step"] = dict(common, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9, tstp=t_switch,
                             dtref=STEP_PS * 1e-12, tstop=t_s + T_STEP_US * 1e-6 + 2e-9)
         releases["step"] = release_ns * 1e-9
-    peak_mb = max(peak_mb, pfd_peak_mb)
+    if mode == "two":
+        wave = ring_waveform(c, band, hold_v)
     sys.stdout.flush()
 
-    # the long runs, one process each
-    fork = multiprocessing.get_context("fork")
+    # the long runs, one process each; the settling run once the model's ring is fitted
     procs = {}
-    for name, params in jobs.items():
+
+    def launch(name, params):
         folder = os.path.join(c.dir, name)
         if os.path.exists(os.path.join(folder, "run.json")):
             os.remove(os.path.join(folder, "run.json"))
         procs[name] = fork.Process(target=run_job, args=(c, folder, name, params))
         procs[name].start()
-    for p in procs.values():
-        p.join()
+    for name, params in jobs.items():
+        launch(name, params)
+    if mode == "two":
+        wait_for(ring_pick, model, "the model's block measurement")
+        with open(ring_pick, "rb") as fh:
+            ring, dv = pickle.load(fh)
+        launch("settle", dict(lock_params, deck="settle",
+                              **settle_params(ring, dv, band, wave, t_div)))
+        sys.stdout.flush()
     runs = {}
     for name, p in procs.items():
+        p.join()
         done = os.path.join(c.dir, name, "run.json")
         if p.exitcode != 0 or not os.path.exists(done):
             fail(f"the {name} run failed (exit {p.exitcode}; its reason above)")
@@ -647,18 +779,49 @@ def main():
         print(f"{name}_run_min = {runs[name]['minutes']:.1f}")
         peak_mb = max(peak_mb, runs[name]["peak_mb"])
 
-    measure_lock(c, read(os.path.join(c.dir, "lock", "lock.dat")), releases["lock"],
-                 t_lock * 1e-6, dz, settle * 1e-6)
+    if mode != "two":
+        measure_lock(c, read(os.path.join(c.dir, "lock", "lock.dat")), releases["lock"],
+                     t_lock * 1e-6, dz, settle * 1e-6)
     if with_step:
         model.join()
         if model.exitcode != 0 or not os.path.exists(pick):
             fail(f"the model's step failed (exit {model.exitcode}; its reason above)")
         with open(pick, "rb") as fh:
             response_model = pickle.load(fh)
-        measure_step(c, read(os.path.join(c.dir, "step", "step.dat")), releases["step"], t_s,
-                     response_model)
+        w_step = read(os.path.join(c.dir, "step", "step.dat"))
+        in_lock = measure_step(c, w_step, releases["step"], t_s, response_model)
+    if mode == "two":
+        two_runs(c, w_step, releases["step"], t_s, in_lock,
+                 read(os.path.join(c.dir, "settle", "settle.dat")), releases["settle"],
+                 t_lock * 1e-6, settle * 1e-6, dz)
     print(f"run_min = {(time.time() - t_bench) / 60:.1f}")
     print(f"loop_peak_mb = {peak_mb:.0f}")
+
+
+def two_runs(c, w_step, release_step, t_s, in_lock, w_settle, release, t_end, window, dz):
+    """The figures of the two runs that stand in for the whole transistor lock: the transistor
+    run started in lock (its ten reference cycles after the step, and its helper pulses, power
+    and residual in lock) and the settling run (the lock rule). lock_us is printed only when
+    the settling run locks and the ten cycles show N ring cycles each and a correction of the
+    step's sign."""
+    counts, correction = ten_cycles(c, w_step, release_step, t_s)
+    ten_ok = all(k == N for k in counts) and correction * STEP_PS > 0
+    print(f"ten_count_min = {min(counts)}")
+    print(f"ten_count_max = {max(counts)}")
+    print(f"ten_correction_ps = {correction:.2f}")
+    print(f"ten_ok = {int(ten_ok)}")
+    if not ten_ok:
+        print(f"loop bench: the ten reference cycles after the step read counts {counts} "
+              f"(N = {N}) and a correction of {correction:.2f} ps for a {STEP_PS:g} ps step")
+    f = inlock_figures(c, w_step, release_step, t_s - PRE_STEP_US * 1e-6, t_s, dz)
+    f["helper"] = f["helper_all"]
+    print_inlock(f, dz, locked=in_lock)
+
+    lk = lock_figures(c, w_settle, release, t_end, window)
+    print_lock(lk, t_end, judged=ten_ok)
+    print_inlock(inlock_figures(c, w_settle, release, t_end - window, t_end, None), None,
+                 prefix="settle_")
+    print(f"vctrl_lock_v = {w_settle['v(xdut.vctrl)'][w_settle['time'] > t_end - window].mean():.4f}")
 
 
 if __name__ == "__main__":

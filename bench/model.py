@@ -329,7 +329,8 @@ def band_of(w, t):
 def measure(folder, jobs=1, pool=None, on_ring=None):
     """Step 1: every block at the corner (bench/model_blocks.py, the pfd by bench/pfd.py's
     measurement in folder/pfd), at most `jobs` ngspice runs at once, or in the caller's pool
-    (which it leaves running); on_ring(ring) is called as soon as the ring's fit is made.
+    (which it leaves running); on_ring(ring, dv) is called as soon as the ring's fit and the
+    divider's delays are made.
     Returns a dict: ring, smp, pul, cp, dv, dz (the pfd's dead zones, ps, up and dn) and times
     (each run's wall time, s). The loop bench imports this to fit the model at its corner
     (jobs = 1: one ngspice at a time)."""
@@ -352,13 +353,13 @@ def measure(folder, jobs=1, pool=None, on_ring=None):
     try:
         static = [pool.submit(timed, "ring_bands_%d" % k, mb.ring_bands, k) for k in mb.STATIC_HALVES]
         ramps = [pool.submit(timed, "ring_ramp_b%d" % b, mb.ring_ramp, b) for b in mb.RAMP_BANDS]
+        dvf = pool.submit(timed, "divider", mb.divider)
         sp = pool.submit(sampler_pulser)
         pf = pool.submit(timed, "pfd", pfd_bench.measure, os.path.join(folder, "pfd"), PFD_COARSE)
         cpf = pool.submit(timed, "pump", mb.pump)
-        dvf = pool.submit(timed, "divider", mb.divider)
         ring = mb.ring_fit([f.result() for f in ramps], static[0].result() + static[1].result())
         if on_ring:
-            on_ring(ring)
+            on_ring(ring, dvf.result())
         smp, pul = sp.result()
         cp, dv, pf = cpf.result(), dvf.result(), pf.result()
     finally:
@@ -386,7 +387,7 @@ def main():
     pool = ThreadPoolExecutor(max_workers=JOBS)
     noise_job = []
 
-    def start_noise(ring):
+    def start_noise(ring, _dv):
         n, b, vl = noise_point(ring)
         noise_job.append(pool.submit(noise_ring.measure, folder, b, vl, n * FREF))
     try:

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # plot_lock.py  lock transient and phase step plot
 # ------------------------------------------------------------------------------------------
-"""Draws doc/plots/lock.png from a loop bench folder (build/loop/spec/loop/CORNER): vctrl and
+"""Draws doc/plots/lock.png from a loop bench folder (build/loop/spec/loop_whole/CORNER): vctrl and
 the output phase error of the lock run (lock.csv, vctrl.csv), the final window shaded, and the
 step run's response beside the model's (step.csv, when the bench compared them). The PNG is
 generated; its title names the run.
@@ -24,6 +24,7 @@ if len(sys.argv) != 3:
     sys.exit("usage: plot_lock.py RUN_FOLDER PNG")
 folder, png = sys.argv[1], sys.argv[2]
 corner = os.path.basename(folder.rstrip("/"))
+bench = os.path.basename(os.path.dirname(folder.rstrip("/")))
 for name in ("lock.csv", "vctrl.csv"):
     if not os.path.exists(os.path.join(folder, name)):
         sys.exit(f"plot_lock: {folder} holds no {name} (not a loop bench run)")
@@ -63,6 +64,6 @@ if step is not None:
     bottom.grid(alpha=0.3)
 
 fig.suptitle(f"tusring transistor loop, N = {loop.N}, {corner}\n"
-             f"signoff sim signoff/tusring.toml loop --corner {corner}, {day}", fontsize=9)
+             f"signoff sim signoff/tusring.toml {bench} --corner {corner}, {day}", fontsize=9)
 fig.tight_layout()
 fig.savefig(png)

@@ -107,7 +107,14 @@ fast_cold. The runs are listed in the table below.
    * - CI run of acfdd39
      - The same on a clean clone of commit acfdd39 (2026-12-24), the lock run of 0.5 µs.
    * - ``make starts``, 2026-12-24
-     - ``make starts N=24 CORNER=typ`` and ``N=28``: the six start benches, 0.8 µs each.
+     - ``make starts N=24 CORNER=typ``, ``N=28`` and ``N=32``: the six start benches, 0.8 µs
+       each.
+   * - ``signoff sim`` of the loop bench, 2026-12-24
+     - ``signoff sim signoff/tusring.toml loop --corner C`` at each corner: the settling run
+       and the transistor run that stand in for the whole transistor lock.
+   * - ``make corners``, 2026-12-24
+     - The whole transistor lock run beside the step run (bench ``loop_whole``) at the three
+       corners side by side.
 
 4  Findings
 ===========
@@ -415,17 +422,20 @@ the CI run of commit acfdd39, unless a row names another run.
        its own started in lock, and the specification's two runs at any corner that cannot
        fit 30 minutes.
      - Loop bench, ``run_min`` and ``tr_lock``; the CI log's time.
-     - Open. The bench holds vctrl and C1 at the ring's N·fref point, and its lock run
-       (0.5 µs from −10 ps, judged over its last 0.3 µs) and step run go side by side
-       (``.save`` of the measured vectors, 210 MB). Every corner locked in the CI run of
-       acfdd39 (0.092 / 0.133 / 0.032 µs, 2.62 / −1.67 / 4.82 ppm), but the whole bench took
-       37.2 / 39.9 / 45.6 minutes there and the whole run 4753 s. The circuits' settling is
-       unchanged: from the lock point at +0.7 T the model locks in 0.31 to 0.49 µs (CI run
-       of a8ee76f), no helper current or filter within the bandwidth and peaking rows brings
-       that near 0.2 µs (model bench, 2026-12-23), and on transistors the start-phase runs at
-       N = 24, 28 and 32 from ±0.7 T and ±T still ring after 0.8 µs (``make starts``, typ,
-       2026-12-24). The
-       specification's two runs are not built. Pending ``loop_bench_time``,
+     - Open. The specification's two runs stand in for the whole transistor lock at every
+       corner: a settling run with the behavioural ring and divider fitted at the corner
+       (0.5 µs from −10 ps, judged over its last 0.3 µs) and the transistor run started in
+       lock with the reference step, whose ten reference cycles after the step count N ring
+       cycles each and move the output the step's way. Both passed at every corner (settling
+       lock 0.038 / 0.116 / 0.040 µs, ten cycles 21.18 / 19.18 / 21.45 ps for a 20 ps step,
+       ``signoff sim`` of the loop bench, 2026-12-24), and the bench took 18.4 / 19.9 / 23.9
+       minutes at a load of 2 to 10; the whole transistor lock (``make corners``, 2026-12-24)
+       locked at 0.092 / 0.133 / 0.032 µs. The circuits' settling is unchanged: from the lock
+       point at +0.7 T the model locks in 0.31 to 0.49 µs (CI run of a8ee76f), no helper
+       current or filter within the bandwidth and peaking rows brings that near 0.2 µs (model
+       bench, 2026-12-23), and on transistors the start-phase runs at N = 24, 28 and 32 from
+       ±0.7 T and ±T still ring after 0.8 µs (``make starts``, typ, 2026-12-24). Pending
+       ``loop_bench_time``,
        ``model_bench_time``, ``ci_time``, ``review3_G3_settling``.
    * - G4
      - Each stage's ladder adds about 2.0 pA/√Hz on its 8 µA, about 1.1 ps in quadrature at

@@ -1,5 +1,5 @@
 * tusring: the analog IP, a 2.4 to 3.2 GHz sub-sampling ring PLL (N = 24, 28, 32 from 100 MHz).
-* Parent: benches .include it; its leaf blocks are the cells in spice/.
+* Parent: benches .include it with ring_vco and fb_div; its leaf blocks are the cells in spice/.
 * Controls arrive at 1.2 V; those used by 1.8 V blocks pass lvl_up.
 .subckt tusring vdd dvdd vss ref ckoutp ckoutn band3 band2 band1 band0 nsel1 nsel0 gm2 gm1 gm0
 + en_ring en_ss en_fll preset act_clr divclk clk_l cmp act
@@ -42,10 +42,7 @@ xlf vdd vctrl vss presh ib_ring loop_filter
 * falling crossing of o1p - o1n at its sampling instant, and cml_div2 counts rising crossings
 * of ckp over ckn, so ckp = o1n. With ckp = o1p the helper's dead zone sat half a ring period
 * off the sampler's lock point and the typical loop did not lock (doc/notes/loop-divider-edge.md).
-xdva vdd vss o1n o1p d1p d1n ib_dva cml_div2
-xdvb vdd vss d1p d1n d2p d2n ib_dvb cml_div2
-xls vdd dvdd vss d2p d2n dck lvl_shift
-xtspc dvdd vss dck nsel0 nsel1 divclk tspc_div678
+xdiv vdd dvdd vss o1n o1p ib_dva ib_dvb nsel0 nsel1 divclk fb_div
 xpfd dvdd vss clk_d divclk en_fll act_clr up dn act pfd
 xcp vdd dvdd vss up dn vctrl ib_cp fll_cp
 

@@ -36,12 +36,18 @@ them and runs it with the logic.
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
 of commit acfdd39 (`.ci/run` on a clean clone, 2026-12-24: `signoff run
-signoff/tusring.toml`, every bench at once on 8 cores). The transistor loop is at N = 32
-(bench `loop`): its lock run starts from the preset band with vctrl and C1 held at the ring's
-N·fref point and a phase error of −10 ps at the release and lasts 0.5 µs, lock judged over its
-last 0.3 µs, and its step run starts in lock, side by side. The model rows take the worst of
-N = 24, 28 and 32 (bench `model`). What is not met or not built stands in `signoff/pending`
-with its reason; the review table (`doc/design_review.rst`) names each finding's run.
+signoff/tusring.toml`, every bench at once on 8 cores), except the loop's rows. The loop is at
+N = 32 (bench `loop`), in two runs that stand in for the whole transistor lock. The settling
+run has a behavioural ring and divider fitted at the corner and every other block on
+transistors. It starts from the preset band with vctrl and C1 held at the ring's N·fref point
+and a phase error of −10 ps at the release, and lasts 0.5 µs, lock judged over its last 0.3 µs
+(`tr_lock`). The transistor run starts in lock and takes the 20 ps reference step
+(`agreement`). Its ten reference cycles after the step must count N ring cycles each and move
+the output the step's way, and it gives the helper pulses from the release, the power and the
+residual. The loop's rows come from `signoff sim signoff/tusring.toml loop --corner C`
+(2026-12-24). The model rows take the worst of N = 24, 28 and 32 (bench `model`). What is not
+met or not built stands in `signoff/pending` with its reason; the review table
+(`doc/design_review.rst`) names each finding's run.
 
 | Row | Limit | typ | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
@@ -54,10 +60,10 @@ with its reason; the review table (`doc/design_review.rst`) names each finding's
 | band_overlap (%) | ≥ 10 | 49.4 | 55.4 | 35.7 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs) | ≤ 3 | 0.092 | 0.133 | 0.032 | met |
-| helper_silent (pulses, final 0.3 µs) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps) | ≥ 10 | 70.8 | 39.2 | 58.0 | met |
-| power (mW), typ | ≤ 28 | 18.0 |  |  | met |
+| tr_lock_typ, tr_lock (µs, settling run) | ≤ 3 | 0.038 | 0.116 | 0.040 | met |
+| helper_silent (pulses, transistor run) | 0 | 0 | 0 | 0 | met |
+| dead_zone_margin (ps, transistor run) | ≥ 10 | 70.9 | 36.0 | 57.9 | met |
+| power (mW, transistor run), typ | ≤ 28 | 18.0 |  |  | met |
 | agreement (%) | ≤ 20 | 3.60 | 14.35 | 9.20 | met |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
 | lock_time, model (µs) | ≤ 3 | 1.019 | 1.150 | 1.117 | met |
@@ -73,6 +79,23 @@ The ring's prediction is the stage's 60° phase point from its AC run: the six A
 varactor slices load each node with a loss that the one-pole rule (√3·f3dB) turns into a
 9 to 10 % error (design note "Ring: the one-pole prediction falls short with the sliced
 varactor").
+
+### Whole transistor lock
+
+The whole transistor loop at every corner (`make corners`: bench `loop_whole`, the lock run on
+transistors from −10 ps for 0.5 µs beside the step run, the three corners side by side,
+2026-12-24, beside other runs at a load of 2 to 10 of 8 cores) is given below. Every corner
+locked with no slipped cycle and a silent helper.
+
+| Figure | typ | slow_hot | fast_cold |
+|---|---|---|---|
+| lock_us (µs) | 0.0918 | 0.1327 | 0.0323 |
+| freq_err_ppm, final 0.3 µs | 2.62 | −1.67 | 4.82 |
+| dz_margin_ps | 70.78 | 39.24 | 58.04 |
+| residual_ps | −4.22 | −14.01 | 0.96 |
+| power_mw | 18.01 | 15.04 | 21.20 |
+| step_err_pct | 3.60 | 14.35 | 9.20 |
+| run_min (whole bench) | 23.1 | 24.5 | 28.2 |
 
 ### Run time and memory
 
@@ -115,9 +138,9 @@ The tail after the helper lets go is the filter's integral path (slowest closed-
 211 ns). Neither a weaker or stronger helper nor a faster integral path within the bandwidth
 and peaking rows (C1 × 0.8 with R1 × 1.1: 184 ns at 1.99 dB) brings the +0.7 T start near the
 0.2 µs a 0.5 µs transistor run needs (design note "Model: from the lock point the loop still
-settles in 0.3 to 0.5 us"), so the circuits' settling is unchanged in this cut and the
-transistor lock run starts 10 ps from the helper's alignment, inside every dead zone. On
-transistors at typ the start-phase runs (`make starts N=24`, `N=28` and `N=32`, 0.8 µs each,
+settles in 0.3 to 0.5 us"), so the circuits' settling is unchanged in this cut, and the
+settling run and the whole transistor lock start 10 ps from the helper's alignment, inside
+every dead zone. On transistors at typ the start-phase runs (`make starts N=24`, `N=28` and `N=32`, 0.8 µs each,
 2026-12-24) all came back to the right ring edge with no slipped cycle, but only three of the
 eighteen (N = 28 from −DZ, N = 32 from ±DZ) met the lock rule; the others still rang back
 after the helper let go, 13 to 175 ppm over their last 0.4 µs (design note "Loop: the
@@ -125,11 +148,10 @@ start-phase runs do not settle in 0.8 us").
 
 ![Lock transient at typ](doc/plots/lock.png)
 
-The transistor loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the
-loop bench's run `signoff sim signoff/tusring.toml loop --corner typ`, 2026-12-23, the lock run
-from −10 ps): vctrl and the output's phase error against an ideal 3.2 GHz grid, shaded the
-final window where lock is judged, and the step run's response to the 20 ps reference step
-beside the model's.
+The whole transistor loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the
+typ run of `make corners`, 2026-12-24, the lock run from −10 ps): vctrl and the output's phase
+error against an ideal 3.2 GHz grid, shaded the final window where lock is judged, and the step
+run's response to the 20 ps reference step beside the model's.
 
 ![Model lock transient at typ](doc/plots/model_lock.png)
 
@@ -156,7 +178,7 @@ signoff/tusring.toml tuning --corner typ`, 2026-12-23): the sliced varactor is n
 ## Two commands
 
 ```
-make loop    # the main job: the transistor loop at typical (N = 32), lock transient in doc/plots/lock.png
+make loop    # the main job: the whole transistor loop at typical (N = 32), lock transient in doc/plots/lock.png
 make test    # the tests: python3 tests/run.py, then signoff run signoff/tusring.toml
 ```
 
@@ -167,7 +189,8 @@ kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command. `tests
 the project's own tests of its measurements: the lock measurement and the pfd's judge on
 synthetic cases (`tests/cases/`, generated by `tests/gen_cases.py`), and the short tests in
 `tests/test_*.py` (the ring's fit, prediction and node phase, overlap and K_vco, the divider's
-count, the step comparison, bandwidth and peaking, the jitter integral, the band search's
+count, the step comparison, the settling run's ring waveform and parameters, the ten reference
+cycles' count and correction, bandwidth and peaking, the jitter integral, the band search's
 central half and the monitor's flag time); a failing test named in `tests/misses.txt` is a
 listed miss (none now). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
@@ -177,17 +200,18 @@ While designing, one bench at one corner: `make ring|tuning|divider|pfd|sspd|bia
 (`signoff sim signoff/tusring.toml BENCH --corner typ`). `make model` runs the model bench at
 typical and draws its lock transient and phase noise (`doc/plots/model_lock.png`,
 `doc/plots/phase_noise.png`); `make logic` runs the
-logic's bench. `make starts` runs the loop started at
-±dead zone, ±0.7 and ±1 ring period of phase error with the ring at N·fref (six lock runs
-side by side, one core each; not run on this cut's circuits). `make ideal` runs the loop with ideal
-blocks (`model/loop_ideal.sp`).
+logic's bench. `make corners` runs the whole transistor loop (lock run and step run) at the
+three corners side by side, the runs that the sign-off's loop bench stands in for. `make starts
+N=24` runs the whole transistor lock run alone started at ±dead zone, ±0.7 and ±1 ring period of
+phase error with the ring at N·fref (six runs side by side, one core each). `make ideal` runs the
+loop with ideal blocks (`model/loop_ideal.sp`).
 
 ## Where things are
 
 | Folder | Holds |
 |---|---|
-| `spice/` | one block a file: the cells, and the parents `ring_vco` and `tusring` |
-| `bench/` | benches: plain ngspice decks (`loop.sp`, `model_*.sp`) and the Python that sets, runs and measures them; the shared lock measurement (`lockmeas.py`) and wave helpers (`waves.py`); plot scripts |
+| `spice/` | one block a file: the cells, and the parents `ring_vco`, `fb_div` and `tusring` |
+| `bench/` | benches: plain ngspice decks (`loop.sp`, `loop_settle.sp` with the behavioural ring and divider of `loop_beh.sp`, both over `loop_top.sp`; `model_*.sp`) and the Python that sets, runs and measures them; the shared lock measurement (`lockmeas.py`) and wave helpers (`waves.py`); plot scripts |
 | `model/` | the behavioural loop: `ring_phase.va`, `loop_filter.va`, `tusring_model.sp`, the logic's d_cosim wrapper; `gm_table.py` and the block figures it reads (`figures/`); the loop with ideal blocks (`loop_ideal.sp`) |
 | `rtl/` | the control logic `tusring_ctrl` (SystemVerilog, one block a file; register map in `tusring_regs.sv`; `gm_table.sv` generated) |
 | `tb/` | the logic's bench (`logic.py`, testbench, behavioural ring) |
