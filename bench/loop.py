@@ -6,9 +6,10 @@
 Every run uses the preset band (the band whose ring frequency at the preset vctrl lies nearest
 N * fref, by a bisection of short runs with preset held) and the pulser's gm code for N and
 that band from rtl/gm_table.sv. vctrl and C1's node are held until the release at the vctrl
-that puts the ring at N * fref in that band (secant steps of short runs), and the ideal
-reference is placed so that the first comparison after the release meets a chosen phase error
-(divclk less clk_d). The release is 2 ns before that comparison.
+that puts the ring at N * fref in that band (secant steps of short runs from the band's
+point at the preset vctrl), and the ideal reference is placed so that the first comparison
+after the release meets a chosen phase error (divclk less clk_d). The release is 2 ns before
+that comparison.
 
 The sign-off bench runs two long runs side by side, in place of the whole transistor lock:
 
@@ -39,8 +40,8 @@ clk_d to divclk at the pfd. Figures that rows judge in lock go under unlocked_ n
 run is not in lock.
 
 The step run starts in lock (error 0). At the first reference edge at or after T_PRE_STEP_US
-from the release every reference edge comes STEP_PS later. slow_hot waits 0.3 us, not 0.2,
-because its phase still moved 6.4 ps in the 0.1 us before 0.2 us. The output phase error, less
+from the release every reference edge comes STEP_PS later. slow_hot waits 0.3 us, because
+its phase still moved 6.4 ps in the 0.1 us before 0.2 us, and fast_cold 0.15 us. The output phase error, less
 its mean over the reference cycle before the step, is compared over T_STEP_US with the model's
 response to the same step (the model at the same N, band and gm code, stepped MODEL_SETTLE_US
 after its own lock moment or later, once its lock test passes). step_err_pct is the RMS
@@ -87,7 +88,8 @@ HALF_PERIOD_PS  = 0.5e12 / 3.2e9
 PICK_NS         = 9.0
 PICK_SETTLE_NS  = 3.0
 HOLD_NS         = 15.0
-HOLD_START_V    = (0.45, 0.55)
+HOLD_KVCO       = 1.0e9             # Hz/V: the first step's estimate
+HOLD_STEP_V     = (0.03, 0.15)
 HOLD_HZ         = 0.1e6
 
 # lock run
@@ -101,7 +103,7 @@ MAX_PPM         = 10.0
 
 # step run
 STEP_PS         = 20.0
-T_PRE_STEP_US   = {"typ": 0.2, "slow_hot": 0.3, "fast_cold": 0.2}
+T_PRE_STEP_US   = {"typ": 0.2, "slow_hot": 0.3, "fast_cold": 0.15}
 PRE_STEP_US     = 0.1
 T_STEP_US       = 0.4
 MODEL_LOCK_US   = 5.0
@@ -175,7 +177,8 @@ def run_job(c, folder, name, params):
 # ------------------------------------------------------------------------------ band, vctrl, timing
 
 def ring_frequency(c, band, hold_v=None, t_ns=PICK_NS):
-    """The ring's frequency in this band at the preset vctrl, or with vctrl held at hold_v."""
+    """The ring's frequency in this band and its vctrl (the run's mean), at the preset vctrl or
+    with vctrl held at hold_v."""
     name = f"band{band}" if hold_v is None else f"band{band}_hold{hold_v * 1e3:.1f}mV"
     p = dict(band=band, tstop=t_ns * 1e-9, tpre=(t_ns + 10) * 1e-9)
     if hold_v is not None:
@@ -185,28 +188,33 @@ def ring_frequency(c, band, hold_v=None, t_ns=PICK_NS):
     edges = edges[edges > PICK_SETTLE_NS * 1e-9]
     if len(edges) < 6:
         fail(f"the ring did not oscillate with band {band} at vctrl {hold_v or 'preset'}")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    late = w["time"] > PICK_SETTLE_NS * 1e-9
+    return (len(edges) - 1) / (edges[-1] - edges[0]), float(w["v(xdut.vctrl)"][late].mean())
 
 
 def pick_band(c):
     """Bisection over the band code (frequency falls with it), then the nearer of the two
-    bands that bracket N * fref."""
+    bands that bracket N * fref. Returns the band and {band: (frequency, preset vctrl)}."""
     target, lo, hi, seen = N * FREF, 0, 15, {}
     while hi - lo > 1:
         mid = (lo + hi) // 2
         seen[mid] = ring_frequency(c, mid)
-        lo, hi = (mid, hi) if seen[mid] > target else (lo, mid)
+        lo, hi = (mid, hi) if seen[mid][0] > target else (lo, mid)
     for band in (lo, hi):
         if band not in seen:
             seen[band] = ring_frequency(c, band)
-    return min((lo, hi), key=lambda b: abs(seen[b] - target)), seen
+    return min((lo, hi), key=lambda b: abs(seen[b][0] - target)), seen
 
 
-def find_hold(c, band):
+def find_hold(c, band, preset):
     """The vctrl that puts the ring within HOLD_HZ of N * fref in this band: secant steps from
-    HOLD_START_V, at most 7 runs. The lock points lie at 0.3 to 0.66 V on the sliced varactor."""
+    the band's point at the preset vctrl, preset = (frequency, vctrl), and a first step of
+    HOLD_KVCO's estimate, HOLD_STEP_V wide at least and at most; at most 7 runs."""
     target = N * FREF
-    pts = [(v, ring_frequency(c, band, v, HOLD_NS)) for v in HOLD_START_V]
+    f0, v0 = preset
+    step = min(max(abs(target - f0) / HOLD_KVCO, HOLD_STEP_V[0]), HOLD_STEP_V[1])
+    v1 = v0 + (step if target > f0 else -step)
+    pts = [(v0, f0), (v1, ring_frequency(c, band, v1, HOLD_NS)[0])]
     while abs(pts[-1][1] - target) > HOLD_HZ:
         if len(pts) >= 7:
             fail(f"vctrl search for {target / 1e9:.2f} GHz in band {band} did not converge: "
@@ -215,7 +223,7 @@ def find_hold(c, band):
         if f2 == f1:
             fail(f"vctrl search: the ring's frequency does not move with vctrl in band {band}")
         v = min(max(v2 + (target - f2) * (v2 - v1) / (f2 - f1), 0.2), 1.5)
-        pts.append((v, ring_frequency(c, band, v, HOLD_NS)))
+        pts.append((v, ring_frequency(c, band, v, HOLD_NS)[0]))
     print("vctrl search (V, GHz): " + ", ".join(f"{v:.4f} {f / 1e9:.5f}" for v, f in pts))
     return pts[-1][0]
 
@@ -682,7 +690,8 @@ def main():
     # band and gm code
     band, seen = pick_band(c)
     print("band frequencies at the preset vctrl (GHz): "
-          + " ".join(f"{b}:{seen[b] / 1e9:.3f}" for b in sorted(seen)))
+          + " ".join(f"{b}:{seen[b][0] / 1e9:.3f}" for b in sorted(seen)))
+    print(f"preset_vctrl_v = {seen[band][1]:.4f}")
     print(f"preset_band = {band}")
     gm = gm_code(N, band)
     print(f"gm_code = {gm}")
@@ -712,7 +721,7 @@ def main():
     pfd_proc.start()
 
     # hold and timing
-    hold_v = find_hold(c, band)
+    hold_v = find_hold(c, band, seen[band])
     print(f"hold_vctrl_v = {hold_v:.4f}")
     d_ref, t_div = timing(c, band, hold_v, gm)
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
