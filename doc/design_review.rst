@@ -115,6 +115,10 @@ fast_cold. The runs are listed in the table below.
    * - ``make corners``, 2026-12-24
      - The whole transistor lock run beside the step run (bench ``loop_whole``) at the three
        corners side by side.
+   * - CI run of 83043af
+     - ``.ci/run`` on a clean clone of commit 83043af (2026-12-24), the first with the two runs.
+   * - CI run of eb76525
+     - The same on a clean clone of commit eb76525 (2026-12-24), the shorter vctrl search.
 
 4  Findings
 ===========
@@ -217,12 +221,10 @@ the CI run of commit acfdd39, unless a row names another run.
      - Start from a preset band and vctrl, lock within 1.5 µs, compare a reference step, at
        most 35 minutes a corner on one core, and no planted fault on the loop bench.
      - The loop and model benches' ``run_min`` at every corner; the CI log's time.
-     - Open. In the CI run of acfdd39 (79 minutes, 2026-12-24) the whole loop bench took
-       37.2 / 39.9 / 45.6 minutes and the model bench 14.3 / 16.8 / 19.5, every bench at once
-       on 8 cores; beside two other runs the loop bench took 20.9 / 22.7 minutes at typ /
-       slow_hot and 23.9 at fast_cold (there with a 0.45 µs lock run), and the model bench
-       6.9 / 9.3 / 9.0 beside other runs at a load of 6 to 10 (2026-12-24). The loop bench carries no planted fault.
-       Pending ``loop_bench_time``, ``model_bench_time``, ``ci_time``.
+     - Open for the model bench and the whole run. In the CI run of eb76525 (57 minutes,
+       2026-12-24) the loop bench, the specification's two runs, took 24.6 / 27.2 / 29.7
+       minutes and the model bench 11.98 / 12.93 / 13.56, every bench at once on 8 cores. The
+       loop bench carries no planted fault. Pending ``model_bench_time``, ``ci_time``.
    * - Case 1
      - The helper is too weak to pull the loop off a wrong ring edge.
      - Serious
@@ -411,9 +413,11 @@ the CI run of commit acfdd39, unless a row names another run.
      - Ring bench, ``ring_prediction``; loop bench at slow_hot.
      - Met for ring_prediction: the slices' loss made the stage other than one-pole, and the
        ring is now predicted at the stage's 60° point, 3.73–3.83 / 1.86–2.09 / 5.01–5.10 %
-       (CI run of a8ee76f). The loop's rows from −10 ps: lock at 0.092 / 0.133 / 0.032 µs
-       (2.62 / −1.67 / 4.82 ppm), helper silent, dead-zone margin 70.8 / 39.2 / 58.0 ps,
-       agreement 3.60 / 14.35 / 9.20 % (CI run of acfdd39).
+       (CI run of a8ee76f). The loop's rows: the settling run from −10 ps locked at 0.038 /
+       0.116 / 0.040 µs (3.55 / 3.54 / 5.67 ppm); the transistor run's helper was silent, its
+       dead-zone margin 70.8 / 36.0 / 56.9 ps and agreement 3.61 / 14.45 / 8.25 % (CI run of
+       eb76525). The whole transistor lock from −10 ps locked at 0.092 / 0.133 / 0.032 µs
+       (``make corners``, 2026-12-24).
    * - G3
      - At fast_cold, N = 24, the final window still moves 8 ps and reads 11.6 ppm, and the
        loop bench takes longer than CI allows.
@@ -427,15 +431,13 @@ the CI run of commit acfdd39, unless a row names another run.
        (0.5 µs from −10 ps, judged over its last 0.3 µs) and the transistor run started in
        lock with the reference step, whose ten reference cycles after the step count N ring
        cycles each and move the output the step's way. Both passed at every corner (settling
-       lock 0.038 / 0.116 / 0.040 µs, ten cycles 21.18 / 19.18 / 21.45 ps for a 20 ps step,
-       ``signoff sim`` of the loop bench, 2026-12-24), and the bench took 18.4 / 19.9 / 23.9
-       minutes at a load of 2 to 10; the whole transistor lock (``make corners``, 2026-12-24)
-       locked at 0.092 / 0.133 / 0.032 µs. The circuits' settling is unchanged: from the lock
+       lock 0.038 / 0.116 / 0.040 µs, ten cycles 21.16 / 19.19 / 21.59 ps for a 20 ps step),
+       and the bench took 24.6 / 27.2 / 29.7 minutes (CI run of eb76525); the whole transistor
+       lock (``make corners``, 2026-12-24) locked at 0.092 / 0.133 / 0.032 µs. The circuits' settling is unchanged: from the lock
        point at +0.7 T the model locks in 0.31 to 0.49 µs (CI run of a8ee76f), no helper
        current or filter within the bandwidth and peaking rows brings that near 0.2 µs (model
        bench, 2026-12-23), and on transistors the start-phase runs at N = 24, 28 and 32 from
        ±0.7 T and ±T still ring after 0.8 µs (``make starts``, typ, 2026-12-24). Pending
-       ``loop_bench_time``,
        ``model_bench_time``, ``ci_time``, ``review3_G3_settling``.
    * - G4
      - Each stage's ladder adds about 2.0 pA/√Hz on its 8 µA, about 1.1 ps in quadrature at

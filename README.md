@@ -35,8 +35,8 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit acfdd39 (`.ci/run` on a clean clone, 2026-12-24: `signoff run
-signoff/tusring.toml`, every bench at once on 8 cores), except the loop's rows. The loop is at
+of commit eb76525 (`.ci/run` on a clean clone, 2026-12-24: `signoff run
+signoff/tusring.toml`, every bench at once on 8 cores). The loop is at
 N = 32 (bench `loop`), in two runs that stand in for the whole transistor lock. The settling
 run has a behavioural ring and divider fitted at the corner and every other block on
 transistors. It starts from the preset band with vctrl and C1 held at the ring's N·fref point
@@ -44,8 +44,7 @@ and a phase error of −10 ps at the release, and lasts 0.5 µs, lock judged ove
 (`tr_lock`). The transistor run starts in lock and takes the 20 ps reference step
 (`agreement`). Its ten reference cycles after the step must count N ring cycles each and move
 the output the step's way, and it gives the helper pulses from the release, the power and the
-residual. The loop's rows come from `signoff sim signoff/tusring.toml loop --corner C`
-(2026-12-24). The model rows take the worst of N = 24, 28 and 32 (bench `model`). What is not
+residual. The model rows take the worst of N = 24, 28 and 32 (bench `model`). What is not
 met or not built stands in `signoff/pending` with its reason; the review table
 (`doc/design_review.rst`) names each finding's run.
 
@@ -62,9 +61,9 @@ met or not built stands in `signoff/pending` with its reason; the review table
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
 | tr_lock_typ, tr_lock (µs, settling run) | ≤ 3 | 0.038 | 0.116 | 0.040 | met |
 | helper_silent (pulses, transistor run) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps, transistor run) | ≥ 10 | 70.9 | 36.0 | 57.9 | met |
+| dead_zone_margin (ps, transistor run) | ≥ 10 | 70.8 | 36.0 | 56.9 | met |
 | power (mW, transistor run), typ | ≤ 28 | 18.0 |  |  | met |
-| agreement (%) | ≤ 20 | 3.60 | 14.35 | 9.20 | met |
+| agreement (%) | ≤ 20 | 3.61 | 14.45 | 8.25 | met |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
 | lock_time, model (µs) | ≤ 3 | 1.019 | 1.150 | 1.117 | met |
 | band_search, model (misses of 15) | 0 | 0 | 2 | 3 | **pending** |
@@ -99,26 +98,27 @@ locked with no slipped cycle and a silent helper.
 
 ### Run time and memory
 
-The CI run of acfdd39 took 4753 s (79 minutes) on 8 cores, its spec stage 3642 s and its faults
-stage 1107 s, against the 45 minutes asked (the specification aims at 30). The benches' times
-in that run, every bench at once at a load of up to 15, are given below in minutes.
+The CI run of eb76525 took 57 minutes on 8 cores (`make test` 3437 s: the spec stage 2448 s,
+the faults stage 986 s, 343 user CPU minutes), against the 45 minutes asked (the specification
+aims at 30). The loop and model benches' times in that run, every bench at once at a load of
+up to 14, are given below in minutes.
 
 | Bench | typ | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| loop (whole bench, `run_min`) | 37.2 | 39.9 | 45.6 | 30 |
-| loop, lock run (0.5 µs) | 23.8 | 22.1 | 24.8 | |
-| loop, step run | 27.6 | 27.8 | 30.9 | |
-| model (`run_min`) | 14.3 | 16.8 | 19.5 | 10 |
-| model, faults stage | 7.6 | 8.8 | 9.1 | 10 |
+| loop (whole bench, `run_min`) | 24.6 | 27.2 | 29.7 | 30 |
+| loop, settling run (0.5 µs) | 10.1 | 7.7 | 9.0 | |
+| loop, transistor run | 19.4 | 20.4 | 22.3 | |
+| model (`run_min`) | 11.98 | 12.93 | 13.56 | 10 |
+| model, faults stage | 6.6 | 7.1 | 7.6 | 10 |
 
-The benches' minutes summed 315 in the spec stage and 55 in the faults stage, against 200.
-The loop bench's ngspice runs peaked at 210 MB each (`loop_peak_mb`, with `.save` of the twelve
-vectors it measures). Beside two other runs on a machine with a load of 5 to 8 the loop bench
-took 20.9 / 22.7 minutes at typ / slow_hot and 23.9 at fast_cold, there with a 0.45 µs lock
-run, the step run being the longer (2026-12-24); it holds about 45 CPU minutes a corner, and
-signoff starts it 13 to 15 minutes into the run, after the ring, tuning, divider and pfd runs
-that the earlier rows need. The bench times and the CI time stand open in `signoff/pending`
-(`loop_bench_time`, `model_bench_time`, `ci_time`).
+The benches' minutes summed 227 in the spec stage (loop 81.3, model 38.3, tuning 39.0, divider
+38.6, ring 24.6, pfd 5.1, logic 0.4) and 47 in the faults stage, against 200. The loop bench's
+ngspice runs peaked at 211 MB each (`loop_peak_mb`, with `.save` of the twelve vectors it
+measures). signoff starts the loop benches 12 minutes into the run, after the ring, tuning,
+divider and pfd runs that the earlier rows need. The model bench's time and the CI time stand
+open in `signoff/pending` (`model_bench_time`, `ci_time`). The whole transistor lock of the
+table above (`make corners`) ran on commit 83043af, with fast_cold's step 0.2 µs after the
+release where the sign-off's bench now takes it at 0.15 µs.
 
 ### Settling
 

@@ -40,4 +40,5 @@ beside slow_hot's earlier run with a 0.45 us lock run, load 5 to 8 of 8).
 The bench still holds three processes at once for its first minutes and two after, about 45
 CPU minutes a corner. In the CI run of acfdd39 (2026-12-24, load up to 15, the bench started 13
 to 15 minutes into the run) it took 37.2 / 39.9 / 45.6 minutes, still over 30. The
-specification's two runs in place of the whole transistor lock are not built.
+specification's two runs then replaced the whole transistor lock (design note "Loop: the whole
+transistor lock does not fit CI's 30 minutes a corner").

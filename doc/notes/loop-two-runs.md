@@ -45,3 +45,25 @@ from that run's last 0.1 µs before the step read 70.87 / 36.04 / 57.88 ps. The 
 locks at another residual than the transistor run (+7.35 / +3.22 / +10.28 ps against −4.13 /
 −17.21 / +1.12), because its ring and divider are fitted, so the margin is taken from the
 transistor run. The bench now holds about 32 CPU minutes a corner at typ, against about 45.
+
+In the CI run of 83043af (`.ci/run` on a clean clone, 2026-12-24, 70 minutes) the bench took
+24.7 / 26.3 / 30.4 minutes. fast_cold's short runs before the long ones took 10 minutes there:
+its vctrl search needed five hold runs from 0.45 and 0.55 V to reach its lock point at
+0.374 V, and its step came 0.2 µs after the release although its phase spanned 0.74 ps over
+the 0.1 µs before. The search now starts from the band's own point at the preset vctrl, which
+the band's pick run has already measured, with a first step of 1 GHz/V's estimate (30 to
+150 mV). It took two, three and two hold runs in place of four, five and five, and ended on
+the same vctrl to 0.1 mV. fast_cold's step now comes at 0.15 µs. On that tree the bench read the
+figures below (`signoff sim signoff/tusring.toml loop --corner C --out /tmp/lu_C -j 1`,
+2026-12-24, the three corners side by side beside the faults stage of that CI run, load up
+to 14).
+
+| corner    | whole bench | step_pre_spread_ps | step_err_pct | dz_margin_ps | lock_us (settling) |
+|-----------|-------------|--------------------|--------------|--------------|--------------------|
+| typ       | 18.4        | 2.52               | 3.61         | 70.83        | 0.038              |
+| slow_hot  | 20.5        | 0.92               | 14.45        | 36.01        | 0.116              |
+| fast_cold | 21.7        | 4.84               | 8.25         | 56.91        | 0.040              |
+
+In the CI run of eb76525 (`.ci/run` on a clean clone, 2026-12-24, 57 minutes, every bench at
+once on 8 cores) the bench took 24.6 / 27.2 / 29.7 minutes, its transistor run 19.4 / 20.4 /
+22.3 and its settling run 10.1 / 7.7 / 9.0, with the figures of the table above.
