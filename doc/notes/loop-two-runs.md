@@ -17,8 +17,8 @@ transistor lock would take over 30 minutes a corner.
   divider (`bench/loop_beh.sp`). The ring's period is the model's fit at the corner, its node
   waveform the hold run's o1p and o1n as three harmonics of its phase, and its divider the
   fitted path delay, placed so that divclk rises where the transistor divider's does. Every
-  other block stays transistors. It starts from −10 ps, as the lock run did, and is judged by
-  the same rule.
+  other block stays transistors, and vctrl carries no varactor load, as in the model. It
+  starts from −10 ps, as the lock run did, and is judged by the same rule.
 - The transistor run is the step run, started in lock. Its ten reference cycles after the step
   must show N ring cycles each and an output phase that moves the step's way. Its last 0.1 µs
   before the step gives the power and the residual, and its helper pulses are counted from
