@@ -176,10 +176,15 @@ def run_job(c, folder, name, params):
 
 # ------------------------------------------------------------------------------ band, vctrl, timing
 
+def hold_name(band, hold_v):
+    """The file name of a run with vctrl held at hold_v."""
+    return f"band{band}_hold{hold_v * 1e3:.1f}mV"
+
+
 def ring_frequency(c, band, hold_v=None, t_ns=PICK_NS):
     """The ring's frequency in this band and its vctrl (the run's mean), at the preset vctrl or
     with vctrl held at hold_v."""
-    name = f"band{band}" if hold_v is None else f"band{band}_hold{hold_v * 1e3:.1f}mV"
+    name = f"band{band}" if hold_v is None else hold_name(band, hold_v)
     p = dict(band=band, tstop=t_ns * 1e-9, tpre=(t_ns + 10) * 1e-9)
     if hold_v is not None:
         p.update(hold=1, vhold=hold_v)
@@ -266,7 +271,7 @@ def place(name, start_ps, d_ref, t_div):
 def ring_waveform(c, band, hold_v):
     """o1p and o1n in the hold run at hold_v as a level and WAVE_HARMONICS harmonics of the
     ring's phase (cycles, 0 at a falling crossing of o1p - o1n): loop_beh.sp's parameters."""
-    w = read(os.path.join(c.dir, f"band{band}_hold{hold_v * 1e3:.1f}mV.dat"))
+    w = read(os.path.join(c.dir, hold_name(band, hold_v) + ".dat"))
     t = w["time"]
     e = waves.crossings(t, w["v(xdut.o1p)"] - w["v(xdut.o1n)"], rising=False)
     e = e[e > PICK_SETTLE_NS * 1e-9]
@@ -540,7 +545,6 @@ def inlock_figures(c, w, release, w0, w1, dz):
     t = w["time"]
     up = waves.crossings(t, w["v(xdut.up)"], c.dvdd / 2)
     dn = waves.crossings(t, w["v(xdut.dn)"], c.dvdd / 2)
-    pulses = lambda x: int(np.sum((x > w0) & (x <= w1)))
     win = (t > w0) & (t <= w1)
     p_vdd = -np.trapezoid(w["i(vvdd)"][win], t[win]) / np.ptp(t[win]) * c.vdd
     p_dvdd = -np.trapezoid(w["i(vdvdd)"][win], t[win]) / np.ptp(t[win]) * c.dvdd
@@ -551,7 +555,8 @@ def inlock_figures(c, w, release, w0, w1, dz):
         fail("clk_d or divclk did not toggle in the window in lock")
     eps_ps = float(np.mean([dv_all[np.argmin(np.abs(dv_all - x))] - x for x in cd]) * 1e12)
     margin = None if dz is None else min(dz[0] - abs(eps_ps), HALF_PERIOD_PS - dz[1] - abs(eps_ps))
-    return {"helper": pulses(up) + pulses(dn),
+    helper = lockmeas.in_window(up, w1, w1 - w0) + lockmeas.in_window(dn, w1, w1 - w0)
+    return {"helper": helper,
             "helper_all": int(np.sum(up > release) + np.sum(dn > release)),
             "p_vdd": p_vdd, "p_dvdd": p_dvdd, "eps_ps": eps_ps, "margin": margin}
 

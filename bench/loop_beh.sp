@@ -17,7 +17,7 @@
 .param th0  = 0                     ; ring phase at t = 0 (cycles)
 .param cnt0 = 0                     ; divider count at t = 0 (cycles of the ring)
 .param dpath = 400p                 ; counted ring crossing to divclk rising
-.param rout = 100                   ; ring node source resistance
+.param rout = 100                   ; the fitted waveform already holds the taps' load
 * node waveform: a common level and three harmonics of the phase, o1p (wp) and o1n (wn)
 .param wp0 = 1.55 wpc1 = 0 wps1 = 0.15 wpc2 = 0 wps2 = 0 wpc3 = 0 wps3 = 0
 .param wn0 = 1.55 wnc1 = 0 wns1 = -0.15 wnc2 = 0 wns2 = 0 wnc3 = 0 wns3 = 0
@@ -80,7 +80,7 @@ R3n a3n o3n {rout}
 
 * ---- divider ----------------------------------------------------------------------------
 * divclk rises dpath after every N-th counted crossing: its phase is the ring's over N, taken
-* dpath earlier, less the count held at t = 0.
+* dpath earlier, less the count held at t = 0. The gain of 100 gives edges of about 30 ps.
 .subckt fb_div vdd dvdd vss ckp ckn iba ibb nsel0 nsel1 out
 * the two cml_div2 bias diodes
 XQA iba iba ea vss npn13G2 Nx=1 selft=0
