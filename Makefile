@@ -11,19 +11,19 @@ CORNER  ?= typ
 setup:
 	$(PY) -m pip install -q -r requirements.txt
 
-# The main job: the whole transistor loop at typical, N = 32, its lock and step runs side by
-# side, and its lock transient as a PNG.
+# The main job: the whole transistor loop at typical, N = 32, locking from the preset
+# (2.4 us), and its lock transient as a PNG.
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(CORNER) --out build/loop -j 1
 	$(PY) bench/plot_lock.py build/loop/spec/loop_whole/$(CORNER) doc/plots/lock.png
 
-# The whole transistor loop at every corner, three corners side by side: what the settling run
-# and the transistor run of bench `loop` stand in for in the sign-off.
+# The whole transistor loop from the preset at every corner, three corners side by side: what
+# the settling run and the transistor run of bench `loop` stand in for in the sign-off.
 CORNERS := typ slow_hot fast_cold
 corners: setup
 	@mkdir -p build
 	$(foreach c,$(CORNERS),$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(c) --out build/corners_$(c) -j 1 > build/corners_$(c).log 2>&1 &) wait
-	@for c in $(CORNERS); do echo "== $$c"; grep -E "locked|lock_us|freq_err_ppm|helper_pulses|power_mw|dz_margin_ps|step_err_pct|run_min" build/corners_$$c.log || true; done
+	@for c in $(CORNERS); do echo "== $$c"; grep -E "preset_band|locked|lock_us|freq_err_ppm|acq_|vctrl_|helper_pulses|power_mw|dz_margin_ps|residual_ps|run_min" build/corners_$$c.log || true; done
 
 # The behavioural loop at typical (bench `model`: every block measured at the corner, the model
 # fitted and run with the logic through d_cosim, bandwidth, peaking and the noise budget), its

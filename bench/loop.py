@@ -5,41 +5,46 @@
 
 Every run uses the preset band (the band whose ring frequency at the preset vctrl lies nearest
 N * fref, by a bisection of short runs with preset held) and the pulser's gm code for N and
-that band from rtl/gm_table.sv. vctrl and C1's node are held until the release at the vctrl
-that puts the ring at N * fref in that band (secant steps of short runs from the band's
-point at the preset vctrl), and the ideal reference is placed so that the first comparison
-after the release meets a chosen phase error (divclk less clk_d). The release is 2 ns before
-that comparison.
+that band from rtl/gm_table.sv.
 
 The sign-off bench runs two long runs side by side, in place of the whole transistor lock:
 
 | Run | Ring and divider | Start | Figures |
 |---|---|---|---|
-| settling (loop_settle.sp) | behavioural (loop_beh.sp) | START_PS | lock_us, freq_err_ppm, settle_* |
+| settling (loop_settle.sp) | behavioural (loop_beh.sp) | the preset | lock_us, freq_err_ppm, acq_*, settle_* |
 | transistor (loop.sp) | transistors | lock (error 0) | step_err_pct, helper_pulses, power_mw, dz_margin_ps, ten_* |
 
-The settling run's ring is the model's fit at this corner (bench/model_blocks.py: the period
-table and varactor slices, in a child process that goes on to the model's step), its node
-waveform the hold run's o1p and o1n as three harmonics of its phase, and its divider the
-fitted path delay, placed so that divclk rises where the transistor divider's does. Every other
-block is the transistor circuit. The transistor run's ten reference cycles after the step must
-show N ring cycles each and an output phase moved the step's way; lock_us is printed only when
-they do and the settling run locks. --whole runs the whole transistor lock in place of the
-settling run (make loop, make corners), and --start E that lock run alone, T_START_US long and
-judged over its last START_SETTLE_US, from E = dz, -dz (the larger dead zone), t, -t, 0.7t,
--0.7t (ring periods) or a number in ps (make starts).
+The settling run starts as the IP starts. The preset band is set, vctrl and C1 sit where the
+loop filter's own preset path puts them with preset high (the operating point), and at the
+release (PRESET_NS) preset falls while the sampler and the helper are enabled. The reference
+runs from t = 0 wherever its edges fall. The run lasts T_SETTLE_US at the corner (the model's
+lock time from the preset, the final window and a margin), lock_us is counted from the
+release, acq_travel_mv is vctrl's travel from the release to lock and acq_start_ppm the ring's
+frequency error at the release. Its ring is the model's fit at this corner
+(bench/model_blocks.py: the period table and varactor slices, in a child process that goes on
+to the model's step), its node waveform the hold run's o1p and o1n as three harmonics of its
+phase, and its divider the fitted path delay. Every other block is the transistor circuit. The
+transistor run's ten reference cycles after the step must show N ring cycles each and an
+output phase moved the step's way; lock_us is printed only when they do and the settling run
+locks. A settling run that does not lock prints its figures under unlocked_ names and the bench
+exits non-zero with the reason.
 
-The lock or settling run starts at START_PS (-10 ps: inside every corner's dead zone and within
-a few ps of the lock's own phase, where divclk leads clk_d by 3 to 12 ps). On transistors a
-start 25 ps or more away left about 10 ppm in the final window of a run that fits 30 minutes
-(runs of 2026-12-23). The run lasts T_LOCK_US and lock is judged over its last SETTLE_US by
-bench/lockmeas.py (at most MAX_PPM, no slip, every edge within LOCK_PS of the window's mean).
-The dead-zone margin is the least of DZ_small - |residual| and T/2 at 3.2 GHz - DZ_large -
-|residual|, the dead zones from bench/pfd.py's runs of the pfd alone and the residual being
-clk_d to divclk at the pfd. Figures that rows judge in lock go under unlocked_ names when the
-run is not in lock.
+--whole runs the whole transistor lock alone from the same preset start, T_WHOLE_US long (make
+loop, make corners). --start E runs it from vctrl and C1's node held until the release at the
+vctrl that puts the ring at N * fref in the band (secant steps of short runs from the band's
+point at the preset vctrl), with the reference placed so that the first comparison after the
+release meets the phase error E = dz, -dz (the larger dead zone), t, -t, 0.7t, -0.7t (ring
+periods) or a number in ps, T_START_US long and judged over its last START_SETTLE_US (make
+starts).
 
-The step run starts in lock (error 0). At the first reference edge at or after T_PRE_STEP_US
+Lock is judged over a run's last SETTLE_US by bench/lockmeas.py (at most MAX_PPM, no slip,
+every edge within LOCK_PS of the window's mean). The dead-zone margin is the least of
+DZ_small - |residual| and T/2 at 3.2 GHz - DZ_large - |residual|, the dead zones from
+bench/pfd.py's runs of the pfd alone and the residual being clk_d to divclk at the pfd.
+Figures that rows judge in lock go under unlocked_ names when the run is not in lock.
+
+The step run starts in lock: vctrl and C1's node held at N * fref as for --start, and the
+reference placed for a phase error of 0. At the first reference edge at or after T_PRE_STEP_US
 from the release every reference edge comes STEP_PS later. slow_hot waits 0.3 us, because
 its phase still moved 6.4 ps in the 0.1 us before 0.2 us, and fast_cold 0.15 us. The output phase error, less
 its mean over the reference cycle before the step, is compared over T_STEP_US with the model's
@@ -92,14 +97,20 @@ HOLD_KVCO       = 1.0e9             # Hz/V: the first step's estimate
 HOLD_STEP_V     = (0.03, 0.15)
 HOLD_HZ         = 0.1e6
 
-# lock run
-START_PS        = -10.0
-T_LOCK_US       = 0.5
-SETTLE_US       = 0.3
-T_START_US      = 0.8               # --start runs: from up to one ring period away
-START_SETTLE_US = 0.4
+# lock rule
+SETTLE_US       = 0.3               # final window
 LOCK_PS         = 10.0
 MAX_PPM         = 10.0
+ACQ_FIT_NS      = 10.0              # ring frequency at the release: output edges before it
+
+# settling run from the preset: the model's lock time from the preset at N = 32 (model bench,
+# 0.97 / 1.05 / 0.71 us), the final window and 0.2 us of margin
+T_SETTLE_US     = {"typ": 1.5, "slow_hot": 1.6, "fast_cold": 1.25}
+T_WHOLE_US      = 2.4               # --whole: the transistor lock from the preset
+
+# --start runs: vctrl held at N * fref, from up to one ring period away
+T_START_US      = 0.8
+START_SETTLE_US = 0.4
 
 # step run
 STEP_PS         = 20.0
@@ -295,22 +306,19 @@ def ring_waveform(c, band, hold_v):
     return params
 
 
-def settle_params(ring, dv, band, wave, t_div):
-    """loop_beh.sp's parameters: the model's ring fit in this band, held at the vctrl where
-    it runs at N * fref, and a divider whose count and phase put divclk's edge at t_div, as the
-    transistor divider's in the timing run."""
+def settle_params(ring, dv, band, wave):
+    """loop_beh.sp's parameters: the model's ring fit in this band, its phase and the
+    divider's count 0 at t = 0 (the reference falls wherever it falls), and the fitted
+    divider's path delay."""
     import model_blocks as mb
     pb, steps = ring["pb"], np.asarray(ring["steps"], dtype=float)
-    v_hold = mb.vctrl_at(pb, steps, band, N * FREF)
-    if v_hold is None:
+    v_nfref = mb.vctrl_at(pb, steps, band, N * FREF)
+    if v_nfref is None:
         fail(f"the model's ring does not reach {N * FREF / 1e9:.2f} GHz in band {band}")
-    turns = N * FREF * (t_div - dv["dpath"])
-    th0 = (-turns) % 1.0
-    params = dict(pbb=pb[band] - steps.sum() / 2, th0=th0,
-                  cnt0=int(round(turns + th0)) % N, dpath=dv["dpath"], vhold=v_hold)
+    params = dict(pbb=pb[band] - steps.sum() / 2, th0=0.0, cnt0=0, dpath=dv["dpath"])
     params.update({f"sl{k}": x for k, x in enumerate(steps)})
     params.update(wave)
-    print(f"settle_hold_vctrl_v = {v_hold:.4f}")
+    print(f"settle_nfref_vctrl_v = {v_nfref:.4f}")
     print(f"settle_dpath_ps = {dv['dpath'] * 1e12:.1f}")
     return params
 
@@ -578,26 +586,58 @@ def print_inlock(f, dz, prefix="", locked=True):
         print(f"loop_dz_large_ps = {dz[1]:.2f}")
 
 
-def print_lock(lk, t_end, prefix="", judged=True):
-    """The lock rule's figures; lock_us only when locked and judged (else the reason)."""
+def print_lock(lk, release, t_end, prefix="", judged=True):
+    """The lock rule's figures, lock_us from the release; lock_us only when locked and judged
+    (else the reason). Returns the prefix the judged figures went under."""
+    judged_prefix = prefix + ("" if lk["locked"] else "unlocked_")
     print(f"{prefix}locked = {int(lk['locked'])}")
     if lk["locked"] and judged:
-        print(f"{prefix}lock_us = {lk['lock_s'] * 1e6:.4f}")
+        print(f"{prefix}lock_us = {(lk['lock_s'] - release) * 1e6:.4f}")
     elif not lk["locked"]:
         print(f"loop bench: not locked at {t_end * 1e6:.3f} us: {lk['reason']}")
     if lk["ppm"] is not None:
-        print(f"{prefix}freq_err_ppm = {lk['ppm']:.2f}")
+        print(f"{judged_prefix}freq_err_ppm = {lk['ppm']:.2f}")
         print(f"{prefix}slips = {lk['slips']}")
         print(f"{prefix}locked_spread_ps = {lk['spread_ps']:.2f}")
+    return judged_prefix
 
 
-def measure_lock(c, w, release, t_end, dz, window):
-    """The whole transistor lock run's figures, judged over its last window (s), printed."""
+def acquisition(t, vctrl, edges, release, t_end, window, period):
+    """From a run started at the preset: vctrl's travel from the release to lock (its mean over
+    the final window less its value at the release, mV) and the ring's frequency error at the
+    release (ppm of 1 / period, from a line through the output edges of the ACQ_FIT_NS before
+    it). Raises ValueError on too few edges or samples."""
+    t, vctrl, edges = (np.asarray(x, dtype=float) for x in (t, vctrl, edges))
+    if len(t) != len(vctrl) or len(t) < 3 or not t[0] <= release < t_end <= t[-1] / 0.999:
+        raise ValueError("the waveform does not span the release and the run's end")
+    before = edges[(edges > release - ACQ_FIT_NS * 1e-9) & (edges <= release)]
+    if len(before) < 0.5 * ACQ_FIT_NS * 1e-9 / period:
+        raise ValueError(f"{len(before)} output edges in the {ACQ_FIT_NS:g} ns before the release")
+    tail = (t > t_end - window) & (t <= t_end)
+    if tail.sum() < 3:
+        raise ValueError("too few samples in the final window")
+    slope = np.polyfit(np.arange(len(before)), before, 1)[0]
+    ppm = (period / slope - 1) * 1e6
+    travel = (vctrl[tail].mean() - np.interp(release, t, vctrl)) * 1e3
+    return float(travel), float(ppm)
+
+
+def measure_preset_run(c, w, release, t_end, window, judged=True):
+    """A lock or settling run started at the preset: the lock rule over its last window and
+    the acquisition, printed (lock_us only when judged). Returns the lock dict."""
     lk = lock_figures(c, w, release, t_end, window)
-    print_lock(lk, t_end)
-    f = inlock_figures(c, w, release, t_end - window, t_end, dz)
-    print_inlock(f, dz, locked=lk["locked"])
+    prefix = print_lock(lk, release, t_end, judged=judged)
+    period = 1.0 / (N * FREF)
+    try:
+        travel, ppm = acquisition(w["time"], w["v(xdut.vctrl)"], output_edges(w, 0.0),
+                                  release, t_end, window, period)
+    except ValueError as e:
+        fail(f"acquisition: {e}")
+    print(f"{prefix}acq_travel_mv = {travel:.2f}")
+    print(f"{prefix}acq_start_ppm = {ppm:.0f}")
+    print(f"vctrl_release_v = {np.interp(release, w['time'], w['v(xdut.vctrl)']):.4f}")
     print(f"vctrl_lock_v = {w['v(xdut.vctrl)'][w['time'] > t_end - window].mean():.4f}")
+    return lk
 
 
 def ten_cycles(c, w, release, t_s):
@@ -676,21 +716,23 @@ def main():
     global N
     t_bench = time.time()
     ap = argparse.ArgumentParser(description="The tusring loop at one corner.")
-    ap.add_argument("--start", help="the whole transistor lock run alone, from this phase error "
-                    "(see the docstring)")
+    ap.add_argument("--start", help="the whole transistor lock run alone, vctrl held at N * fref "
+                    "until the release, from this phase error (see the docstring)")
     ap.add_argument("--whole", action="store_true",
-                    help="the whole transistor lock run in place of the settling run")
+                    help="the whole transistor lock run alone, from the preset")
     ap.add_argument("--n", type=int, choices=sorted(NSEL), default=N,
                     help="the ratio N (default 32, the signoff benches' N)")
     args = ap.parse_args()
     N = args.n
     mode = "start" if args.start is not None else "whole" if args.whole else "two"
-    with_step = mode != "start"
     c = Corner()
     print(f"n = {N}")
-    print({"two": "loop bench: the settling run and the transistor run with the step",
-           "whole": "loop bench: the whole transistor lock run and the step run",
-           "start": "loop bench: the whole transistor lock run alone"}[mode])
+    print({"two": "loop bench: the settling run from the preset and the transistor run with the step",
+           "whole": "loop bench: the whole transistor lock run from the preset",
+           "start": "loop bench: the whole transistor lock run from vctrl held at N * fref"}[mode])
+    if c.name not in T_SETTLE_US or c.name not in T_PRE_STEP_US:
+        fail(f"corner {c.name} has no settling run length or step time "
+             f"(T_SETTLE_US and T_PRE_STEP_US name {', '.join(T_SETTLE_US)})")
 
     # band and gm code
     band, seen = pick_band(c)
@@ -701,11 +743,11 @@ def main():
     gm = gm_code(N, band)
     print(f"gm_code = {gm}")
 
-    # the model, beside the transistor runs
+    # the model's fit and step, and the pfd's dead zones, in child processes
     # A forked child flushes what it inherited from stdout's buffer, so flush before forking.
     sys.stdout.flush()
     fork = multiprocessing.get_context("fork")
-    if with_step:
+    if mode == "two":
         mdir = os.path.join(c.dir, "model")
         os.makedirs(mdir, exist_ok=True)
         pick = os.path.join(mdir, "step.pickle")
@@ -715,8 +757,6 @@ def main():
                 os.remove(old)
         model = fork.Process(target=model_job, args=(mdir, pick, band, gm, ring_pick))
         model.start()
-
-    # dead zones, beside the vctrl search
     pfd_dir = os.path.join(c.dir, "pfd")
     pfd_pick = os.path.join(pfd_dir, "pfd.pickle")
     os.makedirs(pfd_dir, exist_ok=True)
@@ -725,64 +765,59 @@ def main():
     pfd_proc = fork.Process(target=pfd_job, args=(pfd_dir, pfd_pick))
     pfd_proc.start()
 
-    # hold and timing
-    hold_v = find_hold(c, band, seen[band])
-    print(f"hold_vctrl_v = {hold_v:.4f}")
-    d_ref, t_div = timing(c, band, hold_v, gm)
-    peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
-    pfd_proc.join()
-    if pfd_proc.exitcode != 0 or not os.path.exists(pfd_pick):
-        fail(f"the pfd's dead-zone runs failed (exit {pfd_proc.exitcode}; the reason above)")
-    with open(pfd_pick, "rb") as fh:
-        pfd, pfd_peak_mb = pickle.load(fh)
-    peak_mb = max(peak_mb, pfd_peak_mb)
-    dz = None
-    if pfd["dz_monotonic"]:
-        dz = (min(pfd["dz_up_ps"], pfd["dz_dn_ps"]), max(pfd["dz_up_ps"], pfd["dz_dn_ps"]))
-    else:
-        print("loop bench: the pfd's pulses are not monotonic in the phase error (%s): it has no "
-              "dead zone, and dz_margin_ps is not measured" % pfd["dz_reason"], file=sys.stderr)
-
-    # placements: the lock or settling run from start_ps, the step run from lock
-    start_ps = START_PS if args.start is None else start_value(args.start, dz[1] if dz else None)
-    common = dict(band=band, gm=gm, hold=1, vhold=hold_v)
-    ref_ns, release_ns = place("lock", start_ps, d_ref, t_div)
-    print(f"start_target_ps = {start_ps:.1f}")
-    t_lock, settle = (T_START_US, START_SETTLE_US) if mode == "start" else (T_LOCK_US, SETTLE_US)
-    lock_params = dict(common, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9, tstop=t_lock * 1e-6)
-    releases = {"lock": release_ns * 1e-9, "settle": release_ns * 1e-9}
-    jobs = {} if mode == "two" else {"lock": lock_params}
-    if with_step:
-        ref_ns, release_ns = place("step", 0.0, d_ref, t_div)
-        if c.name not in T_PRE_STEP_US:
-            fail(f"no step time for corner {c.name} (T_PRE_STEP_US names {', '.join(T_PRE_STEP_US)})")
-        t_s, t_switch = step_time(release_ns * 1e-9 + T_PRE_STEP_US[c.name] * 1e-6, ref_ns * 1e-9)
-        jobs["step"] = dict(common, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9, tstp=t_switch,
-                            dtref=STEP_PS * 1e-12, tstop=t_s + T_STEP_US * 1e-6 + 2e-9)
-        releases["step"] = release_ns * 1e-9
-    if mode == "two":
-        wave = ring_waveform(c, band, hold_v)
-    sys.stdout.flush()
-
-    # the long runs, one process each; the settling run once the model's ring is fitted
-    procs = {}
+    procs, runs, releases = {}, {}, {}
 
     def launch(name, params):
         folder = os.path.join(c.dir, name)
         if os.path.exists(os.path.join(folder, "run.json")):
             os.remove(os.path.join(folder, "run.json"))
+        print(f"{name}_launch_min = {(time.time() - t_bench) / 60:.1f}")
+        sys.stdout.flush()
         procs[name] = fork.Process(target=run_job, args=(c, folder, name, params))
         procs[name].start()
-    for name, params in jobs.items():
-        launch(name, params)
+
+    # the whole transistor lock from the preset: the reference where it falls
+    common = dict(band=band, gm=gm)
+    if mode == "whole":
+        releases["lock"] = PRESET_NS * 1e-9
+        launch("lock", dict(common, tpre=releases["lock"], tstop=T_WHOLE_US * 1e-6))
+
+    # the step run, and the --start run, from vctrl held at N * fref
+    if mode != "whole":
+        hold_v = find_hold(c, band, seen[band])
+        print(f"hold_vctrl_v = {hold_v:.4f}")
+        d_ref, t_div = timing(c, band, hold_v, gm)
+        held = dict(common, hold=1, vhold=hold_v)
+    if mode == "start":
+        pfd, dz = dead_zones(pfd_proc, pfd_pick)
+        start_ps = start_value(args.start, dz[1] if dz else None)
+        print(f"start_target_ps = {start_ps:.1f}")
+        ref_ns, release_ns = place("lock", start_ps, d_ref, t_div)
+        releases["lock"] = release_ns * 1e-9
+        launch("lock", dict(held, tref=ref_ns * 1e-9, tpre=release_ns * 1e-9,
+                            tstop=T_START_US * 1e-6))
     if mode == "two":
+        ref_ns, release_ns = place("step", 0.0, d_ref, t_div)
+        releases["step"] = release_ns * 1e-9
+        t_s, t_switch = step_time(releases["step"] + T_PRE_STEP_US[c.name] * 1e-6, ref_ns * 1e-9)
+        launch("step", dict(held, tref=ref_ns * 1e-9, tpre=releases["step"], tstp=t_switch,
+                            dtref=STEP_PS * 1e-12, tstop=t_s + T_STEP_US * 1e-6 + 2e-9))
+
+        # the settling run from the preset, once the model's ring is fitted
+        wave = ring_waveform(c, band, hold_v)
         wait_for(ring_pick, model, "the model's block measurement")
         with open(ring_pick, "rb") as fh:
             ring, dv = pickle.load(fh)
-        launch("settle", dict(lock_params, deck="settle",
-                              **settle_params(ring, dv, band, wave, t_div)))
-        sys.stdout.flush()
-    runs = {}
+        releases["settle"] = PRESET_NS * 1e-9
+        print(f"settle_run_us = {T_SETTLE_US[c.name]:g}")
+        launch("settle", dict(common, deck="settle", tpre=releases["settle"],
+                              tstop=T_SETTLE_US[c.name] * 1e-6,
+                              **settle_params(ring, dv, band, wave)))
+
+    peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    if mode != "start":
+        pfd, dz = dead_zones(pfd_proc, pfd_pick)
+    peak_mb = max(peak_mb, pfd["peak_mb"])
     for name, p in procs.items():
         p.join()
         done = os.path.join(c.dir, name, "run.json")
@@ -793,10 +828,22 @@ def main():
         print(f"{name}_run_min = {runs[name]['minutes']:.1f}")
         peak_mb = max(peak_mb, runs[name]["peak_mb"])
 
-    if mode != "two":
-        measure_lock(c, read(os.path.join(c.dir, "lock", "lock.dat")), releases["lock"],
-                     t_lock * 1e-6, dz, settle * 1e-6)
-    if with_step:
+    # figures
+    lk = None
+    if mode == "whole":
+        t_end = T_WHOLE_US * 1e-6
+        w = read(os.path.join(c.dir, "lock", "lock.dat"))
+        lk = measure_preset_run(c, w, releases["lock"], t_end, SETTLE_US * 1e-6)
+        print_inlock(inlock_figures(c, w, releases["lock"], t_end - SETTLE_US * 1e-6, t_end, dz),
+                     dz, locked=lk["locked"])
+    if mode == "start":
+        t_end = T_START_US * 1e-6
+        w = read(os.path.join(c.dir, "lock", "lock.dat"))
+        lk = lock_figures(c, w, releases["lock"], t_end, START_SETTLE_US * 1e-6)
+        print_lock(lk, releases["lock"], t_end)
+        print_inlock(inlock_figures(c, w, releases["lock"], t_end - START_SETTLE_US * 1e-6,
+                                    t_end, dz), dz, locked=lk["locked"])
+    if mode == "two":
         model.join()
         if model.exitcode != 0 or not os.path.exists(pick):
             fail(f"the model's step failed (exit {model.exitcode}; its reason above)")
@@ -804,20 +851,39 @@ def main():
             response_model = pickle.load(fh)
         w_step = read(os.path.join(c.dir, "step", "step.dat"))
         in_lock = measure_step(c, w_step, releases["step"], t_s, response_model)
-    if mode == "two":
-        two_runs(c, w_step, releases["step"], t_s, in_lock,
-                 read(os.path.join(c.dir, "settle", "settle.dat")), releases["settle"],
-                 t_lock * 1e-6, settle * 1e-6, dz)
+        lk = two_runs(c, w_step, releases["step"], t_s, in_lock,
+                      read(os.path.join(c.dir, "settle", "settle.dat")), releases["settle"],
+                      T_SETTLE_US[c.name] * 1e-6, SETTLE_US * 1e-6, dz)
     print(f"run_min = {(time.time() - t_bench) / 60:.1f}")
     print(f"loop_peak_mb = {peak_mb:.0f}")
+    if mode != "start" and not lk["locked"]:
+        fail(f"the {'settling' if mode == 'two' else 'lock'} run from the preset did not lock: "
+             f"{lk['reason']}")
+
+
+def dead_zones(proc, pick):
+    """The pfd's dead zones (small, large) in ps from pfd_job, or None when its pulses are not
+    monotonic in the phase error; with the pfd's figures (and its peak RSS, peak_mb)."""
+    proc.join()
+    if proc.exitcode != 0 or not os.path.exists(pick):
+        fail(f"the pfd's dead-zone runs failed (exit {proc.exitcode}; the reason above)")
+    with open(pick, "rb") as fh:
+        pfd, peak_mb = pickle.load(fh)
+    pfd["peak_mb"] = peak_mb
+    if not pfd["dz_monotonic"]:
+        print("loop bench: the pfd's pulses are not monotonic in the phase error (%s): it has no "
+              "dead zone, and dz_margin_ps is not measured" % pfd["dz_reason"], file=sys.stderr)
+        return pfd, None
+    return pfd, (min(pfd["dz_up_ps"], pfd["dz_dn_ps"]), max(pfd["dz_up_ps"], pfd["dz_dn_ps"]))
 
 
 def two_runs(c, w_step, release_step, t_s, in_lock, w_settle, release, t_end, window, dz):
     """The figures of the two runs that stand in for the whole transistor lock: the transistor
     run started in lock (its ten reference cycles after the step, and its helper pulses, power
-    and residual in lock) and the settling run (the lock rule). lock_us is printed only when
-    the settling run locks and the ten cycles show N ring cycles each and a correction of the
-    step's sign."""
+    and residual in lock) and the settling run from the preset (the lock rule and the
+    acquisition). lock_us is printed only when the settling run locks and the ten cycles show
+    N ring cycles each and a correction of the step's sign. Returns the settling run's lock
+    dict."""
     counts, correction = ten_cycles(c, w_step, release_step, t_s)
     ten_ok = all(k == N for k in counts) and correction * STEP_PS > 0
     print(f"ten_count_min = {min(counts)}")
@@ -831,11 +897,10 @@ def two_runs(c, w_step, release_step, t_s, in_lock, w_settle, release, t_end, wi
     f["helper"] = f["helper_all"]
     print_inlock(f, dz, locked=in_lock)
 
-    lk = lock_figures(c, w_settle, release, t_end, window)
-    print_lock(lk, t_end, judged=ten_ok)
+    lk = measure_preset_run(c, w_settle, release, t_end, window, judged=ten_ok)
     print_inlock(inlock_figures(c, w_settle, release, t_end - window, t_end, None), None,
                  prefix="settle_")
-    print(f"vctrl_lock_v = {w_settle['v(xdut.vctrl)'][w_settle['time'] > t_end - window].mean():.4f}")
+    return lk
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------------------
 # plot_lock.py  lock transient and phase step plot
 # ------------------------------------------------------------------------------------------
-"""Draws doc/plots/lock.png from a loop bench folder (build/loop/spec/loop_whole/CORNER): vctrl and
-the output phase error of the lock run (lock.csv, vctrl.csv), the final window shaded, and the
-step run's response beside the model's (step.csv, when the bench compared them). The PNG is
-generated; its title names the run.
+"""Draws doc/plots/lock.png from a loop bench folder (build/.../spec/loop/CORNER, or loop_whole):
+vctrl and the output phase error of the run from the preset (the settling run, or the whole
+transistor lock; lock.csv, vctrl.csv), the final window shaded, and the transistor run's
+response to the reference step beside the model's (step.csv, when the bench compared them). The
+PNG is generated; its title names the run.
 
 Usage: python3 bench/plot_lock.py RUN_FOLDER PNG
 """
@@ -46,12 +47,13 @@ top.set_ylabel("vctrl (V)")
 middle.plot(edges[:, 0], np.clip(edges[:, 1], -400, 400), lw=0.6)
 for level in (loop.LOCK_PS, -loop.LOCK_PS):
     middle.axhline(level, color="k", lw=0.5, ls="--")
+t_end = vctrl[-1, 0]
 for ax in (top, middle):
-    ax.axvspan(loop.T_LOCK_US - loop.SETTLE_US, loop.T_LOCK_US, color="0.9", zorder=0)
+    ax.axvspan(t_end - loop.SETTLE_US, t_end, color="0.9", zorder=0)
     ax.grid(alpha=0.3)
 middle.set_ylabel("output phase error (ps)")
 middle.set_xlabel("time (us), final window shaded")
-middle.set_xlim(0, loop.T_LOCK_US)
+middle.set_xlim(0, t_end)
 
 # step run
 if step is not None:
@@ -63,7 +65,9 @@ if step is not None:
     bottom.legend(fontsize=8, loc="lower right")
     bottom.grid(alpha=0.3)
 
-fig.suptitle(f"tusring transistor loop, N = {loop.N}, {corner}\n"
+run = {"loop": "settling run from the preset (behavioural ring and divider)",
+       "loop_whole": "whole transistor loop from the preset"}.get(bench, bench)
+fig.suptitle(f"tusring {run}, N = {loop.N}, {corner}\n"
              f"signoff sim signoff/tusring.toml {bench} --corner {corner}, {day}", fontsize=9)
 fig.tight_layout()
 fig.savefig(png)

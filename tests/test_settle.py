@@ -153,10 +153,13 @@ def fitted_ring():
     return {"pb": pb, "steps": steps}
 
 
-def params(t_div=32.3576e-9, dpath=402.5e-12):
+def params(dpath=402.5e-12):
+    """settle_params' parameters and what it printed."""
     loop.N = N
-    with contextlib.redirect_stdout(io.StringIO()):
-        return loop.settle_params(fitted_ring(), {"dpath": dpath}, 4, {}, t_div)
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        p = loop.settle_params(fitted_ring(), {"dpath": dpath}, 4, {})
+    return p, out.getvalue()
 
 
 def deck_period(p, v):
@@ -166,25 +169,26 @@ def deck_period(p, v):
 
 
 def test_deck_period_is_the_fit():
-    p, ring = params(), fitted_ring()
+    (p, _), ring = params(), fitted_ring()
     for v in (0.3, 0.42, 0.55, 0.9):
         close(f"period at {v} V", deck_period(p, v), ring["pb"][4] + float(mb.pv(v, ring["steps"])), 1e-9)
 
 
-def test_hold_at_n_fref():
-    p = params()
-    close("frequency at the hold", 1e12 / deck_period(p, p["vhold"]), N * FREF, 1.0)
+def test_n_fref_point_printed():
+    p, text = params()
+    line = [x for x in text.splitlines() if x.startswith("settle_nfref_vctrl_v = ")]
+    if len(line) != 1:
+        raise AssertionError(f"settle_nfref_vctrl_v printed {len(line)} times")
+    v = float(line[0].split("=")[1])
+    close("frequency at the printed point", 1e12 / deck_period(p, v), N * FREF, 5e5)
 
 
-def test_divider_edge_at_t_div():
-    for t_div, dpath in ((32.3576e-9, 402.5e-12), (23.4846e-9, 380.0e-12), (10.01e-9, 0.9e-9)):
-        p = params(t_div, dpath)
-        ring_phase = N * FREF * (t_div - dpath) + p["th0"]
-        close("counted crossing", ring_phase - round(ring_phase), 0.0, 1e-9)
-        div_phase = FREF * t_div + (p["th0"] - p["cnt0"] - N * FREF * dpath) / N
-        close("divclk edge", div_phase - round(div_phase), 0.0, 1e-9)
-        if not (0 <= p["th0"] < 1 and 0 <= p["cnt0"] < N):
-            raise AssertionError(f"th0 {p['th0']}, cnt0 {p['cnt0']} out of range")
+def test_free_start_and_path_delay():
+    for dpath in (402.5e-12, 0.9e-9):
+        p, _ = params(dpath)
+        if p["th0"] != 0 or p["cnt0"] != 0 or p["dpath"] != dpath or "vhold" in p:
+            raise AssertionError(f"th0 {p['th0']}, cnt0 {p['cnt0']}, dpath {p['dpath']}, "
+                                 f"hold {p.get('vhold')}: the settling run must start free")
 
 
 def test_band_without_target():
@@ -192,4 +196,45 @@ def test_band_without_target():
     ring = fitted_ring()
     ring["pb"] = ring["pb"] + 200
     with contextlib.redirect_stdout(io.StringIO()):
-        fails("no band at N fref", loop.settle_params, ring, {"dpath": 4e-10}, 4, {}, 3e-8)
+        fails("no band at N fref", loop.settle_params, ring, {"dpath": 4e-10}, 4, {})
+
+
+# ---- the acquisition from the preset -------------------------------------------------------
+
+RELEASE = 20e-9
+T_END   = 1.5e-6
+WINDOW  = 0.3e-6
+
+
+def preset_run(ppm=-15000.0, v_release=0.47, v_lock=0.53, tau=0.05e-6):
+    """Output edges at (1 + ppm) N fref up to the release; vctrl steady before it and moving
+    to v_lock with time constant tau after it."""
+    t = np.arange(0.0, T_END, 1e-9)
+    vctrl = np.where(t < RELEASE, v_release,
+                     v_lock + (v_release - v_lock) * np.exp(-(t - RELEASE) / tau))
+    edges = np.arange(2e-9, RELEASE + 1e-12, PERIOD / (1 + ppm * 1e-6))
+    return t, vctrl, edges
+
+
+def acq(*args):
+    loop.N = N
+    return loop.acquisition(*args, RELEASE, T_END, WINDOW, PERIOD)
+
+
+def test_acquisition_known_answer():
+    for ppm, v0, v1 in ((-15000.0, 0.47, 0.53), (8000.0, 0.60, 0.52)):
+        travel, got = acq(*preset_run(ppm, v0, v1))
+        close("start ppm", got, ppm, 1.0)
+        close("travel", travel, (v1 - v0) * 1e3, 0.01)
+
+
+def test_acquisition_missing_input():
+    t, v, e = preset_run()
+    for name, args in (("no edges before the release", (t, v, e[e < 5e-9])),
+                       ("a run that stops early", (t[t < 1e-6], v[t < 1e-6], e)),
+                       ("unequal lengths", (t, v[:-5], e))):
+        try:
+            acq(*args)
+        except ValueError:
+            continue
+        raise AssertionError(f"{name}: acquisition did not raise")
