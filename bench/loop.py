@@ -107,6 +107,10 @@ ACQ_FIT_NS      = 10.0              # ring frequency at the release: output edge
 # 0.97 / 1.05 / 0.71 us), the final window and 0.2 us of margin
 T_SETTLE_US     = {"typ": 1.5, "slow_hot": 1.6, "fast_cold": 1.25}
 T_WHOLE_US      = 2.4               # --whole: the transistor lock from the preset
+# The settling run's ring is a phase integrator, so its step only samples the transistor
+# blocks' 3.2 GHz inputs. 16 points a cycle in place of 25 (60 ns from the preset, typ): vctrl
+# within 0.07 mV, output edges a steady 1.3 to 1.8 ps later, in half the time.
+SETTLE_POINTS   = 16
 
 # --start runs: vctrl held at N * fref, from up to one ring period away
 T_START_US      = 0.8
@@ -430,9 +434,9 @@ def pfd_job(folder, pick):
 
 
 def model_job(folder, pick, band, gm, ring_pick):
-    """Child process: bench/model.py's block measurement at this corner in folder, then the
-    model's step (model_step); the response and its figures pickled to pick. The ring's fit
-    and the divider's delays go to ring_pick as soon as they are made."""
+    """Child process: bench/model.py's block measurement at this corner in folder, two runs at
+    a time, then the model's step (model_step); the response and its figures pickled to pick.
+    The ring's fit and the divider's delays go to ring_pick as soon as they are made."""
     import model as mdl
     os.environ["SIGNOFF_DIR"] = folder
     t0 = time.time()
@@ -441,7 +445,8 @@ def model_job(folder, pick, band, gm, ring_pick):
         with open(ring_pick + ".part", "wb") as fh:
             pickle.dump((ring, dv), fh)
         os.replace(ring_pick + ".part", ring_pick)
-    blk = mdl.measure(folder, on_ring=on_ring)
+    # two at once: the settling run waits for the ring's fit
+    blk = mdl.measure(folder, jobs=2, on_ring=on_ring)
     tau, r, figures = model_step(folder, blk, band, gm, MODEL_SETTLE_US * 1e-6)
     figures["minutes"] = (time.time() - t0) / 60
     figures["peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
@@ -812,6 +817,7 @@ def main():
         print(f"settle_run_us = {T_SETTLE_US[c.name]:g}")
         launch("settle", dict(common, deck="settle", tpre=releases["settle"],
                               tstop=T_SETTLE_US[c.name] * 1e-6,
+                              tstep=1 / (N * FREF) / SETTLE_POINTS,
                               **settle_params(ring, dv, band, wave)))
 
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024

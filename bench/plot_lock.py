@@ -44,14 +44,15 @@ top = fig.add_subplot(rows, 1, 1)
 middle = fig.add_subplot(rows, 1, 2, sharex=top)
 top.plot(vctrl[:, 0], vctrl[:, 1], lw=0.8)
 top.set_ylabel("vctrl (V)")
-middle.plot(edges[:, 0], np.clip(edges[:, 1], -400, 400), lw=0.6)
+middle.plot(edges[:, 0], np.clip(edges[:, 1], -60, 60), lw=0.6)
+middle.set_ylim(-65, 65)
 for level in (loop.LOCK_PS, -loop.LOCK_PS):
     middle.axhline(level, color="k", lw=0.5, ls="--")
 t_end = vctrl[-1, 0]
 for ax in (top, middle):
     ax.axvspan(t_end - loop.SETTLE_US, t_end, color="0.9", zorder=0)
     ax.grid(alpha=0.3)
-middle.set_ylabel("output phase error (ps)")
+middle.set_ylabel("output phase error (ps),\nclipped at 60")
 middle.set_xlabel("time (us), final window shaded")
 middle.set_xlim(0, t_end)
 
