@@ -43,8 +43,10 @@ XRFM fs pm vss rppd w=1u l=36.5u b=0 ; ~9.5 kohm: with the follower's ~0.9 kohm,
 XRPA vdd pm vss rppd w=1u l=320u b=0 ; ~83 kohm top of the divider: 0.24 vdd open-circuit, 20 kohm Thevenin with XRPB
 XRPB pm pf vss rppd w=1u l=101u b=0 ; ~26 kohm bottom, to the foot switch: the divider draws only in preset. pm: 0.471 / 0.538 / 0.433 V (same operating point)
 XSPF pf preset vss vss sg13_hv_nmos w=4u l=0.45u ; foot switch: follower's sink and the divider off when preset is low (~60 uA through it)
-XSPV vctrl preset pm vss sg13_hv_nmos w=8u l=0.45u ; preset transmission gate, NMOS half
-XSPP vctrl presb pm vdd sg13_hv_pmos w=16u l=0.45u ; PMOS half: keeps the gate low-ohmic over the whole vctrl range it may be pulled to
+* The preset gate is small because its channel charge lands on C2 when preset falls: at 8u/16u
+* it dropped vctrl by 5 mV at the release (design note "Loop: the release kicks vctrl").
+XSPV vctrl preset pm vss sg13_hv_nmos w=1u l=0.45u ; preset transmission gate, NMOS half: 1u leaves about 1 fC, 0.5 mV on C2
+XSPP vctrl presb pm vdd sg13_hv_pmos w=4u l=0.45u ; PMOS half: pulls vctrl down from the top of its range; 4u, so its overlap charge as presb rises offsets the NMOS half's channel charge
 XIPP presb preset vdd vdd sg13_hv_pmos w=1u l=0.45u ; preset inverse
 XIPN presb preset vss vss sg13_hv_nmos w=0.5u l=0.45u ; preset inverse
 * ---- estimated wire capacitance ----
