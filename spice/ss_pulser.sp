@@ -95,6 +95,13 @@ XPS2 ps2 pnb2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XPS0
 XPC0 ps0 pn0 vcp vdd sg13_hv_pmos w=1u l=0.45u ; clamp to vcp when idle (weaker than the pulse switch)
 XPC1 ps1 pn1 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
 XPC2 ps2 pn2 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
+* Each PMOS segment's drain node is held at vcp while idle. Left floating it kept what the
+* last pulse left (about 1.47 V at typ), or what leakage left after a long time with en low
+* (0 V in the loop bench), so the first pulse after en rose took about 4 fC from vctrl as its
+* drain switch closed.
+XPK0 pdr0 pn0 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; drain clamp, off before the drain switch closes (pn leads pnb); smallest device: a few fF within the idle 8 ns
+XPK1 pdr1 pn1 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; as XPK0
+XPK2 pdr2 pn2 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; as XPK0
 * clamp levels: a divider of vdd, ~10 uA
 XRC1 vdd vcp vss rppd w=0.5u l=115u b=0 ; ~60 kohm
 XRC2 vcp vcn vss rppd w=0.5u l=115u b=0 ; ~60 kohm
