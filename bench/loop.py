@@ -600,6 +600,23 @@ def measure_lock(c, w, release, t_end, dz, window):
     print(f"vctrl_lock_v = {w['v(xdut.vctrl)'][w['time'] > t_end - window].mean():.4f}")
 
 
+def release_kick(t, v, release, window=5e-9):
+    """vctrl's largest excursion from its value at the release over the window after it (V,
+    either sign). Raises ValueError on unequal, unsorted or non-finite input, or on a waveform
+    that does not span the release and the whole window."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError(f"time and vctrl hold {t.size} and {v.size} points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise ValueError("the waveform is not finite or its time does not rise")
+    if t[0] > release or t[-1] < release + window:
+        raise ValueError(f"the waveform spans {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns, not the "
+                         f"release at {release * 1e9:.3f} ns and {window * 1e9:g} ns after it")
+    inside = (t > release) & (t < release + window)
+    seg = np.concatenate([np.interp([release, release + window], t, v), v[inside]])
+    return float(np.abs(seg - seg[0]).max())
+
+
 def ten_cycles(c, w, release, t_s):
     """From the transistor run started in lock: ring cycles (output edges) in each of the
     TEN_CYCLES reference cycles after the step (divclk edge to divclk edge), and the output
@@ -830,6 +847,7 @@ def two_runs(c, w_step, release_step, t_s, in_lock, w_settle, release, t_end, wi
     f = inlock_figures(c, w_step, release_step, t_s - PRE_STEP_US * 1e-6, t_s, dz)
     f["helper"] = f["helper_all"]
     print_inlock(f, dz, locked=in_lock)
+    print(f"release_kick_mv = {release_kick(w_step['time'], w_step['v(xdut.vctrl)'], release_step) * 1e3:.3f}")
 
     lk = lock_figures(c, w_settle, release, t_end, window)
     print_lock(lk, t_end, judged=ten_ok)
