@@ -57,7 +57,7 @@ xdut vdd dvdd 0 ref ckoutp ckoutn bd3 bd2 bd1 bd0 ns1 ns0 gmc2 gmc1 gmc0
 * ---- hold of vctrl and C1's node, open from the preset gate's release ------------------
 * The hold lets go as the IP's own shifted preset (presh) starts to fall, not at tpre. While
 * preset is high the preset gate pulls vctrl toward its preset level, 26 mV above vhold at typ
-* and 88 mV below it at slow_hot, and lvl_up opens the gate about 1.2 ns after tpre (typ): a
+* and 87 mV below it at slow_hot, and lvl_up opens the gate about 1.1 ns after tpre (typ): a
 * hold that opened at tpre let vctrl run toward that level in between. Opening at 0.9 vdd on
 * presh leaves the gate's own charge on C2 and the enables' edges as they are.
 Bhc holdc 0 V = {hold} * v(xdut.presh)
