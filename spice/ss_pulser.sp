@@ -95,19 +95,21 @@ XPS2 ps2 pnb2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XPS0
 XPC0 ps0 pn0 vcp vdd sg13_hv_pmos w=1u l=0.45u ; clamp to vcp when idle (weaker than the pulse switch)
 XPC1 ps1 pn1 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
 XPC2 ps2 pn2 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
-* Each PMOS segment's drain node is held at vcp while idle. Left floating it kept what the
-* last pulse left (about 1.47 V at typ), or what leakage left after a long time with en low
+* Each PMOS segment's drain node is held at vck (3/4 vdd) while idle. Left floating it kept
+* what the last pulse left (about 0.82 vdd), or what leakage left after a long time with en low
 * (0 V in the loop bench), so the first pulse after en rose took about 4 fC from vctrl as its
-* drain switch closed.
-XPK0 pdr0 pn0 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; drain clamp, off before the drain switch closes (pn leads pnb); smallest device: a few fF within the idle 8 ns
-XPK1 pdr1 pn1 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; as XPK0
-XPK2 pdr2 pn2 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; as XPK0
+* drain switch closed. At vcp (2/3 vdd) every pulse moved by -0.4 fC, at 5/6 vdd by +0.4 fC.
+XPK0 pdr0 pn0 vck vdd sg13_hv_pmos w=0.5u l=0.45u ; drain clamp, off before the drain switch closes (pn leads pnb); smallest device: a few fF within the idle 8 ns
+XPK1 pdr1 pn1 vck vdd sg13_hv_pmos w=0.5u l=0.45u ; as XPK0
+XPK2 pdr2 pn2 vck vdd sg13_hv_pmos w=0.5u l=0.45u ; as XPK0
 * clamp levels: a divider of vdd, ~10 uA
-XRC1 vdd vcp vss rppd w=0.5u l=115u b=0 ; ~60 kohm
+XRC1 vdd vck vss rppd w=0.5u l=86.25u b=0 ; ~45 kohm: vck at 3/4 vdd
+XRC0 vck vcp vss rppd w=0.5u l=28.75u b=0 ; ~15 kohm
 XRC2 vcp vcn vss rppd w=0.5u l=115u b=0 ; ~60 kohm
 XRC3 vcn vss vss rppd w=0.5u l=115u b=0 ; ~60 kohm
 XCCP vcp vss cap_cmim w=8u l=8u ; 96 fF: holds vcp while the clamps swap charge
 XCCN vcn vss cap_cmim w=8u l=8u ; 96 fF: holds vcn
+XCCK vck vss cap_cmim w=8u l=8u ; 96 fF: holds vck while the drain clamps take their charge
 * per bit k: pn_k = /(rsd | cmpe | /gm_k) and pnb_k = /pn_k drive both sides: pn_k closes the
 * NMOS pulse switch and opens the PMOS clamp, pnb_k closes the PMOS pulse switch and opens the
 * NMOS clamp. The NMOS side starts and stops as pn_k moves, the PMOS side one inverter later as
@@ -200,6 +202,7 @@ Cwd3 d3 vss 2f ; ~20 um
 Cwgp pgo vss 3f ; ~30 um to four gates
 Cwvn vcn vss 1f ; ~10 um
 Cwvp vcp vss 1f ; ~10 um
+Cwvk vck vss 1f ; ~10 um
 Cwio iout vss 5f ; ~50 um of Metal2 to the filter
 Cwrp ramp vss 2f ; ~20 um
 Cwvg vg1 vss 1f ; ~10 um
