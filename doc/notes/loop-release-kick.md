@@ -37,8 +37,9 @@ preset, en_ss and en_fll each a time of its own (typ, up to the release + 15 ns,
 
 Later runs of the same kind had the small preset gate and the hold on presh in place and saved
 the pulser's nodes: N3 (as A) and N2 (en_ss 20 ns before the release) at typ, K1 and K2 (the
-same with the pulser's drain clamps), FC1 and FC2 (fast_cold, as K1 and K2) and FC3 (fast_cold
-as FC2 without the clamps).
+same with drain clamps to vcp), FC1 and FC2 (fast_cold, as K1 and K2), FC3 (fast_cold as FC2
+without the clamps), V1 to V4 (typ and fast_cold, clamps to 5/6 vdd) and W2 and W4 (clamps to
+vck, en_ss 20 ns early).
 
 ## 2. Causes
 
@@ -82,16 +83,25 @@ A search keeps preset high for 8.4 to 13.6 µs, so it still ends settled. With t
 vctrl is then 149 mV (8u) or 191 mV (1u) below the preset level at typ, and the helper does the
 rest in either case.
 
-Each PMOS segment of `spice/ss_pulser.sp` gets a drain clamp (XPK0 to XPK2, 0.5u) to vcp,
-gated by pn_k, so that pdr_k starts every pulse from the same level. pn_k rises before pnb_k
-falls, so the clamp is open before the drain switch closes. With the clamp the first pulse
-matches a pulse in steady state (+0.28 mV at 5 ns against +0.19 mV with en_ss raised 20 ns
-early, typ). Each pulse now starts from vcp rather than from where the last one left the node,
-so the pulse's own charge in steady state moved too. With en_ss raised 20 ns early, the first
-pulse after the release read +0.19 mV at 5 ns against +0.40 mV without the clamp at typ (runs K2,
-N2), and -0.52 against -0.27 mV at fast_cold (runs FC2, FC3): about -0.4 to -0.5 fC a pulse.
-At about 0.19 fC a picosecond (typ, gm code 1) that moves the loop's lock phase by 2 to 3 ps.
-No lock run long enough to show it was made here.
+Each PMOS segment of `spice/ss_pulser.sp` gets a drain clamp (XPK0 to XPK2, 0.5u), gated by
+pn_k, so that pdr_k starts every pulse from the same level. pn_k rises before pnb_k falls, so
+the clamp is open before the drain switch closes. The level sets the charge of every pulse in
+steady state, and so the loop's lock phase (about 0.19 fC a picosecond at typ, gm code 1). The
+table compares the first pulse after the release with en_ss raised 20 ns early (a pulse in
+steady state), as vctrl less its value at the release 5 ns after it.
+
+| drain clamp           | typ (mV) | runs   | fast_cold (mV) | runs   |
+|-----------------------|----------|--------|----------------|--------|
+| none                  | +0.40    | N2     | -0.27          | FC3    |
+| vcp, 2/3 vdd          | +0.19    | K2     | -0.52          | FC2    |
+| 5/6 vdd               | +0.60    | V2     | -0.10          | V4     |
+| vck, 3/4 vdd          | +0.40    | W2     | -0.31          | W4     |
+
+vcp moved every pulse by about -0.4 fC and 5/6 vdd by about +0.4 fC, so the clamp goes to a
+new tap vck at 3/4 vdd, between them (XRC1 split into 45 and 15 kohm, 96 fF on the tap). There
+a pulse in steady state carries what it carried without the clamp to within 0.04 mV (0.08 fC),
+so the lock phase stays where it was. With any level the first pulse after en_ss rose matched
+one in steady state to within 0.1 mV (K1 against K2, V1 against V2).
 
 The bench's hold now lets go as the IP's own shifted preset (presh) starts to fall, at 0.9 vdd,
 not at tpre (`bench/loop_top.sp`). Holding the start by `.ic` on vctrl and C1's node in place
@@ -109,21 +119,36 @@ which comes later than 3 ns.
 ## 4. Figures
 
 The table gives `release_kick_mv` from short runs up to the release + 10 ns, before (commit
-3314411, hold opening at tpre) and after (commit 837abbe, the three fixes).
+3314411, hold opening at tpre) and after (commit a990e5a, the three fixes).
 
-| corner    | before (mV) | after (mV) | after: part of the largest excursion                         |
-|-----------|-------------|------------|--------------------------------------------------------------|
-| typ       | 3.739       | 0.355      | the first pulse's correction, +0.34 mV at 4.2 ns             |
-| slow_hot  | 7.368       | 0.282      | the first pulse's start; its net +0.62 mV falls at 7 ns       |
-| fast_cold | 9.610       | 0.999      | a 0.2 ns spike at the first pulse's end, -0.47 mV net after  |
+| corner    | before (mV) | after (mV) | where the largest excursion after the fixes lies            |
+|-----------|-------------|------------|-------------------------------------------------------------|
+| typ       | 3.739       | 0.581      | the first correction, +0.58 mV at 4.18 ns                   |
+| slow_hot  | 7.368       | 0.282      | the first pulse's start, +0.28 mV at 4.05 ns                |
+| fast_cold | 9.610       | 0.751      | the end of the first pulse, -0.75 mV at 3.81 ns for 0.2 ns |
 
-At fast_cold the figure meets the 1 mV limit with no margin. It is set by the first correction
-and its edges, not by the release: with en_ss raised 20 ns early, so that the first pulse after
-the release is one in steady state, the largest excursion was 1.081 mV at 3.79 ns (run FC2),
-and 0.830 mV without the drain clamps (run FC3). The held sample at the first comparison was
-+5.0 mV, so the bench's start of error 0 is a few picoseconds from the pulser's own balance
-point at that corner, and the first correction moves the loop there.
+What is left is the sampler's first correction and its edges, not the release. At typ the held
+sample at the first comparison was +9.9 mV, which asks for about +0.4 mV. At fast_cold it was
++5.0 mV, yet the pulse in steady state (W4) also reads -0.31 mV at 5 ns. The bench's start of
+error 0 lies a few picoseconds from the pulser's own balance point there, and the first
+correction moves the loop toward it. At slow_hot the pulse's net correction (+0.80 mV at 7 ns)
+falls after the window.
 
-A run at typ up to the release + 100 ns (commit 837abbe) held the output phase error within
--0.56 to +0.23 ps of the first edge's, and divclk less clk_d at the ten comparisons read -0.4
-to -0.7 ps, falling to -0.2 ps.
+Runs at typ up to the release + 100 ns (commit 3314411) and + 200 ns (commit a990e5a) show
+the lock, as the output phase error from the first edge after the release and divclk less clk_d
+at the comparisons. The table gives the mean of the phase error over each window.
+
+| window after the release | before (ps) | after (ps) |
+|--------------------------|-------------|------------|
+| 0 to 20 ns               | +5.97       | -0.77      |
+| 20 to 40 ns              | +10.31      | -2.41      |
+| 40 to 60 ns              | +6.81       | -3.68      |
+| 60 to 80 ns              | +2.47       | -4.29      |
+| 80 to 100 ns             | -1.12       | -4.53      |
+| 80 to 200 ns             |             | -4.59      |
+
+Before the fixes the phase swung out to +11 ps and back through -2.5 ps, still moving at
+100 ns. After them it goes straight to the loop's own lock phase, divclk 4.7 ps ahead of clk_d,
+and from the 9th to the 20th comparison divclk less clk_d read -4.6 to -4.8 ps (output phase
+error -4.36 to -4.75 ps over 80 to 200 ns). The start of error 0 lies that far from the lock
+phase at typ, and the sampler's first corrections close it.
