@@ -30,12 +30,12 @@ locks. A settling run that does not lock prints its figures under unlocked_ name
 exits non-zero with the reason.
 
 --whole runs the whole transistor lock alone from the same preset start, T_WHOLE_US long (make
-loop, make corners). --start E runs it from vctrl and C1's node held until the release at the
-vctrl that puts the ring at N * fref in the band (secant steps of short runs from the band's
-point at the preset vctrl), with the reference placed so that the first comparison after the
-release meets the phase error E = dz, -dz (the larger dead zone), t, -t, 0.7t, -0.7t (ring
-periods) or a number in ps, T_START_US long and judged over its last START_SETTLE_US (make
-starts).
+loop, make corners). --start E runs it from vctrl and C1's node held, until the IP's own preset
+gate opens (bench/loop_top.sp), at the vctrl that puts the ring at N * fref in the band (secant
+steps of short runs from the band's point at the preset vctrl), with the reference placed so
+that the first comparison after the release meets the phase error E = dz, -dz (the larger dead
+zone), t, -t, 0.7t, -0.7t (ring periods) or a number in ps, T_START_US long and judged over its
+last START_SETTLE_US (make starts).
 
 Lock is judged over a run's last SETTLE_US by bench/lockmeas.py (at most MAX_PPM, no slip,
 every edge within LOCK_PS of the window's mean). The dead-zone margin is the least of
@@ -44,15 +44,15 @@ bench/pfd.py's runs of the pfd alone and the residual being clk_d to divclk at t
 Figures that rows judge in lock go under unlocked_ names when the run is not in lock.
 
 The step run starts in lock: vctrl and C1's node held at N * fref as for --start, and the
-reference placed for a phase error of 0. At the first reference edge at or after T_PRE_STEP_US
-from the release every reference edge comes STEP_PS later. slow_hot waits 0.3 us, because
-its phase still moved 6.4 ps in the 0.1 us before 0.2 us, and fast_cold 0.15 us. The output phase error, less
-its mean over the reference cycle before the step, is compared over T_STEP_US with the model's
-response to the same step (the model at the same N, band and gm code, stepped MODEL_SETTLE_US
-after its own lock moment or later, once its lock test passes). step_err_pct is the RMS
-difference in % of the step (compare_step); it is not printed when the phase error spans more
-than LOCK_PS over the PRE_STEP_US before the step, and that window gives the transistor run's
-power and residual.
+reference placed for a phase error of 0. release_kick_mv is vctrl's largest excursion from its
+value at the release over the 5 ns after it (release_kick). At the first reference edge at or
+after T_PRE_STEP_US from the release every reference edge comes STEP_PS later. The output
+phase error, less its mean over the reference cycle before the step, is compared over
+T_STEP_US with the model's response to the same step (the model at the same N, band and gm
+code, stepped MODEL_SETTLE_US after its own lock moment or later, once its lock test passes).
+step_err_pct is the RMS difference in % of the step (compare_step). It is not printed when the
+phase error spans more than LOCK_PS over the PRE_STEP_US before the step, and that window gives
+the transistor run's power and residual.
 
 Each run writes into its own sub-folder of $SIGNOFF_DIR. The bench writes lock.csv, vctrl.csv
 and step.csv for bench/plot_lock.py, and exits non-zero with the reason when a simulation fails
@@ -118,7 +118,9 @@ START_SETTLE_US = 0.4
 
 # step run
 STEP_PS         = 20.0
-T_PRE_STEP_US   = {"typ": 0.2, "slow_hot": 0.3, "fast_cold": 0.15}
+# With no kick at the release the phase holds within a few ps from the first comparisons on,
+# so every corner steps at 0.15 us (0.2 and 0.3 us at typ and slow_hot before).
+T_PRE_STEP_US   = {"typ": 0.15, "slow_hot": 0.15, "fast_cold": 0.15}
 PRE_STEP_US     = 0.1
 T_STEP_US       = 0.4
 MODEL_LOCK_US   = 5.0
@@ -919,7 +921,11 @@ def two_runs(c, w_step, release_step, t_s, in_lock, w_settle, release, t_end, wi
     f = inlock_figures(c, w_step, release_step, t_s - PRE_STEP_US * 1e-6, t_s, dz)
     f["helper"] = f["helper_all"]
     print_inlock(f, dz, locked=in_lock)
-    print(f"release_kick_mv = {release_kick(w_step['time'], w_step['v(xdut.vctrl)'], release_step) * 1e3:.3f}")
+    try:
+        kick = release_kick(w_step["time"], w_step["v(xdut.vctrl)"], release_step)
+    except ValueError as e:
+        fail(f"release kick: {e}")
+    print(f"release_kick_mv = {kick * 1e3:.3f}")
 
     lk = measure_preset_run(c, w_settle, release, t_end, window, judged=ten_ok)
     print_inlock(inlock_figures(c, w_settle, release, t_end - window, t_end, None), None,
