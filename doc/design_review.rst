@@ -40,6 +40,10 @@ The reviews held so far are listed in the table below.
      - The six-slice varactor on a bias ladder, the replica preset, real dummy taps, pulser
        drain switches and the fitted model with the logic
      - G1 to G8
+   * - Review of the third cut
+     - The specification's two runs in the loop bench, the measurements' tests and the faults
+       in circuits
+     - H1 to H4
 
 The lesser remarks that a review listed below its findings are not rows of this document.
 
@@ -47,7 +51,7 @@ The lesser remarks that a review listed below its findings are not rows of this 
 ======================
 
 A finding is graded as its review graded it where the review did so. R1 to R8 passed that
-review's bar for serious faults, and G1 to G8 carry their own grade. The other findings are
+review's bar for serious faults, and G1 to G8 and H1 to H4 carry their own grade. The other findings are
 graded here by their effect. A finding is serious when a row of the specification can fail or
 be judged wrongly because of it, or when a device leaves the PDK's limits. It is minor when a
 margin, a budget or a test falls short while the rows still hold.
@@ -486,3 +490,36 @@ the CI run of commit acfdd39, unless a row names another run.
        unknown fails that port's check by name, and a port with no check fails. 213 checks,
        0 failures; a copy with the gm register left unreset failed ``reset.known_gm`` alone
        (logic bench, 2026-12-23).
+   * - H1
+     - The settling run and ``make corners`` start with vctrl and C1 held at the lock point,
+       10 ps from the helper's alignment, so ``lock_us`` reads 0.038 / 0.116 / 0.040 µs and
+       no helper pulse is needed.
+     - Serious
+     - The settling run from the IP's own preset path, as long as each corner's lock needs
+       plus the window; the start in lock only in the transistor run.
+     - Loop bench, ``tr_lock``, ``acq_travel_mv``, ``acq_start_ppm``; ``make corners``.
+     - H1_STATUS
+   * - H2
+     - At typ vctrl drops about 5 mV at the release of the run started in lock, against a
+       first correction of about 0.7 mV.
+     - Minor
+     - Find the source edge by edge, mend it in the circuit, and print ``release_kick_mv``,
+       at most 1 mV.
+     - Loop bench, ``release_kick_mv``.
+     - H2_STATUS
+   * - H3
+     - The loop and model benches run several processes on one of signoff's cores, and the CI
+       run needs 343 CPU minutes, more than 45 minutes on 8 cores can hold.
+     - Minor
+     - Fewer CPU minutes, and no more processes side by side in a bench than its own time
+       needs.
+     - The CI log's time and the benches' minutes.
+     - H3_STATUS
+   * - H4
+     - At slow_hot, N = 32, the loop locks at vctrl 0.655 V in band 0, where the varactor's
+       linear part ends, with no faster band left.
+     - Serious
+     - The range read on the linear part, and a finer band step.
+     - Tuning bench, ``range_high`` on the linear part.
+     - Open, not started. The settling run from the preset at slow_hot locked at vctrl
+       0.655 V in band 0 (loop bench, 2026-12-24).
