@@ -22,10 +22,13 @@ in a window of 3N input cycles is counted in input cycles (period x f_in, rounde
 differs from N by |counted - N| edges. A window holding fewer periods than it must counts N
 for each missing one, and an output excursion that crosses 20% or 80% of dvdd but not 50%
 (a glitch) counts one. miscounts is the sum over all runs; runs the number of copies counted.
+The counting runs at f_in take 25 time points an input cycle: against 50, no output edge of
+the N = 24 run at typ moved by more than 0.7 ps. The run at the bottom keeps 50 (13 ps), since
+the chain's edges are as fast there as at f_in.
 (The couplers of the second divider get .ic levels matching their settled charge for the
 set state, as a running divider has them, rather than the charge of a static state.)
 
-Path delay (`path_delay_ps`): one chain at 3.2 GHz in, N = 32, 200 points a cycle: from the
+Path delay (`path_delay_ps`): one chain at 3.2 GHz in, N = 32, 100 points a cycle: from the
 rising crossing of ckp over ckn to tspc out rising through dvdd/2, taken stage by stage
 (ckp/ckn -> q1 crossing -> q2 crossing -> lvl_shift out rising -> tspc out rising), so no
 input period is skipped or added.
@@ -55,6 +58,9 @@ F_DELAY_GHZ = 3.2                                              # path delay meas
 NSEL = {24: "00", 28: "01", 32: "10"}                          # nsel1 nsel0
 NSEL_FROM = {24: 32, 28: 24, 32: 28}                           # switched copy: start ratio
 SETTLE_EXTRA = 16                                              # input cycles beyond N
+PTS_COUNT = 25                                                 # time points an input cycle: counting
+PTS_BOTTOM = 50                                                # at the bottom (edges as fast as at the top)
+PTS_DELAY = 100                                                # and path delay
 
 
 def fail(msg):
@@ -240,7 +246,7 @@ def main():
         for k in range(8):
             deck += chain(k, ("sn0", "sn1")) + state_ic(k, sts[k])
         deck += ".control\ntran %.4g %.6g\nwrdata N%d.txt %s\n.endc\n.end\n" % (
-            1 / F_IN / 50, t_end + 0.3e-9, n, " ".join("v(out%d)" % k for k in range(8)))
+            1 / F_IN / PTS_COUNT, t_end + 0.3e-9, n, " ".join("v(out%d)" % k for k in range(8)))
         run("N%d" % n, deck)
         t, v = load("N%d" % n, 8, t_end + 0.3e-9)
         for k in range(8):
@@ -267,7 +273,7 @@ def main():
                      % (j, bit, j, bit, c_old[idx], t_sw, c_old[idx], t_sw + 50e-12, c_new[idx]))
         deck += chain(j, ("w%d0" % j, "w%d1" % j)) + state_ic(j, sts[3 + 2 * j])
     deck += ".control\ntran %.4g %.6g\nwrdata nsel.txt v(out0) v(out1) v(out2)\n.endc\n.end\n" % (
-        1 / F_IN / 50, tstop + 0.3e-9)
+        1 / F_IN / PTS_COUNT, tstop + 0.3e-9)
     run("nsel", deck)
     t, v = load("nsel", 3, tstop + 0.3e-9)
     for j, n in enumerate((24, 28, 32)):
@@ -286,7 +292,7 @@ def main():
     for j, n in enumerate((24, 28, 32)):
         deck += nsel_src("b%d" % j, NSEL[n]) + chain(j, ("b%d0" % j, "b%d1" % j)) + state_ic(j, sts[2 * j + 1])
     deck += ".control\ntran %.4g %.6g\nwrdata bottom.txt v(out0) v(out1) v(out2)\n.endc\n.end\n" % (
-        1 / fb / 50, t_end + 0.3e-9)
+        1 / fb / PTS_BOTTOM, t_end + 0.3e-9)
     run("bottom", deck)
     t, v = load("bottom", 3, t_end + 0.3e-9)
     for j, n in enumerate((24, 28, 32)):
@@ -319,7 +325,7 @@ def main():
              "meas tran itspc avg i(vdvt) from=%.6g to=%.6g\n"
              "echo \"PWR $&idiv $&ilsa $&ilsd $&itspc\"\n"
              "wrdata delay.txt v(ckp)-v(ckn) v(q1p0)-v(q1n0) v(q2p0)-v(q2n0) v(ck0) v(out0)\n"
-             ".endc\n.end\n") % ((1 / fd / 200, tstop) + (t_settle, tstop) * 4)
+             ".endc\n.end\n") % ((1 / fd / PTS_DELAY, tstop) + (t_settle, tstop) * 4)
     out = run("delay", deck)
     t, v = load("delay", 5, tstop)
     ring_x = crossings(t, v[:, 0], 0.0)
