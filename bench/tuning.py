@@ -15,11 +15,15 @@ import waves
 VCTRL = tuple(round(0.3 + 0.05 * i, 2) for i in range(25))   # 0.3 .. 1.5 V, 25 points a band
 DV_GRID = 0.05
 DVDD = 0.02         # half step on vdd for the supply pushing
-PROCS = 2           # ngspice processes side by side (the bench's share of the cores)
+PROCS = 1           # ngspice processes side by side (the bench's share of the cores)
+F_TOP_GHZ = {"typ": 4.3, "slow_hot": 3.6, "fast_cold": 5.3}   # band 0's top at the corner, with margin
+PTS = 50            # time points a cycle at the band's top
 START = 4e-9        # the grid's staircase: the kick settles in a few ns before the first level
-HOLD = 5e-9         # each level held 5 ns (>= 5 cycles in 4 ns at 1.4 GHz, band 15 at slow_hot) ...
-SKIP = 1e-9         # ... and measured after its first 1 ns
+SKIP = 0.5e-9       # each level measured after its first 0.5 ns ...
+CYCLES = 9          # ... over this many cycles at the band's top (5 at 0.56 of it)
 EDGE = 50e-12       # vctrl moves from level to level in 50 ps
+TAIL_HOLD = 5e-9    # the preset, after the grid: held 5 ns and measured after 1 ns, as the
+TAIL_SKIP = 1e-9    # varactor gates' bias (68 kohm) recovers from the 1 V fall for a few ns
 DV = 0.02           # half step for K_vco about the preset and the lock point
 TAP_F = 10e-15      # tap input per node
 TSTOP = 14e-9       # kick settles in a few ns; >= 19 cycles even at 1.4 GHz
@@ -106,7 +110,7 @@ def deck(runs, vdd, tag):
         lines.append("alter vdd dc=%.6f" % (vdd + dv))
         for k in range(4):
             lines.append("alter vb%d dc=%g" % (k, vdd * ((band >> k) & 1)))
-        tstep = 1.0 / (50 * f_top(band))
+        tstep = 1.0 / (PTS * f_top(band))
         lines.append("tran %.4g %g 0 %.4g" % (tstep, TSTOP, tstep))
         lines.append("wrdata %s_%02d.txt v(o1p)-v(o1n)" % (tag, i))
         lines.append("destroy all")
@@ -115,9 +119,17 @@ def deck(runs, vdd, tag):
 
 
 def f_top(band):
-    """Upper bound of band's frequency at any corner (typ top 4.1 GHz x 1.25 fast_cold,
-    plus margin); the bank adds about 6.7% of the least node capacitance per LSB."""
-    return 5.3e9 / (1 + 0.067 * band)
+    """Upper bound of band's frequency at the corner (F_TOP_GHZ, band 0 at 1.5 V plus about
+    5 %); the bank adds about 6.7% of the least node capacitance per LSB."""
+    corner = env("SIGNOFF_CORNER")
+    if corner not in F_TOP_GHZ:
+        fail("no ring top frequency for corner %r" % corner)
+    return F_TOP_GHZ[corner] * 1e9 / (1 + 0.067 * band)
+
+
+def hold(band):
+    """How long the staircase holds each level of band: SKIP, then CYCLES at its top."""
+    return SKIP + CYCLES / f_top(band)
 
 
 def simulate(runs, vdd, out, tag):
@@ -160,86 +172,91 @@ def simulate(runs, vdd, out, tag):
     return res
 
 
-def sweep_deck(bands, levels, vdd, tag):
-    """One transient a band: vctrl a staircase through levels, each held HOLD (the first one
-    START longer, for the start-up kick)."""
-    ring_vco = os.path.abspath("spice/ring_vco.sp")
-    pwl, t = [], 0.0
-    for i, vc in enumerate(levels):
+def staircase(levels, band, tail=()):
+    """[(t0, t1, tm)] of each level of band's staircase, levels then tail: reached at t0 (in
+    EDGE after the one before), held to t1 and measured from tm. The first level is held START
+    longer, for the start-up kick; each level of tail is held TAIL_HOLD and measured after
+    TAIL_SKIP."""
+    out, t = [], 0.0
+    for i in range(len(levels) + len(tail)):
         t0 = t + (EDGE if i else 0.0)
-        t = t0 + HOLD + (START if i == 0 else 0.0)
-        pwl += ["%.4g %.6f" % (t0, vc), "%.4g %.6f" % (t, vc)]
-    lines = [
-        "* %s bench (%s): ring_vco per band, vctrl a staircase of %d levels" % (BENCH, tag, len(levels)),
+        if i < len(levels):
+            t = t0 + hold(band) + (START if i == 0 else 0.0)
+            out.append((t0, t, t - hold(band) + SKIP))
+        else:
+            t = t0 + TAIL_HOLD
+            out.append((t0, t, t0 + TAIL_SKIP))
+    return out
+
+
+def sweep_deck(band, levels, vdd, tag, tail=()):
+    """One transient of band: vctrl a staircase through levels, then tail (staircase())."""
+    ring_vco = os.path.abspath("spice/ring_vco.sp")
+    steps = staircase(levels, band, tail)
+    pwl = []
+    for (t0, t1, _), vc in zip(steps, tuple(levels) + tuple(tail)):
+        pwl += ["%.6g %.6f" % (t0, vc), "%.6g %.6f" % (t1, vc)]
+    tstep = 1.0 / (PTS * f_top(band))
+    return "\n".join([
+        "* %s bench (%s): ring_vco, band %d, vctrl a staircase of %d levels"
+        % (BENCH, tag, band, len(steps)),
         '.include "%s"' % env("SIGNOFF_HEADER"),
         '.include "%s"' % env("SIGNOFF_NETLIST"),
         '.include "%s"' % ring_vco,
         "Vdd vdd 0 dc {vdd}",
         "Ibr vdd ib dc 300u",
         "Vc vctrl 0 pwl(%s)" % " ".join(pwl),
-    ] + ["Vb%d b%d 0 dc 0" % (k, k) for k in range(4)] + [
+    ] + ["Vb%d b%d 0 dc %g" % (k, k, vdd * ((band >> k) & 1)) for k in range(4)] + [
         "XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco",
     ] + ["Ct_%s %s 0 %g" % (n, n, TAP_F) for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")] + [
         ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
         ".control",
         "set wr_singlescale",
-    ]
-    for i, band in enumerate(bands):
-        for k in range(4):
-            lines.append("alter vb%d dc=%g" % (k, vdd * ((band >> k) & 1)))
-        tstep = 1.0 / (50 * f_top(band))
-        lines.append("tran %.4g %.4g 0 %.4g" % (tstep, t, tstep))
-        lines.append("wrdata %s_%02d.txt v(o1p)-v(o1n)" % (tag, i))
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        "tran %.4g %.6g 0 %.4g" % (tstep, steps[-1][1], tstep),
+        "wrdata %s.txt v(o1p)-v(o1n)" % tag,
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
-def sweep(bands, levels, vdd, out, tag):
-    """{(band, vctrl): (f, amp)} for every band and level, from staircase transients (bands
-    split over PROCS ngspice processes). Each level is measured over its last HOLD - SKIP:
-    at least 4 rising crossings, and the period over the first and the second half of them
-    must agree within 0.5%."""
-    chunks = [bands[k::PROCS] for k in range(PROCS)]
-    tags = [tag if k == 0 else "%s%s" % (tag, chr(ord("a") + k)) for k in range(PROCS)]
-    jobs = [(c, t) for c, t in zip(chunks, tags) if c]
-    for c, t in jobs:
-        for i in range(len(c)):
-            p = os.path.join(out, "%s_%02d.txt" % (t, i))
-            if os.path.exists(p):
-                os.remove(p)
+def sweep(bands, levels, vdd, out, tag, tail=()):
+    """{(band, vctrl): (f, amp)} for every band and level of levels and tail, from one
+    staircase transient a band (TAG_BB, PROCS ngspice processes at once; staircase()). Each
+    level needs at least 5 rising crossings where it is measured, and the period over the
+    first and the second half of them must agree within 0.5%."""
+    names = {band: "%s_%02d" % (tag, band) for band in bands}
+    for name in names.values():
+        p = os.path.join(out, name + ".txt")
+        if os.path.exists(p):
+            os.remove(p)
     with ThreadPoolExecutor(max_workers=PROCS) as ex:
-        futs = [ex.submit(spicerun.ngspice, BENCH, out, t, sweep_deck(c, levels, vdd, t))
-                for c, t in jobs]
+        futs = [ex.submit(spicerun.ngspice, BENCH, out, names[b],
+                          sweep_deck(b, levels, vdd, names[b], tail)) for b in bands]
         for fu in futs:
             fu.result()   # re-raises a failure (spicerun.fail's SystemExit) here
     res = {}
-    for c, t in jobs:
-        for i, band in enumerate(c):
-            p = os.path.join(out, "%s_%02d.txt" % (t, i))
-            try:
-                tt, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
-            except ValueError as e:
-                fail(str(e))
-            v = v[:, 0]
-            cr_all = waves.crossings(tt, v)
-            tend = 0.0
-            for k, vc in enumerate(levels):
-                t0 = tend + (EDGE if k else 0.0)
-                tend = t0 + HOLD + (START if k == 0 else 0.0)
-                cr = cr_all[(cr_all >= tend - HOLD + SKIP) & (cr_all <= tend)]
-                if len(cr) < 5:
-                    fail("band %d at vctrl %.3f V: %d rising crossings in its level, no steady "
-                         "oscillation" % (band, vc, len(cr)))
-                h = len(cr) // 2
-                period = (cr[-1] - cr[0]) / (len(cr) - 1)
-                p1 = (cr[h] - cr[0]) / h
-                p2 = (cr[-1] - cr[-1 - h]) / h
-                if abs(p2 - p1) / period > 0.005:
-                    fail("band %d at vctrl %.3f V not settled: period %.4g s then %.4g s"
-                         % (band, vc, p1, p2))
-                sel = (tt >= cr[0]) & (tt <= cr[-1])
-                res[(band, vc)] = (1.0 / period, (v[sel].max() - v[sel].min()) / 2)
+    for band in bands:
+        p = os.path.join(out, names[band] + ".txt")
+        try:
+            tt, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
+        except ValueError as e:
+            fail(str(e))
+        v = v[:, 0]
+        cr_all = waves.crossings(tt, v)
+        for (t0, tend, tm), vc in zip(staircase(levels, band, tail), tuple(levels) + tuple(tail)):
+            cr = cr_all[(cr_all >= tm) & (cr_all <= tend)]
+            if len(cr) < 5:
+                fail("band %d at vctrl %.3f V: %d rising crossings in its level, no steady "
+                     "oscillation" % (band, vc, len(cr)))
+            h = len(cr) // 2
+            period = (cr[-1] - cr[0]) / (len(cr) - 1)
+            p1 = (cr[h] - cr[0]) / h
+            p2 = (cr[-1] - cr[-1 - h]) / h
+            if abs(p2 - p1) / period > 0.005:
+                fail("band %d at vctrl %.3f V not settled: period %.4g s then %.4g s"
+                     % (band, vc, p1, p2))
+            sel = (tt >= cr[0]) & (tt <= cr[-1])
+            res[(band, vc)] = (1.0 / period, (v[sel].max() - v[sel].min()) / 2)
     return res
 
 
@@ -472,9 +489,9 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
 
-    # preset level, then every band on the grid
+    # preset level, then every band on the grid and at the preset
     vpre = round(preset_vctrl(BENCH, out), 6)
-    res = sweep(list(range(16)), VCTRL + (vpre,), vdd, out, "tune")
+    res = sweep(list(range(16)), VCTRL, vdd, out, "tune", tail=(vpre,))
     f = {k: v[0] for k, v in res.items()}
 
     # rows first

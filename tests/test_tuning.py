@@ -159,3 +159,33 @@ def test_garbled_input_raises():
     raises(lambda: tuning.kvco_spread([1.0e9]), "one slope")
     raises(lambda: tuning.kvco_spread([1.0e9, float("nan")]), "a slope not a number")
     raises(lambda: tuning.kvco_at(linear_curves(), 6, 0.9, 0.0), "a zero half step")
+
+
+# ---------------------------------------------------------------- the grid's staircase
+
+def test_staircase_levels():
+    saved = os.environ.get("SIGNOFF_CORNER")
+    try:
+        for corner in tuning.F_TOP_GHZ:
+            os.environ["SIGNOFF_CORNER"] = corner
+            for band in (0, 8, 15):
+                steps = tuning.staircase(tuning.VCTRL, band, tail=(0.5,))
+                assert len(steps) == len(tuning.VCTRL) + 1, "one entry a level"
+                end = 0.0
+                for i, (t0, t1, tm) in enumerate(steps):
+                    close(t0, end + (tuning.EDGE if i else 0.0), 1e-9, "level %d's start" % i)
+                    end = t1
+                for i, (t0, t1, tm) in enumerate(steps[:-1]):
+                    close(tm - t0, tuning.SKIP + (tuning.START if i == 0 else 0.0), 1e-9,
+                          "level %d's wait" % i)
+                    close(t1 - tm, tuning.CYCLES / tuning.f_top(band), 1e-9, "level %d's window" % i)
+                    assert (t1 - tm) * 0.56 * tuning.f_top(band) >= 5 - 1e-9, \
+                        "%s band %d: fewer than 5 cycles at 0.56 of the top" % (corner, band)
+                t0, t1, tm = steps[-1]
+                close(t1 - t0, tuning.TAIL_HOLD, 1e-9, "the tail's hold")
+                close(tm - t0, tuning.TAIL_SKIP, 1e-9, "the tail's wait")
+    finally:
+        if saved is None:
+            os.environ.pop("SIGNOFF_CORNER", None)
+        else:
+            os.environ["SIGNOFF_CORNER"] = saved
