@@ -16,8 +16,8 @@ with no varactor. That rest is the large swing: driven at the ring's amplitude a
 a stage lags 1 to 1.5 deg less than its AC response says, and near 60 deg the lag moves only
 about 0.23 deg per percent of frequency.
 
-Each fit is one ngspice run of spice/ring_vco.sp with the IP's taps: op, then AC of a
-broken-out chain of four stages loaded as a ring pair, then a transient of the ring. Fits are
+Each fit is two ngspice runs of spice/ring_vco.sp with the IP's taps: op and AC of a
+broken-out chain of four stages loaded as a ring pair, and a transient of the ring. Fits are
 made for N = 24, 28 and 32 in the band bench/tuning.py chooses, at the preset vctrl and at the
 lock point. A failed simulation, a target no band holds and a missing figure all exit non-zero
 with the reason. Importing this file runs nothing.
@@ -189,7 +189,11 @@ def ring_transient(t, pairs, ncyc=NCYC, settle=SETTLE):
 # ==========================================================================================
 # Bench
 # ==========================================================================================
-def deck(vdd, band, vctrl, tag):
+def deck(vdd, band, vctrl, tag, analysis):
+    """The ring with the IP's taps, band and vctrl set; analysis "ac" adds the broken-out
+    chain and runs op and AC, "tran" runs the ring's transient. The chain only reads the
+    ring (a B source on pair 3), so the transient leaves it out, which takes about two thirds
+    off each fit's time."""
     ring_vco = os.path.abspath("spice/ring_vco.sp")
     bits = [vdd * ((band >> k) & 1) for k in range(4)]
     chain = []
@@ -200,9 +204,9 @@ def deck(vdd, band, vctrl, tag):
         chain.append("XC%d vdd 0 %sp %sn %sp %sn vctrl ibc%d ring_stage" % (k, i, i, o, o, k))
         chain.append("XK%d vdd 0 %sp %sn b0 b1 b2 b3 cap_bank" % (k, o, o))
         chain.append("XD%d vdd 0 %sp %sn ring_tap iso=1 div=1" % (k, o, o))
-    return "\n".join([
-        "* ring bench: broken-out loaded stage (ac) and the ring (tran), band %d, vctrl %.4f V"
-        % (band, vctrl),
+    lines = [
+        "* ring bench: %s, band %d, vctrl %.4f V" % (
+            "broken-out loaded stage (ac)" if analysis == "ac" else "the ring (tran)", band, vctrl),
         '.include "%s"' % env("SIGNOFF_HEADER"),
         '.include "%s"' % env("SIGNOFF_NETLIST"),
         '.include "%s"' % ring_vco,
@@ -233,36 +237,45 @@ def deck(vdd, band, vctrl, tag):
         "Con ckn 0 200f",
         "Xt2 vdd 0 o2p o2n ring_tap iso=0 div=1",
         "Xt3 vdd 0 o3p o3n ring_tap iso=1 div=1",
-        "* broken-out chain: stage 1 driven at the ring's common mode, each output pair loaded",
-        "* as ring pair 3 (its bank and both dummy taps: the ring's pairs carry equal loads)",
-        "Bcm cm 0 v=(v(o3p)+v(o3n))/2",
-        "Vtp aip cm dc 0 ac 0.5",
-        "Etn ain cm aip cm -1",
-    ] + chain + [
-        ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
-        ".control",
-        "set wr_singlescale",
-        "op",
-        "let cm_ring = (v(o3p)+v(o3n))/2",
-        "let dcoff = v(ap)-v(an)",
-        "echo \"cm_ring $&cm_ring dc_offset $&dcoff\"",
-        "ac dec 40 1e6 100e9",
-        "let hm = mag(v(ap)-v(an))",
-        "let hp = 180/pi*cph(v(ap)-v(an))",
-        "wrdata %s_ac.txt hm hp" % tag,
-        "tran %g %g 0 %g" % (TSTEP, TSTOP, TSTEP),
-        "wrdata %s_tran.txt v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n)" % tag,
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    if analysis == "ac":
+        lines += [
+            "* broken-out chain: stage 1 driven at the ring's common mode, each output pair loaded",
+            "* as ring pair 3 (its bank and both dummy taps: the ring's pairs carry equal loads)",
+            "Bcm cm 0 v=(v(o3p)+v(o3n))/2",
+            "Vtp aip cm dc 0 ac 0.5",
+            "Etn ain cm aip cm -1",
+        ] + chain + [
+            ".control",
+            "set wr_singlescale",
+            "op",
+            "let cm_ring = (v(o3p)+v(o3n))/2",
+            "let dcoff = v(ap)-v(an)",
+            "echo \"cm_ring $&cm_ring dc_offset $&dcoff\"",
+            "ac dec 40 1e6 100e9",
+            "let hm = mag(v(ap)-v(an))",
+            "let hp = 180/pi*cph(v(ap)-v(an))",
+            "wrdata %s_ac.txt hm hp" % tag,
+        ]
+    elif analysis == "tran":
+        lines += [
+            ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
+            ".control",
+            "set wr_singlescale",
+            "tran %g %g 0 %g" % (TSTEP, TSTOP, TSTEP),
+            "wrdata %s_tran.txt v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n)" % tag,
+        ]
+    else:
+        raise ValueError("analysis %r is neither ac nor tran" % analysis)
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def fit_points(out, vdd):
     """The preset vctrl and the fits' points [(N, band, vctrl)]: each N's band at the preset
-    and at its lock point (bench/tuning.py's rule)."""
+    and at its lock point (bench/tuning.py's rule). Every band's ends and preset come from one
+    staircase a band, the preset first so that it settles from the operating point."""
     vpre = round(tuning.preset_vctrl("ring", out), 6)
-    runs = [(b, vc) for b in range(16) for vc in (0.3, vpre, 1.5)]
-    f = {k: v[0] for k, v in tuning.simulate(runs, vdd, out, "ends").items()}
+    f = {k: v[0] for k, v in tuning.sweep(list(range(16)), (vpre, 0.3, 1.5), vdd, out, "ends").items()}
     chosen = tuning.choose_bands(f, vpre)
     for n in tuning.RATIOS:
         if n not in chosen:
@@ -276,12 +289,13 @@ def fit_points(out, vdd):
 
 
 def fit(out, vdd, band, vctrl, tag):
-    """One fit (op, ac, tran) of band at vctrl; prints its figures."""
+    """One fit (op and ac, then tran) of band at vctrl; prints its figures."""
     for name in ("%s_ac.txt" % tag, "%s_tran.txt" % tag):
         path = os.path.join(out, name)
         if os.path.exists(path):
             os.remove(path)
-    spicerun.ngspice("ring", out, tag, deck(vdd, band, vctrl, tag))
+    spicerun.ngspice("ring", out, tag + "_ac", deck(vdd, band, vctrl, tag, "ac"))
+    spicerun.ngspice("ring", out, tag, deck(vdd, band, vctrl, tag, "tran"))
     try:
         f, ac, _ = waves.read_wrdata(os.path.join(out, "%s_ac.txt" % tag), nvec=2, min_rows=10)
         t, d, _ = waves.read_wrdata(os.path.join(out, "%s_tran.txt" % tag), nvec=3, min_rows=10)
