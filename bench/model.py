@@ -351,13 +351,13 @@ def measure(folder, jobs=1, pool=None, on_ring=None):
     if own:
         pool = ThreadPoolExecutor(max_workers=jobs)
     try:
-        static = [pool.submit(timed, "ring_bands_%d" % k, mb.ring_bands, k) for k in mb.STATIC_HALVES]
         ramps = [pool.submit(timed, "ring_ramp_b%d" % b, mb.ring_ramp, b) for b in mb.RAMP_BANDS]
+        static = [pool.submit(timed, "ring_band_%d" % b, mb.ring_band, b) for b in range(16)]
         dvf = pool.submit(timed, "divider", mb.divider)
         sp = pool.submit(sampler_pulser)
         pf = pool.submit(timed, "pfd", pfd_bench.measure, os.path.join(folder, "pfd"), PFD_COARSE)
         cpf = pool.submit(timed, "pump", mb.pump)
-        ring = mb.ring_fit([f.result() for f in ramps], static[0].result() + static[1].result())
+        ring = mb.ring_fit([f.result() for f in ramps], [f.result() for f in static])
         if on_ring:
             on_ring(ring, dvf.result())
         smp, pul = sp.result()

@@ -12,9 +12,9 @@ returns the figures that the behavioural model (model/) takes:
              and 15 with the IP's own taps and bias (bias_cgm) under a slow vctrl ramp from
              0.3 to 1.5 V over RING_TRAMP, 60 ns (ring_ramp, one run a band; 20 mV/ns gives 4
              to 9 cycles a 50 mV slice), and pb from all 16 bands at 1.5 V with the taps'
-             estimate (16 fF a node) and an ideal 300 uA (ring_bands, eight bands a run),
+             estimate (16 fF a node) and an ideal 300 uA (ring_band, one band a run),
              shifted by the taps' and the bias's own period shift (the mean of the two ramped
-             bands'; band_ps is their difference). The four runs are independent, so the
+             bands'; band_ps is their difference). The 18 runs are independent, so the
              bench can run two at once; ring() runs them one after another.
   sampler()  iso_buf and ss_sampler: the held difference against the ring's phase at the
              sampling instant, for each N's frequency (Fourier series to the third harmonic),
@@ -135,7 +135,6 @@ def periods(t, v, vc, t0):
 
 
 RAMP_BANDS = (0, 15)      # the bands ramped with the IP's taps and bias
-STATIC_HALVES = (0, 8)    # the static run's first band in each of its two halves
 
 
 def ring_ramp(band):
@@ -153,30 +152,26 @@ def ring_ramp(band):
 BANDS_START = 2e-9        # the static run's start-up, left out (periods within 0.2 ps of their end value after it)
 
 
-def ring_bands(first, vstat=1.5):
-    """The static run of eight bands from `first` at vctrl vstat (bench/model_bands.sp, in its
-    own subfolder): each band's period (ps), the mean of its last six."""
-    sub = "bands_%d" % first
-    run("model_bands", "model_bands", {"first": first, "vstat": vstat}, sub)
-    t, v = read("model_bands.dat", 8, sub)
-    per = []
-    for k in range(8):
-        band = first + k
-        e = waves.crossings(t, v[:, k])
-        e = e[e > BANDS_START]
-        if len(e) < 10:
-            fail("band %d did not oscillate in the static run (%d crossings)" % (band, len(e)))
-        last = np.diff(e[-7:]).mean() * 1e12
-        prev = np.diff(e[-10:-3]).mean() * 1e12
-        if abs(last - prev) > 0.005 * last:
-            fail("band %d not settled in the static run: %.2f ps then %.2f ps" % (band, prev, last))
-        per.append(last)
-    return per
+def ring_band(band, vstat=1.5):
+    """The static run of one band at vctrl vstat (bench/model_bands.sp, in its own subfolder):
+    its period (ps), the mean of its last six."""
+    sub = "band_%d" % band
+    run("model_bands", "model_bands", {"band": band, "vstat": vstat}, sub)
+    t, v = read("model_bands.dat", 1, sub)
+    e = waves.crossings(t, v[:, 0])
+    e = e[e > BANDS_START]
+    if len(e) < 10:
+        fail("band %d did not oscillate in the static run (%d crossings)" % (band, len(e)))
+    last = np.diff(e[-7:]).mean() * 1e12
+    prev = np.diff(e[-10:-3]).mean() * 1e12
+    if abs(last - prev) > 0.005 * last:
+        fail("band %d not settled in the static run: %.2f ps then %.2f ps" % (band, prev, last))
+    return last
 
 
 def ring_fit(ramps, static, vstat=1.5):
     """The ring's fit from the two ramps (ring_ramp of RAMP_BANDS) and the 16 static periods
-    (ring_bands): dict with pb (16 periods, ps, at the slow end of vctrl), steps (the 25 slice
+    (ring_band): dict with pb (16 periods, ps, at the slow end of vctrl), steps (the 25 slice
     depths, ps), fit_ps (largest residual of the two ramps), tap_ps (the taps' period shift),
     band_ps (its difference between the two ramped bands)."""
     x = np.concatenate([ramps[k][1] for k in range(2)])
@@ -207,9 +202,8 @@ def ring_fit(ramps, static, vstat=1.5):
 
 
 def ring():
-    """The ring's fit (ring_fit), its four runs one after another."""
-    return ring_fit([ring_ramp(b) for b in RAMP_BANDS],
-                    ring_bands(STATIC_HALVES[0]) + ring_bands(STATIC_HALVES[1]))
+    """The ring's fit (ring_fit), its 18 runs one after another."""
+    return ring_fit([ring_ramp(b) for b in RAMP_BANDS], [ring_band(b) for b in range(16)])
 
 
 def freq(pb, steps, band, v, scale=1.0):
