@@ -46,6 +46,9 @@ took 7.38 CPU minutes (7.87 wall) before and 4.11 (4.22 wall) after. Every figur
 before and after (miscounts 0 of 30 runs, path stages 52.8, 63.1, 260.0 and 163.6 ps, clk_d
 645.5 ps) except path_delay_ps, 539.4 before and 539.5 after.
 
+At fast_cold (f_in 5.61 GHz, after this change only) the bench took 6.41 CPU minutes (6.45
+wall) with miscounts 0 of 30 runs.
+
 **Open**: the bench keeps about 60 % of its time. Halving the step halved the time points but
 not the time, since each larger step takes more Newton iterations of eight chains at once,
 and the copy-cycles themselves (eight states, three N, the settling and the window) are what

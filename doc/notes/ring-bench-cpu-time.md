@@ -49,3 +49,9 @@ minutes (4.83 wall) before and 2.77 (2.88 wall) after: band ends 215 s and 74 s,
 45 s. It fitted the same bands (5, 2, 0); stage_gain 2.6873 and startup_margin 2.4259 read the
 same, phase_deg 119.41 to 120.56 before and after (one value 0.01 deg apart), predict_err_pct
 1.864 to 2.094 before and 1.863 to 2.095 after, and the lock points moved 1.8 to 2.4 mV up.
+
+At fast_cold, after this change only, the bench took 3.62 CPU minutes (3.66 wall) and fitted
+bands 15, 11 and 7 with stage_gain 2.9908, phase_deg 119.59 to 120.28 and predict_err_pct 5.009
+to 5.097. `signoff sim` shows the slow_hot row startup_margin_slow_hot (at most 3) as missed
+there at 3.344: that row is judged at slow_hot alone, and the AC run that gives the figure is
+the same deck as before.

@@ -22,7 +22,7 @@ band was held 5 ns, 10 to 20 cycles, where the measurement needs 5 crossings.
   note "Fault: the bank fault was not caught at fast_cold").
 - The preset stays last, after 1.5 V, held 5 ns and measured after 1 ns as before: after the
   1 V fall the varactor gates' bias (68 kohm) is still recovering, and the preset reads 6 to
-  11 MHz above the grid's line at typ, which the band choice has always seen.
+  11 MHz above the grid's line at typ, as the band choice has taken it so far.
 - One band a deck, one ngspice run at a time (`PROCS` = 1).
 - The lock point search and the K_vco and pushing runs are unchanged single 14 ns transients,
   now at the corner's step bound.
@@ -72,8 +72,17 @@ same bands (5, 2, 0) and printed every figure, which moved as at typ.
 | window mean K_vco (MHz/V) | 603.6, 830.4, 1054.2 | 601.1, 824.7, 1045.6 |
 | amp_min_v | 0.2652 | 0.2652 |
 
-Every grid level held at least 7 rising crossings where it was measured, at typ and at
-slow_hot. On a copy with the bank fault (`tb/faults/bank_msb_weight.patch`) at slow_hot the
+At fast_cold, where the step bound is the same as before (5.3 GHz), the bench took 15.74 CPU
+minutes (8.72 wall, two runs at once) before and 10.29 (10.35 wall, one run) after, and chose
+the same bands (15, 11, 7). fmin_ghz read 2.3489 and 2.3488, fmax_ghz 4.8920 and 4.8919,
+overlap_pct 35.71 and 35.82 (pair 7), span_steps_min 1.689 and 1.692; the lock points, K_vco at
+the preset and at the lock point, pushing and amp_min_v read the same, the preset's frequencies
+0.3 to 1.3 MHz lower, and the K_vco spread 20.23, 19.68 and 19.12 % before, 19.60, 19.08 and
+18.10 % after. Note that here overlap_pct rose by 0.11 points, on the side of its limit: with
+the same step, the grid's levels are measured earlier after each step (the lag above).
+
+Every grid level held at least 7 rising crossings where it was measured, at typ, slow_hot
+and fast_cold. On a copy with the bank fault (`tb/faults/bank_msb_weight.patch`) at slow_hot the
 bench ran to its end in 8.93 CPU minutes with at least 6 crossings a level (bands 8 to 15),
 and printed overlap_pct = -108.12 (pair 7), which misses row band_overlap.
 
