@@ -104,8 +104,9 @@ MAX_PPM         = 10.0
 ACQ_FIT_NS      = 10.0              # ring frequency at the release: output edges before it
 
 # settling run from the preset: the model's lock time from the preset at N = 32 (model bench,
-# 0.97 / 1.05 / 0.71 us), the final window and 0.2 us of margin
-T_SETTLE_US     = {"typ": 1.5, "slow_hot": 1.6, "fast_cold": 1.25}
+# 0.97 / 1.05 / 0.71 us), the final window and 0.2 us of margin. At fast_cold the transistor
+# blocks' integral tail outlasts the model's: 1.25 us read 40 ppm in its final window.
+T_SETTLE_US     = {"typ": 1.5, "slow_hot": 1.6, "fast_cold": 1.6}
 T_WHOLE_US      = 2.4               # --whole: the transistor lock from the preset
 # The settling run's ring is a phase integrator, so its step only samples the transistor
 # blocks' 3.2 GHz inputs. 16 points a cycle in place of 25 (60 ns from the preset, typ): vctrl
