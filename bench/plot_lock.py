@@ -66,7 +66,8 @@ if step is not None:
     bottom.legend(fontsize=8, loc="lower right")
     bottom.grid(alpha=0.3)
 
-run = {"loop": "settling run from the preset (behavioural ring and divider)",
+run = {"loop": "settling run from the preset (behavioural ring and divider),\n"
+              "transistor run started in lock with the reference step",
        "loop_whole": "whole transistor loop from the preset"}.get(bench, bench)
 fig.suptitle(f"tusring {run}, N = {loop.N}, {corner}\n"
              f"signoff sim signoff/tusring.toml {bench} --corner {corner}, {day}", fontsize=9)

@@ -417,11 +417,10 @@ the CI run of commit acfdd39, unless a row names another run.
      - Ring bench, ``ring_prediction``; loop bench at slow_hot.
      - Met for ring_prediction: the slices' loss made the stage other than one-pole, and the
        ring is now predicted at the stage's 60° point, 3.73–3.83 / 1.86–2.09 / 5.01–5.10 %
-       (CI run of a8ee76f). The loop's rows: the settling run from −10 ps locked at 0.038 /
-       0.116 / 0.040 µs (3.55 / 3.54 / 5.67 ppm); the transistor run's helper was silent, its
-       dead-zone margin 70.8 / 36.0 / 56.9 ps and agreement 3.61 / 14.45 / 8.25 % (CI run of
-       eb76525). The whole transistor lock from −10 ps locked at 0.092 / 0.133 / 0.032 µs
-       (``make corners``, 2026-12-24).
+       (CI run of a8ee76f). The loop's rows: the settling run from the IP's preset locked
+       at 0.837 / 0.975 / {{FC_LOCK}} µs; the transistor run's helper was silent, its dead-zone
+       margin 70.8 / 37.9 / {{FC_MARGIN}} ps and agreement 4.29 / 11.16 / {{FC_AGREE}} % (loop bench,
+       2026-12-24, commits bf4e209 and 947eedb).
    * - G3
      - At fast_cold, N = 24, the final window still moves 8 ps and reads 11.6 ppm, and the
        loop bench takes longer than CI allows.
@@ -431,17 +430,15 @@ the CI run of commit acfdd39, unless a row names another run.
        fit 30 minutes.
      - Loop bench, ``run_min`` and ``tr_lock``; the CI log's time.
      - Open. The specification's two runs stand in for the whole transistor lock at every
-       corner: a settling run with the behavioural ring and divider fitted at the corner
-       (0.5 µs from −10 ps, judged over its last 0.3 µs) and the transistor run started in
-       lock with the reference step, whose ten reference cycles after the step count N ring
-       cycles each and move the output the step's way. Both passed at every corner (settling
-       lock 0.038 / 0.116 / 0.040 µs, ten cycles 21.16 / 19.19 / 21.59 ps for a 20 ps step),
-       and the bench took 24.6 / 27.2 / 29.7 minutes (CI run of eb76525); the whole transistor
-       lock (``make corners``, 2026-12-24) locked at 0.092 / 0.133 / 0.032 µs. The circuits' settling is unchanged: from the lock
+       corner: a settling run with the behavioural ring and divider fitted at the corner,
+       started from the IP's preset (H1), and the transistor run started in lock with the
+       reference step, whose ten reference cycles after the step count N ring cycles each and
+       move the output the step's way. The circuits' settling is unchanged: from the lock
        point at +0.7 T the model locks in 0.31 to 0.49 µs (CI run of a8ee76f), no helper
        current or filter within the bandwidth and peaking rows brings that near 0.2 µs (model
-       bench, 2026-12-23), and on transistors the start-phase runs at N = 24, 28 and 32 from
-       ±0.7 T and ±T still ring after 0.8 µs (``make starts``, typ, 2026-12-24). Pending
+       bench, 2026-12-23), on transistors the start-phase runs at N = 24, 28 and 32 from
+       ±0.7 T and ±T still ring after 0.8 µs (``make starts``, typ, 2026-12-24), and at
+       fast_cold the settling run from the preset needs 1.6 µs (H1). Pending
        ``model_bench_time``, ``ci_time``, ``review3_G3_settling``.
    * - G4
      - Each stage's ladder adds about 2.0 pA/√Hz on its 8 µA, about 1.1 ps in quadrature at

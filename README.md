@@ -35,18 +35,19 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit eb76525 (`.ci/run` on a clean clone, 2026-12-24: `signoff run
-signoff/tusring.toml`, every bench at once on 8 cores). The loop is at
-N = 32 (bench `loop`), in two runs that stand in for the whole transistor lock. The settling
-run has a behavioural ring and divider fitted at the corner and every other block on
-transistors. It starts from the preset band with vctrl and C1 held at the ring's N·fref point
-and a phase error of −10 ps at the release, and lasts 0.5 µs, lock judged over its last 0.3 µs
+of commit {{CI_COMMIT}} (`.ci/run` on a clean clone, 2026-12-24: `signoff run
+signoff/tusring.toml`, every bench at once on 8 cores). The loop is at N = 32 (bench `loop`),
+in two runs that stand in for the whole transistor lock. The settling run has a behavioural
+ring and divider fitted at the corner and every other block on transistors. It starts as the
+IP starts: the preset band, vctrl and C1 where the loop filter's own preset path puts them, the
+sampler and helper enabled at the release, and the reference wherever its edges fall. It lasts
+1.5 / 1.6 / 1.6 µs, lock judged over its last 0.3 µs and counted from the release
 (`tr_lock`). The transistor run starts in lock and takes the 20 ps reference step
 (`agreement`). Its ten reference cycles after the step must count N ring cycles each and move
-the output the step's way, and it gives the helper pulses from the release, the power and the
-residual. The model rows take the worst of N = 24, 28 and 32 (bench `model`). What is not
-met or not built stands in `signoff/pending` with its reason; the review table
-(`doc/design_review.rst`) names each finding's run.
+the output the step's way, and it gives the helper pulses from the release, the power, the
+residual and the kick that the release puts on vctrl. The model rows take the worst of N = 24,
+28 and 32 (bench `model`). What is not met or not built stands in `signoff/pending` with its
+reason; the review table (`doc/design_review.rst`) names each finding's run.
 
 | Row | Limit | typ | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|

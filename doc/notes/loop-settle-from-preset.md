@@ -38,18 +38,25 @@ with 60 ns, 2026-12-24, load 9 of 8 cores). The settling run now takes 16 points
 bench's model child measures its blocks two runs at a time, because the settling run waits
 for the ring's fit.
 
-**Results**: `signoff sim signoff/tusring.toml loop --corner C --out build/loop_C` at commit
-697dfca with the settling run at 16 points, 2026-12-24, typ and slow_hot side by side beside
-`make corners` and other runs (load 11 of 8 cores). The model child's block runs went one at
-a time in these runs.
+**Results**: `signoff sim signoff/tusring.toml loop --corner C --out build/loop_C`, 2026-12-24.
+The first two rows are commit 697dfca with the settling run at 16 points (typ and slow_hot side
+by side beside `make corners` and other runs, load 11 of 8 cores, the model child's block runs
+one at a time). The rest are commit bf4e209 (the release kick mended, the step at 0.15 µs) and,
+for fast_cold, commits 116d91e and 947eedb, at a load of 7 to 12.
 
-| corner   | run (µs) | lock_us | freq_err_ppm | acq_travel_mv | acq_start_ppm | settling run (min) | whole bench (min) |
-|----------|----------|---------|--------------|---------------|---------------|--------------------|-------------------|
-| typ      | 1.5      | 0.837   | 2.52         | −17.87        | 6263          | 23.1               | 30.1              |
-| slow_hot | 1.6      | 0.976   | −4.63        | 101.35        | −32963        | 22.6               | 32.6              |
+| corner    | commit  | run (µs) | lock_us | freq_err_ppm | acq_travel_mv | acq_start_ppm | settling run (min) | whole bench (min) |
+|-----------|---------|----------|---------|--------------|---------------|---------------|--------------------|-------------------|
+| typ       | 697dfca | 1.5      | 0.837   | 2.52         | −17.87        | 6263          | 23.1               | 30.1              |
+| slow_hot  | 697dfca | 1.6      | 0.976   | −4.63        | 101.35        | −32963        | 22.6               | 32.6              |
+| typ       | bf4e209 | 1.5      | 0.837   | 2.59         | −17.85        | 6256          | 19.5               | 24.8              |
+| slow_hot  | bf4e209 | 1.6      | 0.975   | −4.92        | 101.40        | −32979        | 18.6               | 25.6              |
+| fast_cold | 116d91e | 1.25     | not locked | 40.13     | −65.50        | 23298         | 23.1               | 30.0              |
+| fast_cold | 947eedb | 1.6      | {{FC_LOCK}} | {{FC_PPM}} | {{FC_TRAVEL}} | {{FC_START}} | {{FC_SETTLE_MIN}} | {{FC_RUN_MIN}} |
 
 At the release the helper saw the whole phase error between the free divider and the
-reference and drove vctrl about 240 mV above its start at typ within 40 ns. The sampler took
-over about 0.65 µs after the release, and no cycle slipped in the final window. The transistor
-run's figures were those of the CI run of eb76525 to the last digit (the circuits and that
-run are unchanged).
+reference (−2.2 ns at typ, −1.4 ns at slow_hot, +7.1 ns at fast_cold) and drove vctrl about
+240 mV above its start at typ within 40 ns. The sampler took over about 0.65 µs after the
+release, and no cycle slipped in any final window. At fast_cold the phase was within 60 ps of
+its final value from 0.6 µs, moved by another 35 ps between 0.85 and 1.0 µs with vctrl steady
+within 1 mV (the integral path's tail), and was still drifting 14 ps across the final window of
+the 1.25 µs run, so fast_cold's run is 1.6 µs long.
