@@ -418,8 +418,8 @@ the CI run of commit acfdd39, unless a row names another run.
      - Met for ring_prediction: the slices' loss made the stage other than one-pole, and the
        ring is now predicted at the stage's 60° point, 3.73–3.83 / 1.86–2.09 / 5.01–5.10 %
        (CI run of a8ee76f). The loop's rows: the settling run from the IP's preset locked
-       at 0.837 / 0.975 / {{FC_LOCK}} µs; the transistor run's helper was silent, its dead-zone
-       margin 70.8 / 37.9 / {{FC_MARGIN}} ps and agreement 4.29 / 11.16 / {{FC_AGREE}} % (loop bench,
+       at 0.837 / 0.975 / 0.974 µs; the transistor run's helper was silent, its dead-zone
+       margin 70.8 / 37.9 / 57.9 ps and agreement 4.29 / 11.16 / 8.37 % (loop bench,
        2026-12-24, commits bf4e209 and 947eedb).
    * - G3
      - At fast_cold, N = 24, the final window still moves 8 ps and reads 11.6 ppm, and the
@@ -495,7 +495,13 @@ the CI run of commit acfdd39, unless a row names another run.
      - The settling run from the IP's own preset path, as long as each corner's lock needs
        plus the window; the start in lock only in the transistor run.
      - Loop bench, ``tr_lock``, ``acq_travel_mv``, ``acq_start_ppm``; ``make corners``.
-     - H1_STATUS
+     - Met. The settling run starts from the preset band with vctrl and C1 where the loop
+       filter's preset path puts them, the reference where it falls, and lasts 1.5 / 1.6 /
+       1.6 µs. It locked at 0.837 / 0.975 / 0.974 µs from the release (2.59 / −4.92 /
+       2.40 ppm), vctrl travelling −17.9 / +101.4 / −65.6 mV from a frequency error of +6256 /
+       −32979 / +23295 ppm at the release (loop bench, 2026-12-24, commits bf4e209 and
+       947eedb). A 1.25 µs run at fast_cold read 40 ppm and did not lock. ``make corners``
+       runs the whole transistor lock from the same start.
    * - H2
      - At typ vctrl drops about 5 mV at the release of the run started in lock, against a
        first correction of about 0.7 mV.
@@ -503,7 +509,13 @@ the CI run of commit acfdd39, unless a row names another run.
      - Find the source edge by edge, mend it in the circuit, and print ``release_kick_mv``,
        at most 1 mV.
      - Loop bench, ``release_kick_mv``.
-     - H2_STATUS
+     - Met. Three sources, found edge by edge in short runs at typ: the preset gate's channel
+       charge into C2, the bench's hold opening before the gate, and the first pulse after
+       en_ss rose, whose idle PMOS drain node floated (design note "Loop: the release kicks
+       vctrl"). The gate is 1u/4u in place of 8u/16u, each pulser segment's drain is clamped
+       while idle, and the bench's hold lets go with the IP's own shifted preset.
+       ``release_kick_mv`` 0.457 / 0.289 / 0.554 mV, a row of the project's at most 1 mV
+       (loop bench, 2026-12-24, commits bf4e209 and 947eedb).
    * - H3
      - The loop and model benches run several processes on one of signoff's cores, and the CI
        run needs 343 CPU minutes, more than 45 minutes on 8 cores can hold.

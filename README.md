@@ -80,22 +80,21 @@ varactor slices load each node with a loss that the one-pole rule (√3·f3dB) t
 9 to 10 % error (design note "Ring: the one-pole prediction falls short with the sliced
 varactor").
 
+### Acquisition from the preset
+
+The settling run's acquisition in the CI run of {{CI_COMMIT}} is given below. The phase error at
+the first comparison after the release falls where the free divider and the reference put it,
+so the helper first pulls vctrl well away and back before the sampler takes over.
+
+{{ACQ_TABLE}}
+
 ### Whole transistor lock
 
-The whole transistor loop at every corner (`make corners`: bench `loop_whole`, the lock run on
-transistors from −10 ps for 0.5 µs beside the step run, the three corners side by side,
-2026-12-24, beside other runs at a load of 2 to 10 of 8 cores) is given below. Every corner
-locked with no slipped cycle and a silent helper.
+The whole transistor loop from the same preset start at every corner (`make corners`: bench
+`loop_whole`, 2.4 µs on transistors, lock judged over the last 0.3 µs, the three corners side
+by side, {{CORNERS_RUN}}) is given below.
 
-| Figure | typ | slow_hot | fast_cold |
-|---|---|---|---|
-| lock_us (µs) | 0.0918 | 0.1327 | 0.0323 |
-| freq_err_ppm, final 0.3 µs | 2.62 | −1.67 | 4.82 |
-| dz_margin_ps | 70.78 | 39.24 | 58.04 |
-| residual_ps | −4.22 | −14.01 | 0.96 |
-| power_mw | 18.01 | 15.04 | 21.20 |
-| step_err_pct | 3.60 | 14.35 | 9.20 |
-| run_min (whole bench) | 23.1 | 24.5 | 28.2 |
+{{CORNERS_TABLE}}
 
 ### Run time and memory
 
@@ -137,22 +136,24 @@ its last 0.3 µs.
 
 The tail after the helper lets go is the filter's integral path (slowest closed-loop pole
 211 ns). Neither a weaker or stronger helper nor a faster integral path within the bandwidth
-and peaking rows (C1 × 0.8 with R1 × 1.1: 184 ns at 1.99 dB) brings the +0.7 T start near the
-0.2 µs a 0.5 µs transistor run needs (design note "Model: from the lock point the loop still
-settles in 0.3 to 0.5 us"), so the circuits' settling is unchanged in this cut, and the
-settling run and the whole transistor lock start 10 ps from the helper's alignment, inside
-every dead zone. On transistors at typ the start-phase runs (`make starts N=24`, `N=28` and `N=32`, 0.8 µs each,
-2026-12-24) all came back to the right ring edge with no slipped cycle, but only three of the
-eighteen (N = 28 from −DZ, N = 32 from ±DZ) met the lock rule; the others still rang back
-after the helper let go, 13 to 175 ppm over their last 0.4 µs (design note "Loop: the
-start-phase runs do not settle in 0.8 us").
+and peaking rows (C1 × 0.8 with R1 × 1.1: 184 ns at 1.99 dB) brings the +0.7 T start near
+0.2 µs (design note "Model: from the lock point the loop still settles in 0.3 to 0.5 us"), so
+the circuits' settling is unchanged in this cut. On transistors at fast_cold the settling run
+from the preset still drifted 40 ppm over the final window of a 1.25 µs run, so it runs
+1.6 µs there (design note "Loop: the settling run showed no acquisition"). On transistors at
+typ the start-phase runs (`make starts N=24`, `N=28` and `N=32`, 0.8 µs each, 2026-12-24, on
+the circuits before the release kick was mended) all came back to the right ring edge with no
+slipped cycle, but only three of the eighteen (N = 28 from −DZ, N = 32 from ±DZ) met the lock
+rule; the others still rang back after the helper let go, 13 to 175 ppm over their last
+0.4 µs (design note "Loop: the start-phase runs do not settle in 0.8 us").
 
 ![Lock transient at typ](doc/plots/lock.png)
 
-The whole transistor loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the
-typ run of `make corners`, 2026-12-24, the lock run from −10 ps): vctrl and the output's phase
-error against an ideal 3.2 GHz grid, shaded the final window where lock is judged, and the step
-run's response to the 20 ps reference step beside the model's.
+The loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the run `signoff
+sim signoff/tusring.toml loop --corner typ` of commit bf4e209, 2026-12-24): vctrl and the output's
+phase error against an ideal 3.2 GHz grid in the settling run from the preset, shaded the final
+window where lock is judged, and the transistor run's response to the 20 ps reference step
+beside the model's.
 
 ![Model lock transient at typ](doc/plots/model_lock.png)
 

@@ -51,7 +51,7 @@ for fast_cold, commits 116d91e and 947eedb, at a load of 7 to 12.
 | typ       | bf4e209 | 1.5      | 0.837   | 2.59         | −17.85        | 6256          | 19.5               | 24.8              |
 | slow_hot  | bf4e209 | 1.6      | 0.975   | −4.92        | 101.40        | −32979        | 18.6               | 25.6              |
 | fast_cold | 116d91e | 1.25     | not locked | 40.13     | −65.50        | 23298         | 23.1               | 30.0              |
-| fast_cold | 947eedb | 1.6      | {{FC_LOCK}} | {{FC_PPM}} | {{FC_TRAVEL}} | {{FC_START}} | {{FC_SETTLE_MIN}} | {{FC_RUN_MIN}} |
+| fast_cold | 947eedb | 1.6      | 0.974 | 2.40 | −65.59 | 23295 | 17.4 | 21.1 |
 
 At the release the helper saw the whole phase error between the free divider and the
 reference (−2.2 ns at typ, −1.4 ns at slow_hot, +7.1 ns at fast_cold) and drove vctrl about
