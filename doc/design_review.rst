@@ -123,6 +123,15 @@ fast_cold. The runs are listed in the table below.
      - ``.ci/run`` on a clean clone of commit 83043af (2026-12-24), the first with the two runs.
    * - CI run of eb76525
      - The same on a clean clone of commit eb76525 (2026-12-24), the shorter vctrl search.
+   * - loop bench, commits bf4e209 and 947eedb
+     - ``signoff sim signoff/tusring.toml loop --corner C`` (2026-12-24), the settling run from
+       the preset: typ and slow_hot on bf4e209, fast_cold on 947eedb (its 1.6 µs run).
+   * - ``make corners`` from the preset, commit 947eedb
+     - The whole transistor lock from the preset, 2.4 µs, the three corners side by side
+       (2026-12-24).
+   * - CI run of 7b27b7c
+     - ``.ci/run`` on a clean clone of commit 7b27b7c (2026-12-24), the settling run from the
+       preset; ``make corners`` ran beside it for its first part.
 
 4  Findings
 ===========
@@ -523,7 +532,13 @@ the CI run of commit acfdd39, unless a row names another run.
      - Fewer CPU minutes, and no more processes side by side in a bench than its own time
        needs.
      - The CI log's time and the benches' minutes.
-     - H3_STATUS
+     - Open. The tuning, divider, ring and model benches were cut to 0.6, 0.6, 0.4 and 0.8 of
+       their CPU minutes at typ with every row's figure kept (design notes on each bench's CPU
+       time), one ngspice run at a time in the tuning, divider and ring benches. The settling
+       run from the preset (H1) is three times as long as before, at 16 points a ring cycle.
+       The CI run of 7b27b7c took 57.5 minutes (spec stage 2456 s, faults 988 s, with
+       ``make corners`` beside it), the loop bench 29.0 / 29.5 / 33.4 minutes and the model
+       bench 12.25 / 11.07 / 11.06. Pending ``ci_time``, ``model_bench_time``.
    * - H4
      - At slow_hot, N = 32, the loop locks at vctrl 0.655 V in band 0, where the varactor's
        linear part ends, with no faster band left.

@@ -35,7 +35,7 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit {{CI_COMMIT}} (`.ci/run` on a clean clone, 2026-12-24: `signoff run
+of commit 7b27b7c (`.ci/run` on a clean clone, 2026-12-24: `signoff run
 signoff/tusring.toml`, every bench at once on 8 cores). The loop is at N = 32 (bench `loop`),
 in two runs that stand in for the whole transistor lock. The settling run has a behavioural
 ring and divider fitted at the corner and every other block on transistors. It starts as the
@@ -54,25 +54,26 @@ reason; the review table (`doc/design_review.rst`) names each finding's run.
 | stage_gain (V/V) | ≥ 2 | 2.87 | 2.69 | 2.99 | met |
 | startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.96 | 2.43 | 3.34 | met |
 | node_phase (deg) | 115 to 125 | 119.47–120.43 | 119.41–120.56 | 119.59–120.28 | met |
-| ring_prediction (%) | ≤ 10 | 3.73–3.83 | 1.86–2.09 | 5.01–5.10 | met |
-| range_low: fmin (GHz) | ≤ 2.4 | 1.879 | 1.531 | 2.349 | met |
-| range_high: fmax (GHz) | ≥ 3.2 | 4.092 | 3.406 | 4.892 | met |
-| band_overlap (%) | ≥ 10 | 49.4 | 55.4 | 35.7 | met |
+| ring_prediction (%) | ≤ 10 | 3.73–3.83 | 1.86–2.10 | 5.01–5.10 | met |
+| range_low: fmin (GHz) | ≤ 2.4 | 1.878 | 1.530 | 2.349 | met |
+| range_high: fmax (GHz) | ≥ 3.2 | 4.090 | 3.403 | 4.892 | met |
+| band_overlap (%) | ≥ 10 | 49.3 | 55.2 | 35.8 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs, settling run) | ≤ 3 | 0.038 | 0.116 | 0.040 | met |
+| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.837 | 0.975 | 0.974 | met |
 | helper_silent (pulses, transistor run) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps, transistor run) | ≥ 10 | 70.8 | 36.0 | 56.9 | met |
+| dead_zone_margin (ps, transistor run) | ≥ 10 | 70.8 | 37.9 | 57.9 | met |
 | power (mW, transistor run), typ | ≤ 28 | 18.0 |  |  | met |
-| agreement (%) | ≤ 20 | 3.61 | 14.45 | 8.25 | met |
+| agreement (%) | ≤ 20 | 4.29 | 11.16 | 8.37 | met |
+| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.457 | 0.289 | 0.554 | met |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
-| lock_time, model (µs) | ≤ 3 | 1.019 | 1.150 | 1.117 | met |
+| lock_time, model (µs) | ≤ 3 | 1.038 | 1.173 | 1.163 | met |
 | band_search, model (misses of 15) | 0 | 0 | 2 | 3 | **pending** |
 | monitor_detect, model (µs) | ≤ 20 | 3.16 | 3.80 | 3.16 | met |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
-| bandwidth, model (MHz) | 3 to 8 | 3.85–5.97 | 3.80–5.43 | 4.33–7.03 | met |
-| peaking, model (dB) | ≤ 2 | 1.32–1.73 | 1.26–1.55 | 1.37–1.85 | met |
-| jitter, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.45 | 3.99 | 2.86 | met |
+| bandwidth, model (MHz) | 3 to 8 | 3.68–5.67 | 3.68–5.24 | 4.09–6.58 | met |
+| peaking, model (dB) | ≤ 2 | 1.36–1.78 | 1.28–1.57 | 1.42–1.92 | met |
+| jitter, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.35–3.51 | 3.88–4.02 | 2.75–2.93 | met |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
 The ring's prediction is the stage's 60° phase point from its AC run: the six AC-coupled
@@ -82,43 +83,74 @@ varactor").
 
 ### Acquisition from the preset
 
-The settling run's acquisition in the CI run of {{CI_COMMIT}} is given below. The phase error at
+The settling run's acquisition in the CI run of 7b27b7c is given below. The phase error at
 the first comparison after the release falls where the free divider and the reference put it,
 so the helper first pulls vctrl well away and back before the sampler takes over.
 
-{{ACQ_TABLE}}
+| Figure | typ | slow_hot | fast_cold |
+|---|---|---|---|
+| run length (µs) | 1.5 | 1.6 | 1.6 |
+| preset band | 3 | 0 | 7 |
+| acq_start_ppm (ring at the release against N·fref) | +6256 | −32979 | +23295 |
+| first comparison after the release, divclk less clk_d (ns) | −2.23 | −1.45 | +7.07 |
+| lock_us (from the release) | 0.837 | 0.975 | 0.974 |
+| acq_travel_mv (release to lock) | −17.9 | +101.4 | −65.6 |
+| freq_err_ppm, final 0.3 µs | 2.59 | −4.92 | 2.40 |
+| settling run (minutes) | 22.1 | 21.2 | 23.8 |
+| transistor run (minutes) | 22.8 | 20.7 | 24.0 |
+| whole bench, `run_min` (minutes) | 29.0 | 29.5 | 33.4 |
+
+No cycle slipped in any final window. At fast_cold a 1.25 µs run still drifted 40 ppm over its
+final window (loop bench, commit 116d91e), so that corner runs 1.6 µs.
 
 ### Whole transistor lock
 
 The whole transistor loop from the same preset start at every corner (`make corners`: bench
 `loop_whole`, 2.4 µs on transistors, lock judged over the last 0.3 µs, the three corners side
-by side, {{CORNERS_RUN}}) is given below.
+by side, commit 947eedb, 2026-12-24, beside other runs and the CI run of 7b27b7c at a load of 4 to 16 of 8 cores) is given below.
 
-{{CORNERS_TABLE}}
+Every corner locked with no slipped cycle, and the helper was silent over the final window.
+
+| Figure | typ | slow_hot | fast_cold |
+|---|---|---|---|
+| preset band | 3 | 0 | 7 |
+| acq_start_ppm | +1154 | −39277 | +21079 |
+| first comparison after the release, divclk less clk_d (ps) | −181 | +1747 | −934 |
+| lock_us (from the release) | 0.115 | 1.145 | 0.567 |
+| acq_travel_mv | −3.2 | +121.8 | −59.0 |
+| freq_err_ppm, final 0.3 µs | 0.00 | −0.05 | 0.01 |
+| helper pulses from the release | 4 | 64 | 34 |
+| dz_margin_ps | 69.96 | 38.31 | 58.52 |
+| residual_ps | −5.04 | −14.94 | 0.48 |
+| power_mw | 18.01 | 15.04 | 21.20 |
+| run_min (whole bench) | 68.1 | 68.5 | 83.5 |
+
+The transistor ring's preset frequency and its divider's phase at the release differ from the
+behavioural ones of the settling run, so the two runs start from other errors. At typ the
+transistor ring sat only 1154 ppm from N·fref with a small phase error and locked in 0.115 µs.
 
 ### Run time and memory
 
-The CI run of eb76525 took 57 minutes on 8 cores (`make test` 3437 s: the spec stage 2448 s,
-the faults stage 986 s, 343 user CPU minutes), against the 45 minutes asked (the specification
-aims at 30). The loop and model benches' times in that run, every bench at once at a load of
-up to 14, are given below in minutes.
+The CI run of 7b27b7c took 57.5 minutes on 8 cores (`make test` 3448 s: the spec stage 2456 s,
+the faults stage 988 s), against the 45 minutes asked (the specification aims at 30). The three
+whole transistor runs of `make corners` ran beside its spec stage, three more processes on the
+8 cores. The benches' times in that run are given below in minutes.
 
 | Bench | typ | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| loop (whole bench, `run_min`) | 24.6 | 27.2 | 29.7 | 30 |
-| loop, settling run (0.5 µs) | 10.1 | 7.7 | 9.0 | |
-| loop, transistor run | 19.4 | 20.4 | 22.3 | |
-| model (`run_min`) | 11.98 | 12.93 | 13.56 | 10 |
-| model, faults stage | 6.6 | 7.1 | 7.6 | 10 |
+| loop (whole bench, `run_min`) | 29.0 | 29.5 | 33.4 | 30 |
+| model (`run_min`) | 12.25 | 11.07 | 11.06 | 10 |
+| model, faults stage | 5.3 | 5.6 | 7.0 | 10 |
+| tuning | 15.2 | 20.3 | 21.6 | |
+| divider | 7.6 | 7.0 | 13.6 | |
+| ring | 3.6 | 4.4 | 5.3 | |
 
-The benches' minutes summed 227 in the spec stage (loop 81.3, model 38.3, tuning 39.0, divider
-38.6, ring 24.6, pfd 5.1, logic 0.4) and 47 in the faults stage, against 200. The loop bench's
-ngspice runs peaked at 211 MB each (`loop_peak_mb`, with `.save` of the twelve vectors it
-measures). signoff starts the loop benches 12 minutes into the run, after the ring, tuning,
-divider and pfd runs that the earlier rows need. The model bench's time and the CI time stand
-open in `signoff/pending` (`model_bench_time`, `ci_time`). The whole transistor lock of the
-table above (`make corners`) ran on commit 83043af, with fast_cold's step 0.2 µs after the
-release where the sign-off's bench now takes it at 0.15 µs.
+fast_cold's loop bench exceeded 30 minutes in this run. Its long runs started 9.4 minutes in,
+against 6.3 at typ, because signoff starts the loop benches after the ring, tuning, divider and
+pfd runs that the earlier rows need. Run on its own beside `make corners` it took 21.1 minutes
+(commit 947eedb). The benches' minutes summed 230 in the spec stage and 44 in the faults stage,
+against 200. The loop bench's ngspice runs peaked at 210 MB each (`loop_peak_mb`). The model
+bench's time and the CI time stand open in `signoff/pending` (`model_bench_time`, `ci_time`).
 
 ### Settling
 
@@ -191,8 +223,9 @@ kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command. `tests
 the project's own tests of its measurements: the lock measurement and the pfd's judge on
 synthetic cases (`tests/cases/`, generated by `tests/gen_cases.py`), and the short tests in
 `tests/test_*.py` (the ring's fit, prediction and node phase, overlap and K_vco, the divider's
-count, the step comparison, the settling run's ring waveform and parameters, the ten reference
-cycles' count and correction, bandwidth and peaking, the jitter integral, the band search's
+count, the step comparison, the settling run's ring waveform and parameters, the acquisition's
+travel and start error, the release kick, the ten reference cycles' count and correction,
+bandwidth and peaking, the jitter integral, the band search's
 central half and the monitor's flag time); a failing test named in `tests/misses.txt` is a
 listed miss (none now). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
@@ -202,8 +235,8 @@ While designing, one bench at one corner: `make ring|tuning|divider|pfd|sspd|bia
 (`signoff sim signoff/tusring.toml BENCH --corner typ`). `make model` runs the model bench at
 typical and draws its lock transient and phase noise (`doc/plots/model_lock.png`,
 `doc/plots/phase_noise.png`); `make logic` runs the
-logic's bench. `make corners` runs the whole transistor loop (lock run and step run) at the
-three corners side by side, the runs that the sign-off's loop bench stands in for. `make starts
+logic's bench. `make corners` runs the whole transistor loop from the preset (2.4 µs) at
+the three corners side by side, the runs that the sign-off's loop bench stands in for. `make starts
 N=24` runs the whole transistor lock run alone started at ±dead zone, ±0.7 and ±1 ring period of
 phase error with the ring at N·fref (six runs side by side, one core each). `make ideal` runs the
 loop with ideal blocks (`model/loop_ideal.sp`).

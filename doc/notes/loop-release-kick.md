@@ -152,3 +152,13 @@ Before the fixes the phase swung out to +11 ps and back through -2.5 ps, still m
 and from the 9th to the 20th comparison divclk less clk_d read -4.6 to -4.8 ps (output phase
 error -4.36 to -4.75 ps over 80 to 200 ns). The start of error 0 lies that far from the lock
 phase at typ, and the sampler's first corrections close it.
+
+## 5. In the sign-off
+
+The loop bench printed `release_kick_mv` 0.457 / 0.289 / 0.554 mV (typ / slow_hot / fast_cold)
+in the CI run of 7b27b7c, now a row of the project's at most 1 mV. The step comes 0.15 µs after
+the release at every corner, where it had waited 0.2 and 0.3 µs at typ and slow_hot, and the
+phase spanned 0.73 / 7.61 / 1.77 ps over the 0.1 µs before it. In the same run the model's
+bandwidth read 3.68 to 6.58 MHz and its peaking at most 1.92 dB, against 3.80 to 7.03 MHz and
+1.85 dB in the CI run of eb76525. The model bench's block runs changed in between too (one band
+a run), and the share of each change was not separated.
