@@ -132,6 +132,16 @@ def hold(band):
     return SKIP + CYCLES / f_top(band)
 
 
+def rising_crossings(path):
+    """The one vector that a run wrote to path, as (time, values, rising zero crossings), all
+    in s or V; fail on a missing or garbled file."""
+    try:
+        t, v, _ = waves.read_wrdata(path, nvec=1, min_rows=10)
+    except ValueError as e:
+        fail(str(e))
+    return t, v[:, 0], waves.crossings(t, v[:, 0])
+
+
 def simulate(runs, vdd, out, tag):
     """Frequency and amplitude of each run in runs: {run: (f, amp)}. A run is (band, vctrl) at
     the corner's vdd, or (band, vctrl, dvdd) with vdd + dvdd on the ring. Runs are split over
@@ -152,13 +162,7 @@ def simulate(runs, vdd, out, tag):
     for c, t in jobs:
         for i, run in enumerate(c):
             band, vc = run[0], run[1]
-            p = os.path.join(out, "%s_%02d.txt" % (t, i))
-            try:
-                tt, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
-            except ValueError as e:
-                fail(str(e))
-            v = v[:, 0]
-            cr = waves.crossings(tt, v)
+            tt, v, cr = rising_crossings(os.path.join(out, "%s_%02d.txt" % (t, i)))
             if len(cr) < 2 * NCYC + 1:
                 fail("band %d at vctrl %.3f V: %d rising crossings, no steady oscillation"
                      % (band, vc, len(cr)))
@@ -236,13 +240,7 @@ def sweep(bands, levels, vdd, out, tag, tail=()):
             fu.result()   # re-raises a failure (spicerun.fail's SystemExit) here
     res = {}
     for band in bands:
-        p = os.path.join(out, names[band] + ".txt")
-        try:
-            tt, v, _ = waves.read_wrdata(p, nvec=1, min_rows=10)
-        except ValueError as e:
-            fail(str(e))
-        v = v[:, 0]
-        cr_all = waves.crossings(tt, v)
+        tt, v, cr_all = rising_crossings(os.path.join(out, names[band] + ".txt"))
         for (t0, tend, tm), vc in zip(staircase(levels, band, tail), tuple(levels) + tuple(tail)):
             cr = cr_all[(cr_all >= tm) & (cr_all <= tend)]
             if len(cr) < 5:
