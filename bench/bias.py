@@ -375,8 +375,8 @@ def vce_figures(text_bias):
     L = ["* bias bench run 3c: ring_vco operating point, worst VCE"] + head + [
         '.include "%s"' % os.path.abspath("spice/ring_vco.sp"),
         "Vdd vdd 0 {vdd}", "Vs vdd vsr 0", "Ibr vdd ib 300u", "Vc vctrl 0 0.5",
-        "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 {vdd}",
-        "XR vsr 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco"]
+        "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 {vdd}", "Vbh bh 0 0",
+        "XR vsr 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco"]
     lets, names = [], []
     nodes = {1: ("o3p", "o3n", "o1p", "o1n"), 2: ("o1p", "o1n", "o2p", "o2n"),
              3: ("o2p", "o2n", "o3p", "o3n")}

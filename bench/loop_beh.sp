@@ -25,8 +25,8 @@
 * ---- ring -------------------------------------------------------------------------------
 * Phase 0 is a falling crossing of o1p - o1n, the crossing that the divider counts. Pair 2
 * lags pair 1 by 2/3 of a cycle and pair 3 by 1/3, as three inverting stages place them.
-.subckt ring_vco vdd vss vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n
-* The band is the run's static code (pbb): b0 to b3 are not read. vctrl carries no varactor
+.subckt ring_vco vdd vss vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n
+* The band is the run's static code (pbb): b0 to b3 and bh are not read. vctrl carries no varactor
 * load here, as in the model.
 * the three stages' mirror diodes on ib
 XQB ib ib eb vss npn13G2 Nx=3

@@ -39,6 +39,7 @@ Vb0 bd0 0 {dvdd*(band-2*floor(band/2))}
 Vb1 bd1 0 {dvdd*(floor(band/2)-2*floor(band/4))}
 Vb2 bd2 0 {dvdd*(floor(band/4)-2*floor(band/8))}
 Vb3 bd3 0 {dvdd*(floor(band/8)-2*floor(band/16))}
+Vbh bdh 0 0
 Vg0 gmc0 0 {dvdd*(gm-2*floor(gm/2))}
 Vg1 gmc1 0 {dvdd*(floor(gm/2)-2*floor(gm/4))}
 Vg2 gmc2 0 {dvdd*(floor(gm/4)-2*floor(gm/8))}
@@ -51,7 +52,7 @@ Ves ens 0 PWL(0 0 {tpre} 0 {tpre+0.1n} {dvdd})
 Vef enf 0 PWL(0 0 {tpre} 0 {tpre+0.1n} {dvdd})
 Vac aclr 0 0
 
-xdut vdd dvdd 0 ref ckoutp ckoutn bd3 bd2 bd1 bd0 ns1 ns0 gmc2 gmc1 gmc0
+xdut vdd dvdd 0 ref ckoutp ckoutn bd3 bd2 bd1 bd0 bdh ns1 ns0 gmc2 gmc1 gmc0
 + enr ens enf pre aclr divclk clkl cmp act tusring
 
 * ---- hold of vctrl and C1's node, open from the preset gate's release ------------------

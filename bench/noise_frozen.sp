@@ -43,7 +43,8 @@ Vb0 b0 0 {vdd*(band-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco
+Vbh bh 0 0
+XR vdd 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco
 Iiso vdd ibi 100u
 Xiso vdd 0 o1p o1n isop ison ibi iso_buf
 Cisp isop 0 90f

@@ -202,7 +202,7 @@ def deck(vdd, band, vctrl, tag, analysis):
         i, o = nodes[k - 1], nodes[k]
         chain.append("Ib%d vdd ibc%d dc 100u" % (k, k))
         chain.append("XC%d vdd 0 %sp %sn %sp %sn vctrl ibc%d ring_stage" % (k, i, i, o, o, k))
-        chain.append("XK%d vdd 0 %sp %sn b0 b1 b2 b3 cap_bank" % (k, o, o))
+        chain.append("XK%d vdd 0 %sp %sn b0 b1 b2 b3 bh cap_bank" % (k, o, o))
         chain.append("XD%d vdd 0 %sp %sn ring_tap iso=1 div=1" % (k, o, o))
     lines = [
         "* ring bench: %s, band %d, vctrl %.4f V" % (
@@ -215,14 +215,14 @@ def deck(vdd, band, vctrl, tag, analysis):
         ".option rshunt=1e9",
         "Vdd vdd 0 dc {vdd}",
         "Vc vctrl 0 dc %.6f" % vctrl,
-    ] + ["Vb%d b%d 0 dc %g" % (k, k, bits[k]) for k in range(4)] + [
+    ] + ["Vb%d b%d 0 dc %g" % (k, k, bits[k]) for k in range(4)] + ["Vbh bh 0 dc 0"] + [
         "* the ring: 300 uA into ring_vco's ib (three stage pins of 100 uA), loaded as in",
         "* spice/tusring.sp: iso_buf and cml_div2 on pair 1, out_buf and a follower dummy on",
         "* pair 2, both dummies on pair 3 (ring_tap); each tap's ib an ideal 100 uA, iso_buf's",
         "* outputs into 90 fF (the sampler's switches), cml_div2's into 10 fF (the next",
         "* divider's followers), out_buf's into 200 fF a side (the link's clock driver)",
         "Ibr vdd ib dc 300u",
-        "XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco",
+        "XR vdd 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco",
         "Iiso vdd ibi 100u",
         "Xiso vdd 0 o1p o1n isop ison ibi iso_buf",
         "Cisp isop 0 90f",

@@ -96,8 +96,8 @@ def deck(runs, vdd, tag):
         "Vdd vdd 0 dc {vdd}",
         "Ibr vdd ib dc 300u",
         "Vc vctrl 0 dc 0.9",
-    ] + ["Vb%d b%d 0 dc 0" % (k, k) for k in range(4)] + [
-        "XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco",
+    ] + ["Vb%d b%d 0 dc 0" % (k, k) for k in range(4)] + ["Vbh bh 0 dc 0"] + [
+        "XR vdd 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco",
     ] + ["Ct_%s %s 0 %g" % (n, n, TAP_F) for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")] + [
         ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
         ".control",
@@ -210,8 +210,8 @@ def sweep_deck(band, levels, vdd, tag, tail=()):
         "Vdd vdd 0 dc {vdd}",
         "Ibr vdd ib dc 300u",
         "Vc vctrl 0 pwl(%s)" % " ".join(pwl),
-    ] + ["Vb%d b%d 0 dc %g" % (k, k, vdd * ((band >> k) & 1)) for k in range(4)] + [
-        "XR vdd 0 vctrl b0 b1 b2 b3 ib o1p o1n o2p o2n o3p o3n ring_vco",
+    ] + ["Vb%d b%d 0 dc %g" % (k, k, vdd * ((band >> k) & 1)) for k in range(4)] + ["Vbh bh 0 dc 0"] + [
+        "XR vdd 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco",
     ] + ["Ct_%s %s 0 %g" % (n, n, TAP_F) for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")] + [
         ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
         ".control",

@@ -1,7 +1,7 @@
 * tusring: the analog IP, a 2.4 to 3.2 GHz sub-sampling ring PLL (N = 24, 28, 32 from 100 MHz).
 * Parent: benches .include it with ring_vco and fb_div; its leaf blocks are the cells in spice/.
 * Controls arrive at 1.2 V; those used by 1.8 V blocks pass lvl_up.
-.subckt tusring vdd dvdd vss ref ckoutp ckoutn band3 band2 band1 band0 nsel1 nsel0 gm2 gm1 gm0
+.subckt tusring vdd dvdd vss ref ckoutp ckoutn band3 band2 band1 band0 bandh nsel1 nsel0 gm2 gm1 gm0
 + en_ring en_ss en_fll preset act_clr divclk clk_l cmp act
 
 * controls up to 1.8 V
@@ -9,6 +9,7 @@ xu_b0 vdd dvdd vss band0 b0h lvl_up
 xu_b1 vdd dvdd vss band1 b1h lvl_up
 xu_b2 vdd dvdd vss band2 b2h lvl_up
 xu_b3 vdd dvdd vss band3 b3h lvl_up
+xu_bh vdd dvdd vss bandh bhh lvl_up
 xu_g0 vdd dvdd vss gm0 g0h lvl_up
 xu_g1 vdd dvdd vss gm1 g1h lvl_up
 xu_g2 vdd dvdd vss gm2 g2h lvl_up
@@ -20,7 +21,7 @@ xu_pr vdd dvdd vss preset presh lvl_up
 xbias vdd vss enrh ib_ring ib_iso ib_pul ib_dva ib_dvb ib_out ib_cp bias_cgm
 
 * oscillator; node pair 1 feeds iso_buf and the divider, pair 2 the output buffer
-xvco vdd vss vctrl b0h b1h b2h b3h ib_ring o1p o1n o2p o2n o3p o3n ring_vco
+xvco vdd vss vctrl b0h b1h b2h b3h bhh ib_ring o1p o1n o2p o2n o3p o3n ring_vco
 * dummies (ring_tap, real devices): pairs 2 and 3 carry the load
 * that pair 1's taps put on it (iso_buf's coupled pair base and cml_div2's follower base);
 * out_buf's own input counts for the first of them on pair 2
