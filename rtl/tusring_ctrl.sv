@@ -15,7 +15,7 @@
 //   tusring_seq         sequencer and band search; lock status
 //   tusring_mon         monitor: 640-cycle windows, flag; cmp tally (phase statistic)
 //   tusring_regs        8 x 8 register block (the map is in its header)
-//   gm_table            gm code from nsel and the band in use (second review, case 3; generated)
+//   gm_table            gm code from nsel and the coarse band in use (second review, case 3; generated)
 module tusring_ctrl (
   input  logic       clk_l,    // 100 MHz, from ref_buf (the reference); the control clock
   input  logic       rst_n,    // asynchronous power-on reset, active low
@@ -26,7 +26,7 @@ module tusring_ctrl (
   input  logic [7:0] wdata,
   input  logic       we,
   output logic [7:0] rdata,
-  output logic [3:0] band,     // to tusring: capacitor bank code (0 = fastest band, 15 = slowest)
+  output logic [4:0] band,     // to tusring: bank code in half steps, {band<3:0>, bandh} (0 fastest, 31 slowest)
   output logic [1:0] nsel,     // to tusring: 2'b00 N = 24, 2'b01 N = 28, 2'b10 N = 32 (tspc /6 /7 /8 after two /2)
   output logic [2:0] gm,       // to tusring: pulser gm code, from the table indexed by N and band
   output logic       en_ring, en_ss, en_fll, preset, act_clr,
@@ -44,7 +44,7 @@ module tusring_ctrl (
   logic [7:0]    phase;
   logic [CW-1:0] lk_last, mon_last;       // last window counts (read by the bench)
   logic          run, research, use_preset, restart;
-  logic [3:0]    pre_band;
+  logic [4:0]    pre_band;
   logic [2:0]    state;
   logic          enter, range_err;
   logic          mon_restart, armed;
@@ -92,8 +92,9 @@ module tusring_ctrl (
                        .band(band), .gm(gm), .phase(phase));
 
   // gm from the table, registered so that the pulser's switches see no decoding glitch: it
-  // follows band and nsel one clk_l cycle later.
-  gm_table u_gm (.nsel(nsel), .band(band), .gm(gm_nx));
+  // follows band and nsel one clk_l cycle later. The table is indexed by N and the coarse
+  // band, band<3:0>, so both codes of a coarse band take its entry.
+  gm_table u_gm (.nsel(nsel), .band(band[4:1]), .gm(gm_nx));
 
   always_ff @(posedge clk_l or negedge rst_l)
     if (!rst_l) gm <= 3'd0;

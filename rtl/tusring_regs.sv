@@ -19,25 +19,27 @@
 //                                                  A write restarts the sequencer. 2'b11 is out of
 //                                                  range: refused (nsel unchanged, no restart) and
 //                                                  STATUS.nsel_err is set.
-//  2    PRE24    3:0   band         9      rw      preset band for N = 24
-//  3    PRE28    3:0   band         6      rw      preset band for N = 28
-//  4    PRE32    3:0   band         3      rw      preset band for N = 32
-//                      (reset values: the bands the tuning bench picks at typ, nearest
-//                      N * 100 MHz at the preset vctrl among those that hold it: band_n24 9,
-//                      band_n28 6, band_n32 3, signoff sim signoff/tusring.toml tuning
-//                      --corner typ, 2026-12-22; a starting point for use_preset, which is
-//                      not set out of reset: other corners need other bands)
+//  2    PRE24    4:0   code         18     rw      preset band code for N = 24
+//  3    PRE28    4:0   code         12     rw      preset band code for N = 28
+//  4    PRE32    4:0   code         6      rw      preset band code for N = 32
+//                      (codes in half steps, {band<3:0>, bandh}; reset values: the bands the
+//                      tuning bench picks at typ, nearest N * 100 MHz at the preset vctrl
+//                      among those that hold it, bands 9, 6 and 3 with bandh low, signoff sim
+//                      signoff/tusring.toml tuning --corner typ, 2026-12-22; a starting point
+//                      for use_preset, which is not set out of reset: other corners need other
+//                      codes)
 //  5    STATUS   0     lock         0      ro      lock status (the lock pin)
 //                1     flag         0      ro      monitor flag (the flag pin)
 //                2     ref_lost     0      w1c     the reference was lost (sticky; write 1 to clear)
 //                3     nsel_err     0      w1c     an out-of-range nsel was refused (sticky)
-//                4     range_err    0      ro      the last search ended on band 0 or 15 with the
-//                                                  target beyond that band's middle (8 of 512
+//                4     range_err    0      ro      the last search ended on code 0 or 31 with the
+//                                                  target beyond that code's middle (8 of 512
 //                                                  counts, 1.6%)
 //                7:5   state        0      ro      sequencer: 0 OFF, 1 PRESET, 2 SEARCH, 3 FINAL,
 //                                                  4 ACQ (released), 5 LOCK, 6 LOST (tusring_seq)
-//  6    BANDGM   3:0   band         8      ro      capacitor bank code in use
-//                6:4   gm           -      ro      pulser gm code in use (gm_table of nsel, band)
+//  6    BANDGM   4:0   band         16     ro      capacitor bank code in use, {band<3:0>, bandh}
+//                7:5   gm           -      ro      pulser gm code in use (gm_table of nsel and
+//                                                  the coarse band, band<3:0>)
 //  7    PHASE    7:0   ones         128    ro      phase-error sign statistic: ss_cmp's ones in
 //                                                  the last block of 256 reference cycles (256
 //                                                  reads 255; 128 is an even split; 128 before
@@ -53,21 +55,21 @@ module tusring_regs (
   output logic       research,
   output logic       use_preset,
   output logic [1:0] nsel,            // NSEL (to the divider)
-  output logic [3:0] pre_band,        // the preset band for the nsel in use
+  output logic [4:0] pre_band,        // the preset code for the nsel in use
   output logic       restart,         // pulse, the cycle after a write to CTRL or NSEL (accepted)
   input  logic       lock,            // status inputs
   input  logic       flag,
   input  logic       lost_s,
   input  logic       range_err,
   input  logic [2:0] state,
-  input  logic [3:0] band,
+  input  logic [4:0] band,
   input  logic [2:0] gm,
   input  logic [7:0] phase
 );
   localparam logic [2:0] A_CTRL = 3'd0, A_NSEL = 3'd1, A_PRE24 = 3'd2, A_PRE28 = 3'd3,
                          A_PRE32 = 3'd4, A_STATUS = 3'd5, A_BANDGM = 3'd6, A_PHASE = 3'd7;
 
-  logic [3:0] pre24, pre28, pre32;
+  logic [4:0] pre24, pre28, pre32;
   logic       ref_lost;               // sticky
   logic       nsel_err;               // sticky
   logic       wr_ctrl, wr_nsel, nsel_ok;
@@ -83,9 +85,9 @@ module tusring_regs (
       research   <= 1'b1;
       use_preset <= 1'b0;
       nsel       <= 2'b10;
-      pre24      <= 4'd9;
-      pre28      <= 4'd6;
-      pre32      <= 4'd3;
+      pre24      <= 5'd18;
+      pre28      <= 5'd12;
+      pre32      <= 5'd6;
       ref_lost   <= 1'b0;
       nsel_err   <= 1'b0;
       restart    <= 1'b0;
@@ -94,9 +96,9 @@ module tusring_regs (
       restart <= wr_ctrl || (wr_nsel && nsel_ok);
       if (wr_ctrl) {use_preset, research, run} <= wdata[2:0];
       if (wr_nsel && nsel_ok) nsel <= wdata[1:0];
-      if (we && addr == A_PRE24) pre24 <= wdata[3:0];
-      if (we && addr == A_PRE28) pre28 <= wdata[3:0];
-      if (we && addr == A_PRE32) pre32 <= wdata[3:0];
+      if (we && addr == A_PRE24) pre24 <= wdata[4:0];
+      if (we && addr == A_PRE28) pre28 <= wdata[4:0];
+      if (we && addr == A_PRE32) pre32 <= wdata[4:0];
       // sticky bits: a new event wins over a clear in the same cycle
       if (lost_s)                                  ref_lost <= 1'b1;
       else if (we && addr == A_STATUS && wdata[2]) ref_lost <= 1'b0;
@@ -116,11 +118,11 @@ module tusring_regs (
     case (addr)
       A_CTRL:   rd = {5'd0, use_preset, research, run};
       A_NSEL:   rd = {6'd0, nsel};
-      A_PRE24:  rd = {4'd0, pre24};
-      A_PRE28:  rd = {4'd0, pre28};
-      A_PRE32:  rd = {4'd0, pre32};
+      A_PRE24:  rd = {3'd0, pre24};
+      A_PRE28:  rd = {3'd0, pre28};
+      A_PRE32:  rd = {3'd0, pre32};
       A_STATUS: rd = {state, range_err, nsel_err, ref_lost, flag, lock};
-      A_BANDGM: rd = {1'b0, gm, band};
+      A_BANDGM: rd = {gm, band};
       A_PHASE:  rd = phase;
       default:  rd = '0;
     endcase

@@ -5,12 +5,14 @@
 // States (the status register's state field):
 //   0 OFF     reset, or run = 0: everything off. Out of reset (run = 1) it goes to PRESET.
 //   1 PRESET  ring on, loop filter preset to its vctrl; PRESET_CYC cycles for the bias and the
-//             filter to settle. Band: the preset band (skip search) or 8, the search's first try.
-//   2 SEARCH  binary search, preset held: 4 steps (bits 3 to 0), each SETTLE cycles for the ring
-//             to settle on the trial band and STEP_CNT cycles of divclk count. A count above 64
-//             (ring faster than N * fref) keeps the bit (a higher code is a slower band).
-//   3 FINAL   the found band, then its neighbour on the target's side, each SETTLE + FINAL_CNT
-//             cycles; the one whose count is nearer 512 is kept (ties keep the found band).
+//             filter to settle. Band: the preset code (skip search) or 16, the search's first try.
+//   2 SEARCH  binary search, preset held: 5 steps, bits 4 to 1 (the coarse bank bits) and then
+//             bit 0 (the half-LSB bit bandh), each SETTLE cycles for the ring to settle on the
+//             trial code and STEP_CNT cycles of divclk count. A count above 64 (ring faster than
+//             N * fref) keeps the bit (a higher code is a slower band).
+//   3 FINAL   the found code, then its half-step neighbour on the target's side, each SETTLE +
+//             FINAL_CNT cycles; the one whose count is nearer 512 is kept (ties keep the found
+//             code).
 //   4 ACQ     preset released, helper and sampler on (the release); the lock detector runs.
 //             Lock on its first clean window. No lock in ACQ_CYC cycles: a re-search if the
 //             control register asks for one, else the wait goes on.
@@ -25,9 +27,10 @@
 // A register restart (a write to the control register, or an accepted write to nsel) goes to
 // PRESET (run = 1) or OFF.
 //
-// Timing from entry to PRESET to the release (ACQ): PRESET_CYC + 4 (SETTLE + STEP_CNT) +
-// 2 (SETTLE + FINAL_CNT) = 32 + 288 + 1040 = 1360 cycles (13.6 us), or 32 + 288 + 520 = 840
-// when the found band's count is exactly 512 or it is band 0 or 15 with the target beyond it;
+// The band code is 5 bits in half steps, band[4:0] = {band<3:0>, bandh} (0 fastest, 31 slowest).
+// Timing from entry to PRESET to the release (ACQ): PRESET_CYC + 5 (SETTLE + STEP_CNT) +
+// 2 (SETTLE + FINAL_CNT) = 32 + 360 + 1040 = 1432 cycles (14.32 us), or 32 + 360 + 520 = 912
+// when the found code's count is exactly 512 or it is code 0 or 31 with the target beyond it;
 // PRESET_CYC = 32 with the preset band. Lock is then declared at the end of the first clean
 // 64-cycle window of the lock detector.
 //
@@ -43,7 +46,7 @@ module tusring_seq #(
   input  logic          run,          // control register: run
   input  logic          research,     // control register: re-search on loss of lock
   input  logic          use_preset,   // control register: use the preset band, skip the search
-  input  logic [3:0]    pre_band,     // the preset band for the N in use
+  input  logic [4:0]    pre_band,     // the preset code for the N in use
   input  logic [CW-1:0] cnt,          // divclk count, synchronised (tusring_count)
   input  logic          lk_ok,        // lock detector: a clean window ended (pulse)
   input  logic          lk_loss,      // lock detector: act on 4 of 16 cycles
@@ -52,13 +55,13 @@ module tusring_seq #(
   input  logic          lost_s,       // reference lost (tusring_refwd): async set, sync release
   output logic [2:0]    state,        // sequencer state (above)
   output logic          enter,        // pulse: first cycle in a state just entered (or re-entered)
-  output logic [3:0]    band,         // capacitor bank code in use
+  output logic [4:0]    band,         // capacitor bank code in use, {band<3:0>, bandh}
   output logic          en_ring,      // ring and bias on
   output logic          en_ss,        // sampler path (pulser) on
   output logic          en_fll,       // frequency helper (pfd, charge pump) on
   output logic          preset,       // loop filter held at its preset vctrl
   output logic          lock,         // lock status (the lock pin)
-  output logic          range_err     // the last search ended on band 0 or 15, target beyond it
+  output logic          range_err     // the last search ended on code 0 or 31, target beyond it
 );
   localparam logic [2:0] S_OFF = 3'd0, S_PRESET = 3'd1, S_SEARCH = 3'd2, S_FINAL = 3'd3,
                          S_ACQ = 3'd4, S_LOCK = 3'd5, S_LOST = 3'd6;
@@ -75,11 +78,11 @@ module tusring_seq #(
   logic [11:0]   tmr, tmr_nx;         // cycles in the current state or step
   logic [2:0]    state_nx;
   logic          enter_nx;
-  logic [3:0]    band_nx;
-  logic [1:0]    step, step_nx;       // search step: the bit under trial
-  logic [3:0]    code, code_nx;       // search: bits kept so far
-  logic          phb, phb_nx;         // FINAL: 0 = the found band, 1 = its neighbour
-  logic [3:0]    found, found_nx;     // FINAL: the band the binary steps found
+  logic [4:0]    band_nx;
+  logic [2:0]    step, step_nx;       // search step: the bit under trial
+  logic [4:0]    code, code_nx;       // search: bits kept so far
+  logic          phb, phb_nx;         // FINAL: 0 = the found code, 1 = its neighbour
+  logic [4:0]    found, found_nx;     // FINAL: the code the binary steps found
   logic [CW-1:0] da, da_nx;           // FINAL: the found band's count over FINAL_CNT
   logic [CW-1:0] c0, c0_nx;           // count at the start of a count window
   logic          nverd, nverd_nx;     // LOST: one good verdict seen
@@ -90,7 +93,7 @@ module tusring_seq #(
   logic [CW-1:0] d;                   // count in the current window
   logic [CW-1:0] db;                  // FINAL: |count - 512| of the neighbour
   logic [CW-1:0] dea;                 // FINAL: |count - 512| of the found band
-  logic [3:0]    kept;                // FINAL: the band kept
+  logic [4:0]    kept;                // FINAL: the code kept
   logic [CW-1:0] kc;                  // FINAL: the kept band's count
 
   assign d   = cnt - c0;
@@ -135,9 +138,9 @@ module tusring_seq #(
             range_nx = 1'b0;
           end else begin
             state_nx = S_SEARCH;
-            step_nx  = 2'd3;
-            code_nx  = 4'd0;
-            band_nx  = 4'b1000;
+            step_nx  = 3'd4;
+            code_nx  = 5'd0;
+            band_nx  = 5'b10000;
           end
         end
       S_SEARCH:
@@ -147,9 +150,9 @@ module tusring_seq #(
           tmr_nx = '0;
           // too fast: keep the trial bit (band is code with the trial bit set)
           code_nx = (d > CW'(STEP_CNT)) ? band : code;
-          if (step != 2'd0) begin
+          if (step != 3'd0) begin
             step_nx = step - 1'b1;
-            band_nx = code_nx | (4'd1 << (step - 1'b1));
+            band_nx = code_nx | (5'd1 << (step - 1'b1));
           end else begin
             state_nx = S_FINAL;
             enter_nx = 1'b1;
@@ -165,21 +168,21 @@ module tusring_seq #(
           tmr_nx = '0;
           if (!phb) begin
             da_nx = d;
-            if ((d > CW'(FINAL_CNT) && found != 4'd15) || (d < CW'(FINAL_CNT) && found != 4'd0)) begin
+            if ((d > CW'(FINAL_CNT) && found != 5'd31) || (d < CW'(FINAL_CNT) && found != 5'd0)) begin
               phb_nx  = 1'b1;
-              band_nx = (d > CW'(FINAL_CNT)) ? found + 4'd1 : found - 4'd1;
+              band_nx = (d > CW'(FINAL_CNT)) ? found + 5'd1 : found - 5'd1;
             end else begin
               state_nx = S_ACQ;
               enter_nx = 1'b1;
-              range_nx = (found == 4'd15 && d >= CW'(FINAL_CNT + EDGE_CNT))
-                      || (found == 4'd0 && d <= CW'(FINAL_CNT - EDGE_CNT));
+              range_nx = (found == 5'd31 && d >= CW'(FINAL_CNT + EDGE_CNT))
+                      || (found == 5'd0 && d <= CW'(FINAL_CNT - EDGE_CNT));
             end
           end else begin
             state_nx = S_ACQ;
             enter_nx = 1'b1;
             band_nx  = kept;
-            range_nx = (kept == 4'd15 && kc >= CW'(FINAL_CNT + EDGE_CNT))
-                    || (kept == 4'd0 && kc <= CW'(FINAL_CNT - EDGE_CNT));
+            range_nx = (kept == 5'd31 && kc >= CW'(FINAL_CNT + EDGE_CNT))
+                    || (kept == 5'd0 && kc <= CW'(FINAL_CNT - EDGE_CNT));
           end
         end
       S_ACQ:
@@ -240,7 +243,7 @@ module tusring_seq #(
     end
 
     // Entering PRESET: the preset band, or the search's first trial.
-    if (enter_nx && state_nx == S_PRESET) band_nx = use_preset ? pre_band : 4'b1000;
+    if (enter_nx && state_nx == S_PRESET) band_nx = use_preset ? pre_band : 5'b10000;
   end
 
   always_ff @(posedge clk_l or negedge rst_l)
@@ -248,8 +251,8 @@ module tusring_seq #(
       state     <= S_OFF;
       enter     <= 1'b0;
       tmr       <= '0;
-      band      <= 4'b1000;
-      step      <= 2'd3;
+      band      <= 5'b10000;
+      step      <= 3'd4;
       code      <= '0;
       phb       <= 1'b0;
       found     <= '0;

@@ -3,13 +3,15 @@
 // tusring_ctrl what the analog IP gives it: divclk, the pfd's sticky act (cleared by act_clr)
 // and ss_cmp's decision.
 //
-// Ring: a geometric band ladder scaled by a process factor pf. Band b's middle is
-// fc(b) = pf * FC0 * R^-b; over vctrl (x = 0 at the slow end, 1 at the fast end) the band spans
-// fc(b) * (1 + H)^(2x - 1), and the preset holds each band at its middle (x = 0.5). FC0, R and
+// Ring: a geometric band ladder in half steps scaled by a process factor pf. The code c
+// (0 to 31, {band<3:0>, bandh}) has its middle at fc(c) = pf * FC0 * R^(-c/2); over vctrl (x = 0
+// at the slow end, 1 at the fast end) the code spans fc(c) * (1 + H)^(2x - 1), and the preset
+// holds each code at its middle (x = 0.5). Codes 2b are the coarse bands b. FC0, R and
 // H follow the tuning bench at typ (signoff sim signoff/tusring.toml tuning --corner typ,
 // 2026-12-22: at the preset vctrl, 0.799 V, band 3 runs at 3.202 GHz and band 9 at 2.4135 GHz;
 // band overlap 59.96%): R = (3.202 / 2.4135)^(1/6) = 1.0483, FC0 = 3.202 R^3 = 3.689 GHz, and
-// H such that adjacent bands overlap by 60% of a span (2 ln(1 + H) = ln(R) / 0.4). The ladder
+// H such that adjacent coarse bands overlap by 60% of a span (2 ln(1 + H) = ln(R) / 0.4), so a
+// half step is 0.2 of a span. The ladder
 // is symmetric about the preset, which the real bands are not (their range is 1.829 to
 // 4.099 GHz); the bench scales it by pf (the tuning bench's range moves by about 0.83x at
 // slow_hot and 1.2x at fast_cold: the README's results table).
@@ -22,6 +24,7 @@
 //     grid), or, with a forced error ferr, run at fref * (1 + ferr) from there (the loop unable to
 //     correct it, as with vctrl frozen); if the band can't reach, the ring sits at the rail
 //     (x = 0 or 1) with its frequency error.
+// A band code with an unknown bit while the ring runs stops the run with an ERROR line.
 // pfd (loop only, derived_en): at each divclk edge the phase error e against the reference edge
 // plus ph0 (nearest on the grid) is taken; |e| > DZ (the pfd bench's 77 ps at typ) gives a
 // helper pulse from the earlier edge + DZ to the later edge + DZ. act is the pfd's NOR latch:
@@ -33,7 +36,7 @@
 // stops and restarts clk_l.
 module ring_beh (
   input  logic       clk_l,
-  input  logic [3:0] band,
+  input  logic [4:0] band,
   input  logic [1:0] nsel,
   input  logic       en_ring, en_ss, en_fll, preset, act_clr,
   output logic       divclk,
@@ -42,8 +45,8 @@ module ring_beh (
 );
   localparam real TREF = 10.0;        // ns, 100 MHz
   localparam real FT0  = 0.1;         // GHz, the reference
-  localparam real FC0  = 3.689;       // GHz, band 0's middle at pf = 1
-  localparam real R    = 1.0483;      // middle of band b over middle of band b + 1
+  localparam real FC0  = 3.689;       // GHz, code 0's middle at pf = 1
+  localparam real R    = 1.0483;      // middle of code c over middle of code c + 2 (a coarse band)
   localparam real H    = 0.0608;      // band half-span, (1 + H)^+-1: 2 ln(1 + H) = ln(R) / 0.4,
                                       // so adjacent bands overlap by 60% of a span
   localparam real XP   = 0.5;         // vctrl position while preset (band middle)
@@ -72,8 +75,8 @@ module ring_beh (
   function automatic int nval(input logic [1:0] s);
     nval = (s == 2'b00) ? 24 : (s == 2'b01) ? 28 : 32;
   endfunction
-  function automatic real fmid(input int b);        // GHz
-    fmid = pf * FC0 * $pow(R, -1.0 * b);
+  function automatic real fmid(input int b);        // GHz, code b
+    fmid = pf * FC0 * $pow(R, -0.5 * b);
   endfunction
   function automatic real fat(input int b, input real x);
     fat = fmid(b) * $pow(1.0 + H, 2.0 * x - 1.0);
@@ -103,6 +106,10 @@ module ring_beh (
   // acquisition and lock, once a reference cycle
   always @(posedge clk_l) begin
     pc = pc + 1;
+    if (en_ring === 1'b1 && $isunknown(band)) begin
+      $display("ERROR ring_beh: band code %b unknown with the ring on", band);
+      $finish;
+    end
     if (en_ring && nsel == 2'b11) bad_nsel = bad_nsel + 1;
     if (!loop_on() || !reach_now()) begin
       locked = 1'b0;

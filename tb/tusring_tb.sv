@@ -12,7 +12,7 @@ module tusring_tb;
   logic [7:0] wdata = '0;
   logic       we = 1'b0;
   logic [7:0] rdata;
-  logic [3:0] band;
+  logic [4:0] band;                   // {band<3:0>, bandh}
   logic [1:0] nsel;
   logic [2:0] gm;
   logic       en_ring, en_ss, en_fll, preset, act_clr, lock, flag;
@@ -103,7 +103,7 @@ module tusring_tb;
   int v_out = 0, v_lock = 0, v_gm = 0, n_flag_rise = 0, n_bad = 0, n_good = 0;
   logic [2:0] gm_ref, gm_ref_q;
   logic flag_prev = 1'b0;
-  gm_table u_gmref (.nsel(nsel), .band(band), .gm(gm_ref));
+  gm_table u_gmref (.nsel(nsel), .band(band[4:1]), .gm(gm_ref));
   int rst_age = 0;                    // clk_l cycles since the domain's reset released
   always @(posedge clk_l) begin
     gm_ref_q <= gm_ref;
@@ -180,7 +180,7 @@ module tusring_tb;
       @(posedge clk_l); #0.002;
     end
   endtask
-  // band ladder of ring_beh: the band whose middle is nearest N * fref, and distances
+  // code ladder of ring_beh: the code whose middle is nearest N * fref, and distances
   function automatic real ldist(input int b, input int n);   // |ln(target / middle)|
     real v;
     v = $ln(n * 0.1 / ring.fmid(b));
@@ -189,9 +189,19 @@ module tusring_tb;
   function automatic int best_band(input int n);
     int bb;
     bb = 0;
-    for (int b = 1; b < 16; b++) if (ldist(b, n) < ldist(bb, n)) bb = b;
+    for (int b = 1; b < 32; b++) if (ldist(b, n) < ldist(bb, n)) bb = b;
     return bb;
   endfunction
+  // a target that no code holds at all stops the run: the search checks would mean nothing
+  task automatic need_reach(input int n);
+    real x;
+    x = ring.xlock(best_band(n), n);
+    if (!(x >= 0.0 && x <= 1.0)) begin
+      $display("ERROR tusring_tb: no band code holds N = %0d at pf %.4f (nearest code %0d, x %.3f)",
+               n, ring.pf, best_band(n), x);
+      $finish;
+    end
+  endtask
   function automatic int nsel_n(input logic [1:0] s);
     return (s == 2'b00) ? 24 : (s == 2'b01) ? 28 : 32;
   endfunction
@@ -224,8 +234,8 @@ module tusring_tb;
     if (n_rec >= 4) begin
       check("preset_dwell", rec_cyc[1] - rec_cyc[0] == 32,
             $sformatf("%0d cycles (32)", rec_cyc[1] - rec_cyc[0]));
-      check("search_dwell", rec_cyc[2] - rec_cyc[1] == 4 * (8 + 64),
-            $sformatf("%0d cycles (4 steps of 8 + 64: 288)", rec_cyc[2] - rec_cyc[1]));
+      check("search_dwell", rec_cyc[2] - rec_cyc[1] == 5 * (8 + 64),
+            $sformatf("%0d cycles (5 steps of 8 + 64: 360)", rec_cyc[2] - rec_cyc[1]));
       check("final_dwell", rec_cyc[3] - rec_cyc[2] == 2 * (8 + 512) || rec_cyc[3] - rec_cyc[2] == 8 + 512,
             $sformatf("%0d cycles (520 or 1040)", rec_cyc[3] - rec_cyc[2]));
     end else begin
@@ -233,16 +243,16 @@ module tusring_tb;
       check("search_dwell", 0, "states missing");
       check("final_dwell", 0, "states missing");
     end
-    // the four binary trials: 8, then each adds the next lower bit
-    k = (n_trial == 4 && trials[0] == 8);
-    for (i = 1; i < n_trial && i < 4; i++) begin
-      if (((trials[i] >> (3 - i)) & 1) != 1) k = 0;
-      if ((trials[i] & ((1 << (3 - i)) - 1)) != 0) k = 0;
-      if ((trials[i] >> (5 - i)) != (trials[i-1] >> (5 - i))) k = 0;
+    // the five binary trials: 16, then each adds the next lower bit, bandh last
+    k = (n_trial == 5 && trials[0] == 16);
+    for (i = 1; i < n_trial && i < 5; i++) begin
+      if (((trials[i] >> (4 - i)) & 1) != 1) k = 0;
+      if ((trials[i] & ((1 << (4 - i)) - 1)) != 0) k = 0;
+      if ((trials[i] >> (6 - i)) != (trials[i-1] >> (6 - i))) k = 0;
     end
     s = "";
     for (i = 0; i < n_trial; i++) s = {s, $sformatf("%0d ", trials[i])};
-    check("search_trials", k, {"bands tried: ", s});
+    check("search_trials", k, {"codes tried: ", s});
     cycles(100);
     check("outputs_by_state", v_out == 0, $sformatf("%0d cycles with enables not as the state", v_out));
     check("lock_pin_is_state", v_lock == 0, $sformatf("%0d cycles with lock pin != (state LOCK)", v_lock));
@@ -268,17 +278,17 @@ module tusring_tb;
       check($sformatf("preset_order_n%0d", nsel_n(nsel)), okorder && n >= 0,
             {"states@cycle: ", rec_str(), $sformatf("lock after %0d", n)});
       check($sformatf("preset_band_n%0d", nsel_n(nsel)),
-            band == (k == 0 ? 3 : (k == 1 ? 6 : 9)) && (n_rec < 2 || rec_cyc[1] - rec_cyc[0] == 32),
-            $sformatf("band %0d (register %0d), PRESET %0d cycles", band, k == 0 ? 3 : (k == 1 ? 6 : 9),
+            band == (k == 0 ? 6 : (k == 1 ? 12 : 18)) && (n_rec < 2 || rec_cyc[1] - rec_cyc[0] == 32),
+            $sformatf("code %0d (register %0d), PRESET %0d cycles", band, k == 0 ? 6 : (k == 1 ? 12 : 18),
                       n_rec >= 2 ? rec_cyc[1] - rec_cyc[0] : -1));
       info($sformatf("lock_cycles_preset_n%0d", nsel_n(nsel)), n);
     end
-    // a written preset band is used
-    wr(3'd3, 8'h07);
+    // a written preset code is used, an odd one (bandh set)
+    wr(3'd3, 8'h0d);
     wr(3'd1, 8'h01);
     wait_lock(1'b0, 4, n);
     wait_lock(1'b1, 1000, n);
-    check("preset_band_written", band == 7 && n >= 0, $sformatf("band %0d (7), lock after %0d", band, n));
+    check("preset_band_written", band == 13 && n >= 0, $sformatf("code %0d (13), lock after %0d", band, n));
     // run = 0: everything off
     wr(3'd0, 8'h02);
     cycles(3); #0.002;
@@ -296,9 +306,10 @@ module tusring_tb;
   endtask
 
   // For each process factor (the ladder at 0.83, 1 and 1.2: the tuning bench's range at
-  // slow_hot, typ and fast_cold moves by about that much) and each N: the band whose middle is
-  // nearest N * fref, then pf moved so that the target walks from that band's middle to the next
-  // band's middle in 8 steps (9 targets).
+  // slow_hot, typ and fast_cold moves by about that much) and each N: the code whose middle is
+  // nearest N * fref, then pf moved so that the target walks from that code's middle to the next
+  // code's middle, half a coarse band on, in 8 steps (9 targets). The fifth target (t4) is the
+  // crossover, where the two codes' lock points lie equally far from their spans' middles.
   task automatic g_search();
     int ns[0:2], n, b0, kept, best;
     logic [7:0] bsel[0:2];
@@ -314,12 +325,13 @@ module tusring_tb;
         misses = 0;
         ring.pf = pfc[c];
         b0 = best_band(ns[j]);
-        if (b0 > 14) b0 = 14;
+        if (b0 > 30) b0 = 30;
         ring.pf = 1.0;
         pf0 = (ns[j] * 0.1) / ring.fmid(b0);
         for (int k = 0; k <= 8; k++) begin
-          pf = pf0 * $pow(ring.R, k / 8.0);
+          pf = pf0 * $pow(ring.R, k / 16.0);
           do_reset(pf, 0.15);
+          need_reach(ns[j]);
           if (ns[j] != 32) wr(3'd1, bsel[j]);
           rec_clear();
           wait_lock(1'b1, 4000, n);
@@ -333,20 +345,20 @@ module tusring_tb;
           ok_mid  = (xk >= 0.25 && xk <= 0.75);
           if (!(n >= 0 && ok_near && ok_mid)) misses++;
           check($sformatf("pf%0d_n%0d_t%0d", c, ns[j], k), n >= 0 && ok_near && ok_mid,
-                $sformatf("pf %.4f, target over band %0d's middle %.4f: kept band %0d (nearest %0d; %.2f%% vs %.2f%% from the target), lock point x %.3f (0.25 to 0.75), lock %0d cycles after reset",
+                $sformatf("pf %.4f, target over code %0d's middle %.4f: kept code %0d (nearest %0d; %.2f%% vs %.2f%% from the target), lock point x %.3f (0.25 to 0.75), lock %0d cycles after reset",
                           pf, b0, (ns[j] * 0.1) / ring.fmid(b0), kept, best, 100.0 * dk, 100.0 * dbest,
                           xk, n));
         end
         info($sformatf("search_misses_pf%0d_n%0d", c, ns[j]), misses);
       end
     end
-    // targets beyond the ladder: 3% below band 15's middle (N = 24), 3% above band 0's (N = 32):
-    // the search keeps the end band and sets STATUS.range_err; a search in range clears it
+    // targets beyond the ladder: 3% below code 31's middle (N = 24), 3% above code 0's (N = 32):
+    // the search keeps the end code and sets STATUS.range_err; a search in range clears it
     for (int e = 0; e < 3; e++) begin
       logic [7:0] d;
       ring.pf = 1.0;
-      if (e == 0)      pf = 2.4 * 1.03 / ring.fmid(15);    // band 15's middle 3% above the target
-      else if (e == 1) pf = 3.2 / (1.03 * ring.fmid(0));  // band 0's middle 3% below it
+      if (e == 0)      pf = 2.4 * 1.03 / ring.fmid(31);    // code 31's middle 3% above the target
+      else if (e == 1) pf = 3.2 / (1.03 * ring.fmid(0));  // code 0's middle 3% below it
       else             pf = 1.0;
       do_reset(pf, 0.15);
       if (e == 0) wr(3'd1, 8'h00);
@@ -354,8 +366,8 @@ module tusring_tb;
       cycles(2);
       rd(3'd5, d);
       check($sformatf("range_end_%0d", e),
-            n >= 0 && band == (e == 0 ? 15 : (e == 1 ? 0 : best_band(32))) && d[4] == (e < 2),
-            $sformatf("pf %.4f: band %0d, STATUS %02h (range_err bit 4 %0s)", pf, band, d,
+            n >= 0 && band == (e == 0 ? 31 : (e == 1 ? 0 : best_band(32))) && d[4] == (e < 2),
+            $sformatf("pf %.4f: code %0d, STATUS %02h (range_err bit 4 %0s)", pf, band, d,
                       (e < 2) ? "expected" : "not expected"));
     end
   endtask
@@ -612,7 +624,7 @@ module tusring_tb;
     logic [7:0] d;
     logic [7:0] exp_rst[0:4];
     int n, m;
-    exp_rst = '{8'h03, 8'h02, 8'h09, 8'h06, 8'h03};
+    exp_rst = '{8'h03, 8'h02, 8'h12, 8'h0c, 8'h06};
     do_reset(1.0, 0.15);
     watch_clear(); watch_on = 1'b1;
     for (int a = 0; a < 5; a++) begin
@@ -626,7 +638,7 @@ module tusring_tb;
     check("status_state", d[7:5] == 3'(S_FINAL) && d[4:0] == 5'd0,
           $sformatf("STATUS %02h in FINAL (state field %0d)", d, d[7:5]));
     rd(3'd6, d);
-    check("bandgm_reads", d[3:0] == band && d[6:4] == gm && d[7] == 1'b0,
+    check("bandgm_reads", d[4:0] == band && d[7:5] == gm,
           $sformatf("BANDGM %02h, band %0d gm %0d", d, band, gm));
     wait_lock(1'b1, 4000, n);
     rd(3'd5, d);
@@ -634,8 +646,8 @@ module tusring_tb;
           $sformatf("STATUS %02h in lock", d));
     // write and read back: only the fields stick
     wr(3'd2, 8'ha5); rd(3'd2, d); check("rw_pre24", d == 8'h05, $sformatf("wrote a5, reads %02h", d));
-    wr(3'd3, 8'h5a); rd(3'd3, d); check("rw_pre28", d == 8'h0a, $sformatf("wrote 5a, reads %02h", d));
-    wr(3'd4, 8'hff); rd(3'd4, d); check("rw_pre32", d == 8'h0f, $sformatf("wrote ff, reads %02h", d));
+    wr(3'd3, 8'h5a); rd(3'd3, d); check("rw_pre28", d == 8'h1a, $sformatf("wrote 5a, reads %02h", d));
+    wr(3'd4, 8'hff); rd(3'd4, d); check("rw_pre32", d == 8'h1f, $sformatf("wrote ff, reads %02h", d));
     wr(3'd1, 8'hfd); rd(3'd1, d); check("rw_nsel", d == 8'h01 && nsel == 2'b01, $sformatf("wrote fd, reads %02h", d));
     wr(3'd0, 8'hfb); rd(3'd0, d); check("rw_ctrl", d == 8'h03, $sformatf("wrote fb, reads %02h", d));
     wr(3'd0, 8'h06); rd(3'd0, d); check("rw_ctrl2", d == 8'h06 && st == S_OFF, $sformatf("wrote 06, reads %02h, state %0d", d, st));
@@ -647,7 +659,7 @@ module tusring_tb;
     rd(3'd6, d);
     wr(3'd6, ~d);
     rd(3'd6, d);
-    check("ro_bandgm", d[3:0] == band && d[6:4] == gm, $sformatf("after writing its complement: %02h", d));
+    check("ro_bandgm", d[4:0] == band && d[7:5] == gm, $sformatf("after writing its complement: %02h", d));
     wr(3'd5, 8'hf3);
     rd(3'd5, d);
     check("ro_status", d[0] == 1'b1 && d[7:5] == 3'(S_LOCK) && d[1] == 1'b0 && lock,
