@@ -19,11 +19,14 @@ with at most JOBS ngspice runs at once.
    start     each N with vctrl and C1 held where the preset band runs at N fref and divclk
              START_T ring periods behind clk_d at the release: start_lock_us_nN,
              start_end_ppm_nN, and the lock test over the first START_SHORT_US (start_short_*)
-   search    from reset, SEARCH_PTS process factors a N spread over one band step: a miss is a
-             run that does not end locked or whose N fref lies outside the middle half of the
-             kept band's span from 0.3 to 1.5 V; search_misses
-   drift     N = 32 locked at either end of its band's lock window, then the ring's frequency
-             ramped DRIFT_PCT up or down: the drift held when the lock pin falls
+   search    from reset, for each N SEARCH_PTS process factors spread over the step between
+             the two band codes (half steps) nearest N fref, and the crossover factor, where
+             N fref lies equally far from both codes' span centres: a miss is a run that does
+             not end locked or whose N fref lies outside the middle half of the kept code's
+             span from 0.3 to 1.5 V; search_misses
+   drift     N = 32 locked at either end of the lock window of the code nearest N fref, then
+             the ring's frequency ramped DRIFT_PCT up or down: the drift held when the lock
+             pin falls
    monitor   N = 32 in lock for QUIET_WINDOWS windows, then vctrl frozen and the frequency off
              by 0.5 % for FORCE_US: flag_us, then false_flags before the error and in the first
              window after the re-lock
@@ -33,6 +36,7 @@ simulation, a missing tool, logic outputs that do not move or a target that no b
 non-zero with the reason.
 """
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -73,11 +77,12 @@ START_WIN_US = 0.4           # with this final window (the transistor loop bench
 JOBS = 2                     # ngspice runs at once
 LOCK_PS = 10.0
 MAX_PPM = 10.0
-SEARCH_PTS = 5               # process factors a N over one band step
+SEARCH_PTS = 5               # process factors a N over one step of the band code
 DRIFT_PCT = 5.0              # drift runs: the ring's frequency ramps this far (each way)
 DRIFT_START_US = 4.0         # from here (the lock pin rises about 2.5 us into a lock run from the preset band)
 DRIFT_RAMP_US = 10.0         # over this long (0.5 %/us: slow against the loop, fast against the bench's time)
-SEARCH_RUN_US = 16.5         # search from reset: release at about 13.9 us (1360 cycles from the restart)
+SEARCH_LOCK_US = 2.6         # search runs go on this long after the search's nominal end
+CODE_BITS = 5                # binary search steps: band<3:0> and bandh
 QUIET_WINDOWS = 6            # monitor windows in lock before the error
 WINDOW_US = 6.4
 FORCE_US = 20.0              # the forced error lasts this long (the row's limit: flag within 20 us)
@@ -100,8 +105,8 @@ def out(name, value, fmt="%.4f"):
 def fit_params(ring, smp, pul, cp, dz, dv, n):
     """.param values of model/tusring_model.sp for N = n from the block figures."""
     p = {"ratio": n, "vdd": spicerun.env("model", "SIGNOFF_VDD")}
-    for b in range(16):
-        p["pb%d" % b] = "%.6gp" % ring["pb"][b]
+    for c, period in enumerate(mb.codes(ring)):
+        p["pb%d" % c] = "%.6gp" % period
     for k, a in enumerate(ring["steps"]):
         p["sl%d" % k] = "%.6gp" % a
     c = smp[n]["coef"]
@@ -252,7 +257,7 @@ def stimulus(path, writes, rst_ns=35.0):
         fh.writelines(lines)
 
 
-SAVES = ["v(th)", "v(vctrl)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(b0a)",
+SAVES = ["v(th)", "v(vctrl)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(bha)", "v(b0a)",
          "v(b1a)", "v(b2a)", "v(b3a)", "v(g0a)", "v(g1a)", "v(g2a)", "v(locka)", "v(flaga)",
          "v(acta)", "v(upga)", "v(dnga)"]
 
@@ -322,8 +327,24 @@ def lock_of(w, n, t_from, t_end):
 
 
 def band_of(w, t):
-    bits = [np.interp(t, w["time"], w["v(b%da)" % k]) > 0.5 for k in range(4)]
+    """The band code (half steps, 2 band<3:0> + bandh) the logic drives at t."""
+    bits = [np.interp(t, w["time"], w[name]) > 0.5 for name in ("v(bha)", "v(b0a)", "v(b1a)", "v(b2a)", "v(b3a)")]
     return int(sum(b << k for k, b in enumerate(bits)))
+
+
+def search_run_s():
+    """A search run's length: reset, the logic's preset, CODE_BITS binary steps and the final
+    count of two codes (rtl/tusring_seq.sv's localparams), then SEARCH_LOCK_US."""
+    text = open(os.path.join(ROOT, "rtl", "tusring_seq.sv")).read()
+    val = {}
+    for name in ("PRESET_CYC", "SETTLE", "STEP_CNT", "FINAL_CNT"):
+        m = re.search(r"localparam\s+int\s+%s\s*=\s*(\d+)\s*;" % name, text)
+        if not m:
+            fail("can't read localparam %s in rtl/tusring_seq.sv" % name)
+        val[name] = int(m.group(1))
+    cyc = (val["PRESET_CYC"] + CODE_BITS * (val["SETTLE"] + val["STEP_CNT"])
+           + 2 * (val["SETTLE"] + val["FINAL_CNT"]))
+    return 0.3e-6 + cyc * TREF + SEARCH_LOCK_US * 1e-6
 
 
 def measure(folder, jobs=1, pool=None, on_ring=None):
@@ -353,11 +374,13 @@ def measure(folder, jobs=1, pool=None, on_ring=None):
     try:
         ramps = [pool.submit(timed, "ring_ramp_b%d" % b, mb.ring_ramp, b) for b in mb.RAMP_BANDS]
         static = [pool.submit(timed, "ring_band_%d" % b, mb.ring_band, b) for b in range(16)]
+        half = [pool.submit(timed, "ring_band_%dh" % b, mb.ring_band, b, 1.5, 1) for b in mb.HALF_BANDS]
         dvf = pool.submit(timed, "divider", mb.divider)
         sp = pool.submit(sampler_pulser)
         pf = pool.submit(timed, "pfd", pfd_bench.measure, os.path.join(folder, "pfd"), PFD_COARSE)
         cpf = pool.submit(timed, "pump", mb.pump)
-        ring = mb.ring_fit([f.result() for f in ramps], [f.result() for f in static])
+        ring = mb.ring_fit([f.result() for f in ramps], [f.result() for f in static],
+                           [f.result() for f in half])
         if on_ring:
             on_ring(ring, dvf.result())
         smp, pul = sp.result()
@@ -401,6 +424,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     ring, smp, pul, cp, dv, dz, times = (blk[k] for k in ("ring", "smp", "pul", "cp", "dv", "dz", "times"))
 
     pb, steps = ring["pb"], ring["steps"]
+    pc = mb.codes(ring)      # the 32 band codes' ladder; pb, the coarse bands', for the gm table
     vpre = cp["vpre"]
     rows = []          # block_figures.csv: quantity, n, band, code, value, unit
 
@@ -412,22 +436,30 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
         fig("f_0v3", mb.freq(pb, steps, b, 0.3), "Hz", band=b)
         fig("f_1v5", mb.freq(pb, steps, b, 1.5), "Hz", band=b)
         fig("f_preset", mb.freq(pb, steps, b, vpre), "Hz", band=b)
+        fig("period_slow_end_bandh", ring["ph"][b] * 1e-12, "s", band=b)
+        fig("f_preset_bandh", mb.freq(ring["ph"], steps, b, vpre), "Hz", band=b)
     for k, a in enumerate(steps):
         fig("varactor_slice%d_depth" % k, a * 1e-12, "s")
     out("ring_fit_ps", ring["fit_ps"], "%.3f")
     out("ring_band_ps", ring["band_ps"], "%.3f")
     out("ring_tap_ps", ring["tap_ps"], "%.3f")
-    out("f_min_ghz", mb.freq(pb, steps, 15, 0.3) / 1e9)
-    out("f_max_ghz", mb.freq(pb, steps, 0, 1.5) / 1e9)
+    out("f_min_ghz", mb.freq(pc, steps, len(pc) - 1, 0.3) / 1e9)
+    out("f_max_ghz", mb.freq(pc, steps, 0, 1.5) / 1e9)
+    for b, x in zip(mb.HALF_BANDS, ring["half_ps"]):
+        out("half_bit_ps_band%d" % b, x, "%.3f")
+    out("half_bit_fit_ps", ring["half_fit_ps"], "%.3f")
+    share = [(pc[c + 1] - pc[c]) / (pc[c + 2] - pc[c]) for c in range(0, len(pc) - 2, 2)]
+    out("half_step_share_min", min(share), "%.3f")     # the half step over the coarse step
+    out("half_step_share_max", max(share), "%.3f")
 
     preset_band = {}
     for n in NS:
         ft = n * FREF
+        if not any(mb.vctrl_at(pc, steps, c, ft) is not None for c in range(len(pc))):
+            fail("no band code holds %.2f GHz (N = %d) at %s: the ring's range is %.3f to %.3f GHz"
+                 % (ft / 1e9, n, corner, mb.freq(pc, steps, len(pc) - 1, 0.3) / 1e9,
+                    mb.freq(pc, steps, 0, 1.5) / 1e9))
         hold = [b for b in range(16) if mb.vctrl_at(pb, steps, b, ft) is not None]
-        if not hold:
-            fail("no band holds %.2f GHz (N = %d) at %s: the ring's range is %.3f to %.3f GHz"
-                 % (ft / 1e9, n, corner, mb.freq(pb, steps, 15, 0.3) / 1e9,
-                    mb.freq(pb, steps, 0, 1.5) / 1e9))
         for b in hold:
             vl = mb.vctrl_at(pb, steps, b, ft)
             fig("vctrl_lock", vl, "V", n=n, band=b)
@@ -436,10 +468,11 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
                 if v_end is not None:
                     fig("kvco_win_" + end, mb.kvco_at_end(pb, steps, b, f_end, v_end, ft), "Hz/V", n=n, band=b)
-        preset_band[n] = min(hold, key=lambda b: abs(mb.freq(pb, steps, b, vpre) - ft))
-        b = preset_band[n]
-        out("band_n%d" % n, b, "%d")
-        out("kvco_preset_mhz_per_v_n%d" % n, float(mb.kvco(pb, steps, b, vpre)) / 1e6, "%.1f")
+        hold = [c for c in range(len(pc)) if mb.vctrl_at(pc, steps, c, ft) is not None]
+        preset_band[n] = min(hold, key=lambda c: abs(mb.freq(pc, steps, c, vpre) - ft))
+        c = preset_band[n]
+        out("band_n%d" % n, c, "%d")              # a code in half steps
+        out("kvco_preset_mhz_per_v_n%d" % n, float(mb.kvco(pc, steps, c, vpre)) / 1e6, "%.1f")
         s = smp[n]
         fig("held_slope", s["slope_v"], "V/cycle", n=n)
         fig("held_theta0", s["theta0"], "cycle", n=n)
@@ -512,32 +545,40 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     # divclk START_T ring periods behind clk_d at the release (as the loop bench's --start)
     for n in NS:
         prm = fit_params(ring, smp, pul, cp, dz, dv, n)
-        prm["vpre"] = "%.6g" % mb.vctrl_at(pb, steps, preset_band[n], n * FREF)
+        prm["vpre"] = "%.6g" % mb.vctrl_at(pc, steps, preset_band[n], n * FREF)
         prm["th0"] = "0"
         add("model_start_n%d" % n, prm, [(10, 2 + NS.index(n), preset_band[n]), (11, 1, NSEL[n]),
                                          (12, 0, 0b111)], LOCK_RUN_US * 1e-6)
 
-    # searches from reset over process factors across one band step
-    search_step = {}
+    # searches from reset: process factors across the step between the two codes nearest
+    # N fref at the preset vctrl, and the two codes' crossover
+    search_scales = {}
     for n in NS:
         ft = n * FREF
-        near = sorted(range(16), key=lambda b: abs(mb.freq(pb, steps, b, vpre) - ft))[:2]
-        search_step[n] = mb.freq(pb, steps, min(near), vpre) / mb.freq(pb, steps, max(near), vpre)
-        for i in range(SEARCH_PTS):
+        near = sorted(sorted(range(len(pc)), key=lambda c: abs(mb.freq(pc, steps, c, vpre) - ft))[:2])
+        if near[1] != near[0] + 1:
+            fail("N = %d: the two codes nearest %.2f GHz at the preset vctrl, %d and %d, are not "
+                 "neighbours (the ladder is not monotonic)" % (n, ft / 1e9, near[0], near[1]))
+        step = mb.freq(pc, steps, near[0], vpre) / mb.freq(pc, steps, near[1], vpre)
+        search_scales[n] = [step ** ((i + 0.5) / SEARCH_PTS - 0.5) for i in range(SEARCH_PTS)]
+        search_scales[n].append(mb.crossover(pc, steps, near[0], ft))
+        out("search_cross_codes_n%d" % n, near[0], "%d")
+        out("search_cross_factor_n%d" % n, search_scales[n][-1], "%.5f")
+        for i, scale in enumerate(search_scales[n]):
             prm = fit_params(ring, smp, pul, cp, dz, dv, n)
-            prm["fscale"] = "%.6f" % search_step[n] ** ((i + 0.5) / SEARCH_PTS - 0.5)
+            prm["fscale"] = "%.6f" % scale
             prm["th0"] = "%.6g" % (0.37 * (i + 1))                  # arbitrary starting phases
             prm["cnt0"] = (7 * i + 3) % n                          # and divider states
             add("model_search_n%d_%d" % (n, i), prm, [] if n == 32 else [(10, 1, NSEL[n])],
-                SEARCH_RUN_US * 1e-6)
+                search_run_s())
 
-    # drift: N = 32, the ring's process placed so that the band
-    # nearest N fref locks at one end of its lock window (half a band step off its centre),
+    # drift: N = 32, the ring's process placed so that the code
+    # nearest N fref locks at one end of its lock window (half a code step off its centre),
     # then its frequency ramps DRIFT_PCT up or down
     n = 32
     ft = n * FREF
-    drift_band = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
-    drift_ends = list(zip(("lo", "hi"), mb.window(pb, steps, drift_band)))
+    drift_band = min(range(len(pc)), key=lambda k: abs(np.log(mb.centre(pc, steps, k) / ft)))
+    drift_ends = list(zip(("lo", "hi"), mb.window(pc, steps, drift_band)))
     for end, (f_end, v_end) in drift_ends:
         for sign, way in ((1, "up"), (-1, "dn")):
             prm = fit_params(ring, smp, pul, cp, dz, dv, n)
@@ -607,8 +648,8 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
         out("end_ppm_n%d" % n, end_ppm(e, n, t_rel, t[-1]), "%.3f")
         out("release_us_n%d" % n, t_rel * 1e6)
         out("vctrl_lock_v_n%d" % n, float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6])))
-        vl = mb.vctrl_at(pb, steps, preset_band[n], n * FREF)
-        out("kvco_lock_mhz_per_v_n%d" % n, float(mb.kvco(pb, steps, preset_band[n], vl)) / 1e6, "%.1f")
+        vl = mb.vctrl_at(pc, steps, preset_band[n], n * FREF)
+        out("kvco_lock_mhz_per_v_n%d" % n, float(mb.kvco(pc, steps, preset_band[n], vl)) / 1e6, "%.1f")
         out("gm_code_n%d" % n, int(round(np.interp(t[-1], t, w["v(g0a)"]) + 2 * np.interp(t[-1], t, w["v(g1a)"])
                                         + 4 * np.interp(t[-1], t, w["v(g2a)"]))), "%d")
     if len(lock_us) == len(NS):
@@ -643,8 +684,8 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     for n in NS:
         ft = n * FREF
         misses = 0
-        for i in range(SEARCH_PTS):
-            scale = search_step[n] ** ((i + 0.5) / SEARCH_PTS - 0.5)
+        for i, scale in enumerate(search_scales[n]):
+            what = "crossover factor" if i == SEARCH_PTS else "factor"
             w = done["model_search_n%d_%d" % (n, i)][0]
             t = w["time"]
             rel = falls(t, w["v(prea)"])
@@ -655,18 +696,18 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                 res, _ = lock_of(w, n, rel[-1], t[-1])
                 band = band_of(w, t[-1])
                 vl = float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6]))
-                f_lo = mb.freq(pb, steps, band, 0.3, scale)
-                f_hi = mb.freq(pb, steps, band, 1.5, scale)
+                f_lo = mb.freq(pc, steps, band, 0.3, scale)
+                f_hi = mb.freq(pc, steps, band, 1.5, scale)
                 pos, central = model_meas.central_half(ft, f_lo, f_hi)
                 if not res["locked"]:
                     why = "not locked: %s" % res["reason"]
                 elif not central:
-                    why = "lock point at %.2f of band %d's span (vctrl %.3f V)" % (pos, band, vl)
-                print("search N = %d, factor %.4f: band %d, vctrl %.3f V, at %.2f of the band's span%s"
-                      % (n, scale, band, vl, pos, ", locked" if res["locked"] else ""))
+                    why = "lock point at %.2f of code %d's span (vctrl %.3f V)" % (pos, band, vl)
+                print("search N = %d, %s %.4f: code %d, vctrl %.3f V, at %.2f of the code's span%s"
+                      % (n, what, scale, band, vl, pos, ", locked" if res["locked"] else ""))
             if why:
                 misses += 1
-                print("model bench: search miss, N = %d, factor %.4f: %s" % (n, scale, why))
+                print("model bench: search miss, N = %d, %s %.4f: %s" % (n, what, scale, why))
         out("search_misses_n%d" % n, misses, "%d")
         misses_all += misses
     out("search_misses", misses_all, "%d")
@@ -683,7 +724,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             t = w["time"]
             lk = rises(t, w["v(locka)"])
             if not len(lk) or lk[0] > DRIFT_START_US * 1e-6:
-                print("model bench: drift run %s: not locked before the drift starts (band %d, "
+                print("model bench: drift run %s: not locked before the drift starts (code %d, "
                       "process factor %.4f); its drift not measured" % (name, drift_band, ft / f_end))
                 held.append(None)
                 continue

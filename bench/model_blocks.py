@@ -14,8 +14,10 @@ returns the figures that the behavioural model (model/) takes:
              to 9 cycles a 50 mV slice), and pb from all 16 bands at 1.5 V with the taps'
              estimate (16 fF a node) and an ideal 300 uA (ring_band, one band a run),
              shifted by the taps' and the bias's own period shift (the mean of the two ramped
-             bands'; band_ps is their difference). The 18 runs are independent, so the
-             bench can run two at once; ring() runs them one after another.
+             bands'; band_ps is their difference); ph, the periods with the half-LSB bit
+             set, from its period shift measured in HALF_BANDS (ring_band with bh = 1) and
+             fitted over the band. The 22 runs are independent, so the bench can run two at
+             once; ring() runs them one after another. codes() lists the 32 codes' periods.
   sampler()  iso_buf and ss_sampler: the held difference against the ring's phase at the
              sampling instant, for each N's frequency (Fourier series to the third harmonic),
              its falling zero (the lock point), slope there and peak (its saturation)
@@ -152,11 +154,14 @@ def ring_ramp(band):
 BANDS_START = 2e-9        # the static run's start-up, left out (periods within 0.2 ps of their end value after it)
 
 
-def ring_band(band, vstat=1.5):
-    """The static run of one band at vctrl vstat (bench/model_bands.sp, in its own subfolder):
-    its period (ps), the mean of its last six."""
-    sub = "band_%d" % band
-    run("model_bands", "model_bands", {"band": band, "vstat": vstat}, sub)
+HALF_BANDS = (0, 5, 10, 15)   # bands measured with the half-LSB bit set too
+
+
+def ring_band(band, vstat=1.5, bh=0):
+    """The static run of one band at vctrl vstat (bench/model_bands.sp, in its own subfolder),
+    with the half-LSB bit bh: its period (ps), the mean of its last six."""
+    sub = "band_%d%s" % (band, "h" if bh else "")
+    run("model_bands", "model_bands", {"band": band, "bh": bh, "vstat": vstat}, sub)
     t, v = read("model_bands.dat", 1, sub)
     e = waves.crossings(t, v[:, 0])
     e = e[e > BANDS_START]
@@ -169,11 +174,13 @@ def ring_band(band, vstat=1.5):
     return last
 
 
-def ring_fit(ramps, static, vstat=1.5):
-    """The ring's fit from the two ramps (ring_ramp of RAMP_BANDS) and the 16 static periods
-    (ring_band): dict with pb (16 periods, ps, at the slow end of vctrl), steps (the 25 slice
-    depths, ps), fit_ps (largest residual of the two ramps), tap_ps (the taps' period shift),
-    band_ps (its difference between the two ramped bands)."""
+def ring_fit(ramps, static, half, vstat=1.5):
+    """The ring's fit from the two ramps (ring_ramp of RAMP_BANDS), the 16 static periods
+    (ring_band) and those of HALF_BANDS with the half-LSB bit set (half): dict with pb (16
+    periods, ps, at the slow end of vctrl, half bit low), ph (the same with it set), steps (the
+    25 slice depths, ps), fit_ps (largest residual of the two ramps), tap_ps (the taps' period
+    shift), band_ps (its difference between the two ramped bands), half_ps (the half bit's
+    measured period shifts) and half_fit_ps (their largest residual)."""
     x = np.concatenate([ramps[k][1] for k in range(2)])
     y = np.concatenate([ramps[k][0] for k in range(2)])
     b = np.concatenate([np.full(len(ramps[k][0]), k) for k in range(2)])
@@ -194,16 +201,33 @@ def ring_fit(ramps, static, vstat=1.5):
              "(the varactor's slices do not all take capacitance off as vctrl rises)")
     pb = np.array(static) - float(pv(np.array([vstat]), steps)[0])
 
+    # The half bit adds a fixed capacitance, so its period shift changes slowly over the
+    # bands: a quadratic through the measured shifts gives every band's.
+    shift = np.array(half) - np.array(static)[list(HALF_BANDS)]
+    poly = np.polyfit(HALF_BANDS, shift, min(2, len(HALF_BANDS) - 1))
+    half_fit = float(np.abs(np.polyval(poly, HALF_BANDS) - shift).max())
+    dh = np.polyval(poly, np.arange(len(pb)))
+
     # the ramps ran with the IP's own taps, the static runs with the tap estimate (16 fF a
     # node): the taps add capacitance, so a period shift common to every band
     off0, off15 = q[0] - pb[RAMP_BANDS[0]], q[1] - pb[RAMP_BANDS[1]]
-    return {"pb": pb + (off0 + off15) / 2, "steps": steps, "fit_ps": float(np.abs(res).max()),
-            "band_ps": float(abs(off0 - off15)), "tap_ps": float((off0 + off15) / 2)}
+    pb = pb + (off0 + off15) / 2
+    return {"pb": pb, "ph": pb + dh, "steps": steps, "fit_ps": float(np.abs(res).max()),
+            "band_ps": float(abs(off0 - off15)), "tap_ps": float((off0 + off15) / 2),
+            "half_ps": [float(x) for x in shift], "half_fit_ps": half_fit}
 
 
 def ring():
-    """The ring's fit (ring_fit), its 18 runs one after another."""
-    return ring_fit([ring_ramp(b) for b in RAMP_BANDS], [ring_band(b) for b in range(16)])
+    """The ring's fit (ring_fit), its 22 runs one after another."""
+    return ring_fit([ring_ramp(b) for b in RAMP_BANDS], [ring_band(b) for b in range(16)],
+                    [ring_band(b, bh=1) for b in HALF_BANDS])
+
+
+def codes(ring):
+    """The periods (ps) of the 32 band codes, code = 2 band + bh: the ladder of the search."""
+    pc = np.empty(2 * len(ring["pb"]))
+    pc[0::2], pc[1::2] = ring["pb"], ring["ph"]
+    return pc
 
 
 def freq(pb, steps, band, v, scale=1.0):
@@ -425,14 +449,15 @@ def centre(pb, steps, band):
 def window(pb, steps, band):
     """The band's lock window: the lock point half a band step
     either side of the band's centre, the step being the ratio between neighbouring bands'
-    centres (the mean of the two sides; one side at band 0 and 15). Returns a list of two
+    centres (the mean of the two sides; one side at the ladder's ends). pb is the ladder, the
+    16 coarse bands or the 32 codes (codes()). Returns a list of two
     (f_end, vctrl_end) in Hz and V for the low and the high end, vctrl_end None when the band
     does not reach that end between 0.3 and 1.5 V."""
     fc = centre(pb, steps, band)
     sides = []
     if band > 0:
         sides.append(centre(pb, steps, band - 1) / fc)
-    if band < 15:
+    if band < len(pb) - 1:
         sides.append(fc / centre(pb, steps, band + 1))
     half = float(np.sqrt(np.mean(sides)))
     return [(fc / half, vctrl_at(pb, steps, band, fc / half)),
@@ -443,3 +468,14 @@ def kvco_at_end(pb, steps, band, f_end, v_end, f_target):
     """K_vco (Hz/V) where a ring whose process moved band's f_end onto f_target locks: the
     process factor f_target / f_end times the band's slope at v_end."""
     return float(f_target / f_end * kvco(pb, steps, band, v_end))
+
+
+def crossover(pb, steps, code, f_target):
+    """The process factor at which f_target lies equally far from the centres of the spans
+    (0.3 to 1.5 V) of code and code + 1, below the first's centre and above the second's:
+    positions p and 1 - p. Linear in f_target over the factor, so solved directly."""
+    lo = [float(freq(pb, steps, c, 0.3)) for c in (code, code + 1)]
+    hi = [float(freq(pb, steps, c, 1.5)) for c in (code, code + 1)]
+    w = [h - l for l, h in zip(lo, hi)]
+    u = (1 + lo[0] / w[0] + lo[1] / w[1]) / (1 / w[0] + 1 / w[1])
+    return f_target / u

@@ -1,15 +1,16 @@
 * model bench: the ring under test, ring_vco with the IP's loads and bias (bench/model_ring.sp,
 * bench/model_bands.sp). rtest: 300 uA into ib (ideal), 16 fF on every
 * node (the IP's tap estimate: iso_buf and cml_div2 inputs on pair 1, the dummies that match
-* them on pairs 2 and 3, spice/tusring.sp), band bits at vdd levels (lvl_up's output).
+* them on pairs 2 and 3, spice/tusring.sp), band bits at vdd levels (lvl_up's output); band is
+* the coarse band band<3:0>, bh the half-LSB bit.
 .include ../spice/ring_vco.sp
-.subckt rtest vdd vctrl o1p o1n band=0
+.subckt rtest vdd vctrl o1p o1n band=0 bh=0
 Ibr vdd ib dc 300u
 Vb0 b0 0 {vdd*(band-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-Vbh bh 0 0
+Vbh bh 0 {vdd*bh}
 XR vdd 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco
 Ct1 o1p 0 16f ; tap estimate, pair 1
 Ct2 o1n 0 16f

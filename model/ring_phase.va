@@ -3,7 +3,7 @@
 // The ring's period is its node capacitance times a fixed resistance (the three-stage
 // analysis: f = sqrt(3)/(2 pi R C)), and the bank and the varactor add capacitance, so the
 // period is a band term plus a varactor term that does not depend on the band:
-//     T(band, vctrl) = pb[band] + pv(vctrl)
+//     T(code, vctrl) = pb[code] + pv(vctrl)
 //     pv(vctrl) = - sum over k = 0..24 of ak/2 (1 + tanh((vctrl - vk)/vw)),  vk = 0.3 + 0.05 k
 // The varactor as 25 slices, each a C-V step of depth ak (s of period) centred every 50 mV
 // from 0.3 to 1.5 V, vw = 50 mV wide: a distributed-bias varactor is such a sum, and any
@@ -16,18 +16,19 @@
 //     th:  d th/dt  = f - fnom         the ring's phase in cycles against the ideal N fref grid
 //     thd: d thd/dt = f/ndiv - fref    the divided clock's phase in cycles against the reference
 //     fo = f in GHz (a record)
-// ndiv is N as a voltage (the run's N). Band bits b0..b3 are read at
-// half their level (0/1 V from the bridges). A run starts with uic: it must set ndiv and fs by
-// .ic (the first evaluation would otherwise see ndiv at 0 V).
+// ndiv is N as a voltage (the run's N). The band code is in half steps, code = 2 band<3:0> +
+// bh (0 to 31); its bits bh, b0..b3 are read at half their level (0/1 V from the bridges). A run
+// starts with uic: it must set ndiv and fs by .ic (the first evaluation would otherwise see
+// ndiv at 0 V).
 `include "disciplines.vams"
 
-module ring_phase(vctrl, b0, b1, b2, b3, ndiv, fs, th, thd, fo);
-  inout vctrl, b0, b1, b2, b3, ndiv, fs, th, thd, fo;
-  electrical vctrl, b0, b1, b2, b3, ndiv, fs, th, thd, fo;
+module ring_phase(vctrl, bh, b0, b1, b2, b3, ndiv, fs, th, thd, fo);
+  inout vctrl, bh, b0, b1, b2, b3, ndiv, fs, th, thd, fo;
+  electrical vctrl, bh, b0, b1, b2, b3, ndiv, fs, th, thd, fo;
 
   parameter real fnom = 3.2e9;     // N fref of the run (Hz)
   parameter real fref = 100e6;     // the reference (Hz)
-  parameter real pb0 = 300e-12;    // band periods at the slow end of vctrl (s)
+  parameter real pb0 = 300e-12;    // code periods at the slow end of vctrl (s)
   parameter real pb1 = 300e-12;
   parameter real pb2 = 300e-12;
   parameter real pb3 = 300e-12;
@@ -43,6 +44,22 @@ module ring_phase(vctrl, b0, b1, b2, b3, ndiv, fs, th, thd, fo);
   parameter real pb13 = 300e-12;
   parameter real pb14 = 300e-12;
   parameter real pb15 = 300e-12;
+  parameter real pb16 = 300e-12;
+  parameter real pb17 = 300e-12;
+  parameter real pb18 = 300e-12;
+  parameter real pb19 = 300e-12;
+  parameter real pb20 = 300e-12;
+  parameter real pb21 = 300e-12;
+  parameter real pb22 = 300e-12;
+  parameter real pb23 = 300e-12;
+  parameter real pb24 = 300e-12;
+  parameter real pb25 = 300e-12;
+  parameter real pb26 = 300e-12;
+  parameter real pb27 = 300e-12;
+  parameter real pb28 = 300e-12;
+  parameter real pb29 = 300e-12;
+  parameter real pb30 = 300e-12;
+  parameter real pb31 = 300e-12;
   parameter real a0 = 0;        // slice depths (s of period), centres 0.3 + 0.05 k V
   parameter real a1 = 0;
   parameter real a2 = 0;
@@ -71,15 +88,19 @@ module ring_phase(vctrl, b0, b1, b2, b3, ndiv, fs, th, thd, fo);
   parameter real vw = 0.05;       // slice width (V)
 
   real pb, pv, f;
-  integer band;
+  integer code;
 
   analog begin
-    band = (V(b0) > 0.5) + 2*(V(b1) > 0.5) + 4*(V(b2) > 0.5) + 8*(V(b3) > 0.5);
-    case (band)
+    code = (V(bh) > 0.5) + 2*(V(b0) > 0.5) + 4*(V(b1) > 0.5) + 8*(V(b2) > 0.5) + 16*(V(b3) > 0.5);
+    case (code)
       0: pb = pb0;    1: pb = pb1;    2: pb = pb2;    3: pb = pb3;
       4: pb = pb4;    5: pb = pb5;    6: pb = pb6;    7: pb = pb7;
       8: pb = pb8;    9: pb = pb9;    10: pb = pb10;  11: pb = pb11;
-      12: pb = pb12;  13: pb = pb13;  14: pb = pb14;  default: pb = pb15;
+      12: pb = pb12;  13: pb = pb13;  14: pb = pb14;  15: pb = pb15;
+      16: pb = pb16;  17: pb = pb17;  18: pb = pb18;  19: pb = pb19;
+      20: pb = pb20;  21: pb = pb21;  22: pb = pb22;  23: pb = pb23;
+      24: pb = pb24;  25: pb = pb25;  26: pb = pb26;  27: pb = pb27;
+      28: pb = pb28;  29: pb = pb29;  30: pb = pb30;  default: pb = pb31;
     endcase
     pv = - 0.5*(a0 + a1 + a2 + a3 + a4 + a5 + a6 + a7 + a8 + a9 + a10 + a11 + a12 + a13 + a14
                + a15 + a16 + a17 + a18 + a19 + a20 + a21 + a22 + a23 + a24)

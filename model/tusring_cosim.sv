@@ -4,13 +4,13 @@
 // this order, MSB first. Nothing else: every port passes straight through.
 module tusring_cosim (
   input  wire [16:0] din,   // {clk_l, rst_n, divclk, act, cmp, addr[2:0], wdata[7:0], we}
-  output wire [23:0] dout   // {rdata[7:0], band[3:0], nsel[1:0], gm[2:0], en_ring, en_ss,
+  output wire [24:0] dout   // {rdata[7:0], band[4:0], nsel[1:0], gm[2:0], en_ring, en_ss,
                             //  en_fll, preset, act_clr, lock, flag}
 );
   tusring_ctrl u_ctrl (
     .clk_l(din[16]), .rst_n(din[15]), .divclk(din[14]), .act(din[13]), .cmp(din[12]),
     .addr(din[11:9]), .wdata(din[8:1]), .we(din[0]),
-    .rdata(dout[23:16]), .band(dout[15:12]), .nsel(dout[11:10]), .gm(dout[9:7]),
+    .rdata(dout[24:17]), .band(dout[16:12]), .nsel(dout[11:10]), .gm(dout[9:7]),
     .en_ring(dout[6]), .en_ss(dout[5]), .en_fll(dout[4]), .preset(dout[3]),
     .act_clr(dout[2]), .lock(dout[1]), .flag(dout[0]));
 endmodule

@@ -6,7 +6,8 @@
 * defaults here are round figures of the typical corner, for reading.
 *
 * The loop's equations:
-*   ring       T(band, vctrl) = pb[band] + pv(vctrl), f = fs/T      (model/ring_phase.va;
+*   ring       T(code, vctrl) = pb[code] + pv(vctrl), f = fs/T      (model/ring_phase.va; code in
+*              half steps, 2 band<3:0> + bandh, 0 to 31;
 *              pv: the varactor as 25 slices, C-V steps every 50 mV)
 *              th' = f - N fref (cycles), thd' = f/N - fref (cycles)
 *   sampler    at each sampling instant t_k = k Tref (the reference edge, a breakpoint), the
@@ -41,8 +42,11 @@
 .param ferr = 1.005 tfrz = 1 trel = 2   ; forced error (factor), its start and release (s)
 .param fdr = 1 tdr0 = 1 tdr1 = 2      ; drift: fs times a ramp from 1 (tdr0) to fdr (tdr1)
 .param tstp = 1 dtref = 0           ; reference phase step: edges dtref later from tstp (s)
-.param pb0 = 248p pb1 = 261p pb2 = 274p pb3 = 287p pb4 = 300p pb5 = 313p pb6 = 326p pb7 = 339p
-.param pb8 = 352p pb9 = 365p pb10 = 378p pb11 = 391p pb12 = 404p pb13 = 417p pb14 = 430p pb15 = 443p
+.param pb0 = 248p pb1 = 254.5p pb2 = 261p pb3 = 267.5p pb4 = 274p pb5 = 280.5p pb6 = 287p pb7 = 293.5p
+.param pb8 = 300p pb9 = 306.5p pb10 = 313p pb11 = 319.5p pb12 = 326p pb13 = 332.5p pb14 = 339p
+.param pb15 = 345.5p pb16 = 352p pb17 = 358.5p pb18 = 365p pb19 = 371.5p pb20 = 378p pb21 = 384.5p
+.param pb22 = 391p pb23 = 397.5p pb24 = 404p pb25 = 410.5p pb26 = 417p pb27 = 423.5p pb28 = 430p
+.param pb29 = 436.5p pb30 = 443p pb31 = 449.5p
 * the varactor's 25 slices (s of period each), centred every 50 mV from 0.3 to 1.5 V (ring_phase.va)
 .param sl0 = 0 sl1 = 0 sl2 = 0 sl3 = 0 sl4 = 0 sl5 = 0 sl6 = 0 sl7 = 0 sl8 = 0 sl9 = 0 sl10 = 2p
 .param sl11 = 4p sl12 = 6p sl13 = 8p sl14 = 6p sl15 = 4p sl16 = 2p sl17 = 0 sl18 = 0 sl19 = 0
@@ -71,10 +75,12 @@ Cfz vring 0 1p
 * divider's do whatever the count did before; a phase integrated at a changing N would not.
 * bench/model.py checks that the logic's nsel (ns1a, ns0a) ends at the run's N.
 Vnd ndiv 0 {ratio}
-Nring vring b0a b1a b2a b3a ndiv fs th thd fo ringm
+Nring vring bha b0a b1a b2a b3a ndiv fs th thd fo ringm
 .model ringm ring_phase fnom={ratio*fref} fref={fref}
 + pb0={pb0} pb1={pb1} pb2={pb2} pb3={pb3} pb4={pb4} pb5={pb5} pb6={pb6} pb7={pb7}
 + pb8={pb8} pb9={pb9} pb10={pb10} pb11={pb11} pb12={pb12} pb13={pb13} pb14={pb14} pb15={pb15}
++ pb16={pb16} pb17={pb17} pb18={pb18} pb19={pb19} pb20={pb20} pb21={pb21} pb22={pb22} pb23={pb23}
++ pb24={pb24} pb25={pb25} pb26={pb26} pb27={pb27} pb28={pb28} pb29={pb29} pb30={pb30} pb31={pb31}
 + a0={sl0} a1={sl1} a2={sl2} a3={sl3} a4={sl4} a5={sl5} a6={sl6} a7={sl7} a8={sl8} a9={sl9}
 + a10={sl10} a11={sl11} a12={sl12} a13={sl13} a14={sl14} a15={sl15} a16={sl16} a17={sl17}
 + a18={sl18} a19={sl19} a20={sl20} a21={sl21} a22={sl22} a23={sl23} a24={sl24}
@@ -171,6 +177,6 @@ Nlf vctrl n1 prea lfm
 .ic v(vctrl)={vpre} v(n1)={vpre} v(vring)={vpre}
 
 * ---- controls into the analog model (0/1 V) ----
-adac [band0 band1 band2 band3 gm0 gm1 gm2 nsel0 nsel1 en_ss en_fll preset]
-+ [b0a b1a b2a b3a g0a g1a g2a ns0a ns1a ensa enfa prea] dacc
+adac [bandh band0 band1 band2 band3 gm0 gm1 gm2 nsel0 nsel1 en_ss en_fll preset]
++ [bha b0a b1a b2a b3a g0a g1a g2a ns0a ns1a ensa enfa prea] dacc
 .model dacc dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p

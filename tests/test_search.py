@@ -71,3 +71,59 @@ def test_missing_or_not_finite_raises():
     for args in ((None, LOW, HIGH), (3.2e9, None, HIGH), (3.2e9, LOW, float("nan")),
                  (float("inf"), LOW, HIGH), ("3.2 GHz", LOW, HIGH)):
         assert refused(*args), "accepted %r" % (args,)
+
+
+# ---------------------------------------------------------------- the ladder in half steps
+
+import numpy as np  # noqa: E402
+
+import model_blocks as mb  # noqa: E402
+
+STEPS = np.zeros(25)
+STEPS[4:12] = 4.0           # the varactor: 32 ps of period off between 0.5 and 0.9 V
+
+
+def ladder():
+    ring = {"pb": 290.0 + 13.0 * np.arange(16)}
+    ring["ph"] = ring["pb"] + 6.0
+    return ring, mb.codes(ring)
+
+
+def test_codes_interleave_the_half_bit():
+    ring, pc = ladder()
+    assert len(pc) == 32, "%d codes" % len(pc)
+    for c in range(32):
+        expected = ring["pb"][c // 2] + (6.0 if c % 2 else 0.0)
+        assert pc[c] == expected, "code %d: %r, expected %r" % (c, pc[c], expected)
+    assert np.all(np.diff(pc) > 0), "the codes' periods do not rise with the code"
+
+
+def test_crossover_is_equally_far_from_both_centres():
+    _, pc = ladder()
+    for code in (0, 7, 30):
+        ft = 0.5 * (mb.centre(pc, STEPS, code) + mb.centre(pc, STEPS, code + 1))
+        scale = mb.crossover(pc, STEPS, code, ft)
+        pos = [model_meas.central_half(ft, mb.freq(pc, STEPS, c, 0.3, scale),
+                                       mb.freq(pc, STEPS, c, 1.5, scale))[0] for c in (code, code + 1)]
+        assert abs(pos[0] + pos[1] - 1) < 1e-9, "code %d: positions %r" % (code, pos)
+        assert pos[0] < 0.5 < pos[1], "code %d: the target is not between the centres: %r" % (code, pos)
+
+
+def test_crossover_between_the_centres():
+    # the crossover factor lies between the factors that put the target on either code's centre
+    _, pc = ladder()
+    ft = 3.2e9
+    for code in (2, 15):
+        scale = mb.crossover(pc, STEPS, code, ft)
+        on = [ft / mb.centre(pc, STEPS, c) for c in (code, code + 1)]
+        assert on[0] < scale < on[1], "code %d: factor %.6f, centres at %r" % (code, scale, on)
+
+
+def test_window_reaches_the_last_code():
+    _, pc = ladder()
+    ends = mb.window(pc, STEPS, 31)
+    assert len(ends) == 2 and ends[0][0] < ends[1][0], ends
+    inner = mb.window(pc, STEPS, 30)
+    step = 0.5 * (mb.centre(pc, STEPS, 29) / mb.centre(pc, STEPS, 30)
+                  + mb.centre(pc, STEPS, 30) / mb.centre(pc, STEPS, 31))
+    assert abs(inner[1][0] / inner[0][0] - step) < 1e-9, (inner, step)
