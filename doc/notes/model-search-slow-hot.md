@@ -24,3 +24,15 @@ frequency middle at every corner (the loop filter's divider), or a re-centring s
 divider of vdd missed the varactor's steps over the corners"), and 2 of 15 searches still miss
 at slow_hot (model bench, 2026-12-23). The row stands as band_search in signoff/pending and as
 R6 and G1 in "tusring design review", section 4.
+
+**On the half-step code** (`signoff sim signoff/tusring.toml model --corner C --out
+build/mod_C`, 2026-12-24, 32 codes, each N's crossover of its two nearest codes added): typ and
+fast_cold miss none of 18 (fast_cold keeps every lock point within 0.36 to 0.57 of its code's
+span, where the coarse bands had missed three at its ends). slow_hot misses 5 of 18, all at
+N = 32 in code 0, the fastest: 0.78 to 0.93 of its span at the five sampled factors (0.9893 to
+1.0108), and its crossover factor (1.0695) keeps code 0 at 0.41. N = 24 and 28 land within 0.41
+to 0.59. Code 0 spans 2.800 to 3.267 GHz from 0.3 to 1.5 V at slow_hot, so 3.2 GHz lies at
+0.86 of it at the nominal factor. The half step can't help there, because no code is faster. For
+3.2 GHz at 0.75 of code 0's span at the nominal factor its top must reach about 3.32 GHz (1.6 %
+more), and about 3.35 GHz (2.7 % more) at the lowest sampled factor, 0.9893. That is the
+bank's and varactor's range at slow_hot, not the search.
