@@ -19,11 +19,12 @@ with at most JOBS ngspice runs at once.
    start     each N with vctrl and C1 held where the preset band runs at N fref and divclk
              START_T ring periods behind clk_d at the release: start_lock_us_nN,
              start_end_ppm_nN, and the lock test over the first START_SHORT_US (start_short_*)
-   search    from reset, for each N SEARCH_PTS process factors spread over the step between
-             the two band codes (half steps) nearest N fref, and the crossover factor, where
-             N fref lies equally far from both codes' span centres: a miss is a run that does
-             not end locked or whose N fref lies outside the middle half of the kept code's
-             span from 0.3 to 1.5 V; search_misses
+   search    from reset, for each N SEARCH_PTS process factors evenly spread over the step
+             between the two band codes (half steps) nearest N fref, one of them the crossover
+             factor, where N fref lies equally far from both codes' span centres (the crossover
+             is run as well when it lies about a step or more from the nominal factor): a miss
+             is a run that does not end locked or whose N fref lies outside the middle half of
+             the kept code's span from 0.3 to 1.5 V; search_misses
    drift     N = 32 locked at either end of the lock window of the code nearest N fref, then
              the ring's frequency ramped DRIFT_PCT up or down: the drift held when the lock
              pin falls
@@ -332,6 +333,24 @@ def band_of(w, t):
     return int(sum(b << k for k, b in enumerate(bits)))
 
 
+def search_factors(step, cross, pts=SEARCH_PTS):
+    """The search runs' process factors for one N: pts factors a step / pts apart, covering one
+    step, placed so that the crossover factor cross is one of them and their middle lies as near
+    the nominal factor as that allows. Where that leaves the nominal factor more than half a
+    spacing from every factor (cross more than about a step away, at the ladder's ends), the
+    pts factors lie about the nominal factor and cross is run after them.
+    Returns (factors, the crossover's index)."""
+    if not (np.isfinite(step) and np.isfinite(cross)) or step <= 1 or cross <= 0:
+        raise ValueError("search factors: step %r (above 1) and crossover %r (above 0)" % (step, cross))
+    x0 = np.log(cross) / np.log(step)
+    first = int(np.clip(np.rint(-x0 * pts - (pts - 1) / 2), -(pts - 1), 0))
+    xs = x0 + (first + np.arange(pts)) / pts
+    if np.min(np.abs(xs)) <= 0.5 / pts + 1e-9:
+        return [float(step ** x) for x in xs], -first
+    xs = sorted(float(x - np.floor(x + 0.5)) for x in x0 + np.arange(pts) / pts)
+    return [float(step ** x) for x in xs] + [cross], pts
+
+
 def search_run_s():
     """A search run's length: reset, the logic's preset, CODE_BITS binary steps and the final
     count of two codes (rtl/tusring_seq.sv's localparams), then SEARCH_LOCK_US."""
@@ -551,8 +570,8 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                                          (12, 0, 0b111)], LOCK_RUN_US * 1e-6)
 
     # searches from reset: process factors across the step between the two codes nearest
-    # N fref at the preset vctrl, and the two codes' crossover
-    search_scales = {}
+    # N fref at the preset vctrl, one of them the two codes' crossover
+    search_scales, search_cross = {}, {}
     for n in NS:
         ft = n * FREF
         near = sorted(sorted(range(len(pc)), key=lambda c: abs(mb.freq(pc, steps, c, vpre) - ft))[:2])
@@ -560,10 +579,10 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             fail("N = %d: the two codes nearest %.2f GHz at the preset vctrl, %d and %d, are not "
                  "neighbours (the ladder is not monotonic)" % (n, ft / 1e9, near[0], near[1]))
         step = mb.freq(pc, steps, near[0], vpre) / mb.freq(pc, steps, near[1], vpre)
-        search_scales[n] = [step ** ((i + 0.5) / SEARCH_PTS - 0.5) for i in range(SEARCH_PTS)]
-        search_scales[n].append(mb.crossover(pc, steps, near[0], ft))
+        cross = mb.crossover(pc, steps, near[0], ft)
+        search_scales[n], search_cross[n] = search_factors(step, cross)
         out("search_cross_codes_n%d" % n, near[0], "%d")
-        out("search_cross_factor_n%d" % n, search_scales[n][-1], "%.5f")
+        out("search_cross_factor_n%d" % n, cross, "%.5f")
         for i, scale in enumerate(search_scales[n]):
             prm = fit_params(ring, smp, pul, cp, dz, dv, n)
             prm["fscale"] = "%.6f" % scale
@@ -685,7 +704,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
         ft = n * FREF
         misses = 0
         for i, scale in enumerate(search_scales[n]):
-            what = "crossover factor" if i == SEARCH_PTS else "factor"
+            what = "crossover factor" if i == search_cross[n] else "factor"
             w = done["model_search_n%d_%d" % (n, i)][0]
             t = w["time"]
             rel = falls(t, w["v(prea)"])
@@ -703,6 +722,9 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                     why = "not locked: %s" % res["reason"]
                 elif not central:
                     why = "lock point at %.2f of code %d's span (vctrl %.3f V)" % (pos, band, vl)
+                    if (band == 0 and pos > 0.5) or (band == len(pc) - 1 and pos < 0.5):
+                        why += (", past the centre of the %s code: the ring's range at %s"
+                                % ("fastest" if band == 0 else "slowest", corner))
                 print("search N = %d, %s %.4f: code %d, vctrl %.3f V, at %.2f of the code's span%s"
                       % (n, what, scale, band, vl, pos, ", locked" if res["locked"] else ""))
             if why:

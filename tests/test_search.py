@@ -127,3 +127,41 @@ def test_window_reaches_the_last_code():
     step = 0.5 * (mb.centre(pc, STEPS, 29) / mb.centre(pc, STEPS, 30)
                   + mb.centre(pc, STEPS, 30) / mb.centre(pc, STEPS, 31))
     assert abs(inner[1][0] / inner[0][0] - step) < 1e-9, (inner, step)
+
+
+# ---------------------------------------------------------------- the search runs' factors
+
+import model  # noqa: E402
+
+
+def test_factors_hold_the_crossover_near_the_step():
+    step = 1.02
+    for cross in (1.0, 0.995, 1.0081, step ** -0.49, step ** 0.49, step ** 0.51, step ** -0.51, step ** 0.89):
+        factors, k = model.search_factors(step, cross)
+        assert len(factors) == model.SEARCH_PTS, "crossover %.5f: %d factors" % (cross, len(factors))
+        assert abs(factors[k] / cross - 1) < 1e-12, "crossover %.5f, factor %d is %.6f" % (cross, k, factors[k])
+        xs = np.log(factors) / np.log(step)
+        assert np.allclose(np.diff(xs), 1.0 / model.SEARCH_PTS), "crossover %.5f: %r" % (cross, xs)
+        assert np.min(np.abs(xs)) <= 0.5 / model.SEARCH_PTS + 1e-9, "crossover %.5f: %r" % (cross, xs)
+
+
+def test_factors_add_a_crossover_past_the_step():
+    step = 1.02
+    for cross in (1.07, 0.93, step ** 1.2, step ** -1.2):
+        factors, k = model.search_factors(step, cross)
+        assert len(factors) == model.SEARCH_PTS + 1 and k == model.SEARCH_PTS, (cross, factors, k)
+        assert factors[k] == cross, "crossover %.4f run as %.6f" % (cross, factors[k])
+        xs = np.log(factors[:-1]) / np.log(step)
+        assert np.all(np.abs(xs) <= 0.5 + 1e-12) and np.allclose(np.diff(xs), 1.0 / model.SEARCH_PTS), xs
+        # the grid keeps the crossover's place within the step
+        frac = np.log(cross) / np.log(step)
+        assert np.min(np.abs((xs - frac) - np.rint(xs - frac))) < 1e-9, (frac, xs)
+
+
+def test_factors_refuse_a_step_that_is_not_one():
+    for step, cross in ((1.0, 1.0), (0.98, 1.0), (float("nan"), 1.0), (1.02, 0.0), (1.02, float("inf"))):
+        try:
+            model.search_factors(step, cross)
+        except ValueError:
+            continue
+        raise AssertionError("step %r, crossover %r accepted" % (step, cross))
