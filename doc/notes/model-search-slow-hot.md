@@ -36,3 +36,10 @@ to 0.59. Code 0 spans 2.800 to 3.267 GHz from 0.3 to 1.5 V at slow_hot, so 3.2 G
 3.2 GHz at 0.75 of code 0's span at the nominal factor its top must reach about 3.32 GHz (1.6 %
 more), and about 3.35 GHz (2.7 % more) at the lowest sampled factor, 0.9893. That is the
 bank's and varactor's range at slow_hot, not the search.
+
+The fit is not the cause. The transistor ramp of band 0 at slow_hot, with the IP's taps and its
+ring biased from bias_cgm (bench/model_ring.sp, build/mod2_slow_hot), reads 2.797 GHz at
+0.31 V, 2.971 at 0.50, 3.165 at 0.70, 3.257 at 0.90 and 3.261 at 1.45 V. Above 0.9 V the
+varactor is flat, so 3.2 GHz sits near the knee at about 0.78 V. The tuning bench's 3.403 GHz
+at slow_hot (CI run of 7b27b7c) comes from an ideal 300 µA and the 16 fF tap estimate, not
+from the ring as it runs in the IP.
