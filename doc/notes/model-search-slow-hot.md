@@ -41,5 +41,5 @@ The fit is not the cause. The transistor ramp of band 0 at slow_hot, with the IP
 ring biased from bias_cgm (bench/model_ring.sp, build/mod2_slow_hot), reads 2.797 GHz at
 0.31 V, 2.971 at 0.50, 3.165 at 0.70, 3.257 at 0.90 and 3.261 at 1.45 V. Above 0.9 V the
 varactor is flat, so 3.2 GHz sits near the knee at about 0.78 V. The tuning bench's 3.403 GHz
-at slow_hot (CI run of 7b27b7c) comes from an ideal 300 µA and the 16 fF tap estimate, not
+at slow_hot (CI run of 7b27b7c) comes from an ideal 300 µA and 10 fF a node for the taps, not
 from the ring as it runs in the IP.
