@@ -19,11 +19,13 @@ ends (slow_hot N = 32, code 0, crossover factor 1.0695). The search runs number 
 corner instead of 18, with the sampled targets as dense as before.
 
 **Results** (`signoff sim signoff/tusring.toml model --corner C --out build/mod2_C`,
-2026-12-24, load average 5 to 7):
+2026-12-24, load average 5 to 7). The runs before are those of build/mod_C on the same day,
+and at typ that of the merge's own commit message (its folder was not kept):
 
 | Corner | Search runs | Search run time (s) | run_min | CPU minutes | search_misses | Kept code's span position |
 |---|---|---|---|---|---|---|
 | slow_hot | 18, then 16 | 326, then 252 | 10.60, then 8.85 | 18.69, then 17.11 | 5, then 5 | N = 24 and 28: 0.41 to 0.59, then 0.45 to 0.59 |
+| typ | 18, then 15 | not kept, then 267 | 6.71, then 8.83 | not kept, then 16.23 | 0, then 0 | 0.39 to 0.57 |
 | fast_cold | 18, then 15 | 331, then 248 | 10.70, then 10.04 | 20.66, then 17.87 | 0, then 0 | 0.36 to 0.57, then 0.29 to 0.52 |
 
 The five misses at slow_hot are N = 32 in code 0 both times (the note "Model: at slow_hot the
