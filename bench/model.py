@@ -67,11 +67,11 @@ TREF = 1 / FREF
 T_MAX_STEP = 0.5e-9          # the model's largest time step: the loop's dynamics, not the carrier
                              # (1 ns at typ, 2026-12-22: as many steps, about 110 a reference
                              # cycle, set by the edges and events, and two searches' outcomes moved)
-LOCK_RUN_US = 5.0            # lock runs: release at 0.45 us (32 preset cycles after the writes)
+LOCK_RUN_US = 5.0            # lock runs: release at 1.13 us (100 preset cycles after the writes)
 LOCK_WIN_US = 1.0            # the final window of the lock test
 END_WIN_US = 0.3             # end_ppm: the frequency error over a lock run's last 0.3 us
 START_T = 0.7                # runs from the lock point: divclk this many ring periods behind clk_d
-START_PRE_US = 0.5           # their first run, to the release (0.45 us)
+START_PRE_US = 1.2           # their first run, to the release (1.13 us)
 START_SHORT_US = 0.6         # and their lock test over this long after the release
 START_WIN_US = 0.4           # with this final window (the transistor loop bench's)
 JOBS = 2                     # ngspice runs at once
@@ -79,7 +79,7 @@ LOCK_PS = 10.0
 MAX_PPM = 10.0
 SEARCH_PTS = 5               # process factors a N over one step of the band code
 DRIFT_PCT = 5.0              # drift runs: the ring's frequency ramps this far (each way)
-DRIFT_START_US = 4.0         # from here (the lock pin rises about 2.5 us into a lock run from the preset band)
+DRIFT_START_US = 4.7         # from here (the lock pin rises about 3.2 us into a lock run from the preset band)
 DRIFT_RAMP_US = 10.0         # over this long (0.5 %/us: slow against the loop, fast against the bench's time)
 SEARCH_LOCK_US = 2.6         # search runs go on this long after the search's nominal end
 CODE_BITS = 5                # binary search steps: band<3:0> and bandh

@@ -8,7 +8,8 @@ power-up does. A second filter and bias, on from the start, give the preset leve
 corner. The release comes PRESET_CYC reference cycles after the switch-on (read from
 rtl/tusring_seq.sv), the release with the preset band. Prints preset_level_v, the shortfall of
 C1 (preset_c1_mv) and of vctrl (preset_vctrl_mv) at that release, and preset_settle_ns, the
-time after the switch-on from which both stay within SETTLE_MV of the level. The preset
+time after the switch-on from which both stay within SETTLE_MV of the level, with
+preset_margin_ns from then to the release. The preset
 falls again at TOFF: preset_release_mv is vctrl's largest excursion from its value there over
 the next 5 ns, and preset_release_net_mv its change 100 ns on (the charge the two switches
 leave on C2 and C1).
@@ -86,6 +87,7 @@ def main():
     last = np.nonzero(out)[0]
     t_in = t[last[-1] + 1] if len(last) else t[0]
     print("preset_settle_ns = %.1f" % ((t_in - TON) * 1e9))
+    print("preset_margin_ns = %.1f" % ((t_rel - t_in) * 1e9))
 
     # release
     v0 = float(np.interp(TOFF, t, vc))

@@ -29,9 +29,9 @@
 //
 // The band code is 5 bits in half steps, band[4:0] = {band<3:0>, bandh} (0 fastest, 31 slowest).
 // Timing from entry to PRESET to the release (ACQ): PRESET_CYC + 5 (SETTLE + STEP_CNT) +
-// 2 (SETTLE + FINAL_CNT) = 32 + 360 + 1040 = 1432 cycles (14.32 us), or 32 + 360 + 520 = 912
+// 2 (SETTLE + FINAL_CNT) = 100 + 360 + 1040 = 1500 cycles (15.00 us), or 100 + 360 + 520 = 980
 // when the found code's count is exactly 512 or it is code 0 or 31 with the target beyond it;
-// PRESET_CYC = 32 with the preset band. Lock is then declared at the end of the first clean
+// PRESET_CYC = 100 with the preset band. Lock is then declared at the end of the first clean
 // 64-cycle window of the lock detector.
 //
 // The lock status (lock pin) is a flop set on entry to LOCK and cleared on leaving it; lost_s
@@ -66,7 +66,10 @@ module tusring_seq #(
   localparam logic [2:0] S_OFF = 3'd0, S_PRESET = 3'd1, S_SEARCH = 3'd2, S_FINAL = 3'd3,
                          S_ACQ = 3'd4, S_LOCK = 3'd5, S_LOST = 3'd6;
 
-  localparam int PRESET_CYC = 32;     // 320 ns: bias start-up and the filter's preset
+  localparam int PRESET_CYC = 100;    // 1 us: bias start-up and C1 from 0 V through the preset
+                                      // path, settled within 5 mV 0.51 / 0.70 / 0.40 us after
+                                      // the switch-on (typ / slow_hot / fast_cold); the preset
+                                      // band releases straight from here
   localparam int SETTLE     = 8;      // 80 ns on a new band before counting: the ring settles in a
                                       // few of its cycles; this also covers the 2-cycle lag of the
                                       // synchronised count

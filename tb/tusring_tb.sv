@@ -232,8 +232,8 @@ module tusring_tb;
     for (i = 0; i < 5 && i < n_rec; i++) if (rec_st[i] != exp_order[i]) okorder = 0;
     check("order", okorder, {"states@cycle: ", rec_str()});
     if (n_rec >= 4) begin
-      check("preset_dwell", rec_cyc[1] - rec_cyc[0] == 32,
-            $sformatf("%0d cycles (32)", rec_cyc[1] - rec_cyc[0]));
+      check("preset_dwell", rec_cyc[1] - rec_cyc[0] == 100,
+            $sformatf("%0d cycles (100)", rec_cyc[1] - rec_cyc[0]));
       check("search_dwell", rec_cyc[2] - rec_cyc[1] == 5 * (8 + 64),
             $sformatf("%0d cycles (5 steps of 8 + 64: 360)", rec_cyc[2] - rec_cyc[1]));
       check("final_dwell", rec_cyc[3] - rec_cyc[2] == 2 * (8 + 512) || rec_cyc[3] - rec_cyc[2] == 8 + 512,
@@ -278,7 +278,7 @@ module tusring_tb;
       check($sformatf("preset_order_n%0d", nsel_n(nsel)), okorder && n >= 0,
             {"states@cycle: ", rec_str(), $sformatf("lock after %0d", n)});
       check($sformatf("preset_band_n%0d", nsel_n(nsel)),
-            band == (k == 0 ? 6 : (k == 1 ? 12 : 18)) && (n_rec < 2 || rec_cyc[1] - rec_cyc[0] == 32),
+            band == (k == 0 ? 6 : (k == 1 ? 12 : 18)) && (n_rec < 2 || rec_cyc[1] - rec_cyc[0] == 100),
             $sformatf("code %0d (register %0d), PRESET %0d cycles", band, k == 0 ? 6 : (k == 1 ? 12 : 18),
                       n_rec >= 2 ? rec_cyc[1] - rec_cyc[0] : -1));
       info($sformatf("lock_cycles_preset_n%0d", nsel_n(nsel)), n);
