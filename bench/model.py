@@ -13,9 +13,13 @@ with at most JOBS ngspice runs at once.
    nearest N fref, with that band's gm code from rtl/gm_table.sv, and the noise budget
    (bench/noise_ring.py, model/noise.py) gives jitter_ps at 3.2 GHz and phase_noise.csv.
 2. Model runs: model/tusring_model.sp with the logic through d_cosim, every parameter from 1.
-   lock      each N from the preset band and the preset vctrl: lock_us_nN by bench/lockmeas.py
-             over a final window of LOCK_WIN_US (unprinted when not locked), end_ppm_nN over
-             the last END_WIN_US, lock_us the worst; model_lock_nN.csv for bench/plot_model.py
+   lock      each N from the preset band, C1, vctrl and the preset level from 0 V (a cold
+             start through the preset band's path): lock_us_nN from the release by
+             bench/lockmeas.py over a final window of LOCK_WIN_US (unprinted when not
+             locked), end_ppm_nN over the last END_WIN_US, lock_us the worst; C1's and
+             vctrl's shortfall at the release (cold_c1_mv_nN, cold_vctrl_mv_nN) and
+             cold_lock_us_preset_nN, the lock counted from power-up; model_lock_nN.csv for
+             bench/plot_model.py
    start     each N with vctrl and C1 held where the preset band runs at N fref and divclk
              START_T ring periods behind clk_d at the release: start_lock_us_nN,
              start_end_ppm_nN, and the lock test over the first START_SHORT_US (start_short_*)
@@ -23,7 +27,12 @@ with at most JOBS ngspice runs at once.
              the two band codes (half steps) nearest N fref, and the crossover factor, where
              N fref lies equally far from both codes' span centres: a miss is a run that does
              not end locked or whose N fref lies outside the middle half of the kept code's
-             span from 0.3 to 1.5 V; search_misses
+             span from 0.3 to 1.5 V; search_misses. Each starts cold as the lock runs do:
+             cold_lock_us_search_nN, the latest lock counted from power-up of the N's runs.
+             cold_lock_us is printed for each path (the worst over N), with its copies
+             cold_lock_us_preset and cold_lock_us_search. Power-up is the preset pin's first
+             rise after reset, where the logic switches the ring, its bias and the preset
+             path on with C1, vctrl and the preset level at 0 V
    drift     N = 32 locked at either end of the lock window of the code nearest N fref, then
              the ring's frequency ramped DRIFT_PCT up or down: the drift held when the lock
              pin falls
@@ -121,7 +130,8 @@ def fit_params(ring, smp, pul, cp, dz, dv, n):
              dzup="%.6g" % (dz["up"] * 1e-12), dzdn="%.6g" % (dz["dn"] * 1e-12),
              dpath="%.6g" % dv["dpath"], dcd="%.6g" % dv["dcd"], r1="%.6g" % cp["r1"],
              c1="%.6g" % cp["c1"], c2="%.6g" % cp["c2"], vpre="%.6g" % cp["vpre"],
-             rpre="%.6g" % cp["rpre"])
+             rpm="%.6g" % cp["rpm"], rsv="%.6g" % cp["rsv"], rsc="%.6g" % cp["rsc"],
+             tsu="%.6g" % cp["tsu"])
     return p
 
 
@@ -257,7 +267,7 @@ def stimulus(path, writes, rst_ns=35.0):
         fh.writelines(lines)
 
 
-SAVES = ["v(th)", "v(vctrl)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(bha)", "v(b0a)",
+SAVES = ["v(th)", "v(vctrl)", "v(n1)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(bha)", "v(b0a)",
          "v(b1a)", "v(b2a)", "v(b3a)", "v(g0a)", "v(g1a)", "v(g2a)", "v(locka)", "v(flaga)",
          "v(acta)", "v(upga)", "v(dnga)"]
 
@@ -502,12 +512,17 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     out("c2_pf", cp["c2"] * 1e12, "%.4f")
     out("lf_fit_pct", cp["lf_fit_pct"], "%.2f")
     out("preset_v", vpre)
-    out("preset_kohm", cp["rpre"] / 1e3)
+    out("preset_kohm", cp["rpm"] / 1e3)
+    out("preset_switch_vctrl_kohm", cp["rsv"] / 1e3)
+    out("preset_switch_c1_kohm", cp["rsc"] / 1e3)
+    out("preset_start_ns", cp["tsu"] * 1e9, "%.1f")
+    out("preset_fit_mv", cp["preset_fit_mv"], "%.2f")
     out("div_delay_ps", dv["dpath"] * 1e12, "%.1f")
     out("clkd_after_clks_ps", dv["dcd"] * 1e12, "%.1f")
     for q, v, u in (("icup", cp["icup"], "A"), ("icdn", cp["icdn"], "A"), ("eup", cp["eup"], "s"),
                     ("edn", cp["edn"], "s"), ("r1", cp["r1"], "ohm"), ("c1", cp["c1"], "F"),
-                    ("c2", cp["c2"], "F"), ("vpre", vpre, "V"), ("rpre", cp["rpre"], "ohm"),
+                    ("c2", cp["c2"], "F"), ("vpre", vpre, "V"), ("rpm", cp["rpm"], "ohm"),
+                    ("rsv", cp["rsv"], "ohm"), ("rsc", cp["rsc"], "ohm"), ("tsu", cp["tsu"], "s"),
                     ("dz_up", dz["up"] * 1e-12, "s"), ("dz_dn", dz["dn"] * 1e-12, "s"),
                     ("div_delay", dv["dpath"], "s"), ("clkd_after_clks", dv["dcd"], "s"),
                     ("pulse_start", pul["ton"], "s"), ("pulse_width", pul["tpw"], "s"),
@@ -534,10 +549,12 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     def add(key, prm, writes, tstop):
         runs[key] = (prm, writes, tstop)
 
-    # lock from the preset band and the preset vctrl, a start 0.3 cycle from the lock point
+    # lock from the preset band, a start 0.3 cycle from the lock point; C1, vctrl and the
+    # preset level from 0 V (a cold start through the preset band's path)
     for n in NS:
         prm = fit_params(ring, smp, pul, cp, dz, dv, n)
         prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+        prm["cold"] = 1
         add("model_lock_n%d" % n, prm, [(10, 2 + NS.index(n), preset_band[n]), (11, 1, NSEL[n]),
                                         (12, 0, 0b111)], LOCK_RUN_US * 1e-6)
 
@@ -569,6 +586,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             prm["fscale"] = "%.6f" % scale
             prm["th0"] = "%.6g" % (0.37 * (i + 1))                  # arbitrary starting phases
             prm["cnt0"] = (7 * i + 3) % n                          # and divider states
+            prm["cold"] = 1                                        # from power-up
             add("model_search_n%d_%d" % (n, i), prm, [] if n == 32 else [(10, 1, NSEL[n])],
                 search_run_s())
 
@@ -632,6 +650,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
         return w, t, t_rel, res, e
 
     lock_us = {}
+    cold = {}        # cold starts: lock (us) from power-up, C1 at 0 V
     for n in NS:
         name = "model_lock_n%d" % n
         w, t, t_rel, res, e = judged(name, n)
@@ -647,6 +666,11 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             print("model bench: N = %d did not lock from the preset band: %s" % (n, res["reason"]))
         out("end_ppm_n%d" % n, end_ppm(e, n, t_rel, t[-1]), "%.3f")
         out("release_us_n%d" % n, t_rel * 1e6)
+        out("cold_c1_mv_n%d" % n, (vpre - float(np.interp(t_rel, t, w["v(n1)"]))) * 1e3, "%.3f")
+        out("cold_vctrl_mv_n%d" % n, (vpre - float(np.interp(t_rel, t, w["v(vctrl)"]))) * 1e3, "%.3f")
+        if res["locked"]:
+            cold["preset_n%d" % n] = (res["lock_s"] - power_up(w, name)) * 1e6
+            out("cold_lock_us_preset_n%d" % n, cold["preset_n%d" % n])
         out("vctrl_lock_v_n%d" % n, float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6])))
         vl = mb.vctrl_at(pc, steps, preset_band[n], n * FREF)
         out("kvco_lock_mhz_per_v_n%d" % n, float(mb.kvco(pc, steps, preset_band[n], vl)) / 1e6, "%.1f")
@@ -699,6 +723,9 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                 f_lo = mb.freq(pc, steps, band, 0.3, scale)
                 f_hi = mb.freq(pc, steps, band, 1.5, scale)
                 pos, central = model_meas.central_half(ft, f_lo, f_hi)
+                if res["locked"]:
+                    key = "search_n%d" % n
+                    cold[key] = max(cold.get(key, 0.0), (res["lock_s"] - power_up(w, "search")) * 1e6)
                 if not res["locked"]:
                     why = "not locked: %s" % res["reason"]
                 elif not central:
@@ -709,8 +736,18 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                 misses += 1
                 print("model bench: search miss, N = %d, %s %.4f: %s" % (n, what, scale, why))
         out("search_misses_n%d" % n, misses, "%d")
+        if "search_n%d" % n in cold:
+            out("cold_lock_us_search_n%d" % n, cold["search_n%d" % n])
         misses_all += misses
     out("search_misses", misses_all, "%d")
+    for path in ("preset", "search"):
+        got = [v for k, v in cold.items() if k.startswith(path)]
+        if len(got) == len(NS):
+            out("cold_lock_us", max(got))
+            out("cold_lock_us_" + path, max(got))
+        else:
+            print("model bench: cold_lock_us_%s not printed: %d of 3 N locked from power-up"
+                  % (path, len(got)))
 
     # drift: the drift held is the ramp's extent at the logic's first loss of lock (its lock
     # pin falling) or DRIFT_PCT when it stays locked
@@ -812,6 +849,14 @@ def start_phase(n, dv, late):
     rises dpath after the counted crossing (th - 0.5 through a whole count), clk_d dcd after
     t_k."""
     return 0.5 + n * FREF * (dv["dpath"] - dv["dcd"]) - late
+
+
+def power_up(w, name):
+    """The power-up of a cold run: the logic's preset pin's first rise."""
+    on = rises(w["time"], w["v(prea)"])
+    if not len(on):
+        fail("%s: the logic never raised preset" % name)
+    return on[0]
 
 
 def release(w, name):

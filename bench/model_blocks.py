@@ -24,7 +24,9 @@ returns the figures that the behavioural model (model/) takes:
   pulser()   ss_pulser: charge into vctrl a cycle against the held difference, for its three
              output segments (codes 1, 2, 4): slope and offset, and the pulse's timing
   pump()     fll_cp: up and dn currents and the stretch E (Q = I (w + E)); loop_filter: R1,
-             C1, C2 from its impedance, the preset's level and source resistance
+             C1, C2 from its impedance, the preset's level, its two switches and pm's source
+             resistance, and the level's start-up from power-up (preset_start, from the
+             transistor filter's own preset run, bench/preset.sp)
   divider()  cml_div2, cml_div2, lvl_shift, tspc_div678: the delay from the counted ring
              crossing to divclk; ref_buf: clk_d's delay after the sampling instant
 Every function fails the bench (spicerun.fail, with the reason) when a run fails or a figure
@@ -351,7 +353,8 @@ def pulser(vcm):
 
 
 def pump():
-    """dict: icup, icdn (A), eup, edn (s); r1, c1, c2 (ohm, F) with fit_pct; vpre (V), rpre (ohm)."""
+    """dict: icup, icdn (A), eup, edn (s); r1, c1, c2 (ohm, F) with fit_pct; vpre (V), rpm, rsv,
+    rsc (ohm), tsu (s) with preset_fit_mv."""
     folder = corner()[0]
     w1, w2, tcyc = 0.3e-9, 1.0e-9, 10e-9
     log = run("model_cp", "model_cp", {"w1": "%gn" % (w1 * 1e9), "w2": "%gn" % (w2 * 1e9)})
@@ -383,7 +386,7 @@ def pump():
     p = lm(resid, [5.4, 40.0, 2.0], s, np.zeros(2 * len(s)))
     err = float(np.abs((yfit(s, p) - y) / y).max() * 100)
     out.update(r1=p[0] * 1e3, c1=p[1] * 1e-12, c2=p[2] * 1e-12, lf_fit_pct=err)
-    # preset: current out of the filter into the forcing source, vctrl from 0.3 to 1.5 V
+    # preset: current out of the filter into the forcing source, vctrl and n1 from 0.3 to 1.5 V
     cur = []
     for line in log.splitlines():
         parts = line.split()
@@ -401,8 +404,83 @@ def pump():
     k = k[0]
     vpre = vs[k] + cs[k] * (vs[k + 1] - vs[k]) / (cs[k] - cs[k + 1])
     lo, hi = max(k - 1, 0), min(k + 2, len(vs) - 1)
-    out.update(vpre=float(vpre), rpre=float((vs[hi] - vs[lo]) / (cs[lo] - cs[hi])))
+
+    # the two switches and pm's source, from the sweep's currents and pm about the level
+    vd, x = read("model_pre_dc.dat", 3)
+    if len(vd) != len(vs) or np.max(np.abs(vd - vs)) > 1e-6:
+        fail("loop filter preset: model_pre_dc.dat does not hold the sweep's 25 points")
+    sel = slice(lo, hi + 1)
+    iv, ic, pm = x[sel, 0], x[sel, 1], x[sel, 2]
+    rsv = np.polyfit(iv, vd[sel] - pm, 1)[0]
+    rsc = np.polyfit(ic, vd[sel] - pm, 1)[0]
+    rpm = np.polyfit(iv + ic, pm, 1)[0]
+    if min(rsv, rsc, rpm) <= 0:
+        fail("loop filter preset: rsv %.4g, rsc %.4g, rpm %.4g ohm, not all positive" % (rsv, rsc, rpm))
+    out.update(vpre=float(vpre), rpm=float(rpm), rsv=float(rsv), rsc=float(rsc))
+    out.update(preset_start(out))
     return out
+
+
+PRESET_TON = 2e-9        # bench/preset.sp's switch-on
+PRESET_FIT_US = 1.2      # the start-up fit's span after it
+
+
+def preset_path(p, t, tsu):
+    """C1's node and vctrl (V) at times t (uniform steps from PRESET_TON) from 0 V, with the
+    preset level rising to vpre with tsu: model/loop_filter.va's network, by backward Euler."""
+    dt = t[1] - t[0]
+    g1, gv, gc, gm = 1 / p["r1"], 1 / p["rsv"], 1 / p["rsc"], 1 / p["rpm"]
+    gsum = gm + gv + gc
+    # states x = [vctrl, n1]; pm is eliminated: pm = (gm ps + gv vctrl + gc n1) / gsum
+    a = np.array([[-g1 - gv + gv * gv / gsum, g1 + gv * gc / gsum],
+                  [g1 + gc * gv / gsum, -g1 - gc + gc * gc / gsum]])
+    a /= np.array([[p["c2"]], [p["c1"]]])
+    b = np.array([gv * gm / gsum / p["c2"], gc * gm / gsum / p["c1"]])
+    step = np.linalg.inv(np.eye(2) - dt * a)
+    ps = p["vpre"] * (1 - np.exp(-(t - t[0]) / tsu))
+    x = np.zeros(2)
+    res = np.empty((len(t), 2))
+    res[0] = x
+    for i in range(1, len(t)):
+        x = step @ (x + dt * b * ps[i])
+        res[i] = x
+    return res
+
+
+def preset_start(p):
+    """tsu (s): the preset level's start-up, fitted so that the network of preset_path follows
+    the transistor filter's C1 and vctrl from 0 V in bench/preset.sp (bias_cgm and the preset
+    switched on together); preset_fit_mv, the fit's RMS error over PRESET_FIT_US."""
+    run("model_preset", "preset", sub="preset")
+    try:
+        tt, v, names = waves.read_wrdata(os.path.join(corner()[0], "preset", "preset.dat"),
+                                         nvec=None, min_rows=100)
+    except ValueError as e:
+        fail(str(e))
+    col = {n: i for i, n in enumerate(names or [])}
+    for n in ("v(vctrl)", "v(xlf.n1)"):
+        if n not in col:
+            fail("loop filter preset: preset.dat holds no %s" % n)
+    t = PRESET_TON + np.arange(0, PRESET_FIT_US * 1e-6, 0.2e-9)
+    ref = np.column_stack([np.interp(t, tt, v[:, col["v(vctrl)"]]), np.interp(t, tt, v[:, col["v(xlf.n1)"]])])
+
+    def err(tsu):
+        return float(np.sqrt(np.mean((preset_path(p, t, tsu) - ref) ** 2)))
+    lo, hi = np.log(1e-9), np.log(1e-6)
+    g = (np.sqrt(5) - 1) / 2
+    a, b = hi - g * (hi - lo), lo + g * (hi - lo)
+    ea, eb = err(np.exp(a)), err(np.exp(b))
+    for _ in range(40):
+        if ea < eb:
+            hi, b, eb = b, a, ea
+            a = hi - g * (hi - lo)
+            ea = err(np.exp(a))
+        else:
+            lo, a, ea = a, b, eb
+            b = lo + g * (hi - lo)
+            eb = err(np.exp(b))
+    tsu = float(np.exp((lo + hi) / 2))
+    return {"tsu": tsu, "preset_fit_mv": err(tsu) * 1e3}
 
 
 def divider():

@@ -6,10 +6,12 @@
 * pulses of width w1 then w2 in cycles 0 and 1 (up) and 2 and 3 (dn), 2 ns into each 10 ns
 * cycle, 20 ps edges.
 * loop_filter: X1 with preset low, driven by a 1 A AC current at vctrl (1 Gohm to vc holds its
-* DC level), so v(v1) is its impedance; X2 with preset high and vctrl forced by a source swept
-* from 0.3 to 1.5 V: the preset's level (no current) and its resistance there. The preset's
-* replica takes the ring's bias node: bias_cgm's ring output into three diodes as the ring's
-* stages have (an npn13G2 and 980 ohm of rppd each, spice/ring_stage.sp), as in the IP.
+* DC level), so v(v1) is its impedance; X2 with preset high, its vctrl and C1's node n1 both
+* forced by one source swept from 0.3 to 1.5 V, each through a zero source of its own: the
+* preset's level (no current), and from the currents and the level at pm the two switches
+* and pm's source resistance there. The preset's replica takes the ring's bias node:
+* bias_cgm's ring output into three diodes as the ring's stages have (an npn13G2 and 980 ohm
+* of rppd each, spice/ring_stage.sp), as in the IP.
 
 .param vc = 0.8
 .param w1 = 0.3n
@@ -42,7 +44,9 @@ XQB ibr ibr eb 0 npn13G2 Nx=3 ; the three stages' mirror diodes (XQB, Nx=1 each)
 XRB eb 0 0 rppd w=3u l=3.5u ; their emitter rppd (980 ohm each) in parallel
 X1 vdd v1 0 prel ibr loop_filter
 Vf v2 0 {vc}
-X2 vdd v2 0 preh ibr loop_filter
+Vmv v2 v2v 0
+Vmc v2 x2.n1 0
+X2 vdd v2v 0 preh ibr loop_filter
 
 .tran {tstep} {4*tcyc} 0 {tstep}
 .control
@@ -53,6 +57,7 @@ option numdgt=9
 * its starting guess and bias_cgm settled at 2 mA an output (model bench, typ, 2026-12-23)
 dc vf 0.3 1.5 0.05
 print i(vf)
+wrdata model_pre_dc.dat i(vmv) i(vmc) v(x2.pm)
 run
 wrdata model_cp.dat i(vo)
 ac dec 20 1e4 1e10
