@@ -28,7 +28,8 @@ with at most JOBS ngspice runs at once.
              N fref lies equally far from both codes' span centres: a miss is a run that does
              not end locked or whose N fref lies outside the middle half of the kept code's
              span from 0.3 to 1.5 V; search_misses. Each starts cold as the lock runs do:
-             cold_lock_us_search_nN, the latest lock counted from power-up of the N's runs.
+             cold_lock_us_search_nN, the latest lock counted from power-up of the N's runs
+             (unprinted unless every one locked).
              cold_lock_us is printed for each path (the worst over N), with its copies
              cold_lock_us_preset and cold_lock_us_search. Power-up is the preset pin's first
              rise after reset, where the logic switches the ring, its bias and the preset
@@ -708,6 +709,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     for n in NS:
         ft = n * FREF
         misses = 0
+        cold_n = []
         for i, scale in enumerate(search_scales[n]):
             what = "crossover factor" if i == SEARCH_PTS else "factor"
             w = done["model_search_n%d_%d" % (n, i)][0]
@@ -723,21 +725,24 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                 f_lo = mb.freq(pc, steps, band, 0.3, scale)
                 f_hi = mb.freq(pc, steps, band, 1.5, scale)
                 pos, central = model_meas.central_half(ft, f_lo, f_hi)
-                if res["locked"]:
-                    key = "search_n%d" % n
-                    cold[key] = max(cold.get(key, 0.0), (res["lock_s"] - power_up(w, "search")) * 1e6)
                 if not res["locked"]:
                     why = "not locked: %s" % res["reason"]
-                elif not central:
-                    why = "lock point at %.2f of code %d's span (vctrl %.3f V)" % (pos, band, vl)
+                else:
+                    cold_n.append((res["lock_s"] - power_up(w, "search")) * 1e6)
+                    if not central:
+                        why = "lock point at %.2f of code %d's span (vctrl %.3f V)" % (pos, band, vl)
                 print("search N = %d, %s %.4f: code %d, vctrl %.3f V, at %.2f of the code's span%s"
                       % (n, what, scale, band, vl, pos, ", locked" if res["locked"] else ""))
             if why:
                 misses += 1
                 print("model bench: search miss, N = %d, %s %.4f: %s" % (n, what, scale, why))
         out("search_misses_n%d" % n, misses, "%d")
-        if "search_n%d" % n in cold:
+        if len(cold_n) == len(search_scales[n]):
+            cold["search_n%d" % n] = max(cold_n)
             out("cold_lock_us_search_n%d" % n, cold["search_n%d" % n])
+        else:
+            print("model bench: cold_lock_us_search_n%d not printed: %d of %d searches locked"
+                  % (n, len(cold_n), len(search_scales[n])))
         misses_all += misses
     out("search_misses", misses_all, "%d")
     for path in ("preset", "search"):
@@ -746,8 +751,8 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             out("cold_lock_us", max(got))
             out("cold_lock_us_" + path, max(got))
         else:
-            print("model bench: cold_lock_us_%s not printed: %d of 3 N locked from power-up"
-                  % (path, len(got)))
+            print("model bench: cold_lock_us_%s not printed: %d of 3 N locked from power-up "
+                  "in every run" % (path, len(got)))
 
     # drift: the drift held is the ramp's extent at the logic's first loss of lock (its lock
     # pin falling) or DRIFT_PCT when it stays locked
