@@ -61,7 +61,7 @@ transistors at first and settles more slowly at the end (17 mV short at 500 ns a
 5 mV), so the model's cold start is the slower of the two. A fit of the same runs outside the
 bench, with part of the level at once and the rest after a delay (the replica ladder's) and
 then one time constant, came within 3.2 / 6.1 / 3.1 mV RMS. It is not in the model, because
-C1 is settled at the release either way and the lock time after it does not change. Its lock runs and searches start
+with either start-up C1 is within about 1 mV of the level at the release. Its lock runs and searches start
 from power-up with C1, vctrl and the level at 0 V (model bench, `signoff sim
 signoff/tusring.toml model --corner C --out build/model_C`, 2026-12-24). cold_lock_us is
 counted from the preset pin's first rise after reset.
