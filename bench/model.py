@@ -13,9 +13,13 @@ with at most JOBS ngspice runs at once.
    nearest N fref, with that band's gm code from rtl/gm_table.sv, and the noise budget
    (bench/noise_ring.py, model/noise.py) gives jitter_ps at 3.2 GHz and phase_noise.csv.
 2. Model runs: model/tusring_model.sp with the logic through d_cosim, every parameter from 1.
-   lock      each N from the preset band and the preset vctrl: lock_us_nN by bench/lockmeas.py
-             over a final window of LOCK_WIN_US (unprinted when not locked), end_ppm_nN over
-             the last END_WIN_US, lock_us the worst; model_lock_nN.csv for bench/plot_model.py
+   lock      each N from the preset band, C1, vctrl and the preset level from 0 V (a cold
+             start through the preset band's path): lock_us_nN from the release by
+             bench/lockmeas.py over a final window of LOCK_WIN_US (unprinted when not
+             locked), end_ppm_nN over the last END_WIN_US, lock_us the worst; C1's and
+             vctrl's shortfall at the release (cold_c1_mv_nN, cold_vctrl_mv_nN) and
+             cold_lock_us_preset_nN, the lock counted from power-up; model_lock_nN.csv for
+             bench/plot_model.py
    start     each N with vctrl and C1 held where the preset band runs at N fref and divclk
              START_T ring periods behind clk_d at the release: start_lock_us_nN,
              start_end_ppm_nN, and the lock test over the first START_SHORT_US (start_short_*)
@@ -24,7 +28,13 @@ with at most JOBS ngspice runs at once.
              factor, where N fref lies equally far from both codes' span centres (the crossover
              is run as well when it lies about a step or more from the nominal factor): a miss
              is a run that does not end locked or whose N fref lies outside the middle half of
-             the kept code's span from 0.3 to 1.5 V; search_misses
+             the kept code's span from 0.3 to 1.5 V; search_misses. Each starts cold as the
+             lock runs do: cold_lock_us_search_nN, the latest lock counted from power-up of the
+             N's runs (unprinted unless every one locked).
+             cold_lock_us is printed for each path (the worst over N), with its copies
+             cold_lock_us_preset and cold_lock_us_search. Power-up is the preset pin's first
+             rise after reset, where the logic switches the ring, its bias and the preset
+             path on with C1, vctrl and the preset level at 0 V
    drift     N = 32 locked at either end of the lock window of the code nearest N fref, then
              the ring's frequency ramped DRIFT_PCT up or down: the drift held when the lock
              pin falls
@@ -68,11 +78,11 @@ TREF = 1 / FREF
 T_MAX_STEP = 0.5e-9          # the model's largest time step: the loop's dynamics, not the carrier
                              # (1 ns at typ, 2026-12-22: as many steps, about 110 a reference
                              # cycle, set by the edges and events, and two searches' outcomes moved)
-LOCK_RUN_US = 5.0            # lock runs: release at 0.45 us (32 preset cycles after the writes)
+LOCK_RUN_US = 5.0            # lock runs: release at 1.13 us (100 preset cycles after the writes)
 LOCK_WIN_US = 1.0            # the final window of the lock test
 END_WIN_US = 0.3             # end_ppm: the frequency error over a lock run's last 0.3 us
 START_T = 0.7                # runs from the lock point: divclk this many ring periods behind clk_d
-START_PRE_US = 0.5           # their first run, to the release (0.45 us)
+START_PRE_US = 1.2           # their first run, to the release (1.13 us)
 START_SHORT_US = 0.6         # and their lock test over this long after the release
 START_WIN_US = 0.4           # with this final window (the transistor loop bench's)
 JOBS = 2                     # ngspice runs at once
@@ -80,7 +90,7 @@ LOCK_PS = 10.0
 MAX_PPM = 10.0
 SEARCH_PTS = 5               # process factors a N over one step of the band code
 DRIFT_PCT = 5.0              # drift runs: the ring's frequency ramps this far (each way)
-DRIFT_START_US = 4.0         # from here (the lock pin rises about 2.5 us into a lock run from the preset band)
+DRIFT_START_US = 4.7         # from here (the lock pin rises about 3.2 us into a lock run from the preset band)
 DRIFT_RAMP_US = 10.0         # over this long (0.5 %/us: slow against the loop, fast against the bench's time)
 SEARCH_LOCK_US = 2.6         # search runs go on this long after the search's nominal end
 CODE_BITS = 5                # binary search steps: band<3:0> and bandh
@@ -122,7 +132,8 @@ def fit_params(ring, smp, pul, cp, dz, dv, n):
              dzup="%.6g" % (dz["up"] * 1e-12), dzdn="%.6g" % (dz["dn"] * 1e-12),
              dpath="%.6g" % dv["dpath"], dcd="%.6g" % dv["dcd"], r1="%.6g" % cp["r1"],
              c1="%.6g" % cp["c1"], c2="%.6g" % cp["c2"], vpre="%.6g" % cp["vpre"],
-             rpre="%.6g" % cp["rpre"])
+             rpm="%.6g" % cp["rpm"], rsv="%.6g" % cp["rsv"], rsc="%.6g" % cp["rsc"],
+             tsu="%.6g" % cp["tsu"])
     return p
 
 
@@ -258,7 +269,7 @@ def stimulus(path, writes, rst_ns=35.0):
         fh.writelines(lines)
 
 
-SAVES = ["v(th)", "v(vctrl)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(bha)", "v(b0a)",
+SAVES = ["v(th)", "v(vctrl)", "v(n1)", "v(fo)", "v(held)", "v(prea)", "v(ensa)", "v(enfa)", "v(ns0a)", "v(ns1a)", "v(bha)", "v(b0a)",
          "v(b1a)", "v(b2a)", "v(b3a)", "v(g0a)", "v(g1a)", "v(g2a)", "v(locka)", "v(flaga)",
          "v(acta)", "v(upga)", "v(dnga)"]
 
@@ -521,12 +532,17 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     out("c2_pf", cp["c2"] * 1e12, "%.4f")
     out("lf_fit_pct", cp["lf_fit_pct"], "%.2f")
     out("preset_v", vpre)
-    out("preset_kohm", cp["rpre"] / 1e3)
+    out("preset_kohm", cp["rpm"] / 1e3)
+    out("preset_switch_vctrl_kohm", cp["rsv"] / 1e3)
+    out("preset_switch_c1_kohm", cp["rsc"] / 1e3)
+    out("preset_start_ns", cp["tsu"] * 1e9, "%.1f")
+    out("preset_fit_mv", cp["preset_fit_mv"], "%.2f")
     out("div_delay_ps", dv["dpath"] * 1e12, "%.1f")
     out("clkd_after_clks_ps", dv["dcd"] * 1e12, "%.1f")
     for q, v, u in (("icup", cp["icup"], "A"), ("icdn", cp["icdn"], "A"), ("eup", cp["eup"], "s"),
                     ("edn", cp["edn"], "s"), ("r1", cp["r1"], "ohm"), ("c1", cp["c1"], "F"),
-                    ("c2", cp["c2"], "F"), ("vpre", vpre, "V"), ("rpre", cp["rpre"], "ohm"),
+                    ("c2", cp["c2"], "F"), ("vpre", vpre, "V"), ("rpm", cp["rpm"], "ohm"),
+                    ("rsv", cp["rsv"], "ohm"), ("rsc", cp["rsc"], "ohm"), ("tsu", cp["tsu"], "s"),
                     ("dz_up", dz["up"] * 1e-12, "s"), ("dz_dn", dz["dn"] * 1e-12, "s"),
                     ("div_delay", dv["dpath"], "s"), ("clkd_after_clks", dv["dcd"], "s"),
                     ("pulse_start", pul["ton"], "s"), ("pulse_width", pul["tpw"], "s"),
@@ -553,10 +569,12 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     def add(key, prm, writes, tstop):
         runs[key] = (prm, writes, tstop)
 
-    # lock from the preset band and the preset vctrl, a start 0.3 cycle from the lock point
+    # lock from the preset band, a start 0.3 cycle from the lock point; C1, vctrl and the
+    # preset level from 0 V (a cold start through the preset band's path)
     for n in NS:
         prm = fit_params(ring, smp, pul, cp, dz, dv, n)
         prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+        prm["cold"] = 1
         add("model_lock_n%d" % n, prm, [(10, 2 + NS.index(n), preset_band[n]), (11, 1, NSEL[n]),
                                         (12, 0, 0b111)], LOCK_RUN_US * 1e-6)
 
@@ -588,6 +606,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             prm["fscale"] = "%.6f" % scale
             prm["th0"] = "%.6g" % (0.37 * (i + 1))                  # arbitrary starting phases
             prm["cnt0"] = (7 * i + 3) % n                          # and divider states
+            prm["cold"] = 1                                        # from power-up
             add("model_search_n%d_%d" % (n, i), prm, [] if n == 32 else [(10, 1, NSEL[n])],
                 search_run_s())
 
@@ -651,6 +670,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
         return w, t, t_rel, res, e
 
     lock_us = {}
+    cold = {}        # cold starts: lock (us) from power-up, C1 at 0 V
     for n in NS:
         name = "model_lock_n%d" % n
         w, t, t_rel, res, e = judged(name, n)
@@ -666,6 +686,11 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             print("model bench: N = %d did not lock from the preset band: %s" % (n, res["reason"]))
         out("end_ppm_n%d" % n, end_ppm(e, n, t_rel, t[-1]), "%.3f")
         out("release_us_n%d" % n, t_rel * 1e6)
+        out("cold_c1_mv_n%d" % n, (vpre - float(np.interp(t_rel, t, w["v(n1)"]))) * 1e3, "%.3f")
+        out("cold_vctrl_mv_n%d" % n, (vpre - float(np.interp(t_rel, t, w["v(vctrl)"]))) * 1e3, "%.3f")
+        if res["locked"]:
+            cold["preset_n%d" % n] = (res["lock_s"] - power_up(w, name)) * 1e6
+            out("cold_lock_us_preset_n%d" % n, cold["preset_n%d" % n])
         out("vctrl_lock_v_n%d" % n, float(np.mean(w["v(vctrl)"][t > t[-1] - LOCK_WIN_US * 1e-6])))
         vl = mb.vctrl_at(pc, steps, preset_band[n], n * FREF)
         out("kvco_lock_mhz_per_v_n%d" % n, float(mb.kvco(pc, steps, preset_band[n], vl)) / 1e6, "%.1f")
@@ -703,6 +728,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     for n in NS:
         ft = n * FREF
         misses = 0
+        cold_n = []
         for i, scale in enumerate(search_scales[n]):
             what = "crossover factor" if i == search_cross[n] else "factor"
             w = done["model_search_n%d_%d" % (n, i)][0]
@@ -720,19 +746,35 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                 pos, central = model_meas.central_half(ft, f_lo, f_hi)
                 if not res["locked"]:
                     why = "not locked: %s" % res["reason"]
-                elif not central:
-                    why = "lock point at %.2f of code %d's span (vctrl %.3f V)" % (pos, band, vl)
-                    if (band == 0 and pos > 0.5) or (band == len(pc) - 1 and pos < 0.5):
-                        why += (", past the centre of the %s code: the ring's range at %s"
-                                % ("fastest" if band == 0 else "slowest", corner))
+                else:
+                    cold_n.append((res["lock_s"] - power_up(w, "search")) * 1e6)
+                    if not central:
+                        why = "lock point at %.2f of code %d's span (vctrl %.3f V)" % (pos, band, vl)
+                        if (band == 0 and pos > 0.5) or (band == len(pc) - 1 and pos < 0.5):
+                            why += (", past the centre of the %s code: the ring's range at %s"
+                                    % ("fastest" if band == 0 else "slowest", corner))
                 print("search N = %d, %s %.4f: code %d, vctrl %.3f V, at %.2f of the code's span%s"
                       % (n, what, scale, band, vl, pos, ", locked" if res["locked"] else ""))
             if why:
                 misses += 1
                 print("model bench: search miss, N = %d, %s %.4f: %s" % (n, what, scale, why))
         out("search_misses_n%d" % n, misses, "%d")
+        if len(cold_n) == len(search_scales[n]):
+            cold["search_n%d" % n] = max(cold_n)
+            out("cold_lock_us_search_n%d" % n, cold["search_n%d" % n])
+        else:
+            print("model bench: cold_lock_us_search_n%d not printed: %d of %d searches locked"
+                  % (n, len(cold_n), len(search_scales[n])))
         misses_all += misses
     out("search_misses", misses_all, "%d")
+    for path in ("preset", "search"):
+        got = [v for k, v in cold.items() if k.startswith(path)]
+        if len(got) == len(NS):
+            out("cold_lock_us", max(got))
+            out("cold_lock_us_" + path, max(got))
+        else:
+            print("model bench: cold_lock_us_%s not printed: %d of 3 N locked from power-up "
+                  "in every run" % (path, len(got)))
 
     # drift: the drift held is the ramp's extent at the logic's first loss of lock (its lock
     # pin falling) or DRIFT_PCT when it stays locked
@@ -834,6 +876,14 @@ def start_phase(n, dv, late):
     rises dpath after the counted crossing (th - 0.5 through a whole count), clk_d dcd after
     t_k."""
     return 0.5 + n * FREF * (dv["dpath"] - dv["dcd"]) - late
+
+
+def power_up(w, name):
+    """The power-up of a cold run: the logic's preset pin's first rise."""
+    on = rises(w["time"], w["v(prea)"])
+    if not len(on):
+        fail("%s: the logic never raised preset" % name)
+    return on[0]
 
 
 def release(w, name):
