@@ -11,7 +11,8 @@ with at most JOBS ngspice runs at once.
    over PFD_COARSE. The figures are printed and written to block_figures.csv. Bandwidth and
    peaking (model/loop_lin.py) follow for each N at both ends of the lock window of the band
    nearest N fref, with that band's gm code from rtl/gm_table.sv, and the noise budget
-   (bench/noise_ring.py, model/noise.py) gives jitter_ps at 3.2 GHz and phase_noise.csv.
+   (bench/noise_ring.py, model/noise.py) gives jitter_ps at 3.2 GHz, with each source's
+   share (noise_ps_ring, noise_ps_ladder for the varactor ladders, ...), and phase_noise.csv.
 2. Model runs: model/tusring_model.sp with the logic through d_cosim, every parameter from 1.
    lock      each N from the preset band and the preset vctrl: lock_us_nN by bench/lockmeas.py
              over a final window of LOCK_WIN_US (unprinted when not locked), end_ppm_nN over
@@ -169,11 +170,10 @@ CMP_KICK_V = 0.0    # the comparator's decision-dependent kick on the hold nodes
                     # the comparator decides after the pulse (F8); the sspd bench prints cmp_kick_mv
 
 
-def noise_point(ring):
-    """The noise budget's ring for N = 32: the band whose span's middle lies nearest 3.2 GHz and
-    the vctrl where it holds 3.2 GHz; (n, band, vctrl)."""
+def noise_point(ring, n=32):
+    """The noise budget's ring for N = n (32 for the budget): the band whose span's middle
+    lies nearest N fref and the vctrl where it holds N fref; (n, band, vctrl)."""
     pb, steps = ring["pb"], ring["steps"]
-    n = 32
     ft = n * FREF
     b = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
     vl = mb.vctrl_at(pb, steps, b, ft)
@@ -187,8 +187,11 @@ def noise_budget(meas, folder, corner, ring, smp, pul, cp):
     noise_ring.py): the loop with that band's gm code and K_vco at the lock point (the jitter
     row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
     jitter_ps for the three loops (each judged), each source's share at the lock point
-    (noise_ps_SOURCE), the free ring's L(1 MHz), Gamma_rms and Gamma_dc; writes
-    phase_noise.csv (the lock point's) for bench/plot_noise.py."""
+    (noise_ps_SOURCE), the free ring's L(1 MHz) and the varactor ladders' (l1m_ladder_dbc),
+    their frequency noise at 100 kHz and the slope under it, Gamma_rms and Gamma_dc, then the
+    ladders' share, L(1 MHz), frequency noise and slope at every N's lock point (suffix _nN,
+    each through its own N's loop at N fref); writes phase_noise.csv (the lock point's) for
+    bench/plot_noise.py."""
     pb, steps = ring["pb"], ring["steps"]
     n, b, vl = noise_point(ring)
     ft = n * FREF
@@ -207,11 +210,27 @@ def noise_budget(meas, folder, corner, ring, smp, pul, cp):
     for k, v in r["share_ps"].items():
         out("noise_ps_%s" % k, v, "%.3f")
     out("l1m_free_dbc", r["l1m_free_dbc"], "%.2f")
+    out("l1m_ladder_dbc", r["l1m_ladder_dbc"], "%.2f")
+    out("ladder_hz_rthz", r["ladder_hz_rthz"], "%.1f")
+    out("ladder_df_mhz_per_ua", meas["dfdi_ladder"] / 3 * 1e-12, "%.3f")
     out("jitter_bound_ps", r["jitter_bound_ps"], "%.3f")
     out("gamma_rms", r["gamma_rms"], "%.4f")
     out("gamma_dc", r["gamma_dc"], "%.4f")
     out("noise_band", b, "%d")
     out("noise_vctrl_v", vl, "%.4f")
+
+    # the ladders at every N's lock point, each through its own N's loop
+    for k in NS:
+        lm = meas if k == n else meas["ladder_n"][str(k)]
+        kv = float(mb.kvco(pb, steps, lm["band"], lm["vctrl"]))
+        code_k = GM_TABLE.get((k, lm["band"]))
+        if code_k is None:
+            fail("noise budget: rtl/gm_table.sv has no entry for N = %d, band %d" % (k, lm["band"]))
+        jit_k, l1m_k, hz_k = noise.ladder_share(lm, loop_params(smp, pul, cp, k, code_k, kv), k * FREF)
+        out("noise_ps_ladder_n%d" % k, jit_k, "%.3f")
+        out("l1m_ladder_dbc_n%d" % k, l1m_k, "%.2f")
+        out("ladder_hz_rthz_n%d" % k, hz_k, "%.1f")
+        out("ladder_df_mhz_per_ua_n%d" % k, lm["dfdi_ladder"] / 3 * 1e-12, "%.3f")
 
 
 # ---------------------------------------------------------------- the logic and its stimulus
@@ -389,7 +408,9 @@ def main():
 
     def start_noise(ring, _dv):
         n, b, vl = noise_point(ring)
-        noise_job.append(pool.submit(noise_ring.measure, folder, b, vl, n * FREF))
+        others = [noise_point(ring, k) for k in NS if k != n]
+        noise_job.append(pool.submit(noise_ring.measure, folder, b, vl, n * FREF,
+                                     [(k, bk, vk, k * FREF) for k, bk, vk in others]))
     try:
         main_runs(folder, corner, t_start, pool, start_noise, noise_job)
     finally:

@@ -53,6 +53,8 @@ Cd3n o3n 0 16f
 .param qa = 1f            ; kick charge (C): 7.5 mV on o1p's ~134 fF, 5% of its swing
 .param qb = 0.5f          ; the last two kicks: the linearity check
 .param iba = 300u         ; ring A's bias current (the pre-run: 309u)
+.param dla = 0            ; current into each stage's ladder top, ring A (the ladder's slope run)
+.param dlr = 0            ; the same, ring R
 .param nk = 20            ; kicks of qa: one every 1/nk of a cycle across the cycle
 .param msp = 4            ; whole cycles between kicks: the shift settles to 0.05% in 3
 .param tset = 3n          ; start-up from the initial condition before the first kick
@@ -65,6 +67,14 @@ Vdd vdd 0 {vdd}
 Vc vctrl 0 {vc}
 XR vdd vctrl rp rn rtapi band={band} ibr=300u
 XA vdd vctrl ap an rtapi band={band} ibr={iba}
+* the ladder's slope run: a small current into the top of every stage's varactor ladder (r6),
+* stepping the ladder's current one way in A and the other way in R
+Ila1 0 xa.xr.xs1.r6 dc {dla}
+Ila2 0 xa.xr.xs2.r6 dc {dla}
+Ila3 0 xa.xr.xs3.r6 dc {dla}
+Ilr1 0 xr.xr.xs1.r6 dc {dlr}
+Ilr2 0 xr.xr.xs2.r6 dc {dlr}
+Ilr3 0 xr.xr.xs3.r6 dc {dlr}
 * the kicks: current into o1p, charge = I (tkw + tstep); nk of qa every tsp from tset, then
 * two of qb
 Ika 0 ap PULSE(0 {qa/(tkw+tstep)} {tset} {tstep} {tstep} {tkw} {tsp} {nk})

@@ -28,6 +28,15 @@ be folder) and returns a dict (model/noise.py's budget() takes it):
   iso_buf  bench/noise_iso.sp: iso_buf balanced at the ring's common mode, its differential
            output noise (into the sampler's 90 fF a side) integrated from 1 MHz to 20 GHz:
            the variance the sampler holds of it.
+  ladder   each stage's varactor ladder, whose current noise moves the slices' taps, at the
+           given lock point and at each of others (measure()'s argument), in subfolders of
+           their own. The slope: bench/noise_isf.sp without kicks, DIL into the top of every
+           stage's ladder in ring A and -DIL in ring R, gives dfdi_ladder (Hz/A, the three
+           ladders stepped together). The noise: bench/noise_ladder.sp with the ring held at
+           its common mode, .noise of the mean of one stage's taps from its ladder's own
+           devices (ladder_sv, V^2/Hz; ladder_sv_all with every device), and the mean tap's
+           response to a current into the ladder's top (ladder_z, ohm at 1 kHz), so that
+           ladder_sv / ladder_z^2 is the ladder's current noise (A^2/Hz).
 Every figure that can't be read fails the bench (spicerun.fail, through model_blocks.fail).
 
 Stand-alone, inside a run folder made by signoff (its environment set by hand from its
@@ -58,6 +67,8 @@ NODES = ("1p", "1n", "2p", "2n", "3p", "3n")
 SETTLE_MAX = 0.02  # largest change of a kick's shift over its last cycle before the next, as a share of the largest shift
 DRIFT_MAX = 0.02e-12  # s: the two copies' crossings before the first kick (round-off: 0.003 ps at typ; a kick moves ~1 ps)
 LIN_MAX = 0.05     # largest departure of the QB kicks from the QA fit, as a share of max |Gamma|
+DIL = 0.15e-6      # A into each ladder's top, either way (about 2% of its 8 uA): the slope run
+DIL_MIN_HZ = 1e5   # the slope run's two rings must be further apart than this
 
 
 def fail(msg):
@@ -256,8 +267,50 @@ def iso(vcm):
     fail("noise_iso: onoise_total not found in its log")
 
 
-def measure(folder, band, vctrl, fvco):
-    """The ring's ISF and sources and iso_buf's noise at the corner (see the docstring)."""
+def ladder_point(band, vctrl, fvco, vcm, sub):
+    """The varactor ladders at one lock point, run in the subfolder sub: the frequency's slope
+    with the three ladders' current (Hz/A), from rings A and R with DIL into every ladder's top
+    either way, and one ladder's noise on its taps' mean with the taps' response to its current
+    (the keys named in the docstring)."""
+    mb.run("noise_ladder_f", "noise_isf", {"band": band, "vc": "%.5f" % vctrl, "fvco": "%.6g" % fvco,
+                                           "qa": 0, "qb": 0, "nk": 1, "tset": "%g" % TSET,
+                                           "dla": "%g" % DIL, "dlr": "%g" % -DIL,
+                                           "tstop": "%g" % (TSET + 12 / fvco)}, sub=sub)
+    t, v = mb.read("noise_isf.dat", 9, sub=sub)
+    fr = []
+    for col in (0, 1):
+        rr = waves.crossings(t, v[:, col])
+        rr = rr[rr > TSET]
+        if len(rr) < 8:
+            fail("ladder slope (%s): the ring did not oscillate after %.3g ns (%d crossings)"
+                 % (sub, TSET * 1e9, len(rr)))
+        fr.append(1.0 / float(np.mean(np.diff(rr[-6:]))))
+    if abs(fr[1] - fr[0]) < DIL_MIN_HZ:
+        fail("ladder slope (%s): %.3g uA either way moved the ring by %.3g Hz, below %.3g Hz"
+             % (sub, DIL * 1e6, fr[1] - fr[0], DIL_MIN_HZ))
+    c = "%.6f" % vcm
+    mb.run("noise_ladder", "noise_ladder", {"band": band, "vc": "%.5f" % vctrl, "v1p": c, "v1n": c,
+                                            "v2p": c, "v2n": c, "v3p": c, "v3n": c}, sub=sub)
+    folder = os.path.join(mb.corner()[0], sub)
+    try:
+        _, z, _ = waves.read_wrdata(os.path.join(folder, "noise_ladder_z.dat"), nvec=2, min_rows=1)
+        fq, sv, _ = waves.read_wrdata(os.path.join(folder, "noise_ladder.dat"), nvec=2, min_rows=10)
+    except ValueError as e:
+        fail(str(e))
+    zl = float(np.hypot(z[0, 0], z[0, 1]))
+    if not np.isfinite(zl) or zl <= 0:
+        fail("ladder (%s): the taps' response to the ladder's current is %r ohm" % (sub, zl))
+    if not np.all(np.isfinite(sv)) or np.any(sv <= 0):
+        fail("ladder (%s): noise_ladder.dat holds a density that is not positive" % sub)
+    return {"dfdi_ladder": (fr[1] - fr[0]) / (2 * DIL), "ladder_f": 0.5 * (fr[0] + fr[1]),
+            "ladder_z": zl, "ladder_freq": fq.tolist(), "ladder_sv": sv[:, 0].tolist(),
+            "ladder_sv_all": sv[:, 1].tolist(), "band": int(band), "vctrl": float(vctrl)}
+
+
+def measure(folder, band, vctrl, fvco, others=()):
+    """The ring's ISF and sources, iso_buf's noise and the ladders at the corner (see the
+    docstring); others, (n, band, vctrl, fvco) of more lock points, adds the ladders at each
+    under ladder_n (keyed by str(n))."""
     if os.path.abspath(folder) != os.path.abspath(mb.corner()[0]):
         fail("measure() runs in $SIGNOFF_DIR (%s), not %s" % (mb.corner()[0], folder))
     t0 = time.time()
@@ -266,6 +319,10 @@ def measure(folder, band, vctrl, fvco):
     t1 = time.time()
     sources(band, vctrl, m)
     m["iso_var"] = iso(m["vcm"])
+    for k, v in ladder_point(band, vctrl, m["f_pre"], m["vcm"], "ladder").items():
+        if k not in ("band", "vctrl"):
+            m[k] = v
+    m["ladder_n"] = {str(n): ladder_point(b, v, fv, m["vcm"], "ladder_n%d" % n) for n, b, v, fv in others}
     m["run_s_src"] = time.time() - t1
     m.update(band=int(band), vctrl=float(vctrl), fvco=float(fvco),
              corner=os.environ.get("SIGNOFF_CORNER", "?"), temp=float(mb.spicerun.env("model", "SIGNOFF_TEMP")))
@@ -281,5 +338,5 @@ if __name__ == "__main__":
     with open(os.path.join(d, "noise_meas.json"), "w") as fh:
         json.dump(res, fh)
     for k in ("f", "dfdi_ib", "gamma_rms", "gamma_dc", "gamma_rms_c", "cnode", "vswing", "fit_pct", "lin_pct",
-              "settle_pct", "iso_var", "run_s_isf", "run_s_src"):
+              "settle_pct", "iso_var", "dfdi_ladder", "ladder_z", "run_s_isf", "run_s_src"):
         print("%s = %.5g" % (k, res[k]))

@@ -5,7 +5,8 @@ phase_noise.csv that model/noise.py writes into a run folder.
     python3 bench/plot_noise.py RUN_FOLDER/phase_noise.csv [doc/plots/phase_noise.png]
 
 The CSV's first line names the run; the plot's title repeats it in short. Each source's L(f)
-through its own transfer, the free ring dashed, the total in black.
+through its own transfer, the free ring dashed, the free varactor ladders dotted, the total in
+black.
 """
 import csv
 import sys
@@ -17,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 LABELS = {"ring_free": "ring, free running", "ring": "ring, through 1 - H",
+          "ladder_free": "varactor ladders, free running", "ladder": "varactor ladders, through 1 - H",
           "kTC": "sampler kT/C", "iso_buf": "iso_buf", "pulser": "pulser", "R1": "R1",
           "cmp": "comparator kick", "ref": "reference (-150 dBc/Hz, N = 32)", "total": "total"}
 
@@ -41,7 +43,8 @@ def main():
         y = data[:, i]
         if y.max() < -250:            # a source at zero (the comparator once its kick is gone)
             continue
-        style = {"ring_free": dict(ls="--", color="0.5"), "total": dict(color="k", lw=2)}.get(n, {})
+        style = {"ring_free": dict(ls="--", color="0.5"), "ladder_free": dict(ls=":", color="0.5"),
+                 "total": dict(color="k", lw=2)}.get(n, {})
         ax.semilogx(f, y, label=LABELS.get(n, n), **style)
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")

@@ -16,8 +16,9 @@ It returns a dict: jitter_ps (10 kHz to 100 MHz at the ring's frequency), share_
 source's own jitter, ps), l1m_free_dbc (the free ring's L at 1 MHz), l1m_white_dbc (its white
 part alone), l1m_bound_dbc and jitter_bound_ps (the same with the slow noise at its bound),
 rho, corner_hz (the free ring's 1/f^3 corner, None when its slow part stays below the white
-floor from 10 kHz up), gamma_rms, gamma_dc (normalised by q_max), f_ring; and writes
-phase_noise.csv (f, then L of each source and the total, dBc/Hz).
+floor from 10 kHz up), gamma_rms, gamma_dc (normalised by q_max), f_ring, l1m_ladder_dbc
+(the varactor ladders' L at 1 MHz on the free ring), ladder_hz_rthz (their frequency noise at
+100 kHz); and writes phase_noise.csv (f, then L of each source and the total, dBc/Hz).
 
 The free ring. At each bias point x of the cycle, .noise gave S_ug(x, f), the one-sided
 density of sum_j Gamma_j(x) i_j (rad/s): the phase's rate there, each node's short-circuit
@@ -38,9 +39,15 @@ the frozen ring alone says df/f = +0.28 dI/I, the transient -0.10). S_phi'(f) = 
 mean_x E(x, f); rho = 1 is a bound for sources the frozen ring sees whole (by Cauchy-Schwarz
 no slow source of those exceeds mean_x E), given beside it as l1m_bound_dbc and
 jitter_bound_ps. S_phi = S_phi' / (2 pi f)^2, L = S_phi / 2.
-Not in it: slow noise that reaches the varactors' bias from elsewhere than ib (the ladder's
-own devices) beyond what rho carries; vctrl's (R1) is below, through K_vco; bias_cgm's noise
-on ib (the bench's ib is an ideal 300 uA, as the model bench's ring).
+Not in it: bias_cgm's noise on ib (the bench's ib is an ideal 300 uA, as the model bench's
+ring). vctrl's noise (R1) is below, through K_vco, and the ladders' below as a source of its own.
+
+The varactor ladders. Each stage's slices take their gate bias from the taps of an rppd ladder
+fed by a PMOS mirror. The frozen ring can't see its noise, which moves the slices' steps and
+not a node's current. A ladder's current noise, its own devices' .noise on its taps' mean over
+that mean's response to a current into its top (S_v / Z^2), moves the ring by df/dI_L, a third
+of the slope measured with the three ladders stepped together. The three are independent, so
+S_f = 3 (df/dI_L / 3)^2 S_v / Z^2 (Hz^2/Hz), L = S_f / f^2 / 2, through 1 - H as the ring.
 
 In-band sources, as the loop's linear model has them (model/loop_lin.py: e_k in ring cycles):
   kT/C      the two 74 fF hold capacitors: 2 kT / C_h on the held difference
@@ -79,7 +86,7 @@ PULSER_NF = 4.0       # the pulser's output noise over 4 kT gm: R_deg (1) and th
                       # mirror copies that carry its current to iout (about 3 more): estimated,
                       # not measured (a .noise of ss_pulser needs its pulse state held at DC)
 F_LO, F_HI = 1e4, 1e8  # the integration band
-SOURCES = ("ring", "kTC", "iso_buf", "pulser", "R1", "cmp", "ref")
+SOURCES = ("ring", "ladder", "kTC", "iso_buf", "pulser", "R1", "cmp", "ref")
 
 
 def _interp_loglog(fq, s, f):
@@ -105,6 +112,32 @@ def free_ring(meas, f, rho=None):
     slow = rho * exc.mean(axis=0)
     l = (w + slow) / (2 * np.pi * f) ** 2 / 2
     return l, w, slow, rho
+
+
+def ladder_free(meas, f):
+    """The three ladders' phase noise at the free ring (L(f) linear) and their frequency noise
+    (Hz^2/Hz)."""
+    fq = np.array(meas["ladder_freq"])
+    sv = np.array(meas["ladder_sv"])
+    if not fq[0] <= f.min() or fq[-1] < f.max():
+        raise ValueError("the ladder's .noise sweep (%.3g to %.3g Hz) does not cover %.3g to %.3g Hz"
+                         % (fq[0], fq[-1], f.min(), f.max()))
+    if not meas["ladder_z"] > 0:
+        raise ValueError("the ladder's taps respond %r ohm to its current" % meas["ladder_z"])
+    s_i = _interp_loglog(fq, sv, f) / meas["ladder_z"] ** 2
+    s_f = 3 * (meas["dfdi_ladder"] / 3) ** 2 * s_i
+    return s_f / f ** 2 / 2, s_f
+
+
+def ladder_share(lm, p, f0):
+    """The ladders' own jitter (ps) through the loop p at carrier f0, their L(1 MHz) on the
+    free ring (dBc/Hz) and their frequency noise at 100 kHz (Hz/sqrt(Hz)), from one lock
+    point's measurement lm (the ladder keys of bench/noise_ring.py's measure())."""
+    f = np.logspace(np.log10(F_LO), np.log10(F_HI), 801)
+    l, s_f = ladder_free(lm, f)
+    e2 = np.abs(transfers(p, f)[1]) ** 2
+    return (jitter_ps(l * e2, f, f0), float(10 * np.log10(l[np.argmin(np.abs(f - 1e6))])),
+            float(np.sqrt(s_f[np.argmin(np.abs(f - 1e5))])))
 
 
 def transfers(p, f):
@@ -162,8 +195,10 @@ def budget(meas, p, extra):
     s = 2j * np.pi * f
     div = (1 / (s * p["c2"])) / (p["r1"] + 1 / (s * p["c1"]) + 1 / (s * p["c2"]))
     th_r1 = p["kv"] * div / (2j * np.pi * f)                   # ring cycles per volt of R1
+    l_ladder, sf_ladder = ladder_free(meas, f)
     lsrc = {
         "ring": l_free * e2,
+        "ladder": l_ladder * e2,
         "kTC": sampled(2 * kt / C_HOLD),
         "iso_buf": sampled(meas["iso_var"]),
         "pulser": sampled(var_pul),
@@ -184,16 +219,19 @@ def budget(meas, p, extra):
            "l1m_bound_dbc": float(10 * np.log10(l_bound[i1m])), "jitter_bound_ps": jit_bound,
            "rho": rho, "rho_frozen": float(np.mean(meas["g_ib"]) ** 2 / np.mean(np.array(meas["g_ib"]) ** 2)),
            "dfdi_rel": meas["dfdi_ib"] * 300e-6 / f0, "corner_hz": corner, "gamma_rms": meas["gamma_rms"],
-           "gamma_dc": meas["gamma_dc"], "f_ring": f0, "w_rad2": w}
+           "gamma_dc": meas["gamma_dc"], "f_ring": f0, "w_rad2": w,
+           "l1m_ladder_dbc": float(10 * np.log10(l_ladder[i1m])),
+           "ladder_hz_rthz": float(np.sqrt(sf_ladder[np.argmin(np.abs(f - 1e5))]))}
     path = os.path.join(extra["folder"], "phase_noise.csv")
     with open(path, "w", newline="") as fh:
         fh.write("# generated by model/noise.py from %s: L(f) at %.4g GHz, dBc/Hz; the ring's "
-                 "noise free (ring_free) and through the loop (ring), each in-band source "
-                 "through its transfer, total\n" % (extra["run"], f0 / 1e9))
+                 "noise free (ring_free) and through the loop (ring), the varactor ladders' "
+                 "likewise (ladder_free, ladder), each in-band source through its transfer, "
+                 "total\n" % (extra["run"], f0 / 1e9))
         wr = csv.writer(fh)
-        wr.writerow(["f_hz", "ring_free"] + list(SOURCES) + ["total"])
+        wr.writerow(["f_hz", "ring_free", "ladder_free"] + list(SOURCES) + ["total"])
         for i in range(len(f)):
-            row = [l_free[i]] + [lsrc[k][i] for k in SOURCES] + [total[i]]
+            row = [l_free[i], l_ladder[i]] + [lsrc[k][i] for k in SOURCES] + [total[i]]
             wr.writerow(["%.6g" % f[i]] + ["%.3f" % (10 * np.log10(max(v, 1e-300))) for v in row])
     return out
 
@@ -261,7 +299,7 @@ if __name__ == "__main__":
     print("jitter_ps = %.3f" % res["jitter_ps"])
     for k, v in res["share_ps"].items():
         print("jitter_ps_%s = %.3f" % (k, v))
-    for k in ("l1m_free_dbc", "l1m_white_dbc", "l1m_bound_dbc", "jitter_bound_ps", "rho",
+    for k in ("l1m_free_dbc", "l1m_ladder_dbc", "ladder_hz_rthz", "l1m_white_dbc", "l1m_bound_dbc", "jitter_bound_ps", "rho",
               "rho_frozen", "dfdi_rel",
               "corner_hz", "gamma_rms", "gamma_dc", "f_ring"):
         print("%s = %s" % (k, res[k]))

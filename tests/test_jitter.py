@@ -111,3 +111,40 @@ def test_carrier_not_positive_raises():
     for f0 in (0.0, -F0):
         got = raises(np.full_like(GRID, 1e-13), GRID, f0)
         assert got is True, "a carrier of %g Hz gave %r ps" % (f0, got)
+
+
+# ---------------------------------------------------------------- the varactor ladders
+
+def ladder_meas(level=4e-24, z=1.3e5, slope=-1.2e14):
+    """Three ladders with a flat current noise level (A^2/Hz) seen through z on their taps."""
+    fq = np.logspace(3, 9, 61)
+    return {"ladder_freq": fq.tolist(), "ladder_sv": (np.full_like(fq, level) * z ** 2).tolist(),
+            "ladder_z": z, "dfdi_ladder": slope}
+
+
+def test_ladder_known_answer():
+    level, slope = 4e-24, -1.2e14
+    l, s_f = noise.ladder_free(ladder_meas(level, slope=slope), GRID)
+    expected = slope ** 2 / 3 * level
+    assert np.allclose(s_f, expected, rtol=1e-9), "ladder frequency noise %.6g, expected %.6g Hz^2/Hz" % (
+        s_f[0], expected)
+    assert np.allclose(l, expected / GRID ** 2 / 2, rtol=1e-9), "ladder L(f) is not S_f / f^2 / 2"
+
+
+def test_ladders_add_in_power():
+    # three independent ladders: a third of the noise the same slope gives from one shared source
+    l = noise.ladder_free(ladder_meas(), GRID)[0]
+    shared = (1.2e14) ** 2 * 4e-24 / GRID ** 2 / 2
+    assert np.allclose(l / shared, 1 / 3, rtol=1e-9), "three ladders give %.4f of a shared source's noise" % (
+        (l / shared)[0])
+
+
+def test_ladder_sweep_short_of_band_raises():
+    m = ladder_meas()
+    m["ladder_freq"] = np.logspace(5, 9, 41).tolist()
+    m["ladder_sv"] = m["ladder_sv"][:41]
+    try:
+        noise.ladder_free(m, GRID)
+    except ValueError:
+        return
+    raise AssertionError("a ladder sweep from 100 kHz gave a figure for the band from 10 kHz")
