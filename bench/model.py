@@ -175,10 +175,11 @@ CMP_KICK_V = 0.0    # the comparator's decision-dependent kick on the hold nodes
                     # the comparator decides after the pulse (F8); the sspd bench prints cmp_kick_mv
 
 
-def noise_point(ring, n=32):
-    """The noise budget's ring for N = n (32 for the budget): the band whose span's middle
-    lies nearest N fref and the vctrl where it holds N fref; (n, band, vctrl)."""
+def noise_point(ring):
+    """The noise budget's ring for N = 32: the band whose span's middle lies nearest 3.2 GHz and
+    the vctrl where it holds 3.2 GHz; (n, band, vctrl)."""
     pb, steps = ring["pb"], ring["steps"]
+    n = 32
     ft = n * FREF
     b = min(range(16), key=lambda k: abs(np.log(mb.centre(pb, steps, k) / ft)))
     vl = mb.vctrl_at(pb, steps, b, ft)
@@ -191,12 +192,11 @@ def noise_budget(meas, folder, corner, ring, smp, pul, cp):
     """The noise budget (model/noise.py) from the ring's measurement at noise_point() (bench/
     noise_ring.py): the loop with that band's gm code and K_vco at the lock point (the jitter
     row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
-    jitter_ps for the three loops (each judged), each source's share at the lock point
-    (noise_ps_SOURCE), the free ring's L(1 MHz) and the varactor ladders' (l1m_ladder_dbc),
-    their frequency noise at 100 kHz and the slope under it, Gamma_rms and Gamma_dc, then the
-    ladders' share, L(1 MHz), frequency noise and slope at every N's lock point (suffix _nN,
-    each through its own N's loop at N fref); writes phase_noise.csv (the lock point's) for
-    bench/plot_noise.py."""
+    jitter_ps for the three loops (each judged) and each without the varactor ladders
+    (jitter_ps_END_no_ladder, not judged), each source's share at the lock point
+    (noise_ps_SOURCE), the free ring's L(1 MHz) and the ladders' (l1m_ladder_dbc), their
+    frequency noise at 100 kHz and the slope under it, Gamma_rms and Gamma_dc; writes
+    phase_noise.csv (the lock point's) for bench/plot_noise.py."""
     pb, steps = ring["pb"], ring["steps"]
     n, b, vl = noise_point(ring)
     ft = n * FREF
@@ -208,9 +208,11 @@ def noise_budget(meas, folder, corner, ring, smp, pul, cp):
             fail("noise budget: band %d does not reach its lock window's %s end" % (b, end))
         r = noise.budget(meas, loop_params(smp, pul, cp, n, code, mb.kvco_at_end(pb, steps, b, f_end, v_end, ft)), extra)
         out("jitter_ps_%s" % end, r["jitter_ps"], "%.3f")
+        out("jitter_ps_%s_no_ladder" % end, r["jitter_no_ladder_ps"], "%.3f")
         out("jitter_ps", r["jitter_ps"], "%.3f")
     r = noise.budget(meas, loop_params(smp, pul, cp, n, code, float(mb.kvco(pb, steps, b, vl))), extra)
     out("jitter_ps_lock", r["jitter_ps"], "%.3f")
+    out("jitter_ps_lock_no_ladder", r["jitter_no_ladder_ps"], "%.3f")
     out("jitter_ps", r["jitter_ps"], "%.3f")
     for k, v in r["share_ps"].items():
         out("noise_ps_%s" % k, v, "%.3f")
@@ -223,19 +225,6 @@ def noise_budget(meas, folder, corner, ring, smp, pul, cp):
     out("gamma_dc", r["gamma_dc"], "%.4f")
     out("noise_band", b, "%d")
     out("noise_vctrl_v", vl, "%.4f")
-
-    # the ladders at every N's lock point, each through its own N's loop
-    for k in NS:
-        lm = meas if k == n else meas["ladder_n"][str(k)]
-        kv = float(mb.kvco(pb, steps, lm["band"], lm["vctrl"]))
-        code_k = GM_TABLE.get((k, lm["band"]))
-        if code_k is None:
-            fail("noise budget: rtl/gm_table.sv has no entry for N = %d, band %d" % (k, lm["band"]))
-        jit_k, l1m_k, hz_k = noise.ladder_share(lm, loop_params(smp, pul, cp, k, code_k, kv), k * FREF)
-        out("noise_ps_ladder_n%d" % k, jit_k, "%.3f")
-        out("l1m_ladder_dbc_n%d" % k, l1m_k, "%.2f")
-        out("ladder_hz_rthz_n%d" % k, hz_k, "%.1f")
-        out("ladder_df_mhz_per_ua_n%d" % k, lm["dfdi_ladder"] / 3 * 1e-12, "%.3f")
 
 
 # ---------------------------------------------------------------- the logic and its stimulus
@@ -431,9 +420,7 @@ def main():
 
     def start_noise(ring, _dv):
         n, b, vl = noise_point(ring)
-        others = [noise_point(ring, k) for k in NS if k != n]
-        noise_job.append(pool.submit(noise_ring.measure, folder, b, vl, n * FREF,
-                                     [(k, bk, vk, k * FREF) for k, bk, vk in others]))
+        noise_job.append(pool.submit(noise_ring.measure, folder, b, vl, n * FREF))
     try:
         main_runs(folder, corner, t_start, pool, start_noise, noise_job)
     finally:
@@ -643,6 +630,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
               "jitter_ps not printed" % corner)
     else:
         out("run_s_noise", noise_meas["run_s_isf"] + noise_meas["run_s_src"], "%.1f")
+        out("run_s_noise_ladder", noise_meas["run_s_ladder"], "%.1f")
         noise_budget(noise_meas, folder, corner, ring, smp, pul, cp)
 
     def judged(name, n):

@@ -29,8 +29,7 @@ be folder) and returns a dict (model/noise.py's budget() takes it):
            output noise (into the sampler's 90 fF a side) integrated from 1 MHz to 20 GHz:
            the variance the sampler holds of it.
   ladder   each stage's varactor ladder, whose current noise moves the slices' taps, at the
-           given lock point and at each of others (measure()'s argument), in subfolders of
-           their own. The slope: bench/noise_isf.sp without kicks, DIL into the top of every
+           given lock point, in the subfolder ladder. The slope: bench/noise_isf.sp without kicks, DIL into the top of every
            stage's ladder in ring A and -DIL in ring R, gives dfdi_ladder (Hz/A, the three
            ladders stepped together). The noise: bench/noise_ladder.sp with the ring held at
            its common mode, .noise of the mean of one stage's taps from its ladder's own
@@ -268,7 +267,7 @@ def iso(vcm):
 
 
 def ladder_point(band, vctrl, fvco, vcm, sub):
-    """The varactor ladders at one lock point, run in the subfolder sub: the frequency's slope
+    """The varactor ladders at the lock point, run in the subfolder sub: the frequency's slope
     with the three ladders' current (Hz/A), from rings A and R with DIL into every ladder's top
     either way, and one ladder's noise on its taps' mean with the taps' response to its current
     (the keys named in the docstring)."""
@@ -304,13 +303,12 @@ def ladder_point(band, vctrl, fvco, vcm, sub):
         fail("ladder (%s): noise_ladder.dat holds a density that is not positive" % sub)
     return {"dfdi_ladder": (fr[1] - fr[0]) / (2 * DIL), "ladder_f": 0.5 * (fr[0] + fr[1]),
             "ladder_z": zl, "ladder_freq": fq.tolist(), "ladder_sv": sv[:, 0].tolist(),
-            "ladder_sv_all": sv[:, 1].tolist(), "band": int(band), "vctrl": float(vctrl)}
+            "ladder_sv_all": sv[:, 1].tolist()}
 
 
-def measure(folder, band, vctrl, fvco, others=()):
+def measure(folder, band, vctrl, fvco):
     """The ring's ISF and sources, iso_buf's noise and the ladders at the corner (see the
-    docstring); others, (n, band, vctrl, fvco) of more lock points, adds the ladders at each
-    under ladder_n (keyed by str(n))."""
+    docstring)."""
     if os.path.abspath(folder) != os.path.abspath(mb.corner()[0]):
         fail("measure() runs in $SIGNOFF_DIR (%s), not %s" % (mb.corner()[0], folder))
     t0 = time.time()
@@ -319,11 +317,10 @@ def measure(folder, band, vctrl, fvco, others=()):
     t1 = time.time()
     sources(band, vctrl, m)
     m["iso_var"] = iso(m["vcm"])
-    for k, v in ladder_point(band, vctrl, m["f_pre"], m["vcm"], "ladder").items():
-        if k not in ("band", "vctrl"):
-            m[k] = v
-    m["ladder_n"] = {str(n): ladder_point(b, v, fv, m["vcm"], "ladder_n%d" % n) for n, b, v, fv in others}
+    t2 = time.time()
+    m.update(ladder_point(band, vctrl, m["f_pre"], m["vcm"], "ladder"))
     m["run_s_src"] = time.time() - t1
+    m["run_s_ladder"] = time.time() - t2
     m.update(band=int(band), vctrl=float(vctrl), fvco=float(fvco),
              corner=os.environ.get("SIGNOFF_CORNER", "?"), temp=float(mb.spicerun.env("model", "SIGNOFF_TEMP")))
     return m
@@ -338,5 +335,5 @@ if __name__ == "__main__":
     with open(os.path.join(d, "noise_meas.json"), "w") as fh:
         json.dump(res, fh)
     for k in ("f", "dfdi_ib", "gamma_rms", "gamma_dc", "gamma_rms_c", "cnode", "vswing", "fit_pct", "lin_pct",
-              "settle_pct", "iso_var", "dfdi_ladder", "ladder_z", "run_s_isf", "run_s_src"):
+              "settle_pct", "iso_var", "dfdi_ladder", "ladder_z", "run_s_isf", "run_s_src", "run_s_ladder"):
         print("%s = %.5g" % (k, res[k]))

@@ -12,13 +12,14 @@ and extra, a dict with every key below (none has a default):
   tp          the pulser's pulse width Tp (s, the model bench's pulse_width)
   folder      where phase_noise.csv is written
   run         the run that made the figures (command, corner, date), for the CSV's header
-It returns a dict: jitter_ps (10 kHz to 100 MHz at the ring's frequency), share_ps (each
-source's own jitter, ps), l1m_free_dbc (the free ring's L at 1 MHz), l1m_white_dbc (its white
-part alone), l1m_bound_dbc and jitter_bound_ps (the same with the slow noise at its bound),
-rho, corner_hz (the free ring's 1/f^3 corner, None when its slow part stays below the white
-floor from 10 kHz up), gamma_rms, gamma_dc (normalised by q_max), f_ring, l1m_ladder_dbc
-(the varactor ladders' L at 1 MHz on the free ring), ladder_hz_rthz (their frequency noise at
-100 kHz); and writes phase_noise.csv (f, then L of each source and the total, dBc/Hz).
+It returns a dict: jitter_ps (10 kHz to 100 MHz at the ring's frequency), jitter_no_ladder_ps
+(the same without the varactor ladders), share_ps (each source's own jitter, ps), l1m_free_dbc
+(the free ring's L at 1 MHz), l1m_white_dbc (its white part alone), l1m_bound_dbc and
+jitter_bound_ps (the same with the slow noise at its bound), rho, corner_hz (the free ring's
+1/f^3 corner, None when its slow part stays below the white floor from 10 kHz up), gamma_rms,
+gamma_dc (normalised by q_max), f_ring, l1m_ladder_dbc (the varactor ladders' L at 1 MHz on
+the free ring), ladder_hz_rthz (their frequency noise at 100 kHz); and writes phase_noise.csv
+(f, then L of each source and the total, dBc/Hz).
 
 The free ring. At each bias point x of the cycle, .noise gave S_ug(x, f), the one-sided
 density of sum_j Gamma_j(x) i_j (rad/s): the phase's rate there, each node's short-circuit
@@ -129,17 +130,6 @@ def ladder_free(meas, f):
     return s_f / f ** 2 / 2, s_f
 
 
-def ladder_share(lm, p, f0):
-    """The ladders' own jitter (ps) through the loop p at carrier f0, their L(1 MHz) on the
-    free ring (dBc/Hz) and their frequency noise at 100 kHz (Hz/sqrt(Hz)), from one lock
-    point's measurement lm (the ladder keys of bench/noise_ring.py's measure())."""
-    f = np.logspace(np.log10(F_LO), np.log10(F_HI), 801)
-    l, s_f = ladder_free(lm, f)
-    e2 = np.abs(transfers(p, f)[1]) ** 2
-    return (jitter_ps(l * e2, f, f0), float(10 * np.log10(l[np.argmin(np.abs(f - 1e6))])),
-            float(np.sqrt(s_f[np.argmin(np.abs(f - 1e5))])))
-
-
 def transfers(p, f):
     """(H, 1 - H) at f for the continuous output phase of the sampled loop: H = G_c / (1 + G_z),
     G_z loop_lin's sampled open loop (periodic in fref), G_c its continuous-time form S Qv fref
@@ -209,12 +199,14 @@ def budget(meas, p, extra):
     total = sum(lsrc.values())
     share = {k: jitter_ps(v, f, f0) for k, v in lsrc.items()}
     jit = jitter_ps(total, f, f0)
+    jit_no_ladder = jitter_ps(total - lsrc["ladder"], f, f0)
     jit_bound = jitter_ps(total - lsrc["ring"] + l_bound * e2, f, f0)
     # the free ring's 1/f^3 corner: where its slow part reaches the white floor
     above = np.nonzero(slow >= w)[0]
     corner = float(f[above[-1]]) if len(above) else None
     i1m = np.argmin(np.abs(f - 1e6))
-    out = {"jitter_ps": jit, "share_ps": share, "l1m_free_dbc": float(10 * np.log10(l_free[i1m])),
+    out = {"jitter_ps": jit, "jitter_no_ladder_ps": jit_no_ladder, "share_ps": share,
+           "l1m_free_dbc": float(10 * np.log10(l_free[i1m])),
            "l1m_white_dbc": float(10 * np.log10(w / (2 * np.pi * 1e6) ** 2 / 2)),
            "l1m_bound_dbc": float(10 * np.log10(l_bound[i1m])), "jitter_bound_ps": jit_bound,
            "rho": rho, "rho_frozen": float(np.mean(meas["g_ib"]) ** 2 / np.mean(np.array(meas["g_ib"]) ** 2)),
