@@ -202,7 +202,8 @@ def noise_budget(meas, folder, corner, ring, smp, pul, cp):
     ft = n * FREF
     code = GM_TABLE[(n, b)]
     extra = {"n": n, "cmp_kick_v": CMP_KICK_V, "tp": pul["tpw"], "folder": folder,
-             "run": "signoff sim signoff/tusring.toml model --corner %s, %s" % (corner, time.strftime("%Y-%m-%d"))}
+             "run": "signoff sim signoff/tusring.toml model --corner %s (%s), %s"
+                    % (corner, os.path.relpath(folder), time.strftime("%Y-%m-%d"))}
     for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
         if v_end is None:
             fail("noise budget: band %d does not reach its lock window's %s end" % (b, end))

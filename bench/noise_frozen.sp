@@ -1,13 +1,10 @@
-* noise bench, the frozen ring (included by bench/noise_src.sp and bench/noise_node.sp):
+* noise bench, the frozen ring (included by bench/noise_src.sp and bench/noise_ladder.sp):
 * ring_vco with the IP's taps, frozen at one bias point of its cycle (the six ring nodes held
 * by ideal sources at the voltages the unkicked ring of bench/noise_isf.sp had at that phase;
 * every inner node finds its own operating point). The holding sources' currents are the
-* short-circuit currents into the ring nodes; CCVS of 1 ohm a unit (noiseless) turn them into
-* the outputs .noise reads:
-*   u1p ... u3n  one node's current alone (bench/noise_node.sp)
-*   ug           sum of g_j i_j, g_j the node's impulse sensitivity at this phase (the caller's
-*                weights): the phase's own noise with every correlation between nodes kept
-*                (bench/noise_src.sp)
+* short-circuit currents into the ring nodes; noiseless CCVS turn them into ug, the output
+* .noise reads: sum of g_j i_j, g_j the node's impulse sensitivity at this phase (the caller's
+* weights), the phase's own noise with every correlation between nodes kept (bench/noise_src.sp).
 * The taps as in bench/model_ring_sub.sp (rtap): iso_buf on pair 1, out_buf on pair 2, each
 * tap's ib an ideal 100 uA, but not cml_div2 (below); capacitors are noiseless and left out
 * (the nodes are held). KLU off (the kit notes: it breaks .noise): option sparse picks
@@ -64,13 +61,6 @@ V2p o2p 0 {v2p}
 V2n o2n 0 {v2n}
 V3p o3p 0 {v3p}
 V3n o3n 0 {v3n}
-* one node's current, 1 V an ampere
-H1p u1p 0 V1p 1
-H1n u1n 0 V1n 1
-H2p u2p 0 V2p 1
-H2n u2n 0 V2n 1
-H3p u3p 0 V3p 1
-H3n u3n 0 V3n 1
 * the weighted sum
 Hg1 s1 0 V1p {g1p}
 Hg2 s2 s1 V1n {g1n}

@@ -2,7 +2,7 @@
 """The noise bench's measurements at the corner: the ring's impulse sensitivity and its noise
 sources, and iso_buf's noise (the model bench imports this file; importing runs nothing).
 
-measure(folder, band, vctrl, fvco) runs four plain decks of this folder at the corner
+measure(folder, band, vctrl, fvco) runs the plain decks of this folder at the corner
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (model_blocks.run, into $SIGNOFF_DIR, which must
 be folder) and returns a dict (model/noise.py's budget() takes it):
   df/dib   the same deck without kicks first, ring A's ib 3% above R's: the ring's own
@@ -23,8 +23,7 @@ be folder) and returns a dict (model/noise.py's budget() takes it):
            the six ring nodes held at their voltages there; bench/noise_src.sp: .noise (KLU
            off) of sum_j Gamma_j(x) i_j (ug: the phase's rate, every correlation between
            nodes kept) and an AC run of ug against a current into ib (the stages' shared bias
-           line): the sign of the slow noise's effect over the cycle; bench/noise_node.sp, at
-           every third phase: .noise of each node's short-circuit current alone (u_j).
+           line): the sign of the slow noise's effect over the cycle.
   iso_buf  bench/noise_iso.sp: iso_buf balanced at the ring's common mode, its differential
            output noise (into the sampler's 90 fF a side) integrated from 1 MHz to 20 GHz:
            the variance the sampler holds of it.
@@ -61,7 +60,6 @@ QB = 0.5e-15       # C: the linearity check
 TSET = 3e-9        # start-up before the first kick
 NHARM = 6          # harmonics of the fitted Gamma (13 terms on 20 kicks)
 NBIAS = 12         # bias points of the cycle for .noise of the weighted sum (the budget's)
-NODE_EVERY = 3     # node by node at every third one (6 more .noise runs each: run time)
 NODES = ("1p", "1n", "2p", "2n", "3p", "3n")
 SETTLE_MAX = 0.02  # largest change of a kick's shift over its last cycle before the next, as a share of the largest shift
 DRIFT_MAX = 0.02e-12  # s: the two copies' crossings before the first kick (round-off: 0.003 ps at typ; a kick moves ~1 ps)
@@ -213,10 +211,9 @@ def spectrum(name):
 def sources(band, vctrl, m):
     """.noise at the bias points: fills m with freq (Hz), s_ug (NBIAS x nf, (rad/s)^2/Hz: the
     phase rate's density at that phase), g_ib (NBIAS, rad/s per A: the phase's rate per
-    current into ib at 1 kHz), and, at every NODE_EVERY-th bias point (x_node), s_node
-    (6 x len(x_node) x nf, A^2/Hz: each node's short-circuit current noise)."""
+    current into ib at 1 kHz)."""
     gmax = float(np.abs(np.array(m["gamma_kick"])).max())
-    s_ug, s_node, g_ib, x_node, freq = [], [], [], [], None
+    s_ug, g_ib, freq = [], [], None
     for k, (x, v) in enumerate(zip(m["x_bias"], m["v_bias"])):
         p = {"band": band, "vc": "%.5f" % vctrl}
         for i, nd in enumerate(NODES):
@@ -235,21 +232,8 @@ def sources(band, vctrl, m):
         elif len(fr) != len(freq) or np.abs(fr / freq - 1).max() > 1e-6:
             fail("bias point %d: .noise swept other frequencies" % k)
         s_ug.append(s * gmax ** 2)
-        if k % NODE_EVERY:
-            continue
-        mb.run("noise_node", "noise_node", p)
-        row = []
-        for nd in NODES:
-            fr2, s2 = spectrum("noise_node_u%s.dat" % nd)
-            if len(fr2) != len(freq):
-                fail("bias point %d, node o%s: .noise swept other frequencies" % (k, nd))
-            row.append(s2)
-        s_node.append(row)
-        x_node.append(x)
     m["freq"] = freq.tolist()
     m["s_ug"] = np.array(s_ug).tolist()
-    m["s_node"] = np.transpose(np.array(s_node), (1, 0, 2)).tolist()
-    m["x_node"] = x_node
     m["g_ib"] = g_ib
 
 

@@ -9,6 +9,6 @@ figures are not used; and in the control loop `noise_src_$nd.dat` read a variabl
 
 **Fix**: a unit AC current into ib (the stages' shared bias line) is the input; the same
 source gives, in an AC run at 1 kHz, the signed phase-rate response to bias noise that the
-budget needs (model/noise.py, rho). The outputs are written one by one, unrolled (now in bench/noise_src.sp and
-bench/noise_node.sp). The
-bench reads every file it expects and fails when one is missing or not positive.
+budget needs (model/noise.py, rho). The outputs are written one by one, unrolled (now in
+bench/noise_src.sp). The bench reads every file it expects and fails when one is missing or
+not positive.
