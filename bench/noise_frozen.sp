@@ -61,6 +61,14 @@ V2p o2p 0 {v2p}
 V2n o2n 0 {v2n}
 V3p o3p 0 {v3p}
 V3n o3n 0 {v3n}
+* one node's current alone, read by no deck: without these six the operating point at
+* fast_cold went singular at one bias point (doc/notes/noise-frozen-ring-pivot-order.md)
+H1p u1p 0 V1p 1
+H1n u1n 0 V1n 1
+H2p u2p 0 V2p 1
+H2n u2n 0 V2n 1
+H3p u3p 0 V3p 1
+H3n u3n 0 V3n 1
 * the weighted sum
 Hg1 s1 0 V1p {g1p}
 Hg2 s2 s1 V1n {g1n}
