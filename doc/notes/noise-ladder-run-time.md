@@ -11,6 +11,11 @@ its whole length.
 
 **Fix**: the node-by-node .noise runs (bench/noise_node.sp, four bias points of six sweeps,
 about 32 s at typ) fed no figure of the budget and were dropped, which pays for the ladders.
-The run at typ afterwards (build/mod2_typ, load 5.5 to 7.5) took 9.19 minutes, the noise
-measurement 191.3 s plus 23.7 s for the ladders. The run time still rises with the machine's
-load: the model runs themselves (searches, drifts, monitor) take about 5.5 of those minutes.
+Afterwards (the same command, one corner at a time, 2026-12-24) run_min was 9.19 at typ
+(build/mod2_typ, load 5.5 to 7.5), 9.34 at slow_hot (build/mod3_slow_hot, load 4.5 to 7) and
+10.67 at fast_cold (build/mod3_fast_cold, load 7.5 to 9), with the noise measurement at 191,
+221 and 297 s plus 24, 32 and 50 s for the ladders.
+
+**Open**: at a load near 9 of 8 the bench still passes 10 minutes at fast_cold. Its CPU time
+(18 to 20 minutes) grows with the load, and the model runs (searches, drifts, monitor) take
+5.4 to 6.7 of its minutes, the noise measurement's share of one of the two slots about 4 to 6.
