@@ -18,4 +18,4 @@ Afterwards (the same command, one corner at a time, 2026-12-24) run_min was 9.19
 
 **Open**: at a load near 9 of 8 the bench still passes 10 minutes at fast_cold. Its CPU time
 (18 to 20 minutes) grows with the load, and the model runs (searches, drifts, monitor) take
-5.4 to 6.7 of its minutes, the noise measurement's share of one of the two slots about 4 to 6.
+5.4 to 6.7 of its minutes, the noise measurement 3.6 to 5.8 minutes of one of the two slots.
