@@ -14,8 +14,10 @@ about 32 s at typ) fed no figure of the budget and were dropped, which pays for 
 Afterwards (the same command, one corner at a time, 2026-12-24) run_min was 9.19 at typ
 (build/mod2_typ, load 5.5 to 7.5), 9.34 at slow_hot (build/mod3_slow_hot, load 4.5 to 7) and
 10.67 at fast_cold (build/mod3_fast_cold, load 7.5 to 9), with the noise measurement at 191,
-221 and 297 s plus 24, 32 and 50 s for the ladders.
+221 and 297 s plus 24, 32 and 50 s for the ladders. Again at a lower load: 8.67 at typ
+(build/mod3_typ, load 3.4 to 5.3) and 10.24 at fast_cold (build/mod4_fast_cold, load 4.2 to
+4.9, noise 240 s plus 40 s).
 
-**Open**: at a load near 9 of 8 the bench still passes 10 minutes at fast_cold. Its CPU time
+**Open**: the bench still passes 10 minutes at fast_cold, by 0.24 minutes at a load of 4 to 5. Its CPU time
 (18 to 20 minutes) grows with the load, and the model runs (searches, drifts, monitor) take
 5.4 to 6.7 of its minutes, the noise measurement 3.6 to 5.8 minutes of one of the two slots.
