@@ -18,6 +18,7 @@ Afterwards (the same command, one corner at a time, 2026-12-24) run_min was 9.19
 (build/mod3_typ, load 3.4 to 5.3) and 10.24 at fast_cold (build/mod4_fast_cold, load 4.2 to
 4.9, noise 240 s plus 40 s).
 
-**Open**: the bench still passes 10 minutes at fast_cold, by 0.24 minutes at a load of 4 to 5. Its CPU time
-(18 to 20 minutes) grows with the load, and the model runs (searches, drifts, monitor) take
-5.4 to 6.7 of its minutes, the noise measurement 3.6 to 5.8 minutes of one of the two slots.
+**Open**: the bench still passes 10 minutes at fast_cold, by 0.24 minutes at a load of 4 to
+5. Its CPU time (17 to 20 minutes) grows with the load, and the model runs (searches, drifts,
+monitor) take 5.4 to 6.7 of its minutes, the noise measurement 3.3 to 5.8 minutes of one of
+the two slots.
