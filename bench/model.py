@@ -11,7 +11,8 @@ with at most JOBS ngspice runs at once.
    over PFD_COARSE. The figures are printed and written to block_figures.csv. Bandwidth and
    peaking (model/loop_lin.py) follow for each N at both ends of the lock window of the band
    nearest N fref, with that band's gm code from rtl/gm_table.sv, and the noise budget
-   (bench/noise_ring.py, model/noise.py) gives jitter_ps at 3.2 GHz and phase_noise.csv.
+   (bench/noise_ring.py, model/noise.py) gives jitter_ps at 3.2 GHz, with each source's
+   share (noise_ps_ring, noise_ps_ladder for the varactor ladders, ...), and phase_noise.csv.
 2. Model runs: model/tusring_model.sp with the logic through d_cosim, every parameter from 1.
    lock      each N from the preset band, C1, vctrl and the preset level from 0 V (a cold
              start through the preset band's path): lock_us_nN from the release by
@@ -203,27 +204,35 @@ def noise_budget(meas, folder, corner, ring, smp, pul, cp):
     """The noise budget (model/noise.py) from the ring's measurement at noise_point() (bench/
     noise_ring.py): the loop with that band's gm code and K_vco at the lock point (the jitter
     row is at 3.2 GHz), and again at both ends of the band's lock window. Prints
-    jitter_ps for the three loops (each judged), each source's share at the lock point
-    (noise_ps_SOURCE), the free ring's L(1 MHz), Gamma_rms and Gamma_dc; writes
+    jitter_ps for the three loops (each judged) and each without the varactor ladders
+    (jitter_ps_END_no_ladder, not judged), each source's share at the lock point
+    (noise_ps_SOURCE), the free ring's L(1 MHz) and the ladders' (l1m_ladder_dbc), their
+    frequency noise at 100 kHz and the slope under it, Gamma_rms and Gamma_dc; writes
     phase_noise.csv (the lock point's) for bench/plot_noise.py."""
     pb, steps = ring["pb"], ring["steps"]
     n, b, vl = noise_point(ring)
     ft = n * FREF
     code = GM_TABLE[(n, b)]
     extra = {"n": n, "cmp_kick_v": CMP_KICK_V, "tp": pul["tpw"], "folder": folder,
-             "run": "signoff sim signoff/tusring.toml model --corner %s, %s" % (corner, time.strftime("%Y-%m-%d"))}
+             "run": "signoff sim signoff/tusring.toml model --corner %s (%s), %s"
+                    % (corner, os.path.relpath(folder), time.strftime("%Y-%m-%d"))}
     for end, (f_end, v_end) in zip(("lo", "hi"), mb.window(pb, steps, b)):
         if v_end is None:
             fail("noise budget: band %d does not reach its lock window's %s end" % (b, end))
         r = noise.budget(meas, loop_params(smp, pul, cp, n, code, mb.kvco_at_end(pb, steps, b, f_end, v_end, ft)), extra)
         out("jitter_ps_%s" % end, r["jitter_ps"], "%.3f")
+        out("jitter_ps_%s_no_ladder" % end, r["jitter_no_ladder_ps"], "%.3f")
         out("jitter_ps", r["jitter_ps"], "%.3f")
     r = noise.budget(meas, loop_params(smp, pul, cp, n, code, float(mb.kvco(pb, steps, b, vl))), extra)
     out("jitter_ps_lock", r["jitter_ps"], "%.3f")
+    out("jitter_ps_lock_no_ladder", r["jitter_no_ladder_ps"], "%.3f")
     out("jitter_ps", r["jitter_ps"], "%.3f")
     for k, v in r["share_ps"].items():
         out("noise_ps_%s" % k, v, "%.3f")
     out("l1m_free_dbc", r["l1m_free_dbc"], "%.2f")
+    out("l1m_ladder_dbc", r["l1m_ladder_dbc"], "%.2f")
+    out("ladder_hz_rthz", r["ladder_hz_rthz"], "%.1f")
+    out("ladder_df_mhz_per_ua", meas["dfdi_ladder"] / 3 * 1e-12, "%.3f")
     out("jitter_bound_ps", r["jitter_bound_ps"], "%.3f")
     out("gamma_rms", r["gamma_rms"], "%.4f")
     out("gamma_dc", r["gamma_dc"], "%.4f")
@@ -660,6 +669,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
               "jitter_ps not printed" % corner)
     else:
         out("run_s_noise", noise_meas["run_s_isf"] + noise_meas["run_s_src"], "%.1f")
+        out("run_s_noise_ladder", noise_meas["run_s_ladder"], "%.1f")
         noise_budget(noise_meas, folder, corner, ring, smp, pul, cp)
 
     def judged(name, n):
