@@ -1,7 +1,7 @@
 * ss_cmp: clocked comparator on the held sample (sign of hp - hn), for the logic's phase
 * statistic. A PMOS-input StrongARM latch (hp/hn sit near 0.4 V) reads its own copy of the held
 * sample: two NMOS switches connect its inputs to hp/hn while ckd is high (track) and open about
-* 0.2 ns after clk_s falls, once the sampler holds; the latch evaluates two inverters later (cke
+* 0.3 ns after clk_s falls, once the sampler holds; the latch evaluates two inverters later (cke
 * low), so its kick lands on its own input nodes and not on the hold capacitors, which the pulser
 * reads during its pulse. Only the switches' turn-off charge reaches the hold nodes, common-mode
 * and before the pulse. A NOR set-reset latch holds the decision through the reset; an sg13_hv
@@ -19,10 +19,10 @@ XD3N ckc ckd vss vss sg13_hv_nmos w=1u l=0.45u ; as XD3P
 XD4P cke ckc vdd vdd sg13_hv_pmos w=6u l=0.45u ; drives tail and reset gates (~20 fF)
 XD4N cke ckc vss vss sg13_hv_nmos w=4u l=0.45u ; as XD4P (falling edge starts the decision)
 * ---- input switches and the latch's own hold nodes ----
-XSWP ip ckd hp vss sg13_hv_nmos w=0.5u l=0.45u ; closed in track; ~0.3 fF of channel charge at turn-off, half onto hp
-XSWN in ckd hn vss sg13_hv_nmos w=0.5u l=0.45u ; as XSWP
-XCIP ip vss cap_cmim w=2.5u l=2.5u ; 9 fF with the input gate: the latch's kick and the switch charge move ip, not hp
-XCIN in vss cap_cmim w=2.5u l=2.5u ; as XCIP
+XSWP ip ckd hp vss sg13_hv_nmos w=1u l=0.45u ; closed in track; with XCIP ~35 ps at slow_hot, so the copy settles on the held value in the ~0.3 ns before the switch opens (0.5u with 9 fF lagged by up to 4 mV there)
+XSWN in ckd hn vss sg13_hv_nmos w=1u l=0.45u ; as XSWP
+XCIP ip vss cap_cmim w=1.5u l=1.5u ; ~5 fF with the input gate: the latch's kick moves ip, not hp; little load on hp in track
+XCIN in vss cap_cmim w=1.5u l=1.5u ; as XCIP
 * ---- StrongARM, PMOS input ----
 XMT t cke vdd vdd sg13_hv_pmos w=8u l=0.45u ; tail, on while cke is low (hold)
 XM1 a1 ip t vdd sg13_hv_pmos w=2u l=0.45u ; input, on the switched copy of hp
