@@ -15,12 +15,13 @@
 * with temperature than Vgs, so the ramp's share of Tp shrinks at slow_hot, where the gate
 * delays grow and R_deg rises with them; the charge per held mV stays within about 10 % over
 * the corners. The ramp is released ~1 ns into the hold (an RC delay of clkb), once the
-* followers have settled on the held value; the pulse current runs from ~1.8 to ~2.8 ns after
-* clk_s falls (typical; to ~4.0 ns at slow_hot).
+* followers have settled on the held value; the pulse current runs from ~1.4 to ~2.9 ns after
+* clk_s falls (typical; to ~4.1 ns at slow_hot).
 * hp > hn gives current INTO iout. gm<2:0> = gm2 gm1 gm0 (gm2 the MSB): gm = code/4 x nominal
 * (output segments 1, 2, 4 units against an 8-unit diode); code 4 is nominal, about 48 uA/V.
-* The unit is small, so the gm table's entries sit mid-range and adjacent codes differ by 15
-* to 25 %.
+* Note that the 4-unit segment delivers only 3.0 to 3.4 units' charge: its edges disturb d1
+* four times as much as the unit's and d1 recovers within the pulse, so steps between codes
+* are uneven (3 to 4 the smallest, 4 to 5 the largest).
 * en (1.8 V) high enables the pulses; with en low no current reaches iout.
 * Controls (clk_s, en, gm2..gm0) are 1.8 V CMOS. ib: 100 uA in from bias_cgm (NMOS diode).
 .subckt ss_pulser vdd vss hp hn clk_s en gm2 gm1 gm0 iout ib
