@@ -25,3 +25,13 @@ copy settles within about 10 time constants before the switches open. In the sam
 slow_hot (cycles 2 to 12) the copy reads 0.90 of the held value in every cycle, and cmp follows
 the sign down to a held 2.3 mV. Switches of 2u with the same capacitors gave a copy of 0.82 and
 a wrong bit at a held 1.04 mV, so they were not kept.
+
+The sspd bench with the fix (2026-12-24, build/sspd_C) gives these comparator figures.
+
+| Corner    | cmp_kick_mv | cmp_ok | cmp_errors | a_s_mv |
+|-----------|-------------|--------|------------|--------|
+| slow_hot  | 0.000       | 1      | 0 of 25    | 87.23  |
+| fast_cold | 0.000       | 1      | 0 of 25    | 128.48 |
+
+The held amplitude rose by 4.6 % at slow_hot and 7.2 % at fast_cold against the first attempt,
+because the smaller copy loads the hold nodes less in track.
