@@ -27,9 +27,11 @@ the window being taken after clk_s falls:
 
 | Corner    | Charge per held mV | Against the mean | Pulse window (vctrl 0.5 V)     | tp_ns    |
 |-----------|--------------------|------------------|--------------------------------|----------|
-| typ       | 0.0395 fC          | -6.5 %           | 1.13 to 2.97 ns                | 1.458 ns |
-| slow_hot  | 0.0453 fC          | +7.3 %           | 1.74 to 4.13 ns                | 1.944 ns |
-| fast_cold | 0.0419 fC          | -0.8 %           | 0.77 to 2.43 ns                | 1.223 ns |
+| typ       | 0.0389 fC          | -6.3 %           | 1.13 to 2.97 ns                | 1.458 ns |
+| slow_hot  | 0.0444 fC          | +6.9 %           | 1.74 to 4.13 ns                | 1.944 ns |
+| fast_cold | 0.0413 fC          | -0.6 %           | 0.77 to 2.43 ns                | 1.223 ns |
 
-The charge outside the window stays below 0.10 fC a cycle over vctrl 0.3 to 1.5 V at every
+These runs carry the comparator of design note "sspd: the comparator kicked the hold nodes inside
+the pulse"; a first run with its earlier switches read 0.0395 / 0.0453 / 0.0419 fC. The charge
+outside the window stays below 0.10 fC a cycle over vctrl 0.3 to 1.5 V at every
 corner (q_leak_fc 0.060 / 0.091 / 0.037 fC).

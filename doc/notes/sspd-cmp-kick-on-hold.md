@@ -30,8 +30,9 @@ The sspd bench with the fix (2026-12-24, build/sspd_C) gives these comparator fi
 
 | Corner    | cmp_kick_mv | cmp_ok | cmp_errors | a_s_mv |
 |-----------|-------------|--------|------------|--------|
+| typ       | 0.000       | 1      | 0 of 25    | 113.98 |
 | slow_hot  | 0.000       | 1      | 0 of 25    | 87.23  |
 | fast_cold | 0.000       | 1      | 0 of 25    | 128.48 |
 
-The held amplitude rose by 4.6 % at slow_hot and 7.2 % at fast_cold against the first attempt,
-because the smaller copy loads the hold nodes less in track.
+The held amplitude rose by 6.3 % at typ, 4.6 % at slow_hot and 7.2 % at fast_cold against the
+first attempt, because the smaller copy loads the hold nodes less in track.
