@@ -60,7 +60,7 @@ ring tuning divider pfd sspd bias: setup
 
 # The tuning curves, drawn from the tuning bench's table.
 plots: tuning
-	$(PY) bench/plot_tuning.py build/tuning/spec/tuning/$(CORNER)/tuning.csv build/tuning/spec/tuning/$(CORNER)/tuning_window.csv doc/plots/tuning.png
+	$(PY) bench/plot_tuning.py build/tuning/spec/tuning/$(CORNER)/tuning.csv build/tuning/spec/tuning/$(CORNER)/tuning_codes.csv build/tuning/spec/tuning/$(CORNER)/tuning_window.csv doc/plots/tuning.png
 
 # The loop with ideal blocks (the behavioural start of the design).
 ideal:

@@ -18,9 +18,9 @@ about 0.23 deg per percent of frequency.
 
 Each fit is two ngspice runs of spice/ring_vco.sp with the IP's taps: op and AC of a
 broken-out chain of four stages loaded as a ring pair, and a transient of the ring. Fits are
-made for N = 24, 28 and 32 in the band bench/tuning.py chooses, at the preset vctrl and at the
-lock point. A failed simulation, a target no band holds and a missing figure all exit non-zero
-with the reason. Importing this file runs nothing.
+made for N = 24, 28 and 32 in the band code (half steps, 0 to 31) chosen as bench/tuning.py
+chooses it, at the preset vctrl and at the lock point. A failed simulation, a target no code
+holds and a missing figure all exit non-zero with the reason. Importing this file runs nothing.
 """
 import os
 
@@ -189,13 +189,13 @@ def ring_transient(t, pairs, ncyc=NCYC, settle=SETTLE):
 # ==========================================================================================
 # Bench
 # ==========================================================================================
-def deck(vdd, band, vctrl, tag, analysis):
-    """The ring with the IP's taps, band and vctrl set; analysis "ac" adds the broken-out
-    chain and runs op and AC, "tran" runs the ring's transient. The chain only reads the
+def deck(vdd, code, vctrl, tag, analysis):
+    """The ring with the IP's taps, band code (in half steps) and vctrl set; analysis "ac" adds
+    the broken-out chain and runs op and AC, "tran" runs the ring's transient. The chain only reads the
     ring (a B source on pair 3), so the transient leaves it out, which takes about two thirds
     off each fit's time."""
     ring_vco = os.path.abspath("spice/ring_vco.sp")
-    bits = [vdd * ((band >> k) & 1) for k in range(4)]
+    bits = [vdd * b for b in tuning.code_bits(code)]
     chain = []
     nodes = ["ai", "a", "b", "c", "d"]
     for k in range(1, 5):
@@ -205,8 +205,8 @@ def deck(vdd, band, vctrl, tag, analysis):
         chain.append("XK%d vdd 0 %sp %sn b0 b1 b2 b3 bh cap_bank" % (k, o, o))
         chain.append("XD%d vdd 0 %sp %sn ring_tap iso=1 div=1" % (k, o, o))
     lines = [
-        "* ring bench: %s, band %d, vctrl %.4f V" % (
-            "broken-out loaded stage (ac)" if analysis == "ac" else "the ring (tran)", band, vctrl),
+        "* ring bench: %s, code %d, vctrl %.4f V" % (
+            "broken-out loaded stage (ac)" if analysis == "ac" else "the ring (tran)", code, vctrl),
         '.include "%s"' % env("SIGNOFF_HEADER"),
         '.include "%s"' % env("SIGNOFF_NETLIST"),
         '.include "%s"' % ring_vco,
@@ -215,7 +215,7 @@ def deck(vdd, band, vctrl, tag, analysis):
         ".option rshunt=1e9",
         "Vdd vdd 0 dc {vdd}",
         "Vc vctrl 0 dc %.6f" % vctrl,
-    ] + ["Vb%d b%d 0 dc %g" % (k, k, bits[k]) for k in range(4)] + ["Vbh bh 0 dc 0"] + [
+    ] + ["Vb%d b%d 0 dc %g" % (k, k, bits[k]) for k in range(4)] + ["Vbh bh 0 dc %g" % bits[4]] + [
         "* the ring: 300 uA into ring_vco's ib (three stage pins of 100 uA), loaded as in",
         "* spice/tusring.sp: iso_buf and cml_div2 on pair 1, out_buf and a follower dummy on",
         "* pair 2, both dummies on pair 3 (ring_tap); each tap's ib an ideal 100 uA, iso_buf's",
@@ -271,15 +271,29 @@ def deck(vdd, band, vctrl, tag, analysis):
 
 
 def fit_points(out, vdd):
-    """The preset vctrl and the fits' points [(N, band, vctrl)]: each N's band at the preset
-    and at its lock point (bench/tuning.py's rule). Every band's ends and preset come from one
-    staircase a band, the preset first so that it settles from the operating point."""
+    """The preset vctrl and the fits' points [(N, code, vctrl)]: each N's code at the preset
+    and at its lock point. The code is the one nearest N * fref at the preset among the 32
+    (bench/tuning.py's rule, which also asks that the code's linear span hold the target): the
+    even codes first, then for each N the odd code beside the nearest even one on the target's
+    side. Each code's ends and preset come from one staircase a code, the preset first so
+    that it settles from the operating point."""
     vpre = round(tuning.preset_vctrl("ring", out), 6)
-    f = {k: v[0] for k, v in tuning.sweep(list(range(16)), (vpre, 0.3, 1.5), vdd, out, "ends").items()}
+    levels = (vpre, 0.3, 1.5)
+    f = {k: v[0] for k, v in tuning.sweep(list(range(0, tuning.CODES, 2)), levels, vdd, out,
+                                          "ends").items()}
+    odd = set()
+    for n, c in tuning.choose_bands(f, vpre).items():
+        side = 1 if f[(c, vpre)] > n * tuning.FREF else -1
+        if 0 <= c + side < tuning.CODES:
+            odd.add(c + side)
+    if odd:
+        f.update({k: v[0] for k, v in tuning.sweep(sorted(odd), levels, vdd, out,
+                                                   "ends").items()})
     chosen = tuning.choose_bands(f, vpre)
     for n in tuning.RATIOS:
-        if n not in chosen:
-            fail("no band holds %.2f GHz (N = %d): no fit at its lock point"
+        c = chosen.get(n)
+        if c is None or not f[(c, 0.3)] <= n * tuning.FREF <= f[(c, 1.5)]:
+            fail("no code holds %.2f GHz (N = %d): no fit at its lock point"
                  % (n * tuning.FREF / 1e9, n))
     vlock = tuning.lock_points(chosen, f, vdd, out, "lock")
     pts = []
@@ -288,14 +302,14 @@ def fit_points(out, vdd):
     return vpre, pts
 
 
-def fit(out, vdd, band, vctrl, tag):
-    """One fit (op and ac, then tran) of band at vctrl; prints its figures."""
+def fit(out, vdd, code, vctrl, tag):
+    """One fit (op and ac, then tran) of a code at vctrl; prints its figures."""
     for name in ("%s_ac.txt" % tag, "%s_tran.txt" % tag):
         path = os.path.join(out, name)
         if os.path.exists(path):
             os.remove(path)
-    spicerun.ngspice("ring", out, tag + "_ac", deck(vdd, band, vctrl, tag, "ac"))
-    spicerun.ngspice("ring", out, tag, deck(vdd, band, vctrl, tag, "tran"))
+    spicerun.ngspice("ring", out, tag + "_ac", deck(vdd, code, vctrl, tag, "ac"))
+    spicerun.ngspice("ring", out, tag, deck(vdd, code, vctrl, tag, "tran"))
     try:
         f, ac, _ = waves.read_wrdata(os.path.join(out, "%s_ac.txt" % tag), nvec=2, min_rows=10)
         t, d, _ = waves.read_wrdata(os.path.join(out, "%s_tran.txt" % tag), nvec=3, min_rows=10)
@@ -320,16 +334,17 @@ def fit(out, vdd, band, vctrl, tag):
 
 def main():
     tuning.BENCH = "ring"
+    tuning.RING_BIAS = "ideal"
     out = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
     vpre, pts = fit_points(out, vdd)
     print("vctrl_preset_v = %.4f" % vpre)
-    for k, (n, band, vc) in enumerate(pts):
+    for k, (n, code, vc) in enumerate(pts):
         print("fit_n = %d" % n)
-        print("fit_band = %d" % band)
+        print("fit_band = %d" % code)
         print("fit_vctrl_v = %.4f" % vc)
-        fit(out, vdd, band, vc, "ring%d" % k)
+        fit(out, vdd, code, vc, "ring%d" % k)
 
 
 if __name__ == "__main__":

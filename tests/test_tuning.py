@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# test_tuning.py: band overlap and K_vco on synthetic tuning curves
+# test_tuning.py: linear spans, code step, overlap and K_vco on synthetic curves
 # ----------------------------------------------------------------------------------------------
 import math
 import os
@@ -8,19 +8,21 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
 import tuning  # noqa: E402
 
-F_TOP  = 5.0e9      # band 0's centre
-STEP   = 0.15e9     # centre to centre
-KVCO   = 0.20e9     # Hz/V, so a span of 0.24 GHz
-V_MID  = 0.9
+F_TOP  = 5.0e9      # code 0's centre
+STEP   = 0.05e9     # centre to centre, a code (half an LSB)
+KVCO   = 0.40e9     # Hz/V on the linear part, so a linear span of 0.16 GHz
+V_MID  = 0.5
+V_TOP  = 0.7        # flat above: the linear span runs from 0.3 to 0.7 V
 
 
 # ---------------------------------------------------------------- synthetic curves
 
-def linear_curves(step=STEP, kvco=KVCO, centres=None):
-    """Band b a straight line of slope kvco through its centre at V_MID."""
+def linear_curves(step=STEP, kvco=KVCO, centres=None, v_top=V_TOP):
+    """Code c a straight line of slope kvco through its centre at V_MID, flat above v_top."""
     if centres is None:
-        centres = [F_TOP - b * step for b in range(16)]
-    return {(b, v): centres[b] + kvco * (v - V_MID) for b in range(16) for v in tuning.VCTRL}
+        centres = [F_TOP - c * step for c in range(tuning.CODES)]
+    return {(c, v): centres[c] + kvco * (min(v, v_top) - V_MID)
+            for c in range(tuning.CODES) for v in tuning.grid(c)}
 
 
 def close(value, expected, rel, what):
@@ -36,76 +38,132 @@ def raises(call, what):
     raise AssertionError("%s: no ValueError" % what)
 
 
-# ---------------------------------------------------------------- band overlap
+SPAN = KVCO * (V_TOP - 0.3)
+
+
+# ---------------------------------------------------------------- codes and grids
+
+def test_code_bits():
+    assert tuning.code_bits(0) == (0, 0, 0, 0, 0)
+    assert tuning.code_bits(1) == (0, 0, 0, 0, 1)
+    assert tuning.code_bits(2) == (1, 0, 0, 0, 0)
+    assert tuning.code_bits(17) == (0, 0, 0, 1, 1)
+    assert tuning.code_bits(31) == (1, 1, 1, 1, 1)
+    raises(lambda: tuning.code_bits(32), "code 32")
+    raises(lambda: tuning.code_bits(-1), "code -1")
+    assert len(tuning.grid(4)) >= 20, "an even code's grid holds 20 points or more"
+    assert tuning.grid(5) == tuning.VCTRL[:len(tuning.grid(5))], "an odd code's grid is the start"
+
+
+# ---------------------------------------------------------------- linear span
+
+def test_linear_span_known():
+    f = linear_curves()
+    for c in (0, 7, 31):
+        lo, hi, flo, fhi = tuning.linear_span(f, c)
+        close(lo, 0.3, 1e-9, "code %d's span start" % c)
+        close(hi, V_TOP, 1e-9, "code %d's span end" % c)
+        close(fhi - flo, SPAN, 1e-9, "code %d's span" % c)
+
+
+def test_linear_span_tolerance():
+    # slopes 1.0 k up to 0.6 V, then 0.8 k from 0.6 to 0.7 V: with the 0.8 slope the mean is
+    # 0.967 k and 0.8 lies 17 % below it, so the span stops at 0.6 V; at 0.9 k (7 %) it holds
+    for low, end in ((0.8, 0.6), (0.9, 0.7)):
+        f = linear_curves()
+        for v in tuning.grid(6):
+            base = F_TOP - 6 * STEP + KVCO * (min(v, 0.6) - V_MID)
+            f[(6, v)] = base + low * KVCO * (min(max(v, 0.6), V_TOP) - 0.6)
+        lo, hi, _, _ = tuning.linear_span(f, 6)
+        close(hi, end, 1e-9, "span end with a last slope of %.1f k" % low)
+
+
+def test_linear_span_odd_code_at_grid_top_raises():
+    f = linear_curves(v_top=2.0)
+    raises(lambda: tuning.linear_span(f, 3), "odd code linear to its grid's top")
+    tuning.linear_span(f, 4)
+
+
+def test_range_ends():
+    lin = tuning.linear_spans(linear_curves())
+    close(lin[31][2], F_TOP - 31 * STEP + KVCO * (0.3 - V_MID), 1e-12, "fmin: code 31's bottom")
+    close(lin[0][3], F_TOP + KVCO * (V_TOP - V_MID), 1e-12, "fmax: code 0's top")
+
+
+# ---------------------------------------------------------------- overlap and step
 
 def test_overlap_known():
-    span = KVCO * 1.2
     ovl, _ = tuning.least_overlap(linear_curves())
-    close(ovl, (span - STEP) / span * 100, 1e-9, "overlap of equal bands")
+    close(ovl, (SPAN - STEP) / SPAN * 100, 1e-9, "overlap of adjacent codes")
+    ovl2, pair2 = tuning.least_overlap(linear_curves(), 2)
+    close(ovl2, (SPAN - 2 * STEP) / SPAN * 100, 1e-9, "overlap of the coarse bands")
+    assert pair2 % 2 == 0, "coarse pair %d is not even" % pair2
+    assert len(tuning.overlaps(linear_curves(), 2)) == 15, "15 coarse pairs"
+    assert len(tuning.overlaps(linear_curves())) == 31, "31 adjacent pairs"
 
 
-def test_overlap_span_from_grid_ends():
-    # a doubled slope doubles the span: the overlap moves from 37.5 % to 68.75 %
-    ovl, _ = tuning.least_overlap(linear_curves(kvco=2 * KVCO))
-    close(ovl, 68.75, 1e-9, "overlap at twice the slope")
+def test_overlap_flat_top_not_counted():
+    # the flat top adds nothing to a span, so the overlap stays that of the linear parts
+    ovl, _ = tuning.least_overlap(linear_curves(v_top=0.6))
+    span = KVCO * 0.3
+    close(ovl, (span - STEP) / span * 100, 1e-9, "overlap with a shorter linear part")
 
 
 def test_overlap_gap():
-    # centres 0.3 GHz apart against a 0.24 GHz span leave a gap of 25 % of the span
-    ovl, _ = tuning.least_overlap(linear_curves(step=2 * STEP))
+    step = 1.25 * SPAN
+    ovl, _ = tuning.least_overlap(linear_curves(centres=[10e9 - c * step for c in range(tuning.CODES)]))
     close(ovl, -25.0, 1e-9, "overlap with a gap")
 
 
-def test_overlap_swapped_bands():
-    centres = [F_TOP - b * STEP for b in range(16)]
-    centres[7], centres[8] = centres[8], centres[7]
+def test_overlap_swapped_codes():
+    centres = [F_TOP - c * STEP for c in range(tuning.CODES)]
+    centres[15], centres[16] = centres[16], centres[15]
     ovl = tuning.overlaps(linear_curves(centres=centres))
-    span = KVCO * 1.2
-    close(ovl[7], -STEP / span * 100, 1e-9, "pair 7 with bands 7 and 8 swapped")
-    close(ovl[6], (span - 2 * STEP) / span * 100, 1e-9, "pair 6 with bands 7 and 8 swapped")
+    close(ovl[15], -STEP / SPAN * 100, 1e-9, "pair 15 with codes 15 and 16 swapped")
+    close(ovl[14], (SPAN - 2 * STEP) / SPAN * 100, 1e-9, "pair 14 with codes 15 and 16 swapped")
     worst, pair = tuning.least_overlap(linear_curves(centres=centres))
-    assert pair == 7, "swapped bands 7 and 8: least pair %d, expected 7" % pair
-    assert worst < 0, "swapped bands 7 and 8: least overlap %.2f %% is not negative" % worst
+    assert pair == 15, "swapped codes 15 and 16: least pair %d, expected 15" % pair
+    assert worst < 0, "swapped codes 15 and 16: least overlap %.2f %% is not negative" % worst
 
 
-def test_overlap_larger_span_divides():
-    # band 4 twice as steep: pairs 3 and 4 are shares of band 4's larger span
-    f = linear_curves()
-    for v in tuning.VCTRL:
-        f[(4, v)] = F_TOP - 4 * STEP + 2 * KVCO * (v - V_MID)
-    ovl = tuning.overlaps(f)
-    big = 2 * KVCO * 1.2
-    close(ovl[3], (0.75 * big - STEP) / big * 100, 1e-9, "pair 3 against band 4's span")
-    close(ovl[4], (0.75 * big - STEP) / big * 100, 1e-9, "pair 4 against band 4's span")
+def test_msb_weight_gap():
+    # the bank fault: the MSB half the range wider opens a gap between codes 15 and 16
+    centres = [F_TOP - c * STEP - (4 * SPAN if c >= 16 else 0.0) for c in range(tuning.CODES)]
+    ovl, pair = tuning.least_overlap(linear_curves(centres=centres))
+    assert pair == 15 and ovl < 10, "MSB gap: least overlap %.2f %% at pair %d" % (ovl, pair)
+    ovl2, pair2 = tuning.least_overlap(linear_curves(centres=centres), 2)
+    assert pair2 == 14 and ovl2 < 10, "MSB gap, coarse: %.2f %% at pair %d" % (ovl2, pair2)
 
 
-def test_overlap_worst_either_order():
-    for narrow, other in ((3, 10), (10, 3)):
-        centres = [F_TOP - b * STEP for b in range(16)]
-        for b in range(narrow + 1, 16):
-            centres[b] -= 0.06e9
-        for b in range(other + 1, 16):
-            centres[b] -= 0.03e9
-        ovl, pair = tuning.least_overlap(linear_curves(centres=centres))
-        span = KVCO * 1.2
-        assert pair == narrow, "wider step at pair %d, a smaller one at %d: least pair %d" \
-            % (narrow, other, pair)
-        close(ovl, (span - STEP - 0.06e9) / span * 100, 1e-9, "least overlap at pair %d" % narrow)
+def test_step_of_span():
+    share, _ = tuning.step_of_span(linear_curves())
+    close(share, STEP / SPAN, 1e-9, "step of span")
+    # a larger step on one pair, read against the smaller span of the two
+    centres = [F_TOP - c * STEP - (0.02e9 if c >= 21 else 0.0) for c in range(tuning.CODES)]
+    f = linear_curves(centres=centres)
+    for v in tuning.grid(21):
+        f[(21, v)] = centres[21] + 0.9 * KVCO * (min(v, V_TOP) - V_MID)
+    share, pair = tuning.step_of_span(f)
+    assert pair in (20, 21), "largest step at pair %d, expected 20 or 21" % pair
+    steps = tuning.code_steps(f)
+    close(steps[20][1], max(STEP + 0.02e9 + 0.1 * KVCO * (V_MID - 0.3), STEP + 0.02e9
+                            - 0.1 * KVCO * (V_TOP - V_MID)) / (0.9 * SPAN), 1e-9,
+          "pair 20's step over code 21's smaller span")
 
 
 def test_windows():
     win, fc = tuning.windows(linear_curves())
-    close(fc[5], F_TOP - 5 * STEP, 1e-12, "band 5's centre")
-    close(win[5][1] - win[5][0], STEP, 1e-9, "band 5's window width")
-    close(win[0][1] - win[0][0], STEP, 1e-9, "band 0's window width (one neighbour)")
-    close(tuning.span_steps_min(linear_curves()), KVCO * 1.2 / STEP, 1e-9, "span in band steps")
+    close(fc[5], F_TOP - 5 * STEP + KVCO * (0.5 - V_MID), 1e-12, "code 5's centre")
+    close(win[5][1] - win[5][0], STEP, 1e-9, "code 5's window width")
+    close(win[0][1] - win[0][0], STEP, 1e-9, "code 0's window width (one neighbour)")
+    close(tuning.span_steps_min(linear_curves()), SPAN / STEP, 1e-9, "span in code steps")
 
 
 # ---------------------------------------------------------------- K_vco
 
 def test_kvco_linear():
     f = linear_curves()
-    close(tuning.kvco_at(f, 6, 0.9, 0.05), KVCO, 1e-9, "K_vco of a straight band")
+    close(tuning.kvco_at(f, 6, 0.5, 0.05), KVCO, 1e-9, "K_vco of a straight code")
 
 
 def test_kvco_curved():
@@ -119,11 +177,13 @@ def test_kvco_curved():
 def test_window_slopes():
     f = linear_curves()
     fc = F_TOP - 8 * STEP
-    sl = tuning.window_slopes(f, 8, fc - 0.07e9, fc + 0.07e9)
-    # +-70 MHz on a 0.2 GHz/V line is 0.55 to 1.25 V: the 14 grid slopes centred inside it
-    assert len(sl) == 14, "window of band 8: %d slopes, expected 14" % len(sl)
+    sl = tuning.window_slopes(f, 8, fc - 0.03e9, fc + 0.03e9)
+    # +-30 MHz on a 0.4 GHz/V line is 0.425 to 0.575 V: the four grid slopes that reach into it
+    assert len(sl) == 4, "window of code 8: %d slopes, expected 4" % len(sl)
     for v, k in sl:
         close(k, KVCO, 1e-9, "slope at %.3f V" % v)
+    sl = tuning.window_slopes(f, 9, fc - STEP - 0.03e9, fc - STEP + 0.03e9)
+    assert len(sl) == 4, "window of odd code 9 on its own grid: %d slopes" % len(sl)
 
 
 def test_kvco_spread_either_order():
@@ -136,29 +196,45 @@ def test_kvco_spread_either_order():
         close(spread, 0.2 / 1.2 * 100, 1e-9, "spread of %s" % ks)
 
 
+def test_choose_bands():
+    f = linear_curves(step=0.1e9, centres=[3.5e9 - c * 0.1e9 for c in range(tuning.CODES)])
+    vpre = 0.5
+    lin = tuning.linear_spans(f)
+    chosen = tuning.choose_bands(f, vpre, lin)
+    # code c at 0.5 V reads 3.5 - 0.1 c GHz: 2.4 GHz is code 11, 2.8 code 7, 3.2 code 3
+    assert chosen == {24: 11, 28: 7, 32: 3}, "chosen codes %r" % chosen
+    # without the spans, the nearest at the preset among the codes measured there
+    g = {(c, vpre): f[(c, vpre)] for c in (6, 8, 10, 12)}
+    assert tuning.choose_bands(g, vpre) == {24: 10, 28: 6, 32: 6}
+
+
 # ---------------------------------------------------------------- bad input
 
 def test_missing_point_raises():
     f = linear_curves()
-    del f[(9, 1.1)]
-    raises(lambda: tuning.least_overlap(f), "band 9 at 1.1 V missing, overlap")
-    raises(lambda: tuning.windows(f), "band 9 at 1.1 V missing, windows")
+    del f[(9, 0.6)]
+    raises(lambda: tuning.least_overlap(f), "code 9 at 0.6 V missing, overlap")
+    raises(lambda: tuning.windows(f), "code 9 at 0.6 V missing, windows")
     f = linear_curves()
-    raises(lambda: tuning.kvco_at(f, 3, 0.9, 0.02), "K_vco off the grid")
+    del f[(20, 1.2)]
+    raises(lambda: tuning.step_of_span(f), "code 20 at 1.2 V missing, step")
+    f = linear_curves()
+    raises(lambda: tuning.kvco_at(f, 3, 0.5, 0.02), "K_vco off the grid")
 
 
 def test_garbled_input_raises():
     for bad in (float("nan"), -1.0e9, 0.0, "3.1e9", None):
         f = linear_curves()
         f[(12, 0.3)] = bad
-        raises(lambda: tuning.least_overlap(f), "band 12 at 0.3 V reading %r" % (bad,))
+        raises(lambda: tuning.least_overlap(f), "code 12 at 0.3 V reading %r" % (bad,))
     raises(lambda: tuning.least_overlap([]), "a list in place of the curves")
     f = linear_curves()
-    f[(5, 1.5)] = f[(5, 0.3)] - 1e6
-    raises(lambda: tuning.least_overlap(f), "band 5 falling with vctrl")
+    for v in tuning.grid(5):
+        f[(5, v)] = 3.0e9 - 1e6 * v
+    raises(lambda: tuning.least_overlap(f), "code 5 falling with vctrl")
     raises(lambda: tuning.kvco_spread([1.0e9]), "one slope")
     raises(lambda: tuning.kvco_spread([1.0e9, float("nan")]), "a slope not a number")
-    raises(lambda: tuning.kvco_at(linear_curves(), 6, 0.9, 0.0), "a zero half step")
+    raises(lambda: tuning.kvco_at(linear_curves(), 6, 0.5, 0.0), "a zero half step")
 
 
 # ---------------------------------------------------------------- the grid's staircase
@@ -168,9 +244,9 @@ def test_staircase_levels():
     try:
         for corner in tuning.F_TOP_GHZ:
             os.environ["SIGNOFF_CORNER"] = corner
-            for band in (0, 8, 15):
-                steps = tuning.staircase(tuning.VCTRL, band, tail=(0.5,))
-                assert len(steps) == len(tuning.VCTRL) + 1, "one entry a level"
+            for band in (0, 15, 16, 31):
+                steps = tuning.staircase(tuning.grid(band), band, tail=(0.5,))
+                assert len(steps) == len(tuning.grid(band)) + 1, "one entry a level"
                 end = 0.0
                 for i, (t0, t1, tm) in enumerate(steps):
                     close(t0, end + (tuning.EDGE if i else 0.0), 1e-9, "level %d's start" % i)
@@ -179,8 +255,8 @@ def test_staircase_levels():
                     close(tm - t0, tuning.SKIP + (tuning.START if i == 0 else 0.0), 1e-9,
                           "level %d's wait" % i)
                     close(t1 - tm, tuning.CYCLES / tuning.f_top(band), 1e-9, "level %d's window" % i)
-                    assert (t1 - tm) * 0.56 * tuning.f_top(band) >= 5 - 1e-9, \
-                        "%s band %d: fewer than 5 cycles at 0.56 of the top" % (corner, band)
+                    assert (t1 - tm) * 0.63 * tuning.f_top(band) >= 5 - 1e-9, \
+                        "%s code %d: fewer than 5 cycles at 0.63 of the top" % (corner, band)
                 t0, t1, tm = steps[-1]
                 close(t1 - t0, tuning.TAIL_HOLD, 1e-9, "the tail's hold")
                 close(tm - t0, tuning.TAIL_SKIP, 1e-9, "the tail's wait")
