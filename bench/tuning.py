@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------------------------
 import os
 import re
+import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -575,9 +577,11 @@ def main():
     and kvco_nN_lock_mhz_per_v (+-20 mV about each), push_mhz_per_v_nN (vdd +-20 mV at the lock
     point, the ring and bias_cgm on that vdd), and over the code's lock window
     kvco_spread_pct_nN, kvco_nN_win_mean_mhz_per_v, kvco_win_slopes_nN, vctrl_win_nN_lo_v and
-    vctrl_win_nN_hi_v; last amp_min_v. A target that no code holds, or a lock window that runs
-    past its code's grid, leaves out those figures with the reason on stderr. Writes
-    tuning.csv, tuning_codes.csv and tuning_window.csv for bench/plot_tuning.py."""
+    vctrl_win_nN_hi_v; last amp_min_v, cpu_min (ngspice's) and run_min (wall). A target
+    that no code holds, or a lock window that runs past its code's grid, leaves out those
+    figures with the reason on stderr. Writes tuning.csv, tuning_codes.csv and
+    tuning_window.csv for bench/plot_tuning.py."""
+    t_start = time.time()
     out = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
@@ -689,6 +693,9 @@ def main():
         print("vctrl_win_n%d_lo_v = %.4f" % (n, vlo))
         print("vctrl_win_n%d_hi_v = %.4f" % (n, vhi))
     print("amp_min_v = %.4f" % min(v[1] for v in res.values()))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_min = %.2f" % ((cpu.ru_utime + cpu.ru_stime) / 60))
+    print("run_min = %.2f" % ((time.time() - t_start) / 60))
 
 
 if __name__ == "__main__":
