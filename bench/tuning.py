@@ -16,7 +16,7 @@ import waves
 
 # ---- Codes and grids ----
 CODES = 32          # band code in half steps: 2 * b<3:0> + bh, a higher code is slower
-VCTRL = tuple(round(0.3 + 0.05 * i, 2) for i in range(20))       # even codes: 0.3 .. 1.25 V
+VCTRL = tuple(round(0.3 + 0.05 * i, 2) for i in range(15))       # even codes: 0.3 .. 1.0 V
 VCTRL_ODD = VCTRL[:12]                                           # odd codes: 0.3 .. 0.85 V
 LINEAR_TOL = 0.15   # a linear span holds every 0.05 V slope within +-15 % of their mean
 DV_GRID = 0.05
@@ -116,9 +116,9 @@ def code_bits(code):
 
 
 def grid(code):
-    """The vctrl grid of a code: every 0.05 V from 0.3 to 1.25 V for an even code (the flat top
-    above 1 V at every corner), to 0.85 V for an odd one, whose linear span and steps to both
-    neighbours lie below that (linear_span() fails when one reaches that end)."""
+    """The vctrl grid of a code: every 0.05 V from 0.3 to 1.0 V for an even code (code 0's
+    grid holds fmax), to 0.85 V for an odd one, whose linear span and steps to both neighbours
+    lie below that. linear_span() fails when a span reaches the top of its grid."""
     return VCTRL if code % 2 == 0 else VCTRL_ODD
 
 
@@ -322,7 +322,7 @@ def linear_span(f, c):
     """(v_lo, v_hi, f_lo, f_hi) of code c's linear span: of the runs of adjacent 0.05 V slopes
     on its grid whose every slope lies within LINEAR_TOL of the run's mean (the mean above
     zero, two slopes or more), the one that covers the most frequency. ValueError when there is
-    none, or when an odd code's span reaches the top of its shorter grid (it may run on)."""
+    none, or when the span reaches the top of the code's grid (it may run on)."""
     g = grid(c)
     ks = [(f[(c, v1)] - f[(c, v0)]) / (v1 - v0) for v0, v1 in zip(g[:-1], g[1:])]
     best = None
@@ -338,9 +338,9 @@ def linear_span(f, c):
     if best is None:
         raise ValueError("code %d: no two adjacent slopes within %.0f %% of their mean"
                          % (c, LINEAR_TOL * 100))
-    if c % 2 and best[1] >= g[-1]:
-        raise ValueError("code %d: its linear span reaches %.2f V, the top of an odd code's "
-                         "grid, and may run on past it" % (c, g[-1]))
+    if best[1] >= g[-1]:
+        raise ValueError("code %d: its linear span reaches %.2f V, the top of its grid, and "
+                         "may run on past it" % (c, g[-1]))
     return best
 
 

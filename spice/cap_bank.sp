@@ -1,28 +1,33 @@
-* cap_bank: binary bank of switched cap_cmim on a ring node pair (tusring).
-* Per bit k: 2^k unit caps from np to xkp and from nn to xkn, one sg13_hv_nmos switch from
-* xkp to xkn (the differential signal sees half its on-resistance per side: half the width
-* of two switches to vss for the same loss), and two small switches holding xkp and xkn at
-* vss while the bit is on. Gates bk at 1.8 V from lvl_up; band code = added capacitance,
-* b0 the LSB; bh adds half an LSB, so the band code in half steps is 2 * b<3:0> + bh. Off, the switch nodes idle near vss (held by the switches' leakage).
-* The estimate of the ring node's wire sits here too (one bank per node pair). vdd is not
-* used inside; it stays as a port. Measured (ac, typ, differential, 3 GHz):
-* 9.46 fF a side per LSB, 82 fF a side with every bit off (wire included).
+* ------------------------------------------------------------------------------------------
+* cap_bank.sp  switched capacitor bank of one ring node pair
+* ------------------------------------------------------------------------------------------
+* Per bit: unit caps from np to xkp and from nn to xkn, one sg13_hv_nmos switch from xkp to
+* xkn (the differential signal sees half its on-resistance per side, so half the width of two
+* switches to vss for the same loss), and two small switches holding xkp and xkn at vss while
+* the bit is on. Off, the switch nodes idle near vss on the switches' leakage. Gates at 1.8 V
+* from lvl_up. The band code in half steps is 2 * b<3:0> + bh, and a higher code is slower.
+* The hold switches and the wire add a parasitic that does not scale with the bit, so the
+* smaller bits are drawn a few percent over their binary share of b3 to keep every code step
+* at half an LSB. vdd is unused and stays as a port. The wire estimate of the ring node sits
+* here (one bank per node pair).
+* AC at 3 GHz, typ, differential drive: 9.97 fF a side per LSB (bh 5.11, b1 19.62, b2 38.98,
+* b3 77.63 fF), 86.0 fF a side with every bit off, wire included.
 .subckt cap_bank vdd vss np nn b0 b1 b2 b3 bh
-XChp np xhp cap_cmim w=2.2u l=2.2u ; half unit (4.84 um2, 7.3 fF): a band step of half an LSB
-XChn nn xhn cap_cmim w=2.2u l=2.2u ; as XChp
-XC0p np x0p cap_cmim w=3.11u l=3.11u ; unit cap 14.5 fF: LSB ~9.4 fF after the off switch's junctions
-XC0n nn x0n cap_cmim w=3.11u l=3.11u ; as XC0p
-XC1p np x1p cap_cmim w=6.22u l=3.11u ; 2 units
-XC1n nn x1n cap_cmim w=6.22u l=3.11u ; as XC1p
-XC2p np x2p cap_cmim w=6.22u l=6.22u ; 4 units
-XC2n nn x2n cap_cmim w=6.22u l=6.22u ; as XC2p
-XC3p np x3p cap_cmim w=12.44u l=6.22u ; 8 units
+XChp np xhp cap_cmim w=2.32u l=2.32u ; 5.38 um2: half an LSB after the fixed parasitics (4.84 um2 gave 0.47)
+XChn nn xhn cap_cmim w=2.32u l=2.32u ; as XChp
+XC0p np x0p cap_cmim w=3.19u l=3.19u ; unit cap 15.3 fF: LSB ~9.9 fF after the off switch's junctions; 5 % over 1/8 of b3's area, as the hold switches and wire weigh more on a small bit
+XC0n nn x0n cap_cmim w=3.19u l=3.19u ; as XC0p
+XC1p np x1p cap_cmim w=6.33u l=3.11u ; 2 LSBs: 1.8 % over 1/4 of b3's area
+XC1n nn x1n cap_cmim w=6.33u l=3.11u ; as XC1p
+XC2p np x2p cap_cmim w=6.26u l=6.22u ; 4 LSBs: 0.6 % over 1/2 of b3's area
+XC2n nn x2n cap_cmim w=6.26u l=6.22u ; as XC2p
+XC3p np x3p cap_cmim w=12.44u l=6.22u ; 8 LSBs, the reference of the others
 XC3n nn x3n cap_cmim w=12.44u l=6.22u ; as XC3p
-XSh xhp bh xhn vss sg13_hv_nmos w=8u l=0.45u ng=2 ; half unit
-XS0 x0p b0 x0n vss sg13_hv_nmos w=16u l=0.45u ng=4 ; unit: ~150 ohm on, 75 per side for the differential signal; whole bank's lead 1.1 deg at 3 GHz (ac, typ)
-XS1 x1p b1 x1n vss sg13_hv_nmos w=32u l=0.45u ng=8 ; 2 units
-XS2 x2p b2 x2n vss sg13_hv_nmos w=64u l=0.45u ng=16 ; 4 units
-XS3 x3p b3 x3n vss sg13_hv_nmos w=128u l=0.45u ng=32 ; 8 units
+XSh xhp bh xhn vss sg13_hv_nmos w=8.9u l=0.45u ng=2 ; scaled with its cap
+XS0 x0p b0 x0n vss sg13_hv_nmos w=16.8u l=0.45u ng=4 ; unit: ~150 ohm on, 75 per side for the differential signal; whole bank's lead 1.1 deg at 3 GHz (ac, typ)
+XS1 x1p b1 x1n vss sg13_hv_nmos w=32.6u l=0.45u ng=8 ; 2 LSBs, scaled with its cap
+XS2 x2p b2 x2n vss sg13_hv_nmos w=64.4u l=0.45u ng=16 ; 4 LSBs, scaled with its cap
+XS3 x3p b3 x3n vss sg13_hv_nmos w=128u l=0.45u ng=32 ; 8 LSBs
 XGhp xhp bh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds xhp at vss when on; min size, little junction
 XGhn xhn bh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; as XGhp
 XG0p x0p b0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds x0p at vss when on; min size, little junction

@@ -51,7 +51,7 @@ def test_code_bits():
     assert tuning.code_bits(31) == (1, 1, 1, 1, 1)
     raises(lambda: tuning.code_bits(32), "code 32")
     raises(lambda: tuning.code_bits(-1), "code -1")
-    assert len(tuning.grid(4)) >= 20, "an even code's grid holds 20 points or more"
+    assert tuning.grid(4)[-1] >= 1.0, "an even code's grid runs to 1.0 V"
     assert tuning.grid(5) == tuning.VCTRL[:len(tuning.grid(5))], "an odd code's grid is the start"
 
 
@@ -78,9 +78,12 @@ def test_linear_span_tolerance():
         close(hi, end, 1e-9, "span end with a last slope of %.1f k" % low)
 
 
-def test_linear_span_odd_code_at_grid_top_raises():
+def test_linear_span_at_grid_top_raises():
     f = linear_curves(v_top=2.0)
     raises(lambda: tuning.linear_span(f, 3), "odd code linear to its grid's top")
+    raises(lambda: tuning.linear_span(f, 4), "even code linear to its grid's top")
+    f = linear_curves(v_top=0.9)
+    raises(lambda: tuning.linear_span(f, 3), "odd code linear past its grid's top")
     tuning.linear_span(f, 4)
 
 
@@ -216,8 +219,8 @@ def test_missing_point_raises():
     raises(lambda: tuning.least_overlap(f), "code 9 at 0.6 V missing, overlap")
     raises(lambda: tuning.windows(f), "code 9 at 0.6 V missing, windows")
     f = linear_curves()
-    del f[(20, 1.2)]
-    raises(lambda: tuning.step_of_span(f), "code 20 at 1.2 V missing, step")
+    del f[(20, 0.95)]
+    raises(lambda: tuning.step_of_span(f), "code 20 at 0.95 V missing, step")
     f = linear_curves()
     raises(lambda: tuning.kvco_at(f, 3, 0.5, 0.02), "K_vco off the grid")
 
