@@ -18,6 +18,8 @@ import waves
 CODES = 32          # band code in half steps: 2 * b<3:0> + bh, a higher code is slower
 VCTRL = tuple(round(0.3 + 0.05 * i, 2) for i in range(15))       # even codes: 0.3 .. 1.0 V
 VCTRL_ODD = VCTRL[:12]                                           # odd codes: 0.3 .. 0.85 V
+GRID_TOP = {"typ": 0.8, "slow_hot": 1.0, "fast_cold": 0.75}      # every code's grid stops here
+corner_top = 1.0    # the corner's GRID_TOP, set by main()
 LINEAR_TOL = 0.15   # a linear span holds every 0.05 V slope within +-15 % of their mean
 DV_GRID = 0.05
 
@@ -116,10 +118,11 @@ def code_bits(code):
 
 
 def grid(code):
-    """The vctrl grid of a code: every 0.05 V from 0.3 to 1.0 V for an even code (code 0's
-    grid holds fmax), to 0.85 V for an odd one, whose linear span and steps to both neighbours
-    lie below that. linear_span() fails when a span reaches the top of its grid."""
-    return VCTRL if code % 2 == 0 else VCTRL_ODD
+    """The vctrl grid of a code: every 0.05 V from 0.3 to 1.0 V for an even code, to 0.85 V for
+    an odd one, and to the corner's GRID_TOP for both. The linear spans end 0.2 V or more below
+    that top (at 0.6 V at typ and 0.55 V at fast_cold), and linear_span() fails when a span
+    reaches the top of its grid."""
+    return tuple(v for v in (VCTRL if code % 2 == 0 else VCTRL_ODD) if v <= corner_top + 1e-9)
 
 
 def ring_lines(vdd_bits, code):
@@ -585,6 +588,11 @@ def main():
     out = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
+    global corner_top
+    corner = env("SIGNOFF_CORNER")
+    if corner not in GRID_TOP:
+        fail("no grid top for corner %r" % corner)
+    corner_top = GRID_TOP[corner]
 
     # preset level, then every code on its grid with the preset in its place
     vpre = round(preset_vctrl(BENCH, out), 6)

@@ -53,6 +53,12 @@ def test_code_bits():
     raises(lambda: tuning.code_bits(-1), "code -1")
     assert tuning.grid(4)[-1] >= 1.0, "an even code's grid runs to 1.0 V"
     assert tuning.grid(5) == tuning.VCTRL[:len(tuning.grid(5))], "an odd code's grid is the start"
+    saved = tuning.corner_top
+    try:
+        tuning.corner_top = 0.8
+        assert tuning.grid(4)[-1] == 0.8 and tuning.grid(5)[-1] == 0.8, "grids cut at the corner's top"
+    finally:
+        tuning.corner_top = saved
 
 
 # ---------------------------------------------------------------- linear span
