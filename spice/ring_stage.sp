@@ -86,9 +86,9 @@ XRG6p g6p r6 vss rhigh w=0.5u l=25u ; as XRG1p, tap r6
 XRG6n g6n r6 vss rhigh w=0.5u l=25u ; as XRG1p, tap r6
 XV6p vctrl g6p vctrl vss sg13_hv_nmos w=0.66u l=3u ng=1 ; as XV1p
 XV6n vctrl g6n vctrl vss sg13_hv_nmos w=0.66u l=3u ng=1 ; as XV1p
-* fixed cap: sets the top of the range (band 0 at vctrl 1.5 V ~4.05 GHz typ)
-XCFp outp vss cap_cmim w=3.27u l=3.27u ; 16 fF: trims the top to ~4.05 GHz typ (24 fF gave 3.86), so slow_hot (x0.82) keeps 3.2 GHz
-XCFn outn vss cap_cmim w=3.27u l=3.27u ; as XCFp
+* fixed cap: sets the top of the range, read where the varactor is still linear
+XCFp outp vss cap_cmim w=2.6u l=2.6u ; 10 fF: code 0 at slow_hot reaches 3.31 GHz at 0.7 V, the top of its linear span (16 fF gave 3.18); code 31 moves 2 % against 4.4 % at the top
+XCFn outn vss cap_cmim w=2.6u l=2.6u ; as XCFp
 * estimated wire capacitance (not drawn yet)
 Cwop outp vss 3f ; about 30 um of Metal2: loads, collectors, varactor, fixed cap
 Cwon outn vss 3f ; as Cwop
