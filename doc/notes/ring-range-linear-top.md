@@ -26,3 +26,10 @@ in GHz.
 10 fF leaves about 3 % above 3.2 GHz at slow_hot and 4 % below 2.4 GHz (row range_low) at
 fast_cold, where code 31's bottom is the risk. 7.3 fF would take the fast_cold bottom to within
 3 % of its limit.
+
+The tuning bench on the 10 fF ring gave the following figures (`signoff sim
+signoff/tusring.toml tuning --corner C --out build/tun2_C`, 2026-12-24).
+
+| Corner | fmin_ghz | fmax_ghz | Code 0's linear span | overlap_pct | step_of_span |
+|---|---|---|---|---|---|
+| slow_hot | 1.5141 | 3.3522 | 0.35 to 0.75 V | 64.13 | 0.309 |
