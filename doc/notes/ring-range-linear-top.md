@@ -34,6 +34,7 @@ signoff/tusring.toml tuning --corner C --out build/tun2_C`, 2026-12-24).
 |---|---|---|---|---|---|
 | slow_hot | 1.5141 | 3.3522 | 0.35 to 0.75 V | 64.13 | 0.309 |
 | fast_cold | 2.3065 | 4.8955 | 0.30 to 0.55 V | 57.24 | 0.341 |
+| typ | 1.8539 | 4.0291 | 0.30 to 0.60 V | 71.66 | 0.294 |
 
 At fast_cold N = 24 now falls in code 31, the slowest, where it fell in code 29 before. The
 bottom of the range keeps 4 % to row range_low, and no more range is left below 2.4 GHz at

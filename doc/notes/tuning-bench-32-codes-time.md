@@ -21,6 +21,7 @@ the longer grid, because the staircase rises and a level does not see those afte
 | fast_cold | build/tun_fast_cold | 1.0 V (even), 0.85 V (odd) | 21.96 |
 | slow_hot | build/tun2_slow_hot | 1.0 V (even), 0.85 V (odd) | 16.49 |
 | fast_cold | build/tun2_fast_cold | 0.75 V | 19.46 |
+| typ | build/tun2_typ | 0.8 V | 14.26 |
 
 **Open**: the bench stays above its earlier 7.5 to 9 minutes alone. The remaining cost is in
 the staircases themselves (50 points a cycle, 8 cycles a level and a 4 ns start a code), which
