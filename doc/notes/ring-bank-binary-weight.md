@@ -27,9 +27,9 @@ moved by less than 2 %, and code 31 moved down.
 | typ | 3d1a1c5, build/tun_typ | 0.384 (15) | 0.29 to 0.38 against 0.262 |
 | fast_cold | 4b4d9ce, build/tun_fast_cold | 0.349 (14) | every step 0.28 to 0.29 (spans to 0.55 V), 0.33 to 0.34 (spans to 0.50 V) |
 | slow_hot | a1e3888, build/tun_slow_hot | 0.304 (7) | every step 0.298 to 0.304 |
-| typ | 5068f02 (10 fF fixed cap), build/tun2_typ | 0.294 (2) | |
-| slow_hot | 5068f02, build/tun2_slow_hot | 0.309 (1) | |
-| fast_cold | 5068f02, build/tun2_fast_cold | 0.341 (24) | |
+| typ | 5068f02 (10 fF fixed cap), build/tun2_typ | 0.294 (2) | every step 0.286 to 0.294 |
+| slow_hot | 5068f02, build/tun2_slow_hot | 0.309 (1) | every step 0.275 to 0.309 |
+| fast_cold | 5068f02, build/tun2_fast_cold | 0.341 (24) | every step 0.282 to 0.341 |
 
 At fast_cold the largest share now comes from the spans, which end at 0.50 V in the slower
 half of the codes, and no longer from a carry.
