@@ -466,17 +466,18 @@ def model_step(folder, blk, band, gm, t_after_lock):
     mdl.build(folder)
     prm = mdl.fit_params(blk["ring"], blk["smp"], blk["pul"], blk["cp"], blk["dz"], blk["dv"], N)
     prm["th0"] = "%.6g" % (blk["smp"][N]["theta0"] + 0.3)    # bench/model.py's lock runs' start
-    writes = [(10, 2 + mdl.NS.index(N), band), (11, 1, NSEL[N]), (12, 0, 0b111)]
+    code = 2 * band                      # preset registers hold half-step codes; bandh low
+    writes = [(10, 2 + mdl.NS.index(N), code), (11, 1, NSEL[N]), (12, 0, 0b111)]
     period = 1 / (N * FREF)
 
     def run(name, tstop, **extra):
         w, wall = mdl.model_run(folder, name, dict(prm, **extra), writes, tstop)
         t = w["time"]
-        code = sum(int(w["v(g%da)" % k][-1] > 0.5) << k for k in range(3))
-        if code != gm:
-            fail(f"{name}: the model's gm code is {code}, the transistor loop's {gm}")
-        if mdl.band_of(w, t[-1]) != band:
-            fail(f"{name}: the model ends in band {mdl.band_of(w, t[-1])}, not {band}")
+        got = sum(int(w["v(g%da)" % k][-1] > 0.5) << k for k in range(3))
+        if got != gm:
+            fail(f"{name}: the model's gm code is {got}, the transistor loop's {gm}")
+        if mdl.band_of(w, t[-1]) != code:
+            fail(f"{name}: the model ends in code {mdl.band_of(w, t[-1])}, not {code}")
         rel = mdl.falls(t, w["v(prea)"])
         if not len(rel):
             fail(f"{name}: the logic never released preset")
