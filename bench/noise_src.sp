@@ -8,6 +8,10 @@
 * then this file, then .param lines that override the defaults of bench/noise_frozen.sp.
 .include noise_frozen.sp
 
+* The frozen ring's first Newton pass can pivot on a singular row (out_buf's replica base at
+* slow_hot). Start from gmin stepping, which reaches the same operating point.
+.option noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,3 +17,12 @@ operating point failed in one band").
 its reason and leaves jitter_ps unprinted (the jitter row reads not measured at that corner),
 and every other figure of the bench still stands. Open: a start for the frozen ring's
 operating point (a .nodeset from the unkicked ring's transient at that phase).
+
+**Again at slow_hot with the 10 fF fixed capacitance** (`signoff sim signoff/tusring.toml model
+--corner slow_hot --out build/mod_slow_hot`, 2026-12-25): one bias point's operating point
+printed "singular matrix: check nodes q.xob.xqr.qnpn13g2#baseBI and xob.xre1.dt" (out_buf's
+replica) in its first Newton pass, then completed by dynamic gmin stepping; the bench failed on
+the warning and printed no jitter_ps. Run again by hand with `.option noopiter` (straight to
+gmin stepping) it printed no warning, and its noise spectrum matched the failed run's to 1e-7
+relative; at fast_cold the same option left the spectrum unchanged to every printed digit.
+bench/noise_src.sp now starts from gmin stepping.
