@@ -338,13 +338,13 @@ the CI run of commit acfdd39, unless a row names another run.
      - Serious
      - The pulse's start and end timed through one path, or the delay biased.
      - sspd bench, charge per held mV.
-     - Open. 0.200 / 0.245 / 0.194 fC at vctrl 0.5 V, +22 % at slow_hot (sspd bench,
-       2026-12-23). Two attempts with a second ramp failed (design note "Pulser: a second
-       ramp to time the pulse's start ended the pulse after the hold"). A third, with the
-       ramp ending at an npn13G2's VBE, gave −4.6 / +2.9 / +1.8 % of the mean outside the
-       main line (sspd bench, 2026-12-23, commit 12d8855) and is not run in the loop or the
-       model.
-       Pending ``review1_F6_pulse_width``.
+     - Open in the main line. 0.200 / 0.245 / 0.194 fC at vctrl 0.5 V, +22 % at slow_hot
+       (sspd bench, 2026-12-23). Two attempts with a second ramp failed. The third, the
+       pulse end at an npn13G2's VBE trip on an eighth-unit pulser, gives 0.0389 / 0.0444 /
+       0.0413 fC at gm code 4, −6.3 / +6.9 / −0.6 % of the mean (sspd bench on branch
+       h/pulser, 2026-12-24), and met every model row at typ and fast_cold, but in the loop
+       at typ it broke ``release_kick`` (G6), so it is not merged. Pending
+       ``review1_F6_pulse_width``.
    * - F7
      - At slow_hot the idle pulser leaks 1.84 µA into vctrl at 1.4 V, most of the dead-zone
        margin in static offset.
@@ -359,9 +359,11 @@ the CI run of commit acfdd39, unless a row names another run.
      - Minor
      - Decide after the pulse, or buffer the comparator off the hold capacitors.
      - sspd bench, ``cmp_kick_mv``.
-     - Open. 0.475 / 0.464 / 0.906 mV (sspd bench, 2026-12-23). The comparator is
-       unchanged, and the noise budget counts its kick as zero. Pending
-       ``review1_F8_cmp_kick``.
+     - Open in the main line. 0.475 / 0.464 / 0.906 mV (sspd bench, 2026-12-23). On branch
+       h/pulser the comparator reads its own switched copy of the held sample (1u switches,
+       about 5 fF): ``cmp_kick_mv`` 0.000 at every corner with 0 wrong signs of 25 (sspd
+       bench on that branch, 2026-12-24), not merged with the pulser it came with (G6).
+       Pending ``review1_F8_cmp_kick``.
    * - F9
      - bias_cgm's Q3 runs at a VCE of 1.624 V at fast_cold, over the npn13G2 model's 1.6 V.
      - Serious
@@ -382,8 +384,10 @@ the CI run of commit acfdd39, unless a row names another run.
      - Bias the varactors from the nodes' common mode or a quiet replica, and hold
        \|df/dvdd\| within 200 MHz/V.
      - Tuning bench, ``push_mhz_per_v`` at each N's lock point.
-     - Open. −65 to −100 / −145 to −220 / −56 to −106 MHz/V, over 200 at slow_hot, N = 32
-       (tuning bench, 2026-12-23). Pending ``review1_F11_pushing``.
+     - Met. With the ring biased from bias_cgm as in the loop and vdd moved on the ring and
+       bias_cgm, −62.4 / −77.3 / −112.8, −72.0 / −93.0 / −96.1 and −58.0 / −73.2 / −95.5
+       MHz/V at N = 24 / 28 / 32 (typ / slow_hot / fast_cold, tuning bench, 2026-12-24). The
+       earlier −220 at slow_hot came from an ideal 300 µA.
    * - F12
      - One bare 1 fF node carries the tail mirror reference of all three stages.
      - Minor
@@ -406,8 +410,9 @@ the CI run of commit acfdd39, unless a row names another run.
      - Six varactor slices biased at stepped offsets from an rppd ladder, and the tuning
        bench at 25 vctrl points a band.
      - Tuning bench, K_vco across each N's lock window.
-     - Open at fast_cold. Within 1.9–3.2 / 1.2–2.4 / 19.1–20.2 % against ±15 % (tuning
-       bench, 2026-12-23). Pending ``review1_F14_varactor``.
+     - Met. With each N's lock point on its code's linear span, K_vco varies 0.85–1.75 /
+       1.39–2.38 / 1.03–4.59 % across each lock window against ±15 % (tuning bench on 32
+       half-step codes, 2026-12-24).
    * - G1
      - At typ, N = 24, a target midway between two band centres lies 0.25 of a span from
        either, at the edge of the central half.
@@ -415,8 +420,16 @@ the CI run of commit acfdd39, unless a row names another run.
      - A band step of at most 0.4 of the span at every corner, and the search test given
        each N's target at the crossover of its two nearest bands.
      - Row ``band_search`` with the crossover targets.
-     - Open, not started. Overlaps of 49.4 / 55.4 / 35.7 % make the step 0.51 / 0.45 / 0.64
-       of a span (tuning bench, 2026-12-23).
+     - Open at slow_hot. A fifth, half-LSB bank bit tried by the search's last step, and the
+       bits trimmed to binary weight, make the step 0.294 / 0.309 / 0.341 of a code's linear
+       span (``step_of_span``, tuning bench, 2026-12-24), and the ring's fixed capacitance
+       cut from 16 to 10 fF puts 3.2 GHz on code 0's linear span at slow_hot (``fmax_ghz``
+       3.3522 there). The model's search with each N's crossover target misses none at typ
+       and fast_cold, and 5 of 16 at slow_hot, all N = 32 in code 0 past its centre, on the
+       ring's range as the model bench measured it before the fixed-capacitance cut (model
+       bench, 2026-12-24). Design notes "Ring: the bank's carries were up to 1.5 half
+       steps", "Ring: the top of the range fell below 3.2 GHz at slow_hot on the linear part" and "Model: at slow_hot the band search leaves the lock point
+       high in the band". Pending ``band_search``.
    * - G2
      - Rows that were met stand in the pending list (``ring_prediction``, and at slow_hot
        ``tr_lock``, ``dead_zone_margin`` and ``helper_silent``).
@@ -455,22 +468,40 @@ the CI run of commit acfdd39, unless a row names another run.
      - Minor
      - Count it (a ``.noise`` of one ladder times the frequency's slope with the taps), and
        decouple the taps if it must go down.
-     - Noise budget with the ladder as a source.
-     - Open, not started.
+     - Noise budget with the ladder as a source; ``jitter_ps`` with ``jitter_ps_END_no_ladder``
+       beside it.
+     - Met. With the ladders the jitter is 3.892 / 4.832 / 3.310 ps at most over the lock
+       window, the ladders' share 1.463 / 1.783 / 1.150 ps, the ring's 3.400 / 4.460 /
+       2.842 ps (model bench, 2026-12-24, build/mod3_typ, build/mod3_slow_hot,
+       build/mod4_fast_cold). The ring stays the largest source.
    * - G5
      - From power-up with the preset band, the 320 ns preset leaves C1 near half its level
        and vctrl near 0.22 V, and both benches start with C1 settled.
      - Minor
      - A longer preset or a stiffer preset path, and a model run from power-up with C1 at
        0 V, through the preset band and through the search.
-     - Model run from power-up.
-     - Open, not started.
+     - Preset bench (C1 from 0 V), and the model bench's ``cold_lock_us`` from power-up
+       through the preset band and through the search.
+     - Met. The preset lasts 1 µs and C1 has its own preset switch, the replica ladder runs
+       at 32 µA and pm's source at about 1.3 kΩ: C1 settles within 5 mV 507 / 697 / 404 ns
+       after the switch-on, 493 / 303 / 596 ns before the release (preset bench,
+       2026-12-24). From power-up the model locks in 2.108 / 2.275 / 1.866 µs through the
+       preset band and 16.12 / 16.24 / 16.24 µs through the search (model bench,
+       2026-12-24). Design note "Preset: C1 half charged at the release".
    * - G6
      - Every entry of the gm table is code 1, the lowest, and the next code doubles the gain.
      - Minor
      - A smaller unit gm, so that the entries sit mid-range with steps of 15 to 25 %.
-     - The gm table; rows ``bandwidth``, ``peaking``.
-     - Open, not started. Every entry is code 1 (model bench, 2026-12-23).
+     - The gm table (``model/gm_table.py``, its entries and steps at every corner); rows
+       ``bandwidth``, ``peaking``.
+     - Open. In the main line every entry is code 1. On branch h/pulser an eighth-unit
+       pulser puts the entries at codes 4 to 7 (block figures of the model bench,
+       2026-12-24), but its 4-unit segment delivers 3.30 / 3.44 / 2.98 units, so the steps
+       at the entries run from 2.1 to 33.6 % against 15 to 25 %. In the loop at typ (gm code
+       5) its ripple on vctrl over a reference cycle reached −0.4 / +1.1 mV and
+       ``release_kick`` read 1.476 mV against 1 (loop bench, 2026-12-25), so its merge was
+       reverted. Design note "Pulser: the eighth-unit pulser's ripple broke release_kick".
+       Pending ``review3_G6_gm_table``.
    * - G7
      - The fault that moves a model row patches the model's deck, not a circuit, and the
        bank fault stops the tuning bench at fast_cold before it prints ``band_overlap``.
