@@ -278,9 +278,9 @@ the CI run of commit acfdd39, unless a row names another run.
      - A varactor ΔC of 3.5 bank LSBs, or a re-centring step in the logic.
      - Model bench, drift runs (N = 32, the band at each end of its lock window, 5 % of
        drift each way; ``drift_held_pct``).
-     - Open. 2.73 / 4.01 / 2.04 % held (model bench, 2026-12-23). Both misses drift down
-       from the window's high end, where the varactor's linear part ends. There is no
-       re-centring step, and N = 24 is not run. Pending ``review2_case4_drift``.
+     - Met. 3.93 / 5.00 / 3.20 % held each way (model bench, 2026-12-25, build/mod3_CORNER)
+       on the half-step code, whose finer steps keep the lock window on the varactor's
+       linear part. There is no re-centring step, and N = 24 is not run.
    * - Case 5
      - A lost reference stops clk_l while the pfd holds its down output, and nothing reports
        it.
@@ -420,16 +420,16 @@ the CI run of commit acfdd39, unless a row names another run.
      - A band step of at most 0.4 of the span at every corner, and the search test given
        each N's target at the crossover of its two nearest bands.
      - Row ``band_search`` with the crossover targets.
-     - Open at slow_hot. A fifth, half-LSB bank bit tried by the search's last step, and the
-       bits trimmed to binary weight, make the step 0.294 / 0.309 / 0.341 of a code's linear
-       span (``step_of_span``, tuning bench, 2026-12-24), and the ring's fixed capacitance
-       cut from 16 to 10 fF puts 3.2 GHz on code 0's linear span at slow_hot (``fmax_ghz``
-       3.3522 there). The model's search with each N's crossover target misses none at typ
-       and fast_cold, and 5 of 16 at slow_hot, all N = 32 in code 0 past its centre, on the
-       ring's range as the model bench measured it before the fixed-capacitance cut (model
-       bench, 2026-12-24). Design notes "Ring: the bank's carries were up to 1.5 half
-       steps", "Ring: the top of the range fell below 3.2 GHz at slow_hot on the linear part" and "Model: at slow_hot the band search leaves the lock point
-       high in the band". Pending ``band_search``.
+     - Met. A fifth, half-LSB bank bit tried by the search's last step, and the bits trimmed
+       to binary weight, make the step 0.294 / 0.309 / 0.341 of a code's linear span
+       (``step_of_span``, tuning bench, 2026-12-24). The ring's fixed capacitance, cut from 16
+       to 10 fF, puts 3.2 GHz on code 0's linear span at slow_hot (``fmax_ghz`` 3.3522
+       there). With each N's crossover target added, the model's search misses none of 15
+       or 16 at every corner (model bench, 2026-12-25, build/mod3_CORNER), and the model
+       holds lock through a drift of 3.93 / 5.00 / 3.20 % each way (``drift_held_pct``, the
+       second review's case 4). Design notes "Ring: the bank's carries were up to 1.5 half
+       steps", "Ring: the top of the range fell below 3.2 GHz at slow_hot on the linear part"
+       and "Model: at slow_hot the band search leaves the lock point high in the band".
    * - G2
      - Rows that were met stand in the pending list (``ring_prediction``, and at slow_hot
        ``tr_lock``, ``dead_zone_margin`` and ``helper_silent``).
@@ -485,9 +485,9 @@ the CI run of commit acfdd39, unless a row names another run.
      - Met. The preset lasts 1 µs and C1 has its own preset switch, the replica ladder runs
        at 32 µA and pm's source at about 1.3 kΩ: C1 settles within 5 mV 507 / 697 / 404 ns
        after the switch-on, 493 / 303 / 596 ns before the release (preset bench,
-       2026-12-24). From power-up the model locks in 2.108 / 2.275 / 1.866 µs through the
-       preset band and 16.12 / 16.24 / 16.24 µs through the search (model bench,
-       2026-12-24). Design note "Preset: C1 half charged at the release".
+       2026-12-24). From power-up the model locks in 2.133 / 2.230 / 1.911 µs through the
+       preset band and 16.05 / 16.28 / 16.15 µs through the search (``cold_lock_us``, model
+       bench, 2026-12-25, build/mod3_CORNER). Design note "Preset: C1 half charged at the release".
    * - G6
      - Every entry of the gm table is code 1, the lowest, and the next code doubles the gain.
      - Minor

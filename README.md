@@ -2,7 +2,7 @@
 
 tusring is a 2.4 to 3.2 GHz sub-sampling ring PLL for the forwarded clock of a die-to-die link
 on IHP SG13G2: it multiplies a 100 MHz reference by N = 24, 28 or 32. A three-stage npn13G2 ring
-with a 4-bit capacitor bank and a MOS varactor is steered in lock by a sub-sampling phase
+with a capacitor bank (four binary bits and a half-LSB bit) and a MOS varactor is steered in lock by a sub-sampling phase
 detector alone (no divider in that path); a divider, a dead-zone PFD and a charge pump pull it
 to N·fref and then stay silent. Analog 1.8 V, logic 1.2 V, −40 to 125 °C; every block is a
 hand-written transistor subcircuit under `spice/`.
@@ -15,7 +15,7 @@ hand-written transistor subcircuit under `spice/`.
                  │          ss_pulser ─ i_ss ─┐      │                 │          │
                  │                            ▼      │                 │          │
                  │   fll_cp ─ i_fll ─►  loop_filter ─┴─ vctrl ─► ring_vco (3 × ring_stage, 3 × cap_bank)
-                 │     ▲ up/dn (dead zone)                               │ band<3:0> (lvl_up)
+                 │     ▲ up/dn (dead zone)                               │ band<3:0>, bandh (lvl_up)
                  ├─ clk_d ─► pfd ◄─ div ─ tspc_div678 ◄─ lvl_shift ◄─ cml_div2 ◄─ cml_div2 ◄─┘ (node pair 1)
                  │            │ act              │ divclk                                     │
                  └─ clk_l ─►  tusring_ctrl (rtl/, SystemVerilog, sg13g2_stdcell) ◄────────────┘ cmp
@@ -197,17 +197,25 @@ The model's lock transients from the preset band for N = 24, 28 and 32 at typ
 
 Phase noise by source at 3.2 GHz (`doc/plots/phase_noise.png`, drawn by `bench/plot_noise.py`
 from the phase_noise.csv of the model bench's run `signoff sim signoff/tusring.toml model
---corner typ`, 2026-12-23, the sliced varactor; jitter 3.30 ps at the lock point, the ring
-3.26 ps of it, free ring L(1 MHz) −84.4 dBc/Hz): the ring's
-measured impulse sensitivity and `.noise` sources through 1 − H, the sampler's kT/C, iso_buf,
-the pulser, R1 and the reference through the loop.
+--corner typ --out build/mod3_typ` of commit 0bb4df7, 2026-12-24; jitter 3.736 ps at the lock
+point, 3.892 ps at most over the lock window, the ring 3.400 ps and the varactor ladders
+1.463 ps of it, free ring L(1 MHz) −84.4 dBc/Hz): the ring's measured impulse sensitivity and
+`.noise` sources through 1 − H, the varactor ladders (a `.noise` of one ladder's taps times the
+frequency's slope with the ladders' current), the sampler's kT/C, iso_buf, the pulser, R1 and
+the reference through the loop. With the ladders the jitter is 3.892 / 4.832 / 3.310 ps at
+most over the lock window at typ / slow_hot / fast_cold (model bench, 2026-12-24).
 
 ![Tuning curves at typ](doc/plots/tuning.png)
 
-The ring's tuning curves at typ, 16 bands at 25 vctrl points each, and their slope
+The ring's tuning curves at typ, the 32 half-step codes, and their slope
 (`doc/plots/tuning.png`, drawn by `bench/plot_tuning.py` from the tuning bench's run `signoff sim
-signoff/tusring.toml tuning --corner typ`, 2026-12-23): the sliced varactor is near linear from
-0.3 to about 0.65 V and flat above; red, each N's lock window.
+signoff/tusring.toml tuning --corner typ --out build/tun2_typ` of commit 5068f02, 2026-12-24):
+the sliced varactor is near linear from 0.3 to about 0.6 V and flat above; red, each N's lock
+window. The range and the overlap are read on each code's linear span, where K_vco lies within
+15 % of its mean. A band step is 0.294 / 0.309 / 0.341 of that span (`step_of_span`, typ /
+slow_hot / fast_cold, tuning bench, 2026-12-24), so a target at the crossover of two codes
+still lies in one code's central half. The supply pushing at each N's lock point, with the ring
+biased from bias_cgm as in the loop, is −58 to −113 MHz/V at every corner.
 
 ## Two commands
 
