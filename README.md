@@ -182,7 +182,8 @@ rule; the others still rang back after the helper let go, 13 to 175 ppm over the
 ![Lock transient at typ](doc/plots/lock.png)
 
 The loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the run `signoff
-sim signoff/tusring.toml loop --corner typ` of commit bf4e209, 2026-12-24): vctrl and the output's
+sim signoff/tusring.toml loop --corner typ --out build/loop2_typ` on the circuits of commit
+d758719, 2026-12-25, tr_lock 0.8575 µs, release_kick 0.530 mV): vctrl and the output's
 phase error against an ideal 3.2 GHz grid in the settling run from the preset, shaded the final
 window where lock is judged, and the transistor run's response to the 20 ps reference step
 beside the model's.
