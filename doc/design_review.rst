@@ -421,7 +421,7 @@ the CI run of commit acfdd39, unless a row names another run.
        each N's target at the crossover of its two nearest bands.
      - Row ``band_search`` with the crossover targets.
      - Met. A fifth, half-LSB bank bit tried by the search's last step, and the bits trimmed
-       to binary weight, make the step 0.294 / 0.309 / 0.341 of a code's linear span
+       to binary weight, make the step 0.294 / 0.309 / 0.349 of a code's linear span
        (``step_of_span``, tuning bench, 2026-12-24). The ring's fixed capacitance, cut from 16
        to 10 fF, puts 3.2 GHz on code 0's linear span at slow_hot (``fmax_ghz`` 3.3522
        there). With each N's crossover target added, the model's search misses none of 15

@@ -35,7 +35,7 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit 7b27b7c (`.ci/run` on a clean clone, 2026-12-24: `signoff run
+of commit d758719 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
 signoff/tusring.toml`, every bench at once on 8 cores). The loop is at N = 32 (bench `loop`),
 in two runs that stand in for the whole transistor lock. The settling run has a behavioural
 ring and divider fitted at the corner and every other block on transistors. It starts as the
@@ -53,27 +53,30 @@ reason; the review table (`doc/design_review.rst`) names each finding's run.
 |---|---|---|---|---|---|
 | stage_gain (V/V) | ≥ 2 | 2.87 | 2.69 | 2.99 | met |
 | startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.96 | 2.43 | 3.34 | met |
-| node_phase (deg) | 115 to 125 | 119.47–120.43 | 119.41–120.56 | 119.59–120.28 | met |
-| ring_prediction (%) | ≤ 10 | 3.73–3.83 | 1.86–2.10 | 5.01–5.10 | met |
-| range_low: fmin (GHz) | ≤ 2.4 | 1.878 | 1.530 | 2.349 | met |
-| range_high: fmax (GHz) | ≥ 3.2 | 4.090 | 3.403 | 4.892 | met |
-| band_overlap (%) | ≥ 10 | 49.3 | 55.2 | 35.8 | met |
+| node_phase (deg) | 115 to 125 | 119.48–120.44 | 119.39–120.57 | 119.57–120.29 | met |
+| ring_prediction (%) | ≤ 10 | 3.72–3.85 | 1.87–2.07 | 4.99–5.06 | met |
+| range_low: fmin on the linear part (GHz) | ≤ 2.4 | 1.854 | 1.514 | 2.307 | met |
+| range_high: fmax on the linear part (GHz) | ≥ 3.2 | 4.029 | 3.352 | 4.895 | met |
+| band_overlap (%) | ≥ 10 | 71.7 | 64.1 | 56.1 | met |
+| band step against a code's linear span (`step_of_span`) | ≤ 0.4 (the plan's) | 0.294 | 0.309 | 0.349 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.837 | 0.975 | 0.974 | met |
+| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.858 | 0.883 | 0.657 | met |
 | helper_silent (pulses, transistor run) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps, transistor run) | ≥ 10 | 70.8 | 37.9 | 57.9 | met |
-| power (mW, transistor run), typ | ≤ 28 | 18.0 |  |  | met |
-| agreement (%) | ≤ 20 | 4.29 | 11.16 | 8.37 | met |
-| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.457 | 0.289 | 0.554 | met |
+| dead_zone_margin (ps, transistor run) | ≥ 10 | 69.3 | 40.4 | 54.4 | met |
+| power (mW, transistor run), typ | ≤ 28 | 18.1 |  |  | met |
+| agreement (%) | ≤ 20 | 2.37 | 4.97 | 10.21 | met |
+| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.530 | 0.316 | 1.001 | **missed at fast_cold** |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
-| lock_time, model (µs) | ≤ 3 | 1.038 | 1.173 | 1.163 | met |
-| band_search, model (misses of 15) | 0 | 0 | 2 | 3 | **pending** |
-| monitor_detect, model (µs) | ≤ 20 | 3.16 | 3.80 | 3.16 | met |
+| lock_time, model (µs) | ≤ 3 | 1.063 | 1.160 | 0.841 | met |
+| band_search, model (misses of 15 or 16, crossover targets included) | 0 | 0 | 0 | 0 | met |
+| drift_held_pct, model (the second review's case 4) | ≥ 3 each way | 3.93 | 5.00 | 3.20 | met |
+| cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.13 / 16.05 | 2.23 / 16.28 | 1.91 / 16.15 | |
+| monitor_detect, model (µs) | ≤ 20 | 3.84 | 4.48 | 3.84 | met |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
-| bandwidth, model (MHz) | 3 to 8 | 3.68–5.67 | 3.68–5.24 | 4.09–6.58 | met |
-| peaking, model (dB) | ≤ 2 | 1.36–1.78 | 1.28–1.57 | 1.42–1.92 | met |
-| jitter, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.35–3.51 | 3.88–4.02 | 2.75–2.93 | met |
+| bandwidth, model (MHz) | 3 to 8 | 3.69–5.71 | 3.70–5.33 | 4.05–6.62 | met |
+| peaking, model (dB) | ≤ 2 | 1.35–1.77 | 1.26–1.56 | 1.42–1.94 | met |
+| jitter with the varactor ladders, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.63–3.85 | 4.11–4.27 | 2.86–3.03 | met |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
 The ring's prediction is the stage's 60° phase point from its AC run: the six AC-coupled
@@ -81,24 +84,29 @@ varactor slices load each node with a loss that the one-pole rule (√3·f3dB) t
 9 to 10 % error (design note "Ring: the one-pole prediction falls short with the sliced
 varactor").
 
+The fast_cold release_kick of 1.001 mV misses its limit by 0.001 mV. In that run vctrl fell
+about 0.8 mV within 1 ns of the release, before the first reference edge, and the sampler's
+first pulses then held it about 0.5 mV below its value at the release. At typ the release
+itself moved vctrl by less than 0.05 mV. Its cause is not found yet (design note "Loop: the
+release kick at fast_cold reached 1.001 mV").
+
 ### Acquisition from the preset
 
-The settling run's acquisition in the CI run of 7b27b7c is given below. The phase error at
+The settling run's acquisition in the CI run of d758719 is given below. The phase error at
 the first comparison after the release falls where the free divider and the reference put it,
 so the helper first pulls vctrl well away and back before the sampler takes over.
 
 | Figure | typ | slow_hot | fast_cold |
 |---|---|---|---|
 | run length (µs) | 1.5 | 1.6 | 1.6 |
-| preset band | 3 | 0 | 7 |
-| acq_start_ppm (ring at the release against N·fref) | +6256 | −32979 | +23295 |
-| first comparison after the release, divclk less clk_d (ns) | −2.23 | −1.45 | +7.07 |
-| lock_us (from the release) | 0.837 | 0.975 | 0.974 |
-| acq_travel_mv (release to lock) | −17.9 | +101.4 | −65.6 |
-| freq_err_ppm, final 0.3 µs | 2.59 | −4.92 | 2.40 |
-| settling run (minutes) | 22.1 | 21.2 | 23.8 |
-| transistor run (minutes) | 22.8 | 20.7 | 24.0 |
-| whole bench, `run_min` (minutes) | 29.0 | 29.5 | 33.4 |
+| preset band | 3 | 0 | 8 |
+| acq_start_ppm (ring at the release against N·fref) | +13110 | −19814 | −15131 |
+| lock_us (from the release) | 0.858 | 0.883 | 0.657 |
+| acq_travel_mv (release to lock) | −36.9 | +58.6 | +46.6 |
+| freq_err_ppm, final 0.3 µs | 2.98 | 4.79 | −0.23 |
+| settling run (minutes) | 28.0 | 26.1 | 30.9 |
+| transistor run (minutes) | 26.5 | 24.3 | 29.1 |
+| whole bench, `run_min` (minutes) | 33.0 | 34.1 | 39.9 |
 
 No cycle slipped in any final window. At fast_cold a 1.25 µs run still drifted 40 ppm over its
 final window (loop bench, commit 116d91e), so that corner runs 1.6 µs.
@@ -107,7 +115,9 @@ final window (loop bench, commit 116d91e), so that corner runs 1.6 µs.
 
 The whole transistor loop from the same preset start at every corner (`make corners`: bench
 `loop_whole`, 2.4 µs on transistors, lock judged over the last 0.3 µs, the three corners side
-by side, commit 947eedb, 2026-12-24, beside other runs and the CI run of 7b27b7c at a load of 4 to 16 of 8 cores) is given below.
+by side, commit 947eedb, 2026-12-24, beside other runs and the CI run of 7b27b7c at a load of
+4 to 16 of 8 cores) is given below. These runs are on the circuits before the half-step bank
+and the 10 fF fixed capacitance, and have not been run again on this tree.
 
 Every corner locked with no slipped cycle, and the helper was silent over the final window.
 
@@ -213,8 +223,8 @@ The ring's tuning curves at typ, the 32 half-step codes, and their slope
 signoff/tusring.toml tuning --corner typ --out build/tun2_typ` of commit 5068f02, 2026-12-24):
 the sliced varactor is near linear from 0.3 to about 0.6 V and flat above; red, each N's lock
 window. The range and the overlap are read on each code's linear span, where K_vco lies within
-15 % of its mean. A band step is 0.294 / 0.309 / 0.341 of that span (`step_of_span`, typ /
-slow_hot / fast_cold, tuning bench, 2026-12-24), so a target at the crossover of two codes
+15 % of its mean. A band step is 0.294 / 0.309 / 0.349 of that span (`step_of_span`, typ /
+slow_hot / fast_cold, CI run of d758719), so a target at the crossover of two codes
 still lies in one code's central half. The supply pushing at each N's lock point, with the ring
 biased from bias_cgm as in the loop, is −58 to −113 MHz/V at every corner.
 
