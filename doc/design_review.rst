@@ -555,7 +555,11 @@ the CI run of commit acfdd39, unless a row names another run.
        vctrl"). The gate is 1u/4u in place of 8u/16u, each pulser segment's drain is clamped
        while idle, and the bench's hold lets go with the IP's own shifted preset.
        ``release_kick_mv`` 0.457 / 0.289 / 0.554 mV, a row of the project's at most 1 mV
-       (loop bench, 2026-12-24, commits bf4e209 and 947eedb).
+       (loop bench, 2026-12-24, commits bf4e209 and 947eedb). Missed again at fast_cold in
+       the CI run of d758719: 0.530 / 0.316 / 1.001 mV, after C1's own preset switch (10u
+       NMOS, 40u PMOS, against the gate's 1u/4u) and the 10 fF fixed capacitance came in;
+       the source is not found yet (design note "Loop: the release kick at fast_cold reached
+       1.001 mV").
    * - H3
      - The loop and model benches run several processes on one of signoff's cores, and the CI
        run needs 343 CPU minutes, more than 45 minutes on 8 cores can hold.
