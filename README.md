@@ -141,26 +141,20 @@ transistor ring sat only 1154 ppm from N·fref with a small phase error and lock
 
 ### Run time and memory
 
-The CI run of 7b27b7c took 57.5 minutes on 8 cores (`make test` 3448 s: the spec stage 2456 s,
-the faults stage 988 s), against the 45 minutes asked (the specification aims at 30). The three
-whole transistor runs of `make corners` ran beside its spec stage, three more processes on the
-8 cores. The benches' times in that run are given below in minutes.
+The CI run of d758719 took 76.5 minutes on 8 cores (`make test` 4587 s: the spec stage 2822 s,
+the faults stage 1761 s), against the 45 minutes asked (the specification aims at 30). The
+benches' times in that run are given below in minutes.
 
 | Bench | typ | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| loop (whole bench, `run_min`) | 29.0 | 29.5 | 33.4 | 30 |
-| model (`run_min`) | 12.25 | 11.07 | 11.06 | 10 |
-| model, faults stage | 5.3 | 5.6 | 7.0 | 10 |
-| tuning | 15.2 | 20.3 | 21.6 | |
-| divider | 7.6 | 7.0 | 13.6 | |
-| ring | 3.6 | 4.4 | 5.3 | |
+| loop (whole bench, `run_min`) | 33.0 | 34.1 | 39.9 | 30 |
+| model (`run_min`) | 14.9 | 14.2 | 12.3 | 10 |
+| tuning (32 half-step codes) | 22.3 | 25.4 | 28.3 | |
 
-fast_cold's loop bench exceeded 30 minutes in this run. Its long runs started 9.4 minutes in,
-against 6.3 at typ, because signoff starts the loop benches after the ring, tuning, divider and
-pfd runs that the earlier rows need. Run on its own beside `make corners` it took 21.1 minutes
-(commit 947eedb). The benches' minutes summed 230 in the spec stage and 44 in the faults stage,
-against 200. The loop bench's ngspice runs peaked at 210 MB each (`loop_peak_mb`). The model
-bench's time and the CI time stand open in `signoff/pending` (`model_bench_time`, `ci_time`).
+The tuning bench doubled its codes with the half-LSB bit, and the faults stage reran it at
+every corner for the bank fault. The loop bench's ngspice runs peaked at 210 MB each
+(`loop_peak_mb`). The model bench's time and the CI time stand open in `signoff/pending`
+(`model_bench_time`, `ci_time`).
 
 ### Settling
 
