@@ -84,7 +84,9 @@ varactor slices load each node with a loss that the one-pole rule (√3·f3dB) t
 9 to 10 % error (design note "Ring: the one-pole prediction falls short with the sliced
 varactor").
 
-The fast_cold release_kick of 1.001 mV misses its limit by 0.001 mV. In that run vctrl fell
+That run's verdict was SIGNOFF FAIL, on release_kick at fast_cold alone; every other failure
+stands in `signoff/pending`, and the four faults were caught. The fast_cold release_kick of
+1.001 mV misses its limit by 0.001 mV. In that run vctrl fell
 about 0.8 mV within 1 ns of the release, before the first reference edge, and the sampler's
 first pulses then held it about 0.5 mV below its value at the release. At typ the release
 itself moved vctrl by less than 0.05 mV. Its cause is not found yet (design note "Loop: the
