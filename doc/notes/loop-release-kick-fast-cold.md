@@ -9,14 +9,17 @@ first pulses then held it about 0.5 mV below its value at the release. Over each
 cycle it moved within about 1 mV. At typ the release itself moved vctrl by less than 0.05 mV, and
 the 0.53 mV there is the first cycle's ripple.
 
-**Cause**: not found. Between the two runs the loop filter gained C1's own preset switch (10u
-NMOS, 40u PMOS half), the ring's fixed capacitance went from 16 to 10 fF (so fast_cold's N = 32
-moved from band 7 to band 8 and a lower vctrl), and the bank's bits were trimmed. The preset
-bench alone read the same kick with the old and new filter at fast_cold (−0.825 and −0.828 mV),
-so the filter is not yet ruled in or out. A loop run at fast_cold with the earlier filter
-(`signoff sim signoff/tusring.toml loop --corner fast_cold`, 2026-12-25, on a copy with
-spice/loop_filter.sp of 5945cd2) was started to separate the two.
+**Cause** (one run each way, not yet a fix): between the two CI runs the loop filter gained
+C1's own preset switch (10u NMOS, 40u PMOS half, against the preset gate's 1u/4u), the ring's
+fixed capacitance went from 16 to 10 fF (so fast_cold's N = 32 moved from band 7 to band 8 and
+a lower vctrl), and the bank's bits were trimmed. The same loop bench at fast_cold on a copy
+with spice/loop_filter.sp of 5945cd2 (`signoff sim signoff/tusring.toml loop --corner
+fast_cold`, 2026-12-25, /tmp/exp) read a kick of 0.812 mV: vctrl dipped 0.65 mV at 0.75 ns
+and came back to within 0.1 mV by 1 ns, where with C1's switch it stayed about 0.5 mV low. So
+most of the rise is C1's switch releasing its channel charge, which C1 and R1 hand on to vctrl.
+The preset bench alone had read the same kick with either filter (−0.825 and −0.828 mV),
+because it does not hold vctrl through the release as the loop does.
 
-**Fix**: none yet. The row stands unmet in the CI run, not in `signoff/pending`, and must be
-mended first: a run with one edge at a time (the preset gate, C1's switch, the enables) at
-fast_cold.
+**Fix**: none yet. The row stands unmet in the CI run of d758719, not in `signoff/pending`, and
+must be mended first: C1's switch with half-size dummies clocked the other way, or a smaller
+switch with the preset still settling C1 within its 1 µs, then the loop at every corner.
