@@ -17,8 +17,8 @@ with spice/loop_filter.sp of 5945cd2 (`signoff sim signoff/tusring.toml loop --c
 fast_cold`, 2026-12-25, /tmp/exp) read a kick of 0.812 mV: vctrl dipped 0.65 mV at 0.75 ns
 and came back to within 0.1 mV by 1 ns, where with C1's switch it stayed about 0.5 mV low. So
 most of the rise is C1's switch releasing its channel charge, which C1 and R1 hand on to vctrl.
-The preset bench alone had read the same kick with either filter (−0.825 and −0.828 mV),
-because it does not hold vctrl through the release as the loop does.
+The preset bench alone had read the same kick with either filter (−0.825 and −0.828 mV); why
+it did not separate them is not known yet.
 
 **Fix**: none yet. The row stands unmet in the CI run of d758719, not in `signoff/pending`, and
 must be mended first: C1's switch with half-size dummies clocked the other way, or a smaller
