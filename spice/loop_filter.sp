@@ -2,8 +2,8 @@
 * loop_filter.sp: passive loop filter and its preset source
 * ============================================================================================
 * R1 (rppd) in series with C1 (cap_cmim) to vss sets the zero; C2 (cap_cmim) from vctrl to vss
-* the higher pole (C2 = C1/20). Preset (1.8 V high) closes sg13_hv switches from pm to vctrl and
-* to C1's node n1. pm is a replica of the ring's varactor: the slices step where vctrl is one
+* the higher pole (C2 = C1/20). Preset (1.8 V high) closes an sg13_hv switch from pm to C1's
+* node n1; vctrl follows through R1 (R1 C2 ~11 ns). pm is a replica of the ring's varactor: the slices step where vctrl is one
 * slice threshold below their ladder taps (spice/ring_stage.sp), and the taps are a copy of the
 * ring's bias current through rppd, so both move with corner. A copy of the stage's ladder (its
 * mirror from the ring's ib node) and an NMOS follower of the slices' kind (body at vss, as
@@ -47,10 +47,8 @@ XRFM fs pm vss rppd w=12u l=36.5u b=0 ; ~0.8 kohm: with the follower's ~0.9 kohm
 XRPA vdd pm vss rppd w=4u l=308u b=0 ; ~20 kohm top of the divider: 0.247 vdd open-circuit, 5 kohm Thevenin with XRPB
 XRPB pm pf vss rppd w=4u l=101u b=0 ; ~6.6 kohm bottom, to the foot switch: the divider draws only in preset. pm 0.480 / 0.554 / 0.439 V at typ / slow_hot / fast_cold (preset bench), within 2 mV of the first sizes
 XSPF pf preset vss vss sg13_hv_nmos w=12u l=0.45u ; foot switch: follower's sink and the divider off when preset is low (~110 uA through it)
-* The preset gate is small because its channel charge lands on C2 when preset falls: at 8u/16u
-* it dropped vctrl by 5 mV at the release (design note "Loop: the release kicks vctrl").
-XSPV vctrl preset pm vss sg13_hv_nmos w=1u l=0.45u ; preset transmission gate, NMOS half: 1u leaves about 1 fC, 0.5 mV on C2
-XSPP vctrl presb pm vdd sg13_hv_pmos w=4u l=0.45u ; PMOS half: pulls vctrl down from the top of its range; 4u, so its overlap charge as presb rises offsets the NMOS half's channel charge
+* No switch on vctrl: its channel charge landed on C2 and, while the release edge fell, it pulled
+* vctrl toward pm (design note "Loop: the release kick at fast_cold reached 1.001 mV").
 XSPC n1 preset pm vss sg13_hv_nmos w=10u l=0.45u ; C1's own switch: ~0.4 kohm, small against pm's source (5u: 850 ns to settle at slow_hot, 10u: 700 ns)
 XSPD n1 presb pm vdd sg13_hv_pmos w=40u l=0.45u ; its PMOS half takes back XSPC's channel charge at the release (without it C1 moved -0.28 / -0.40 mV, with it +0.01 / -0.05 mV at typ / fast_cold)
 XIPP presb preset vdd vdd sg13_hv_pmos w=1u l=0.45u ; preset inverse
