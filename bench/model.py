@@ -133,7 +133,7 @@ def fit_params(ring, smp, pul, cp, dz, dv, n):
              dzup="%.6g" % (dz["up"] * 1e-12), dzdn="%.6g" % (dz["dn"] * 1e-12),
              dpath="%.6g" % dv["dpath"], dcd="%.6g" % dv["dcd"], r1="%.6g" % cp["r1"],
              c1="%.6g" % cp["c1"], c2="%.6g" % cp["c2"], vpre="%.6g" % cp["vpre"],
-             rpm="%.6g" % cp["rpm"], rsv="%.6g" % cp["rsv"], rsc="%.6g" % cp["rsc"],
+             rpm="%.6g" % cp["rpm"], rsc="%.6g" % cp["rsc"],
              tsu="%.6g" % cp["tsu"])
     return p
 
@@ -542,7 +542,6 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     out("lf_fit_pct", cp["lf_fit_pct"], "%.2f")
     out("preset_v", vpre)
     out("preset_kohm", cp["rpm"] / 1e3)
-    out("preset_switch_vctrl_kohm", cp["rsv"] / 1e3)
     out("preset_switch_c1_kohm", cp["rsc"] / 1e3)
     out("preset_start_ns", cp["tsu"] * 1e9, "%.1f")
     out("preset_fit_mv", cp["preset_fit_mv"], "%.2f")
@@ -551,7 +550,7 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     for q, v, u in (("icup", cp["icup"], "A"), ("icdn", cp["icdn"], "A"), ("eup", cp["eup"], "s"),
                     ("edn", cp["edn"], "s"), ("r1", cp["r1"], "ohm"), ("c1", cp["c1"], "F"),
                     ("c2", cp["c2"], "F"), ("vpre", vpre, "V"), ("rpm", cp["rpm"], "ohm"),
-                    ("rsv", cp["rsv"], "ohm"), ("rsc", cp["rsc"], "ohm"), ("tsu", cp["tsu"], "s"),
+                    ("rsc", cp["rsc"], "ohm"), ("tsu", cp["tsu"], "s"),
                     ("dz_up", dz["up"] * 1e-12, "s"), ("dz_dn", dz["dn"] * 1e-12, "s"),
                     ("div_delay", dv["dpath"], "s"), ("clkd_after_clks", dv["dcd"], "s"),
                     ("pulse_start", pul["ton"], "s"), ("pulse_width", pul["tpw"], "s"),

@@ -353,7 +353,7 @@ def pulser(vcm):
 
 
 def pump():
-    """dict: icup, icdn (A), eup, edn (s); r1, c1, c2 (ohm, F) with fit_pct; vpre (V), rpm, rsv,
+    """dict: icup, icdn (A), eup, edn (s); r1, c1, c2 (ohm, F) with fit_pct; vpre (V), rpm,
     rsc (ohm), tsu (s) with preset_fit_mv."""
     folder = corner()[0]
     w1, w2, tcyc = 0.3e-9, 1.0e-9, 10e-9
@@ -405,18 +405,17 @@ def pump():
     vpre = vs[k] + cs[k] * (vs[k + 1] - vs[k]) / (cs[k] - cs[k + 1])
     lo, hi = max(k - 1, 0), min(k + 2, len(vs) - 1)
 
-    # the two switches and pm's source, from the sweep's currents and pm about the level
+    # C1's switch and pm's source, from the sweep's current into n1 and pm about the level
     vd, x = read("model_pre_dc.dat", 3)
     if len(vd) != len(vs) or np.max(np.abs(vd - vs)) > 1e-6:
         fail("loop filter preset: model_pre_dc.dat does not hold the sweep's 25 points")
     sel = slice(lo, hi + 1)
-    iv, ic, pm = x[sel, 0], x[sel, 1], x[sel, 2]
-    rsv = np.polyfit(iv, vd[sel] - pm, 1)[0]
+    ic, pm = x[sel, 1], x[sel, 2]
     rsc = np.polyfit(ic, vd[sel] - pm, 1)[0]
-    rpm = np.polyfit(iv + ic, pm, 1)[0]
-    if min(rsv, rsc, rpm) <= 0:
-        fail("loop filter preset: rsv %.4g, rsc %.4g, rpm %.4g ohm, not all positive" % (rsv, rsc, rpm))
-    out.update(vpre=float(vpre), rpm=float(rpm), rsv=float(rsv), rsc=float(rsc))
+    rpm = np.polyfit(ic, pm, 1)[0]
+    if min(rsc, rpm) <= 0:
+        fail("loop filter preset: rsc %.4g, rpm %.4g ohm, not both positive" % (rsc, rpm))
+    out.update(vpre=float(vpre), rpm=float(rpm), rsc=float(rsc))
     out.update(preset_start(out))
     return out
 
@@ -429,13 +428,13 @@ def preset_path(p, t, tsu):
     """C1's node and vctrl (V) at times t (uniform steps from PRESET_TON) from 0 V, with the
     preset level rising to vpre with tsu: model/loop_filter.va's network, by backward Euler."""
     dt = t[1] - t[0]
-    g1, gv, gc, gm = 1 / p["r1"], 1 / p["rsv"], 1 / p["rsc"], 1 / p["rpm"]
-    gsum = gm + gv + gc
-    # states x = [vctrl, n1]; pm is eliminated: pm = (gm ps + gv vctrl + gc n1) / gsum
-    a = np.array([[-g1 - gv + gv * gv / gsum, g1 + gv * gc / gsum],
-                  [g1 + gc * gv / gsum, -g1 - gc + gc * gc / gsum]])
+    g1, gc, gm = 1 / p["r1"], 1 / p["rsc"], 1 / p["rpm"]
+    gsum = gm + gc
+    # states x = [vctrl, n1]; pm is eliminated: pm = (gm ps + gc n1) / gsum
+    a = np.array([[-g1, g1],
+                  [g1, -g1 - gc + gc * gc / gsum]])
     a /= np.array([[p["c2"]], [p["c1"]]])
-    b = np.array([gv * gm / gsum / p["c2"], gc * gm / gsum / p["c1"]])
+    b = np.array([0.0, gc * gm / gsum / p["c1"]])
     step = np.linalg.inv(np.eye(2) - dt * a)
     ps = p["vpre"] * (1 - np.exp(-(t - t[0]) / tsu))
     x = np.zeros(2)

@@ -8,7 +8,7 @@
 * loop_filter: X1 with preset low, driven by a 1 A AC current at vctrl (1 Gohm to vc holds its
 * DC level), so v(v1) is its impedance; X2 with preset high, its vctrl and C1's node n1 both
 * forced by one source swept from 0.3 to 1.5 V, each through a zero source of its own: the
-* preset's level (no current), and from the currents and the level at pm the two switches
+* preset's level (no current), and from n1's current and the level at pm C1's switch
 * and pm's source resistance there. The preset's replica takes the ring's bias node:
 * bias_cgm's ring output into three diodes as the ring's stages have (an npn13G2 and 980 ohm
 * of rppd each, spice/ring_stage.sp), as in the IP.

@@ -2,8 +2,8 @@
 // loop_filter.va: the tusring loop filter and its preset path
 // ==========================================================================================
 // R1 from vctrl to n1, C1 from n1 to ground, C2 from vctrl to ground. With preset high
-// (0/1 V from the logic's bridge), vctrl and n1 have a switch each (rsv, rsc) to pm, and pm is
-// the preset level ps behind rpm. ps is brought out as a port so that a run can set where it
+// (0/1 V from the logic's bridge), n1 has a switch (rsc) to pm, and pm is the preset level ps
+// behind rpm; vctrl follows n1 through R1. ps is brought out as a port so that a run can set where it
 // starts, as n1 is.
 // The preset level comes up with the bias and the replica ladder after power-up: ps follows
 // vpre with the time constant tsu while preset is high, and holds while it is low (the ladder
@@ -19,7 +19,6 @@ module loop_filter(vctrl, n1, preset, ps);
   parameter real c2   = 2e-12;
   parameter real vpre = 0.48;
   parameter real rpm  = 1.3e3;
-  parameter real rsv  = 5e3;
   parameter real rsc  = 0.4e3;
   parameter real tsu  = 50e-9;
 
@@ -38,9 +37,8 @@ module loop_filter(vctrl, n1, preset, ps);
     I(ps) <+ sw*1e-12*(V(ps) - vpre)/tsu;
     I(ps) <+ 1e-15*(V(ps) - vpre);
 
-    // pm behind its source, and the two switches
+    // pm behind its source, and C1's switch
     I(pm) <+ (V(pm) - V(ps))/rpm;
-    I(vctrl, pm) <+ sw*V(vctrl, pm)/rsv;
     I(n1, pm) <+ sw*V(n1, pm)/rsc;
   end
 endmodule

@@ -24,8 +24,8 @@
 *              icup (te + eup) (icdn (te + edn)): the pfd's pulse is as wide as the error te,
 *              and fll_cp stretches it by e; act is set by a passed pulse until act_clr
 *              (both sources fade out within 50 mV of their output range's ends, vclo and vchi)
-*   filter     R1 + 1/(s C1) in parallel with 1/(s C2); preset closes a switch from vctrl (rsv)
-*              and one from C1 (rsc) to pm, the preset level ps behind rpm; ps rises to vpre
+*   filter     R1 + 1/(s C1) in parallel with 1/(s C2); preset closes a switch from C1 (rsc) to
+*              pm, the preset level ps behind rpm, and vctrl follows; ps rises to vpre
 *              with tsu from the first preset (model/loop_filter.va)
 * Forcing (the monitor's test): at tfrz the ring's vctrl is held where it is and fs steps
 * from fscale to fscale ferr (the sampler path dead, the loop unable to correct it); at trel
@@ -59,7 +59,7 @@
 .param qv1 = 53f qv2 = 106f qv3 = 159f qv4 = 212f qv5 = 265f qv6 = 318f qv7 = 371f   ; C per V
 .param icup = 100u icdn = 100u eup = 0.3n edn = 0.3n dzup = 75p dzdn = 75p
 .param dpath = 400p dcd = 400p    ; divider path delay; clk_d after t_k
-.param r1 = 5.4k c1 = 40p c2 = 2p vpre = 0.48 rpm = 1.3k rsv = 5k rsc = 0.4k tsu = 50n
+.param r1 = 5.4k c1 = 40p c2 = 2p vpre = 0.48 rpm = 1.3k rsc = 0.4k tsu = 50n
 .param cold = 0                   ; 1: C1, vctrl and the preset level start at 0 V (power-up)
 .param vclo = 0.2 vchi = {vdd-0.2}  ; the pulser's and the pump's output range (their sources' compliance)
 .param vdd = 1.8
@@ -175,7 +175,7 @@ Broom room 0 V = v(roomu)*v(roomd)
 
 * ---- loop filter ----
 Nlf vctrl n1 prea pps lfm
-.model lfm loop_filter r1={r1} c1={c1} c2={c2} vpre={vpre} rpm={rpm} rsv={rsv} rsc={rsc} tsu={tsu}
+.model lfm loop_filter r1={r1} c1={c1} c2={c2} vpre={vpre} rpm={rpm} rsc={rsc} tsu={tsu}
 .ic v(vctrl)={(1-cold)*vpre} v(n1)={(1-cold)*vpre} v(pps)={(1-cold)*vpre} v(vring)={(1-cold)*vpre}
 
 * ---- controls into the analog model (0/1 V) ----
