@@ -359,11 +359,11 @@ the CI run of commit acfdd39, unless a row names another run.
      - Minor
      - Decide after the pulse, or buffer the comparator off the hold capacitors.
      - sspd bench, ``cmp_kick_mv``.
-     - Open in the main line. 0.475 / 0.464 / 0.906 mV (sspd bench, 2026-12-23). On branch
-       h/pulser the comparator reads its own switched copy of the held sample (1u switches,
-       about 5 fF): ``cmp_kick_mv`` 0.000 at every corner with 0 wrong signs of 25 (sspd
-       bench on that branch, 2026-12-24), not merged with the pulser it came with (G6).
-       Pending ``review1_F8_cmp_kick``.
+     - Met. The comparator reads its own switched copy of the held sample (1u switches onto
+       about 5 fF) and evaluates after they open (design note "sspd: the comparator kicked
+       the hold nodes inside the pulse"). ``cmp_kick_mv`` 0.000 / 0.000 / 0.000 with 0 wrong
+       signs of 25 at every corner (sspd bench with the main line's pulser, 2026-12-25,
+       build/sspd_CORNER), where the first cut read 0.475 / 0.464 / 0.906 mV.
    * - F9
      - bias_cgm's Q3 runs at a VCE of 1.624 V at fast_cold, over the npn13G2 model's 1.6 V.
      - Serious

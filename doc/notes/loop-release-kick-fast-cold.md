@@ -9,17 +9,28 @@ first pulses then held it about 0.5 mV below its value at the release. Over each
 cycle it moved within about 1 mV. At typ the release itself moved vctrl by less than 0.05 mV, and
 the 0.53 mV there is the first cycle's ripple.
 
-**Cause** (one run each way, not yet a fix): between the two CI runs the loop filter gained
-C1's own preset switch (10u NMOS, 40u PMOS half, against the preset gate's 1u/4u), the ring's
-fixed capacitance went from 16 to 10 fF (so fast_cold's N = 32 moved from band 7 to band 8 and
-a lower vctrl), and the bank's bits were trimmed. The same loop bench at fast_cold on a copy
-with spice/loop_filter.sp of 5945cd2 (`signoff sim signoff/tusring.toml loop --corner
-fast_cold`, 2026-12-25, /tmp/exp) read a kick of 0.812 mV: vctrl dipped 0.65 mV at 0.75 ns
-and came back to within 0.1 mV by 1 ns, where with C1's switch it stayed about 0.5 mV low. So
-most of the rise is C1's switch releasing its channel charge, which C1 and R1 hand on to vctrl.
-The preset bench alone had read the same kick with either filter (−0.825 and −0.828 mV); why
-it did not separate them is not known yet.
+**Cause.** The vctrl preset switch (1u NMOS, 4u PMOS from pm to vctrl). In the loop bench the
+hold keeps vctrl and C1's node at the lock point while preset is high, and lets go as the
+shifted preset (presh) passes 0.9 vdd. At fast_cold the lock point (0.4876 V) stands 49 mV
+above the preset level pm (0.439 V). presh then takes about 0.5 ns to fall from 0.9 vdd to
+where the NMOS halves turn off, and through that time the vctrl switch pulled C2 toward pm and
+dumped its channel charge there. A short deck of bias_cgm, the preset's lvl_up and the loop
+filter with the bench's hold (80 ns at 5 ps steps, /tmp/kick, 2026-12-25) read this 5 ns
+excursion of vctrl at the release.
 
-**Fix**: none yet. The row stands unmet in the CI run of d758719, not in `signoff/pending`, and
-must be mended first: C1's switch with half-size dummies clocked the other way, or a smaller
-switch with the preset still settling C1 within its 1 µs, then the loop at every corner.
+| Filter                                  | typ      | slow_hot | fast_cold |
+|-----------------------------------------|----------|----------|-----------|
+| as in the CI run of d758719             | 0.394 mV | 0.311 mV | 0.855 mV  |
+| local preset buffers, both switches     | 0.986 mV | 0.688 mV | 0.562 mV  |
+| no vctrl switch (C1's switch only)      | 0.020 mV | 0.061 mV | 0.175 mV  |
+
+Faster edges from buffers inside the filter made it worse, because the buffers delay the
+switches' turn-off after presh, which releases the hold. The preset bench had read the same
+excursion with either filter (-0.825 and -0.828 mV at fast_cold) because both held the vctrl
+switch.
+
+**Fix.** The vctrl switch is removed. C1's own switch presets n1, and vctrl follows it through
+R1 (R1 C2 about 11 ns). The preset bench (2026-12-25, build/pre_CORNER) reads a release
+excursion of -0.017 / -0.011 / -0.031 mV (typ / slow_hot / fast_cold, was -0.591 / -0.425 /
+-0.828) and settles 526.5 / 729.3 / 417.6 ns after switch-on (margin 473.5 / 270.7 / 582.4 ns
+to the release).

@@ -36,3 +36,12 @@ The sspd bench with the fix (2026-12-24, build/sspd_C) gives these comparator fi
 
 The held amplitude rose by 6.3 % at typ, 4.6 % at slow_hot and 7.2 % at fast_cold against the
 first attempt, because the smaller copy loads the hold nodes less in track.
+
+With the main line's pulser the sspd bench (2026-12-25, build/sspd_CORNER) gives the same
+comparator figures.
+
+| Corner    | cmp_kick_mv | cmp_ok | cmp_errors | a_s_mv |
+|-----------|-------------|--------|------------|--------|
+| typ       | 0.000       | 1      | 0 of 25    | 112.39 |
+| slow_hot  | 0.000       | 1      | 0 of 25    | 86.13  |
+| fast_cold | 0.000       | 1      | 0 of 25    | 126.48 |
