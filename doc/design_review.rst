@@ -556,10 +556,12 @@ the CI run of commit acfdd39, unless a row names another run.
        while idle, and the bench's hold lets go with the IP's own shifted preset.
        ``release_kick_mv`` 0.457 / 0.289 / 0.554 mV, a row of the project's at most 1 mV
        (loop bench, 2026-12-24, commits bf4e209 and 947eedb). Missed again at fast_cold in
-       the CI run of d758719: 0.530 / 0.316 / 1.001 mV, after C1's own preset switch (10u
-       NMOS, 40u PMOS, against the gate's 1u/4u) and the 10 fF fixed capacitance came in;
-       the source is not found yet (design note "Loop: the release kick at fast_cold reached
-       1.001 mV").
+       the CI run of d758719: 0.530 / 0.316 / 1.001 mV. Its source was the vctrl preset
+       switch, which pulled C2 toward the preset level while the release edge fell after the
+       bench's hold let go (49 mV apart at fast_cold). The switch is removed, and vctrl
+       follows C1's node through R1 (design note "Loop: the release kick at fast_cold reached
+       1.001 mV"). ``release_kick_mv`` 0.448 / 0.177 / 0.813 mV, every other loop row met
+       (loop bench, 2026-12-25, build/lk2_CORNER, commit c3a3260's circuits).
    * - H3
      - The loop and model benches run several processes on one of signoff's cores, and the CI
        run needs 343 CPU minutes, more than 45 minutes on 8 cores can hold.

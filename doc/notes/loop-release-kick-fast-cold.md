@@ -34,3 +34,16 @@ R1 (R1 C2 about 11 ns). The preset bench (2026-12-25, build/pre_CORNER) reads a 
 excursion of -0.017 / -0.011 / -0.031 mV (typ / slow_hot / fast_cold, was -0.591 / -0.425 /
 -0.828) and settles 526.5 / 729.3 / 417.6 ns after switch-on (margin 473.5 / 270.7 / 582.4 ns
 to the release).
+
+The loop bench on the fixed filter (2026-12-25, build/lk2_CORNER, commit c3a3260's circuits)
+met every loop row at every corner, as this table shows.
+
+| Corner    | release_kick_mv | tr_lock_us | dz_margin_ps | agreement_pct | power_mw |
+|-----------|-----------------|------------|--------------|---------------|----------|
+| typ       | 0.448           | 0.8938     | 67.15        | 7.87          | 18.104   |
+| slow_hot  | 0.177           | 0.9432     | 40.62        | 11.76         | 15.125   |
+| fast_cold | 0.813           | 0.6872     | 54.97        | 12.70         | 21.291   |
+
+At fast_cold the release itself now moves vctrl by less than 0.02 mV over the first nanosecond.
+The 0.813 mV is the first pulse after the first reference edge, which lands on C2 and then
+spreads to C1 through R1, as it does in every later cycle in lock.
