@@ -16,7 +16,7 @@
 .param tstep = {1/(ratio*fref)/25}
 .param tstp  = 1                    ; reference switches to its delayed copy (s)
 .param dtref = 0                    ; reference phase step (s)
-.param hold  = 0                    ; 1: vctrl and C1's node held at vhold until the preset gate opens
+.param hold  = 0                    ; 1: vctrl and C1's node held at vhold until the preset switch opens
 .param vhold = 0.8
 
 * 25 points a ring cycle (12.5 ps at 3.2 GHz). The free ring reads 0.4 % slow against 50
@@ -55,12 +55,12 @@ Vac aclr 0 0
 xdut vdd dvdd 0 ref ckoutp ckoutn bd3 bd2 bd1 bd0 bdh ns1 ns0 gmc2 gmc1 gmc0
 + enr ens enf pre aclr divclk clkl cmp act tusring
 
-* ---- hold of vctrl and C1's node, open from the preset gate's release ------------------
+* ---- hold of vctrl and C1's node, open from the preset switch's release ----------------
 * The hold lets go as the IP's own shifted preset (presh) starts to fall, not at tpre. While
-* preset is high the preset gate pulls vctrl toward its preset level, 26 mV above vhold at typ
-* and 87 mV below it at slow_hot, and lvl_up opens the gate about 1.1 ns after tpre (typ): a
-* hold that opened at tpre let vctrl run toward that level in between. Opening at 0.9 vdd on
-* presh leaves the gate's own charge on C2 and the enables' edges as they are.
+* preset is high C1's switch pulls n1 toward its preset level, 26 mV above vhold at typ and
+* 87 mV below it at slow_hot, and lvl_up opens the switch about 1.1 ns after tpre (typ): a
+* hold that opened at tpre let n1 and vctrl run toward that level in between. Opening at
+* 0.9 vdd on presh leaves the switch's own charge and the enables' edges as they are.
 Bhc holdc 0 V = {hold} * v(xdut.presh)
 Vhold vhold 0 {vhold}
 .model swhold sw vt={0.9*vdd} vh=0.01 ron=10 roff=1e12
