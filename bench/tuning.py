@@ -19,7 +19,10 @@ CODES = 32          # band code in half steps: 2 * b<3:0> + bh, a higher code is
 VCTRL = tuple(round(0.3 + 0.05 * i, 2) for i in range(15))       # even codes: 0.3 .. 1.0 V
 VCTRL_ODD = VCTRL[:12]                                           # odd codes: 0.3 .. 0.85 V
 GRID_TOP = {"typ": 0.8, "slow_hot": 1.0, "fast_cold": 0.75}      # every code's grid stops here
+GRID_FIRST = {"typ": 0.7, "slow_hot": 0.9, "fast_cold": 0.65}    # first pass: each code to here
+SPAN_MARGIN = 2     # slopes a code's grid must hold above its linear span, or it runs to GRID_TOP
 corner_top = 1.0    # the corner's GRID_TOP, set by main()
+code_top = {}       # a code's own top where the first pass sufficed, set by main()
 LINEAR_TOL = 0.15   # a linear span holds every 0.05 V slope within +-15 % of their mean
 DV_GRID = 0.05
 
@@ -117,12 +120,24 @@ def code_bits(code):
     return tuple(((code >> 1) >> k) & 1 for k in range(4)) + (code & 1,)
 
 
-def grid(code):
+def grid(code, top=None):
     """The vctrl grid of a code: every 0.05 V from 0.3 to 1.0 V for an even code, to 0.85 V for
-    an odd one, and to the corner's GRID_TOP for both. The linear spans end 0.2 V or more below
-    that top (at 0.6 V at typ and 0.55 V at fast_cold), and linear_span() fails when a span
-    reaches the top of its grid."""
-    return tuple(v for v in (VCTRL if code % 2 == 0 else VCTRL_ODD) if v <= corner_top + 1e-9)
+    an odd one, and to top, the code's own top (code_top) or else the corner's GRID_TOP, for
+    both. linear_span() fails when a span reaches the top of its grid."""
+    if top is None:
+        top = code_top.get(code, corner_top)
+    return tuple(v for v in (VCTRL if code % 2 == 0 else VCTRL_ODD) if v <= top + 1e-9)
+
+
+def short_enough(f, c):
+    """True when code c's linear span on its grid ends SPAN_MARGIN slopes or more below the
+    grid's top, so that the points above it change neither end of the span."""
+    g = grid(c)
+    try:
+        span = linear_span(f, c)
+    except ValueError:
+        return False
+    return g.index(span[1]) + SPAN_MARGIN <= len(g) - 1
 
 
 def ring_lines(vdd_bits, code):
@@ -575,7 +590,8 @@ def main():
     fmax_ghz (code 0 at the top of its own), overlap_pct (least_overlap of adjacent codes) with
     overlap_min_pair, overlap_coarse_pct (codes 2k and 2k + 2) with overlap_coarse_min_pair,
     step_of_span (the largest code step as a share of a linear span) with step_of_span_pair,
-    vctrl_preset_v and span_steps_min. Then for each N that a code holds in its linear span:
+    vctrl_preset_v, span_steps_min, the grid's levels over all codes (grid_levels) and the
+    codes run up to GRID_TOP (grid_codes_full). Then for each N that a code holds in its linear span:
     band_nN (a code in half steps), f_nN_preset_ghz, vctrl_lock_nN_v, kvco_nN_preset_mhz_per_v
     and kvco_nN_lock_mhz_per_v (+-20 mV about each), push_mhz_per_v_nN (vdd +-20 mV at the lock
     point, the ring and bias_cgm on that vdd), and over the code's lock window
@@ -594,11 +610,28 @@ def main():
         fail("no grid top for corner %r" % corner)
     corner_top = GRID_TOP[corner]
 
-    # preset level, then every code on its grid with the preset in its place
+    # preset level, then every code on its grid with the preset in its place: first up to
+    # GRID_FIRST, and again up to GRID_TOP for a code whose linear span ends too near that.
+    # The staircase rises, so a level reads the same whatever follows it.
     vpre = round(preset_vctrl(BENCH, out), 6)
+    code_top.clear()
+    first = min(GRID_FIRST[corner], corner_top)
+    for c in range(CODES):
+        code_top[c] = first
     res = sweep(list(range(CODES)), lambda c: tuple(sorted(set(grid(c)) | {vpre})), vdd, out,
                 "tune")
     f = {k: v[0] for k, v in res.items()}
+    longer = [c for c in range(CODES) if not short_enough(f, c)]
+    for c in longer:
+        del code_top[c]
+    if longer:
+        print("%s bench: codes %s run again up to %.2f V (linear span within %d slopes of %.2f V)"
+              % (BENCH, " ".join(map(str, longer)), corner_top, SPAN_MARGIN, first),
+              file=sys.stderr)
+        more = sweep(longer, lambda c: tuple(sorted(set(grid(c)) | {vpre})), vdd, out, "full")
+        res = {k: v for k, v in res.items() if k[0] not in longer}
+        res.update(more)
+        f = {k: v[0] for k, v in res.items()}
 
     # rows first
     try:
@@ -623,6 +656,8 @@ def main():
     print("span_steps_min = %.3f" % steps_min)
     print("fmin_vctrl_v = %.2f" % lin[CODES - 1][0])
     print("fmax_vctrl_v = %.2f" % lin[0][1])
+    print("grid_levels = %d" % sum(len(set(grid(c)) | {vpre}) for c in range(CODES)))
+    print("grid_codes_full = %d" % len(longer))
     sys.stdout.flush()
 
     with open(os.path.join(out, "tuning_codes.csv"), "w") as fh:

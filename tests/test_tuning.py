@@ -61,6 +61,25 @@ def test_code_bits():
         tuning.corner_top = saved
 
 
+def test_first_pass_top():
+    # linear to 0.7 V, flat above: a grid to 0.8 V holds two slopes above the span and
+    # suffices, one to 0.75 V holds one and sends the code up to the corner's top
+    f = linear_curves()
+    saved = tuning.corner_top
+    try:
+        tuning.corner_top = 1.0
+        for top, enough in ((0.8, True), (0.75, False), (0.7, False)):
+            tuning.code_top[4] = top
+            assert tuning.grid(4)[-1] == top, "code 4's own top %.2f V" % top
+            assert tuning.grid(5)[-1] == tuning.VCTRL_ODD[-1], "code 5 keeps the corner's top"
+            assert tuning.short_enough(f, 4) == enough, "code 4 to %.2f V" % top
+        assert tuning.grid(4, 1.0)[-1] == 1.0, "an explicit top"
+    finally:
+        tuning.code_top.clear()
+        tuning.corner_top = saved
+    assert tuning.short_enough(f, 4), "code 4 on its whole grid"
+
+
 # ---------------------------------------------------------------- linear span
 
 def test_linear_span_known():
