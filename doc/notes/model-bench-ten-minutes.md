@@ -26,16 +26,23 @@ monitor run differs from N = 32's lock run by its start (not cold), so neither c
 another run. The runs' lengths are the rows' windows and the logic's own counts.
 
 **Measured, not kept**: the text that each model run writes (wrdata, 23 vectors at 12 digits,
-86 MB for a search). A copy of the search run N = 24, factor 0, at typ (2026-12-25) took 19.65 s
-as the bench writes it, 19.38 s with the five vectors that nothing reads left out, and 17.75 s
-with no output at all. Leaving the five out would save about 5 s a corner, too little to
-keep.
+86 MB for a search). Copies of the search run N = 24, factor 0, at typ (its deck in build/mod3_typ), run one after another
+on 2026-12-25 (load 7 to 8 of 8 cores), took the times in seconds given in the following
+table.
+
+| Output | First round | Second round | Third round |
+|---|---|---|---|
+| the bench's text | 19.65 | 14.39 | 13.96 |
+| text without the five vectors that nothing reads | 19.38 | | |
+| a raw binary file of the same vectors | 14.97 | 13.29 | 14.55 |
+| none | 17.75 | 13.52 | 13.11 |
+
+The output costs about 1 s of a search, within the machine's scatter from one run to the
+next, so neither change was kept.
 
 **Open**: the largest single job is the noise measurement (bench/noise_ring.py). Its two
 frequency runs, the ring at the noise point with ib stepped (41 s at typ) and with the
 ladders' current stepped (32 s), are two runs of one deck at one point; whether one run with
-both steps reads the same was not tried. A raw binary file in place of the text, which might save most of the 1.9 s a run that the
-text takes (about 50 s a corner over the 29 model runs), was not tried either. A search
-spends 3.5 of its 19.6 s in the kernel,
+both steps reads the same was not tried. A search spends about 3 s of its 14 to 20 s in the kernel,
 the hand-off between ngspice and the logic's simulator through d_cosim (design note "Model
 bench: 15 to 18 CPU minutes a corner").
