@@ -41,3 +41,26 @@ between the runs (load 3 to 8 of 8 cores from other work). Run side by side on t
 load, code 5's staircase at typ took 20.3 and 18.8 s before (6814 time points) and 17.4 and
 16.6 s after (5800), 13 % less. The grid holds about four fifths of the bench's time, and the
 lock point search and the K_vco and pushing runs the rest, which this change leaves alone.
+
+At slow_hot the first pass to 0.9 V (build/tun1_slow_hot, 2026-12-25) ran 432 levels with no
+code run again and took 16.09 minutes. Its spans ran from 0.35 V to 0.70 V, 0.75 V for codes
+0 and 1, and fmin_ghz 1.5141, fmax_ghz 3.3522, overlap_pct 64.13 and step_of_span 0.309 read
+as in the CI run of d758719. GRID_FIRST at slow_hot is 0.85 V, two slopes above the highest
+span, and on that run's points every span, overlap, step and window reads the same with it.
+
+## The bank fault
+
+The bank fault (tb/faults/bank_msb_weight.patch) was planted in a copy of the project with
+this bench, and `signoff sim signoff/tusring.toml tuning --corner C` ran on it to the end
+(2026-12-25, /tmp/bankfault). The following table gives its rows.
+
+| Corner | overlap_pct (pair) | span_steps_min | grid levels (codes run again) | run_min | band_overlap |
+|---|---|---|---|---|---|
+| typ | -166.25 (15) | 0.479 | 320 (0) | 10.98 | missed |
+| fast_cold | -215.40 (15) | 0.401 | 288 (0) | 13.48 | missed |
+
+The fault's row is read on the tuning bench, which measures every code's linear span, so the
+fault still runs this bench at every corner. No shorter bench measures that figure. A split
+that moves the lock points, K_vco and pushing into a second bench would need that bench to
+run the grid again for the codes about each target, about half the codes, so the spec stage
+would take more CPU time than the faults stage saves.
