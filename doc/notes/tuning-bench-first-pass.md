@@ -11,7 +11,7 @@ fast_cold), but every linear span ended at 0.6 V at typ and at 0.5 or 0.55 V at 
 The levels above the second slope past a span's top read no row: the linear-part rule needs
 the slopes of the span and one slope above it that leaves the family.
 
-**Fix**: each code's staircase first runs up to GRID_FIRST (0.7 V at typ, 0.9 V at slow_hot,
+**Fix**: each code's staircase first runs up to GRID_FIRST (0.7 V at typ, 0.85 V at slow_hot,
 0.65 V at fast_cold) with the preset in its place as before. A code whose linear span then
 ends less than two slopes (0.1 V) below that top is run again up to GRID_TOP and judged on
 that grid alone. The staircase rises, so a level reads the same whatever levels follow it,
@@ -37,8 +37,8 @@ amplitude over the runs, which lay on the flat top at 0.8 V (typ) and 0.7 V (fas
 | amp_min_v | 0.2509 | 0.2513 | 0.2463 | 0.2466 |
 
 The wall and CPU times moved by less than the levels because the machine's speed moved
-between the runs (load 3 to 8 of 8 cores from other work). Run side by side on the same
-load, code 5's staircase at typ took 20.3 and 18.8 s before (6814 time points) and 17.4 and
+between the runs (load 3 to 8 of 8 cores from other work). Run one after another on the
+same load, code 5's staircase at typ took 20.3 and 18.8 s before (6814 time points) and 17.4 and
 16.6 s after (5800), 13 % less. The grid holds about four fifths of the bench's time, and the
 lock point search and the K_vco and pushing runs the rest, which this change leaves alone.
 
@@ -46,7 +46,8 @@ At slow_hot the first pass to 0.9 V (build/tun1_slow_hot, 2026-12-25) ran 432 le
 code run again and took 16.09 minutes. Its spans ran from 0.35 V to 0.70 V, 0.75 V for codes
 0 and 1, and fmin_ghz 1.5141, fmax_ghz 3.3522, overlap_pct 64.13 and step_of_span 0.309 read
 as in the CI run of d758719. GRID_FIRST at slow_hot is 0.85 V, two slopes above the highest
-span, and on that run's points every span, overlap, step and window reads the same with it.
+span. With it (build/tun2_slow_hot, 2026-12-25) the bench ran 416 levels in 14.39 minutes
+and printed the same figures as build/tun1_slow_hot, except amp_min_v (0.2311, then 0.2312).
 
 ## The bank fault
 
@@ -57,7 +58,11 @@ this bench, and `signoff sim signoff/tusring.toml tuning --corner C` ran on it t
 | Corner | overlap_pct (pair) | span_steps_min | grid levels (codes run again) | run_min | band_overlap |
 |---|---|---|---|---|---|
 | typ | -166.25 (15) | 0.479 | 320 (0) | 10.98 | missed |
+| slow_hot | -169.55 (15) | 0.478 | 416 (0) | 13.03 | missed |
 | fast_cold | -215.40 (15) | 0.401 | 288 (0) | 13.48 | missed |
+
+At slow_hot the faulty ring also missed range_high (3.1968 GHz), and no code held 3.2 GHz in
+its linear span, so N = 32's figures were left out with that reason.
 
 The fault's row is read on the tuning bench, which measures every code's linear span, so the
 fault still runs this bench at every corner. No shorter bench measures that figure. A split
