@@ -591,11 +591,11 @@ def main():
     overlap_min_pair, overlap_coarse_pct (codes 2k and 2k + 2) with overlap_coarse_min_pair,
     step_of_span (the largest code step as a share of a linear span) with step_of_span_pair,
     vctrl_preset_v, span_steps_min, the grid's levels over all codes (grid_levels) and the
-    codes run up to GRID_TOP (grid_codes_full). Then for each N that a code holds in its linear span:
-    band_nN (a code in half steps), f_nN_preset_ghz, vctrl_lock_nN_v, kvco_nN_preset_mhz_per_v
-    and kvco_nN_lock_mhz_per_v (+-20 mV about each), push_mhz_per_v_nN (vdd +-20 mV at the lock
-    point, the ring and bias_cgm on that vdd), and over the code's lock window
-    kvco_spread_pct_nN, kvco_nN_win_mean_mhz_per_v, kvco_win_slopes_nN, vctrl_win_nN_lo_v and
+    codes run up to GRID_TOP (grid_codes_full). Then for each N that a code holds in its
+    linear span: band_nN (a code in half steps), f_nN_preset_ghz, vctrl_lock_nN_v,
+    kvco_nN_preset_mhz_per_v and kvco_nN_lock_mhz_per_v (+-20 mV about each), push_mhz_per_v_nN
+    (vdd +-20 mV at the lock point, the ring and bias_cgm on that vdd), and over the code's lock
+    window kvco_spread_pct_nN, kvco_nN_win_mean_mhz_per_v, kvco_win_slopes_nN, vctrl_win_nN_lo_v and
     vctrl_win_nN_hi_v; last amp_min_v, cpu_min (ngspice's) and run_min (wall). A target
     that no code holds, or a lock window that runs past its code's grid, leaves out those
     figures with the reason on stderr. Writes tuning.csv, tuning_codes.csv and
