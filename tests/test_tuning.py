@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------------------------
 # test_tuning.py: linear spans, code step, overlap and K_vco on synthetic curves
 # ----------------------------------------------------------------------------------------------
+import contextlib
+import io
 import math
 import os
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
 import tuning  # noqa: E402
@@ -78,6 +81,42 @@ def test_first_pass_top():
         tuning.code_top.clear()
         tuning.corner_top = saved
     assert tuning.short_enough(f, 4), "code 4 on its whole grid"
+
+
+def test_first_pass_runs_again():
+    # main() with the simulations replaced: code 5 is linear up to 0.7 V at typ, the first
+    # pass's top, so it alone runs again up to GRID_TOP (0.8 V)
+    def curve(c, v):
+        top = 0.7 if c == 5 else 0.6
+        return 4.0e9 - c * 0.05e9 + 1.5e9 * (min(v, top) - 0.5) + 0.02e9 * max(v - top, 0)
+
+    calls = []
+
+    def sweep(codes, levels, vdd, out, tag, tail=()):
+        calls.append((tag, list(codes), max(levels(c)[-1] for c in codes)))
+        return {(c, v): (curve(c, v), 0.25) for c in codes for v in levels(c)}
+
+    def simulate(runs, vdd, out, tag):
+        return {r: (curve(r[0], r[1]), 0.25) for r in runs}
+
+    saved = (tuning.sweep, tuning.simulate, tuning.preset_vctrl, tuning.corner_top, dict(os.environ))
+    text = io.StringIO()
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ.update(SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8", SIGNOFF_CORNER="typ")
+            tuning.sweep, tuning.simulate = sweep, simulate
+            tuning.preset_vctrl = lambda bench, out: 0.4798
+            with contextlib.redirect_stdout(text), contextlib.redirect_stderr(io.StringIO()):
+                tuning.main()
+    finally:
+        tuning.sweep, tuning.simulate, tuning.preset_vctrl, tuning.corner_top = saved[:4]
+        os.environ.clear()
+        os.environ.update(saved[4])
+        tuning.code_top.clear()
+    assert calls[0] == ("tune", list(range(tuning.CODES)), 0.7), "first pass: %r" % (calls[0],)
+    assert calls[1] == ("full", [5], 0.8), "code 5 again up to 0.8 V: %r" % (calls[1],)
+    assert "grid_levels = 322" in text.getvalue(), "levels: 32 x 10 and two more for code 5"
+    assert "grid_codes_full = 1" in text.getvalue()
 
 
 # ---------------------------------------------------------------- linear span
