@@ -49,9 +49,10 @@ as in the CI run of d758719. GRID_FIRST at slow_hot is 0.85 V, two slopes above 
 span. With it (build/tun2_slow_hot, 2026-12-25) the bench ran 416 levels in 14.39 minutes
 and printed the same figures as build/tun1_slow_hot, except amp_min_v (0.2311, then 0.2312).
 
-No run at any corner sent a code up to GRID_TOP again. That path was run only on synthetic
-curves with the simulations replaced (code 5 linear up to 0.7 V at typ): code 5 alone ran
-again up to 0.8 V, and grid_levels read 322.
+No run at any corner sent a code up to GRID_TOP again. That path is run only by the test
+`test_first_pass_runs_again` (tests/test_tuning.py), on synthetic curves with the simulations
+replaced: code 5, linear up to 0.7 V at typ, alone runs again up to 0.8 V, and grid_levels
+reads 322.
 
 ## The bank fault
 
