@@ -41,6 +41,10 @@ between the runs (load 3 to 8 of 8 cores from other work). Run one after another
 same load, code 5's staircase at typ took 20.3 and 18.8 s before (6814 time points) and 17.4 and
 16.6 s after (5800), 13 % less. The grid holds about four fifths of the bench's time, and the
 lock point search and the K_vco and pushing runs the rest, which this change leaves alone.
+The whole bench at typ before (commit 6b94611, in a copy of that tree) and after, the two
+started together on the same load (build/pair0_typ and build/pair1_typ, 2026-12-25), took
+11.78 and 10.35 minutes (cpu_min 11.78 and 10.34), the grid 9.2 and 7.8 minutes, and printed
+the same figures but amp_min_v.
 
 At slow_hot the first pass to 0.9 V (build/tun1_slow_hot, 2026-12-25) ran 432 levels with no
 code run again and took 16.09 minutes. Its spans ran from 0.35 V to 0.70 V, 0.75 V for codes
