@@ -13,7 +13,7 @@ Main run (one transient, 28 cycles): cycles 0..2 with no input (zero input: the 
 cycle outside the pulse, and in all), cycle 3 to settle, cycles 4..27 the sweep: the input's
 phase phi relative to clk_s steps by 2*pi/24 a cycle (changed 0.5 ns into the track phase).
 In each cycle: the charge into vctrl, the held difference hp - hn 0.45 ns after the sampling
-edge (after the comparator's decision, before the pulse), and cmp near the end of the hold.
+edge (before the pulse), and cmp near the end of the hold.
 Q(phi) and the held value are fitted with a Fourier series to the third harmonic; the stable
 zero crossing is the one where Q falls as phi rises (a ring ahead of the reference then draws
 current out of vctrl, and higher vctrl is faster).

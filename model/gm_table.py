@@ -71,11 +71,28 @@ def loops(one, per, n, band, code):
     ends = [per.get(("kvco_win_%s" % e, str(n), str(band), "")) for e in ("lo", "hi")]
     if ends[0] is None or ends[1] is None:
         return None
-    q = sum(per[("pulser_charge_per_volt", "", "", str(s))] for s in (1, 2, 4) if code & s)
+    q = charge(per, code)
     s = per[("held_slope", str(n), "", "")]
     td = one["pulse_start"] + one["pulse_width"] / 2
     return [loop_lin.params(s, q, kv, one["r1"], one["c1"], one["c2"], td, 1 / one["tref"])
             for kv in ends]
+
+
+def charge(per, code):
+    """The pulser's charge per held volt at a code, the sum of its segments'."""
+    return sum(per[("pulser_charge_per_volt", "", "", str(s))] for s in (1, 2, 4) if code & s)
+
+
+def steps(per, code):
+    """The gain's step to the codes below and above code, as text (per cent of the entry)."""
+    q = charge(per, code)
+    parts = []
+    for other in (code - 1, code + 1):
+        if 1 <= other <= 7:
+            parts.append("%+.1f %%" % ((charge(per, other) / q - 1) * 100))
+        else:
+            parts.append("none")
+    return "%s down, %s up" % tuple(parts)
 
 
 def read_table(path=os.path.join(ROOT, "rtl", "gm_table.sv")):
@@ -146,6 +163,8 @@ def main():
                     "; ".join("%s %s" % (c, ", ".join("%.2f MHz %.2f dB" % (bw / 1e6 if bw else float("nan"), pk)
                                                       for bw, pk in r)) for c, r in sorted(res.items())),
                     "  (no code holds 3 to 8 MHz and 2 dB at both ends of the window here)" if bad else ""))
+                report.append("    steps: %s" % "; ".join(
+                    "%s %s" % (c, steps(figs[c][1], code)) for c in sorted(res)))
             else:
                 near = min(chosen, key=lambda b: (abs(b - band), b))
                 table[(n, band)] = chosen[near][2]
@@ -172,6 +191,14 @@ def main():
     with open(os.path.join(ROOT, "rtl", "gm_table.sv"), "w") as fh:
         fh.write("\n".join(lines))
     print("\n".join(report))
+    used = sorted(set(table.values()))
+    print("codes in the table: %s" % ", ".join(str(c) for c in used))
+    for c, (one, per) in sorted(figs.items()):
+        rel = [charge(per, k + 1) / charge(per, k) - 1 for k in range(min(used) - 1, max(used) + 1)
+               if 1 <= k and k + 1 <= 7]
+        print("%s: charge per held mV %s fC (codes 1 to 7); steps between the codes around the "
+              "entries %.1f to %.1f %%" % (c, " ".join("%.4f" % (charge(per, k) * 1e12) for k in range(1, 8)),
+                                          min(rel) * 100, max(rel) * 100))
 
 
 if __name__ == "__main__":

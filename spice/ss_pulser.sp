@@ -4,19 +4,24 @@
 * it is (hp - hn)/R_deg whatever the MOS gm; copies of the followers' currents meet in one NMOS
 * diode node d1 with a fixed current I_f, so d1 carries I_f - 2*(hp - hn)/R_deg.
 * Output: NMOS segments copy d1 and sink from iout; PMOS segments copy I_f alone (from a stiff,
-* bypassed gate line) and source into iout: iout gets 2*(hp - hn)/R_deg x code/4.
+* bypassed gate line) and source into iout: iout gets 2*(hp - hn)/R_deg x code/8.
 * Only during Tp: the segments' sources are switched to their rails in the pulse and clamped to
 * cut-off levels outside it (no tail current after the pulse), and a drain switch in series with
 * each segment opens outside it, so no vctrl from 0.3 to 1.5 V can reverse an idle segment into
 * its clamp (F7; the clamps alone leaked outside 0.6 to 1.2 V); dummy NMOS segments switched the
 * other way keep d1 still at the edges.
-* Tp: a ramp (cap_cmim charged by 2*Vgs/R_r, rppd) from 0 to one Vgs, detected by a copy of the
-* Vgs reference: Tp ~ C_r*R_r/2 plus the trip and gate delays, independent of ib. The ramp is
-* released ~1 ns into the hold (an RC delay of clkb), once the followers have settled on the
-* held value; the pulse current runs from ~1.8 to ~3.1 ns after clk_s falls (typical; to
-* ~4.4 ns at slow_hot).
+* Tp: a ramp (cap_cmim charged by 2*Vgs/R_r, rppd) from 0 to one VBE, where an npn13G2 trips:
+* Tp ~ C_r*R_r/2 x VBE/Vgs plus the trip and gate delays, independent of ib. VBE falls faster
+* with temperature than Vgs, so the ramp's share of Tp shrinks at slow_hot, where the gate
+* delays grow and R_deg rises with them; the charge per held mV stays within about 10 % over
+* the corners. The ramp is released ~1 ns into the hold (an RC delay of clkb), once the
+* followers have settled on the held value; the pulse current runs from ~1.4 to ~2.9 ns after
+* clk_s falls (typical; to ~4.1 ns at slow_hot).
 * hp > hn gives current INTO iout. gm<2:0> = gm2 gm1 gm0 (gm2 the MSB): gm = code/4 x nominal
-* (output segments 1, 2, 4 units against a 4-unit diode); code 4 is nominal, about 240 uA/V.
+* (output segments 1, 2, 4 units against an 8-unit diode); code 4 is nominal, about 48 uA/V.
+* Note that the 4-unit segment delivers only 3.0 to 3.4 units' charge: its edges disturb d1
+* four times as much as the unit's and d1 recovers within the pulse, so steps between codes
+* are uneven (3 to 4 the smallest, 4 to 5 the largest).
 * en (1.8 V) high enables the pulses; with en low no current reaches iout.
 * Controls (clk_s, en, gm2..gm0) are 1.8 V CMOS. ib: 100 uA in from bias_cgm (NMOS diode).
 .subckt ss_pulser vdd vss hp hn clk_s en gm2 gm1 gm0 iout ib
@@ -28,30 +33,30 @@ XMPR pg pg vdd vdd sg13_hv_pmos w=4u l=1u ; PMOS reference, 10 uA, Vov ~0.2 V (l
 * XM1 carries a fixed I_b, so its source s1 sits one constant Vsg above hp (and s2 above hn);
 * XM3 supplies whatever XRDG draws: the current through XRDG is (hp - hn)/R_deg exactly,
 * with no 1/gm of the inputs in it. XM3 carries I_b + I_R, XM4 I_b - I_R; copies bring them
-* to d1 so that d1 sinks I_f - 2*I_R: gm = 2/R_deg (x code/4 at the output).
+* to d1 so that d1 sinks I_f - 2*I_R: gm = 2/R_deg (x code/8 at the output).
 XM1 y1 hp s1 s1 sg13_hv_pmos w=4u l=0.45u ; input at a fixed 20 uA; small, so little charge moves on the hold node while the loop settles; own n-well on s1 (no body effect)
 XM2 y2 hn s2 s2 sg13_hv_pmos w=4u l=0.45u ; as XM1
 XM3 s1 y1 vdd vdd sg13_hv_pmos w=4u l=0.45u ; feedback device: supplies I_b + I_R into s1; small gate keeps the loop fast
 XM4 s2 y2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XM3
-XMB1 y1 ib vss vss sg13_hv_nmos w=4u l=1u ; I_b = 20 uA (above I_R ~15 uA at full input)
+XMB1 y1 ib vss vss sg13_hv_nmos w=4u l=1u ; I_b = 20 uA (well above I_R ~6 uA at full input)
 XMB2 y2 ib vss vss sg13_hv_nmos w=4u l=1u ; as XMB1
-XRDG s1 s2 vss rppd w=0.5u l=16.2u b=0 ; R_deg 8.4 kohm: gm = 2/R_deg ~240 uA/V, rppd like R1 of the filter (gm*R1 fixed)
+XRDG s1 s2 vss rppd w=0.5u l=40.4u b=0 ; R_deg 21 kohm: 2/R_deg ~95 uA/V into d1, rppd like R1 of the filter (gm*R1 fixed); I_R ~6 uA at full input
 XM3C d3 y1 vdd vdd sg13_hv_pmos w=4u l=0.45u ; copy of XM3: I_b + I_R
 XM4C d1 y2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; copy of XM4: I_b - I_R into d1
 XND3 d3 d3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ; diode for I_b + I_R
 XNM3 d1 d3 vss vss sg13_hv_nmos w=8u l=0.5u ng=2 ; takes I_b + I_R out of d1
 * ---------------- signal to one NMOS node; a fixed PMOS current opposite ----------------
-* d1 sums I_f + (I_b - I_R) - (I_b + I_R) = I_f - 2*I_R (I_f fixed, 30 uA); the NMOS output
+* d1 sums I_f + (I_b - I_R) - (I_b + I_R) = I_f - 2*I_R (I_f fixed, 15 uA); the NMOS output
 * copies it and sinks, the PMOS output copies I_f alone from a stiff gate line and sources:
-* iout gets 2*I_R x code/4. Only NMOS mirrors carry the signal to the output (fast); the PMOS
+* iout gets 2*I_R x code/8. Only NMOS mirrors carry the signal to the output (fast); the PMOS
 * output gate line carries none, so it is bypassed and the switched segments do not disturb it.
-XMF d1 pgo mfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; I_f = 30 uA into d1 (4 P units, as the outputs at code 4); above 2*I_R ~28 uA at full input (30 at fast_cold: the peak clips there)
-XSP2 mfs vss vdd vdd sg13_hv_pmos w=4u l=0.45u ; always-on copy of the PMOS pulse switches (4 units)
-XND1 d1 d1 nd1s vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 4-unit diode, N unit 2u/0.5u (Vov ~0.15 V: iout down to 0.3 V)
-XSD1 nd1s vdd vss vss sg13_hv_nmos w=2u l=0.45u ; always-on copy of the pulse switches (4 units)
+XMF d1 pgo mfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; I_f = 15 uA into d1 (8 P units); above 2*I_R ~11 uA at full input; half the former 30 uA halves the edge slivers, most of the charge at zero input
+XSP2 mfs vss vdd vdd sg13_hv_pmos w=4u l=0.45u ; always-on copy of the PMOS pulse switches (8 units)
+XND1 d1 d1 nd1s vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 8-unit diode, N unit 1u/0.5u (Vov ~0.15 V: iout down to 0.3 V)
+XSD1 nd1s vdd vss vss sg13_hv_nmos w=2u l=0.45u ; always-on copy of the pulse switches (8 units)
 * stiff PMOS gate line for I_f and the PMOS outputs
-XMNF pgo ib vss vss sg13_hv_nmos w=6u l=1u ; 30 uA into the PMOS diode
-XPF pgo pgo pfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; P unit 4u/0.5u (Vov ~0.2 V: iout up to 1.5 V)
+XMNF pgo ib vss vss sg13_hv_nmos w=3u l=1u ; 15 uA into the PMOS diode
+XPF pgo pgo pfs vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; 8 P units of 2u/0.5u (Vov ~0.2 V: iout up to 1.5 V)
 XSP4 pfs vss vdd vdd sg13_hv_pmos w=4u l=0.45u ; always-on copy of the PMOS pulse switches
 XCPG pgo vdd cap_cmim w=28u l=28u ; 1.2 pF to vdd: the channel charge of the switched segments moves pgo by only ~10 mV
 * output segments (bit k = 1, 2, 4 units), source-switched: in the pulse (and with gm_k set)
@@ -59,41 +64,41 @@ XCPG pgo vdd cap_cmim w=28u l=28u ; 1.2 pF to vdd: the channel charge of the swi
 * a clamp ties the source to vcn (0.6 V) or vcp (1.2 V), so an idle segment is cut off
 * (Vgs ~ -0.2 V) instead of trickling a tail of current into iout. The diode legs carry
 * always-on copies of the pulse switches, so the mirrors stay matched.
-XNO0 ndr0 d1 ns0 vss sg13_hv_nmos w=2u l=0.5u ; 1 unit, gm0
-XNW0 iout pn0 ndr0 vss sg13_hv_nmos w=1u l=0.45u ; drain switch, 1u a unit (~40 mV at full input): open outside the pulse, so no vctrl from 0.3 to 1.5 V turns the idle segment on backwards through its clamp (F7)
-XNO1 ndr1 d1 ns1 vss sg13_hv_nmos w=4u l=0.5u ; 2 units, gm1
-XNW1 iout pn1 ndr1 vss sg13_hv_nmos w=2u l=0.45u ; drain switch, as XNW0
-XNO2 ndr2 d1 ns2 vss sg13_hv_nmos w=8u l=0.5u ng=2 ; 4 units, gm2
-XNW2 iout pn2 ndr2 vss sg13_hv_nmos w=4u l=0.45u ; drain switch, as XNW0
-XNS0 ns0 pn0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; pulse switch, 0.5u a unit (drop ~30 mV, copied by XSD1)
-XNS1 ns1 pn1 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNS0
-XNS2 ns2 pn2 vss vss sg13_hv_nmos w=2u l=0.45u ; as XNS0
-XNC0 ns0 pnb0 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; clamp to vcn when idle (weaker than the pulse switch)
-XNC1 ns1 pnb1 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNC0
+XNO0 ndr0 d1 ns0 vss sg13_hv_nmos w=1u l=0.5u ; 1 unit (an eighth of the diode), gm0
+XNW0 iout pn0 ndr0 vss sg13_hv_nmos w=0.5u l=0.45u ; drain switch, 0.5u a unit (~40 mV at full input): open outside the pulse, so no vctrl from 0.3 to 1.5 V turns the idle segment on backwards through its clamp (F7)
+XNO1 ndr1 d1 ns1 vss sg13_hv_nmos w=2u l=0.5u ; 2 units, gm1
+XNW1 iout pn1 ndr1 vss sg13_hv_nmos w=1u l=0.45u ; drain switch, as XNW0
+XNO2 ndr2 d1 ns2 vss sg13_hv_nmos w=4u l=0.5u ; 4 units, gm2
+XNW2 iout pn2 ndr2 vss sg13_hv_nmos w=2u l=0.45u ; drain switch, as XNW0
+XNS0 ns0 pn0 vss vss sg13_hv_nmos w=0.3u l=0.45u ; pulse switch, 0.25u a unit (drop ~30 mV, copied by XSD1); 0.3u the narrowest
+XNS1 ns1 pn1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XNS0
+XNS2 ns2 pn2 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNS0
+XNC0 ns0 pnb0 vcn vss sg13_hv_nmos w=0.3u l=0.45u ; clamp to vcn when idle
+XNC1 ns1 pnb1 vcn vss sg13_hv_nmos w=0.3u l=0.45u ; as XNC0
 XNC2 ns2 pnb2 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNC0
 * dummy NMOS segments, switched the other way: when the output segments form their channels
 * the dummies give theirs back, so d1 (which carries the signal) barely moves at the edges.
 * Their current (outside the pulse) goes to vdd.
-XNX0 vdd d1 nx0 vss sg13_hv_nmos w=2u l=0.5u ; dummy of XNO0
-XNX1 vdd d1 nx1 vss sg13_hv_nmos w=4u l=0.5u ; dummy of XNO1
-XNX2 vdd d1 nx2 vss sg13_hv_nmos w=8u l=0.5u ng=2 ; dummy of XNO2
-XNY0 nx0 pnb0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; dummy pulse switch (on outside the pulse)
-XNY1 nx1 pnb1 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNY0
-XNY2 nx2 pnb2 vss vss sg13_hv_nmos w=2u l=0.45u ; as XNY0
-XNZ0 nx0 pn0 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; dummy clamp (on in the pulse)
-XNZ1 nx1 pn1 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNZ0
+XNX0 vdd d1 nx0 vss sg13_hv_nmos w=1u l=0.5u ; dummy of XNO0
+XNX1 vdd d1 nx1 vss sg13_hv_nmos w=2u l=0.5u ; dummy of XNO1
+XNX2 vdd d1 nx2 vss sg13_hv_nmos w=4u l=0.5u ; dummy of XNO2
+XNY0 nx0 pnb0 vss vss sg13_hv_nmos w=0.3u l=0.45u ; dummy pulse switch (on outside the pulse)
+XNY1 nx1 pnb1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XNY0
+XNY2 nx2 pnb2 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNY0
+XNZ0 nx0 pn0 vcn vss sg13_hv_nmos w=0.3u l=0.45u ; dummy clamp (on in the pulse)
+XNZ1 nx1 pn1 vcn vss sg13_hv_nmos w=0.3u l=0.45u ; as XNZ0
 XNZ2 nx2 pn2 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNZ0
-XPO0 pdr0 pgo ps0 vdd sg13_hv_pmos w=4u l=0.5u ; 1 unit, gm0
-XPW0 iout pnb0 pdr0 vdd sg13_hv_pmos w=2u l=0.45u ; drain switch, 2u a unit: open outside the pulse (F7); at vctrl 0.3 V pdr0 rises to ~0.9 V to pass the current and XPO0 stays saturated
-XPO1 pdr1 pgo ps1 vdd sg13_hv_pmos w=8u l=0.5u ; 2 units, gm1
-XPW1 iout pnb1 pdr1 vdd sg13_hv_pmos w=4u l=0.45u ; drain switch, as XPW0
-XPO2 pdr2 pgo ps2 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ; 4 units, gm2
-XPW2 iout pnb2 pdr2 vdd sg13_hv_pmos w=8u l=0.45u ; drain switch, as XPW0
-XPS0 ps0 pnb0 vdd vdd sg13_hv_pmos w=1u l=0.45u ; pulse switch, 1u a unit (drop ~50 mV, copied by XSP2, XSP4)
-XPS1 ps1 pnb1 vdd vdd sg13_hv_pmos w=2u l=0.45u ; as XPS0
-XPS2 ps2 pnb2 vdd vdd sg13_hv_pmos w=4u l=0.45u ; as XPS0
-XPC0 ps0 pn0 vcp vdd sg13_hv_pmos w=1u l=0.45u ; clamp to vcp when idle (weaker than the pulse switch)
-XPC1 ps1 pn1 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
+XPO0 pdr0 pgo ps0 vdd sg13_hv_pmos w=2u l=0.5u ; 1 unit (an eighth of XPF), gm0
+XPW0 iout pnb0 pdr0 vdd sg13_hv_pmos w=1u l=0.45u ; drain switch, 1u a unit: open outside the pulse (F7); at vctrl 0.3 V pdr0 rises to ~0.9 V to pass the current and XPO0 stays saturated
+XPO1 pdr1 pgo ps1 vdd sg13_hv_pmos w=4u l=0.5u ; 2 units, gm1
+XPW1 iout pnb1 pdr1 vdd sg13_hv_pmos w=2u l=0.45u ; drain switch, as XPW0
+XPO2 pdr2 pgo ps2 vdd sg13_hv_pmos w=8u l=0.5u ng=2 ; 4 units, gm2
+XPW2 iout pnb2 pdr2 vdd sg13_hv_pmos w=4u l=0.45u ; drain switch, as XPW0
+XPS0 ps0 pnb0 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; pulse switch, 0.5u a unit (drop ~50 mV, copied by XSP2, XSP4)
+XPS1 ps1 pnb1 vdd vdd sg13_hv_pmos w=1u l=0.45u ; as XPS0
+XPS2 ps2 pnb2 vdd vdd sg13_hv_pmos w=2u l=0.45u ; as XPS0
+XPC0 ps0 pn0 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; clamp to vcp when idle
+XPC1 ps1 pn1 vcp vdd sg13_hv_pmos w=0.5u l=0.45u ; as XPC0
 XPC2 ps2 pn2 vcp vdd sg13_hv_pmos w=1u l=0.45u ; as XPC0
 * Each PMOS segment's drain node is held at vck (3/4 vdd) while idle. Left floating it kept
 * what the last pulse left (about 0.82 vdd), or what leakage left after a long time with en low
@@ -144,10 +149,10 @@ XN2G pnb2 pn2 vdd vdd sg13_hv_pmos w=12u l=0.45u ; inverter: pnb2, strong: it se
 XN2H pnb2 pn2 vss vss sg13_hv_nmos w=6u l=0.45u ; inverter: pnb2
 XG2P gmb2 gm2 vdd vdd sg13_hv_pmos w=1u l=0.45u ; static inverse of gm2
 XG2N gmb2 gm2 vss vss sg13_hv_nmos w=0.5u l=0.45u ; static inverse of gm2
-* ---------------- pulse width: a ramp up to one Vgs, charged by Vgs/R ----------------
+* ---------------- pulse width: a ramp up to one VBE, charged by 2 Vgs/R ----------------
 * XMV1 at ~10 uA sets vg1 = Vgs; the follower XQV2 holds vg1 across XRV, so the ramp current
-* is 2*vg1/R_r (mirror 1:2); XMRD, a copy of XMV1 with the same ~10 uA load, trips when the
-* ramp reaches vg1: Tp = C_r*R_r/2 plus the trip and gate delays, whatever the threshold voltage.
+* is 2*vg1/R_r (mirror 1:2); XQRD, an npn13G2 against a ~10 uA load, trips when the ramp
+* reaches its VBE: Tp = C_r*R_r/2 x VBE/Vgs plus the trip and gate delays.
 XMVL vd1 pg vdd vdd sg13_hv_pmos w=2u l=0.5u ; ~10 uA into XMV1
 XMV1 vd1 vg1 vss vss sg13_hv_nmos w=4u l=0.45u ; Vgs reference
 XQV2 vrd vd1 vg1 vss npn13G2 Nx=1 ; follower: drives vg1 and carries Vgs/R_r; keeps vd1 ~1.45 V so XMVL stays saturated
@@ -156,12 +161,12 @@ XCV vd1 vss cap_cmim w=3u l=3u ; 14 fF: compensates the XMV1-XQV2 loop
 XMVP vrd vrd vdd vdd sg13_hv_pmos w=8u l=1u ; PMOS diode for Vgs/R_r (20 uA)
 XMRI ramp vrd vdd vdd sg13_hv_pmos w=16u l=1u ng=2 ; I_r = 2 Vgs/R_r (~40 uA) into the ramp cap: Tp ~ C_r R_r/2
 XMRS ramp rstn vss vss sg13_hv_nmos w=2u l=0.45u ; ramp held at 0 until the delayed start (rstn high)
-XCR ramp vss cap_cmim w=3.6u l=3.6u ; 19 fF: with ~11 fF of devices and wire, ramp time ~ 30 fF x 17.5 kohm = 0.5 ns
+XCR ramp vss cap_cmim w=4.5u l=4.5u ; 30 fF: with ~10 fF of devices and wire, ramp time ~ 40 fF x 17.5 kohm x VBE/Vgs = 0.8 ns
 XMRL2 cml pg vdd vdd sg13_hv_pmos w=2u l=0.5u ; ~10 uA load of the trip device, as XMVL
 XMRK cmpo cmpb cml vdd sg13_hv_pmos w=1u l=0.45u ; opens as cmpb rises: the load lets go and cmpo falls fast (regenerative trip)
 XMRU cmpo rel vdd vdd sg13_hv_pmos w=1u l=0.45u ; pulls cmpo back to vdd while the ramp is held (rel low)
-XMRC cmpo vdd cmc vss sg13_hv_nmos w=4u l=0.45u ; cascode (gate at vdd): the fall of cmpo does not feed back onto the ramp
-XMRD cmc ramp vss vss sg13_hv_nmos w=4u l=0.45u ; trip device, a copy of XMV1: its current passes the load's once ramp > vg1
+XMRC cmpo vdd cmc vss sg13_hv_nmos w=4u l=0.45u ; cascode (gate at vdd): the fall of cmpo does not feed back onto the ramp; XQRD's VCE stays near 1 V
+XQRD cmc ramp vss vss npn13G2 Nx=1 ; trip device: its collector current passes the load's ~10 uA once the ramp reaches one VBE, 60 mV a decade beyond, so the trip is sharp
 XIC1P cmpb cmpo vdd vdd sg13_hv_pmos w=2u l=0.45u ; high threshold (~1.1 V): cmpo need not fall far
 XIC1N cmpb cmpo vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XIC1P
 XIC2P cmpok cmpb vdd vdd sg13_hv_pmos w=3u l=0.45u ; buffer
