@@ -65,11 +65,11 @@ XCPG pgo vdd cap_cmim w=28u l=28u ; 1.2 pF to vdd: the channel charge of the swi
 * (Vgs ~ -0.2 V) instead of trickling a tail of current into iout. The diode legs carry
 * always-on copies of the pulse switches, so the mirrors stay matched.
 XNO0 ndr0 d1 ns0 vss sg13_hv_nmos w=1u l=0.5u ; 1 unit (an eighth of the diode), gm0
-XNW0 iout pn0 ndr0 vss sg13_hv_nmos w=0.5u l=0.45u ; drain switch, 0.5u a unit (~40 mV at full input): open outside the pulse, so no vctrl from 0.3 to 1.5 V turns the idle segment on backwards through its clamp (F7)
+XNW0 io pn0 ndr0 vss sg13_hv_nmos w=0.5u l=0.45u ; drain switch, 0.5u a unit (~40 mV at full input): open outside the pulse, so no vctrl from 0.3 to 1.5 V turns the idle segment on backwards through its clamp (F7)
 XNO1 ndr1 d1 ns1 vss sg13_hv_nmos w=2u l=0.5u ; 2 units, gm1
-XNW1 iout pn1 ndr1 vss sg13_hv_nmos w=1u l=0.45u ; drain switch, as XNW0
+XNW1 io pn1 ndr1 vss sg13_hv_nmos w=1u l=0.45u ; drain switch, as XNW0
 XNO2 ndr2 d1 ns2 vss sg13_hv_nmos w=4u l=0.5u ; 4 units, gm2
-XNW2 iout pn2 ndr2 vss sg13_hv_nmos w=2u l=0.45u ; drain switch, as XNW0
+XNW2 io pn2 ndr2 vss sg13_hv_nmos w=2u l=0.45u ; drain switch, as XNW0
 XNS0 ns0 pn0 vss vss sg13_hv_nmos w=0.3u l=0.45u ; pulse switch, 0.25u a unit (drop ~30 mV, copied by XSD1); 0.3u the narrowest
 XNS1 ns1 pn1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XNS0
 XNS2 ns2 pn2 vss vss sg13_hv_nmos w=1u l=0.45u ; as XNS0
@@ -89,11 +89,11 @@ XNZ0 nx0 pn0 vcn vss sg13_hv_nmos w=0.3u l=0.45u ; dummy clamp (on in the pulse)
 XNZ1 nx1 pn1 vcn vss sg13_hv_nmos w=0.3u l=0.45u ; as XNZ0
 XNZ2 nx2 pn2 vcn vss sg13_hv_nmos w=0.5u l=0.45u ; as XNZ0
 XPO0 pdr0 pgo ps0 vdd sg13_hv_pmos w=2u l=0.5u ; 1 unit (an eighth of XPF), gm0
-XPW0 iout pnb0 pdr0 vdd sg13_hv_pmos w=1u l=0.45u ; drain switch, 1u a unit: open outside the pulse (F7); at vctrl 0.3 V pdr0 rises to ~0.9 V to pass the current and XPO0 stays saturated
+XPW0 io pnb0 pdr0 vdd sg13_hv_pmos w=1u l=0.45u ; drain switch, 1u a unit: open outside the pulse (F7); at vctrl 0.3 V pdr0 rises to ~0.9 V to pass the current and XPO0 stays saturated
 XPO1 pdr1 pgo ps1 vdd sg13_hv_pmos w=4u l=0.5u ; 2 units, gm1
-XPW1 iout pnb1 pdr1 vdd sg13_hv_pmos w=2u l=0.45u ; drain switch, as XPW0
+XPW1 io pnb1 pdr1 vdd sg13_hv_pmos w=2u l=0.45u ; drain switch, as XPW0
 XPO2 pdr2 pgo ps2 vdd sg13_hv_pmos w=8u l=0.5u ng=2 ; 4 units, gm2
-XPW2 iout pnb2 pdr2 vdd sg13_hv_pmos w=4u l=0.45u ; drain switch, as XPW0
+XPW2 io pnb2 pdr2 vdd sg13_hv_pmos w=4u l=0.45u ; drain switch, as XPW0
 XPS0 ps0 pnb0 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; pulse switch, 0.5u a unit (drop ~50 mV, copied by XSP2, XSP4)
 XPS1 ps1 pnb1 vdd vdd sg13_hv_pmos w=1u l=0.45u ; as XPS0
 XPS2 ps2 pnb2 vdd vdd sg13_hv_pmos w=2u l=0.45u ; as XPS0
@@ -197,6 +197,14 @@ XRBN rsb rstn vss vss sg13_hv_nmos w=2u l=0.45u ; as XRBP
 XRDP rsd rsb vdd vdd sg13_hv_pmos w=8u l=0.45u ; rsd: NOR3 inputs (~44u of gate)
 XRDN rsd rsb vss vss sg13_hv_nmos w=8u l=0.45u ; as XRDP (its falling edge starts the pulse)
 XREN rel rstn vss vss sg13_hv_nmos w=0.5u l=0.45u ; as XREP
+* ---------------- output low-pass ----------------
+* The segments drive io, which reaches iout through R_f with C_f on io (tau ~0.7 ns). The
+* N and P segments start and stop a few tens of ps apart and their switches move charge at
+* the edges: 2 to 4 fC of spikes within the pulse, which vctrl (2 pF) would carry as 1 to
+* 2 mV of ripple in lock. The low-pass spreads them over about a nanosecond; the charge a
+* cycle is unchanged and the pole (~230 MHz) is far above the loop.
+XRF io iout vss rppd w=1u l=6.5u b=0 ; R_f ~1.75 kohm
+XCF io vss cap_cmim w=16.3u l=16.3u ; C_f 400 fF: io moves ~10 mV at full scale, so the segments keep their headroom
 * ---------------- estimated wire capacitance ----------------
 Cws1 s1 vss 1f ; ~10 um
 Cws2 s2 vss 1f ; ~10 um
@@ -208,6 +216,7 @@ Cwgp pgo vss 3f ; ~30 um to four gates
 Cwvn vcn vss 1f ; ~10 um
 Cwvp vcp vss 1f ; ~10 um
 Cwvk vck vss 1f ; ~10 um
+Cwin io vss 2f ; ~20 um inside the block
 Cwio iout vss 5f ; ~50 um of Metal2 to the filter
 Cwrp ramp vss 2f ; ~20 um
 Cwvg vg1 vss 1f ; ~10 um
