@@ -14,6 +14,9 @@ cycle outside the pulse, and in all), cycle 3 to settle, cycles 4..27 the sweep:
 phase phi relative to clk_s steps by 2*pi/24 a cycle (changed 0.5 ns into the track phase).
 In each cycle: the charge into vctrl, the held difference hp - hn 0.45 ns after the sampling
 edge (before the pulse), and cmp near the end of the hold.
+A cycle's charge is taken from 2 ns before its sampling edge to 2 ns before the next one: the
+pulser's output low-pass carries the pulse's last charge up to about 3 ns past its end, beyond
+the middle of the track phase at slow_hot. Every transient runs 3 ns past its last cycle.
 Q(phi) and the held value are fitted with a Fourier series to the third harmonic; the stable
 zero crossing is the one where Q falls as phi rises (a ring ahead of the reference then draws
 current out of vctrl, and higher vctrl is faster).
@@ -62,6 +65,8 @@ NCYC = K0 + N_PH
 VAMP = 0.15           # amplitude on each side (0.3 V peak to peak)
 T_HELD = 0.45e-9      # held value read this long after the sampling edge
 T_CMP = 4.5e-9        # cmp read this long after the sampling edge
+T_Q0 = T_FALL - 2e-9  # a cycle's charge is taken from here to the same point of the next cycle
+T_TAIL = 3e-9         # each transient runs this long past its last cycle
 VCTRL = 0.5           # the lock point's vctrl at typ (loop_filter's preset, 0.29 vdd)
 RS_RING = 500         # ring node source resistance for the isolation measurement
 GM_CODE = 4
@@ -111,7 +116,7 @@ def gm_bits(vdd):
 
 
 def main_deck(vdd, dvdd, data):
-    tend = NCYC * TCYC
+    tend = NCYC * TCYC + T_TAIL
     phis = [0.0] * K0 + [2 * np.pi * i / N_PH for i in range(N_PH)]
     pts = ["0 0"]
     for k in range(1, NCYC):
@@ -255,7 +260,7 @@ def sweep_deck(vdd, vcm, vcs, data):
         s += "Iib%d vbias ib%d 100u\nVc%d vc%d 0 %.3f\n" % (j, j, j, j, vc)
         s += "Xp%d vdds 0 hp hn clk_s en gm2 gm1 gm0 vc%d ib%d ss_pulser\n" % (j, j, j)
     s += ".control\n"
-    s += "tran 5p %.6e 0 5p\n" % (n * TCYC)   # the step control resolves the edges
+    s += "tran 5p %.6e 0 5p\n" % (n * TCYC + T_TAIL)   # the step control resolves the edges
     s += "wrdata %s %s\n" % (data, " ".join("i(Vc%d)" % j for j in range(len(vcs))))
     s += "quit\n.endc\n.end\n"
     return s
@@ -304,7 +309,7 @@ def window(t, io, k, sgn):
     """Pulse window of cycle k (s after the sampling edge): where |i| exceeds 5 % of the
     plateau of the pulse of sign sgn, +-0.1 ns; None when no pulse is found."""
     t0 = k * TCYC + T_FALL
-    m = (t >= t0) & (t <= t0 + 4.9e-9)
+    m = (t >= t0) & (t <= t0 + 7.5e-9)
     tw, iw = t[m], io[m]
     big = (sgn * iw) > 0.3 * np.abs(iw).max()
     if not np.any(big):
@@ -331,11 +336,11 @@ def sweep_figures(vdd, vcm):
         wa, wb = min(w[0] for w in wins), max(w[1] for w in wins)
         lk = 0.0
         for k in range(1, len(DV_SWEEP)):
-            qc = integ(t, io, k * TCYC, (k + 1) * TCYC)
+            qc = integ(t, io, k * TCYC + T_Q0, (k + 1) * TCYC + T_Q0)
             qw = integ(t, io, k * TCYC + T_FALL + wa, k * TCYC + T_FALL + wb)
             lk = max(lk, abs(qc - qw))
-        q4 = integ(t, io, 2 * TCYC, 3 * TCYC)
-        q5 = integ(t, io, 3 * TCYC, 4 * TCYC)
+        q4 = integ(t, io, 2 * TCYC + T_Q0, 3 * TCYC + T_Q0)
+        q5 = integ(t, io, 3 * TCYC + T_Q0, 4 * TCYC + T_Q0)
         rows.append((vc, lk, (q4 - q5) / (DV_SWEEP[2] - DV_SWEEP[3]), wa, wb))
         if lk >= worst:
             worst, worst_vc = lk, vc
@@ -386,7 +391,7 @@ def main():
     q, held, cbit = [], [], []
     for k in range(NCYC):
         t0 = k * TCYC
-        q.append(integ(t, io, t0, t0 + TCYC))
+        q.append(integ(t, io, t0 + T_Q0, t0 + TCYC + T_Q0))
         held.append(np.interp(t0 + T_FALL + T_HELD, t, hd))
         cbit.append(np.interp(t0 + T_FALL + T_CMP, t, cmp) > dvdd / 2)
     q, held = np.array(q), np.array(held)
@@ -420,7 +425,7 @@ def main():
     # pulse: the sweep cycle with the largest held value
     kmax = K0 + int(np.argmax(np.abs(hs)))
     t0 = kmax * TCYC + T_FALL
-    m = (t >= t0) & (t <= t0 + 4.5e-9)
+    m = (t >= t0) & (t <= t0 + 7.5e-9)
     tw, iw = t[m], io[m]
     sgn = np.sign(held[kmax])
     big = np.abs(iw) > 0.3 * np.abs(iw).max()
@@ -440,7 +445,7 @@ def main():
     # zero input: the last zero-input cycle
     kz = N_ZERO - 1
     tz = kz * TCYC
-    q_zero = integ(t, io, tz, tz + TCYC)
+    q_zero = integ(t, io, tz + T_Q0, tz + TCYC + T_Q0)
     q_in = integ(t, io, tz + T_FALL + win_a, tz + T_FALL + win_b)
     q_leak = q_zero - q_in
     # outside the pulse at full input, worst sweep cycle
