@@ -67,6 +67,7 @@ T_HELD = 0.45e-9      # held value read this long after the sampling edge
 T_CMP = 4.5e-9        # cmp read this long after the sampling edge
 T_Q0 = T_FALL - 2e-9  # a cycle's charge is taken from here to the same point of the next cycle
 T_TAIL = 3e-9         # each transient runs this long past its last cycle
+T_HOLD = TCYC / 2 - TEDGE   # the hold's end after the sampling edge (clk_s rising)
 VCTRL = 0.5           # the lock point's vctrl at typ (loop_filter's preset, 0.29 vdd)
 RS_RING = 500         # ring node source resistance for the isolation measurement
 GM_CODE = 4
@@ -468,7 +469,9 @@ def main():
     # ---------------- vctrl sweep (F7) and charge per held volt (F6) ----------------
     q_lk, q_lk_vc, qpv, rows = sweep_figures(vdd, vcm_h)
     # ---------------- comparator kick (F8) ----------------
-    kick, kick_cmp_ok, _ = kick_figures(vdd, dvdd, vcm_h, win_b)
+    # the window's end can fall past the hold with the output low-pass's tail in it, when the
+    # held difference tracks the sampler's input again: the kick is read by the hold's end at most
+    kick, kick_cmp_ok, _ = kick_figures(vdd, dvdd, vcm_h, min(win_b, T_HOLD))
 
     # ---------------- AC and loop filter ----------------
     log2 = ngspice("aclf", ac_lf_deck(vdd, dvdd))

@@ -9,13 +9,41 @@ reference cycle after the release vctrl dipped about 0.4 mV at the reference edg
 cycle after the release is no different from the tenth, so this is the loop's ripple in lock
 and not a transient of the release.
 
-**Cause** (from that run's waveform, not yet traced to one device): the eighth-unit pulser at
-code 5 switches five unit segments, and its zero-input charge (about −0.65 fC at code 4 in the
-model's fit, −0.45 fC for the first cut's pulser at code 1) is cancelled in lock by a static
-phase offset. The two charges are delivered at different moments of the cycle, so vctrl carries
-their difference as ripple. With the larger switched charge the ripple went past 1 mV.
+**Cause.** The pulser alone was run with ideal held levels (as in the model bench's pulser
+deck: three zero-input cycles, then +40 and -40 mV, vctrl held at 0.5 V), and the charge into
+vctrl was summed over the cycle, with the signal needed to cancel the zero-input charge added
+as in lock. The net charge a cycle at zero input is small (-0.24 fC at code 4, -0.43 fC at code
+5, typ), but within the pulse the running sum swings by 2.4 / 3.0 / 4.2 fC peak to peak at
+codes 4 / 5 / 7 (typ; 3.2 / 4.1 fC at codes 4 / 5 at fast_cold, 2.4 / 3.0 at slow_hot). On
+vctrl's 2 pF that is the 1.5 mV seen. Probes on the drain switches at code 4 show why: the
+NMOS and PMOS segments each carry about 7.5 µA at zero input, and their difference is the
+signal. The N side starts with pn and the P side one inverter later with pnb, and the P side's
+source node then needs another 0.2 ns to reach vdd; at the end pn falls slowly (0.3 ns, a NOR3
+loaded by every N-side switch) while the P side still runs. Each skew holds several fC on
+vctrl for a few hundred ps, and the drain switches and the drain nodes ndr and pdr add their
+own channel and node charges at the same edges. The charges grow with the code.
 
-**Fix**: none yet. The merge of h/pulser was reverted, so the main line keeps the first cut's
-pulser and comparator, with F6, F8 and G6 open. Mending it needs the pulser's zero-input charge
-brought down (half-size dummies on every segment's switches, or each segment pulsed every cycle
-with its drain steered to the output or a dump by the static gm bits), then the loop run again.
+**Attempts** (the pulser alone as above, lock ripple at code 5, typ, against 3.05 fC):
+1. N drain switches at twice their width: 7.2 fC; at 0.6 times: 2.8 fC; with the P drain
+   switches at 0.8 times as well: 2.4 fC. Their charge sets the level during the pulse, not
+   the spikes at its end.
+2. The P drain clamp in series with a device driven by the inverse of pnb, so that it can't
+   conduct while the drain switch is still on at the pulse's end: 3.1 fC (no change).
+3. pn through two inverters and pnb through one inverter and a pass gate, to line up the
+   edges: 5.0 to 5.3 fC; pnb through one inverter alone (leading pn): 5.9 fC. The N and P
+   sides respond with delays of their own (0.1 and 0.3 ns after their gates), so matching
+   the gate edges made it worse.
+4. Drain switches closed over the whole hold phase (clkb and gm_k) instead of the pulse:
+   4.2 fC, 6.0 fC with half-size dummies. The idle drain nodes float away from vctrl (ndr to
+   0.2 V, pdr to 1.2 V) by the switches' own charge, and swing back at every closing.
+5. N segments and their dummies 1.3 and 1.45 times wider, to match the P side's current:
+   2.9 fC.
+6. An RC low-pass between the segments and iout (R_f in rppd, C_f in cap_cmim): 0.50 fC with
+   tau 1 ns, 0.83 fC with tau 0.5 ns, 0.61 fC with tau 0.7 ns (1.42 fC at fast_cold, 0.89 at
+   slow_hot, code 5).
+
+**Fix.** Attempt 6 with tau about 0.7 ns (R_f 1.75 kohm, C_f 400 fF): the charge a cycle is
+unchanged and the pole (about 230 MHz) is far above the loop. The low-pass carries the last of
+the pulse's charge up to about 3 ns past its end, beyond the middle of the track phase at
+slow_hot, so the sspd bench now takes a cycle's charge from 2 ns before its sampling edge to 2
+ns before the next one.
