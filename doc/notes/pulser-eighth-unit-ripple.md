@@ -47,3 +47,9 @@ unchanged and the pole (about 230 MHz) is far above the loop. The low-pass carri
 the pulse's charge up to about 3 ns past its end, beyond the middle of the track phase at
 slow_hot, so the sspd bench now takes a cycle's charge from 2 ns before its sampling edge to 2
 ns before the next one.
+
+**Result** (`signoff sim signoff/tusring.toml loop --corner typ --out build/loop2_typ`,
+2026-12-25, gm code 5): release_kick 0.676 mV, tr_lock 0.9069 µs, dead-zone margin 62.84 ps,
+helper 0, power 18.046 mW, agreement 7.57 %, run_min 20.7. vctrl's ripple over a reference cycle
+in lock is now about 0.41 mV peak to peak; the first cycle after the release rises 0.5 mV more
+and relaxes through R1, which sets the figure.
