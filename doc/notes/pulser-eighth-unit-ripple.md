@@ -53,3 +53,6 @@ ns before the next one.
 helper 0, power 18.046 mW, agreement 7.57 %, run_min 20.7. vctrl's ripple over a reference cycle
 in lock is now about 0.41 mV peak to peak; the first cycle after the release rises 0.5 mV more
 and relaxes through R1, which sets the figure.
+At fast_cold (`--out build/loop2_fast_cold`, same date, gm code 5): release_kick 0.759 mV,
+tr_lock 0.7172 µs, dead-zone margin 56.87 ps, helper 0, power 21.234 mW, agreement 13.22 %,
+run_min 22.6. The loop was not run at slow_hot.
