@@ -35,3 +35,12 @@ These runs carry the comparator of design note "sspd: the comparator kicked the 
 the pulse"; a first run with its earlier switches read 0.0395 / 0.0453 / 0.0419 fC. The charge
 outside the window stays below 0.10 fC a cycle over vctrl 0.3 to 1.5 V at every
 corner (q_leak_fc 0.060 / 0.091 / 0.037 fC).
+
+With the output low-pass of design note "Pulser: the eighth-unit pulser's ripple broke
+release_kick" and the sspd bench's cycle taken from 2 ns before the sampling edge, the same
+bench (2026-12-25, `--out build/sspd_C`) gives 0.0387 / 0.0440 / 0.0412 fC per held mV (typ /
+slow_hot / fast_cold), -6.3 / +6.5 / -0.2 % of their mean, q_leak_fc 0.096 / 0.060 / 0.117 fC,
+cmp_ok 1 at every corner, cmp_kick_mv 0 at slow_hot and fast_cold and 0.005 at typ. The typ run
+read the kick up to the end of the pulse window, which with the low-pass's tail in it ended
+5.19 ns after the sampling edge, past the hold; the bench now reads it by the hold's end, and
+typ was not run again.
