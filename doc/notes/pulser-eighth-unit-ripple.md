@@ -56,3 +56,13 @@ and relaxes through R1, which sets the figure.
 At fast_cold (`--out build/loop2_fast_cold`, same date, gm code 5): release_kick 0.759 mV,
 tr_lock 0.7172 µs, dead-zone margin 56.87 ps, helper 0, power 21.234 mW, agreement 13.22 %,
 run_min 22.6. The loop was not run at slow_hot.
+
+The model bench at typ with the low-pass (`signoff sim signoff/tusring.toml model --corner typ
+--out build/mod2_typ`, 2026-12-25, the gm table unchanged) met every row: bandwidth 4.521 to
+5.582 MHz, peaking at most 1.578 dB, jitter at most 4.079 ps, lock_time 0.9367 µs, band_search
+0 misses, monitor 0 flags, drift_held_pct 3.95, run_min 6.41. Its pulser fit reads lin_pct
+16.26 (14.97 before). The model bench's pulser deck sums a cycle's charge from the middle of
+one track phase to the next, and the low-pass's tail crosses that boundary most at slow_hot
+(about 16 % of a cycle's charge at code 4 in the pulser-alone run). Over its rising steps that
+lowers the fitted charge per held mV by about 7 % there, so the bench's window would have to
+start at the sampling edge, as in the sspd bench.
