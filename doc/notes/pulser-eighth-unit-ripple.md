@@ -64,5 +64,9 @@ The model bench at typ with the low-pass (`signoff sim signoff/tusring.toml mode
 16.26 (14.97 before). The model bench's pulser deck sums a cycle's charge from the middle of
 one track phase to the next, and the low-pass's tail crosses that boundary most at slow_hot
 (about 16 % of a cycle's charge at code 4 in the pulser-alone run). Over its rising steps that
-lowers the fitted charge per held mV by about 7 % there, so the bench's window would have to
-start at the sampling edge, as in the sspd bench.
+can lower the fitted charge per held mV by several % there (about 7 % by that estimate), so the
+bench's window should start at the sampling edge, as in the sspd bench. The model bench at
+slow_hot (`--out build/mod2_slow_hot`, same date) still met every row: bandwidth 4.421 to
+5.494 MHz, peaking at most 1.426 dB, jitter at most 4.267 ps, lock_time 1.1647 µs,
+band_search 0 misses, monitor 0 flags, drift_held_pct 5.00, run_min 7.30, lin_pct 12.47 (6.35
+before). It was not run at fast_cold.
