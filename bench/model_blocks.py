@@ -318,6 +318,10 @@ def sampler():
     return out
 
 
+Q_FROM = 3e-9    # a cycle's pulser charge counted from 2 ns before its sampling edge: the
+                 # output low-pass carries the pulse's tail up to ~3 ns past its end
+
+
 def pulser(vcm):
     """dict: qo, qv per segment code 1, 2, 4 (C; C/V), lin_pct (largest departure from the
     line, as a share of the largest charge), ton, tpw (s: the code-4 pulse's start after the
@@ -331,7 +335,7 @@ def pulser(vcm):
     for i, code in enumerate((1, 2, 4)):
         qs, dvs = [], []
         for k in range(nst):
-            m = (t >= k * tcyc) & (t < (k + 1) * tcyc)
+            m = (t >= k * tcyc + Q_FROM) & (t < (k + 1) * tcyc + Q_FROM)
             qs.append(np.trapezoid(v[m, i], t[m]))
             dvs.append(np.interp(k * tcyc + 6e-9, t, v[:, 3]))
         qs, dvs = np.array(qs), np.array(dvs)
