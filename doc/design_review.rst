@@ -338,13 +338,12 @@ the CI run of commit acfdd39, unless a row names another run.
      - Serious
      - The pulse's start and end timed through one path, or the delay biased.
      - sspd bench, charge per held mV.
-     - Open in the main line. 0.200 / 0.245 / 0.194 fC at vctrl 0.5 V, +22 % at slow_hot
-       (sspd bench, 2026-12-23). Two attempts with a second ramp failed. The third, the
-       pulse end at an npn13G2's VBE trip on an eighth-unit pulser, gives 0.0389 / 0.0444 /
-       0.0413 fC at gm code 4, −6.3 / +6.9 / −0.6 % of the mean (sspd bench on branch
-       h/pulser, 2026-12-24), and met every model row at typ and fast_cold, but in the loop
-       at typ it broke ``release_kick`` (G6), so it is not merged. Pending
-       ``review1_F6_pulse_width``.
+     - Met. The first cut read 0.200 / 0.245 / 0.194 fC at vctrl 0.5 V, +22 % at slow_hot
+       (sspd bench, 2026-12-23), and two attempts with a second ramp failed. The third, the
+       pulse end at an npn13G2's VBE trip on an eighth-unit pulser with an output low-pass
+       of about 0.7 ns, gives 0.0387 / 0.0440 / 0.0412 fC at gm code 4, −6.3 / +6.5 / −0.2 %
+       of the mean (sspd bench, 2026-12-25, branch h/pulser2, merged). Design note "Pulser:
+       the pulse width moved with the gate delays over the corners".
    * - F7
      - At slow_hot the idle pulser leaks 1.84 µA into vctrl at 1.4 V, most of the dead-zone
        margin in static offset.
@@ -494,14 +493,16 @@ the CI run of commit acfdd39, unless a row names another run.
      - A smaller unit gm, so that the entries sit mid-range with steps of 15 to 25 %.
      - The gm table (``model/gm_table.py``, its entries and steps at every corner); rows
        ``bandwidth``, ``peaking``.
-     - Open. In the main line every entry is code 1. On branch h/pulser an eighth-unit
-       pulser puts the entries at codes 4 to 7 (block figures of the model bench,
-       2026-12-24), but its 4-unit segment delivers 3.30 / 3.44 / 2.98 units, so the steps
-       at the entries run from 2.1 to 33.6 % against 15 to 25 %. In the loop at typ (gm code
-       5) its ripple on vctrl over a reference cycle reached −0.4 / +1.1 mV and
-       ``release_kick`` read 1.476 mV against 1 (loop bench, 2026-12-25), so its merge was
-       reverted. Design note "Pulser: the eighth-unit pulser's ripple broke release_kick".
-       Pending ``review3_G6_gm_table``.
+     - Open. The eighth-unit pulser puts the entries at codes 4 to 7 (block figures of the
+       model bench, 2026-12-24), but its 4-unit segment delivers 3.30 / 3.44 / 2.98 units,
+       so the steps at the entries run from 2.1 to 33.6 % against 15 to 25 %. Its first
+       merge was reverted because its ripple on vctrl in lock broke ``release_kick`` (1.476 mV
+       at typ). An output low-pass of about 0.7 ns between the segments and vctrl brought
+       the ripple to about 0.41 mV peak to peak: ``release_kick`` 0.676 / 0.759 mV at typ and
+       fast_cold with gm code 5 and every other loop row met (loop bench, 2026-12-25, branch
+       h/pulser2), so the pulser is in the main line. The low-pass does not change the
+       segments' weights. Design note "Pulser: the eighth-unit pulser's ripple broke
+       release_kick". Pending ``review3_G6_gm_table``.
    * - G7
      - The fault that moves a model row patches the model's deck, not a circuit, and the
        bank fault stops the tuning bench at fast_cold before it prints ``band_overlap``.
