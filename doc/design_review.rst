@@ -576,7 +576,11 @@ the CI run of commit acfdd39, unless a row names another run.
        run from the preset (H1) is three times as long as before, at 16 points a ring cycle.
        The CI run of 7b27b7c took 57.5 minutes (spec stage 2456 s, faults 988 s, with
        ``make corners`` beside it), the loop bench 29.0 / 29.5 / 33.4 minutes and the model
-       bench 12.25 / 11.07 / 11.06. Pending ``ci_time``, ``model_bench_time``.
+       bench 12.25 / 11.07 / 11.06. The half-step code's 32 codes then took the CI run of
+       d758719 to 76.5 minutes. With the tuning bench's flat tops run only where a span needs
+       them, the CI run of c16c2a2 took 53.5 minutes (spec stage 2034 s, faults 1168 s), the
+       loop bench 23.2 / 24.3 / 28.2 minutes (within 30) and the model bench 10.92 / 10.23 /
+       9.77. Pending ``ci_time``, ``model_bench_time``.
    * - H4
      - At slow_hot, N = 32, the loop locks at vctrl 0.655 V in band 0, where the varactor's
        linear part ends, with no faster band left.

@@ -35,7 +35,7 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit d758719 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
+of commit c16c2a2 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
 signoff/tusring.toml`, every bench at once on 8 cores). The loop is at N = 32 (bench `loop`),
 in two runs that stand in for the whole transistor lock. The settling run has a behavioural
 ring and divider fitted at the corner and every other block on transistors. It starts as the
@@ -61,22 +61,22 @@ reason; the review table (`doc/design_review.rst`) names each finding's run.
 | band step against a code's linear span (`step_of_span`) | ≤ 0.4 (the plan's) | 0.294 | 0.309 | 0.349 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.858 | 0.883 | 0.657 | met |
+| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.907 | 0.869 | 0.717 | met |
 | helper_silent (pulses, transistor run) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps, transistor run) | ≥ 10 | 69.3 | 40.4 | 54.4 | met |
-| power (mW, transistor run), typ | ≤ 28 | 18.1 |  |  | met |
-| agreement (%) | ≤ 20 | 2.37 | 4.97 | 10.21 | met |
-| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.530 | 0.316 | 1.001 | **missed at fast_cold** |
+| dead_zone_margin (ps, transistor run) | ≥ 10 | 62.8 | 42.8 | 56.9 | met |
+| power (mW, transistor run), typ | ≤ 28 | 18.0 |  |  | met |
+| agreement (%) | ≤ 20 | 7.67 | 3.91 | 13.22 | met |
+| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.676 | 0.073 | 0.759 | met |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
-| lock_time, model (µs) | ≤ 3 | 1.063 | 1.160 | 0.841 | met |
+| lock_time, model (µs) | ≤ 3 | 0.927 | 1.147 | 0.745 | met |
 | band_search, model (misses of 15 or 16, crossover targets included) | 0 | 0 | 0 | 0 | met |
-| drift_held_pct, model (the second review's case 4) | ≥ 3 each way | 3.93 | 5.00 | 3.20 | met |
-| cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.13 / 16.05 | 2.23 / 16.28 | 1.91 / 16.15 | |
-| monitor_detect, model (µs) | ≤ 20 | 3.84 | 4.48 | 3.84 | met |
+| drift_held_pct, model (the second review's case 4) | ≥ 3 each way | 3.93 | 5.00 | 3.18 | met |
+| cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.00 / 16.07 | 2.22 / 16.24 | 1.81 / 16.31 | |
+| monitor_detect, model (µs) | ≤ 20 | 4.48 | 3.84 | 3.84 | met |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
-| bandwidth, model (MHz) | 3 to 8 | 3.69–5.71 | 3.70–5.33 | 4.05–6.62 | met |
-| peaking, model (dB) | ≤ 2 | 1.35–1.77 | 1.26–1.56 | 1.42–1.94 | met |
-| jitter with the varactor ladders, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.63–3.85 | 4.11–4.27 | 2.86–3.03 | met |
+| bandwidth, model (MHz) | 3 to 8 | 4.56–5.63 | 4.59–5.71 | 4.65–6.21 | met |
+| peaking, model (dB) | ≤ 2 | 1.39–1.57 | 1.24–1.40 | 1.49–1.78 | met |
+| jitter with the varactor ladders, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.82–4.06 | 4.06–4.20 | 2.96–3.15 | met |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
 The ring's prediction is the stage's 60° phase point from its AC run: the six AC-coupled
@@ -84,17 +84,18 @@ varactor slices load each node with a loss that the one-pole rule (√3·f3dB) t
 9 to 10 % error (design note "Ring: the one-pole prediction falls short with the sliced
 varactor").
 
-That run's verdict was SIGNOFF FAIL, on release_kick at fast_cold alone; every other failure
-stands in `signoff/pending`, and the four faults were caught. The fast_cold release_kick of
-1.001 mV misses its limit by 0.001 mV. In that run vctrl fell
-about 0.8 mV within 1 ns of the release, before the first reference edge, and the sampler's
-first pulses then held it about 0.5 mV below its value at the release. At typ the release
-itself moved vctrl by less than 0.05 mV. Its cause is not found yet (design note "Loop: the
-release kick at fast_cold reached 1.001 mV").
+That run's verdict was SIGNOFF OPEN: everything that failed stands in `signoff/pending` with
+its reason, and the four faults were caught. The release kick that had reached 1.001 mV at
+fast_cold in the CI run of d758719 came from the filter's vctrl preset switch, which is removed
+(design note "Loop: the release kick at fast_cold reached 1.001 mV"); what remains within the
+5 ns is the first pulse after the first reference edge. The sampler path now holds the
+eighth-unit pulser with an output low-pass and the comparator on its own switched copy of the
+held sample (the first review's F6 and F8 met); the gm table's steps are still uneven
+(`review3_G6_gm_table`).
 
 ### Acquisition from the preset
 
-The settling run's acquisition in the CI run of d758719 is given below. The phase error at
+The settling run's acquisition in the CI run of c16c2a2 is given below. The phase error at
 the first comparison after the release falls where the free divider and the reference put it,
 so the helper first pulls vctrl well away and back before the sampler takes over.
 
@@ -102,13 +103,13 @@ so the helper first pulls vctrl well away and back before the sampler takes over
 |---|---|---|---|
 | run length (µs) | 1.5 | 1.6 | 1.6 |
 | preset band | 3 | 0 | 8 |
-| acq_start_ppm (ring at the release against N·fref) | +13110 | −19814 | −15131 |
-| lock_us (from the release) | 0.858 | 0.883 | 0.657 |
-| acq_travel_mv (release to lock) | −36.9 | +58.6 | +46.6 |
-| freq_err_ppm, final 0.3 µs | 2.98 | 4.79 | −0.23 |
-| settling run (minutes) | 28.0 | 26.1 | 30.9 |
-| transistor run (minutes) | 26.5 | 24.3 | 29.1 |
-| whole bench, `run_min` (minutes) | 33.0 | 34.1 | 39.9 |
+| acq_start_ppm (ring at the release against N·fref) | +13101 | −19823 | −15137 |
+| lock_us (from the release) | 0.907 | 0.869 | 0.717 |
+| acq_travel_mv (release to lock) | −36.8 | +58.6 | +46.7 |
+| freq_err_ppm, final 0.3 µs | 6.60 | 3.89 | −0.06 |
+| settling run (minutes) | 18.8 | 18.1 | 21.4 |
+| transistor run (minutes) | 17.9 | 16.5 | 19.2 |
+| whole bench, `run_min` (minutes) | 23.2 | 24.3 | 28.2 |
 
 No cycle slipped in any final window. At fast_cold a 1.25 µs run still drifted 40 ppm over its
 final window (loop bench, commit 116d91e), so that corner runs 1.6 µs.
@@ -143,20 +144,22 @@ transistor ring sat only 1154 ppm from N·fref with a small phase error and lock
 
 ### Run time and memory
 
-The CI run of d758719 took 76.5 minutes on 8 cores (`make test` 4587 s: the spec stage 2822 s,
-the faults stage 1761 s), against the 45 minutes asked (the specification aims at 30). The
+The CI run of c16c2a2 took 53.5 minutes on 8 cores (`make test` 3205 s: the spec stage 2034 s,
+the faults stage 1168 s), against the 45 minutes asked (the specification aims at 30). The
 benches' times in that run are given below in minutes.
 
 | Bench | typ | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| loop (whole bench, `run_min`) | 33.0 | 34.1 | 39.9 | 30 |
-| model (`run_min`) | 14.9 | 14.2 | 12.3 | 10 |
-| tuning (32 half-step codes) | 22.3 | 25.4 | 28.3 | |
+| loop (whole bench, `run_min`) | 23.2 | 24.3 | 28.2 | 30 |
+| model (`run_min`) | 10.92 | 10.23 | 9.77 | 10 |
+| tuning (32 half-step codes) | 14.48 | 18.01 | 18.76 | |
+| bank fault (tuning bench on the patched copy) | 10.53 | 10.60 | 8.91 | |
+| pulser fault (model bench on the patched copy) | 6.84 | 6.68 | 6.30 | |
 
-The tuning bench doubled its codes with the half-LSB bit, and the faults stage reran it at
-every corner for the bank fault. The loop bench's ngspice runs peaked at 210 MB each
-(`loop_peak_mb`). The model bench's time and the CI time stand open in `signoff/pending`
-(`model_bench_time`, `ci_time`).
+The tuning bench runs a code's flat top only where its linear span needs it (design note
+"Tuning bench: the flat top run only where a span needs it"). The loop bench's ngspice runs
+peaked at 210 MB each (`loop_peak_mb`). The model bench's time and the CI time stand open in
+`signoff/pending` (`model_bench_time`, `ci_time`).
 
 ### Settling
 
@@ -187,9 +190,8 @@ rule; the others still rang back after the helper let go, 13 to 175 ppm over the
 
 ![Lock transient at typ](doc/plots/lock.png)
 
-The loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the run `signoff
-sim signoff/tusring.toml loop --corner typ --out build/loop2_typ` on the circuits of commit
-d758719, 2026-12-25, tr_lock 0.8575 µs, release_kick 0.530 mV): vctrl and the output's
+The loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the loop bench's
+folder of the CI run of c16c2a2, 2026-12-25, tr_lock 0.9069 µs, release_kick 0.676 mV): vctrl and the output's
 phase error against an ideal 3.2 GHz grid in the settling run from the preset, shaded the final
 window where lock is judged, and the transistor run's response to the 20 ps reference step
 beside the model's.
@@ -197,20 +199,19 @@ beside the model's.
 ![Model lock transient at typ](doc/plots/model_lock.png)
 
 The model's lock transients from the preset band for N = 24, 28 and 32 at typ
-(`doc/plots/model_lock.png`, drawn by `bench/plot_model.py` from the model bench's run
-`signoff sim signoff/tusring.toml model --corner typ`, 2026-12-23, the sliced varactor).
+(`doc/plots/model_lock.png`, drawn by `bench/plot_model.py` from the model bench's folder of
+the CI run of c16c2a2, 2026-12-25).
 
 ![Phase noise by source at typ](doc/plots/phase_noise.png)
 
 Phase noise by source at 3.2 GHz (`doc/plots/phase_noise.png`, drawn by `bench/plot_noise.py`
-from the phase_noise.csv of the model bench's run `signoff sim signoff/tusring.toml model
---corner typ --out build/mod3_typ` of commit 0bb4df7, 2026-12-24; jitter 3.736 ps at the lock
-point, 3.892 ps at most over the lock window, the ring 3.400 ps and the varactor ladders
-1.463 ps of it, free ring L(1 MHz) −84.4 dBc/Hz): the ring's measured impulse sensitivity and
+from the phase_noise.csv of the model bench at typ in the CI run of c16c2a2, 2026-12-25;
+jitter 3.830 ps at the lock point, 4.063 ps at most over the lock window, the ring 3.447 ps
+and the varactor ladders 1.583 ps of it, free ring L(1 MHz) −84.4 dBc/Hz): the ring's measured impulse sensitivity and
 `.noise` sources through 1 − H, the varactor ladders (a `.noise` of one ladder's taps times the
 frequency's slope with the ladders' current), the sampler's kT/C, iso_buf, the pulser, R1 and
-the reference through the loop. With the ladders the jitter is 3.892 / 4.832 / 3.310 ps at
-most over the lock window at typ / slow_hot / fast_cold (model bench, 2026-12-24).
+the reference through the loop. With the ladders the jitter is 4.063 / 4.203 / 3.145 ps at
+most over the lock window at typ / slow_hot / fast_cold (the same CI run).
 
 ![Tuning curves at typ](doc/plots/tuning.png)
 
@@ -220,7 +221,7 @@ signoff/tusring.toml tuning --corner typ --out build/tun2_typ` of commit 5068f02
 the sliced varactor is near linear from 0.3 to about 0.6 V and flat above; red, each N's lock
 window. The range and the overlap are read on each code's linear span, where K_vco lies within
 15 % of its mean. A band step is 0.294 / 0.309 / 0.349 of that span (`step_of_span`, typ /
-slow_hot / fast_cold, CI run of d758719), so a target at the crossover of two codes
+slow_hot / fast_cold, CI run of c16c2a2), so a target at the crossover of two codes
 still lies in one code's central half. The supply pushing at each N's lock point, with the ring
 biased from bias_cgm as in the loop, is −58 to −113 MHz/V at every corner.
 
