@@ -49,7 +49,7 @@ XRPB pm pf vss rppd w=4u l=101u b=0 ; ~6.6 kohm bottom, to the foot switch: the 
 XSPF pf preset vss vss sg13_hv_nmos w=12u l=0.45u ; foot switch: follower's sink and the divider off when preset is low (~110 uA through it)
 * No switch on vctrl: its channel charge landed on C2 and, while the release edge fell, it pulled
 * vctrl toward pm (design note "Loop: the release kick at fast_cold reached 1.001 mV").
-XSPC n1 preset pm vss sg13_hv_nmos w=10u l=0.45u ; C1's own switch: ~0.4 kohm, small against pm's source (5u: 850 ns to settle at slow_hot, 10u: 700 ns)
+XSPC n1 preset pm vss sg13_hv_nmos w=10u l=0.45u ; C1's own switch: ~0.4 kohm, small against pm's source (5u: 850 ns to settle at slow_hot, 10u: 729 ns with vctrl through R1)
 XSPD n1 presb pm vdd sg13_hv_pmos w=40u l=0.45u ; its PMOS half takes back XSPC's channel charge at the release (without it C1 moved -0.28 / -0.40 mV, with it +0.01 / -0.05 mV at typ / fast_cold)
 XIPP presb preset vdd vdd sg13_hv_pmos w=1u l=0.45u ; preset inverse
 XIPN presb preset vss vss sg13_hv_nmos w=0.5u l=0.45u ; preset inverse

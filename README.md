@@ -223,7 +223,8 @@ window. The range and the overlap are read on each code's linear span, where K_v
 15 % of its mean. A band step is 0.294 / 0.309 / 0.349 of that span (`step_of_span`, typ /
 slow_hot / fast_cold, CI run of c16c2a2), so a target at the crossover of two codes
 still lies in one code's central half. The supply pushing at each N's lock point, with the ring
-biased from bias_cgm as in the loop, is −58 to −113 MHz/V at every corner.
+biased from bias_cgm as in the loop, is −58 to −113 MHz/V over the corners (tuning bench in the
+CI run of c16c2a2).
 
 ## Two commands
 
