@@ -192,8 +192,8 @@ the CI run of commit acfdd39, unless a row names another run.
        held within 2.2:1.
      - Rows ``bandwidth``, ``peaking`` (model bench, each N at both ends of its lock window).
      - Met. Bandwidth 3.85–5.97 / 3.80–5.43 / 4.33–7.03 MHz, peaking 1.32–1.73 / 1.26–1.55 /
-       1.37–1.85 dB (model bench, 2026-12-23). The gm table has no code left below its
-       entries (G6).
+       1.37–1.85 dB (model bench, 2026-12-23). The gm table's entries now sit at codes 5
+       and 6, with a code either side (G6).
    * - R5
      - In lock divclk sits a fixed 100 to 200 ps after clk_l, so a clk_l sampler of it goes
        metastable, and the picosecond act pulses are missed.
@@ -269,8 +269,9 @@ the CI run of commit acfdd39, unless a row names another run.
        ``model/gm_table.py`` from the model bench's block figures at the three corners.
      - Logic bench, group ``regs`` (gm equals the table); rows ``bandwidth``, ``peaking``
        (model bench, same table).
-     - Met. Every entry holds 3.70 to 7.39 MHz at both ends of the lock window at every
-       corner where its band holds N fref (model bench, 2026-12-23). Every entry is code 1
+     - Met. Every entry holds 4.27 to 6.70 MHz and at most 1.77 dB at both ends of the lock
+       window at every corner where its band holds N fref (``model/gm_table.py`` on the model
+       bench's block figures, 2026-12-25, build/g7m_CORNER); every entry is code 5 or 6
        (G6).
    * - Case 4
      - At N = 24 the bands are too narrow to hold lock over drift.
@@ -341,9 +342,11 @@ the CI run of commit acfdd39, unless a row names another run.
      - Met. The first cut read 0.200 / 0.245 / 0.194 fC at vctrl 0.5 V, +22 % at slow_hot
        (sspd bench, 2026-12-23), and two attempts with a second ramp failed. The third, the
        pulse end at an npn13G2's VBE trip on an eighth-unit pulser with an output low-pass
-       of about 0.7 ns, gives 0.0387 / 0.0440 / 0.0412 fC at gm code 4, −6.3 / +6.5 / −0.2 %
-       of the mean (sspd bench, 2026-12-25, branch h/pulser2, merged). Design note "Pulser:
-       the pulse width moved with the gate delays over the corners".
+       of about 0.7 ns, gave 0.0387 / 0.0440 / 0.0412 fC at gm code 4, −6.3 / +6.5 / −0.2 %
+       of the mean (sspd bench, 2026-12-25, branch h/pulser2, merged). Built of unit copies
+       (G6) it gives 0.0439 / 0.0509 / 0.0444 fC, −5.4 / +9.7 / −4.3 % (sspd bench,
+       2026-12-25, build/g7t_CORNER). Design note "Pulser: the pulse width moved with the
+       gate delays over the corners".
    * - F7
      - At slow_hot the idle pulser leaks 1.84 µA into vctrl at 1.4 V, most of the dead-zone
        margin in static offset.
@@ -493,16 +496,16 @@ the CI run of commit acfdd39, unless a row names another run.
      - A smaller unit gm, so that the entries sit mid-range with steps of 15 to 25 %.
      - The gm table (``model/gm_table.py``, its entries and steps at every corner); rows
        ``bandwidth``, ``peaking``.
-     - Open. The eighth-unit pulser puts the entries at codes 4 to 7 (block figures of the
-       model bench, 2026-12-24), but its 4-unit segment delivers 3.30 / 3.44 / 2.98 units,
-       so the steps at the entries run from 2.1 to 33.6 % against 15 to 25 %. Its first
-       merge was reverted because its ripple on vctrl in lock broke ``release_kick`` (1.476 mV
-       at typ). An output low-pass of about 0.7 ns between the segments and vctrl brought
-       the ripple to about 0.41 mV peak to peak: ``release_kick`` 0.676 / 0.759 mV at typ and
-       fast_cold with gm code 5 and every other loop row met (loop bench, 2026-12-25, branch
-       h/pulser2), so the pulser is in the main line. The low-pass does not change the
-       segments' weights. Design note "Pulser: the eighth-unit pulser's ripple broke
-       release_kick". Pending ``review3_G6_gm_table``.
+     - Met. Each gm bit is 1, 2 or 4 copies of one unit cell with its own edge drivers, so
+       codes 1, 2 and 4 deliver 1 : 1.989 : 3.932 / 1 : 1.994 : 3.961 / 1 : 1.998 : 3.973
+       (the 4-unit segment had delivered 3.30 / 3.44 / 2.98 units); R_deg 23.3 kohm, and the
+       table takes only codes whose charge steps by 15 to 25 % to both neighbours at every
+       corner. Every entry is code 5 or 6 and the entries' steps are 16.7 to 20.3 % of the
+       entry's charge (model bench's block figures, 2026-12-25, build/g7m_CORNER). Rows
+       ``bandwidth`` and ``peaking`` met at every corner, and every loop row with the new
+       pulser: ``release_kick`` 0.194 / 0.280 / 0.439 mV (loop bench, 2026-12-25,
+       build/g7l_CORNER). Design notes "Pulser: the gm table's entries all sat at code 1" and
+       "Pulser: the unit copies' charge at zero input broke release_kick".
    * - G7
      - The fault that moves a model row patches the model's deck, not a circuit, and the
        bank fault stops the tuning bench at fast_cold before it prints ``band_overlap``.

@@ -17,10 +17,14 @@ band, at every corner whose figures have the band holding N fref, the loop's sam
 transfer (model/loop_lin.py) is evaluated at both ends of the band's lock window (K_vco there,
 kvco_win_lo and kvco_win_hi, with the held difference's slope S at the sampler's lock point,
 the pulser's charge per held volt q(code) = the sum of its segments' for the code's bits,
-R1, C1, C2 and the pulse's centre as its delay). The entry is the code 1..7 that keeps every
-such bandwidth within 3 to 8 MHz with at most 2 dB of peaking, and among those the one whose
-worst bandwidth lies nearest the design point, 5 MHz, on a log scale; where no code holds
-them all, the code whose worst bandwidth lies nearest 5 MHz (and the report says so). A band
+R1, C1, C2 and the pulse's centre as its delay). The candidates are the mid-range codes:
+those whose charge steps to both neighbouring codes by 15 to 25 % of its own at every corner
+given (with binary segments, codes 5 and 6; code 4 steps by 25 % each way, so it falls
+in or out on its segments' error). The entry is the candidate that keeps every such
+bandwidth within 3 to 8 MHz with at most 2 dB of peaking, and among those the one whose
+worst bandwidth lies nearest 5 MHz on a log scale; where no candidate holds them all, the
+code 1..7 that does, and where none does, the code (mid-range first) whose worst bandwidth
+lies nearest 5 MHz (the report says which). A band
 that holds N fref at no corner takes the entry of the nearest band that does. nsel = 2'b11
 (refused by the logic) reads N = 32. Prints, for each N and band, the bandwidths and peaking
 each corner gives with the chosen code.
@@ -83,16 +87,23 @@ def charge(per, code):
     return sum(per[("pulser_charge_per_volt", "", "", str(s))] for s in (1, 2, 4) if code & s)
 
 
-def steps(per, code):
-    """The gain's step to the codes below and above code, as text (per cent of the entry)."""
+def step_pcts(per, code):
+    """The charge's steps to the codes below and above code, in per cent of code's own charge
+    (None where no such code is)."""
     q = charge(per, code)
-    parts = []
-    for other in (code - 1, code + 1):
-        if 1 <= other <= 7:
-            parts.append("%+.1f %%" % ((charge(per, other) / q - 1) * 100))
-        else:
-            parts.append("none")
-    return "%s down, %s up" % tuple(parts)
+    return [(charge(per, other) / q - 1) * 100 if 1 <= other <= 7 else None
+            for other in (code - 1, code + 1)]
+
+
+def mid_range(per, code):
+    """True when both of code's steps lie within 15 to 25 % of its charge."""
+    return all(s is not None and 15.0 <= abs(s) <= 25.0 for s in step_pcts(per, code))
+
+
+def steps(per, code):
+    """The charge's steps to the codes below and above code, as text."""
+    return "%s down, %s up" % tuple("none" if s is None else "%+.1f %%" % s
+                                    for s in step_pcts(per, code))
 
 
 def read_table(path=os.path.join(ROOT, "rtl", "gm_table.sv")):
@@ -149,35 +160,39 @@ def main():
                 ok = all(bw is not None and 3e6 <= bw <= 8e6 for bw in bws) and \
                     all(pk <= 2.0 for r in res.values() for _, pk in r)
                 worst = max(abs(math.log(bw / TARGET)) if bw else 99.0 for bw in bws)
-                cands.append((not ok, worst, code, res))
+                mid = all(mid_range(per, code) for _, per in figs.values())
+                cands.append((not ok, not mid, worst, code, res))
             if cands:
-                chosen[band] = min(cands)
+                best_mid = min((c for c in cands if not c[1]), default=None)
+                chosen[band] = best_mid if best_mid is not None and not best_mid[0] else min(cands)
         if not chosen:
             sys.exit("gm_table: no band holds N = %d at any corner given" % n)
         for band in range(16):
             if band in chosen:
-                bad, _, code, res = chosen[band]
+                bad, off_mid, _, code, res = chosen[band]
                 table[(n, band)] = code
                 report.append("N = %d band %2d: code %d: %s%s" % (
                     n, band, code,
                     "; ".join("%s %s" % (c, ", ".join("%.2f MHz %.2f dB" % (bw / 1e6 if bw else float("nan"), pk)
                                                       for bw, pk in r)) for c, r in sorted(res.items())),
-                    "  (no code holds 3 to 8 MHz and 2 dB at both ends of the window here)" if bad else ""))
+                    "  (no code holds 3 to 8 MHz and 2 dB at both ends of the window here)" if bad else
+                    "  (no mid-range code holds 3 to 8 MHz and 2 dB here)" if off_mid else ""))
                 report.append("    steps: %s" % "; ".join(
                     "%s %s" % (c, steps(figs[c][1], code)) for c in sorted(res)))
             else:
                 near = min(chosen, key=lambda b: (abs(b - band), b))
-                table[(n, band)] = chosen[near][2]
+                table[(n, band)] = chosen[near][3]
     lines = ["`timescale 1ns/1ps",
-             "// gm_table: the pulser's gm code from N (nsel) and the band in use (the second review,",
-             "// case 3). GENERATED by model/gm_table.py from the model bench's block figures at " +
+             "// gm_table: the pulser's gm code from N (nsel) and the band in use.",
+             "// GENERATED by model/gm_table.py from the model bench's block figures at " +
              ", ".join(sorted(corners)) + "",
              "// (model/figures/" + ", model/figures/".join("%s.csv" % c for c in sorted(corners)) +
              "): do not edit; run the",
-             "// script again. Each entry keeps the loop's bandwidth (model/loop_lin.py) within 3 to",
-             "// 8 MHz with at most 2 dB of peaking at both ends of the band's lock window at every",
-             "// corner where the band holds N fref, nearest 5 MHz (the plan's design point); a band",
-             "// that holds it at no corner takes its nearest such band's entry.",
+             "// script again. Each entry is a mid-range code (its charge steps by 15 to 25 % to both",
+             "// neighbours) that keeps the loop's bandwidth (model/loop_lin.py) within 3 to 8 MHz",
+             "// with at most 2 dB of peaking at both ends of the band's lock window at every corner",
+             "// where the band holds N fref, nearest 5 MHz; a band that holds it at no corner takes",
+             "// its nearest such band's entry.",
              "// nsel = 2'b11 (refused by the logic) reads as N = 32.",
              "module gm_table (input logic [1:0] nsel, input logic [3:0] band, output logic [2:0] gm);",
              "  always_comb begin",
@@ -194,11 +209,12 @@ def main():
     used = sorted(set(table.values()))
     print("codes in the table: %s" % ", ".join(str(c) for c in used))
     for c, (one, per) in sorted(figs.items()):
-        rel = [charge(per, k + 1) / charge(per, k) - 1 for k in range(min(used) - 1, max(used) + 1)
-               if 1 <= k and k + 1 <= 7]
-        print("%s: charge per held mV %s fC (codes 1 to 7); steps between the codes around the "
-              "entries %.1f to %.1f %%" % (c, " ".join("%.4f" % (charge(per, k) * 1e12) for k in range(1, 8)),
-                                          min(rel) * 100, max(rel) * 100))
+        rel = [abs(s) for k in used for s in step_pcts(per, k) if s is not None]
+        print("%s: charge per held mV %s fC (codes 1 to 7); the entries' steps to their "
+              "neighbours %.1f to %.1f %% of the entry's charge%s"
+              % (c, " ".join("%.4f" % (abs(charge(per, k)) * 1e12) for k in range(1, 8)),
+                 min(rel), max(rel),
+                 "" if all(mid_range(per, k) for k in used) else " (outside 15 to 25 %)"))
 
 
 if __name__ == "__main__":
