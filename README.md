@@ -35,7 +35,7 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit c16c2a2 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
+of commit aea91d7 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
 signoff/tusring.toml`, every bench at once on 8 cores). The loop is at N = 32 (bench `loop`),
 in two runs that stand in for the whole transistor lock. The settling run has a behavioural
 ring and divider fitted at the corner and every other block on transistors. It starts as the
@@ -61,22 +61,22 @@ reason; the review table (`doc/design_review.rst`) names each finding's run.
 | band step against a code's linear span (`step_of_span`) | ≤ 0.4 (the plan's) | 0.294 | 0.309 | 0.349 | met |
 | divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.907 | 0.869 | 0.717 | met |
+| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.862 | 0.899 | 0.667 | met |
 | helper_silent (pulses, transistor run) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps, transistor run) | ≥ 10 | 62.8 | 42.8 | 56.9 | met |
-| power (mW, transistor run), typ | ≤ 28 | 18.0 |  |  | met |
-| agreement (%) | ≤ 20 | 7.67 | 3.91 | 13.22 | met |
-| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.676 | 0.073 | 0.759 | met |
+| dead_zone_margin (ps, transistor run) | ≥ 10 | 72.1 | 51.2 | 54.2 | met |
+| power (mW, transistor run), typ | ≤ 28 | 18.2 |  |  | met |
+| agreement (%) | ≤ 20 | 4.25 | 9.15 | 11.93 | met |
+| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.194 | 0.280 | 0.439 | met |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
-| lock_time, model (µs) | ≤ 3 | 0.927 | 1.147 | 0.745 | met |
+| lock_time, model (µs) | ≤ 3 | 0.928 | 1.175 | 0.779 | met |
 | band_search, model (misses of 15 or 16, crossover targets included) | 0 | 0 | 0 | 0 | met |
-| drift_held_pct, model (the second review's case 4) | ≥ 3 each way | 3.93 | 5.00 | 3.18 | met |
-| cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.00 / 16.07 | 2.22 / 16.24 | 1.81 / 16.31 | |
-| monitor_detect, model (µs) | ≤ 20 | 4.48 | 3.84 | 3.84 | met |
+| drift_held_pct, model (the second review's case 4) | ≥ 3 each way | 3.85 | 5.00 | 3.17 | met |
+| cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.00 / 16.04 | 2.25 / 16.28 | 1.85 / 16.32 | |
+| monitor_detect, model (µs) | ≤ 20 | 3.84 | 3.84 | 3.84 | met |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
-| bandwidth, model (MHz) | 3 to 8 | 4.56–5.63 | 4.59–5.71 | 4.65–6.21 | met |
-| peaking, model (dB) | ≤ 2 | 1.39–1.57 | 1.24–1.40 | 1.49–1.78 | met |
-| jitter with the varactor ladders, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.82–4.06 | 4.06–4.20 | 2.96–3.15 | met |
+| bandwidth, model (MHz) | 3 to 8 | 4.49–6.02 | 4.72–5.88 | 4.68–6.41 | met |
+| peaking, model (dB) | ≤ 2 | 1.33–1.58 | 1.25–1.40 | 1.46–1.77 | met |
+| jitter with the varactor ladders, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.58–3.79 | 4.06–4.20 | 2.92–3.10 | met |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
 The ring's prediction is the stage's 60° phase point from its AC run: the six AC-coupled
@@ -88,14 +88,16 @@ That run's verdict was SIGNOFF OPEN: everything that failed stands in `signoff/p
 its reason, and the four faults were caught. The release kick that had reached 1.001 mV at
 fast_cold in the CI run of d758719 came from the filter's vctrl preset switch, which is removed
 (design note "Loop: the release kick at fast_cold reached 1.001 mV"); what remains within the
-5 ns is the first pulse after the first reference edge. The sampler path now holds the
-eighth-unit pulser with an output low-pass and the comparator on its own switched copy of the
-held sample (the first review's F6 and F8 met); the gm table's steps are still uneven
-(`review3_G6_gm_table`).
+5 ns is the first pulse after the first reference edge. The pulser's gm bits are now 1, 2 and
+4 copies of one unit cell (1 : 1.989 : 3.932 at typ), so the gm table's entries sit at codes 5
+and 6 with steps of 16.7 to 20.3 % to either neighbour (the third review's G6, met; design
+notes "Pulser: the gm table's entries all sat at code 1" and "Pulser: the unit copies' charge
+at zero input broke release_kick"). The loop bench took 27.8 / 28.2 / 33.5 minutes, against
+23.2 / 24.3 / 28.2 in the CI run of c16c2a2: at fast_cold it is over 30 (`ci_time`).
 
 ### Acquisition from the preset
 
-The settling run's acquisition in the CI run of c16c2a2 is given below. The phase error at
+The settling run's acquisition in the CI run of aea91d7 is given below. The phase error at
 the first comparison after the release falls where the free divider and the reference put it,
 so the helper first pulls vctrl well away and back before the sampler takes over.
 
@@ -104,10 +106,10 @@ so the helper first pulls vctrl well away and back before the sampler takes over
 | run length (µs) | 1.5 | 1.6 | 1.6 |
 | preset band | 3 | 0 | 8 |
 | acq_start_ppm (ring at the release against N·fref) | +13101 | −19823 | −15137 |
-| lock_us (from the release) | 0.907 | 0.869 | 0.717 |
+| lock_us (from the release) | 0.862 | 0.899 | 0.667 |
 | acq_travel_mv (release to lock) | −36.8 | +58.6 | +46.7 |
-| freq_err_ppm, final 0.3 µs | 6.60 | 3.89 | −0.06 |
-| settling run (minutes) | 18.8 | 18.1 | 21.4 |
+| freq_err_ppm, final 0.3 µs | 4.48 | 3.58 | −0.19 |
+| settling run (minutes) | 22.6 | 21.2 | 26.0 |
 | transistor run (minutes) | 17.9 | 16.5 | 19.2 |
 | whole bench, `run_min` (minutes) | 23.2 | 24.3 | 28.2 |
 
@@ -191,7 +193,7 @@ rule; the others still rang back after the helper let go, 13 to 175 ppm over the
 ![Lock transient at typ](doc/plots/lock.png)
 
 The loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the loop bench's
-folder of the CI run of c16c2a2, 2026-12-25, tr_lock 0.9069 µs, release_kick 0.676 mV): vctrl and the output's
+folder of the CI run of aea91d7, 2026-12-25, tr_lock 0.8619 µs, release_kick 0.194 mV): vctrl and the output's
 phase error against an ideal 3.2 GHz grid in the settling run from the preset, shaded the final
 window where lock is judged, and the transistor run's response to the 20 ps reference step
 beside the model's.
@@ -200,14 +202,14 @@ beside the model's.
 
 The model's lock transients from the preset band for N = 24, 28 and 32 at typ
 (`doc/plots/model_lock.png`, drawn by `bench/plot_model.py` from the model bench's folder of
-the CI run of c16c2a2, 2026-12-25).
+the CI run of aea91d7, 2026-12-25).
 
 ![Phase noise by source at typ](doc/plots/phase_noise.png)
 
 Phase noise by source at 3.2 GHz (`doc/plots/phase_noise.png`, drawn by `bench/plot_noise.py`
-from the phase_noise.csv of the model bench at typ in the CI run of c16c2a2, 2026-12-25;
-jitter 3.830 ps at the lock point, 4.063 ps at most over the lock window, the ring 3.447 ps
-and the varactor ladders 1.583 ps of it, free ring L(1 MHz) −84.4 dBc/Hz): the ring's measured impulse sensitivity and
+from the phase_noise.csv of the model bench at typ in the CI run of aea91d7, 2026-12-25;
+jitter 3.586 ps at the lock point, 3.794 ps at most over the lock window, 3.305 ps at the lock
+point without the varactor ladders; the split by source is in the plot): the ring's measured impulse sensitivity and
 `.noise` sources through 1 − H, the varactor ladders (a `.noise` of one ladder's taps times the
 frequency's slope with the ladders' current), the sampler's kT/C, iso_buf, the pulser, R1 and
 the reference through the loop. With the ladders the jitter is 4.063 / 4.203 / 3.145 ps at
