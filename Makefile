@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/tusring.toml
 CORNER  ?= typ
 
-.PHONY: setup loop corners model logic starts test owntests tuning ring divider pfd sspd bias ideal plots clean
+.PHONY: setup loop corners loop-crossing tuning-crossings model logic starts test owntests tuning ring divider pfd sspd bias ideal plots clean
 
 setup:
 	$(PY) -m pip install -q -r requirements.txt
@@ -24,6 +24,26 @@ corners: setup
 	@mkdir -p build
 	$(foreach c,$(CORNERS),$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(c) --out build/corners_$(c) -j 1 > build/corners_$(c).log 2>&1 &) wait
 	@for c in $(CORNERS); do echo "== $$c"; grep -E "preset_band|locked|lock_us|freq_err_ppm|acq_|vctrl_|helper_pulses|power_mw|dz_margin_ps|residual_ps|run_min" build/corners_$$c.log || true; done
+
+# The crossings of the specification's ranges, outside CI: slow devices at -40 C, and fast
+# devices at 125 C on the low supply.
+CROSS_SC := --corner slow_hot --at temp=-40
+CROSS_FH := --corner fast_cold --at temp=125 --at vdd=1.71 --at dvdd=1.14
+TUNING_FIGURES := "^(fmin_ghz|fmax_ghz|overlap_pct|step_of_span|vctrl_preset_v|fmin_vctrl_v|fmax_vctrl_v|ring_top_ghz|band_n|vctrl_lock_n|kvco_spread_pct_n|push_mhz_per_v_n|vctrl_win_n|run_min)"
+
+# The tuning bench at both crossings, side by side.
+tuning-crossings: setup
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) tuning $(CROSS_SC) --out build/tuning_sc -j 1 > build/tuning_sc.log 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) tuning $(CROSS_FH) --out build/tuning_fh -j 1 > build/tuning_fh.log 2>&1 & wait
+	@for x in sc fh; do echo "== $$x"; grep -hE $(TUNING_FIGURES) build/tuning_$$x/spec/tuning/*/command.log || cat build/tuning_$$x.log; done
+
+# The whole transistor loop from the preset at N = 24 and N = 32, slow devices at -40 C, side
+# by side (2.4 us each).
+loop-crossing: setup
+	@mkdir -p build
+	$(foreach n,24 32,$(SIGNOFF) sim $(CONFIG) loop_whole -D whole_n=$(n) $(CROSS_SC) --out build/loop_sc_n$(n) -j 1 > build/loop_sc_n$(n).log 2>&1 &) wait
+	@for n in 24 32; do echo "== N = $$n"; grep -E "preset_|locked|lock_us|freq_err_ppm|acq_|vctrl_|helper_pulses|power_mw|dz_margin_ps|residual_ps|run_min" build/loop_sc_n$$n.log || true; done
 
 # The behavioural loop at typical (bench `model`: every block measured at the corner, the model
 # fitted and run with the logic through d_cosim, bandwidth, peaking and the noise budget), its

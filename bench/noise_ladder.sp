@@ -1,13 +1,11 @@
-* noise bench, the varactor ladder: .noise of the mean of stage XS1's six taps (r1 to r6,
-* ring_stage's bias ladder for its slices) in the frozen ring of bench/noise_frozen.sp, its
-* six nodes held at the ring's common mode, from 1 kHz to 1 GHz at ten points a decade. The
-* ladder's own devices (its npn copy XQL with its emitter rppd XREL, the PMOS mirror XMLD and
-* XMLM, the rppd ladder XRL0 to XRL5) are summed in power into noise_ladder.dat beside the
-* whole output noise (the tail base line's share as well). An AC run at 1 kHz gives the mean
-* tap's response to a unit current into the ladder's top (noise_ladder_z.dat): the current
-* that bench/noise_ring.py steps in the ring to read the frequency's slope.
-* Run as ngspice is given a corner: a deck that .includes the corner's header and netlist,
-* then this file, then .param lines that override the defaults of bench/noise_frozen.sp.
+* ============================================================================================
+* noise_ladder.sp: noise of one stage's varactor ladder on its taps
+* ============================================================================================
+* The mean of stage XS1's six taps in the frozen ring of noise_frozen.sp. The ladder's own
+* devices (XQL, XREL, XMLD, XMLM, the threshold replica XMRF and XRL0 to XRL5) are summed in
+* power beside the whole output noise; the AC run gives the mean tap's response to a unit
+* current into the ladder's top, the current that bench/noise_ring.py steps in the ring.
+* Run with the corner's header and netlist before it and .param overrides after it.
 .include noise_frozen.sp
 
 * unit current into the ladder's top (r6) of stage XS1; the AC run turns off the
@@ -33,6 +31,7 @@ noise v(tm) Ilad dec 10 1k 1g 1
 setplot noise1
 let own = onoise_q.xr.xs1.xql.qnpn13g2^2 + onoise_n.xr.xs1.xrel.nr1^2
 let own = own + onoise_n.xr.xs1.xmld.nsg13_hv_pmos^2 + onoise_n.xr.xs1.xmlm.nsg13_hv_pmos^2
+let own = own + onoise_n.xr.xs1.xmrf.nsg13_hv_nmos^2
 let own = own + onoise_n.xr.xs1.xrl0.nr1^2 + onoise_n.xr.xs1.xrl1.nr1^2 + onoise_n.xr.xs1.xrl2.nr1^2
 let own = own + onoise_n.xr.xs1.xrl3.nr1^2 + onoise_n.xr.xs1.xrl4.nr1^2 + onoise_n.xr.xs1.xrl5.nr1^2
 let whole = onoise_spectrum^2

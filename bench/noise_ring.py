@@ -64,7 +64,7 @@ NODES = ("1p", "1n", "2p", "2n", "3p", "3n")
 SETTLE_MAX = 0.02  # largest change of a kick's shift over its last cycle before the next, as a share of the largest shift
 DRIFT_MAX = 0.02e-12  # s: the two copies' crossings before the first kick (round-off: 0.003 ps at typ; a kick moves ~1 ps)
 LIN_MAX = 0.05     # largest departure of the QB kicks from the QA fit, as a share of max |Gamma|
-DIL = 0.15e-6      # A into each ladder's top, either way (about 2% of its 8 uA): the slope run
+DIL = 1e-6         # A into each ladder's top, either way (about 2% of its 50 uA): the slope run
 DIL_MIN_HZ = 1e5   # the slope run's two rings must be further apart than this
 
 

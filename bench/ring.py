@@ -338,6 +338,7 @@ def main():
     out = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
+    tuning.measure_top(vdd, out)
     vpre, pts = fit_points(out, vdd)
     print("vctrl_preset_v = %.4f" % vpre)
     for k, (n, code, vc) in enumerate(pts):

@@ -17,11 +17,11 @@ import waves
 # ---- Codes and grids ----
 CODES = 32          # band code in half steps: 2 * b<3:0> + bh, a higher code is slower
 VCTRL = tuple(round(0.3 + 0.05 * i, 2) for i in range(15))       # even codes: 0.3 .. 1.0 V
-VCTRL_ODD = VCTRL[:12]                                           # odd codes: 0.3 .. 0.85 V
-GRID_TOP = {"typ": 0.8, "slow_hot": 1.0, "fast_cold": 0.75}      # every code's grid stops here
-GRID_FIRST = {"typ": 0.7, "slow_hot": 0.85, "fast_cold": 0.65}    # first pass: each code to here
+VCTRL_ODD = VCTRL                                                # odd codes: the same
+GRID_TOP = 1.0      # every code's grid stops here
+GRID_FIRST = 0.8    # first pass: each code to here
 SPAN_MARGIN = 2     # slopes a code's grid must hold above its linear span, or it runs to GRID_TOP
-corner_top = 1.0    # the corner's GRID_TOP, set by main()
+corner_top = 1.0    # GRID_TOP, set by main()
 code_top = {}       # a code's own top where the first pass sufficed, set by main()
 LINEAR_TOL = 0.15   # a linear span holds every 0.05 V slope within +-15 % of their mean
 DV_GRID = 0.05
@@ -29,7 +29,10 @@ DV_GRID = 0.05
 # ---- Runs ----
 DVDD = 0.02         # half step on vdd for the supply pushing
 PROCS = 1           # ngspice processes side by side (the bench's share of the cores)
-F_TOP_GHZ = {"typ": 4.3, "slow_hot": 3.6, "fast_cold": 5.3}   # code 0's top at the corner, with margin
+TOP_BOUND_HZ = 6.5e9    # time step of the one run that measures the ring's top, above every corner
+TOP_VCTRL = 1.5         # code 0 at this vctrl is the fastest the ring runs
+TOP_MARGIN = 1.05
+ring_top_hz = None      # code 0 at TOP_VCTRL times TOP_MARGIN, set by measure_top()
 PTS = 50            # time points a cycle at the code's top
 START = 4e-9        # the grid's staircase: the kick settles in a few ns before the first level
 SKIP = 0.5e-9       # each level measured after its first 0.5 ns ...
@@ -155,6 +158,10 @@ def ring_lines(vdd_bits, code):
         "XR vdd 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco",
     ] + ["Ct_%s %s 0 %g" % (n, n, TAP_F) for n in ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n")] + [
         ".ic v(o1p)={vdd-0.05} v(o1n)={vdd-0.45}",
+        "* 1 Gohm from every node: the slices' gates reach DC only through rhigh, and one code's",
+        "* operating point met a singular matrix without it (design note \"Tuning bench: a",
+        "* singular matrix at the slices' gates\")",
+        ".option rshunt=1e9",
     ]
 
 
@@ -182,12 +189,24 @@ def deck(runs, vdd, tag):
 
 
 def f_top(code):
-    """Upper bound of a code's frequency at the corner (F_TOP_GHZ, code 0 at 1.5 V plus about
+    """Upper bound of a code's frequency at the corner (ring_top_hz, code 0 at TOP_VCTRL plus
     5 %); the bank adds about 6.7% of the least node capacitance per LSB, 3.35% a code."""
-    corner = env("SIGNOFF_CORNER")
-    if corner not in F_TOP_GHZ:
-        fail("no ring top frequency for corner %r" % corner)
-    return F_TOP_GHZ[corner] * 1e9 / (1 + 0.0335 * code)
+    if ring_top_hz is None:
+        fail("the ring's top is not measured yet (measure_top)")
+    return ring_top_hz / (1 + 0.0335 * code)
+
+
+def measure_top(vdd, out):
+    """Sets ring_top_hz from one run of code 0 at TOP_VCTRL, its time step from TOP_BOUND_HZ,
+    and returns code 0's frequency there in Hz. Fails when the run reads above the bound."""
+    global ring_top_hz
+    ring_top_hz = TOP_BOUND_HZ
+    f0 = simulate([(0, TOP_VCTRL)], vdd, out, "top")[(0, TOP_VCTRL)][0]
+    if f0 > TOP_BOUND_HZ / TOP_MARGIN:
+        fail("code 0 at %.2f V runs at %.3f GHz, above the first run's bound %.3f GHz"
+             % (TOP_VCTRL, f0 / 1e9, TOP_BOUND_HZ / TOP_MARGIN / 1e9))
+    ring_top_hz = TOP_MARGIN * f0
+    return f0
 
 
 def hold(code):
@@ -605,17 +624,15 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(out, exist_ok=True)
     global corner_top
-    corner = env("SIGNOFF_CORNER")
-    if corner not in GRID_TOP:
-        fail("no grid top for corner %r" % corner)
-    corner_top = GRID_TOP[corner]
+    corner_top = GRID_TOP
 
     # preset level, then every code on its grid with the preset in its place: first up to
     # GRID_FIRST, and again up to GRID_TOP for a code whose linear span ends too near that.
     # The staircase rises, so a level reads the same whatever follows it.
     vpre = round(preset_vctrl(BENCH, out), 6)
     code_top.clear()
-    first = min(GRID_FIRST[corner], corner_top)
+    f_ring_top = measure_top(vdd, out)
+    first = min(GRID_FIRST, corner_top)
     for c in range(CODES):
         code_top[c] = first
     res = sweep(list(range(CODES)), lambda c: tuple(sorted(set(grid(c)) | {vpre})), vdd, out,
@@ -656,6 +673,7 @@ def main():
     print("span_steps_min = %.3f" % steps_min)
     print("fmin_vctrl_v = %.2f" % lin[CODES - 1][0])
     print("fmax_vctrl_v = %.2f" % lin[0][1])
+    print("ring_top_ghz = %.4f" % (f_ring_top / 1e9))
     print("grid_levels = %d" % sum(len(set(grid(c)) | {vpre}) for c in range(CODES)))
     print("grid_codes_full = %d" % len(longer))
     sys.stdout.flush()
@@ -712,6 +730,7 @@ def main():
         print("kvco_n%d_preset_mhz_per_v = %.1f" % (n, kpre / 1e6))
         print("kvco_n%d_lock_mhz_per_v = %.1f" % (n, klock / 1e6))
         print("push_mhz_per_v_n%d = %.1f" % (n, push))
+        print("push_abs_mhz_per_v = %.1f" % abs(push))
 
         # A window past the code's grid is a property of the ring (a bank step larger than
         # the code's span), printed above as span_steps_min below 1. Leave its window figures

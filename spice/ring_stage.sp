@@ -1,12 +1,10 @@
-* ring_stage: one stage of the three-stage differential ring (tusring).
-* npn13G2 emitter-coupled pair, rppd loads, rppd emitter degeneration, npn tail mirrored
-* from ib (100 uA in), a distributed-bias MOS varactor on each output (six AC-coupled slices
-* biased from a ladder referred to vss; higher vctrl, less C, faster).
-* Ports: vdd vss inp inn outp outn vctrl ib. Inverting: inp high pulls outp low.
-* Measured before the varactor change (ring bench, band 8, 0.9 V, 2026-12-21): A0 2.71
-* slow_hot, 2.88 typ, 2.99 fast_cold; node CM 1.55 V typ (1.43 slow_hot, 1.67 fast_cold).
-* Tuning bench (typ, 2026-12-23): 0.25 V differential amplitude at least, K_vco within 1.2% of
-* its mean across each N's lock window (doc/notes/ring-varactor-distributed.md).
+* ============================================================================================
+* ring_stage.sp: one differential stage of the three-stage ring
+* ============================================================================================
+* npn13G2 emitter-coupled pair with rppd loads and emitter degeneration, an npn tail mirrored
+* from ib (100 uA in), and on each output a varactor of six AC-coupled MOS slices biased from a
+* ladder that stands on a threshold replica (higher vctrl, less C, faster). Inverting: inp
+* high pulls outp low.
 .subckt ring_stage vdd vss inp inn outp outn vctrl ib
 * loads: full-switch swing = tail x RL
 XRLp vdd outp vss rppd w=2u l=3.73u ; RL ~520 ohm typ: I RL = 0.5 V gives 0.27 V pp per side at A0 ~2.9 (the ring does not switch its pairs fully)
@@ -33,19 +31,23 @@ XCT tb vss cap_cmim w=36.5u l=36.5u ; 2 pF: 80 MHz with XRF; 6 pF on the shared 
 * neither vdd nor the node's common mode reaches it. Taps 0.1 V apart put the six steps about
 * 0.07 V apart in vctrl (body effect): their sum is near linear in vctrl from about 0.3 to 0.7 V
 * at typ. The gates carry no DC current, so the taps set them exactly.
-* ladder current: a 1:~12 copy of the stage's mirror (npn, emitter rppd), turned by a PMOS mirror
-* into the ladder; with ib from bias_cgm (I x rppd constant) the taps hold over process.
-XQL lc tb el vss npn13G2 Nx=1 ; ~8 uA copy of XQB's 100 uA: VBE lower by ~65 mV, the rest across XREL
-XREL el vss vss rppd w=0.5u l=40u ; ~21 kohm (10.5 kohm: 14 uA, a higher overdrive in the PMOS source)
-XMLD lc lc vdd vdd sg13_hv_pmos w=10u l=2u m=16 ; PMOS diode of the ladder mirror; L=2u for ro (vdd pushing through the mirror), W/L 80 for ~0.1 V of overdrive
-XMLM r6 lc vdd vdd sg13_hv_pmos w=10u l=2u m=16 ; ladder source: at slow_hot the top tap leaves it 0.2 V, so W/L 80 at 8 uA (W/L 10 at 14 uA sat in triode there: -577 MHz/V of pushing)
-XRL0 r1 vss vss rppd w=0.5u l=204u ; bottom tap r1 ~0.83 V (~105 kohm at ~8 uA): its step below vctrl 0.3 V at typ
-XRL1 r2 r1 vss rppd w=0.5u l=24.6u ; 0.1 V a step (steps ~0.07 V apart in vctrl, narrower than one step's width): r2 ~0.93 V
-XRL2 r3 r2 vss rppd w=0.5u l=24.6u ; r3 ~1.03 V
-XRL3 r4 r3 vss rppd w=0.5u l=24.6u ; r4 ~1.13 V
-XRL4 r5 r4 vss rppd w=0.5u l=24.6u ; r5 ~1.23 V
-XRL5 r6 r5 vss rppd w=0.5u l=24.6u ; r6 ~1.33 V
-XCL r6 vss cap_cmim w=26u l=26u ; 1 pF: with the ~170 kohm ladder a 1 MHz pole on the mirror's noise
+* ---- slice bias ladder ----
+* The slices step where vctrl is one NMOS threshold below their taps, and that threshold moves
+* about 0.1 V each way over process and temperature (ss at -40 C up, ff at 125 C down). The ladder
+* therefore stands on a diode-connected replica of the slices' device instead of on a resistor,
+* so the taps carry the threshold and the steps keep their place in vctrl.
+XQL lc tb el vss npn13G2 Nx=1 ; ~50 uA copy of XQB's 100 uA: VBE only 18 mV lower, so the tap spacing holds the bias's I*R with little PTAT (an 8 uA copy moved it -12 / +11 % at -40 / 125 C)
+XREL el vss vss rppd w=1u l=8.2u ; ~2.2 kohm: XRB's 0.095 V plus the 18 mV
+XMLD lc lc vdd vdd sg13_hv_pmos w=10u l=2u m=14 ; PMOS diode of the ladder mirror; L=2u for ro (vdd pushing through the mirror), W/L 70 at 50 uA
+XMLM r6 lc vdd vdd sg13_hv_pmos w=10u l=2u m=14 ; ladder source: 0.41 V from vdd at ss, 1.71 V, -40 C (the highest top tap)
+XMRF foot foot vss vss sg13_hv_nmos w=400u l=3u ng=20 ; threshold replica, L as the slices': at 0.125 uA/um its VGS follows their threshold over corners within ~40 mV (W 20u to 400u tried; a narrower replica's overdrive grows too fast with temperature)
+XRL0 r1 foot vss rppd w=0.5u l=8.9u ; ~4.6 kohm: r1 0.24 V above the replica, so the linear part runs from about 0.3 to 0.65 V at every corner (6.2u: the lowest step fell below 0.3 V)
+XRL1 r2 r1 vss rppd w=0.5u l=3.65u ; ~2 kohm: 0.1 V a step (steps ~0.07 V apart in vctrl, narrower than one step's width)
+XRL2 r3 r2 vss rppd w=0.5u l=3.65u ; as XRL1
+XRL3 r4 r3 vss rppd w=0.5u l=3.65u ; as XRL1
+XRL4 r5 r4 vss rppd w=0.5u l=3.65u ; as XRL1
+XRL5 r6 r5 vss rppd w=0.5u l=3.65u ; as XRL1
+XCL r6 vss cap_cmim w=26u l=26u ; 1 pF on the top tap: shunts the mirror's noise above ~15 MHz
 * slices: k = 1 (lowest tap, step at the lowest vctrl) .. 6, widths graded 1.19:1 from k = 1
 * to 6 (K_vco ~ dC/dV / C^2: the lower slices step where the node's C is larger; 1.42:1
 * tilted K_vco down by 6 to 9% across the lock window at typ); gate bias rhigh ~68 kohm each
@@ -101,6 +103,7 @@ Cwib ib vss 1f ; about 10 um of Metal1 to the pin
 Cwtb tb vss 1f ; about 10 um of Metal1 to the tail and ladder bases
 Cwlc lc vss 1f ; about 10 um, ladder mirror gates
 Cwr r6 vss 2f ; about 20 um of Metal1 along the ladder (top)
+Cwf foot vss 2f ; about 20 um of Metal1 from the ladder's foot to the replica
 Cwg1p g1p vss 0.3f ; about 3 um from coupling cap to slice gate (each slice)
 Cwg1n g1n vss 0.3f
 Cwg2p g2p vss 0.3f

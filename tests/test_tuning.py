@@ -84,10 +84,10 @@ def test_first_pass_top():
 
 
 def test_first_pass_runs_again():
-    # main() with the simulations replaced: code 5 is linear up to 0.7 V at typ, the first
-    # pass's top, so it alone runs again up to GRID_TOP (0.8 V)
+    # main() with the simulations replaced: code 5 is linear up to 0.75 V, one slope below the
+    # first pass's top, so it alone runs again up to GRID_TOP (1.0 V)
     def curve(c, v):
-        top = 0.7 if c == 5 else 0.6
+        top = 0.75 if c == 5 else 0.6
         return 4.0e9 - c * 0.05e9 + 1.5e9 * (min(v, top) - 0.5) + 0.02e9 * max(v - top, 0)
 
     calls = []
@@ -113,9 +113,10 @@ def test_first_pass_runs_again():
         os.environ.clear()
         os.environ.update(saved[4])
         tuning.code_top.clear()
-    assert calls[0] == ("tune", list(range(tuning.CODES)), 0.7), "first pass: %r" % (calls[0],)
-    assert calls[1] == ("full", [5], 0.8), "code 5 again up to 0.8 V: %r" % (calls[1],)
-    assert "grid_levels = 322" in text.getvalue(), "levels: 32 x 10 and two more for code 5"
+    assert calls[0] == ("tune", list(range(tuning.CODES)), 0.8), "first pass: %r" % (calls[0],)
+    assert calls[1] == ("full", [5], 1.0), "code 5 again up to 1.0 V: %r" % (calls[1],)
+    assert "grid_levels = 388" in text.getvalue(), "levels: 32 x 12 and four more for code 5"
+    assert "ring_top_ghz = %.4f" % (curve(0, tuning.TOP_VCTRL) / 1e9) in text.getvalue()
     assert "grid_codes_full = 1" in text.getvalue()
 
 
@@ -147,8 +148,15 @@ def test_linear_span_at_grid_top_raises():
     raises(lambda: tuning.linear_span(f, 3), "odd code linear to its grid's top")
     raises(lambda: tuning.linear_span(f, 4), "even code linear to its grid's top")
     f = linear_curves(v_top=0.9)
-    raises(lambda: tuning.linear_span(f, 3), "odd code linear past its grid's top")
-    tuning.linear_span(f, 4)
+    saved = tuning.corner_top
+    try:
+        tuning.corner_top = 0.85
+        raises(lambda: tuning.linear_span(f, 3), "odd code linear past a grid cut at 0.85 V")
+        tuning.corner_top = 1.0
+        tuning.linear_span(f, 3)
+        tuning.linear_span(f, 4)
+    finally:
+        tuning.corner_top = saved
 
 
 def test_range_ends():
@@ -307,10 +315,10 @@ def test_garbled_input_raises():
 # ---------------------------------------------------------------- the grid's staircase
 
 def test_staircase_levels():
-    saved = os.environ.get("SIGNOFF_CORNER")
+    saved = tuning.ring_top_hz
     try:
-        for corner in tuning.F_TOP_GHZ:
-            os.environ["SIGNOFF_CORNER"] = corner
+        for corner in (3.4e9, 4.2e9, 5.2e9):
+            tuning.ring_top_hz = corner
             for band in (0, 15, 16, 31):
                 steps = tuning.staircase(tuning.grid(band), band, tail=(0.5,))
                 assert len(steps) == len(tuning.grid(band)) + 1, "one entry a level"
@@ -328,7 +336,4 @@ def test_staircase_levels():
                 close(t1 - t0, tuning.TAIL_HOLD, 1e-9, "the tail's hold")
                 close(tm - t0, tuning.TAIL_SKIP, 1e-9, "the tail's wait")
     finally:
-        if saved is None:
-            os.environ.pop("SIGNOFF_CORNER", None)
-        else:
-            os.environ["SIGNOFF_CORNER"] = saved
+        tuning.ring_top_hz = saved
