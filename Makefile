@@ -23,7 +23,7 @@ CORNERS := typ slow_hot fast_cold
 corners: setup
 	@mkdir -p build
 	$(foreach c,$(CORNERS),$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(c) --out build/corners_$(c) -j 1 > build/corners_$(c).log 2>&1 &) wait
-	@for c in $(CORNERS); do echo "== $$c"; grep -E "preset_band|locked|lock_us|freq_err_ppm|acq_|vctrl_|helper_pulses|power_mw|dz_margin_ps|residual_ps|run_min" build/corners_$$c.log || true; done
+	@for c in $(CORNERS); do echo "== $$c"; grep -E "preset_code|preset_band|locked|lock_us|freq_err_ppm|acq_|vctrl_|helper_pulses|power_mw|dz_margin_ps|residual_ps|run_min" build/corners_$$c.log || true; done
 
 # The behavioural loop at typical (bench `model`: every block measured at the corner, the model
 # fitted and run with the logic through d_cosim, bandwidth, peaking and the noise budget), its

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------------------
 """Bench `loop`: the tusring loop at one corner, N = 32 (--n 24 or 28).
 
-Every run uses the preset band (the band whose ring frequency at the preset vctrl lies nearest
-N * fref, by a bisection of short runs with preset held) and the pulser's gm code for N and
-that band from rtl/gm_table.sv.
+Every run uses the preset code, a bank code in half steps as the IP's preset registers hold it
+(code = 2 band<3:0> + bandh, 0 fastest, 31 slowest). It is the code whose ring frequency at the
+preset vctrl lies nearest N * fref, found by a bisection of short runs with preset held. The
+pulser's gm code comes from rtl/gm_table.sv for N and band<3:0>, as the IP's logic indexes it.
 
 The sign-off bench runs two long runs side by side, in place of the whole transistor lock:
 
@@ -14,25 +15,25 @@ The sign-off bench runs two long runs side by side, in place of the whole transi
 | settling (loop_settle.sp) | behavioural (loop_beh.sp) | the preset | lock_us, freq_err_ppm, acq_*, settle_* |
 | transistor (loop.sp) | transistors | lock (error 0) | step_err_pct, helper_pulses, power_mw, dz_margin_ps, ten_* |
 
-The settling run starts as the IP starts. The preset band is set, vctrl and C1 sit where the
+The settling run starts as the IP starts. The preset code is set, vctrl and C1 sit where the
 loop filter's own preset path puts them with preset high (the operating point), and at the
 release (PRESET_NS) preset falls while the sampler and the helper are enabled. The reference
 runs from t = 0 wherever its edges fall. The run lasts T_SETTLE_US at the corner (the model's
 lock time from the preset, the final window and a margin), lock_us is counted from the
 release, acq_travel_mv is vctrl's travel from the release to lock and acq_start_ppm the ring's
-frequency error at the release. Its ring is the model's fit at this corner
-(bench/model_blocks.py: the period table and varactor slices, in a child process that goes on
-to the model's step), its node waveform the hold run's o1p and o1n as three harmonics of its
-phase, and its divider the fitted path delay. Every other block is the transistor circuit. The
-transistor run's ten reference cycles after the step must show N ring cycles each and an
-output phase moved the step's way; lock_us is printed only when they do and the settling run
-locks. A settling run that does not lock prints its figures under unlocked_ names and the bench
-exits non-zero with the reason.
+frequency error at the release. Its ring is the model's fit at this corner for the preset
+code (bench/model_blocks.py: the 32 codes' periods and the varactor slices, in a child process
+that goes on to the model's step), its node waveform the hold run's o1p and o1n as three
+harmonics of its phase, and its divider the fitted path delay. Every other block is the
+transistor circuit. The transistor run's ten reference cycles after the step must show N ring
+cycles each and an output phase moved the step's way; lock_us is printed only when they do and
+the settling run locks. A settling run that does not lock prints its figures under unlocked_
+names and the bench exits non-zero with the reason.
 
 --whole runs the whole transistor lock alone from the same preset start, T_WHOLE_US long (make
 loop, make corners). --start E runs it from vctrl and C1's node held, until the IP's own preset
-gate opens (bench/loop_top.sp), at the vctrl that puts the ring at N * fref in the band (secant
-steps of short runs from the band's point at the preset vctrl), with the reference placed so
+gate opens (bench/loop_top.sp), at the vctrl that puts the ring at N * fref in the preset code
+(secant steps of short runs from its point at the preset vctrl), with the reference placed so
 that the first comparison after the release meets the phase error E = dz, -dz (the larger dead
 zone), t, -t, 0.7t, -0.7t (ring periods) or a number in ps, T_START_US long and judged over its
 last START_SETTLE_US (make starts).
@@ -48,8 +49,8 @@ reference placed for a phase error of 0. release_kick_mv is vctrl's largest excu
 value at the release over the 5 ns after it (release_kick). At the first reference edge at or
 after T_PRE_STEP_US from the release every reference edge comes STEP_PS later. The output
 phase error, less its mean over the reference cycle before the step, is compared over
-T_STEP_US with the model's response to the same step (the model at the same N, band and gm
-code, stepped MODEL_SETTLE_US after its own lock moment or later, once its lock test passes).
+T_STEP_US with the model's response to the same step (the model at the same N, bank code and
+gm code, stepped MODEL_SETTLE_US after its own lock moment or later, once its lock test passes).
 step_err_pct is the RMS difference in % of the step (compare_step). It is not printed when the
 phase error spans more than LOCK_PS over the PRE_STEP_US before the step, and that window gives
 the transistor run's power and residual.
@@ -89,7 +90,8 @@ PRESET_NS       = 20.0
 REF_RISE        = 100e-12
 HALF_PERIOD_PS  = 0.5e12 / 3.2e9
 
-# band pick and vctrl search
+# code pick and vctrl search
+CODES           = 32                # bank codes in half steps: {band<3:0>, bandh}
 PICK_NS         = 9.0
 PICK_SETTLE_NS  = 3.0
 HOLD_NS         = 15.0
@@ -192,71 +194,80 @@ def run_job(c, folder, name, params):
         json.dump({"minutes": (time.time() - t0) / 60, "peak_mb": peak_mb}, fh)
 
 
-# ------------------------------------------------------------------------------ band, vctrl, timing
+# ------------------------------------------------------------------------------ code, vctrl, timing
 
-def hold_name(band, hold_v):
+def code_bits(code):
+    """(band<3:0>, bandh) of a bank code in half steps. Raises ValueError outside 0 to 31."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"bank code {code!r} is not an integer from 0 to {CODES - 1}")
+    return int(code) >> 1, int(code) & 1
+
+
+def hold_name(code, hold_v):
     """The file name of a run with vctrl held at hold_v."""
-    return f"band{band}_hold{hold_v * 1e3:.1f}mV"
+    return f"code{code}_hold{hold_v * 1e3:.1f}mV"
 
 
-def ring_frequency(c, band, hold_v=None, t_ns=PICK_NS):
-    """The ring's frequency in this band and its vctrl (the run's mean), at the preset vctrl or
-    with vctrl held at hold_v."""
-    name = f"band{band}" if hold_v is None else hold_name(band, hold_v)
-    p = dict(band=band, tstop=t_ns * 1e-9, tpre=(t_ns + 10) * 1e-9)
+def ring_frequency(c, code, hold_v=None, t_ns=PICK_NS):
+    """The ring's frequency in this bank code and its vctrl (the run's mean), at the preset
+    vctrl or with vctrl held at hold_v."""
+    name = f"code{code}" if hold_v is None else hold_name(code, hold_v)
+    p = dict(code=code, tstop=t_ns * 1e-9, tpre=(t_ns + 10) * 1e-9)
     if hold_v is not None:
         p.update(hold=1, vhold=hold_v)
     w = simulate(c, name, **p)
     edges = waves.crossings(w["time"], w["v(xdut.o1p)"] - w["v(xdut.o1n)"])
     edges = edges[edges > PICK_SETTLE_NS * 1e-9]
     if len(edges) < 6:
-        fail(f"the ring did not oscillate with band {band} at vctrl {hold_v or 'preset'}")
+        fail(f"the ring did not oscillate in code {code} at vctrl {hold_v or 'preset'}")
     late = w["time"] > PICK_SETTLE_NS * 1e-9
     return (len(edges) - 1) / (edges[-1] - edges[0]), float(w["v(xdut.vctrl)"][late].mean())
 
 
-def pick_band(c):
-    """Bisection over the band code (frequency falls with it), then the nearer of the two
-    bands that bracket N * fref. Returns the band and {band: (frequency, preset vctrl)}."""
-    target, lo, hi, seen = N * FREF, 0, 15, {}
+def pick_code(run, target):
+    """Bisection over the CODES bank codes (the frequency falls as the code rises), then the
+    nearer of the two codes that bracket target (Hz); an exact tie keeps the faster code.
+    run(code) returns (frequency, preset vctrl). Returns the code and {code: run(code)} for
+    every code run."""
+    lo, hi, seen = 0, CODES - 1, {}
     while hi - lo > 1:
         mid = (lo + hi) // 2
-        seen[mid] = ring_frequency(c, mid)
+        seen[mid] = run(mid)
         lo, hi = (mid, hi) if seen[mid][0] > target else (lo, mid)
-    for band in (lo, hi):
-        if band not in seen:
-            seen[band] = ring_frequency(c, band)
-    return min((lo, hi), key=lambda b: abs(seen[b][0] - target)), seen
+    for code in (lo, hi):
+        if code not in seen:
+            seen[code] = run(code)
+    return min((lo, hi), key=lambda k: abs(seen[k][0] - target)), seen
 
 
-def find_hold(c, band, preset):
-    """The vctrl that puts the ring within HOLD_HZ of N * fref in this band: secant steps from
-    the band's point at the preset vctrl, preset = (frequency, vctrl), and a first step of
+def find_hold(c, code, preset):
+    """The vctrl that puts the ring within HOLD_HZ of N * fref in this code: secant steps from
+    the code's point at the preset vctrl, preset = (frequency, vctrl), and a first step of
     HOLD_KVCO's estimate, HOLD_STEP_V wide at least and at most; at most 7 runs."""
     target = N * FREF
     f0, v0 = preset
     step = min(max(abs(target - f0) / HOLD_KVCO, HOLD_STEP_V[0]), HOLD_STEP_V[1])
     v1 = v0 + (step if target > f0 else -step)
-    pts = [(v0, f0), (v1, ring_frequency(c, band, v1, HOLD_NS)[0])]
+    pts = [(v0, f0), (v1, ring_frequency(c, code, v1, HOLD_NS)[0])]
     while abs(pts[-1][1] - target) > HOLD_HZ:
         if len(pts) >= 7:
-            fail(f"vctrl search for {target / 1e9:.2f} GHz in band {band} did not converge: "
+            fail(f"vctrl search for {target / 1e9:.2f} GHz in code {code} did not converge: "
                  + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in pts))
         (v1, f1), (v2, f2) = pts[-2], pts[-1]
         if f2 == f1:
-            fail(f"vctrl search: the ring's frequency does not move with vctrl in band {band}")
+            fail(f"vctrl search: the ring's frequency does not move with vctrl in code {code}")
         v = min(max(v2 + (target - f2) * (v2 - v1) / (f2 - f1), 0.2), 1.5)
-        pts.append((v, ring_frequency(c, band, v, HOLD_NS)[0]))
+        pts.append((v, ring_frequency(c, code, v, HOLD_NS)[0]))
     print("vctrl search (V, GHz): " + ", ".join(f"{v:.4f} {f / 1e9:.5f}" for v, f in pts))
     return pts[-1][0]
 
 
-def timing(c, band, hold_v, gm):
+def timing(c, code, hold_v, gm):
     """From one run with preset and vctrl held: the delay from ref to clk_d and divclk's first
     rising edge after PRESET_NS + 3 ns. The divider runs from the ring alone, so its edges are
     the same in every run up to the release."""
     t_ns = PRESET_NS + 16
-    w = simulate(c, "timing", band=band, gm=gm, tstop=t_ns * 1e-9, tpre=(t_ns + 10) * 1e-9,
+    w = simulate(c, "timing", code=code, gm=gm, tstop=t_ns * 1e-9, tpre=(t_ns + 10) * 1e-9,
                  hold=1, vhold=hold_v)
     t = w["time"]
     ref = waves.crossings(t, w["v(ref)"], c.dvdd / 2)
@@ -286,10 +297,10 @@ def place(name, start_ps, d_ref, t_div):
 
 # ------------------------------------------------------------------------------ the settling run
 
-def ring_waveform(c, band, hold_v):
+def ring_waveform(c, code, hold_v):
     """o1p and o1n in the hold run at hold_v as a level and WAVE_HARMONICS harmonics of the
     ring's phase (cycles, 0 at a falling crossing of o1p - o1n): loop_beh.sp's parameters."""
-    w = read(os.path.join(c.dir, hold_name(band, hold_v) + ".dat"))
+    w = read(os.path.join(c.dir, hold_name(code, hold_v) + ".dat"))
     t = w["time"]
     e = waves.crossings(t, w["v(xdut.o1p)"] - w["v(xdut.o1n)"], rising=False)
     e = e[e > PICK_SETTLE_NS * 1e-9]
@@ -313,18 +324,28 @@ def ring_waveform(c, band, hold_v):
     return params
 
 
-def settle_params(ring, dv, band, wave):
-    """loop_beh.sp's parameters: the model's ring fit in this band, its phase and the
+def settle_params(ring, dv, code, wave):
+    """loop_beh.sp's parameters: the model's ring fit in this bank code, its phase and the
     divider's count 0 at t = 0 (the reference falls wherever it falls), and the fitted
-    divider's path delay."""
+    divider's path delay. The code's period comes from the model's own ladder of the 32 codes
+    (model_blocks.codes: pb for bandh low, ph for bandh high)."""
     import model_blocks as mb
-    pb, steps = ring["pb"], np.asarray(ring["steps"], dtype=float)
-    v_nfref = mb.vctrl_at(pb, steps, band, N * FREF)
+    if "pb" not in ring or "ph" not in ring:
+        fail("the model's ring fit holds no periods with bandh low and high (pb, ph)")
+    ladder, steps = mb.codes(ring), np.asarray(ring["steps"], dtype=float)
+    if len(ladder) != CODES:
+        fail(f"the model's ring fit holds {len(ladder)} codes, not {CODES}")
+    try:
+        code_bits(code)
+    except ValueError as e:
+        fail(str(e))
+    v_nfref = mb.vctrl_at(ladder, steps, code, N * FREF)
     if v_nfref is None:
-        fail(f"the model's ring does not reach {N * FREF / 1e9:.2f} GHz in band {band}")
-    params = dict(pbb=pb[band] - steps.sum() / 2, th0=0.0, cnt0=0, dpath=dv["dpath"])
+        fail(f"the model's ring does not reach {N * FREF / 1e9:.2f} GHz in code {code}")
+    params = dict(pbb=ladder[code] - steps.sum() / 2, th0=0.0, cnt0=0, dpath=dv["dpath"])
     params.update({f"sl{k}": x for k, x in enumerate(steps)})
     params.update(wave)
+    print(f"settle_code_period_ps = {ladder[code]:.2f}")
     print(f"settle_nfref_vctrl_v = {v_nfref:.4f}")
     print(f"settle_dpath_ps = {dv['dpath'] * 1e12:.1f}")
     return params
@@ -338,17 +359,25 @@ def wait_for(path, proc, what):
         time.sleep(2)
 
 
-def gm_code(n, band):
-    """The pulser's gm code for N = n and this band from rtl/gm_table.sv (case items
-    6'bNNBBBB: gm = 3'dG;). Fails when the file or the entry is missing, or given twice."""
-    if not os.path.exists(GM_TABLE):
-        fail(f"no gm table: {GM_TABLE} is missing (model/gm_table.py writes it)")
+def gm_code(n, code, table=GM_TABLE):
+    """The pulser's gm code for N = n and this bank code from rtl/gm_table.sv (case items
+    6'bNNBBBB: gm = 3'dG;). The table is indexed by nsel and band<3:0> = code >> 1, so both
+    codes of a coarse band read its entry. Fails when the file or the entry is missing, or
+    given twice."""
+    if n not in NSEL:
+        fail(f"no gm table entry for N = {n} (N is {', '.join(map(str, NSEL))})")
+    try:
+        band, _ = code_bits(code)
+    except ValueError as e:
+        fail(str(e))
+    if not os.path.exists(table):
+        fail(f"no gm table: {table} is missing (model/gm_table.py writes it)")
     key = format(NSEL[n], "02b") + format(band, "04b")
-    with open(GM_TABLE) as fh:
+    with open(table) as fh:
         hits = re.findall(r"^\s*6'b%s\s*:\s*gm\s*=\s*3'd([0-7])\s*;" % key, fh.read(), re.M)
     if len(hits) != 1:
-        fail(f"rtl/gm_table.sv holds {len(hits)} entries for N = {n}, band {band} "
-             f"(6'b{key}), not one")
+        fail(f"{os.path.basename(table)} holds {len(hits)} entries for N = {n}, code {code} "
+             f"(band {band}, 6'b{key}), not one")
     return int(hits[0])
 
 
@@ -436,7 +465,7 @@ def pfd_job(folder, pick):
         pickle.dump((figures, resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024), fh)
 
 
-def model_job(folder, pick, band, gm, ring_pick):
+def model_job(folder, pick, code, gm, ring_pick):
     """Child process: bench/model.py's block measurement at this corner in folder, two runs at
     a time, then the model's step (model_step); the response and its figures pickled to pick.
     The ring's fit and the divider's delays go to ring_pick as soon as they are made."""
@@ -450,23 +479,24 @@ def model_job(folder, pick, band, gm, ring_pick):
         os.replace(ring_pick + ".part", ring_pick)
     # two at once: the settling run waits for the ring's fit
     blk = mdl.measure(folder, jobs=2, on_ring=on_ring)
-    tau, r, figures = model_step(folder, blk, band, gm, MODEL_SETTLE_US * 1e-6)
+    tau, r, figures = model_step(folder, blk, code, gm, MODEL_SETTLE_US * 1e-6)
     figures["minutes"] = (time.time() - t0) / 60
     figures["peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     with open(pick, "wb") as fh:
         pickle.dump((tau, r, figures), fh)
 
 
-def model_step(folder, blk, band, gm, t_after_lock):
-    """The model at this corner (blocks blk), N, band and gm code as the transistor loop's: a
-    lock run of MODEL_LOCK_US for its lock moment, then the same with the step t_after_lock
-    after it. Returns (time from the step, response in ps, figures dict). Fails (model.fail)
-    when a run fails, the model's gm code or band differs, or it is not locked before its step."""
+def model_step(folder, blk, code, gm, t_after_lock):
+    """The model at this corner (blocks blk), N, bank code and gm code as the transistor
+    loop's: a lock run of MODEL_LOCK_US for its lock moment, then the same with the step
+    t_after_lock after it. Returns (time from the step, response in ps, figures dict). Fails
+    (model.fail) when a run fails, the model's gm code or bank code differs, or it is not locked
+    before its step."""
     import model as mdl
     mdl.build(folder)
     prm = mdl.fit_params(blk["ring"], blk["smp"], blk["pul"], blk["cp"], blk["dz"], blk["dv"], N)
     prm["th0"] = "%.6g" % (blk["smp"][N]["theta0"] + 0.3)    # bench/model.py's lock runs' start
-    code = 2 * band                      # preset registers hold half-step codes; bandh low
+    # preset register (the five-bit code), nsel, control
     writes = [(10, 2 + mdl.NS.index(N), code), (11, 1, NSEL[N]), (12, 0, 0b111)]
     period = 1 / (N * FREF)
 
@@ -760,13 +790,16 @@ def main():
         fail(f"corner {c.name} has no settling run length or step time "
              f"(T_SETTLE_US and T_PRE_STEP_US name {', '.join(T_SETTLE_US)})")
 
-    # band and gm code
-    band, seen = pick_band(c)
-    print("band frequencies at the preset vctrl (GHz): "
-          + " ".join(f"{b}:{seen[b][0] / 1e9:.3f}" for b in sorted(seen)))
-    print(f"preset_vctrl_v = {seen[band][1]:.4f}")
+    # preset code and gm code
+    code, seen = pick_code(lambda k: ring_frequency(c, k), N * FREF)
+    band, bandh = code_bits(code)
+    print("code frequencies at the preset vctrl (GHz): "
+          + " ".join(f"{k}:{seen[k][0] / 1e9:.3f}" for k in sorted(seen)))
+    print(f"preset_vctrl_v = {seen[code][1]:.4f}")
+    print(f"preset_code = {code}")
     print(f"preset_band = {band}")
-    gm = gm_code(N, band)
+    print(f"preset_bandh = {bandh}")
+    gm = gm_code(N, code)
     print(f"gm_code = {gm}")
 
     # the model's fit and step, and the pfd's dead zones, in child processes
@@ -781,7 +814,7 @@ def main():
         for old in (pick, ring_pick):
             if os.path.exists(old):
                 os.remove(old)
-        model = fork.Process(target=model_job, args=(mdir, pick, band, gm, ring_pick))
+        model = fork.Process(target=model_job, args=(mdir, pick, code, gm, ring_pick))
         model.start()
     pfd_dir = os.path.join(c.dir, "pfd")
     pfd_pick = os.path.join(pfd_dir, "pfd.pickle")
@@ -803,16 +836,16 @@ def main():
         procs[name].start()
 
     # the whole transistor lock from the preset: the reference where it falls
-    common = dict(band=band, gm=gm)
+    common = dict(code=code, gm=gm)
     if mode == "whole":
         releases["lock"] = PRESET_NS * 1e-9
         launch("lock", dict(common, tpre=releases["lock"], tstop=T_WHOLE_US * 1e-6))
 
     # the step run, and the --start run, from vctrl held at N * fref
     if mode != "whole":
-        hold_v = find_hold(c, band, seen[band])
+        hold_v = find_hold(c, code, seen[code])
         print(f"hold_vctrl_v = {hold_v:.4f}")
-        d_ref, t_div = timing(c, band, hold_v, gm)
+        d_ref, t_div = timing(c, code, hold_v, gm)
         held = dict(common, hold=1, vhold=hold_v)
     if mode == "start":
         pfd, dz = dead_zones(pfd_proc, pfd_pick)
@@ -830,7 +863,7 @@ def main():
                             dtref=STEP_PS * 1e-12, tstop=t_s + T_STEP_US * 1e-6 + 2e-9))
 
         # the settling run from the preset, once the model's ring is fitted
-        wave = ring_waveform(c, band, hold_v)
+        wave = ring_waveform(c, code, hold_v)
         wait_for(ring_pick, model, "the model's block measurement")
         with open(ring_pick, "rb") as fh:
             ring, dv = pickle.load(fh)
@@ -839,7 +872,7 @@ def main():
         launch("settle", dict(common, deck="settle", tpre=releases["settle"],
                               tstop=T_SETTLE_US[c.name] * 1e-6,
                               tstep=1 / (N * FREF) / SETTLE_POINTS,
-                              **settle_params(ring, dv, band, wave)))
+                              **settle_params(ring, dv, code, wave)))
 
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     if mode != "start":

@@ -8,7 +8,7 @@
 .global thring fring
 
 * ---- parameters ----------------------------------------------------------------------
-.param pbb  = 312.5                 ; the band's period at the slices' midpoints (ps)
+.param pbb  = 312.5                 ; the code's period at the slices' midpoints (ps)
 .param vw   = 0.05                  ; slice width (V)
 * slice depths (ps), centred every 50 mV from 0.3 V
 .param sl0  = 0 sl1  = 0 sl2  = 0 sl3  = 0 sl4  = 0 sl5  = 0 sl6  = 0 sl7  = 0 sl8  = 0
@@ -26,8 +26,8 @@
 * Phase 0 is a falling crossing of o1p - o1n, the crossing that the divider counts. Pair 2
 * lags pair 1 by 2/3 of a cycle and pair 3 by 1/3, as three inverting stages place them.
 .subckt ring_vco vdd vss vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n
-* The band is the run's static code (pbb): b0 to b3 and bh are not read. vctrl carries no varactor
-* load here, as in the model.
+* The bank code is static in the run (pbb): b0 to b3 and bh are not read. vctrl carries no
+* varactor load here, as in the model.
 * the three stages' mirror diodes on ib
 XQB ib ib eb vss npn13G2 Nx=3
 XRB eb vss vss rppd w=3u l=3.5u

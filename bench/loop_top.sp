@@ -6,7 +6,7 @@
 * definition). Writes loop.dat.
 
 * ---- parameters ----------------------------------------------------------------------
-.param band  = 4                    ; ring band code 0..15
+.param code  = 8                    ; bank code in half steps 0..31, {band<3:0>, bandh}
 .param gm    = 1                    ; pulser gm trim 0..7
 .param ratio = 32                   ; N: 24, 28 or 32 (nsel1 nsel0 = 00, 01, 10)
 .param fref  = 100e6
@@ -34,12 +34,12 @@ Vref0 ref0 0 PULSE(0 {dvdd} {tref} 100p 100p {0.5/fref-100p} {1/fref})
 Vref1 ref1 0 PULSE(0 {dvdd} {tref+dtref} 100p 100p {0.5/fref-100p} {1/fref})
 Vstp stp 0 PWL(0 0 {tstp} 0 {tstp+1p} 1)
 Bref ref 0 V = v(stp) > 0.5 ? v(ref1) : v(ref0)
-* code bits
-Vb0 bd0 0 {dvdd*(band-2*floor(band/2))}
-Vb1 bd1 0 {dvdd*(floor(band/2)-2*floor(band/4))}
-Vb2 bd2 0 {dvdd*(floor(band/4)-2*floor(band/8))}
-Vb3 bd3 0 {dvdd*(floor(band/8)-2*floor(band/16))}
-Vbh bdh 0 0
+* bank bits: band<3:0> = code >> 1, bandh = code & 1
+Vbh bdh 0 {dvdd*(code-2*floor(code/2))}
+Vb0 bd0 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+Vb1 bd1 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+Vb2 bd2 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+Vb3 bd3 0 {dvdd*(floor(code/16)-2*floor(code/32))}
 Vg0 gmc0 0 {dvdd*(gm-2*floor(gm/2))}
 Vg1 gmc1 0 {dvdd*(floor(gm/2)-2*floor(gm/4))}
 Vg2 gmc2 0 {dvdd*(floor(gm/4)-2*floor(gm/8))}

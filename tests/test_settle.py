@@ -106,7 +106,7 @@ def series(side, phase, coef=COEF):
 def hold_file(folder, t_end=15e-9, offset=0.13):
     t = np.arange(0, t_end, PERIOD / 50)
     phase = t / PERIOD + offset
-    path = os.path.join(folder, "band3_hold467.8mV.dat")
+    path = os.path.join(folder, "code3_hold467.8mV.dat")
     with open(path, "w") as fh:
         fh.write(" time v(xdut.o1p) v(xdut.o1n)\n")
         for row in zip(t, series("p", phase), series("n", phase)):
@@ -150,15 +150,15 @@ def fitted_ring():
     pb = 290 + 13 * np.arange(16)
     steps = np.zeros(25)
     steps[2:8] = [4, 6, 8, 8, 6, 4]
-    return {"pb": pb, "steps": steps}
+    return {"pb": pb, "ph": pb + 6.0 + 0.1 * np.arange(16), "steps": steps}
 
 
-def params(dpath=402.5e-12):
+def params(dpath=402.5e-12, code=8, ring=None):
     """settle_params' parameters and what it printed."""
     loop.N = N
     out = io.StringIO()
     with contextlib.redirect_stdout(out):
-        p = loop.settle_params(fitted_ring(), {"dpath": dpath}, 4, {})
+        p = loop.settle_params(ring or fitted_ring(), {"dpath": dpath}, code, {})
     return p, out.getvalue()
 
 
@@ -169,9 +169,31 @@ def deck_period(p, v):
 
 
 def test_deck_period_is_the_fit():
-    (p, _), ring = params(), fitted_ring()
-    for v in (0.3, 0.42, 0.55, 0.9):
-        close(f"period at {v} V", deck_period(p, v), ring["pb"][4] + float(mb.pv(v, ring["steps"])), 1e-9)
+    ring = fitted_ring()
+    for code, base in ((8, ring["pb"][4]), (9, ring["ph"][4]), (5, ring["ph"][2]),
+                       (6, ring["pb"][3])):
+        p, _ = params(code=code)
+        for v in (0.3, 0.42, 0.55, 0.9):
+            close(f"code {code}, period at {v} V", deck_period(p, v),
+                  base + float(mb.pv(v, ring["steps"])), 1e-9)
+
+
+def test_code_period_printed():
+    ring = fitted_ring()
+    for code, want in ((9, ring["ph"][4]), (8, ring["pb"][4])):
+        _, text = params(code=code)
+        line = [x for x in text.splitlines() if x.startswith("settle_code_period_ps = ")]
+        if len(line) != 1:
+            raise AssertionError(f"settle_code_period_ps printed {len(line)} times")
+        close(f"code {code}'s printed period", float(line[0].split("=")[1]), want, 0.005)
+
+
+def test_fit_without_half_step():
+    ring = fitted_ring()
+    del ring["ph"]
+    fails("a ring fit without ph", params, 4e-10, 8, ring)
+    for code in (-1, 32, 8.0):
+        fails(f"code {code!r}", params, 4e-10, code)
 
 
 def test_n_fref_point_printed():
@@ -191,12 +213,12 @@ def test_free_start_and_path_delay():
                                  f"hold {p.get('vhold')}: the settling run must start free")
 
 
-def test_band_without_target():
+def test_code_without_target():
     loop.N = N
     ring = fitted_ring()
     ring["pb"] = ring["pb"] + 200
     with contextlib.redirect_stdout(io.StringIO()):
-        fails("no band at N fref", loop.settle_params, ring, {"dpath": 4e-10}, 4, {})
+        fails("no code at N fref", loop.settle_params, ring, {"dpath": 4e-10}, 8, {})
 
 
 # ---- the acquisition from the preset -------------------------------------------------------
