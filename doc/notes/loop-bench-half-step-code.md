@@ -12,3 +12,9 @@ entry at code 1 before, the two had agreed by chance.
 
 **Fix**: the model's step writes 2 band (bandh low, as the transistor loop drives it) and checks
 that the model ends in that code (bench/loop.py, `model_step`).
+
+**Later** (commit 94373d2): the loop bench now picks its preset among the 32 half-step codes
+and drives bandh as the IP does, so the model's step writes that five-bit code itself; the gm
+code comes from band<3:0>, as in tusring_ctrl. At typ the pick is still code 6 (band 3, bandh
+low), and every figure of the loop bench read as before (`signoff sim signoff/tusring.toml loop
+--corner typ --out build/l5_typ`, 2026-12-25, on the old varactor).
