@@ -176,6 +176,22 @@ def ring_band(band, vstat=1.5, bh=0):
     return last
 
 
+def nonnegative_steps(a, y, free):
+    """Least squares of a q = y with q[free:] (the slices' depths) held at zero or above: the
+    slices whose depth comes out below zero are fixed at zero and the rest solved again, until
+    none is. On the varactor's flat top the depths are a few hundredths of a ps, and a free fit
+    put some of them below zero."""
+    fixed = np.zeros(a.shape[1], dtype=bool)
+    for _ in range(a.shape[1]):
+        q = np.zeros(a.shape[1])
+        q[~fixed] = np.linalg.lstsq(a[:, ~fixed], y, rcond=None)[0]
+        neg = (q < 0) & (np.arange(a.shape[1]) >= free)
+        if not neg.any():
+            return q
+        fixed |= neg
+    fail("ring fit: no solution with every slice depth at zero or above")
+
+
 def ring_fit(ramps, static, half, vstat=1.5):
     """The ring's fit from the two ramps (ring_ramp of RAMP_BANDS), the 16 static periods
     (ring_band) and those of HALF_BANDS with the half-LSB bit set (half): dict with pb (16
@@ -194,7 +210,7 @@ def ring_fit(ramps, static, half, vstat=1.5):
     d2 = np.zeros((len(SLICE_V) - 2, 2 + len(SLICE_V)))
     for i in range(len(SLICE_V) - 2):
         d2[i, 2 + i:2 + i + 3] = [SLICE_SMOOTH, -2 * SLICE_SMOOTH, SLICE_SMOOTH]
-    q = np.linalg.lstsq(np.vstack([a, d2]), np.concatenate([y, np.zeros(len(d2))]), rcond=None)[0]
+    q = nonnegative_steps(np.vstack([a, d2]), np.concatenate([y, np.zeros(len(d2))]), 2)
     res = y - a @ q
     steps = q[2:]
     grid = np.linspace(0.3, 1.5, 121)
