@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/tusring.toml
 CORNER  ?= typ
 
-.PHONY: setup loop corners model logic starts test owntests tuning ring divider pfd sspd bias ideal plots clean
+.PHONY: setup loop corners model logic starts test owntests tuning ring divider divider-crossings pfd sspd bias ideal plots clean
 
 setup:
 	$(PY) -m pip install -q -r requirements.txt
@@ -57,6 +57,18 @@ owntests:
 # One design bench at one corner while working (CORNER=slow_hot etc.).
 ring tuning divider pfd sspd bias: setup
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@
+
+# The divider bench at the two crossings of the ranges, side by side, one core each: slow
+# devices at -40 C, and fast devices at 125 C on the low supply.
+DIV_SLOW_COLD := --corner slow_hot --at temp=-40
+DIV_FAST_HOT  := --corner fast_cold --at temp=125 --at vdd=1.71 --at dvdd=1.14
+divider-crossings: setup
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) divider $(DIV_SLOW_COLD) --out build/divider_slow_cold -j 1 > build/divider_slow_cold.log 2>&1 & a=$$!; \
+	$(SIGNOFF) sim $(CONFIG) divider $(DIV_FAST_HOT) --out build/divider_fast_hot -j 1 > build/divider_fast_hot.log 2>&1 & b=$$!; \
+	wait $$a; ra=$$?; wait $$b; rb=$$?; \
+	for c in slow_cold fast_hot; do echo "== $$c"; grep -E "ring_top_ghz|f_in_ghz|miscounts|runs|divider_range|path_delay_ps" build/divider_$$c.log || true; done; \
+	test $$ra -eq 0 -a $$rb -eq 0
 
 # The tuning curves, drawn from the tuning bench's table.
 plots: tuning

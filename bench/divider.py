@@ -2,49 +2,15 @@
 # ---------------------------------------------------------------------------
 # divider.py  Divider chain and reference buffer bench
 # ---------------------------------------------------------------------------
-"""Divider bench: cml_div2 -> cml_div2 -> lvl_shift -> tspc_div678, and ref_buf's replica.
+"""Divider bench: cml_div2 -> cml_div2 -> lvl_shift -> tspc_div678, and ref_buf.
 
-Run by signoff from the project root (python3 bench/divider.py) with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER set.
-
-Counting (row divider_range, figure `miscounts`): an ideal differential sine at the ring's
-levels (common mode vdd-0.2 V, 0.15 V amplitude per side) drives the chain at
-f_in = 1.1 x the ring's top frequency at the corner. The top frequencies are the plan's
-(architecture, R2/R3): 4.1 GHz typ, 5.1 GHz fast_cold, 3.3 GHz slow_hot, taken by
-SIGNOFF_CORNER. For each N = 24, 28, 32 one deck holds eight copies of the chain, each
-started from a set state (.ic on both latches of each cml_div2 and on the TSPC's four flop
-outputs): each of the four states of each divide-by-2 twice, each of the eight
-prescaler/toggle states of the TSPC once. One deck holds three copies (one per N) started at
-another ratio, with nsel switched mid-count to N. One deck runs three copies (N = 24, 28, 32)
-at the ring's bottom, 1.5 GHz. After a settling allowance (N + 16 input cycles; for the
-switched copies two new output periods plus 8 cycles after the switch), every output period
-in a window of 3N input cycles is counted in input cycles (period x f_in, rounded); each
-differs from N by |counted - N| edges. A window holding fewer periods than it must counts N
-for each missing one, and an output excursion that crosses 20% or 80% of dvdd but not 50%
-(a glitch) counts one. miscounts is the sum over all runs; runs the number of copies counted.
-The counting runs at f_in take 25 time points an input cycle: against 50, no output edge of
-the N = 24 run at typ moved by more than 0.7 ps. The run at the bottom keeps 50 (13 ps), since
-the chain's edges are as fast there as at f_in.
-(The couplers of the second divider get .ic levels matching their settled charge for the
-set state, as a running divider has them, rather than the charge of a static state.)
-
-Path delay (`path_delay_ps`): one chain at 3.2 GHz in, N = 32, 100 points a cycle: from the
-rising crossing of ckp over ckn to tspc out rising through dvdd/2, taken stage by stage
-(ckp/ckn -> q1 crossing -> q2 crossing -> lvl_shift out rising -> tspc out rising), so no
-input period is skipped or added.
-
-ref_buf (when the netlist holds it): ref is a 100 MHz, 1.2 V square with 100 ps edges;
-loads 90 fF on clk_s (estimate: ss_sampler's two 12 um switches and inverter, ss_pulser's and
-ss_cmp's inverters), 8 fF on clk_d and on tspc out (a pfd input each), 20 fF on clk_l.
-clks_delay_ps: ref rising through dvdd/2 to clk_s falling through 2/3 vdd, where ss_sampler's
-switches open (1.2 V at typ, by its own note); clkd_delay_ps: ref rising to clk_d rising
-through dvdd/2; clkl_delay_ps: ref rising to clk_l rising through dvdd/2.
-This bench prints no residual (clk_d against the divided clock at the pfd): one built here
-would add the sampler's lock delay and iso_buf's delay from other runs, which do not move when
-those blocks change (the review of the first cut, F3). The loop bench measures the residual in
-place (residual_ps, and the row dead_zone_margin).
+The ring's top is read first at the corner (bench/divider_ring.sp: ring_vco at band code 0 with
+vctrl at vdd, biased and loaded as in the IP). The chain is then counted at exactly 1.1 times
+that frequency, driven at the levels that the ring showed on node pair 1 and biased with the
+currents that bias_cgm gave the two cml_div2 in the same run.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -52,15 +18,26 @@ import numpy as np
 import spicerun
 import waves
 
-F_TOP_GHZ = {"typ": 4.1, "fast_cold": 5.1, "slow_hot": 3.3}   # the plan's ring top by corner
+# ---- Ring run ----
+MARGIN = 1.1             # the chain is counted at this multiple of the ring's top
+F_STEP_GHZ = 6.5         # bound on the ring's top at every corner: the ring run's time step only
+PTS_RING = 50            # time points a cycle at F_STEP_GHZ
+RING_TSTOP = 20e-9       # the kick settles in about 4 ns at typ
+RING_CYCLES = 10         # cycles measured at the end, and as many before them to judge settling
+RING_SETTLE = 0.005      # period change allowed between those two windows
+
+# ---- Counting runs ----
 F_BOTTOM_GHZ = 1.5                                             # the ring's bottom (slow_hot)
 F_DELAY_GHZ = 3.2                                              # path delay measured here
 NSEL = {24: "00", 28: "01", 32: "10"}                          # nsel1 nsel0
 NSEL_FROM = {24: 32, 28: 24, 32: 28}                           # switched copy: start ratio
 SETTLE_EXTRA = 16                                              # input cycles beyond N
-PTS_COUNT = 25                                                 # time points an input cycle: counting
-PTS_BOTTOM = 50                                                # at the bottom (edges as fast as at the top)
-PTS_DELAY = 100                                                # and path delay
+# Counting at f_in takes 25 points an input cycle: against 50, no output edge of the N = 24
+# run at typ moved by more than 0.7 ps. The bottom keeps 50, as the chain's edges are as
+# fast there as at f_in.
+PTS_COUNT = 25
+PTS_BOTTOM = 50
+PTS_DELAY = 100
 
 
 def fail(msg):
@@ -74,21 +51,144 @@ def env(name):
 crossings = waves.crossings
 
 
-def chain(k, nsel_nets):
-    """One divider chain, copy k, ring input ckp/ckn, nsel nets (s0, s1), load on out."""
+# ==========================================================================================
+# The ring's top and levels
+# ==========================================================================================
+def window_mean(t, x, t0, t1):
+    """The time average of x over [t0, t1], trapezoidal, the ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or x.shape != t.shape or len(t) < 2:
+        raise ValueError("time %s and values %s are not two vectors of one length"
+                         % (t.shape, x.shape))
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError("window %.4g to %.4g s not within %.4g to %.4g s" % (t0, t1, t[0], t[-1]))
+    grid = np.r_[t0, t[(t > t0) & (t < t1)], t1]
+    y = np.interp(grid, t, x)
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(grid)) / (t1 - t0))
+
+
+def ring_top(t, vp, vn, cycles=RING_CYCLES, settle=RING_SETTLE):
+    """(f, cm, amp, (t0, t1)) of a running ring's node pair: the frequency over the last
+    `cycles` periods of vp - vn, the pair's mean common mode and its amplitude per side (half
+    the peak-to-peak, both sides averaged) over that window. The `cycles` periods before must
+    agree within `settle`. Raises ValueError on a garbled waveform or a ring that has not
+    settled."""
+    t = np.asarray(t, dtype=float)
+    vp = np.asarray(vp, dtype=float)
+    vn = np.asarray(vn, dtype=float)
+    if t.ndim != 1 or vp.shape != t.shape or vn.shape != t.shape or len(t) < 2:
+        raise ValueError("time %s and the pair %s, %s are not vectors of one length"
+                         % (t.shape, vp.shape, vn.shape))
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vp)) and np.all(np.isfinite(vn))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not rise")
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError("cycles %r is not a positive whole number" % (cycles,))
+
+    x = waves.crossings(t, vp - vn)
+    if len(x) < 2 * cycles + 1:
+        raise ValueError("%d rising crossings, fewer than the %d of two windows: no steady "
+                         "oscillation" % (len(x), 2 * cycles + 1))
+    t0, t1 = x[-cycles - 1], x[-1]
+    period = (t1 - t0) / cycles
+    before = (t0 - x[-2 * cycles - 1]) / cycles
+    if abs(before - period) > settle * period:
+        raise ValueError("not settled: period %.5g s, then %.5g s" % (before, period))
+
+    sel = (t >= t0) & (t <= t1)
+    amp = 0.25 * (np.ptp(vp[sel]) + np.ptp(vn[sel]))
+    cm = 0.5 * (window_mean(t, vp, t0, t1) + window_mean(t, vn, t0, t1))
+    return 1.0 / period, cm, float(amp), (t0, t1)
+
+
+def read_ring(path, tstop):
+    """(f, cm, amp, ia, ib) from the ring run's file (bench/divider_ring.sp): ring_top() of
+    node pair 1 and the two cml_div2 bias currents averaged over its window. Raises ValueError
+    when the file is missing or garbled, a vector is missing, the run stopped before tstop, or
+    the amplitude or a current is not positive."""
+    wave = waves.read_named(path, min_rows=100)
+    missing = [k for k in ("time", "v(o1p)", "v(o1n)", "i(vma)", "i(vmb)") if k not in wave]
+    if missing:
+        raise ValueError("%s holds no %s" % (path, ", ".join(missing)))
+    t = wave["time"]
+    if t[-1] < 0.999 * tstop:
+        raise ValueError("%s stops at %.4g s, before %.4g s" % (path, t[-1], tstop))
+    f, cm, amp, (t0, t1) = ring_top(t, wave["v(o1p)"], wave["v(o1n)"])
+    ia, ib = (window_mean(t, wave[k], t0, t1) for k in ("i(vma)", "i(vmb)"))
+    if not (amp > 0 and ia > 0 and ib > 0):
+        raise ValueError("amplitude %.4g V and divider bias %.4g, %.4g A, not all positive"
+                         % (amp, ia, ib))
+    return f, cm, amp, ia, ib
+
+
+def ring_load(netlist):
+    """The device between vdd and outp in ring_stage's subcircuit of the netlist (its load):
+    its kind ("x" or "r") and the words that follow its two nodes, vss given as 0, as in
+    ("x", ["0", "rppd", "w=2u", "l=3.73u"]). The drive copies it as its source resistance.
+    Raises ValueError when the subcircuit or exactly one such device is missing, or the device
+    reaches another of the stage's nodes."""
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    body, ports, closed = [], None, False
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1].lower() == "ring_stage":
+            ports = [w.lower() for w in words[2:]]
+        elif ports is not None and key.startswith(".ends"):
+            closed = True
+            break
+        elif ports is not None:
+            body.append([w.lower() for w in words])
+    if ports is None:
+        raise ValueError("no subcircuit ring_stage in the netlist")
+    if not closed or not body:
+        raise ValueError("ring_stage's subcircuit is empty or not closed")
+    for name in ("vdd", "vss", "outp"):
+        if name not in ports:
+            raise ValueError("ring_stage has no port %s" % name)
+
+    found = [w for w in body if w[0][0] in "xr" and len(w) > 3 and set(w[1:3]) == {"vdd", "outp"}]
+    if len(found) != 1:
+        raise ValueError("%d devices between vdd and outp in ring_stage, not one" % len(found))
+    rest = found[0][3:]
+    nodes = [w for w in rest if "=" not in w][:-1] if found[0][0][0] == "x" else []
+    out = []
+    for w in rest:
+        if w in nodes:
+            if w != "vss":
+                raise ValueError("ring_stage's load reaches node %s" % w)
+            w = "0"
+        out.append(w)
+    return found[0][0][0], out
+
+
+def drive(f, cm, amp, load):
+    """The chain's clock on ckp/ckn: a sine of amplitude amp per side about cm, each side
+    through a copy of the ring's load (ring_load's answer)."""
+    kind, words = load
+    return ("vsp srcp 0 sin(%.6g %.6g %.6g 0 0 0)\n"
+            "vsn srcn 0 sin(%.6g %.6g %.6g 0 0 180)\n"
+            "%sloadp srcp ckp %s\n%sloadn srcn ckn %s\n"
+            % (cm, amp, f, cm, amp, f, kind, " ".join(words), kind, " ".join(words)))
+
+
+# ==========================================================================================
+# Counting
+# ==========================================================================================
+def chain(k, nsel_nets, ia, ib):
+    """One divider chain, copy k, clock ckp/ckn, nsel nets (s0, s1), cml_div2 bias currents
+    ia and ib, 8 fF on out (a pfd input)."""
     s0, s1 = nsel_nets
-    return ("iba{k} vdd iba{k} 100u\nibb{k} vdd ibb{k} 100u\n"
+    return ("iba{k} vdd iba{k} {ia:.6g}\nibb{k} vdd ibb{k} {ib:.6g}\n"
             "X1_{k} vdd 0 ckp ckn q1p{k} q1n{k} iba{k} cml_div2\n"
             "X2_{k} vdd 0 q1p{k} q1n{k} q2p{k} q2n{k} ibb{k} cml_div2\n"
             "XL_{k} vdd dvdd 0 q2p{k} q2n{k} ck{k} lvl_shift\n"
             "XT_{k} dvdd 0 ck{k} {s0} {s1} out{k} tspc_div678\n"
-            "Cl{k} out{k} 0 8f\n").format(k=k, s0=s0, s1=s1)
-
-
-def ring(f):
-    return ("vdd vdd 0 {vdd}\nvdvdd dvdd 0 {dvdd}\n"
-            "vckp ckp 0 sin({vdd-0.2} 0.15 %.6g 0 0 0)\n"
-            "vckn ckn 0 sin({vdd-0.2} 0.15 %.6g 0 0 180)\n" % (f, f))
+            "Cl{k} out{k} 0 8f\n").format(k=k, s0=s0, s1=s1, ia=ia, ib=ib)
 
 
 def nsel_src(name, code):
@@ -171,12 +271,17 @@ def main():
     SDIR = env("SIGNOFF_DIR")
     HEADER = env("SIGNOFF_HEADER")
     NETLIST = env("SIGNOFF_NETLIST")
-    CORNER = env("SIGNOFF_CORNER")
-    if CORNER not in F_TOP_GHZ:
-        fail("no ring top frequency for corner %r" % CORNER)
-    F_IN = 1.1 * F_TOP_GHZ[CORNER] * 1e9
     with open(NETLIST) as fh:
-        HAS_REF_BUF = ".subckt ref_buf" in fh.read().lower()
+        netlist = fh.read()
+    HAS_REF_BUF = ".subckt ref_buf" in netlist.lower()
+    for cell in ("ring_stage", "ring_tap", "cap_bank", "bias_cgm", "iso_buf", "out_buf"):
+        if not re.search(r"^\s*\.subckt\s+%s\b" % cell, netlist, re.I | re.M):
+            fail("%s is not in the corner's netlist: list it among this bench's cells in "
+                 "signoff/tusring.toml (the ring's top is measured in the IP's setting)" % cell)
+    try:
+        LOAD = ring_load(netlist)
+    except ValueError as e:
+        fail("the ring's load for the drive: %s" % e)
 
     def run(name, deck):
         """Write deck NAME.sp in SIGNOFF_DIR, run ngspice, return its output; exit on failure."""
@@ -197,9 +302,30 @@ def main():
 
     HEAD = '.include "%s"\n.include "%s"\n.option method=trap\n' % (HEADER, NETLIST)
 
+    # ---------------------------------------------------------------- the ring's top
+    deck = ("* divider bench: the ring's top (bench/divider_ring.sp) at the corner\n" + HEAD
+            + '.include "%s"\n' % os.path.abspath("bench/divider_ring.sp")
+            + ".param tstep = %.4g\n.param tstop = %.4g\n"
+            % (1 / (PTS_RING * F_STEP_GHZ * 1e9), RING_TSTOP))
+    run("ring", deck)
+    path = os.path.join(SDIR, "divider_ring.dat")
+    try:
+        F_TOP, RING_CM, RING_AMP, IA, IB = read_ring(path, RING_TSTOP)
+    except ValueError as e:
+        fail("the ring's top: %s" % e)
+    os.remove(path)                           # waveforms are not kept
+    if F_TOP > F_STEP_GHZ * 1e9:
+        fail("the ring's top, %.4g GHz, is above F_STEP_GHZ (%.4g): raise it"
+             % (F_TOP / 1e9, F_STEP_GHZ))
+    F_IN = MARGIN * F_TOP
+
+    def ring(f):
+        """Supplies and the clock at frequency f with the ring's levels."""
+        return "vdd vdd 0 {vdd}\nvdvdd dvdd 0 {dvdd}\n" + drive(f, RING_CM, RING_AMP, LOAD)
+
     # ---------------------------------------------------------------- operating point
     # one cml_div2 with its clock at rest: the bias level for the couplers' .ic
-    op_deck = HEAD + ring(F_IN) + "iba0 vdd iba0 100u\nX1_0 vdd 0 ckp ckn q1p0 q1n0 iba0 cml_div2\n"
+    op_deck = HEAD + ring(F_IN) + "iba0 vdd iba0 %.6g\nX1_0 vdd 0 ckp ckn q1p0 q1n0 iba0 cml_div2\n" % IA
     op_deck += (".control\nop\nlet o1 = v(vdd)\nlet o2 = v(dvdd)\nlet o3 = v(iba0)\n"
                 "echo \"OPV $&o1 $&o2 $&o3\"\n")
     op_deck += ".endc\n.end\n"
@@ -210,6 +336,9 @@ def main():
     except (IndexError, ValueError):
         fail("operating point values missing (see op.log)")
 
+    # Set states: .ic on both latches of each cml_div2 and on the TSPC's four flop outputs.
+    # The second divider's couplers start at the offset that a running divider holds for the
+    # state, not at the charge of a static one.
     HI, LO = VDD, VDD - 0.32          # CML levels for set states
     CPL_DIV = 0.16                     # settled coupler offset of the second divider's clock
 
@@ -234,6 +363,9 @@ def main():
         except ValueError as e:
             fail("count: %s" % e)
 
+    # ---------------------------------------------------------------- counting at f_in
+    # Eight copies a run, each from its own set state. After N + 16 input cycles every output
+    # period over 3N input cycles is counted in input cycles (miscounts).
     total_miss = 0
     runs = 0
     report = []
@@ -244,7 +376,7 @@ def main():
         deck = "* divider bench: N = %d at %.3f GHz, eight set states\n" % (n, F_IN / 1e9) + HEAD + ring(F_IN)
         deck += nsel_src("sn", NSEL[n])
         for k in range(8):
-            deck += chain(k, ("sn0", "sn1")) + state_ic(k, sts[k])
+            deck += chain(k, ("sn0", "sn1"), IA, IB) + state_ic(k, sts[k])
         deck += ".control\ntran %.4g %.6g\nwrdata N%d.txt %s\n.endc\n.end\n" % (
             1 / F_IN / PTS_COUNT, t_end + 0.3e-9, n, " ".join("v(out%d)" % k for k in range(8)))
         run("N%d" % n, deck)
@@ -256,7 +388,8 @@ def main():
             if miss:
                 report.append("N=%d state copy %d: periods %s" % (n, k, list(per)))
 
-    # nsel switched mid-count: one copy per N, started at another ratio
+    # nsel switched mid-count: one copy per N, started at another ratio and counted from two
+    # new output periods plus 8 input cycles after the switch
     deck = "* divider bench: nsel switched mid-count at %.3f GHz\n" % (F_IN / 1e9) + HEAD + ring(F_IN)
     win = {}
     tstop = 0.0
@@ -271,7 +404,7 @@ def main():
         for bit, idx in ((0, 1), (1, 0)):
             deck += ("vw%d%d w%d%d 0 pwl(0 {%s*dvdd} %.6g {%s*dvdd} %.6g {%s*dvdd})\n"
                      % (j, bit, j, bit, c_old[idx], t_sw, c_old[idx], t_sw + 50e-12, c_new[idx]))
-        deck += chain(j, ("w%d0" % j, "w%d1" % j)) + state_ic(j, sts[3 + 2 * j])
+        deck += chain(j, ("w%d0" % j, "w%d1" % j), IA, IB) + state_ic(j, sts[3 + 2 * j])
     deck += ".control\ntran %.4g %.6g\nwrdata nsel.txt v(out0) v(out1) v(out2)\n.endc\n.end\n" % (
         1 / F_IN / PTS_COUNT, tstop + 0.3e-9)
     run("nsel", deck)
@@ -290,7 +423,7 @@ def main():
     t_settle = (32 + SETTLE_EXTRA) / fb
     t_end = t_settle + 3 * 32 / fb
     for j, n in enumerate((24, 28, 32)):
-        deck += nsel_src("b%d" % j, NSEL[n]) + chain(j, ("b%d0" % j, "b%d1" % j)) + state_ic(j, sts[2 * j + 1])
+        deck += nsel_src("b%d" % j, NSEL[n]) + chain(j, ("b%d0" % j, "b%d1" % j), IA, IB) + state_ic(j, sts[2 * j + 1])
     deck += ".control\ntran %.4g %.6g\nwrdata bottom.txt v(out0) v(out1) v(out2)\n.endc\n.end\n" % (
         1 / fb / PTS_BOTTOM, t_end + 0.3e-9)
     run("bottom", deck)
@@ -303,16 +436,16 @@ def main():
             report.append("bottom N=%d: periods %s" % (n, list(per)))
 
     # ---------------------------------------------------------------- path delay
+    # From the rising crossing of ckp over ckn to tspc out rising through dvdd/2, taken stage
+    # by stage back from each output edge, so no input period is skipped or added.
     fd = F_DELAY_GHZ * 1e9
     t_settle = 20e-9
     tstop = t_settle + 2 * 32 / fd + 0.5e-9
     deck = "* divider bench: path delay at %.2f GHz, N = 32\n" % F_DELAY_GHZ + HEAD
     deck += ("vdd vdd 0 {vdd}\nvdvdd dvdd 0 {dvdd}\nvddd vddd 0 {vdd}\nvddl vddl 0 {vdd}\n"
-             "vdvl dvl 0 {dvdd}\nvdvt dvt 0 {dvdd}\n"
-             "vckp ckp 0 sin({vdd-0.2} 0.15 %.6g 0 0 0)\nvckn ckn 0 sin({vdd-0.2} 0.15 %.6g 0 0 180)\n"
-             % (fd, fd))
-    deck += nsel_src("sd", NSEL[32])
-    deck += ("iba0 vddd iba0 100u\nibb0 vddd ibb0 100u\n"
+             "vdvl dvl 0 {dvdd}\nvdvt dvt 0 {dvdd}\n")
+    deck += drive(fd, RING_CM, RING_AMP, LOAD) + nsel_src("sd", NSEL[32])
+    deck += ("iba0 vddd iba0 %.6g\nibb0 vddd ibb0 %.6g\n" % (IA, IB) +
              "X1_0 vddd 0 ckp ckn q1p0 q1n0 iba0 cml_div2\n"
              "X2_0 vddd 0 q1p0 q1n0 q2p0 q2n0 ibb0 cml_div2\n"
              "XL_0 vddl dvl 0 q2p0 q2n0 ck0 lvl_shift\n"
@@ -361,6 +494,9 @@ def main():
         fail("path delay: supply currents missing")
 
     # ---------------------------------------------------------------- ref_buf
+    # Loads: 90 fF on clk_s (the sampler's switches and inverter, the pulser's and comparator's
+    # inverters), 8 fF on clk_d (a pfd input), 20 fF on clk_l. clk_s is timed where it falls
+    # through 2/3 vdd, where the sampler's switches open.
     if HAS_REF_BUF:
         tstop = 42e-9
         deck = "* divider bench: ref_buf at 100 MHz\n" + HEAD
@@ -400,9 +536,14 @@ def main():
     # ---------------------------------------------------------------- figures
     for line in report:
         sys.stderr.write("divider bench: miscount: " + line + "\n")
+    print("ring_top_ghz = %.4f" % (F_TOP / 1e9))
+    print("ring_cm_v = %.4f" % RING_CM)
+    print("ring_amp_v = %.4f" % RING_AMP)
+    print("div1_bias_ua = %.2f" % (IA * 1e6))
+    print("div2_bias_ua = %.2f" % (IB * 1e6))
+    print("f_in_ghz = %.4f" % (F_IN / 1e9))
     print("miscounts = %d" % total_miss)
     print("runs = %d" % runs)
-    print("f_in_ghz = %.4g" % (F_IN / 1e9))
     print("f_bottom_ghz = %.4g" % F_BOTTOM_GHZ)
     print("path_delay_ps = %.1f" % sd[4])
     print("path_div1_ps = %.1f" % sd[0])

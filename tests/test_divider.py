@@ -1,15 +1,16 @@
 # ---------------------------------------------------------------------------
-# test_divider.py  Divider bench's miscount measurement on synthetic outputs
+# test_divider.py  Divider bench's measurements on synthetic waveforms
 # ---------------------------------------------------------------------------
 import os
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 import divider
 
-F_IN = 1.1 * divider.F_TOP_GHZ["typ"] * 1e9
+F_IN = 4.62e9                     # 1.1 x a ring top of 4.2 GHz
 DVDD = 1.2
 EDGE = 20e-12                     # full width of a linear output edge
 POINTS = 50                       # samples an input cycle, as the bench's transients
@@ -208,6 +209,179 @@ def test_bad_ratio_frequency_or_supply_raise():
                        ((0.0, 28, DVDD), "input at 0 Hz"), ((-F_IN, 28, DVDD), "negative input"),
                        ((F_IN, 28, 0.0), "dvdd 0 V"), ((F_IN, 28, np.nan), "dvdd NaN")):
         assert raises(t, v, t0, t1, *args), "%s accepted" % what
+
+
+# ---------------------------------------------------------------- the ring's top
+
+RING_F = 4.2e9
+RING_CM = 1.55
+RING_AMP = 0.125
+
+
+def ring_wave(f=RING_F, cm=RING_CM, amp_p=RING_AMP, amp_n=RING_AMP, t_stop=20e-9, chirp=0.0):
+    """A node pair at frequency f about cm, swinging amp_p and amp_n per side; with chirp, the
+    frequency rises by that fraction over the run."""
+    t = np.arange(0.0, t_stop, 1.0 / f / 60)
+    phase = 2 * np.pi * f * (t + 0.5 * chirp * t * t / t_stop)
+    return t, cm + amp_p * np.sin(phase), cm - amp_n * np.sin(phase)
+
+
+def top_raises(*args):
+    try:
+        divider.ring_top(*args)
+    except ValueError:
+        return True
+    return False
+
+
+def test_ring_top_known_answer():
+    for f in (3.4e9, 4.2e9, 5.1e9):
+        ft, cm, amp, (t0, t1) = divider.ring_top(*ring_wave(f=f))
+        assert abs(ft / f - 1) < 1e-4, "%.4g GHz read as %.6g GHz" % (f / 1e9, ft / 1e9)
+        assert abs(cm - RING_CM) < 1e-4, "common mode %.4f V read as %.5f V" % (RING_CM, cm)
+        assert abs(amp - RING_AMP) < 1e-3, "amplitude %.3f V read as %.4f V" % (RING_AMP, amp)
+        assert abs((t1 - t0) * f - divider.RING_CYCLES) < 1e-3, "window %.4g s" % (t1 - t0)
+
+
+def test_ring_top_averages_both_sides():
+    for amp_p, amp_n in ((0.10, 0.16), (0.16, 0.10)):
+        _, _, amp, _ = divider.ring_top(*ring_wave(amp_p=amp_p, amp_n=amp_n))
+        assert abs(amp - 0.13) < 1e-3, "sides %.2f and %.2f V read as %.4f V" % (amp_p, amp_n, amp)
+
+
+def test_ring_top_swapped_pair_reads_the_same():
+    t, vp, vn = ring_wave()
+    a = divider.ring_top(t, vp, vn)
+    b = divider.ring_top(t, vn, vp)
+    assert abs(a[0] / b[0] - 1) < 1e-3 and abs(a[1] - b[1]) < 1e-4 and abs(a[2] - b[2]) < 1e-4, (
+        "swapped pair: %s against %s" % (a[:3], b[:3]))
+
+
+def test_ring_top_takes_the_end_of_the_run():
+    t, vp, vn = ring_wave()
+    start = t < 5e-9                  # a slower start-up, 2.1 GHz, before the steady ring
+    vp = np.where(start, RING_CM + RING_AMP * np.sin(2 * np.pi * RING_F / 2 * t), vp)
+    vn = np.where(start, 2 * RING_CM - vp, vn)
+    ft, _, _, _ = divider.ring_top(t, vp, vn)
+    assert abs(ft / RING_F - 1) < 1e-3, "read %.5g GHz, not the steady %.4g" % (ft / 1e9, RING_F / 1e9)
+
+
+def test_ring_top_unsettled_raises():
+    assert top_raises(*ring_wave(chirp=0.5)), "a ring still speeding up 50 % over the run accepted"
+
+
+def test_ring_top_stopped_ring_raises():
+    t, vp, vn = ring_wave()
+    assert top_raises(t, np.full_like(t, RING_CM), np.full_like(t, RING_CM)), "a still pair accepted"
+    assert top_raises(*ring_wave(t_stop=18 / RING_F)), "18 cycles, short of two windows, accepted"
+
+
+def test_ring_top_garbled_raises():
+    t, vp, vn = ring_wave()
+    bad = vp.copy()
+    bad[300] = np.nan
+    back = t.copy()
+    back[100], back[101] = back[101], back[100]
+    assert top_raises(t, vp[:-3], vn), "unequal lengths accepted"
+    assert top_raises(t, bad, vn), "NaN accepted"
+    assert top_raises(back, vp, vn), "time stepping back accepted"
+    assert top_raises([], [], []), "an empty waveform accepted"
+
+
+def test_window_mean_known_answer():
+    t = np.linspace(0.0, 10e-9, 1001)
+    assert abs(divider.window_mean(t, t, 2.05e-9, 6.05e-9) - 4.05e-9) < 1e-15, "mean of a ramp"
+    wave = 1.5 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    got = divider.window_mean(t, wave, 1e-9, 9e-9)
+    assert abs(got - 1.5) < 1e-4, "mean of a sine over whole cycles read as %.5f" % got
+    for args in ((t, t[:-1], 1e-9, 2e-9), (t, t, 2e-9, 1e-9), (t, t, 1e-9, 11e-9)):
+        try:
+            divider.window_mean(*args)
+        except ValueError:
+            continue
+        raise AssertionError("window_mean accepted a bad window or unequal lengths")
+
+
+def write_ring(path, t, vp, vn, ia=99.9e-6, ib=99.8e-6, drop=None):
+    """A wrdata file as bench/divider_ring.sp writes it (one scale, a header of names)."""
+    names = ["v(o1p)", "v(o1n)", "i(vma)", "i(vmb)"]
+    cols = [vp, vn, np.full_like(t, ia), np.full_like(t, ib)]
+    if drop:
+        k = names.index(drop)
+        del names[k], cols[k]
+    with open(path, "w") as fh:
+        fh.write(" ".join(["time"] + names) + "\n")
+        for row in zip(t, *cols):
+            fh.write(" ".join("%.12e" % x for x in row) + "\n")
+
+
+def test_read_ring_known_answer_and_failures():
+    t, vp, vn = ring_wave()
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "divider_ring.dat")
+        write_ring(path, t, vp, vn)
+        f, cm, amp, ia, ib = divider.read_ring(path, 20e-9)
+        assert abs(f / RING_F - 1) < 1e-4 and abs(cm - RING_CM) < 1e-4, (f, cm)
+        assert abs(ia - 99.9e-6) < 1e-9 and abs(ib - 99.8e-6) < 1e-9, (ia, ib)
+
+        cases = [("a run stopped at 20 ns read against 25", lambda: None, 25e-9)]
+        cases.append(("no i(vmb)", lambda: write_ring(path, t, vp, vn, drop="i(vmb)"), 20e-9))
+        cases.append(("a negative bias", lambda: write_ring(path, t, vp, vn, ia=-99.9e-6), 20e-9))
+        cases.append(("a garbled line", lambda: open(path, "a").write("1e-9 x\n"), 20e-9))
+        cases.append(("a missing file", lambda: os.remove(path), 20e-9))
+        for what, spoil, tstop in cases:
+            write_ring(path, t, vp, vn)
+            spoil()
+            try:
+                divider.read_ring(path, tstop)
+            except ValueError:
+                continue
+            raise AssertionError("read_ring accepted %s" % what)
+
+
+# ---------------------------------------------------------------- the drive's source
+
+STAGE = """* cells
+.subckt ring_stage vdd vss inp inn outp outn vctrl ib
+xrlp vdd outp vss rppd w=2u l=3.73u
+xrln vdd outn vss rppd w=2u l=3.73u
+xq1 outp inp e1 vss npn13g2 nx=1
+.ends
+"""
+
+
+def load_raises(text):
+    try:
+        divider.ring_load(text)
+    except ValueError:
+        return True
+    return False
+
+
+def test_ring_load_reads_the_stage():
+    assert divider.ring_load(STAGE) == ("x", ["0", "rppd", "w=2u", "l=3.73u"]), divider.ring_load(STAGE)
+    flipped = STAGE.replace("xrlp vdd outp vss rppd w=2u l=3.73u", "XRLp outp vdd vss rppd w=2u l=3.73u ; load")
+    assert divider.ring_load(flipped) == ("x", ["0", "rppd", "w=2u", "l=3.73u"]), divider.ring_load(flipped)
+    plain = STAGE.replace("xrlp vdd outp vss rppd w=2u l=3.73u", "rl vdd outp\n+ 520")
+    assert divider.ring_load(plain) == ("r", ["520"]), divider.ring_load(plain)
+
+
+def test_ring_load_missing_or_odd_raises():
+    assert load_raises(STAGE.replace("ring_stage", "ring_stub")), "no ring_stage accepted"
+    assert load_raises(STAGE.replace("xrlp vdd outp vss rppd w=2u l=3.73u\n", "")), "no load accepted"
+    assert load_raises(STAGE.replace("xrln vdd outn", "xrlx vdd outp")), "two loads accepted"
+    assert load_raises(STAGE.replace("xrlp vdd outp vss", "xrlp vdd outp e1")), (
+        "a load reaching an inner node accepted")
+    assert load_raises(STAGE.replace(".ends\n", "")), "an unclosed subcircuit accepted"
+
+
+def test_drive_carries_levels_and_frequency():
+    text = divider.drive(4.62e9, 1.553, 0.125, ("x", ["0", "rppd", "w=2u", "l=3.73u"]))
+    lines = text.split("\n")
+    assert "vsp srcp 0 sin(1.553 0.125 4.62e+09 0 0 0)" in lines, text
+    assert "vsn srcn 0 sin(1.553 0.125 4.62e+09 0 0 180)" in lines, text
+    assert "xloadp srcp ckp 0 rppd w=2u l=3.73u" in lines, text
+    assert "xloadn srcn ckn 0 rppd w=2u l=3.73u" in lines, text
 
 
 def test_import_runs_nothing():
