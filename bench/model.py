@@ -36,9 +36,13 @@ with at most JOBS ngspice runs at once.
              cold_lock_us_preset and cold_lock_us_search. Power-up is the preset pin's first
              rise after reset, where the logic switches the ring, its bias and the preset
              path on with C1, vctrl and the preset level at 0 V
-   drift     N = 32 locked at either end of the lock window of the code nearest N fref, then
+   drift     each N locked at either end of the lock window of the code nearest N fref, then
              the ring's frequency ramped DRIFT_PCT up or down: the drift held when the lock
-             pin falls
+             pin falls (drift_END_WAY_pct_nN), its least over the N's four runs
+             (drift_held_pct_nN) and over N (drift_held_pct, at drift_held_n). Against it the
+             ring's own drift from -40 to 125 C at each N's lock point (ring_drift_pct_nN,
+             bench/model_blocks.py's ring_temp) and the margin left (drift_margin_pct_nN, and
+             drift_margin_pct over N)
    monitor   N = 32 in lock for QUIET_WINDOWS windows, then vctrl frozen and the frequency off
              by 0.5 % for FORCE_US: flag_us, then false_flags before the error and in the first
              window after the re-lock
@@ -91,8 +95,21 @@ LOCK_PS = 10.0
 MAX_PPM = 10.0
 SEARCH_PTS = 5               # process factors a N over one step of the band code
 DRIFT_PCT = 5.0              # drift runs: the ring's frequency ramps this far (each way)
-DRIFT_START_US = 4.7         # from here (the lock pin rises about 3.2 us into a lock run from the preset band)
-DRIFT_RAMP_US = 10.0         # over this long (0.5 %/us: slow against the loop, fast against the bench's time)
+DRIFT_START_US = 3.2         # from here: started in the lock state, the lock pin rises at 2.43 us, and a
+                             # third window would end at 3.05 us
+DRIFT_RAMP_US = 10.0         # over this long (0.5 %/us)
+# The drift runs start in the lock state instead of acquiring it from the preset level, which
+# takes 1.5 us off each. Copies of the drift deck at typ, N = 32, the window's high end, ramped
+# down (build/dr0_typ, 2026-12-25): 3.85 % held as the bench ran it (lock pin at 3.07 us, ramp
+# from 4.7 us), 3.85 % from the lock state with the same ramp (lock lost at the same 12.39 us),
+# 3.91 % from the lock state with the ramp from 3.2 us, and 3.90 % as the bench ran it with the
+# ramp 50 ns later. The loss falls on a helper pulse, so the figure moves by about 0.05 % with
+# the ramp's timing.
+# The ramp is no faster: at 1 %/us the same run lost lock 0.71 % into it. Nor is 0.5 %/us slow
+# against the loop: the sampler path saturates, the helper pulses all along the ramp, and ramps
+# of 0.25 and 0.125 %/us held 4.18 and 4.27 %. At N = 24 (window's high end, ramped down, typ,
+# build/dr1_typ) 0.5, 0.25 and 0.125 %/us held 2.63, 3.19 and 3.29 %. The figure is the drift
+# held at 0.5 %/us, less than a slow drift is held to.
 SEARCH_LOCK_US = 2.6         # search runs go on this long after the search's nominal end
 CODE_BITS = 5                # binary search steps: band<3:0> and bandh
 QUIET_WINDOWS = 6            # monitor windows in lock before the error
@@ -618,26 +635,32 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
             add("model_search_n%d_%d" % (n, i), prm, [] if n == 32 else [(10, 1, NSEL[n])],
                 search_run_s())
 
-    # drift: N = 32, the ring's process placed so that the code
-    # nearest N fref locks at one end of its lock window (half a code step off its centre),
-    # then its frequency ramps DRIFT_PCT up or down
-    n = 32
-    ft = n * FREF
-    drift_band = min(range(len(pc)), key=lambda k: abs(np.log(mb.centre(pc, steps, k) / ft)))
-    drift_ends = list(zip(("lo", "hi"), mb.window(pc, steps, drift_band)))
-    for end, (f_end, v_end) in drift_ends:
-        for sign, way in ((1, "up"), (-1, "dn")):
-            prm = fit_params(ring, smp, pul, cp, dz, dv, n)
-            prm["fscale"] = "%.6f" % (ft / f_end)
-            prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
-            prm["tdr0"] = "%.6g" % (DRIFT_START_US * 1e-6)
-            prm["tdr1"] = "%.6g" % ((DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
-            prm["fdr"] = "%.6f" % (1 + sign * DRIFT_PCT / 100)
-            add("model_drift_%s_%s" % (end, way), prm, [(10, 4, drift_band), (11, 1, NSEL[n]),
-                                                        (12, 0, 0b111)],
-                (DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
+    # drift: for each N the ring's process placed so that the code nearest N fref locks at
+    # one end of its lock window (half a code step off its centre), then its frequency ramps
+    # DRIFT_PCT up or down. Each run starts in that lock state: vctrl, C1 and the preset level
+    # where the code runs at N fref, the ring's phase 0.3 cycle off the lock point.
+    drift_plan = {}
+    for n in NS:
+        ft = n * FREF
+        band = min(range(len(pc)), key=lambda k: abs(np.log(mb.centre(pc, steps, k) / ft)))
+        drift_plan[n] = (band, list(zip(("lo", "hi"), mb.window(pc, steps, band))))
+        for end, (f_end, v_end) in drift_plan[n][1]:
+            if v_end is None:
+                continue
+            for sign, way in ((1, "up"), (-1, "dn")):
+                prm = fit_params(ring, smp, pul, cp, dz, dv, n)
+                prm["fscale"] = "%.6f" % (ft / f_end)
+                prm["vpre"] = "%.6g" % v_end
+                prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
+                prm["tdr0"] = "%.6g" % (DRIFT_START_US * 1e-6)
+                prm["tdr1"] = "%.6g" % ((DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
+                prm["fdr"] = "%.6f" % (1 + sign * DRIFT_PCT / 100)
+                add("model_drift_n%d_%s_%s" % (n, end, way), prm,
+                    [(10, 2 + NS.index(n), band), (11, 1, NSEL[n]), (12, 0, 0b111)],
+                    (DRIFT_START_US + DRIFT_RAMP_US) * 1e-6)
 
-    # monitor: lock, quiet windows, a forced 0.5 % error, release, re-lock
+    # monitor: N = 32 in lock, quiet windows, a forced 0.5 % error, release, re-lock
+    n = 32
     prm = fit_params(ring, smp, pul, cp, dz, dv, n)
     prm["th0"] = "%.6g" % (smp[n]["theta0"] + 0.3)
     t_err = LOCK_RUN_US * 1e-6 + QUIET_WINDOWS * WINDOW_US * 1e-6
@@ -647,10 +670,18 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
     add("model_monitor", prm, [(10, 4, preset_band[n]), (11, 1, NSEL[n]), (12, 0, 0b111)],
         t_err + (FORCE_US + RELOCK_US) * 1e-6)
 
-    # the longest first: the monitor, the drifts, then the rest
+    # the longest first: the monitor, the searches, the drifts, then the rest
     order = sorted(runs, key=lambda k: -runs[k][2])
     jobs = {k: pool.submit(start_run, folder, k, *runs[k], start_phase(int(k[-2:]), dv, START_T))
             if k.startswith("model_start") else pool.submit(model_run, folder, k, *runs[k]) for k in order}
+
+    # the ring's own drift over temperature at each N's lock point, short runs, last
+    temp_jobs = {}
+    for n in NS:
+        vl = mb.vctrl_at(pc, steps, preset_band[n], n * FREF)
+        for side, temp in zip(("cold", "hot"), mb.RING_TEMPS):
+            key = "n%d_%s" % (n, side)
+            temp_jobs[key] = pool.submit(timed_run, mb.ring_temp, key, preset_band[n], vl, temp)
     done = {k: jobs[k].result() for k in runs}
     try:
         noise_meas = noise_job[0].result()
@@ -786,37 +817,80 @@ def main_runs(folder, corner, t_start, pool, start_noise, noise_job):
                   "in every run" % (path, len(got)))
 
     # drift: the drift held is the ramp's extent at the logic's first loss of lock (its lock
-    # pin falling) or DRIFT_PCT when it stays locked
-    n = 32
-    ft = n * FREF
-    held = []
-    for end, (f_end, v_end) in drift_ends:
-        for sign, way in ((1, "up"), (-1, "dn")):
-            name = "model_drift_%s_%s" % (end, way)
-            w = done[name][0]
-            t = w["time"]
-            lk = rises(t, w["v(locka)"])
-            if not len(lk) or lk[0] > DRIFT_START_US * 1e-6:
-                print("model bench: drift run %s: not locked before the drift starts (code %d, "
-                      "process factor %.4f); its drift not measured" % (name, drift_band, ft / f_end))
-                held.append(None)
-                continue
-            lost = falls(t, w["v(locka)"], lk[0])
-            if len(lost):
-                frac = min(max((lost[0] - DRIFT_START_US * 1e-6) / (DRIFT_RAMP_US * 1e-6), 0.0), 1.0)
-                d = frac * DRIFT_PCT
-                print("model bench: drift run %s: lock lost at %.2f us, %.2f %% of drift, vctrl %.3f V"
-                      % (name, lost[0] * 1e6, d, float(np.interp(lost[0], t, w["v(vctrl)"]))))
-            else:
-                d = DRIFT_PCT
-            held.append(d)
-            out("drift_%s_%s_pct" % (end, way), d, "%.2f")
-    out("drift_band", drift_band, "%d")
-    if None in held:
-        print("model bench: drift_held_pct not printed: %d of the 4 drift runs were not locked "
-              "before their drift" % held.count(None))
+    # pin falling), or DRIFT_PCT when it stays locked
+    held = {}
+    for n in NS:
+        ft = n * FREF
+        band, ends = drift_plan[n]
+        out("drift_band_n%d" % n, band, "%d")
+        held[n] = []
+        for end, (f_end, v_end) in ends:
+            for way in ("up", "dn"):
+                name = "model_drift_n%d_%s_%s" % (n, end, way)
+                if v_end is None:
+                    print("model bench: drift run %s: code %d does not reach its lock window's %s "
+                          "end (%.4f GHz) between 0.3 and 1.5 V; its drift not measured"
+                          % (name, band, end, f_end / 1e9))
+                    held[n].append(None)
+                    continue
+                w = done[name][0]
+                t = w["time"]
+                lk = rises(t, w["v(locka)"])
+                if not len(lk) or lk[0] > DRIFT_START_US * 1e-6:
+                    print("model bench: drift run %s: not locked before the drift starts (code %d, "
+                          "process factor %.4f); its drift not measured" % (name, band, ft / f_end))
+                    held[n].append(None)
+                    continue
+                lost = falls(t, w["v(locka)"], lk[0])
+                d = model_meas.drift_at_loss(lost[0] if len(lost) else None, DRIFT_START_US * 1e-6,
+                                             DRIFT_RAMP_US * 1e-6, DRIFT_PCT)
+                if len(lost):
+                    print("model bench: drift run %s: lock lost at %.2f us, %.2f %% of drift, vctrl "
+                          "%.3f V" % (name, lost[0] * 1e6, d, float(np.interp(lost[0], t, w["v(vctrl)"]))))
+                held[n].append(d)
+                out("drift_%s_%s_pct_n%d" % (end, way, n), d, "%.2f")
+        if None in held[n]:
+            print("model bench: drift_held_pct_n%d not printed: %d of its 4 drift runs not measured"
+                  % (n, held[n].count(None)))
+        else:
+            out("drift_held_pct_n%d" % n, min(held[n]), "%.2f")
+    whole = {n: min(h) for n, h in held.items() if None not in h}
+    if len(whole) == len(NS):
+        worst_n, worst = model_meas.least(whole)
+        out("drift_held_pct", worst, "%.2f")
+        out("drift_held_n", worst_n, "%d")
     else:
-        out("drift_held_pct", min(held), "%.2f")
+        print("model bench: drift_held_pct not printed: %d of 3 N held a figure in every drift run"
+              % len(whole))
+
+    # The ring's own drift: its frequency at -40 C less that at 125 C, at the band code and vctrl
+    # where N locks at this corner's process and supply, as a share of N fref (positive: faster
+    # hot). The loop can lock at either end of the range and be carried to the other, so the
+    # whole range must be held each way: the margin is the drift held in the N's worst run, up
+    # or down, less the size of the ring's drift.
+    margin = {}
+    for n in NS:
+        (f_cold, s_cold), (f_hot, s_hot) = (temp_jobs["n%d_%s" % (n, side)].result()
+                                            for side in ("cold", "hot"))
+        out("run_s_ring_temp_n%d_cold" % n, s_cold, "%.1f")
+        out("run_s_ring_temp_n%d_hot" % n, s_hot, "%.1f")
+        out("ring_drift_code_n%d" % n, preset_band[n], "%d")
+        out("ring_drift_vctrl_v_n%d" % n, mb.vctrl_at(pc, steps, preset_band[n], n * FREF))
+        out("ring_cold_ghz_n%d" % n, f_cold / 1e9, "%.5f")
+        out("ring_hot_ghz_n%d" % n, f_hot / 1e9, "%.5f")
+        d = model_meas.ring_drift_pct(f_cold, f_hot, n * FREF)
+        out("ring_drift_pct_n%d" % n, d, "%.3f")
+        if None in held[n]:
+            print("model bench: drift_margin_pct_n%d not printed: the drift held was not measured" % n)
+            continue
+        margin[n] = model_meas.drift_margin(held[n], d)
+        out("drift_margin_pct_n%d" % n, margin[n], "%.2f")
+    if len(margin) == len(NS):
+        worst_n, worst = model_meas.least(margin)
+        out("drift_margin_pct", worst, "%.2f")
+        out("drift_margin_n", worst_n, "%d")
+    else:
+        print("model bench: drift_margin_pct not printed: %d of 3 N have a margin" % len(margin))
 
     monitor(done["model_monitor"][0], t_err)
     out("run_min", (time.time() - t_start) / 60, "%.2f")
@@ -867,6 +941,12 @@ def monitor(w, t_err):
     out("quiet_us", (t_err - lk[lk <= t_err][-1]) * 1e6, "%.2f")   # in lock this long before the error
     if len(relock) and false is not None:
         out("false_flags", false, "%d")
+
+
+def timed_run(fun, *args):
+    """fun(*args) and its wall time (s)."""
+    start = time.time()
+    return fun(*args), time.time() - start
 
 
 def start_run(folder, name, params, writes, tstop, target):

@@ -29,6 +29,9 @@ returns the figures that the behavioural model (model/) takes:
              transistor filter's own preset run, bench/preset.sp)
   divider()  cml_div2, cml_div2, lvl_shift, tspc_div678: the delay from the counted ring
              crossing to divclk; ref_buf: clk_d's delay after the sampling instant
+  ring_temp() the ring with the IP's own taps and bias (as ring_ramp) at one band code and a
+             static vctrl, at one temperature: its frequency (the ring's drift over
+             temperature at a lock point)
 Every function fails the bench (spicerun.fail, with the reason) when a run fails or a figure
 can't be read from it.
 """
@@ -57,10 +60,11 @@ def corner():
             float(spicerun.env("model", "SIGNOFF_DVDD")))
 
 
-def run(name, deck, params=None, sub=""):
-    """Run bench/<deck>.sp at the corner under the name `name` with .param overrides, in the
-    run folder or its subfolder sub (a deck whose wrdata file is named in the deck itself runs
-    in a subfolder of its own when two runs of it may go at once); returns the ngspice log."""
+def run(name, deck, params=None, sub="", extra=()):
+    """Run bench/<deck>.sp at the corner under the name `name` with .param overrides and the
+    lines extra after them, in the run folder or its subfolder sub (a deck whose wrdata file is
+    named in the deck itself runs in a subfolder of its own when two runs of it may go at
+    once); returns the ngspice log."""
     folder, header, netlist, _, _ = corner()
     if sub:
         folder = os.path.join(folder, sub)
@@ -70,6 +74,7 @@ def run(name, deck, params=None, sub=""):
              '.include "%s"' % os.path.join(BENCH_DIR, deck + ".sp")]
     for k, v in (params or {}).items():
         lines.append(".param %s = %s" % (k, v))
+    lines += list(extra)
     return spicerun.ngspice("model", folder, name, "\n".join(lines) + "\n")
 
 
@@ -174,6 +179,41 @@ def ring_band(band, vstat=1.5, bh=0):
     if abs(last - prev) > 0.005 * last:
         fail("band %d not settled in the static run: %.2f ps then %.2f ps" % (band, prev, last))
     return last
+
+
+RING_TEMPS = (-40.0, 125.0)   # the temperature range's ends (C)
+RING_TEMP_STOP = 14e-9        # the run's length: at -40 C (code 19 at 0.487 V, typ) its mean
+                              # period over 10 to 14 ns was 394.67 ps, and 394.62 to 394.64 ps
+                              # from 14 to 40 ns of a longer run (2026-12-25)
+RING_TEMP_WIN = 4e-9          # its frequency: the mean period over the last 4 ns
+RING_TEMP_SETTLED = 5e-4      # the last two 2 ns halves of that window agree within this share
+
+
+def ring_temp(name, code, vctrl, temp):
+    """The ring as it runs in the IP (rtap: taps and bias_cgm) at band code `code` (half steps,
+    2 band + bh) and a static vctrl at temp (C), in a subfolder of its own (bench/
+    model_ring_temp.sp): its frequency (Hz) over the run's last RING_TEMP_WIN. Fails when the
+    run's temperature is not temp or its period has not settled."""
+    sub = "ring_temp_%s" % name
+    run("model_ring_temp", "model_ring_temp",
+        {"band": code // 2, "bh": code % 2, "vstat": "%.6f" % vctrl,
+         "tstop": "%gn" % (RING_TEMP_STOP * 1e9)}, sub, [".temp %g" % temp])
+    t, v = read("model_ring_temp.dat", 2, sub)
+    if np.max(np.abs(v[:, 1] - temp)) > 1e-6:
+        fail("ring drift run %s: it ran at %.2f C, not %.2f C" % (name, float(v[0, 1]), temp))
+    e = waves.crossings(t, v[:, 0])
+    mid = (e[1:] + e[:-1]) / 2
+    p = np.diff(e)
+    t0 = RING_TEMP_STOP - RING_TEMP_WIN
+    halves = [p[(mid >= a) & (mid < b)] for a, b in ((t0, t0 + RING_TEMP_WIN / 2),
+                                                      (t0 + RING_TEMP_WIN / 2, RING_TEMP_STOP))]
+    if min(len(x) for x in halves) < 3:
+        fail("ring drift run %s: %d and %d periods in the last %.0f ns, fewer than 3 in each half"
+             % (name, len(halves[0]), len(halves[1]), RING_TEMP_WIN * 1e9))
+    first, last = (float(x.mean()) for x in halves)
+    if abs(last - first) > RING_TEMP_SETTLED * last:
+        fail("ring drift run %s: not settled, %.3f ps then %.3f ps" % (name, first * 1e12, last * 1e12))
+    return 1 / float(np.concatenate(halves).mean())
 
 
 def ring_fit(ramps, static, half, vstat=1.5):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# model_meas.py  Band search and monitor figures of the model bench
+# model_meas.py  Band search, monitor and drift figures of the model bench
 # ---------------------------------------------------------------------------
 import math
 
@@ -56,3 +56,50 @@ def flag_time(flag_rises, t_error):
     after = rises[rises > start]
     flag = float(after.min() - start) if len(after) else None
     return flag, int(np.sum(rises <= start))
+
+
+# ---------------------------------------------------------------- drift
+
+def drift_at_loss(t_loss, t_start, ramp_s, ramp_pct):
+    """The drift (%) the ramp had reached when lock was lost at t_loss, the ramp running
+    ramp_pct over ramp_s from t_start; ramp_pct when lock was never lost (t_loss None)."""
+    start = _number("drift start", t_start)
+    ramp = _number("ramp time", ramp_s)
+    pct = _number("ramp extent", ramp_pct)
+    if ramp <= 0 or pct <= 0:
+        raise ValueError("ramp of %.6g %% over %.6g s" % (pct, ramp))
+    if t_loss is None:
+        return pct
+    loss = _number("loss of lock", t_loss)
+    return min(max((loss - start) / ramp, 0.0), 1.0) * pct
+
+
+def ring_drift_pct(f_cold, f_hot, f_target):
+    """The ring's frequency change from the cold end to the hot end (%), as a share of
+    f_target: positive when the ring runs faster hot."""
+    cold = _number("frequency at the cold end", f_cold)
+    hot = _number("frequency at the hot end", f_hot)
+    target = _number("target frequency", f_target)
+    if min(cold, hot, target) <= 0:
+        raise ValueError("frequencies must be above zero: %.6g, %.6g, %.6g Hz" % (cold, hot, target))
+    return (hot - cold) / target * 100
+
+
+def least(by_n):
+    """(key, value) of the least value of a dict; fails on an empty dict or a value that is
+    not a number."""
+    if not by_n:
+        raise ValueError("no values")
+    values = {k: _number("value for %s" % (k,), v) for k, v in by_n.items()}
+    key = min(sorted(values), key=lambda k: values[k])
+    return key, values[key]
+
+
+def drift_margin(held, drift_pct):
+    """The least drift held over an N's runs (%, both ways) less the size of the ring's own
+    drift over the temperature range: the loop can lock at either end of the range and be
+    carried to the other, so either sign must be held."""
+    if held is None or not len(held):
+        raise ValueError("no drift held")
+    runs = [_number("drift held", h) for h in held]
+    return min(runs) - abs(_number("ring drift", drift_pct))

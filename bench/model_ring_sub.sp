@@ -28,7 +28,7 @@ Ct6 o3n 0 16f
 * iso_buf's outputs into 90 fF (the sampler's switches), cml_div2's into 10 fF (the next
 * divider's input followers), out_buf's into 200 fF a side (the link's clock driver); the
 * pulser's, the second divider's and the pump's bias outputs into 0.9 V (their pins' level).
-.subckt rtap vdd vctrl o1p o1n band=0
+.subckt rtap vdd vctrl o1p o1n band=0 bh=0
 Ven en 0 {vdd}
 Xbias vdd 0 en ib ibi ibp ibd ibd2 ibo ibc bias_cgm
 Vbp ibp 0 0.9
@@ -38,7 +38,7 @@ Vb0 b0 0 {vdd*(band-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-Vbh bh 0 0
+Vbh bh 0 {vdd*bh}
 XR vdd 0 vctrl b0 b1 b2 b3 bh ib o1p o1n o2p o2n o3p o3n ring_vco
 Xiso vdd 0 o1p o1n isop ison ibi iso_buf
 Cisp isop 0 90f
