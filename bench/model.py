@@ -95,17 +95,23 @@ LOCK_PS = 10.0
 MAX_PPM = 10.0
 SEARCH_PTS = 5               # process factors a N over one step of the band code
 DRIFT_PCT = 5.0              # drift runs: the ring's frequency ramps this far (each way)
-DRIFT_START_US = 3.2         # from here: started in the lock state, the lock pin rises at 2.43 us, and a
-                             # third window would end at 3.05 us
+DRIFT_START_US = 3.2         # from here: started in the lock state, the lock pin rises at 2.43 us
+                             # (a third window would end at 3.05 us)
 DRIFT_RAMP_US = 10.0         # over this long (0.5 %/us)
 # The drift runs start in the lock state instead of acquiring it from the preset level, which
-# takes 1.5 us off each. Copies of the drift deck at typ, N = 32, the window's high end, ramped
-# down (build/dr0_typ, 2026-12-25): 3.85 % held as the bench ran it (lock pin at 3.07 us, ramp
-# from 4.7 us), 3.85 % from the lock state with the same ramp (lock lost at the same 12.39 us),
-# 3.91 % from the lock state with the ramp from 3.2 us, and 3.90 % as the bench ran it with the
-# ramp 50 ns later. The loss falls on a helper pulse, so the figure moves by about 0.05 % with
-# the ramp's timing.
-# The ramp is no faster: at 1 %/us the same run lost lock 0.71 % into it. Nor is 0.5 %/us slow
+# takes 1.5 us off each. Copies of the drift deck at N = 32, the window's high end, ramped down
+# (build/dr0_typ, and f835580's bench at fast_cold in build/base_src, 2026-12-25), held the
+# following drifts (%).
+#                                                              typ    fast_cold
+#   as the bench ran it, ramp from 4.7 us                      3.85   3.17
+#   the same with the ramp 50 ns later                         3.90   3.18
+#   from the lock state, ramp from 4.7 us                      3.85   3.17
+#   from the lock state, ramp from 3.2 us (this bench)         3.91   3.07
+# From the lock state the lock was lost at the same instant as before with the same ramp. At
+# fast_cold the ramp from 3.25 and 3.3 us held 3.17 and 3.16 %: the loss falls on the fourth
+# cycle with a helper pulse in 16, so the figure moves by up to 0.1 % with the ramp's timing,
+# from either start.
+# The ramp is no faster: at 1 %/us the typ run lost lock 0.71 % into it. Nor is 0.5 %/us slow
 # against the loop: the sampler path saturates, the helper pulses all along the ramp, and ramps
 # of 0.25 and 0.125 %/us held 4.18 and 4.27 %. At N = 24 (window's high end, ramped down, typ,
 # build/dr1_typ) 0.5, 0.25 and 0.125 %/us held 2.63, 3.19 and 3.29 %. The figure is the drift

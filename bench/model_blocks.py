@@ -39,6 +39,7 @@ import os
 
 import numpy as np
 
+import model_meas
 import spicerun
 import waves
 
@@ -201,19 +202,11 @@ def ring_temp(name, code, vctrl, temp):
     t, v = read("model_ring_temp.dat", 2, sub)
     if np.max(np.abs(v[:, 1] - temp)) > 1e-6:
         fail("ring drift run %s: it ran at %.2f C, not %.2f C" % (name, float(v[0, 1]), temp))
-    e = waves.crossings(t, v[:, 0])
-    mid = (e[1:] + e[:-1]) / 2
-    p = np.diff(e)
-    t0 = RING_TEMP_STOP - RING_TEMP_WIN
-    halves = [p[(mid >= a) & (mid < b)] for a, b in ((t0, t0 + RING_TEMP_WIN / 2),
-                                                      (t0 + RING_TEMP_WIN / 2, RING_TEMP_STOP))]
-    if min(len(x) for x in halves) < 3:
-        fail("ring drift run %s: %d and %d periods in the last %.0f ns, fewer than 3 in each half"
-             % (name, len(halves[0]), len(halves[1]), RING_TEMP_WIN * 1e9))
-    first, last = (float(x.mean()) for x in halves)
-    if abs(last - first) > RING_TEMP_SETTLED * last:
-        fail("ring drift run %s: not settled, %.3f ps then %.3f ps" % (name, first * 1e12, last * 1e12))
-    return 1 / float(np.concatenate(halves).mean())
+    try:
+        return model_meas.settled_frequency(t, v[:, 0], RING_TEMP_STOP, RING_TEMP_WIN,
+                                            RING_TEMP_SETTLED)
+    except ValueError as e:
+        fail("ring drift run %s: %s" % (name, e))
 
 
 def ring_fit(ramps, static, half, vstat=1.5):

@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+import waves
+
 
 def _number(name, value):
     try:
@@ -74,6 +76,33 @@ def drift_at_loss(t_loss, t_start, ramp_s, ramp_pct):
     return min(max((loss - start) / ramp, 0.0), 1.0) * pct
 
 
+def settled_frequency(t, wave, t_end, window, settled):
+    """The frequency (Hz) of wave's rising zero crossings whose periods' midpoints lie in the
+    last `window` s before t_end. Fails unless each half of the window holds 3 periods or more
+    and the halves' mean periods agree within the share `settled`."""
+    t = _times("times", t)
+    wave = _times("samples", wave)
+    end = _number("end of the run", t_end)
+    win = _number("window", window)
+    if len(t) != len(wave) or len(t) < 2:
+        raise ValueError("%d times for %d samples" % (len(t), len(wave)))
+    if win <= 0:
+        raise ValueError("window of %.6g s" % win)
+    edges = waves.crossings(t, wave)
+    mid = (edges[1:] + edges[:-1]) / 2
+    period = np.diff(edges)
+    start = end - win
+    split = start + win / 2
+    halves = [period[(mid >= a) & (mid < b)] for a, b in ((start, split), (split, end))]
+    if min(len(x) for x in halves) < 3:
+        raise ValueError("%d and %d periods in the two halves of the last %.3g s, fewer than 3"
+                         % (len(halves[0]), len(halves[1]), win))
+    first, last = (float(x.mean()) for x in halves)
+    if abs(last - first) > _number("settling share", settled) * last:
+        raise ValueError("not settled: %.4g s then %.4g s" % (first, last))
+    return 1 / float(np.concatenate(halves).mean())
+
+
 def ring_drift_pct(f_cold, f_hot, f_target):
     """The ring's frequency change from the cold end to the hot end (%), as a share of
     f_target: positive when the ring runs faster hot."""
@@ -81,7 +110,8 @@ def ring_drift_pct(f_cold, f_hot, f_target):
     hot = _number("frequency at the hot end", f_hot)
     target = _number("target frequency", f_target)
     if min(cold, hot, target) <= 0:
-        raise ValueError("frequencies must be above zero: %.6g, %.6g, %.6g Hz" % (cold, hot, target))
+        raise ValueError("frequencies must be above zero: %.6g, %.6g, %.6g Hz"
+                         % (cold, hot, target))
     return (hot - cold) / target * 100
 
 

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_drift.py  Drift held, ring drift and margins of the model bench
 # ---------------------------------------------------------------------------
+import numpy as np
+
 import model_meas
 
 START = 2.7e-6              # the ramp's start (s)
@@ -24,18 +26,58 @@ def test_loss_midway():
 
 
 def test_held_through_the_ramp():
-    assert model_meas.drift_at_loss(None, START, RAMP, PCT) == PCT, "never lost: not the ramp's extent"
+    d = model_meas.drift_at_loss(None, START, RAMP, PCT)
+    assert d == PCT, "never lost: %r, not the ramp's extent" % d
 
 
 def test_loss_outside_the_ramp_is_clamped():
     assert model_meas.drift_at_loss(START - 1e-7, START, RAMP, PCT) == 0.0, "lost before the ramp"
-    assert model_meas.drift_at_loss(START + 2 * RAMP, START, RAMP, PCT) == PCT, "lost after the ramp"
+    late = model_meas.drift_at_loss(START + 2 * RAMP, START, RAMP, PCT)
+    assert late == PCT, "lost after the ramp: %r" % late
 
 
 def test_garbled_ramp_refused():
     assert refused(model_meas.drift_at_loss, "x", START, RAMP, PCT), "a loss time that is text"
     assert refused(model_meas.drift_at_loss, START + RAMP, START, 0.0, PCT), "a ramp of no length"
     assert refused(model_meas.drift_at_loss, START + RAMP, None, RAMP, PCT), "no start"
+
+
+# ---------------------------------------------------------------- ring frequency
+
+STOP = 14e-9                # the ring run's length
+WINDOW = 4e-9               # its frequency's window
+SETTLED = 5e-4
+
+
+def sine(f, f_end=None, step=5e-12):
+    """A sine from f to f_end (linear in time) over STOP, sampled every step."""
+    t = np.arange(0, STOP + step / 2, step)
+    f_end = f if f_end is None else f_end
+    return t, np.sin(2 * np.pi * (f * t + (f_end - f) * t * t / (2 * STOP)) + 0.3)
+
+
+def test_frequency_known():
+    for f in (2.4e9, 3.2e9):
+        got = model_meas.settled_frequency(*sine(f), STOP, WINDOW, SETTLED)
+        assert abs(got / f - 1) < 1e-6, "a %.1f GHz sine read %.6f GHz" % (f / 1e9, got / 1e9)
+
+
+def frequency_refused(t, v, window=WINDOW):
+    return refused(model_meas.settled_frequency, t, v, STOP, window, SETTLED)
+
+
+def test_frequency_still_moving_refused():
+    assert frequency_refused(*sine(2.4e9, 2.4e9 * 1.01)), "a sine still moving 1 % over the run"
+
+
+def test_frequency_short_or_garbled_refused():
+    t, v = sine(2.4e9)
+    assert frequency_refused(t, v, 1e-9), "a window of 2.4 periods"
+    assert frequency_refused(t, v[:-1]), "one sample short"
+    v = v.copy()
+    v[100] = np.nan
+    assert frequency_refused(t, v), "a sample of nan"
+    assert frequency_refused(t, np.zeros(len(t))), "no crossing"
 
 
 # ---------------------------------------------------------------- ring drift
