@@ -1,16 +1,21 @@
 #!/usr/bin/env python3
+# ==========================================================================================
+# bias.py  Bias bench: bias_cgm, out_buf and worst VCE
+# ==========================================================================================
 """bias bench: the constant-swing bias cell (bias_cgm) and the output buffer (out_buf).
 
 Run 1, bias_cgm (four instances in two decks, Xd and Xo in one, the ramped Xr1 and Xr2 in the
 other: doc/notes/bias-op-unpowered-hbt.md; each output into an npn13G2 diode with an rppd
 emitter resistor, about 0.9 V, plus 20 fF of route):
-  Xd  vdd and en at the corner's {vdd}: operating point and a temperature sweep of
-      T-10, T, T+10 C (T the corner's temperature);
+  Xd  vdd and en at the corner's {vdd}: operating point, a supply sweep of vdd-20 mV, vdd,
+      vdd+20 mV and a temperature sweep of T-10, T, T+10 C (T the corner's temperature);
   Xr1 vdd and en ramped from 0 over 1 us;  Xr2 the same over 10 ns;
   Xo  en low at the operating point (every output must be off), then en rising at 0.2 us
       with vdd steady: en_start_ok, en_start_ns (into the 10% band).
   Prints ib_ua (ib1 at the corner), ib0_ua, ib_tc_ppm (d ib1/dT over +-10 C, per kelvin,
-  relative), bias_mw (the cell's own supply power: vdd current less the seven outputs),
+  relative), ib_push_pct_per_v (the seven outputs' total current against vdd, from the supply
+  sweep, in percent of the current per volt), bias_mw (the cell's own supply power: vdd
+  current less the seven outputs),
   startup_ok (1 when all seven outputs of both ramped instances sit within 10% of Xd's
   currents from 0.2 us before (ramp end + 2 us) to the end of the run, else 0), and extra
   figures (startup_1us_ns, startup_10ns_ns: when ib1 enters that band for good).
@@ -23,8 +28,8 @@ Run 2, out_buf: ib from an ideal 100 uA source, inputs an ideal differential sin
   differential output over the period, at its zero crossing), delay_ps (input differential
   crossing to output differential crossing, mean of both edges), outbuf_mw (vdd current plus
   ib, times vdd), and extra figures.
-Run 3, worst VCE of every npn13G2 (the review of the first cut, F9: the kit's model holds
-  VCE <= 1.6 V), from operating points at the corner, each block in its own deck:
+Run 3, worst VCE of every npn13G2 (the kit's model holds VCE <= 1.6 V), from operating
+  points at the corner, each block in its own deck:
   bias_cgm  instance Xd of run 1 (its op, read from the same run);
   iso_buf   ib from an ideal 100 uA, inputs at the ring's common mode (vdd - 0.25 V);
   ring      ring_vco (ring_stage, cap_bank) with an ideal 300 uA into ib, band 8, vctrl 0.5 V,
@@ -64,6 +69,7 @@ T_SU = (1e-6, 10e-9)  # vdd ramps for start-up
 T_HOLD = 2e-6         # after each ramp
 T_EN = 0.2e-6         # en rises (1 ns edge) with vdd steady, instance Xo
 T_EN_HOLD = 1e-6
+DV_PUSH = 0.02        # supply step each side for ib_push_pct_per_v
 
 
 def die(msg):
@@ -83,6 +89,21 @@ def grab(text, name):
     if not np.isfinite(v):
         die("measurement %s not finite" % name)
     return v
+
+
+def push_pct_per_v(volts, amps):
+    """Supply pushing of a current in percent per volt: three operating points at vdd - dv,
+    vdd and vdd + dv (volts rising), the current at each (amps)."""
+    if len(volts) != 3 or len(amps) != 3:
+        raise ValueError("three operating points needed, got %d and %d" % (len(volts), len(amps)))
+    if not all(np.isfinite(x) for x in list(volts) + list(amps)):
+        raise ValueError("a point is not finite")
+    lo, mid, hi = volts
+    if not lo < mid < hi:
+        raise ValueError("supply points not rising: %r" % (list(volts),))
+    if amps[1] <= 0:
+        raise ValueError("no current at the nominal supply")
+    return 100.0 * (amps[2] - amps[0]) / (hi - lo) / amps[1]
 
 
 # ------------------------------------------------------------------ run 1: bias_cgm
@@ -105,7 +126,7 @@ def bias_instance(tag, vsup, ven):
     return s
 
 
-def run_bias(temp):
+def run_bias(temp, vdd):
     """Two decks: the powered instances (operating point, temperature sweep), then the ramps.
     In one deck the op failed at fast_cold: npn13G2 at 0 V bias (an instance whose supply
     ramp starts at 0) sends NaN into its self-heating node (doc/notes/bias-op-unpowered-hbt.md)."""
@@ -128,6 +149,14 @@ def run_bias(temp):
     L.append("let off_ib = " + " + ".join("i(vm_o_%s)" % o for o, _, _ in LOADS))
     L.append("print " + " ".join("op_%s" % o for o, _, _ in LOADS)
              + " op_idd op_vdd op_vib1 op_vib0 off_idd off_ib")
+    L.append("dc Vd %.6g %.6g %.6g" % (vdd - DV_PUSH, vdd + DV_PUSH, DV_PUSH))
+    L.append("let push_v = v(sd)")
+    L.append("let push_i = " + " + ".join("i(vm_d_%s)" % o for o, _, _ in LOADS))
+    L.append("let push_n = length(push_i)")
+    for k, tag in enumerate(("lo", "mid", "hi")):
+        L.append("let push_v_%s = push_v[%d]" % (tag, k))
+        L.append("let push_i_%s = push_i[%d]" % (tag, k))
+    L.append("print push_n push_v_lo push_v_mid push_v_hi push_i_lo push_i_mid push_i_hi")
     L.append("dc temp %g %g 10" % (temp - 10, temp + 10))
     L.append("let tc_i = i(vm_d_ib1)")
     L.append("let tc_lo = tc_i[0]")
@@ -154,8 +183,8 @@ def run_bias(temp):
     return text, tend
 
 
-def bias_figures(temp):
-    text, tend = run_bias(temp)
+def bias_figures(temp, vdd):
+    text, tend = run_bias(temp, vdd)
     op = {o: grab(text, "op_" + o) for o, _, _ in LOADS}
     idd, vdd = grab(text, "op_idd"), grab(text, "op_vdd")
     lo, mid, hi = grab(text, "tc_lo"), grab(text, "tc_mid"), grab(text, "tc_hi")
@@ -163,6 +192,16 @@ def bias_figures(temp):
     if min(op.values()) <= 0 or mid <= 0:
         die("bias_cgm gives no current at the operating point")
     out_sum = sum(op.values())
+    if grab(text, "push_n") != 3:
+        die("supply sweep gave %g points, not 3" % grab(text, "push_n"))
+    if abs(grab(text, "push_v_mid") - vdd) > 1e-6:
+        die("supply sweep centred at %g V, the operating point at %g V"
+            % (grab(text, "push_v_mid"), vdd))
+    try:
+        push = push_pct_per_v([grab(text, "push_v_" + k) for k in ("lo", "mid", "hi")],
+                              [grab(text, "push_i_" + k) for k in ("lo", "mid", "hi")])
+    except ValueError as e:
+        die("ib_push_pct_per_v: %s" % e)
     d = np.loadtxt(os.path.join(WORK, "bias_su.dat"))
     t = d[:, 0]
     ok = 1
@@ -187,6 +226,7 @@ def bias_figures(temp):
     print("ib_ua = %.3f" % (op["ib1"] * 1e6))
     print("ib0_ua = %.3f" % (op["ib0"] * 1e6))
     print("ib_tc_ppm = %.1f" % ((hi - lo) / 20.0 / mid * 1e6))
+    print("ib_push_pct_per_v = %.3f" % push)
     print("bias_mw = %.4f" % ((idd - out_sum) * vdd * 1e3))
     print("startup_ok = %d" % ok)
     # extra figures
@@ -402,7 +442,13 @@ def main():
         if not m:
             die("corner temperature unknown (no SIGNOFF_TEMP, no .temp in the header)")
         temp = m.group(1)
-    bias_figures(float(temp))
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        m = re.search(r"^\s*\.param\s+vdd\s*=\s*(%s)" % NUM, open(HEADER).read(), re.M | re.I)
+        if not m:
+            die("corner supply unknown (no SIGNOFF_VDD, no .param vdd in the header)")
+        vdd = m.group(1)
+    bias_figures(float(temp), float(vdd))
     outbuf_figures()
     vce_figures(None)
 
