@@ -16,7 +16,8 @@ the worst corner (headroom, range, stability and start-up with real loads, the l
 sequences, the run time of the longest bench), recomputed its budgets and reported only faults
 they could show with a failing case. The first and second cuts were reviewed for the same
 kinds of fault, from their netlists, benches and logs and from short runs of the reviewers'
-own. No requirement was eased in any review.
+own. No requirement was eased in any review. The findings of the fourth review that are
+answered so far (J2, J4, J8) are in section 4; J1, J3 and J5 to J7 are not answered yet.
 
 The reviews held so far are listed in the table below.
 
@@ -44,6 +45,11 @@ The reviews held so far are listed in the table below.
      - The specification's two runs in the loop bench, the measurements' tests and the faults
        in circuits
      - H1 to H4
+   * - Review of the fourth cut
+     - The half-step bank, the eighth-unit pulser with its gm bits as unit copies, and the
+       settling run from the IP's preset, with a tuning run and a whole-loop run at the slow
+       and cold crossing
+     - J1 to J8
 
 The lesser remarks that a review listed below its findings are not rows of this document.
 
@@ -132,6 +138,19 @@ fast_cold. The runs are listed in the table below.
    * - CI run of 7b27b7c
      - ``.ci/run`` on a clean clone of commit 7b27b7c (2026-12-24), the settling run from the
        preset; ``make corners`` ran beside it for its first part.
+   * - tuning bench, 2026-12-25 (build/t3)
+     - ``signoff sim signoff/tusring.toml tuning --corner C --out build/t3_C`` at the three
+       corners and, with ``--at``, at both crossings (``make tuning-crossings``), on the
+       threshold-replica varactor and the regulated bias_cgm, beside other runs.
+   * - divider bench, 2026-12-25
+     - ``signoff sim signoff/tusring.toml divider --corner C`` at the three corners on the
+       earlier varactor, and ``make divider-crossings`` on the final one.
+   * - model bench, 2026-12-25 (build/m5)
+     - ``signoff sim signoff/tusring.toml model --corner C --out build/m5_C``, the drift runs
+       at every N, on the final circuits.
+   * - ``make loop-crossing``, 2026-12-25
+     - The whole transistor lock from the preset, 2.4 µs, N = 24 and N = 32 side by side, ss
+       devices with wcs passives at −40 °C and 1.71 V, on the final circuits.
 
 4  Findings
 ===========
@@ -182,7 +201,8 @@ the CI run of commit acfdd39, unless a row names another run.
        state.
      - Row ``divider_range`` (divider bench: top band at the fast end of vctrl, every
        initial state, nsel switched mid-count).
-     - Met. 0 miscounts at every corner (CI run of 70d80ec).
+     - Met. 0 miscounts at every corner (CI run of 70d80ec), and since J4 at 1.1 times the
+       ring's top measured in the bench's own run.
    * - R4
      - At fast_cold, N = 24, locked near a band edge, the loop gain falls to 0.15 to 0.32 of
        nominal, giving 1 to 1.7 MHz of bandwidth and 2.2 to 3 dB of peaking.
@@ -277,11 +297,15 @@ the CI run of commit acfdd39, unless a row names another run.
      - At N = 24 the bands are too narrow to hold lock over drift.
      - Serious
      - A varactor ΔC of 3.5 bank LSBs, or a re-centring step in the logic.
-     - Model bench, drift runs (N = 32, the band at each end of its lock window, 5 % of
-       drift each way; ``drift_held_pct``).
-     - Met. 3.93 / 5.00 / 3.20 % held each way (model bench, 2026-12-25, build/mod3_CORNER)
-       on the half-step code, whose finer steps keep the lock window on the varactor's
-       linear part. There is no re-centring step, and N = 24 is not run.
+     - Model bench, drift runs at N = 24, 28 and 32 (each locked at both ends of its lock
+       window and ramped 5 % each way, ``drift_held_pct_nN``) beside the ring's own drift
+       from −40 to 125 °C at each N's lock point (``ring_drift_pct_nN``,
+       ``drift_margin_pct``).
+     - Open (pending ``drift_margin``). Drift held 3.38 / 4.06 / 4.76 % against a ring drift
+       of −5.73 / −6.44 / −7.27 % at typ (N = 24 / 28 / 32), 3.24 / 3.72 / 4.40 % against
+       −6.81 / −7.97 / −9.39 % at slow_hot, 3.71 / 4.32 / 5.00 % against −5.09 / −5.57 / −6.06 % at fast_cold (model bench, build/m5_C,
+       2026-12-25). The varactor no longer moves with temperature, the ring's own drift is
+       left, and neither remedy is built.
    * - Case 5
      - A lost reference stops clk_l while the pfd holds its down output, and nothing reports
        it.
@@ -372,8 +396,9 @@ the CI run of commit acfdd39, unless a row names another run.
      - About 34 kΩ of rppd in Q3's collector, about 0.2 V of rppd drop on the collectors of
        iso_buf's followers, and each block's worst VCE printed.
      - Bias bench, worst VCE of each block.
-     - Met. bias_cgm 1.280 / 1.036 / 1.405 V, iso_buf 1.186 / 1.145 / 1.199 V, ring 0.947 /
-       0.908 / 1.041 V (bias bench, 2026-12-23).
+     - Met. bias_cgm 1.017 / 0.950 / 1.071 V with its regulated VBE/R leg (bias bench,
+       2026-12-25), iso_buf 1.186 / 1.145 / 1.199 V, ring 0.947 / 0.908 / 1.041 V (bias bench,
+       2026-12-23).
    * - F10
      - Ideal capacitors stand in for the taps on ring node pairs 2 and 3.
      - Serious
@@ -386,10 +411,12 @@ the CI run of commit acfdd39, unless a row names another run.
      - Bias the varactors from the nodes' common mode or a quiet replica, and hold
        \|df/dvdd\| within 200 MHz/V.
      - Tuning bench, ``push_mhz_per_v`` at each N's lock point.
-     - Met. With the ring biased from bias_cgm as in the loop and vdd moved on the ring and
-       bias_cgm, −62.4 / −77.3 / −112.8, −72.0 / −93.0 / −96.1 and −58.0 / −73.2 / −95.5
-       MHz/V at N = 24 / 28 / 32 (typ / slow_hot / fast_cold, tuning bench, 2026-12-24). The
-       earlier −220 at slow_hot came from an ideal 300 µA.
+     - Met, and a row of the project's own (``supply_pushing``). With the ring biased from
+       bias_cgm as in the loop and vdd moved on the ring and bias_cgm, −35.4 / −40.8 / −46.7,
+       −29.7 / −31.1 / −30.3 and −34.3 / −39.8 / −45.9 MHz/V at N = 24 / 28 / 32 (typ /
+       slow_hot / fast_cold), −60.9 / −76.0 / −93.7 at ss and −40 °C and −32.3 / −37.1 / −41.5
+       at ff, 125 °C and 1.71 V (tuning bench, build/t3_C, 2026-12-25). The earlier −220 at
+       slow_hot came from an ideal 300 µA.
    * - F12
      - One bare 1 fF node carries the tail mirror reference of all three stages.
      - Minor
@@ -590,5 +617,106 @@ the CI run of commit acfdd39, unless a row names another run.
      - Serious
      - The range read on the linear part, and a finer band step.
      - Tuning bench, ``range_high`` on the linear part.
-     - Open, not started. The settling run from the preset at slow_hot locked at vctrl
-       0.655 V in band 0 (loop bench, 2026-12-24).
+     - Met. The linear part of every code now runs from 0.30 to 0.65 V at slow_hot, and
+       N = 32 locks in code 0 at vctrl 0.509 V, 0.14 V below its top (tuning bench,
+       build/t3_slow_hot, 2026-12-25); range_high on the linear part reads 3.346 GHz.
+   * - J2
+     - Case 4 is judged on N = 32 alone, while N = 24's K_vco/f is about 0.76 of N = 32's.
+     - Serious
+     - Drift runs at every N, held against the ring's measured drift over the temperature
+       range.
+     - Model bench: ``drift_held_pct_nN``, ``ring_drift_pct_nN``, ``drift_margin_pct``.
+     - Built and measured; the margin is negative at every N and corner (Case 4, pending
+       ``drift_margin``).
+   * - J4
+     - The divider is judged at typed-in ring tops, 1.070 to 1.103 of the ring's measured top.
+     - Minor
+     - The divider bench measures the ring's top (code 0, vctrl at vdd, loaded and biased as in
+       the IP) and counts at 1.1 times it.
+     - Divider bench, ``divider_range`` with ``ring_top_ghz`` and ``f_in_ghz``.
+     - Met. 0 miscounts of 30 at 4.62 / 3.77 / 5.63 GHz (typ / slow_hot / fast_cold, on the
+       earlier varactor, 2026-12-25) and at 4.13 and 5.17 GHz at the crossings (ss, −40 °C; ff,
+       125 °C, 1.71 V; ``make divider-crossings`` on the final circuits, 2026-12-25).
+   * - J8
+     - At ss devices and −40 °C the varactor's linear part shrinks to 0.30 to 0.40 V,
+       ``band_overlap`` reads 8.18 %, the step is 0.95 of a span and the pushing reaches
+       −389 MHz/V; the whole loop at N = 24 does not lock there.
+     - Serious
+     - The slice ladder stands on a diode-connected replica of the slices' device and takes a
+       50 µA copy of the stage's mirror, so the taps carry the threshold; the preset's replica
+       follows; bias_cgm's VBE/R leg regulates at 1.71 V and −40 °C (design notes "Ring: the
+       varactor's linear part collapsed at slow devices and -40 C" and "bias_cgm: the VBE/R2 loop lost its gain at slow devices, -40 C and 1.71 V").
+     - Tuning bench at the three corners and both crossings (section 5); ``make
+       loop-crossing``.
+     - Met on the tuning bench at every corner and crossing (section 5).
+
+5  Crossings
+============
+
+The tuning bench's figures on the final circuits at the three corners and at the two
+crossings of the specification's ranges are given in the table below (tuning bench,
+build/t3_C, 2026-12-25). The crossings are ss devices with wcs passives at −40 °C and 1.71 V,
+and ff devices with bcs passives at 125 °C and 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Figure
+     - typ
+     - slow_hot
+     - fast_cold
+     - ss, −40 °C
+     - ff, 125 °C
+   * - ``range_low``: fmin on the linear part (GHz, at most 2.4)
+     - 1.837
+     - 1.521
+     - 2.245
+     - 1.586
+     - 2.152
+   * - ``range_high``: fmax on the linear part (GHz, at least 3.2)
+     - 4.033
+     - 3.346
+     - 4.837
+     - 3.667
+     - 4.506
+   * - ``band_overlap`` (%, at least 10)
+     - 75.49
+     - 60.80
+     - 79.50
+     - 61.10
+     - 70.43
+   * - ``step_of_span`` (at most 0.4)
+     - 0.258
+     - 0.337
+     - 0.218
+     - 0.333
+     - 0.226
+   * - code 0's linear part (V)
+     - 0.30–0.65
+     - 0.30–0.65
+     - 0.30–0.65
+     - 0.30–0.65
+     - 0.30–0.70
+   * - preset vctrl (V)
+     - 0.493
+     - 0.488
+     - 0.494
+     - 0.479
+     - 0.501
+   * - K_vco spread over each N's lock window (%)
+     - 3.72 / 3.95 / 3.82
+     - 1.11 / 1.68 / 3.54
+     - 3.60 / 3.65 / 3.71
+     - 1.53 / 2.07 / 3.56
+     - 0.32 / 0.41 / 0.41
+   * - supply pushing at each N's lock point (MHz/V, at most 200)
+     - −35 / −41 / −47
+     - −30 / −31 / −30
+     - −34 / −40 / −46
+     - −61 / −76 / −94
+     - −32 / −37 / −42
+
+The divider counted right at 1.1 times the ring's top at both crossings (J4). The other
+blocks' benches have not been run at the crossings yet.
+

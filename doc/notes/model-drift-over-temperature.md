@@ -46,3 +46,20 @@ vctrl nears its window's edge, and the bank covers the drift (1.86 to 4.16 GHz a
 logic has no view of vctrl today, so the step needs a vctrl window detector beside it. A
 smaller drift at its source, from a varactor bias that follows the MOS threshold, would reduce
 the number of steps taken over the range.
+
+**On the threshold-replica varactor** (model bench, `signoff sim signoff/tusring.toml model
+--corner typ --out build/m4_typ`, 2026-12-25): the ring's drift from -40 to 125 C at the lock
+points fell to -5.73 / -6.44 / -7.28 % (N = 24 / 28 / 32), and the lock holds 3.38 / 4.06 /
+4.76 %, so the margin is -2.35 / -2.38 / -2.52 %. A small-signal C-V run of one stage at tt
+from -40 to 125 C (hand deck, 2026-12-25) moved the middle of the slices' steps by only -6 mV,
+so what is left is the ring's own drift (rppd loads at +170 ppm/K, the HBTs' junctions) and no
+longer the varactor's.
+
+**Tried**: a varactor bias whose steps move down as the ring slows. The ladder's copy run at
+twice the density of the tail's mirror diode (200 uA through XQL, the PMOS mirror 4:1 down to
+the ladder's 50 uA) makes the taps' I·R fall with temperature. On the ring at N = 24's and
+N = 32's typ lock points (model_ring_temp.sp on the cells of build/m4_typ, hand runs at -40,
+27 and 125 C, 2026-12-25) the drift went from -5.70 / -7.27 % to -4.16 / -5.27 %, at 0.6 mW
+more for the three copies and with the taps' spacing not yet trimmed back. Cancelling the
+whole drift this way needs a copy at about four times the density, near 2 mW. Not adopted;
+the re-centring step stays the remedy to build.
