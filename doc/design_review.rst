@@ -648,7 +648,10 @@ the CI run of commit acfdd39, unless a row names another run.
        varactor's linear part collapsed at slow devices and -40 C" and "bias_cgm: the VBE/R2 loop lost its gain at slow devices, -40 C and 1.71 V").
      - Tuning bench at the three corners and both crossings (section 5); ``make
        loop-crossing``.
-     - Met on the tuning bench at every corner and crossing (section 5).
+     - Met on the tuning bench at every corner and crossing (section 5). The whole transistor
+       loop from the preset at ss, −40 °C and 1.71 V locked at N = 24 in 0.366 µs and at
+       N = 32 in 0.548 µs, −0.01 and 0.00 ppm over the final 0.3 µs, no slip, the helper
+       silent in lock (``make loop-crossing``, 2026-12-25, on the circuits of ad91bfc).
 
 5  Crossings
 ============

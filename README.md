@@ -35,12 +35,15 @@ them and runs it with the logic.
 
 Figures of this cut (transistor schematics with estimated wire loads; the control logic in
 RTL; the behavioural model fitted at each corner), typ / slow_hot / fast_cold, from the CI run
-of commit aea91d7 (`.ci/run` on a clean clone, 2026-12-25: `signoff run
-signoff/tusring.toml`, every bench at once on 8 cores). The loop is at N = 32 (bench `loop`),
+of commit ad91bfc (`.ci/run` on a clean clone, 2026-12-25: `signoff run
+signoff/tusring.toml`, every bench at once on 8 cores, with `make loop-crossing` beside it for
+its first 38 minutes). The loop is at N = 32 (bench `loop`),
 in two runs that stand in for the whole transistor lock. The settling run has a behavioural
 ring and divider fitted at the corner and every other block on transistors. It starts as the
-IP starts: the preset band, vctrl and C1 where the loop filter's own preset path puts them, the
-sampler and helper enabled at the release, and the reference wherever its edges fall. It lasts
+IP starts: the preset code, vctrl and C1 where the loop filter's own preset path puts them, the
+sampler and helper enabled at the release, and the reference wherever its edges fall. The
+preset is a five-bit code (the bank's four bits and its half-step bit), as the IP's preset
+register holds it. It lasts
 1.5 / 1.6 / 1.6 µs, lock judged over its last 0.3 µs and counted from the release
 (`tr_lock`). The transistor run starts in lock and takes the 20 ps reference step
 (`agreement`). Its ten reference cycles after the step must count N ring cycles each and move
@@ -51,32 +54,35 @@ reason; the review table (`doc/design_review.rst`) names each finding's run.
 
 | Row | Limit | typ | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| stage_gain (V/V) | ≥ 2 | 2.87 | 2.69 | 2.99 | met |
-| startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.96 | 2.43 | 3.34 | met |
-| node_phase (deg) | 115 to 125 | 119.48–120.44 | 119.39–120.57 | 119.57–120.29 | met |
-| ring_prediction (%) | ≤ 10 | 3.72–3.85 | 1.87–2.07 | 4.99–5.06 | met |
-| range_low: fmin on the linear part (GHz) | ≤ 2.4 | 1.854 | 1.514 | 2.307 | met |
-| range_high: fmax on the linear part (GHz) | ≥ 3.2 | 4.029 | 3.352 | 4.895 | met |
-| band_overlap (%) | ≥ 10 | 71.7 | 64.1 | 56.1 | met |
-| band step against a code's linear span (`step_of_span`) | ≤ 0.4 (the plan's) | 0.294 | 0.309 | 0.349 | met |
-| divider_range (miscounts) | 0 | 0 | 0 | 0 | met |
+| stage_gain (V/V) | ≥ 2 | 2.87 | 2.68 | 2.99 | met |
+| startup_margin (x) | ≥ 2; ≤ 3 at slow_hot | 2.96 | 2.42 | 3.34 | met |
+| node_phase (deg) | 115 to 125 | 119.48–120.42 | 119.41–120.55 | 119.57–120.31 | met |
+| ring_prediction (%) | ≤ 10 | 3.80–3.89 | 1.77–1.97 | 5.19–5.28 | met |
+| range_low: fmin on the linear part (GHz) | ≤ 2.4 | 1.837 | 1.521 | 2.245 | met |
+| range_high: fmax on the linear part (GHz) | ≥ 3.2 | 4.033 | 3.346 | 4.837 | met |
+| band_overlap (%) | ≥ 10 | 75.5 | 60.8 | 79.5 | met |
+| band step against a code's linear span (`step_of_span`) | ≤ 0.4 (the plan's) | 0.258 | 0.337 | 0.218 | met |
+| supply_pushing at each N's lock point (MHz/V; the project's own row) | ≤ 200 | 35–47 | 30–31 | 34–46 | met |
+| divider_range (miscounts at 1.1 × the ring's measured top: 4.62 / 3.77 / 5.63 GHz) | 0 | 0 | 0 | 0 | met |
 | dead_zone (ps) | ≤ 156 | 77 | 103 | 61 | met |
-| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.862 | 0.899 | 0.667 | met |
+| tr_lock_typ, tr_lock (µs, settling run from the preset) | ≤ 3 | 0.732 | 0.946 | 0.586 | met |
 | helper_silent (pulses, transistor run) | 0 | 0 | 0 | 0 | met |
-| dead_zone_margin (ps, transistor run) | ≥ 10 | 72.1 | 51.2 | 54.2 | met |
-| power (mW, transistor run), typ | ≤ 28 | 18.2 |  |  | met |
-| agreement (%) | ≤ 20 | 4.25 | 9.15 | 11.93 | met |
-| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.194 | 0.280 | 0.439 | met |
+| dead_zone_margin (ps, transistor run) | ≥ 10 | 73.4 | 52.1 | 56.1 | met |
+| power (mW, transistor run), typ | ≤ 28 | 18.8 |  |  | met |
+| agreement (%) | ≤ 20 | 4.34 | 9.49 | 8.62 | met |
+| release_kick (mV, transistor run; the project's own row) | ≤ 1 | 0.383 | 0.141 | 0.341 | met |
 | logic_bench (failures) | 0 | 0 of 213 checks (one corner: RTL and synthesis) | | | met |
-| lock_time, model (µs) | ≤ 3 | 0.928 | 1.175 | 0.779 | met |
+| lock_time, model (µs) | ≤ 3 | 0.944 | 1.174 | 0.883 | met |
 | band_search, model (misses of 15 or 16, crossover targets included) | 0 | 0 | 0 | 0 | met |
-| drift_held_pct, model (the second review's case 4) | ≥ 3 each way | 3.85 | 5.00 | 3.17 | met |
-| cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.00 / 16.04 | 2.25 / 16.28 | 1.85 / 16.32 | |
+| drift held, model, N = 24 / 28 / 32 (%, the worst end of the lock window) | | 3.38 / 4.06 / 4.76 | 3.24 / 3.72 / 4.40 | 3.71 / 4.32 / 5.00 | |
+| ring's own drift from −40 to 125 °C at the lock points, N = 24 / 28 / 32 (%) | | −5.73 / −6.44 / −7.27 | −6.81 / −7.97 / −9.39 | −5.09 / −5.57 / −6.06 | |
+| drift_margin_pct, model (held less the ring's drift, worst N; the second review's case 4) | ≥ 0 | −2.52 | −5.00 | −1.38 | **pending** |
+| cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.01 / 15.99 | 2.24 / 16.25 | 1.95 / 16.04 | |
 | monitor_detect, model (µs) | ≤ 20 | 3.84 | 3.84 | 3.84 | met |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
-| bandwidth, model (MHz) | 3 to 8 | 4.49–6.02 | 4.72–5.88 | 4.68–6.41 | met |
-| peaking, model (dB) | ≤ 2 | 1.33–1.58 | 1.25–1.40 | 1.46–1.77 | met |
-| jitter with the varactor ladders, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.58–3.79 | 4.06–4.20 | 2.92–3.10 | met |
+| bandwidth, model (MHz) | 3 to 8 | 4.64–6.03 | 4.61–6.27 | 4.91–6.39 | met |
+| peaking, model (dB) | ≤ 2 | 1.33–1.55 | 1.21–1.42 | 1.46–1.72 | met |
+| jitter with the varactor ladders, model (ps at 3.2 GHz) | ≤ 8 (stretch 6) | 3.25–3.37 | 3.87–4.09 | 2.88–2.95 | met |
 | logic flow, spur, duty cycle | | not built yet | | | **pending** |
 
 The ring's prediction is the stage's 60° phase point from its AC run: the six AC-coupled
@@ -85,33 +91,32 @@ varactor slices load each node with a loss that the one-pole rule (√3·f3dB) t
 varactor").
 
 That run's verdict was SIGNOFF OPEN: everything that failed stands in `signoff/pending` with
-its reason, and the four faults were caught. The release kick that had reached 1.001 mV at
-fast_cold in the CI run of d758719 came from the filter's vctrl preset switch, which is removed
-(design note "Loop: the release kick at fast_cold reached 1.001 mV"); what remains within the
-5 ns is the first pulse after the first reference edge. The pulser's gm bits are now 1, 2 and
-4 copies of one unit cell (1 : 1.989 : 3.932 at typ), so the gm table's entries sit at codes 5
-and 6 with steps of 16.7 to 20.3 % to either neighbour (the third review's G6, met; design
-notes "Pulser: the gm table's entries all sat at code 1" and "Pulser: the unit copies' charge
-at zero input broke release_kick"). The loop bench took 27.8 / 28.2 / 33.5 minutes, against
-23.2 / 24.3 / 28.2 in the CI run of c16c2a2: at fast_cold it is over 30 (`ci_time`).
+its reason, and the four faults were caught. Each ring stage's varactor ladder now stands on a
+replica of the slices' threshold, so the linear part runs from 0.30 to 0.65 V at every corner
+and at both crossings of the specification's ranges (design note "Ring: the varactor's linear
+part collapsed at slow devices and -40 C"), and bias_cgm keeps its regulation at slow devices,
+−40 °C and 1.71 V (design note "bias_cgm: the VBE/R2 loop lost its gain at slow devices, -40 C
+and 1.71 V"). The lock holds less drift than the ring's own drift over the temperature range
+(`drift_margin`, pending: the re-centring step is not built). The loop bench took 28.4 / 29.1 /
+34.2 minutes: at fast_cold it is over 30 (`ci_time`).
 
 ### Acquisition from the preset
 
-The settling run's acquisition in the CI run of aea91d7 is given below. The phase error at
+The settling run's acquisition in the CI run of ad91bfc is given below. The phase error at
 the first comparison after the release falls where the free divider and the reference put it,
 so the helper first pulls vctrl well away and back before the sampler takes over.
 
 | Figure | typ | slow_hot | fast_cold |
 |---|---|---|---|
 | run length (µs) | 1.5 | 1.6 | 1.6 |
-| preset band | 3 | 0 | 8 |
-| acq_start_ppm (ring at the release against N·fref) | +13101 | −19823 | −15137 |
-| lock_us (from the release) | 0.862 | 0.899 | 0.667 |
-| acq_travel_mv (release to lock) | −36.8 | +58.6 | +46.7 |
-| freq_err_ppm, final 0.3 µs | 4.48 | 3.58 | −0.19 |
-| settling run (minutes) | 22.6 | 21.2 | 26.0 |
-| transistor run (minutes) | 17.9 | 16.5 | 19.2 |
-| whole bench, `run_min` (minutes) | 23.2 | 24.3 | 28.2 |
+| preset code (half steps) | 6 | 0 | 14 |
+| acq_start_ppm (ring at the release against N·fref) | −406 | −15829 | +2520 |
+| lock_us (from the release) | 0.732 | 0.946 | 0.586 |
+| acq_travel_mv (release to lock) | +1.6 | +44.6 | −7.4 |
+| freq_err_ppm, final 0.3 µs | 1.50 | 2.69 | 0.18 |
+| settling run (minutes) | 22.8 | 22.2 | 25.9 |
+| transistor run (minutes) | 21.8 | 19.7 | 24.1 |
+| whole bench, `run_min` (minutes) | 28.4 | 29.1 | 34.2 |
 
 No cycle slipped in any final window. At fast_cold a 1.25 µs run still drifted 40 ppm over its
 final window (loop bench, commit 116d91e), so that corner runs 1.6 µs.
@@ -144,19 +149,53 @@ The transistor ring's preset frequency and its divider's phase at the release di
 behavioural ones of the settling run, so the two runs start from other errors. At typ the
 transistor ring sat only 1154 ppm from N·fref with a small phase error and locked in 0.115 µs.
 
+### Crossings
+
+The ring's bands, the divider and the whole transistor loop were run at the crossings of the
+specification's ranges: ss devices with wcs passives at −40 °C and 1.71 V, and ff devices
+with bcs passives at 125 °C and 1.71 V (`make tuning-crossings`, `make divider-crossings`,
+`make loop-crossing`, outside CI, 2026-12-25, on the circuits of ad91bfc). The tuning bench's
+figures there are given below.
+
+| Figure | ss, −40 °C | ff, 125 °C |
+|---|---|---|
+| fmin / fmax on the linear part (GHz) | 1.586 / 3.667 | 2.152 / 4.506 |
+| band_overlap (%) | 61.1 | 70.4 |
+| step_of_span | 0.333 | 0.226 |
+| code 0's linear part (V) | 0.30 to 0.65 | 0.30 to 0.70 |
+| supply pushing at the lock points, N = 24 / 28 / 32 (MHz/V) | −61 / −76 / −94 | −32 / −37 / −42 |
+
+The divider counted every edge at 1.1 times the ring's measured top, 4.133 GHz (ss, −40 °C)
+and 5.173 GHz (ff, 125 °C). The whole transistor loop from the preset at ss and −40 °C locked
+at both ratios, with no slipped cycle and the helper silent in lock, as given below.
+
+| Figure | N = 24 | N = 32 |
+|---|---|---|
+| preset code (half steps) | 12 | 2 |
+| acq_start_ppm | +2344 | −6151 |
+| lock_us (from the release) | 0.366 | 0.548 |
+| vctrl at the release / in lock (V) | 0.471 / 0.463 | 0.471 / 0.487 |
+| freq_err_ppm, final 0.3 µs | −0.01 | 0.00 |
+| helper pulses from the release / in lock | 0 / 0 | 47 / 0 |
+| dz_margin_ps | 53.9 | 52.4 |
+| power_mw | 15.7 | 15.7 |
+| run_min | 53.2 | 82.5 |
+
 ### Run time and memory
 
-The CI run of c16c2a2 took 53.5 minutes on 8 cores (`make test` 3205 s: the spec stage 2034 s,
-the faults stage 1168 s), against the 45 minutes asked (the specification aims at 30). The
-benches' times in that run are given below in minutes.
+The CI run of ad91bfc took 67.9 minutes on 8 cores (`make test` 4071 s: the spec stage 2438 s,
+the faults stage 1629 s), with the two whole-loop runs of `make loop-crossing` beside it for its
+first 38 minutes, against the 45 minutes asked (the specification aims at 30). The CI run of
+c16c2a2, with nothing beside it, took 53.5 minutes. The benches' times in the CI run of ad91bfc
+are given below in minutes.
 
 | Bench | typ | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| loop (whole bench, `run_min`) | 23.2 | 24.3 | 28.2 | 30 |
-| model (`run_min`) | 10.92 | 10.23 | 9.77 | 10 |
-| tuning (32 half-step codes) | 14.48 | 18.01 | 18.76 | |
-| bank fault (tuning bench on the patched copy) | 10.53 | 10.60 | 8.91 | |
-| pulser fault (model bench on the patched copy) | 6.84 | 6.68 | 6.30 | |
+| loop (whole bench, `run_min`) | 28.4 | 29.1 | 34.2 | 30 |
+| model (`run_min`) | 14.26 | 13.76 | 11.67 | 10 |
+| tuning (32 half-step codes) | 21.63 | 21.08 | 29.46 | |
+| bank fault (tuning bench on the patched copy) | 12.29 | 12.25 | 14.87 | |
+| pulser fault (model bench on the patched copy) | 8.20 | 8.38 | 8.47 | |
 
 The tuning bench runs a code's flat top only where its linear span needs it (design note
 "Tuning bench: the flat top run only where a span needs it"). The loop bench's ngspice runs
@@ -193,7 +232,7 @@ rule; the others still rang back after the helper let go, 13 to 175 ppm over the
 ![Lock transient at typ](doc/plots/lock.png)
 
 The loop at typ (`doc/plots/lock.png`, drawn by `bench/plot_lock.py` from the loop bench's
-folder of the CI run of aea91d7, 2026-12-25, tr_lock 0.8619 µs, release_kick 0.194 mV): vctrl and the output's
+folder of the CI run of ad91bfc, 2026-12-25, tr_lock 0.7319 µs, release_kick 0.383 mV): vctrl and the output's
 phase error against an ideal 3.2 GHz grid in the settling run from the preset, shaded the final
 window where lock is judged, and the transistor run's response to the 20 ps reference step
 beside the model's.
@@ -202,31 +241,32 @@ beside the model's.
 
 The model's lock transients from the preset band for N = 24, 28 and 32 at typ
 (`doc/plots/model_lock.png`, drawn by `bench/plot_model.py` from the model bench's folder of
-the CI run of aea91d7, 2026-12-25).
+the CI run of ad91bfc, 2026-12-25).
 
 ![Phase noise by source at typ](doc/plots/phase_noise.png)
 
 Phase noise by source at 3.2 GHz (`doc/plots/phase_noise.png`, drawn by `bench/plot_noise.py`
-from the phase_noise.csv of the model bench at typ in the CI run of aea91d7, 2026-12-25;
-jitter 3.586 ps at the lock point, 3.794 ps at most over the lock window, 3.305 ps at the lock
+from the phase_noise.csv of the model bench at typ in the CI run of ad91bfc, 2026-12-25;
+jitter 3.263 ps at the lock point, 3.368 ps at most over the lock window, 3.160 ps at the lock
 point without the varactor ladders; the split by source is in the plot): the ring's measured impulse sensitivity and
 `.noise` sources through 1 − H, the varactor ladders (a `.noise` of one ladder's taps times the
 frequency's slope with the ladders' current), the sampler's kT/C, iso_buf, the pulser, R1 and
-the reference through the loop. With the ladders the jitter is 4.063 / 4.203 / 3.145 ps at
-most over the lock window at typ / slow_hot / fast_cold (the same CI run).
+the reference through the loop. With the ladders the jitter is 3.368 / 4.088 / 2.947 ps at
+most over the lock window at typ / slow_hot / fast_cold (the same CI run); the ladders alone
+give 0.815 / 0.913 / 0.723 ps.
 
 ![Tuning curves at typ](doc/plots/tuning.png)
 
 The ring's tuning curves at typ, the 32 half-step codes, and their slope
 (`doc/plots/tuning.png`, drawn by `bench/plot_tuning.py` from the tuning bench's run `signoff sim
-signoff/tusring.toml tuning --corner typ --out build/tun2_typ` of commit 5068f02, 2026-12-24):
-the sliced varactor is near linear from 0.3 to about 0.6 V and flat above; red, each N's lock
-window. The range and the overlap are read on each code's linear span, where K_vco lies within
-15 % of its mean. A band step is 0.294 / 0.309 / 0.349 of that span (`step_of_span`, typ /
-slow_hot / fast_cold, CI run of c16c2a2), so a target at the crossover of two codes
-still lies in one code's central half. The supply pushing at each N's lock point, with the ring
-biased from bias_cgm as in the loop, is −58 to −113 MHz/V over the corners (tuning bench in the
-CI run of c16c2a2).
+signoff/tusring.toml tuning --corner typ --out build/t3_typ` on the circuits of ad91bfc,
+2026-12-25): the sliced varactor is near linear from 0.3 to about 0.65 V and flat above; red,
+each N's lock window. The range and the overlap are read on each code's linear span, where
+K_vco lies within 15 % of its mean. A band step is 0.258 / 0.337 / 0.218 of that span
+(`step_of_span`, typ / slow_hot / fast_cold, CI run of ad91bfc), so a target at the crossover
+of two codes still lies in one code's central half. The supply pushing at each N's lock point,
+with the ring biased from bias_cgm as in the loop, is −30 to −47 MHz/V over the corners (row
+`supply_pushing`, the same CI run).
 
 ## Two commands
 
@@ -254,7 +294,9 @@ While designing, one bench at one corner: `make ring|tuning|divider|pfd|sspd|bia
 (`signoff sim signoff/tusring.toml BENCH --corner typ`). `make model` runs the model bench at
 typical and draws its lock transient and phase noise (`doc/plots/model_lock.png`,
 `doc/plots/phase_noise.png`); `make logic` runs the
-logic's bench. `make corners` runs the whole transistor loop from the preset (2.4 µs) at
+logic's bench. `make tuning-crossings`, `make divider-crossings` and `make loop-crossing` run the
+tuning and divider benches at both crossings of the specification's ranges and the whole
+transistor loop at N = 24 and 32 at the slow and cold one (section "Crossings"). `make corners` runs the whole transistor loop from the preset (2.4 µs) at
 the three corners side by side, the runs that the sign-off's loop bench stands in for. `make starts
 N=24` runs the whole transistor lock run alone started at ±dead zone, ±0.7 and ±1 ring period of
 phase error with the ring at N·fref (six runs side by side, one core each). `make ideal` runs the
