@@ -433,21 +433,22 @@ def vce_figures(text_bias):
     print("ring_mw = %.4f" % grab(t, "ring_mw"))
 
 
+def corner_value(name, header_pattern, what):
+    """The corner's value from environment variable name, else from the header's line."""
+    value = os.environ.get(name)
+    if value is not None:
+        return value
+    m = re.search(r"^\s*%s(%s)" % (header_pattern, NUM), open(HEADER).read(), re.M | re.I)
+    if not m:
+        die("corner %s unknown (no %s, and the header does not give it)" % (what, name))
+    return m.group(1)
+
+
 def main():
     if not (HEADER and NETLIST and WORK):
         die("run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR unset)")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if temp is None:
-        m = re.search(r"^\s*\.temp\s+(%s)" % NUM, open(HEADER).read(), re.M | re.I)
-        if not m:
-            die("corner temperature unknown (no SIGNOFF_TEMP, no .temp in the header)")
-        temp = m.group(1)
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        m = re.search(r"^\s*\.param\s+vdd\s*=\s*(%s)" % NUM, open(HEADER).read(), re.M | re.I)
-        if not m:
-            die("corner supply unknown (no SIGNOFF_VDD, no .param vdd in the header)")
-        vdd = m.group(1)
+    temp = corner_value("SIGNOFF_TEMP", r"\.temp\s+", "temperature")
+    vdd = corner_value("SIGNOFF_VDD", r"\.param\s+vdd\s*=\s*", "supply")
     bias_figures(float(temp), float(vdd))
     outbuf_figures()
     vce_figures(None)

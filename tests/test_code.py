@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # test_code.py  preset code pick, bank bits and gm lookup
 # ------------------------------------------------------------------------------------------
-import contextlib
-import io
 import math
 import os
 import re
@@ -15,21 +13,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import loop  # noqa: E402
+from test_settle import fails  # noqa: E402
 
 TOP  = os.path.join(ROOT, "bench", "loop_top.sp")
 DUT  = os.path.join(ROOT, "spice", "tusring.sp")
 DVDD = 1.2
-
-
-def fails(name, fun, *args):
-    err = io.StringIO()
-    try:
-        with contextlib.redirect_stderr(err):
-            fun(*args)
-    except SystemExit as e:
-        if e.code:
-            return
-    raise AssertionError(f"{name}: the bench did not fail")
 
 
 def raises(name, fun, *args):
