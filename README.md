@@ -78,7 +78,7 @@ reason; the review table (`doc/design_review.rst`) names each finding's run.
 | ring's own drift from −40 to 125 °C at the lock points, N = 24 / 28 / 32 (%) | | −5.73 / −6.44 / −7.27 | −6.81 / −7.97 / −9.39 | −5.09 / −5.57 / −6.06 | |
 | drift_margin_pct, model (held less the ring's drift, worst N; the second review's case 4) | ≥ 0 | −2.52 | −5.00 | −1.38 | **pending** |
 | cold_lock_us, model, from power-up by the preset band / by the search (µs) | | 2.01 / 15.99 | 2.24 / 16.25 | 1.95 / 16.04 | |
-| monitor_detect, model (µs) | ≤ 20 | 3.84 | 3.84 | 3.84 | met |
+| monitor_detect, model (µs; one +0.5 % error at N = 32) | ≤ 20 | 3.84 | 3.84 | 3.84 | met |
 | monitor_quiet, model (flags) | 0 | 0 | 0 | 0 | met |
 | bandwidth, model (MHz) | 3 to 8 | 4.64–6.03 | 4.61–6.27 | 4.91–6.39 | met |
 | peaking, model (dB) | ≤ 2 | 1.33–1.55 | 1.21–1.42 | 1.46–1.72 | met |
@@ -89,6 +89,15 @@ The ring's prediction is the stage's 60° phase point from its AC run: the six A
 varactor slices load each node with a loss that the one-pole rule (√3·f3dB) turns into a
 9 to 10 % error (design note "Ring: the one-pole prediction falls short with the sliced
 varactor").
+
+The monitor flags an error at the end of the first armed 6.4 µs window whose count the error
+moves by two or more. In lock every window is armed, and the windows run back to back, also
+across a loss of lock raised by the helper's pulses. A 0.5 % error moves a whole window by 3.2
+counts, so a held error that begins in lock with more than 4 µs of its window left is flagged at
+the end of that window, and one that begins later at the end of that window or the next one.
+That is at most 10.42 µs after it began (4 µs, one window and the count synchroniser's two
+reference cycles), and monitor_detect is the time for one such error. Any held error above
+0.3125 % (two counts in a window) is flagged within two windows and two cycles (12.82 µs).
 
 That run's verdict was SIGNOFF OPEN: everything that failed stands in `signoff/pending` with
 its reason, and the four faults were caught. Each ring stage's varactor ladder now stands on a
