@@ -15,5 +15,8 @@ loop bench: 28.4 / 29.1 / 34.2 minutes in the CI run of ad91bfc, 38.6 / 40.4 / 4
 one).
 
 **Fix**: the tuning bench's time-out is back at 45 minutes and the model bench's at 30, their
-values before the cut. A time-out still fails its rows. The benches' targets are unchanged and
-stay open in `signoff/pending` (`ci_time`, `model_bench_time`).
+values before the cut. A time-out still fails its rows. In the next run (`.ci/run` on a clean
+clone of 21c7df4, 2026-12-26, make test 6090 s) the tuning bench took 26.33 / 27.42 / 37.33
+minutes and the model bench 17.59 / 17.26 / 15.83, with every row's figure as before. The
+benches' targets are unchanged and stay open in `signoff/pending` (`ci_time`,
+`model_bench_time`).
