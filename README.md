@@ -97,7 +97,9 @@ counts, so a held error that begins in lock with more than 4 µs of its window l
 the end of that window, and one that begins later at the end of that window or the next one.
 That is at most 10.42 µs after it began (4 µs, one window and the count synchroniser's two
 reference cycles), and monitor_detect is the time for one such error. Any held error above
-0.3125 % (two counts in a window) is flagged within two windows and two cycles (12.82 µs).
+0.3125 % (two counts in a window) that begins in lock is flagged within two windows and two
+cycles (12.82 µs). These two bounds are read from the RTL (`tusring_mon`, `tusring_ctrl`,
+`tusring_seq`, `tusring_count`), not from a run.
 
 That run's verdict was SIGNOFF OPEN: everything that failed stands in `signoff/pending` with
 its reason, and the four faults were caught. Each ring stage's varactor ladder now stands on a
